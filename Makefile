@@ -1,0 +1,46 @@
+# =============================================================================
+# Makefile     Build, demo and checks of the Spanfold converter
+# =============================================================================
+
+BUILD   ?= build
+PYTHON  ?= python3
+CONFIGS := $(wildcard signoff/*.toml)
+SIGNED  := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: all gmid demo check test signoff clean
+
+all: cosim gmid demo
+
+include mk/logic.mk
+
+# -----------------------------------------------------------------------------
+# gm/ID tables
+# -----------------------------------------------------------------------------
+gmid: $(BUILD)/gmid/summary.txt
+
+$(BUILD)/gmid/summary.txt: spanfold/gmid.py spanfold/corners.py
+	$(PYTHON) spanfold/gmid.py --out $(BUILD)/gmid > /dev/null
+
+# -----------------------------------------------------------------------------
+# Typical ramp demo
+# -----------------------------------------------------------------------------
+demo: cosim
+	signoff sim signoff/spanfold.toml ramp --corner tt
+	$(PYTHON) bench/demo.py $(BUILD)/signoff/spanfold.sim.ramp/spec/ramp/tt $(BUILD)/demo/ramp_tt.png
+
+# -----------------------------------------------------------------------------
+# Tests and sign-off
+# -----------------------------------------------------------------------------
+check: test signoff
+
+test: cosim
+	$(PYTHON) -m pytest -q tests
+
+signoff: cosim
+	@for config in $(SIGNED); do \
+	    echo "signoff run $$config"; \
+	    signoff run $$config || exit 1; \
+	done
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,112 @@
+#!/usr/bin/env python3
+# =============================================================================
+# codes_post.py     Code figures of the whole-circuit decks
+# =============================================================================
+import argparse
+import os
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+from spanfold import codes as checks  # noqa: E402
+
+LATENCY = 2
+
+
+def load(folder):
+    path = os.path.join(folder, "codes.dat")
+    raw = np.loadtxt(path)
+    if raw.ndim != 2 or raw.shape[1] != 10 or raw.shape[0] < 100:
+        raise SystemExit(f"{path}: expected 10 columns of a transient, got {raw.shape}")
+    time = raw[:, 0]
+    return time, raw[:, 1], raw[:, 3], raw[:, 5], raw[:, 7], raw[:, 9]
+
+
+def rising(time, signal, level):
+    above = signal > level
+    index = np.nonzero(~above[:-1] & above[1:])[0]
+    fraction = (level - signal[index]) / (signal[index + 1] - signal[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def samples(time, vd, clk, code, done):
+    """Input at each sampling edge and the code that the logic gives for it
+    LATENCY edges later, read mid-cycle, with the cal_done flag."""
+    edges = rising(time, clk, 0.5 * np.max(clk))
+    if edges.size < LATENCY + 3:
+        raise SystemExit("clock has too few edges")
+    period = np.median(np.diff(edges))
+    read = edges[LATENCY:] + period / 2
+    keep = read < time[-1]
+    read = read[keep]
+    count = read.size
+    sampled = np.interp(edges[:count], time, vd)
+    values = np.interp(read, time, code)
+    if np.any(np.abs(values - np.round(values)) > 0.05):
+        raise SystemExit("code bus not settled at a read instant")
+    valid = np.interp(read, time, done) > 0.5
+    return edges, period, sampled, np.round(values).astype(int), valid
+
+
+def ramp_figures(args, time, vd, clk, code, done):
+    _, _, sampled, values, valid = samples(time, vd, clk, code, done)
+    if np.count_nonzero(valid) < 256:
+        raise SystemExit(f"only {np.count_nonzero(valid)} valid codes after cal_done")
+    sampled, values = sampled[valid], values[valid]
+    ideal = checks.ideal_codes(sampled)
+    ramp = np.abs(sampled) <= 0.4
+    print(f"code_errors = {checks.code_errors(values, ideal, 1)}")
+    if args.kind == "ramp":
+        print(f"missing_codes = {len(checks.missing_codes(values))}")
+        print(f"monotonic_errors = {checks.monotonic_errors(values[ramp])}")
+        print(f"sparkles = {len(checks.sparkles(values))}")
+        print(f"overdrive_low_code = {int(np.max(values[sampled < -0.4]))}")
+        print(f"overdrive_high_code = {int(np.min(values[sampled > 0.4]))}")
+    if args.codes:
+        np.savetxt(args.codes, np.column_stack([sampled, values, ideal]),
+                   fmt=["%.6f", "%d", "%d"], header="vd code ideal")
+
+
+def carry_figures(args, time, vd, clk, code, done):
+    _, _, sampled, values, valid = samples(time, vd, clk, code, done)
+    if np.count_nonzero(valid) < 32:
+        raise SystemExit(f"only {np.count_nonzero(valid)} valid codes after cal_done")
+    sampled, values = sampled[valid], values[valid]
+    expected = checks.ideal_codes(sampled)
+    if set(expected) != {31, 32}:
+        raise SystemExit(f"carry input reaches codes {sorted(set(expected))}, not 31 and 32")
+    print(f"code_errors = {checks.code_errors(values, expected, 0)}")
+
+
+def calibrate_figures(args, time, vd, clk, code, done, trim):
+    edges = rising(time, clk, 0.5 * np.max(clk))
+    release = rising(time, args.reset_volts(time), 0.5)
+    finish = rising(time, done, 0.5)
+    if release.size != 1 or finish.size != 1:
+        raise SystemExit("reset release or cal_done not seen exactly once")
+    first = edges[edges > release[0]][0]
+    period = np.median(np.diff(edges))
+    print(f"cycles = {int(round((finish[0] - first) / period))}")
+    print(f"trim_code = {int(round(np.interp(finish[0] + period, time, trim)))}")
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("kind", choices=["ramp", "ramp150", "carry", "calibrate"])
+    parser.add_argument("--trst", type=float, default=52e-9)
+    parser.add_argument("--codes", help="also write sampled input and codes here")
+    args = parser.parse_args()
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    time, vd, clk, code, done, trim = load(folder)
+    if args.kind == "calibrate":
+        args.reset_volts = lambda t: (t > args.trst).astype(float)
+        calibrate_figures(args, time, vd, clk, code, done, trim)
+    elif args.kind == "carry":
+        carry_figures(args, time, vd, clk, code, done)
+    else:
+        ramp_figures(args, time, vd, clk, code, done)
+
+
+if __name__ == "__main__":
+    main()

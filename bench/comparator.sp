@@ -1,0 +1,186 @@
+* comparator.sp
+* =============================================================================
+* comparator.sp     Comparator decision delay, polarity and hold
+* =============================================================================
+
+* =============================================================================
+* Supplies, bias and clock
+* =============================================================================
+
+Vss   vss  0 0
+Vdda  vdda 0 {vdd}
+Vddd  vddd 0 {vddd}
+
+* bias diode of the comparator tails
+Ibias vdda nbias 10u
+XMB nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* 100 MHz, first rising edge at 1 ns
+Vclk  clk_src vss pulse(0 {vddd} 1n 100p 100p 4.9n 10n)
+Xclk  vddd vss clk_src clk clock_buffer
+cw_clk clk vss 100f
+
+* =============================================================================
+* Devices under test
+* =============================================================================
+
+* Pair a gets +1.4 mV or -1.4 mV, pair b sits at zero. The input changes
+* halfway through each reset phase in the order + + - - + - + -.
+Vcm  cm  vss 1.35
+Vdif dif cm  pwl(0 0.7m 18.5n 0.7m 18.6n -0.7m 38.5n -0.7m 38.6n 0.7m
++                48.5n 0.7m 48.6n -0.7m 58.5n -0.7m 58.6n 0.7m 68.5n 0.7m 68.6n -0.7m)
+Einv dif_n cm dif cm -1
+
+R1 dif   equal_ap 2.5k
+R2 dif_n equal_an 2.5k
+R3 cm    equal_bp 2.5k
+R4 cm    equal_bn 2.5k
+Xequal vdda vddd vss equal_ap equal_an equal_bp equal_bn clk nbias out_equal outb_equal comp_equal
+Xbuf_equal vddd vss out_equal buf_equal digital_buffer
+cw_equal buf_equal vss 50f
+
+R5 dif   weighted_ap 2.5k
+R6 dif_n weighted_an 2.5k
+R7 cm    weighted_bp 2.5k
+R8 cm    weighted_bn 2.5k
+Xweighted vdda vddd vss weighted_ap weighted_an weighted_bp weighted_bn clk nbias out_weighted outb_weighted comp_weighted
+Xbuf_weighted vddd vss out_weighted buf_weighted digital_buffer
+cw_weighted buf_weighted vss 50f
+
+* =============================================================================
+* Clock load
+* =============================================================================
+
+* thirteen more comparators on the clock line, held at +10 mV
+Vload load cm 10m
+Xload1  vdda vddd vss load cm load cm clk nbias load1  loadb1   comp_equal
+Xload2  vdda vddd vss load cm load cm clk nbias load2  loadb2   comp_equal
+Xload3  vdda vddd vss load cm load cm clk nbias load3  loadb3   comp_equal
+Xload4  vdda vddd vss load cm load cm clk nbias load4  loadb4   comp_equal
+Xload5  vdda vddd vss load cm load cm clk nbias load5  loadb5   comp_equal
+Xload6  vdda vddd vss load cm load cm clk nbias load6  loadb6   comp_equal
+Xload7  vdda vddd vss load cm load cm clk nbias load7  loadb7   comp_equal
+Xload8  vdda vddd vss load cm load cm clk nbias load8  loadb8   comp_weighted
+Xload9  vdda vddd vss load cm load cm clk nbias load9  loadb9   comp_weighted
+Xload10 vdda vddd vss load cm load cm clk nbias load10 loadb10 comp_weighted
+Xload11 vdda vddd vss load cm load cm clk nbias load11 loadb11 comp_weighted
+Xload12 vdda vddd vss load cm load cm clk nbias load12 loadb12 comp_weighted
+Xload13 vdda vddd vss load cm load cm clk nbias load13 loadb13 comp_weighted
+
+* =============================================================================
+* Analysis
+* =============================================================================
+
+.control
+tran 10p 81n
+let vdd_d = v(vddd)[0]
+let half  = vdd_d / 2
+let low   = 0.1 * vdd_d
+let high  = 0.9 * vdd_d
+
+* A crossing is the first sample past a level after a start time, refined
+* by linear interpolation. meas is avoided so that only figures are printed.
+let index = vector(length(time))
+
+* clock edges at the comparator pins
+let sample = v(clk)
+let later = time gt 20.5n
+let i = vecmin(index + 1e9 * (1 - later * (sample gt low)))
+let t_low = time[i - 1] + (time[i] - time[i - 1]) * (low - sample[i - 1]) / (sample[i] - sample[i - 1])
+let i = vecmin(index + 1e9 * (1 - later * (sample gt high)))
+let t_high = time[i - 1] + (time[i] - time[i - 1]) * (high - sample[i - 1]) / (sample[i] - sample[i - 1])
+let clk_rise_ps = (t_high - t_low) * 1e12
+let later = time gt 25.5n
+let i = vecmin(index + 1e9 * (1 - later * (sample lt high)))
+let t_high = time[i - 1] + (time[i] - time[i - 1]) * (high - sample[i - 1]) / (sample[i] - sample[i - 1])
+let i = vecmin(index + 1e9 * (1 - later * (sample lt low)))
+let t_low = time[i - 1] + (time[i] - time[i - 1]) * (low - sample[i - 1]) / (sample[i] - sample[i - 1])
+let clk_fall_ps = (t_low - t_high) * 1e12
+
+* digital buffer edges into 50 fF, cycle 2 falls and cycle 4 rises
+let sample = v(buf_equal)
+let later = time gt 20.5n
+let i = vecmin(index + 1e9 * (1 - later * (sample lt high)))
+let t_high = time[i - 1] + (time[i] - time[i - 1]) * (high - sample[i - 1]) / (sample[i] - sample[i - 1])
+let i = vecmin(index + 1e9 * (1 - later * (sample lt low)))
+let t_low = time[i - 1] + (time[i] - time[i - 1]) * (low - sample[i - 1]) / (sample[i] - sample[i - 1])
+let buffer_fall_ps = (t_low - t_high) * 1e12
+let later = time gt 40.5n
+let i = vecmin(index + 1e9 * (1 - later * (sample gt low)))
+let t_low = time[i - 1] + (time[i] - time[i - 1]) * (low - sample[i - 1]) / (sample[i] - sample[i - 1])
+let i = vecmin(index + 1e9 * (1 - later * (sample gt high)))
+let t_high = time[i - 1] + (time[i] - time[i - 1]) * (high - sample[i - 1]) / (sample[i] - sample[i - 1])
+let buffer_rise_ps = (t_high - t_low) * 1e12
+
+* decisions + + - - + - + - on cycles 0 to 7
+let expect = 0 * vector(8)
+let expect[0] = 1
+let expect[1] = 1
+let expect[4] = 1
+let expect[6] = 1
+
+let delay_ns     = 0
+let min_delay_ns = 100
+let correct      = 1
+let hold_ok      = 1
+let clock = v(clk)
+foreach dut equal weighted
+  let level = v(out_$dut)
+  let buffered = v(buf_$dut)
+  let k = 1
+  while k < 8
+    let later = time gt (k * 10n + 0.5n)
+    let i = vecmin(index + 1e9 * (1 - later * (clock gt half)))
+    let t_clk = time[i - 1] + (time[i] - time[i - 1]) * (half - clock[i - 1]) / (clock[i] - clock[i - 1])
+
+    * decision 3 ns after the edge
+    let window = (time ge (t_clk + 3n)) * (time le (t_clk + 4n))
+    let v_min = vecmin(level + 10 * (1 - window))
+    let v_max = vecmax(level - 10 * (1 - window))
+    if expect[k] = 1
+      if v_min < half
+        let correct = 0
+      end
+    else
+      if v_max > half
+        let correct = 0
+      end
+    end
+
+    * held at the rail through reset and 100 ps past the next edge
+    let window = (time ge (t_clk + 3n)) * (time le (t_clk + 10.1n))
+    let v_min = vecmin(level + 10 * (1 - window))
+    let v_max = vecmax(level - 10 * (1 - window))
+    if expect[k] = 1
+      if v_min < high
+        let hold_ok = 0
+      end
+    else
+      if v_max > low
+        let hold_ok = 0
+      end
+    end
+
+    * delay at the comparator, shortest delay at the logic input
+    if expect[k] ne expect[k - 1]
+      let later = time gt t_clk
+      let i = vecmin(index + 1e9 * (1 - later * ((level gt half) eq expect[k])))
+      let t_out = time[i - 1] + (time[i] - time[i - 1]) * (half - level[i - 1]) / (level[i] - level[i - 1])
+      let delay = (t_out - t_clk) * 1e9
+      if delay > delay_ns
+        let delay_ns = delay
+      end
+      let i = vecmin(index + 1e9 * (1 - later * ((buffered gt half) eq expect[k])))
+      let t_out = time[i - 1] + (time[i] - time[i - 1]) * (half - buffered[i - 1]) / (buffered[i] - buffered[i - 1])
+      let delay = (t_out - t_clk) * 1e9
+      if delay < min_delay_ns
+        let min_delay_ns = delay
+      end
+    end
+    let k = k + 1
+  end
+end
+print delay_ns min_delay_ns correct hold_ok clk_rise_ps clk_fall_ps buffer_rise_ps buffer_fall_ps
+.endc
+
+.end

@@ -1,0 +1,86 @@
+* comp_equal.spice
+* =============================================================================
+* comp_equal.spice     Equal-weight preamplifier, StrongARM and SR latch
+* =============================================================================
+
+.subckt comp_equal vdda vddd vss ap an bp bn clk nbias out outb
+
+* =============================================================================
+* Preamplifier
+* =============================================================================
+
+* loads
+* 7.6 kohm: gain 3.9 for one input on both pairs, output common mode 1.56 V
+XRP vdda on vss sky130_fd_pr__res_high_po w=1 l=22
+XRN vdda op vss sky130_fd_pr__res_high_po w=1 l=22
+
+* pair a
+* gm/ID 17.8 at L 0.25, 3.8 uA/um. WL of 1 um2 gives 6 mV of pair offset
+* and about 10 fF per gate, which every folder output sees eight times.
+XMA1 on ap sa vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMA2 op an sa vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* three 2 um units of the bias diode, 30 uA, gm/ID 9.3, Vdsat 0.18 V
+XTA  sa nbias vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+
+* pair b
+XMB1 on bp sb vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMB2 op bn sb vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XTB  sb nbias vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+
+* wire to the latch
+cw_op op vss 2f
+cw_on on vss 2f
+
+* =============================================================================
+* StrongARM latch
+* =============================================================================
+
+* clock switch
+XS0  st clk vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* input pair, 4.9 mV of pair offset, 1.3 mV at the preamplifier input
+XS1  dp op st vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XS2  dn on st vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+
+* The nmos cross pair moves the threshold by 0.17 mV per mV of its own
+* mismatch, nearly as much as the input pair, so it is sized for offset too.
+XS3  lp ln dp vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XS4  ln lp dn vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* pmos cross pair, no measurable offset weight
+XS5  lp ln vddd vddd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XS6  ln lp vddd vddd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* reset
+XS7  lp clk vddd vddd sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XS8  ln clk vddd vddd sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XS9  dp clk vddd vddd sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XS10 dn clk vddd vddd sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
+
+* =============================================================================
+* SR latch
+* =============================================================================
+
+* Buffer lp and ln before the NAND pair. A NAND input's gate capacitance
+* depends on the latch state, and on lp and ln directly it repeated the
+* previous decision against a 0.1 LSB input.
+XI1 lpi lp  vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XI2 lpi lp  vddd vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XI3 lni ln  vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XI4 lni ln  vddd vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XI5 lpb lpi vss  vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XI6 lpb lpi vddd vddd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XI7 lnb lni vss  vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XI8 lnb lni vddd vddd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+
+* NAND pair
+XL1 out  lpb  vddd vddd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XL2 out  outb vddd vddd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XL3 out  lpb  xp   vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XL4 xp   outb vss  vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XL5 outb lnb  vddd vddd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XL6 outb out  vddd vddd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XL7 outb lnb  xn   vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XL8 xn   out  vss  vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+.ends comp_equal

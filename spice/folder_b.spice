@@ -1,0 +1,91 @@
+* =============================================================================
+* folder_b.spice     Folding amplifier B, eight pairs and balance pair
+* =============================================================================
+* Eight alternating pairs on P4 to P60 leave no net current when saturated, so
+* a ninth pair adds the missing half-scale current. A replica array quad,
+* held at its positive limit, drives its gates (balp, baln), so its bias matches
+* a saturated folding pair's and B carries no offset from it. It also gives B the same load current, common mode and output
+* capacitance as A. B then sits at its negative peak beyond either end.
+
+.subckt folder_b vdda vss p4p p4n p12p p12n p20p p20n p28p p28n p36p p36n p44p p44n
++ p52p p52n p60p p60n balp baln nbias outp outn
+
+* loads
+* same 3 kohm as folder A
+XRL1 vdda outp vss sky130_fd_pr__res_high_po w=1 l=8
+XRL2 vdda outn vss sky130_fd_pr__res_high_po w=1 l=8
+
+* folding pairs
+* W 16 L 0.5 lvt at 20 uA a side, gm/ID 19. Each side has its own 20 uA tail
+* (two 4 um units of the bias diode) and 1.75 kohm (w=1 l=4.2) joins the
+* sources, so a pair is linear to about 2 LSB and fully switched near 4 LSB
+* from its crossing, well inside the 8 LSB to its neighbours. The resistor
+* sets part of that range, so it moves less over corners than gm/ID alone.
+
+* pair on P4, sign +
+XM4a outn p4p s4a vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XM4b outp p4n s4b vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XR4 s4a s4b vss sky130_fd_pr__res_high_po w=1 l=4.2
+XT4a s4a nbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XT4b s4b nbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* pair on P12, sign -
+XM12a outp p12p s12a vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XM12b outn p12n s12b vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XR12 s12a s12b vss sky130_fd_pr__res_high_po w=1 l=4.2
+XT12a s12a nbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XT12b s12b nbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* pair on P20, sign +
+XM20a outn p20p s20a vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XM20b outp p20n s20b vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XR20 s20a s20b vss sky130_fd_pr__res_high_po w=1 l=4.2
+XT20a s20a nbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XT20b s20b nbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* pair on P28, sign -
+XM28a outp p28p s28a vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XM28b outn p28n s28b vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XR28 s28a s28b vss sky130_fd_pr__res_high_po w=1 l=4.2
+XT28a s28a nbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XT28b s28b nbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* pair on P36, sign +
+XM36a outn p36p s36a vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XM36b outp p36n s36b vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XR36 s36a s36b vss sky130_fd_pr__res_high_po w=1 l=4.2
+XT36a s36a nbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XT36b s36b nbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* pair on P44, sign -
+XM44a outp p44p s44a vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XM44b outn p44n s44b vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XR44 s44a s44b vss sky130_fd_pr__res_high_po w=1 l=4.2
+XT44a s44a nbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XT44b s44b nbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* pair on P52, sign +
+XM52a outn p52p s52a vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XM52b outp p52n s52b vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XR52 s52a s52b vss sky130_fd_pr__res_high_po w=1 l=4.2
+XT52a s52a nbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XT52b s52b nbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* pair on P60, sign -
+XM60a outp p60p s60a vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XM60b outn p60n s60b vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XR60 s60a s60b vss sky130_fd_pr__res_high_po w=1 l=4.2
+XT60a s60a nbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XT60b s60b nbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* balance pair, held at its negative limit
+XMbala outn baln sbala vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMbalb outp balp sbalb vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XRbal sbala sbalb vss sky130_fd_pr__res_high_po w=1 l=4.2
+XTbala sbala nbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XTbalb sbalb nbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* wire loads
+cw_outp outp vss 15f
+cw_outn outn vss 15f
+.ends folder_b

@@ -1,0 +1,27 @@
+* =============================================================================
+* input_mux.spice     Input and calibration transmission gates
+* =============================================================================
+* Sized at 1.7 V and -40 C, where near 0.95 V neither device has much
+* overdrive. Low-Vt devices on both sides for that reason.
+
+.subckt input_mux vdda vddd vss vinp vinn t33 t31 cal_en inp inn
+
+* select inverter
+XIP cal_enb cal_en vddd vddd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XIN cal_enb cal_en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* signal gates, on while cal_en is low
+* W 40 and 80: at most about 100 ohm at tt and 210 ohm at ss_cold over
+* 0.85 to 1.25 V, in series with the 25 ohm source
+XSPn inp cal_enb vinp vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XSPp inp cal_en vinp vdda sky130_fd_pr__pfet_01v8_lvt w=80 l=0.35 ad=23.2 as=23.2 pd=160.58 ps=160.58
+XSNn inn cal_enb vinn vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XSNp inn cal_en vinn vdda sky130_fd_pr__pfet_01v8_lvt w=80 l=0.35 ad=23.2 as=23.2 pd=160.58 ps=160.58
+
+* calibration gates to T33 and T31
+* smaller, because the ladder tap resistance dominates
+XCPn inp cal_en t33 vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XCPp inp cal_enb t33 vdda sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XCNn inn cal_en t31 vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XCNp inn cal_enb t31 vdda sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
+.ends input_mux

@@ -1,0 +1,159 @@
+* =============================================================================
+* spanfold_core.spice     Converter core, front end to comparator outputs
+* =============================================================================
+* Every digital signal crossing the core's edge passes a transistor buffer, so
+* the logic's bridges never drive or load an analog block directly.
+
+.subckt spanfold_core vdda vddd vss vinp vinn reft refb ibf ibp ibt clk cal_en
++ trim3 trim2 trim1 trim0 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0
++ coarse6 coarse5 coarse4 coarse3 coarse2 coarse1 coarse0
++ params: small_units=1.83
+
+* ---------------------------------------------------------------------------
+* Bias, trim and input selection
+* ---------------------------------------------------------------------------
+Xbias vdda vss ibf ibp itrim nbias_pre nbias_a nbias_b nbias_cmp bias
+Xtrim vdda vddd vss ibt trim3_i trim2_i trim1_i trim0_i itrim trim_dac
+Xmux vdda vddd vss vinp vinn t33 t31 cal_en_i inp inn input_mux
+
+* ---------------------------------------------------------------------------
+* Ladder and preamplifier array
+* ---------------------------------------------------------------------------
+Xladder reft refb vss t4 t8 t12 t16 t20 t24 t28 t31 t32 t33 t36 t40 t44 t48 t52
++ t56 t60 ladder
+
+Xp0 vdda vss inp inn refb reft nbias_pre p0p p0n preamp
+Xp4 vdda vss inp inn t4 t60 nbias_pre p4p p4n preamp
+Xp8 vdda vss inp inn t8 t56 nbias_pre p8p p8n preamp
+Xp12 vdda vss inp inn t12 t52 nbias_pre p12p p12n preamp
+Xp16 vdda vss inp inn t16 t48 nbias_pre p16p p16n preamp
+Xp20 vdda vss inp inn t20 t44 nbias_pre p20p p20n preamp
+Xp24 vdda vss inp inn t24 t40 nbias_pre p24p p24n preamp
+Xp28 vdda vss inp inn t28 t36 nbias_pre p28p p28n preamp
+Xp32 vdda vss inp inn t32 t32 nbias_pre p32p p32n preamp
+Xp36 vdda vss inp inn t36 t28 nbias_pre p36p p36n preamp
+Xp40 vdda vss inp inn t40 t24 nbias_pre p40p p40n preamp
+Xp44 vdda vss inp inn t44 t20 nbias_pre p44p p44n preamp
+Xp48 vdda vss inp inn t48 t16 nbias_pre p48p p48n preamp
+Xp52 vdda vss inp inn t52 t12 nbias_pre p52p p52n preamp
+Xp56 vdda vss inp inn t56 t8 nbias_pre p56p p56n preamp
+Xp60 vdda vss inp inn t60 t4 nbias_pre p60p p60n preamp
+Xp64 vdda vss inp inn reft refb nbias_pre p64p p64n preamp
+* replica quad, held at its positive limit, for folder B's balance pair
+Xpbal vdda vss reft refb refb reft nbias_pre balp baln preamp
+
+* input and array output wiring
+* inp and inn run past all 17 quads, about 400 um each
+cw_inp inp vss 60f
+cw_inn inn vss 60f
+cw_p0p p0p vss 10f
+cw_p0n p0n vss 10f
+cw_p4p p4p vss 10f
+cw_p4n p4n vss 10f
+cw_p8p p8p vss 10f
+cw_p8n p8n vss 10f
+cw_p12p p12p vss 10f
+cw_p12n p12n vss 10f
+cw_p16p p16p vss 10f
+cw_p16n p16n vss 10f
+cw_p20p p20p vss 10f
+cw_p20n p20n vss 10f
+cw_p24p p24p vss 10f
+cw_p24n p24n vss 10f
+cw_p28p p28p vss 10f
+cw_p28n p28n vss 10f
+cw_p32p p32p vss 10f
+cw_p32n p32n vss 10f
+cw_p36p p36p vss 10f
+cw_p36n p36n vss 10f
+cw_p40p p40p vss 10f
+cw_p40n p40n vss 10f
+cw_p44p p44p vss 10f
+cw_p44n p44n vss 10f
+cw_p48p p48p vss 10f
+cw_p48n p48n vss 10f
+cw_p52p p52p vss 10f
+cw_p52n p52n vss 10f
+cw_p56p p56p vss 10f
+cw_p56n p56n vss 10f
+cw_p60p p60p vss 10f
+cw_p60n p60n vss 10f
+cw_p64p p64p vss 10f
+cw_p64n p64n vss 10f
+
+* ---------------------------------------------------------------------------
+* Folders
+* ---------------------------------------------------------------------------
+Xfa vdda vss p0p p0n p8p p8n p16p p16n p24p p24n p32p p32n p40p p40n p48p p48n p56p p56n p64p p64n nbias_a ap an folder_a
+Xfb vdda vss p4p p4n p12p p12n p20p p20n p28p p28n p36p p36n p44p p44n p52p p52n p60p p60n balp baln nbias_b bp bn folder_b
+
+* A and B each run to eight comparator pairs
+cw_ap ap vss 30f
+cw_an an vss 30f
+cw_bp bp vss 30f
+cw_bn bn vss 30f
+
+* ---------------------------------------------------------------------------
+* Fine comparators
+* ---------------------------------------------------------------------------
+* n = 0 to 7 at n x 22.5 degrees; A ~ sin, B ~ -cos of the phase
+Xf0 vdda vddd vss ap an ap an clk_i nbias_cmp f0 f0b comp_equal
+Xf1 vdda vddd vss ap an bp bn clk_i nbias_cmp f1 f1b comp_weighted small_units={small_units}
+Xf2 vdda vddd vss ap an bp bn clk_i nbias_cmp f2 f2b comp_equal
+Xf3 vdda vddd vss bp bn ap an clk_i nbias_cmp f3 f3b comp_weighted small_units={small_units}
+Xf4 vdda vddd vss bp bn bp bn clk_i nbias_cmp f4 f4b comp_equal
+Xf5 vdda vddd vss bp bn an ap clk_i nbias_cmp f5 f5b comp_weighted small_units={small_units}
+Xf6 vdda vddd vss bp bn an ap clk_i nbias_cmp f6 f6b comp_equal
+Xf7 vdda vddd vss an ap bp bn clk_i nbias_cmp f7 f7b comp_weighted small_units={small_units}
+
+* ---------------------------------------------------------------------------
+* Coarse comparators and array dummies
+* ---------------------------------------------------------------------------
+* coarse i decides at k = 8i from both pairs on P(8i)
+Xc1 vdda vddd vss p8p p8n p8p p8n clk_i nbias_cmp c1 c1b comp_equal
+Xc2 vdda vddd vss p16p p16n p16p p16n clk_i nbias_cmp c2 c2b comp_equal
+Xc3 vdda vddd vss p24p p24n p24p p24n clk_i nbias_cmp c3 c3b comp_equal
+Xc4 vdda vddd vss p32p p32n p32p p32n clk_i nbias_cmp c4 c4b comp_equal
+Xc5 vdda vddd vss p40p p40n p40p p40n clk_i nbias_cmp c5 c5b comp_equal
+Xc6 vdda vddd vss p48p p48n p48p p48n clk_i nbias_cmp c6 c6b comp_equal
+Xc7 vdda vddd vss p56p p56n p56p p56n clk_i nbias_cmp c7 c7b comp_equal
+* outputs with no coarse comparator carry the same input load
+Xd0 vdda vss p0p p0n nbias_cmp comp_dummy
+Xd4 vdda vss p4p p4n nbias_cmp comp_dummy
+Xd12 vdda vss p12p p12n nbias_cmp comp_dummy
+Xd20 vdda vss p20p p20n nbias_cmp comp_dummy
+Xd28 vdda vss p28p p28n nbias_cmp comp_dummy
+Xd36 vdda vss p36p p36n nbias_cmp comp_dummy
+Xd44 vdda vss p44p p44n nbias_cmp comp_dummy
+Xd52 vdda vss p52p p52n nbias_cmp comp_dummy
+Xd60 vdda vss p60p p60n nbias_cmp comp_dummy
+Xd64 vdda vss p64p p64n nbias_cmp comp_dummy
+
+* ---------------------------------------------------------------------------
+* Clock and digital buffers
+* ---------------------------------------------------------------------------
+Xclk vddd vss clk clk_i clock_buffer
+Xbcal vddd vss cal_en cal_en_i digital_buffer
+Xbt0 vddd vss trim0 trim0_i digital_buffer
+Xbt1 vddd vss trim1 trim1_i digital_buffer
+Xbt2 vddd vss trim2 trim2_i digital_buffer
+Xbt3 vddd vss trim3 trim3_i digital_buffer
+Xbf0 vddd vss f0 fine0 digital_buffer
+Xbf1 vddd vss f1 fine1 digital_buffer
+Xbf2 vddd vss f2 fine2 digital_buffer
+Xbf3 vddd vss f3 fine3 digital_buffer
+Xbf4 vddd vss f4 fine4 digital_buffer
+Xbf5 vddd vss f5 fine5 digital_buffer
+Xbf6 vddd vss f6 fine6 digital_buffer
+Xbf7 vddd vss f7 fine7 digital_buffer
+Xbc1 vddd vss c1 coarse0 digital_buffer
+Xbc2 vddd vss c2 coarse1 digital_buffer
+Xbc3 vddd vss c3 coarse2 digital_buffer
+Xbc4 vddd vss c4 coarse3 digital_buffer
+Xbc5 vddd vss c5 coarse4 digital_buffer
+Xbc6 vddd vss c6 coarse5 digital_buffer
+Xbc7 vddd vss c7 coarse6 digital_buffer
+
+* clock spine to 15 comparators
+cw_clk clk_i vss 100f
+.ends spanfold_core

@@ -1,0 +1,89 @@
+Spanfold digital block d_cosim smoke test
+* =============================================================================
+* cosim_smoke.sp     Digital block loaded into ngspice through d_cosim
+* =============================================================================
+
+* Runs from the repository root, where the library path below resolves.
+
+* =============================================================================
+* Clock and reset
+* =============================================================================
+
+aclk 0 clk clk_osc
+.model clk_osc d_osc cntl_array=[-1 1] freq_array=[100Meg 100Meg]
++ duty_cycle=0.5 rise_delay=10p fall_delay=10p
+
+* Verilator starts every register at zero and sees no falling edge on a
+* reset that is low from time zero, so rst_n is held low for three rising
+* clk edges to let the reset branch run on a clock edge.
+ahigh high pull_high
+.model pull_high d_pullup
+areset1 high   clk NULL NULL reset1 NULL reset_ff
+areset2 reset1 clk NULL NULL reset2 NULL reset_ff
+areset3 reset2 clk NULL NULL rst_n  NULL reset_ff
+.model reset_ff d_dff clk_delay=100p set_delay=100p reset_delay=100p
++ ic=0 rise_delay=100p fall_delay=100p
+
+* =============================================================================
+* Comparator pattern for code 42 (fold 5, position 2)
+* =============================================================================
+
+afine7   fine7   pull_high
+afine6   fine6   pull_high
+afine5   fine5   pull_high
+afine4   fine4   pull_high
+afine3   fine3   pull_high
+afine2   fine2   pull_low
+afine1   fine1   pull_low
+afine0   fine0   pull_low
+acoarse6 coarse6 pull_low
+acoarse5 coarse5 pull_low
+acoarse4 coarse4 pull_high
+acoarse3 coarse3 pull_high
+acoarse2 coarse2 pull_high
+acoarse1 coarse1 pull_high
+acoarse0 coarse0 pull_high
+.model pull_low d_pulldown
+
+* =============================================================================
+* Digital block
+* =============================================================================
+
+adut [clk rst_n fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0
++     coarse6 coarse5 coarse4 coarse3 coarse2 coarse1 coarse0]
++    [cal_done cal_en trim3 trim2 trim1 trim0
++     code5 code4 code3 code2 code1 code0] cosim_model
+.model cosim_model d_cosim simulation="build/cosim/spanfold_cosim.so" delay=100p
+
+* =============================================================================
+* Readout
+* =============================================================================
+
+abridge [clk rst_n cal_done cal_en trim3 trim2 trim1 trim0
++        code5 code4 code3 code2 code1 code0]
++       [clk_a rst_n_a cal_done_a cal_en_a trim3_a trim2_a trim1_a trim0_a
++        code5_a code4_a code3_a code2_a code1_a code0_a] to_analog
+.model to_analog dac_bridge out_low=0 out_high=1 out_undef=0.5
++ t_rise=10p t_fall=10p
+
+btrim trim_a 0 v = 8*v(trim3_a) + 4*v(trim2_a) + 2*v(trim1_a) + v(trim0_a)
+bcode code_a 0 v = 32*v(code5_a) + 16*v(code4_a) + 8*v(code3_a)
++                + 4*v(code2_a) + 2*v(code1_a) + v(code0_a)
+
+.control
+set num_threads=1
+tran 50p 700n
+meas tran t_release  when v(rst_n_a)=0.5 rise=1
+meas tran t_first    when v(clk_a)=0.5 rise=1 td=$&t_release
+meas tran t_cal_off  when v(cal_en_a)=0.5 fall=1
+meas tran t_cal_done when v(cal_done_a)=0.5 rise=1
+meas tran code       find v(code_a) at=690n
+meas tran trim       find v(trim_a) at=690n
+let done_cycles = (t_cal_done - t_first) / 10n
+let flush_cycles = (t_cal_done - t_cal_off) / 10n
+echo "smoke: cal_done after $&done_cycles cycles"
+echo "smoke: cal_en low $&flush_cycles cycles before cal_done"
+echo "smoke: code $&code trim $&trim"
+.endc
+
+.end

@@ -49,11 +49,16 @@ def samples(time, vd, clk, code, done):
     return edges, period, sampled, np.round(values).astype(int), valid
 
 
-def ramp_figures(args, time, vd, clk, code, done):
+def valid_samples(minimum, time, vd, clk, code, done):
+    """Sampled inputs and codes from cal_done on, at least `minimum` of them."""
     _, _, sampled, values, valid = samples(time, vd, clk, code, done)
-    if np.count_nonzero(valid) < 256:
+    if np.count_nonzero(valid) < minimum:
         raise SystemExit(f"only {np.count_nonzero(valid)} valid codes after cal_done")
-    sampled, values = sampled[valid], values[valid]
+    return sampled[valid], values[valid]
+
+
+def ramp_figures(args, time, vd, clk, code, done):
+    sampled, values = valid_samples(256, time, vd, clk, code, done)
     ideal = checks.ideal_codes(sampled)
     ramp = np.abs(sampled) <= 0.4
     print(f"code_errors = {checks.code_errors(values, ideal, 1)}")
@@ -69,23 +74,20 @@ def ramp_figures(args, time, vd, clk, code, done):
 
 
 def carry_figures(args, time, vd, clk, code, done):
-    _, _, sampled, values, valid = samples(time, vd, clk, code, done)
-    if np.count_nonzero(valid) < 32:
-        raise SystemExit(f"only {np.count_nonzero(valid)} valid codes after cal_done")
-    sampled, values = sampled[valid], values[valid]
+    sampled, values = valid_samples(32, time, vd, clk, code, done)
     expected = checks.ideal_codes(sampled)
     if set(expected) != {31, 32}:
         raise SystemExit(f"carry input reaches codes {sorted(set(expected))}, not 31 and 32")
     print(f"code_errors = {checks.code_errors(values, expected, 0)}")
 
 
-def calibrate_figures(args, time, vd, clk, code, done, trim):
+def calibrate_figures(args, time, clk, done, trim):
+    """Clock periods from the first edge after reset release to cal_done."""
     edges = rising(time, clk, 0.5 * np.max(clk))
-    release = rising(time, args.reset_volts(time), 0.5)
     finish = rising(time, done, 0.5)
-    if release.size != 1 or finish.size != 1:
-        raise SystemExit("reset release or cal_done not seen exactly once")
-    first = edges[edges > release[0]][0]
+    if finish.size != 1:
+        raise SystemExit(f"cal_done rose {finish.size} times, once expected")
+    first = edges[edges > args.trst][0]
     period = np.median(np.diff(edges))
     print(f"cycles = {int(round((finish[0] - first) / period))}")
     print(f"trim_code = {int(round(np.interp(finish[0] + period, time, trim)))}")
@@ -100,8 +102,7 @@ def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     time, vd, clk, code, done, trim = load(folder)
     if args.kind == "calibrate":
-        args.reset_volts = lambda t: (t > args.trst).astype(float)
-        calibrate_figures(args, time, vd, clk, code, done, trim)
+        calibrate_figures(args, time, clk, done, trim)
     elif args.kind == "carry":
         carry_figures(args, time, vd, clk, code, done)
     else:

@@ -1,3 +1,8 @@
+..
+   =============================================================================
+   blocks.rst     Input mux, front-end stage and trim DAC figures
+   =============================================================================
+
 Input multiplexer, front-end stages and trim DAC
 ================================================
 
@@ -18,10 +23,10 @@ comparator weighs A and B, and its output drives the StrongARM latch.
 Comparator 0 takes A on both pairs.
 
 trim_dac sets the tail current of folder B. The bias block mirrors 96 % of
-the 20 uA reference into the folder B bias diode and pulls a 1.6 uA reference
-for the DAC from its ibt node. The DAC mirrors that reference into four binary
-pmos units (0.1, 0.2, 0.4 and 0.8 uA) and steers each one either into the
-folder B diode (itrim) or to vss. Code 1000 is the nominal setting, and the
+the 20 uA reference into the folder B bias diode. The bench sinks a 1.6 uA
+reference (ibt) from the DAC's diode of 16 equal pmos units, and the DAC
+mirrors it into 1, 2, 4 and 8 repeated units (0.1 to 0.8 uA), steering each
+bit either into the folder B diode (itrim) or to vss. Code 1000 is the nominal setting, and the
 intended range is -4 % to +3.5 % of the code-1000 current in steps of 0.5 %.
 
 2. Measurement
@@ -59,7 +64,7 @@ comp            xf0.op - xf0.on                      ap - an
 =============== ==================================== ==============================
 
 bench/trim_dac.sp connects bias and trim_dac as they are wired in the core,
-with ibf (20 uA) and ibp (15 uA) from vdda. The trim bits come from DC
+with ibf (20 uA) and ibp (15 uA) from vdda and ibt (1.6 uA) to ground. The trim bits come from DC
 sources at 0 V or vddd, and a control loop steps all 16 codes. The folder B
 current is read from a replica of the bias diode (nfet_01v8, W 8 um, L 1 um)
 whose gate is on nbias_b and whose drain is forced to the same voltage. The
@@ -77,36 +82,35 @@ corners. All values are from the schematic.
 ================= ====== ========= ========= ========= ===================
 Figure            Unit   tt        ss_cold   ff_hot    Bench
 ================= ====== ========= ========= ========= ===================
-ron_max_ohm       ohm    189       415       141       input_mux.sp
+ron_max_ohm       ohm    94.6      207       70.6      input_mux.sp
 ron_cal_max_ohm   ohm    764       1716      563       input_mux.sp
-pole_array_mhz    MHz    258       223       303       stage_ac.sp
-pole_folder_mhz   MHz    240       214       276       stage_ac.sp
+pole_array_mhz    MHz    257       228       298       stage_ac.sp
+pole_folder_mhz   MHz    243       216       279       stage_ac.sp
 pole_comp_mhz     MHz    2070      1788      2436      stage_ac.sp
 gain_array               3.20      3.92      2.62      stage_ac.sp
-gain_folder              0.711     0.837     0.505     stage_ac.sp
+gain_folder              0.810     0.952     0.606     stage_ac.sp
 gain_comp                3.93      4.80      3.17      stage_ac.sp
-trim_step_pct     %      0.695     0.610     0.799     trim_dac.sp
-trim_min_pct      %      -4.03     -3.23     -4.80     trim_dac.sp
-trim_max_pct      %      6.40      5.92      7.18      trim_dac.sp
-trim_dnl_max      step   4.40      5.41      3.97      trim_dac.sp
-trim_monotonic           0         0         0         trim_dac.sp
+trim_step_pct     %      0.503     0.515     0.494     trim_dac.sp
+trim_min_pct      %      -4.02     -4.12     -3.95     trim_dac.sp
+trim_max_pct      %      3.52      3.61      3.46      trim_dac.sp
+trim_dnl_max      step   0.006     0.006     0.003     trim_dac.sp
+trim_monotonic           1         1         1         trim_dac.sp
 ================= ====== ========= ========= ========= ===================
 
-The signal gates are worst at 1.115 V at tt, 0.935 V at ss_cold and 1.25 V at
-ff_hot. Over the sweep at tt they range from 94 ohm at 0.85 V to 189 ohm.
+The figures were made by running each bench by hand at each corner on the
+netlists of this landing.
 
 4. Limitations
 --------------
 
-The trim DAC does not meet its targets at any corner. The four unit currents
-at tt are 0.32, 0.41, 0.54 and 0.80 uA instead of 0.1, 0.2, 0.4 and 0.8 uA.
-The pmos units are binary in width down to W 0.5 um and run in weak inversion,
-where the narrow devices have a threshold about 110 mV lower than the W 8 um
-reference diode. The reference mirror (nfet, W 0.64 um against the W 8 um ibf
-diode) gives 1.32 uA at tt instead of 1.6 uA. As a result the steps 0011 to
-0100, 0111 to 1000 and 1011 to 1100 are negative at all three corners. At code
-1000 the folder B diode carries 19.8 uA at tt and 19.0 uA at ss_cold, against
-20 uA in folder A.
+The array and folder poles lie near 220 to 300 MHz, well under the 700 MHz
+that the front end is meant to hold at ss_cold. Both stages drive large gate
+loads (W 16 folding pairs and eight comparator pairs on each folder output)
+through resistive loads of 7 and 3 kohm. The coarse comparators take P(8i)
+directly, so the folder's delay of about 0.6 ns is also the coarse-to-fine
+skew, above its 0.4 ns target. Neither is measured in a transient yet.
 
-The signal gates are sized in the netlist for about 60 ohm at tt, which the
-schematic does not reach over any part of the input range.
+The calibration gates see 0.56 to 1.7 kohm, in series with the ladder's tap
+resistance. Whether the input settles inside the three cycles that each trim
+bit allows has not been measured on its own; the calibrate bench gives only
+the cycle count and the trim code.

@@ -111,7 +111,7 @@ and clk low. The pole is the -3 dB frequency of the preamplifier output.
 Weight is the ratio of the low-frequency gains of comp_weighted with only
 pair b and with only pair a driven. The transient bench clocks both cells at
 100 MHz through clock_buffer with thirteen more comparators on clk. It
-applies +1.4 mV or -1.4 mV to pair a (0.1 LSB at 14 mV per LSB) with pair b
+applies +1.4 mV or -1.4 mV to pair a (0.1 LSB at the first folders' 14 mV per LSB, 0.04 LSB at the present 32 mV per LSB) with pair b
 at zero, in the order + + - - + - + -, and loads each output with a
 digital_buffer and 50 fF.
 
@@ -159,9 +159,11 @@ pmos cross pair, reset, clock    below 0.01
 ================================ ======================== =========================
 
 Eight mismatch samples at tt give a standard deviation of 5.6 mV for the
-preamplifier zero crossing and 2.4 mV for the latch offset. With A on both
-pairs (fine comparator 0, 14 mV per LSB), these are 0.40 LSB and 0.17 LSB.
-For a coarse comparator (34 mV per LSB) they are 0.16 LSB and 0.07 LSB.
+preamplifier zero crossing and 2.4 mV for the latch offset. The folder
+outputs slope at 32 mV per LSB at tt (19.7 at ff_hot, folder_dc bench), so
+with A on both pairs (fine comparator 0) these are 0.18 LSB and 0.075 LSB at
+tt. For a coarse comparator (34 mV per LSB at the array outputs) they are
+0.16 LSB and 0.07 LSB.
 
 The latch offset of one sample is measured in one netlist, as follows.
 
@@ -198,12 +200,13 @@ ff_hot       8.95 mV            3.81 mV       -5.14 mV
 6. Limitations
 --------------
 
-On the fine comparators, the offsets are seven to eight times the budget of
-0.06 LSB for the preamplifier and 0.02 LSB for the latch. Meeting that budget on the fine
-comparators would need about 25 um2 of gate per input device. Each folder
-output drives eight input gates, and at that size they would add about
-1.2 pF. At the present size they add about 80 fF, which is already
-comparable to the folder's own output capacitance.
+On the fine comparators, the offsets are about three times the budget of
+0.06 LSB for the preamplifier and four times the 0.02 LSB for the latch at
+tt, and more at ff_hot where the folder slope is lower. Meeting the
+preamplifier budget at tt would need about 9 um2 of gate per input device,
+nine times the present size. Each folder output drives eight input gates,
+which would then add about 0.7 pF, against about 80 fF now, and the folder
+pole is already below its target.
 
 The latch kicks the preamplifier outputs by about 0.4 V at each clock edge.
 The kick recovers within about 1 ns at tt. It also reaches the folder

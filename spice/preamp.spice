@@ -7,8 +7,9 @@
 .subckt preamp vdda vss inp inn tp tn nbias outp outn
 
 * loads
-* 7 kohm (w=1 l=20.3): gm*RL = 3.4 at tt, 42 mV/LSB at the folder gates, so a
-* folding pair is fully switched one fold (8 LSB) from its own crossing
+* 7 kohm (w=1 l=20.3): gm*RL = 3.2 at tt (2.6 at ff_hot, 3.9 at ss_cold),
+* 40 mV/LSB at the folder gates, so a folding pair is fully switched well
+* before its neighbour's crossing 8 LSB away
 XRL1 vdda outp vss sky130_fd_pr__res_high_po w=1 l=20.3
 XRL2 vdda outn vss sky130_fd_pr__res_high_po w=1 l=20.3
 

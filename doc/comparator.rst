@@ -45,7 +45,7 @@ The table below lists the ports of the four cells.
 Cell            Ports                                         Parameter
 =============== ============================================= =====================================
 comp_equal      vdda vddd vss ap an bp bn clk nbias out outb
-comp_weighted   vdda vddd vss ap an bp bn clk nbias out outb  small_units = 1.83 (small tail, units
+comp_weighted   vdda vddd vss ap an bp bn clk nbias out outb  small_units = 1.92 (small tail, units
                                                               of 10 uA, large tail takes the rest
                                                               of 6)
 digital_buffer  vddd vss in out
@@ -75,6 +75,11 @@ XI1 to XI8            nfet_01v8, pfet_01v8      0.42 to 1.68 isolation inverters
 XL1 to XL8            nfet_01v8, pfet_01v8      1 / 0.15     NAND SR latch
 cw_op, cw_on          wire load                 2 fF         preamplifier output to latch
 ===================== ========================= ============ ===================================================
+
+The core uses small_units = 1.92, the value at which the 22.5-degree
+crossings of the whole front end fall on their ideal places at tt
+(doc/weight_sweep.csv). The cell figures in this section were taken at
+1.83, where the cell alone has a gm ratio of 0.413.
 
 The preamplifier pairs and tails of comp_weighted are set by small_units (s)
 as given in the table below. Lengths are those of comp_equal.

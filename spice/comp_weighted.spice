@@ -4,12 +4,15 @@
 * =============================================================================
 
 .subckt comp_weighted vdda vddd vss ap an bp bn clk nbias out outb
-+ params: small_units=1.83
++ params: small_units=1.92
 
 * small_units is the small pair's tail in 2 um units of the bias diode (10 uA
 * each), and the large pair takes the rest of six. 1.83 gives a gm ratio of
-* 0.413 at tt. Tail widths that are not whole units carry a narrow-width
-* error of a few percent, which the simulated weight already includes.
+* 0.413 at tt on the cell alone, the tangent of 22.5 degrees. In the whole
+* front end the 22.5-degree crossings fall on their ideal places at tt with
+* 1.92 (doc/weight_sweep.py), which is the default. Tail widths that are not
+* whole units carry a narrow-width error of a few percent, which the
+* simulated weight already includes.
 
 * =============================================================================
 * Preamplifier

@@ -7,7 +7,7 @@
 .subckt spanfold_core vdda vddd vss vinp vinn reft refb ibf ibp ibt clk cal_en
 + trim3 trim2 trim1 trim0 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0
 + coarse6 coarse5 coarse4 coarse3 coarse2 coarse1 coarse0
-+ params: small_units=1.83
++ params: small_units=1.92
 
 * ---------------------------------------------------------------------------
 * Bias, trim and input selection

@@ -1,0 +1,122 @@
+#!/usr/bin/env python3
+# =============================================================================
+# supply.py     Supply ripple referred to every threshold path
+# =============================================================================
+
+import os
+import sys
+import time
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+from spanfold import frontend  # noqa: E402
+from spanfold.ripple import refer_ripple  # noqa: E402
+
+RIPPLE     = 0.025        # V amplitude on vdda, 50 mV peak-to-peak
+FREQUENCY  = 20e6         # Hz
+GAIN_MATCH = 0.1          # ac gain against the sweep's slope
+
+
+def threshold_paths(crossings):
+    """(name, comparator node, input Vd, slope) of the 63 fine and 7 coarse
+    threshold paths, in that order."""
+    paths = []
+    for k in range(1, frontend.THRESHOLDS + 1):
+        n = frontend.fine_comparator(k)
+        paths.append((f"threshold {k} (fine comparator {n})",
+                      frontend.fine_node(n), crossings.fine[k - 1],
+                      crossings.fine_slope[k - 1]))
+    for i in range(1, frontend.COARSE + 1):
+        paths.append((f"threshold {8 * i} (coarse comparator {i})",
+                      frontend.coarse_node(i), crossings.coarse[i - 1],
+                      crossings.coarse_slope[i - 1]))
+    return paths
+
+
+def path_response(session, node, vd, slope):
+    """Ripple amplitude (V) at the path's preamplifier output and its gain
+    from Vd, both at FREQUENCY, with the input held at the threshold.
+
+    Each ac run solves its own operating point. It is checked through the
+    gain, which must match the sweep's slope at that crossing, because an
+    operating point off the threshold or in another state gives another
+    gain. A separate op for the check would add half again to the run."""
+    output = frontend.preamp_output(node)
+    session.alter("vd", dc=vd)
+
+    # gain from the input
+    session.alter("vdda", acmag=0.0)
+    session.alter("vd", acmag=1.0)
+    session.send(f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}")
+    gain = session.point([f"mag({output})"])[0]
+    if abs(gain / abs(slope) - 1) > GAIN_MATCH:
+        raise frontend.SimulationError(
+            f"gain of {node} at {vd * 1e3:.3f} mV is {gain:.3f}, the sweep "
+            f"gave {abs(slope):.3f}")
+
+    # ripple on vdda alone
+    session.alter("vd", acmag=0.0)
+    session.alter("vdda", acmag=RIPPLE)
+    session.send(f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}")
+    ripple = session.point([f"mag({output})"])[0]
+    session.alter("vdda", acmag=0.0)
+    return ripple, gain
+
+
+def measure(bench):
+    deck, missing = frontend.write_deck(
+        bench.folder, "supply.sp", f"supply ripple, {bench.corner}",
+        bench.header, bench.netlist)
+    session = frontend.Session(deck, bench.folder, bench.environment)
+    try:
+        frontend.save_vectors(session)
+        crossings = frontend.sweep(session, "trim1000")
+        paths = threshold_paths(crossings)
+        responses = [path_response(session, node, vd, slope)
+                     for _, node, vd, slope in paths]
+    except BaseException:
+        session.abort()
+        raise
+    if session.close() != 0:
+        raise frontend.SimulationError("ngspice exited with an error")
+    return missing, paths, np.array(responses)
+
+
+def main():
+    began = time.time()
+    bench = frontend.bench_setup("supply",
+                                 sys.argv[1] if len(sys.argv) > 1 else None)
+    try:
+        missing, paths, responses = measure(bench)
+    except (frontend.SimulationError, ValueError) as problem:
+        print(f"supply: {problem}", file=sys.stderr)
+        return 1
+
+    referral = refer_ripple(responses[:, 0], responses[:, 1], amplitude=True)
+    with open(os.path.join(bench.folder, "ripple.csv"), "w") as handle:
+        handle.write("# written by bench/supply.py\n")
+        handle.write("index,path,input_mv,ripple_mv,gain,input_mvpp\n")
+        for index, ((name, _, vd, _), (ripple, gain), referred) in \
+                enumerate(zip(paths, responses, referral.input_mv)):
+            handle.write(f"{index},{name},{vd * 1e3:.4f},{ripple * 1e3:.5f},"
+                         f"{gain:.4f},{referred:.5f}\n")
+
+    print(f"ripple_mvpp = {referral.worst_mv:.4f}")
+    print(f"ripple_worst_index = {referral.worst_index}")
+    print(f"ripple_lsb = {referral.worst_lsb:.4f}")
+    print(f"run_time_s = {time.time() - began:.1f}")
+    print(f"simulated = {bench.corner} transistor netlist, quasi-static sweep "
+          f"at trim 1000, two {FREQUENCY / 1e6:g} MHz ac runs at each of "
+          f"{len(paths)} thresholds")
+    print(f"note: worst path {referral.worst_index} is "
+          f"{paths[referral.worst_index][0]}; indices 0 to 62 are thresholds "
+          f"1 to 63, 63 to 69 the coarse comparators 1 to 7")
+    if missing:
+        print("note: cells taken from spice/ as the netlist file lacks them: "
+              + " ".join(missing))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,158 @@
+#!/usr/bin/env python3
+# =============================================================================
+# weight_sweep.py     Interpolation weight against fine crossing error
+# =============================================================================
+
+import argparse
+import concurrent.futures
+import os
+import sys
+
+import numpy as np
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+from spanfold import frontend  # noqa: E402
+from spanfold.plots import plt  # noqa: E402
+
+WEIGHTS = [1.5, 1.6, 1.7, 1.8, 1.9, 2.0, 2.1, 2.2]
+CORNERS = ["tt", "ss_cold", "ff_hot"]
+TARGET  = 0.05           # LSB, mean 22.5-degree error at the chosen weight
+
+# A larger small-pair weight moves each 22.5-degree crossing toward its
+# 45-degree neighbour, and more B amplitude moves the 45-degree crossings
+# toward the B crossing (n = 4). These signs make both errors read positive
+# in that direction, so they do not cancel across comparators.
+TOWARD_45 = {1: 1, 3: -1, 5: 1, 7: -1}
+TOWARD_B  = {2: 1, 6: -1}
+
+# folds 1 to 6; the end folds have less folder amplitude
+INNER = [k for k in range(1, frontend.THRESHOLDS + 1) if 8 < k < 56]
+
+
+def crossing_errors(corner, small_units):
+    """Error (LSB) of the 63 fine preamplifier crossings from k = 8j + n."""
+    bench = frontend.bench_setup(f"weight/{small_units:.2f}", corner)
+    deck, _ = frontend.write_deck(
+        bench.folder, "weight.sp", f"weight sweep, {corner}, "
+        f"small_units {small_units:g}", bench.header, bench.netlist,
+        small_units=small_units)
+    session = frontend.Session(deck, bench.folder, bench.environment)
+    try:
+        frontend.save_vectors(session)
+        crossings = frontend.sweep(session, "trim1000")
+    except BaseException:
+        session.abort()
+        raise
+    if session.close() != 0:
+        raise frontend.SimulationError("ngspice exited with an error")
+    return crossings.fine_error_lsb()
+
+
+def summary(errors):
+    """Signed means toward the neighbour, mean and worst magnitude, of the
+    22.5-degree and 45-degree crossings in the inner folds, and the mean
+    signed error of each comparator there."""
+    inner = {n: [errors[k - 1] for k in INNER if k % 8 == n] for n in range(8)}
+    toward_45 = [TOWARD_45[n] * e for n in TOWARD_45 for e in inner[n]]
+    toward_b = [TOWARD_B[n] * e for n in TOWARD_B for e in inner[n]]
+    quarter = [e for n in TOWARD_45 for e in inner[n]]
+    half = [e for n in TOWARD_B for e in inner[n]]
+    row = {
+        "mean22_lsb":  np.mean(toward_45),
+        "abs22_lsb":   np.mean(np.abs(quarter)),
+        "worst22_lsb": np.max(np.abs(quarter)),
+        "mean45_lsb":  np.mean(toward_b),
+        "abs45_lsb":   np.mean(np.abs(half)),
+        "worst45_lsb": np.max(np.abs(half)),
+    }
+    for n in range(8):
+        row[f"f{n}_lsb"] = np.mean(inner[n])
+    return row
+
+
+def write_rows(path, title, key, rows):
+    columns = list(next(iter(rows.values())).keys())
+    with open(path, "w") as handle:
+        handle.write(f"# written by doc/weight_sweep.py: {title}\n")
+        handle.write(",".join([key] + columns) + "\n")
+        for name, row in rows.items():
+            values = [f"{row[c]:.4f}" for c in columns]
+            handle.write(",".join([str(name)] + values) + "\n")
+
+
+def pick(weights, means):
+    """Weight at which the signed 22.5-degree mean crosses zero, to 0.01."""
+    weights, means = np.asarray(weights), np.asarray(means)
+    change = np.flatnonzero(np.diff(np.sign(means)) != 0)
+    if change.size == 0:
+        raise ValueError("the 22.5-degree error keeps its sign over the sweep")
+    i = change[0]
+    place = weights[i] - means[i] * (weights[i + 1] - weights[i]) / \
+        (means[i + 1] - means[i])
+    return round(float(place), 2)
+
+
+def plot(path, weights, rows, chosen):
+    figure, axes = plt.subplots(figsize=(7, 4.5))
+    axes.plot(weights, [rows[w]["mean22_lsb"] for w in weights], "o-",
+              label="22.5 deg, mean toward 45 deg")
+    axes.plot(weights, [rows[w]["worst22_lsb"] for w in weights], "o--",
+              label="22.5 deg, worst magnitude")
+    axes.plot(weights, [rows[w]["mean45_lsb"] for w in weights], "s-",
+              label="45 deg, mean toward B")
+    axes.plot(weights, [rows[w]["worst45_lsb"] for w in weights], "s--",
+              label="45 deg, worst magnitude")
+    axes.axvline(chosen, color="0.5", linewidth=0.8)
+    axes.axhspan(-TARGET, TARGET, color="0.9")
+    axes.set_xlabel("small_units")
+    axes.set_ylabel("crossing error, folds 1 to 6 (LSB)")
+    axes.set_title("doc/weight_sweep.py: fine crossing error against weight, "
+                   f"tt (chosen {chosen:g})", fontsize=10)
+    axes.grid(alpha=0.3)
+    axes.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(path, dpi=120)
+    plt.close(figure)
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--jobs", type=int, default=3)
+    options = parser.parse_args()
+    here = os.path.dirname(os.path.abspath(__file__))
+
+    # sweep at tt
+    with concurrent.futures.ThreadPoolExecutor(options.jobs) as pool:
+        errors = dict(zip(WEIGHTS, pool.map(
+            lambda w: crossing_errors("tt", w), WEIGHTS)))
+    rows = {w: summary(errors[w]) for w in WEIGHTS}
+    chosen = pick(WEIGHTS, [rows[w]["mean22_lsb"] for w in WEIGHTS])
+
+    # chosen weight at every corner
+    with concurrent.futures.ThreadPoolExecutor(options.jobs) as pool:
+        drift = dict(zip(CORNERS, pool.map(
+            lambda c: summary(crossing_errors(c, chosen)), CORNERS)))
+
+    write_rows(os.path.join(here, "weight_sweep.csv"),
+               "fine crossing error against small_units, tt, schematic",
+               "small_units", rows)
+    write_rows(os.path.join(here, "crossing_drift.csv"),
+               f"fine crossing error at small_units {chosen:g} by corner, "
+               "schematic", "corner", drift)
+    plot(os.path.join(here, "weight_sweep.png"), WEIGHTS, rows, chosen)
+
+    print(f"small_units = {chosen:g}")
+    for corner, row in drift.items():
+        print(f"{corner}: 22.5 deg mean {row['mean22_lsb']:+.4f}, mean "
+              f"magnitude {row['abs22_lsb']:.4f}, worst "
+              f"{row['worst22_lsb']:.4f}; 45 deg mean "
+              f"{row['mean45_lsb']:+.4f}, worst {row['worst45_lsb']:.4f} LSB")
+    if abs(drift["tt"]["mean22_lsb"]) > TARGET:
+        print(f"22.5-degree mean at tt is above {TARGET} LSB", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

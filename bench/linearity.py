@@ -120,9 +120,7 @@ def main():
           + f" result {code:04b}" + (" (rail, restored)" if rail else ""))
     print("note: coarse thresholds are preamplifier crossings without latch "
           "offset")
-    if missing:
-        print("note: cells taken from spice/ as the netlist file lacks them: "
-              + " ".join(missing))
+    frontend.note_missing_cells(missing)
     return 0
 
 

@@ -112,9 +112,7 @@ def main():
     print(f"note: worst path {referral.worst_index} is "
           f"{paths[referral.worst_index][0]}; indices 0 to 62 are thresholds "
           f"1 to 63, 63 to 69 the coarse comparators 1 to 7")
-    if missing:
-        print("note: cells taken from spice/ as the netlist file lacks them: "
-              + " ".join(missing))
+    frontend.note_missing_cells(missing)
     return 0
 
 

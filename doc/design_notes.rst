@@ -114,3 +114,32 @@ Driven straight from the StrongARM outputs, the NAND SR latch repeated its last
 decision against a 0.1 LSB input, because a NAND input's capacitance depends on
 the latch state and loaded the two StrongARM nodes unequally. Two small
 inverters on each side now isolate the StrongARM from the NAND pair.
+
+10. Interpolation weight after the folder change
+------------------------------------------------
+
+The comparator cell's small_units of 1.83 gives a gm ratio of 0.413 on the cell
+alone, but with the degenerated folders the 22.5 degree crossings of the whole
+front end sat 0.06 LSB off at tt (interpolation bench). The folded signals are
+no longer sinusoidal, so the right weight is not tan 22.5 degrees in gm. A sweep
+of small_units from 1.5 to 2.2 at tt (doc/weight_sweep.py, its output in
+doc/weight_sweep.csv) put the crossings on their places at 1.92, now the
+default. At ss_cold the same weight leaves them 0.18 LSB off, which is listed.
+
+11. Whole-circuit transients twice as slow as needed
+----------------------------------------------------
+
+A 100 ns stretch of the whole converter took 1218 time points, and a 700 ns
+calibration over three minutes. ngspice lowers trtol to 1 whenever XSPICE
+devices are present. The fixture sets ``.option xtrtol=7``, which halves the
+time points, and the decks limit the step to 1 ns, not 100 ps. A tt ramp then
+takes 6 min 51 s, and the codes did not change.
+
+12. Latch offset from a ramp quantised too coarsely
+---------------------------------------------------
+
+A 40-step ramp placed each comparator's flip to within 0.12 LSB and showed
+0.1 LSB of false offset on a netlist with no mismatch. The linearity bench now
+searches instead: the transient pauses in each reset phase and sets the next
+input from the last decision, which resolves an offset to about 0.03 LSB in
+four decisions.

@@ -40,8 +40,9 @@ The table below lists every fault, in the order found.
        other moves its outer threshold by 9 LSB for a 0.5 mV offset.
      - serious
      - Coarse comparators take both pairs from the array output P(8i).
-     - linearity bench prints each sample's coarse margin to the ±4 LSB
-       correction. The ramp rows.
+     - linearity bench prints each coarse threshold's margin to the ±4 LSB
+       correction: at least 3.15 LSB in every sample run so far (2 samples
+       at each corner), kept as the row coarse_margin. The ramp rows.
    * - 3
      - cal_done rises while the next two codes still come from samples taken
        on the calibration taps.
@@ -59,7 +60,11 @@ The table below lists every fault, in the order found.
        1000, a majority of 7 votes a bit.
      - linearity bench prints DNL and INL before and after calibration, the
        trim code and the rail flag. The logic testbench drives both rails.
-       The trim_dac bench gives 0.50 % steps, monotonic, at all corners.
+       The trim_dac bench gives 0.50 % steps, monotonic, at all corners. On
+       transistors the full trim range moves comparator 1 by only 0.027 LSB
+       at tt while its offset is about 16 mV at its output in one sample, so
+       every search run so far ended at a rail and was restored to 1000, as
+       the fix intends.
    * - 5
      - Headroom checked at the wrong corner: res_high_po is largest hot, so ff
        devices at 85 C with resistors high and 1.7 V leave the folding pairs
@@ -89,13 +94,15 @@ The table below lists every fault, in the order found.
      - minor
      - Comparator preamplifier target 0.06 LSB, systematic 0.05 LSB.
      - linearity bench with 8 samples at 3 corners. The comparator cells
-       measure 5.6 mV preamplifier and 2.4 mV latch offset sigma, far above
-       the target.
+       measure 5.6 mV preamplifier and 2.4 mV latch offset sigma (0.18 and
+       0.075 LSB at tt), and 2-sample runs give peak DNL 1.2 to 2.05 LSB, so
+       the row is listed.
    * - 9
      - Supply ripple checked on 15 paths only.
      - minor
      - All 63 fine and 7 coarse thresholds.
-     - supply bench.
+     - supply bench: 0.10 to 0.23 mV peak-to-peak worst over the 70 paths
+       in 2-sample runs at each corner, against 3.1 mV.
    * - 10
      - CI time and power not added up.
      - minor
@@ -138,7 +145,11 @@ The case below was found by reading the plan after the first review.
      - Folding pairs are degenerated (1.75 kohm between split-tail sources),
        linear to about 2 LSB and switched near 4 LSB, so part of the
        switching range follows res_high_po.
-     - folder_dc sweep in the design notes: with the weight set at tt, the
-       22.5 degree crossings move -0.064 LSB at ss_cold and -0.007 LSB at
-       ff_hot (mean over folds). Still above 0.05 LSB at ss_cold, because the
-       array gain moves from 2.6 to 3.9 over corners, so the case stays listed.
+     - interpolation bench (row angle_22_drift) and the weight sweep: with
+       the weight set at tt (small_units 1.92), the 22.5 degree crossings of
+       the comparator preamplifiers move 0.18 LSB at ss_cold and 0.06 LSB at
+       ff_hot (worst comparator mean), against 0.3 LSB estimated for hard
+       pairs. The folded outputs alone move 0.064 LSB at ss_cold, so the
+       comparator pairs, which compress the larger folded signal, add the
+       rest. The array gain also moves from 2.6 to 3.9 over corners. The case
+       stays listed.

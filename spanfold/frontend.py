@@ -99,6 +99,14 @@ def defined_cells(path):
             if len(w) > 1 and w[0].lower() == ".subckt"}
 
 
+def note_missing_cells(missing):
+    """Says which cells a bench took from spice/ rather than from the
+    netlist file it was given."""
+    if missing:
+        print("note: cells taken from spice/ as the netlist file lacks them: "
+              + " ".join(missing))
+
+
 def supply_levels(header):
     """vdd and vddd (V) as the header sets them."""
     with open(header) as handle:

@@ -32,12 +32,58 @@ Every digital signal that crosses the core's edge passes a transistor buffer.
 
 ## 2. Results
 
-The table below gives every row of the specification and the project's own rows, from
-the sign-off run named beside each figure. All transistor figures come from the
-schematic with junction areas and estimated wire loads; nothing is drawn yet, and no
-figure comes from the model, which is not built.
+Every transistor figure comes from the schematic, with junction areas and estimated wire
+loads. Nothing is drawn yet, and no figure comes from the model, which is not built.
+The figures below come from one whole sign-off run, `signoff run signoff/spanfold.toml` as
+`.ci/run` calls it, on the netlists of this landing (24 min 21 s on 8 cores). Rows marked
+"every" were run at tt, ss_cold and ff_hot, and those with samples at each of those
+corners with 8 fixed-seed mismatch samples; the value is the worst of them.
 
-RESULTS_TABLE
+| Row | Figure | Limit | Value | Corners | From | Status |
+|---|---|---|---|---|---|---|
+| ramp_typical | ramp.code_errors | at most 0 | 0 | tt | schematic | met |
+| ramp_missing_codes | ramp.missing_codes | at most 0 | 0 | every | schematic | met |
+| ramp_monotonic | ramp.monotonic_errors | at most 0 | 0 | every | schematic | met |
+| ramp_sparkles | ramp.sparkles | at most 0 | 0 | every | schematic | met |
+| carry | carry.code_errors | at most 0 | 0 | every | schematic | met |
+| calibration_cycles | calibrate.cycles | at most 64 | 48 | every | schematic | met |
+| power | power.power_mw | at most 15 mW | 8.66 mW | tt | schematic | met |
+| dnl | linearity.dnl_lsb | at most 0.6 LSB | 2.05 LSB (ff_hot) | every, 8 samples | schematic | pending |
+| inl | linearity.inl_lsb | at most 0.8 LSB | 3.25 LSB (ff_hot) | every, 8 samples | schematic | pending |
+| supply_ripple | supply.ripple_mvpp | at most 3.1 mV | 0.23 mV (ff_hot) | every, 8 samples | schematic | met |
+| sndr | model.sndr_db | at least 34 dB | | | model not built | pending |
+| model_inl_agreement | model.inl_error_lsb | at most 0.3 LSB | | | model not built | pending |
+| fft_ideal | fft.ideal_sndr_db | 37.68 to 38.08 dB | 37.70 dB | tt | analysis code | met |
+| logic_bench | logic.failures | at most 0 | | | not built | pending |
+| logic_reset | reset.unknown_outputs | at most 0 | | | not built | pending |
+| flow_violations, flow_slack_slow, flow_slack_fast, flow_derate | flow.* | | | | not built | pending |
+| ramp_150msps (stretch) | ramp150.code_errors | at most 0 | 0 | every | schematic | met |
+| sndr_25mhz (stretch) | model.sndr_25mhz_db | at least 35 dB | | | model not built | not measured |
+
+The project's own rows, from the same run, hold the fixes of the design review.
+
+| Row | Figure | Limit | Value | Corners | From | Status |
+|---|---|---|---|---|---|---|
+| folder_end_crossing | folder_dc.end_crossing_error_lsb | at most 0.06 LSB | 0.156 LSB (ff_hot) | every | schematic | pending |
+| angle_22_drift | interpolation.angle_22_error_lsb | at most 0.05 LSB | 0.174 LSB (ss_cold) | every | schematic | pending |
+| angle_45_drift | interpolation.angle_45_error_lsb | at most 0.05 LSB | 0.041 LSB (ff_hot) | every | schematic | met |
+| coarse_margin | linearity.coarse_margin_lsb | at least 0 | 2.57 LSB (ff_hot) | every, 8 samples | schematic | met |
+| array_pole | stage_ac.pole_array_mhz | at least 700 MHz | 228 MHz (ss_cold) | every | schematic | pending |
+| folder_pole | stage_ac.pole_folder_mhz | at least 700 MHz | 216 MHz (ss_cold) | every | schematic | pending |
+| comparator_pole | stage_ac.pole_comp_mhz | at least 1000 MHz | 1788 MHz (ss_cold) | every | schematic | met |
+| comparator_delay | comparator.delay_ns | at most 2 ns | 0.50 ns (ss_cold) | every | schematic | met |
+| trim_monotonic | trim_dac.trim_monotonic | at least 1 | 1 | every | schematic | met |
+
+The ideal 6-bit quantizer gives 37.70 dB, not 37.88 dB, because a sine of exactly full
+scale dwells in the two end codes, where the quantization error is not uniform. The
+analysis code is not tuned toward the textbook figure. The last line of that run is
+SIGNOFF OPEN: every failure stands in `signoff/pending`, so the converter is not signed
+off.
+
+![Ramp at tt](doc/ramp_tt.png)
+
+The plot shows the typical ramp, made by `make demo` from the schematic run of the ramp
+bench at tt.
 
 ## 3. Use
 

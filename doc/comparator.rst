@@ -164,7 +164,10 @@ pmos cross pair, reset, clock    below 0.01
 ================================ ======================== =========================
 
 Eight mismatch samples at tt give a standard deviation of 5.6 mV for the
-preamplifier zero crossing and 2.4 mV for the latch offset. The folder
+preamplifier zero crossing and 2.4 mV for the latch offset. These come from a
+scratch deck of the method below, run by hand on the cell and not kept in the
+project; in the converter, the linearity bench measures every comparator's
+latch offset in the whole front end. The folder
 outputs slope at 32 mV per LSB at tt (19.7 at ff_hot, folder_dc bench), so
 with A on both pairs (fine comparator 0) these are 0.18 LSB and 0.075 LSB at
 tt. For a coarse comparator (34 mV per LSB at the array outputs) they are

@@ -58,8 +58,10 @@ linear pairs (6.5 kohm of source degeneration, 7 LSB to switch) overlapped and
 cancelled even at tt (17 mV). The folding pairs are now W 16 L 0.5 with split
 tails and 1.75 kohm between the sources: linear to about 2 LSB and switched
 near 4 LSB. The sweep below is from the folder_dc bench run by hand with the
-degeneration length changed, and the 22.5 and 45 degree figures are crossings
-of A + rB and A + B computed from its folded outputs with r set at tt.
+degeneration length changed. The 22.5 degree figures are crossings of A + rB
+computed from its folded outputs, with r set at tt, by a scratch script that is
+not kept in the project; the interpolation bench now measures the real
+comparator crossings.
 
 The table below gives the sweep at W 16.
 
@@ -124,7 +126,9 @@ front end sat 0.06 LSB off at tt (interpolation bench). The folded signals are
 no longer sinusoidal, so the right weight is not tan 22.5 degrees in gm. A sweep
 of small_units from 1.5 to 2.2 at tt (doc/weight_sweep.py, its output in
 doc/weight_sweep.csv) put the crossings on their places at 1.92, now the
-default. At ss_cold the same weight leaves them 0.18 LSB off, which is listed.
+default. At ss_cold the same weight leaves them 0.18 LSB off over folds 1 to 6
+(doc/crossing_drift.csv) and 0.174 LSB over every threshold in the sign-off
+run of the interpolation bench, which is listed.
 
 11. Whole-circuit transients twice as slow as needed
 ----------------------------------------------------

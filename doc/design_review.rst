@@ -41,8 +41,8 @@ The table below lists every fault, in the order found.
      - serious
      - Coarse comparators take both pairs from the array output P(8i).
      - linearity bench prints each coarse threshold's margin to the ±4 LSB
-       correction: at least 3.15 LSB in every sample run so far (2 samples
-       at each corner), kept as the row coarse_margin. The ramp rows.
+       correction: at least 2.57 LSB over 8 samples at each corner in the
+       sign-off run, kept as the row coarse_margin. The ramp rows.
    * - 3
      - cal_done rises while the next two codes still come from samples taken
        on the calibration taps.
@@ -95,14 +95,14 @@ The table below lists every fault, in the order found.
      - Comparator preamplifier target 0.06 LSB, systematic 0.05 LSB.
      - linearity bench with 8 samples at 3 corners. The comparator cells
        measure 5.6 mV preamplifier and 2.4 mV latch offset sigma (0.18 and
-       0.075 LSB at tt), and 2-sample runs give peak DNL 1.2 to 2.05 LSB, so
-       the row is listed.
+       0.075 LSB at tt), and the sign-off run gives peak DNL 0.84 to 2.05 LSB
+       over 8 samples at 3 corners, so the row is listed.
    * - 9
      - Supply ripple checked on 15 paths only.
      - minor
      - All 63 fine and 7 coarse thresholds.
-     - supply bench: 0.10 to 0.23 mV peak-to-peak worst over the 70 paths
-       in 2-sample runs at each corner, against 3.1 mV.
+     - supply bench: 0.08 to 0.23 mV peak-to-peak worst over the 70 paths
+       in the sign-off run (8 samples at 3 corners), against 3.1 mV.
    * - 10
      - CI time and power not added up.
      - minor
@@ -147,8 +147,8 @@ The case below was found by reading the plan after the first review.
        switching range follows res_high_po.
      - interpolation bench (row angle_22_drift) and the weight sweep: with
        the weight set at tt (small_units 1.92), the 22.5 degree crossings of
-       the comparator preamplifiers move 0.18 LSB at ss_cold and 0.06 LSB at
-       ff_hot (worst comparator mean), against 0.3 LSB estimated for hard
+       the comparator preamplifiers move 0.174 LSB at ss_cold (worst comparator
+       mean, sign-off run), against 0.3 LSB estimated for hard
        pairs. The folded outputs alone move 0.064 LSB at ss_cold, so the
        comparator pairs, which compress the larger folded signal, add the
        rest. The array gain also moves from 2.6 to 3.9 over corners. The case

@@ -147,8 +147,8 @@ The case below was found by reading the plan after the first review.
        switching range follows res_high_po.
      - interpolation bench (row angle_22_drift) and the weight sweep: with
        the weight set at tt (small_units 1.92), the 22.5 degree crossings of
-       the comparator preamplifiers move 0.174 LSB at ss_cold (worst comparator
-       mean, sign-off run), against 0.3 LSB estimated for hard
+       the comparator preamplifiers move 0.174 LSB at ss_cold and 0.104 LSB
+       at ff_hot (worst comparator mean, sign-off run), against 0.3 LSB estimated for hard
        pairs. The folded outputs alone move 0.064 LSB at ss_cold, so the
        comparator pairs, which compress the larger folded signal, add the
        rest. The array gain also moves from 2.6 to 3.9 over corners. The case

@@ -35,7 +35,7 @@ Every digital signal that crosses the core's edge passes a transistor buffer.
 Every transistor figure comes from the schematic, with junction areas and estimated wire
 loads. Nothing is drawn yet, and no figure comes from the model, which is not built.
 The figures below come from one whole sign-off run, `signoff run signoff/spanfold.toml` as
-`.ci/run` calls it, on the netlists of this landing (24 min 21 s on 8 cores). Rows marked
+`.ci/run` calls it, on the netlists of this landing (18 min 21 s on 8 cores). Rows marked
 "every" were run at tt, ss_cold and ff_hot, and those with samples at each of those
 corners with 8 fixed-seed mismatch samples; the value is the worst of them.
 
@@ -65,7 +65,7 @@ The project's own rows, from the same run, hold the fixes of the design review.
 | Row | Figure | Limit | Value | Corners | From | Status |
 |---|---|---|---|---|---|---|
 | folder_end_crossing | folder_dc.end_crossing_error_lsb | at most 0.06 LSB | 0.156 LSB (ff_hot) | every | schematic | pending |
-| angle_22_drift | interpolation.angle_22_error_lsb | at most 0.05 LSB | 0.174 LSB (ss_cold) | every | schematic | pending |
+| angle_22_drift | interpolation.angle_22_error_lsb | at most 0.05 LSB | 0.174 LSB (ss_cold), 0.104 (ff_hot), 0.008 (tt) | every | schematic | pending |
 | angle_45_drift | interpolation.angle_45_error_lsb | at most 0.05 LSB | 0.041 LSB (ff_hot) | every | schematic | met |
 | coarse_margin | linearity.coarse_margin_lsb | at least 0 | 2.57 LSB (ff_hot) | every, 8 samples | schematic | met |
 | array_pole | stage_ac.pole_array_mhz | at least 700 MHz | 228 MHz (ss_cold) | every | schematic | pending |

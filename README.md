@@ -82,8 +82,8 @@ off.
 
 ![Ramp at tt](doc/ramp_tt.png)
 
-The plot shows the typical ramp, made by `make demo` from the schematic run of the ramp
-bench at tt.
+The plot shows the typical ramp of that sign-off run (schematic, tt), drawn by
+`bench/demo.py`, which `make demo` also runs on a fresh tt ramp.
 
 ## 3. Use
 

@@ -2,10 +2,11 @@
 * folder_b.spice     Folding amplifier B, eight pairs and balance pair
 * =============================================================================
 * Eight alternating pairs on P4 to P60 leave no net current when saturated, so
-* a ninth pair adds the missing half-scale current. A replica array quad,
-* held at its positive limit, drives its gates (balp, baln), so its bias matches
-* a saturated folding pair's and B carries no offset from it. It also gives B the same load current, common mode and output
-* capacitance as A. B then sits at its negative peak beyond either end.
+* a ninth pair adds the missing half-scale current. A replica array quad, held
+* at its positive limit, drives its gates (balp, baln), so its bias matches a
+* saturated folding pair's and B carries no offset from it. The pair also gives
+* B the same load current, common mode and output capacitance as A. B then
+* sits at its negative peak beyond either end.
 
 .subckt folder_b vdda vss p4p p4n p12p p12n p20p p20n p28p p28n p36p p36n p44p p44n
 + p52p p52n p60p p60n balp baln nbias outp outn

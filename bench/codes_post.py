@@ -46,12 +46,12 @@ def samples(time, vd, clk, code, done):
     if np.any(np.abs(values - np.round(values)) > 0.05):
         raise SystemExit("code bus not settled at a read instant")
     valid = np.interp(read, time, done) > 0.5
-    return edges, period, sampled, np.round(values).astype(int), valid
+    return sampled, np.round(values).astype(int), valid
 
 
 def valid_samples(minimum, time, vd, clk, code, done):
     """Sampled inputs and codes from cal_done on, at least `minimum` of them."""
-    _, _, sampled, values, valid = samples(time, vd, clk, code, done)
+    sampled, values, valid = samples(time, vd, clk, code, done)
     if np.count_nonzero(valid) < minimum:
         raise SystemExit(f"only {np.count_nonzero(valid)} valid codes after cal_done")
     return sampled[valid], values[valid]

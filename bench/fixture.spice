@@ -13,25 +13,7 @@
 * ordinary truncation error limit is kept.
 .option xtrtol=7
 
-* ---------------------------------------------------------------------------
-* Supplies, references and bias currents
-* ---------------------------------------------------------------------------
-Vdda  vdda 0 {vdd}
-Vddd  vddd 0 {vddd}
-Vreft reft 0 1.25
-Vrefb refb 0 0.85
-Iibf  vdda ibf 20u
-Iibp  vdda ibp 15u
-Iibt  ibt 0 1.6u
-
-* ---------------------------------------------------------------------------
-* Input, 25 ohm on each side about 1.05 V
-* ---------------------------------------------------------------------------
-Vcm  cm 0 1.05
-Ep   sp cm vd 0 0.5
-En   sn cm vd 0 -0.5
-Rsp  sp vinp 25
-Rsn  sn vinn 25
+.include bench/sources.spice
 
 * ---------------------------------------------------------------------------
 * Clock and reset, 100 ps edges

@@ -9,19 +9,10 @@
 .include spice/bias.spice
 .include spice/trim_dac.spice
 
-* supplies and references
-Vdda vdda 0 {vdd}
-Vddd vddd 0 {vddd}
-Vreft reft 0 1.25
-Vrefb refb 0 0.85
-Iibf vdda ibf 20u
-Iibp vdda ibp 15u
-Iibt ibt 0 1.6u
+.include bench/sources.spice
 
-* differential input about 1.05 V, up over 4 us and back down
+* differential input, up over 4 us and back down
 Vd vd 0 pwl(0 -0.45 4u 0.45 8u -0.45)
-Bp vinp 0 V = 1.05 + v(vd)/2
-Bn vinn 0 V = 1.05 - v(vd)/2
 
 * bias and trim at code 1000
 Xbias vdda 0 ibf ibp itrim nbias_pre nbias_a nbias_b nbias_cmp bias

@@ -4,22 +4,10 @@
 * =============================================================================
 .include spice/spanfold_core.spice
 
-* supplies, references and bias currents
-Vdda  vdda 0 {vdd}
-Vddd  vddd 0 {vddd}
-Vreft reft 0 1.25
-Vrefb refb 0 0.85
-Iibf  vdda ibf 20u
-Iibp  vdda ibp 15u
-Iibt  ibt 0 1.6u
+.include bench/sources.spice
 
-* input, 25 ohm a side, up over 4 us and back down
-Vcm  cm 0 1.05
+* input up over 4 us and back down
 Vd   vd 0 pwl(0 -0.45 4u 0.45 8u -0.45)
-Ep   sp cm vd 0 0.5
-En   sn cm vd 0 -0.5
-Rsp  sp vinp 25
-Rsn  sn vinn 25
 
 * latches held in reset, signal path selected, trim at 1000
 Vclk  clk 0 0

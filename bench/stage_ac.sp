@@ -16,29 +16,14 @@
 .include spice/clock_buffer.spice
 .include spice/digital_buffer.spice
 
-* =============================================================================
-* Supplies, references and bias currents
-* =============================================================================
-
-Vdda  vdda 0 {vdd}
-Vddd  vddd 0 {vddd}
-Vreft reft 0 1.25
-Vrefb refb 0 0.85
-Iibf  vdda ibf 20u
-Iibp  vdda ibp 15u
-Iibt ibt 0 1.6u
+.include bench/sources.spice
 
 * =============================================================================
 * Input and static controls
 * =============================================================================
 
-* 0.1 LSB above threshold 32, 25 ohm on each side about 1.05 V
-Vcm cm 0 1.05
+* 0.1 LSB above threshold 32
 Vd  vd 0 dc 1.25m ac 1
-Ep  sp cm vd 0 0.5
-En  sn cm vd 0 -0.5
-Rsp sp vinp 25
-Rsn sn vinn 25
 
 * clock held low, signal path selected, trim code 1000
 Vclk   clk    0 0

@@ -63,8 +63,9 @@ The table below lists every fault, in the order found.
        The trim_dac bench gives 0.50 % steps, monotonic, at all corners. On
        transistors the full trim range moves comparator 1 by only 0.027 LSB
        at tt while its offset is about 16 mV at its output in one sample, so
-       every search run so far ended at a rail and was restored to 1000, as
-       the fix intends.
+       every search of the linearity bench's mismatch samples ended at a rail
+       and was restored to 1000, as the fix intends. Without mismatch the
+       calibrate bench ends at 1001 at tt and 1000 at ss_cold and ff_hot.
    * - 5
      - Headroom checked at the wrong corner: res_high_po is largest hot, so ff
        devices at 85 C with resistors high and 1.7 V leave the folding pairs

@@ -16,6 +16,7 @@ from spanfold.linearity import zero_crossings
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CORE = os.path.join(ROOT, "spice", "spanfold_core.spice")
+BENCH_SOURCES = os.path.join(ROOT, "bench", "sources.spice")
 CELLS = ("ladder", "preamp", "folder_a", "folder_b", "comp_equal",
          "comp_weighted", "comp_dummy", "trim_dac", "input_mux", "bias",
          "clock_buffer", "digital_buffer")
@@ -121,31 +122,18 @@ def supply_levels(header):
     return levels["vdd"], levels["vddd"]
 
 
-# The sources follow bench/fixture.spice. Every port of the core is driven or
+# Supplies, bias and the input network come from bench/sources.spice, as in
+# the whole-circuit decks. Every port of the core is driven or
 # probed here. A port added to the core that is not in this table stops the
 # deck writer, because a floating bias or control input would still simulate
 # and give plausible wrong figures.
 SOURCES = """\
-* -----------------------------------------------------------------------------
-* Supplies, references and bias currents
-* -----------------------------------------------------------------------------
-Vdda  vdda 0 dc {{vdd}} ac 0
-Vddd  vddd 0 {{vddd}}
-Vreft reft 0 1.25
-Vrefb refb 0 0.85
-Iibf  vdda ibf 20u
-Iibp  vdda ibp 15u
-Iibt  ibt 0 1.6u
+.include {sources}
 
 * -----------------------------------------------------------------------------
-* Input, 25 ohm on each side about 1.05 V
+* Input
 * -----------------------------------------------------------------------------
 Vd   vd 0 dc 0 ac 0 pwl(0 0 1 0)
-Vcm  cm 0 1.05
-Ep   sp cm vd 0 0.5
-En   sn cm vd 0 -0.5
-Rsp  sp vinp 25
-Rsn  sn vinn 25
 
 * -----------------------------------------------------------------------------
 * Clock held low, calibration select and trim
@@ -202,7 +190,8 @@ def deck_text(title, header, netlist, small_units=None):
               "* converged on this netlist and always fell back to gmin",
               "* stepping, so noopiter starts there and halves every op.",
               ".options klu noinit noopiter", ""]
-    lines.append(SOURCES.format(edge=CLOCK_EDGE, step=STEP_TIME,
+    lines.append(SOURCES.format(sources=BENCH_SOURCES,
+                                edge=CLOCK_EDGE, step=STEP_TIME,
                                 mark=MARK_WIDTH,
                                 high=CLOCK_PERIOD / 2 - CLOCK_EDGE,
                                 period=CLOCK_PERIOD))

@@ -179,7 +179,9 @@ def test_deck_fills_missing_cells(tmp_path):
                        "outn\n.ends preamp\n")
     text, missing = frontend.deck_text("t", str(header), str(netlist), 1.9)
     assert "preamp" not in missing and len(missing) == 11
-    assert text.count(".include") == 3 + len(missing)
+    # header, netlist, core, the bench sources and one file per missing cell
+    assert text.count(".include") == 4 + len(missing)
+    assert f".include {frontend.BENCH_SOURCES}" in text
     assert "small_units=1.9" in text
     assert frontend.supply_levels(str(header)) == (1.8, 1.8)
 

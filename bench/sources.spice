@@ -1,0 +1,20 @@
+* =============================================================================
+* sources.spice     Supplies, references, bias currents and input network
+* =============================================================================
+* A deck that includes this drives the differential input through source Vd.
+* Vdda carries an AC magnitude of zero so that the supply bench can alter it.
+
+Vdda  vdda 0 dc {vdd} ac 0
+Vddd  vddd 0 {vddd}
+Vreft reft 0 1.25
+Vrefb refb 0 0.85
+Iibf  vdda ibf 20u
+Iibp  vdda ibp 15u
+Iibt  ibt 0 1.6u
+
+* input, 25 ohm on each side about 1.05 V
+Vcm  cm 0 1.05
+Ep   sp cm vd 0 0.5
+En   sn cm vd 0 -0.5
+Rsp  sp vinp 25
+Rsn  sn vinn 25

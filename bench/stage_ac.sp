@@ -12,6 +12,7 @@
 .include spice/folder_b.spice
 .include spice/comp_equal.spice
 .include spice/comp_weighted.spice
+.include spice/comp_coarse.spice
 .include spice/comp_dummy.spice
 .include spice/clock_buffer.spice
 .include spice/digital_buffer.spice

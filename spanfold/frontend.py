@@ -18,7 +18,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CORE = os.path.join(ROOT, "spice", "spanfold_core.spice")
 BENCH_SOURCES = os.path.join(ROOT, "bench", "sources.spice")
 CELLS = ("ladder", "preamp", "folder_a", "folder_b", "comp_equal",
-         "comp_weighted", "comp_dummy", "trim_dac", "input_mux", "bias",
+         "comp_weighted", "comp_coarse", "comp_dummy", "trim_dac", "input_mux", "bias",
          "clock_buffer", "digital_buffer")
 
 # -----------------------------------------------------------------------------

@@ -1,31 +1,35 @@
-* comp_equal.spice
 * =============================================================================
 * comp_equal.spice     Equal-weight preamplifier, StrongARM and SR latch
 * =============================================================================
 
 .subckt comp_equal vdda vddd vss ap an bp bn clk nbias out outb
++ params: units=5
 
 * =============================================================================
 * Preamplifier
 * =============================================================================
 
 * loads
-* 7.6 kohm: gain 3.9 for one input on both pairs, output common mode 1.56 V
-XRP vdda on vss sky130_fd_pr__res_high_po w=1 l=22
-XRN vdda op vss sky130_fd_pr__res_high_po w=1 l=22
+* 5.8 kohm: 62 uA a side drops 0.36 V, and with 25 fF on each output the
+* pole sits near 1.1 GHz
+XRP vdda on vss sky130_fd_pr__res_high_po w=1 l=16.5
+XRN vdda op vss sky130_fd_pr__res_high_po w=1 l=16.5
+
+* Both pairs are built from one unit: a W 1 L 1 regular-Vt device on each
+* side and a W 5 L 1 tail of 12.5 uA. The unit runs near gm/ID 8, in strong
+* enough inversion that a pair stays linear over three LSB of folded swing,
+* and regular Vt matches 1.6 times better than low Vt for the same area.
+* The gm ratio of two pairs is then the ratio of their unit counts.
 
 * pair a
-* gm/ID 17.8 at L 0.25, 3.8 uA/um. WL of 1 um2 gives 6 mV of pair offset
-* and about 10 fF per gate, which every folder output sees eight times.
-XMA1 on ap sa vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMA2 op an sa vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* three 2 um units of the bias diode, 30 uA, gm/ID 9.3, Vdsat 0.18 V
-XTA  sa nbias vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMA1 on ap sa vss sky130_fd_pr__nfet_01v8 w={units*1} l=1 ad={units*0.29} as={units*0.29} pd={units*2.58} ps={units*2.58}
+XMA2 op an sa vss sky130_fd_pr__nfet_01v8 w={units*1} l=1 ad={units*0.29} as={units*0.29} pd={units*2.58} ps={units*2.58}
+XTA  sa nbias vss vss sky130_fd_pr__nfet_01v8 w={units*5} l=1 ad={units*1.45} as={units*1.45} pd={units*10.58} ps={units*10.58}
 
 * pair b
-XMB1 on bp sb vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMB2 op bn sb vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XTB  sb nbias vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMB1 on bp sb vss sky130_fd_pr__nfet_01v8 w={units*1} l=1 ad={units*0.29} as={units*0.29} pd={units*2.58} ps={units*2.58}
+XMB2 op bn sb vss sky130_fd_pr__nfet_01v8 w={units*1} l=1 ad={units*0.29} as={units*0.29} pd={units*2.58} ps={units*2.58}
+XTB  sb nbias vss vss sky130_fd_pr__nfet_01v8 w={units*5} l=1 ad={units*1.45} as={units*1.45} pd={units*10.58} ps={units*10.58}
 
 * wire to the latch
 cw_op op vss 2f
@@ -38,14 +42,15 @@ cw_on on vss 2f
 * clock switch
 XS0  st clk vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* input pair, 4.9 mV of pair offset, 1.3 mV at the preamplifier input
-XS1  dp op st vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XS2  dn on st vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* input pair, regular Vt for matching: 3.4 mV of pair offset, about 1.2 mV
+* at the preamplifier input
+XS1  dp op st vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XS2  dn on st vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * The nmos cross pair moves the threshold by 0.17 mV per mV of its own
 * mismatch, nearly as much as the input pair, so it is sized for offset too.
-XS3  lp ln dp vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XS4  ln lp dn vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XS3  lp ln dp vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XS4  ln lp dn vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * pmos cross pair, no measurable offset weight
 XS5  lp ln vddd vddd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

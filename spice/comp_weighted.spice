@@ -1,42 +1,35 @@
-* comp_weighted.spice
 * =============================================================================
 * comp_weighted.spice     Weighted two-pair preamplifier and latches
 * =============================================================================
 
 .subckt comp_weighted vdda vddd vss ap an bp bn clk nbias out outb
-+ params: small_units=1.92
-
-* small_units is the small pair's tail in 2 um units of the bias diode (10 uA
-* each), and the large pair takes the rest of six. 1.83 gives a gm ratio of
-* 0.413 at tt on the cell alone, the tangent of 22.5 degrees. In the whole
-* front end the 22.5-degree crossings fall on their ideal places at tt with
-* 1.92 (doc/weight_sweep.py), which is the default. Tail widths that are not
-* whole units carry a narrow-width error of a few percent, which the
-* simulated weight already includes.
++ params: large_units=7 small_units=3
 
 * =============================================================================
 * Preamplifier
 * =============================================================================
 
-* loads, as in comp_equal
-XRP vdda on vss sky130_fd_pr__res_high_po w=1 l=22
-XRN vdda op vss sky130_fd_pr__res_high_po w=1 l=22
+* loads
+* 5.8 kohm: 62 uA a side drops 0.36 V, and with 25 fF on each output the
+* pole sits near 1.1 GHz
+XRP vdda on vss sky130_fd_pr__res_high_po w=1 l=16.5
+XRN vdda op vss sky130_fd_pr__res_high_po w=1 l=16.5
 
-* Input devices are scaled with their tails rather than kept identical, so
-* both pairs run at the same current density and gm/ID. The gm ratio then
-* follows the tail ratio at every corner, where identical devices would put
-* the small pair deeper in weak inversion and let the weight drift with it.
+* Both pairs are built from one unit: a W 1 L 1 regular-Vt device on each
+* side and a W 5 L 1 tail of 12.5 uA. The unit runs near gm/ID 8, in strong
+* enough inversion that a pair stays linear over three LSB of folded swing,
+* and regular Vt matches 1.6 times better than low Vt for the same area.
+* The gm ratio of two pairs is then the ratio of their unit counts.
 
-* pair a, large
-* gm/ID 17.8 at L 0.25, 3.8 uA/um, 1.32 um of gate per 10 uA of tail
-XMA1 on ap sa vss sky130_fd_pr__nfet_01v8_lvt w={4*(6-small_units)/3} l=0.25 ad={4*(6-small_units)/3*0.29} as={4*(6-small_units)/3*0.29} pd={2*(4*(6-small_units)/3+0.29)} ps={2*(4*(6-small_units)/3+0.29)}
-XMA2 op an sa vss sky130_fd_pr__nfet_01v8_lvt w={4*(6-small_units)/3} l=0.25 ad={4*(6-small_units)/3*0.29} as={4*(6-small_units)/3*0.29} pd={2*(4*(6-small_units)/3+0.29)} ps={2*(4*(6-small_units)/3+0.29)}
-XTA  sa nbias vss vss sky130_fd_pr__nfet_01v8 w={2*(6-small_units)} l=1 ad={2*(6-small_units)*0.29} as={2*(6-small_units)*0.29} pd={2*(2*(6-small_units)+0.29)} ps={2*(2*(6-small_units)+0.29)}
+* pair a
+XMA1 on ap sa vss sky130_fd_pr__nfet_01v8 w={large_units*1} l=1 ad={large_units*0.29} as={large_units*0.29} pd={large_units*2.58} ps={large_units*2.58}
+XMA2 op an sa vss sky130_fd_pr__nfet_01v8 w={large_units*1} l=1 ad={large_units*0.29} as={large_units*0.29} pd={large_units*2.58} ps={large_units*2.58}
+XTA  sa nbias vss vss sky130_fd_pr__nfet_01v8 w={large_units*5} l=1 ad={large_units*1.45} as={large_units*1.45} pd={large_units*10.58} ps={large_units*10.58}
 
-* pair b, small
-XMB1 on bp sb vss sky130_fd_pr__nfet_01v8_lvt w={4*small_units/3} l=0.25 ad={4*small_units/3*0.29} as={4*small_units/3*0.29} pd={2*(4*small_units/3+0.29)} ps={2*(4*small_units/3+0.29)}
-XMB2 op bn sb vss sky130_fd_pr__nfet_01v8_lvt w={4*small_units/3} l=0.25 ad={4*small_units/3*0.29} as={4*small_units/3*0.29} pd={2*(4*small_units/3+0.29)} ps={2*(4*small_units/3+0.29)}
-XTB  sb nbias vss vss sky130_fd_pr__nfet_01v8 w={2*small_units} l=1 ad={2*small_units*0.29} as={2*small_units*0.29} pd={2*(2*small_units+0.29)} ps={2*(2*small_units+0.29)}
+* pair b
+XMB1 on bp sb vss sky130_fd_pr__nfet_01v8 w={small_units*1} l=1 ad={small_units*0.29} as={small_units*0.29} pd={small_units*2.58} ps={small_units*2.58}
+XMB2 op bn sb vss sky130_fd_pr__nfet_01v8 w={small_units*1} l=1 ad={small_units*0.29} as={small_units*0.29} pd={small_units*2.58} ps={small_units*2.58}
+XTB  sb nbias vss vss sky130_fd_pr__nfet_01v8 w={small_units*5} l=1 ad={small_units*1.45} as={small_units*1.45} pd={small_units*10.58} ps={small_units*10.58}
 
 * wire to the latch
 cw_op op vss 2f
@@ -49,14 +42,15 @@ cw_on on vss 2f
 * clock switch
 XS0  st clk vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* input pair, 4.9 mV of pair offset, 1.3 mV at the preamplifier input
-XS1  dp op st vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XS2  dn on st vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* input pair, regular Vt for matching: 3.4 mV of pair offset, about 1.2 mV
+* at the preamplifier input
+XS1  dp op st vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XS2  dn on st vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * The nmos cross pair moves the threshold by 0.17 mV per mV of its own
 * mismatch, nearly as much as the input pair, so it is sized for offset too.
-XS3  lp ln dp vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XS4  ln lp dn vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XS3  lp ln dp vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XS4  ln lp dn vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * pmos cross pair, no measurable offset weight
 XS5  lp ln vddd vddd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

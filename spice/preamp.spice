@@ -7,20 +7,21 @@
 .subckt preamp vdda vss inp inn tp tn nbias outp outn
 
 * loads
-* 7 kohm (w=1 l=20.3): gm*RL = 3.2 at tt (2.6 at ff_hot, 3.9 at ss_cold),
-* 40 mV/LSB at the folder gates, so a folding pair is fully switched well
-* before its neighbour's crossing 8 LSB away
-XRL1 vdda outp vss sky130_fd_pr__res_high_po w=1 l=20.3
-XRL2 vdda outn vss sky130_fd_pr__res_high_po w=1 l=20.3
+* 7.3 kohm at w 2 l 44: gm*RL near 3.9 at tt. The area keeps the load
+* mismatch near 0.3 mV at the input.
+XRL1 vdda outp vss sky130_fd_pr__res_high_po w=2 l=44
+XRL2 vdda outn vss sky130_fd_pr__res_high_po w=2 l=44
 
 * input pair against the top tap
-* gm/ID 16 at L 0.5 and 2.5 uA/um; WL 6 um2 for the offset budget
-XM1 outn inp  s1 vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XM2 outp tp   s1 vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
+* W 24 L 1 lvt in four fingers, 1.25 uA/um, gm/ID 17.5. WL of 24 um2 gives
+* about 2 mV of quad offset; larger gates would add input capacitance that
+* swings with the signal.
+XM1 outn inp  s1 vss sky130_fd_pr__nfet_01v8_lvt w=24 l=1 nf=4 ad=3.48 as=5.22 pd=26.32 ps=39.48
+XM2 outp tp   s1 vss sky130_fd_pr__nfet_01v8_lvt w=24 l=1 nf=4 ad=3.48 as=5.22 pd=26.32 ps=39.48
 
 * input pair against the bottom tap
-XM3 outn tn   s2 vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XM4 outp inn  s2 vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XM3 outn tn   s2 vss sky130_fd_pr__nfet_01v8_lvt w=24 l=1 nf=4 ad=3.48 as=5.22 pd=26.32 ps=39.48
+XM4 outp inn  s2 vss sky130_fd_pr__nfet_01v8_lvt w=24 l=1 nf=4 ad=3.48 as=5.22 pd=26.32 ps=39.48
 
 * tails, 60 uA each
 * four 10 um units of the bias diode (15 uA), gm/ID 15, Vdsat 0.13 V, so the
@@ -29,6 +30,6 @@ XMT1 s1 nbias vss vss sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 
 XMT2 s2 nbias vss vss sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * wire loads
-cw_outp outp vss 8f
-cw_outn outn vss 8f
+cw_outp outp vss 10f
+cw_outn outn vss 10f
 .ends preamp

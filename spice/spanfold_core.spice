@@ -7,7 +7,7 @@
 .subckt spanfold_core vdda vddd vss vinp vinn reft refb ibf ibp ibt clk cal_en
 + trim3 trim2 trim1 trim0 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0
 + coarse6 coarse5 coarse4 coarse3 coarse2 coarse1 coarse0
-+ params: small_units=1.92
++ params: large_units=7 small_units=3
 
 * ---------------------------------------------------------------------------
 * Bias, trim and input selection
@@ -98,25 +98,25 @@ cw_bn bn vss 30f
 * ---------------------------------------------------------------------------
 * n = 0 to 7 at n x 22.5 degrees; A ~ sin, B ~ -cos of the phase
 Xf0 vdda vddd vss ap an ap an clk_i nbias_cmp f0 f0b comp_equal
-Xf1 vdda vddd vss ap an bp bn clk_i nbias_cmp f1 f1b comp_weighted small_units={small_units}
+Xf1 vdda vddd vss ap an bp bn clk_i nbias_cmp f1 f1b comp_weighted large_units={large_units} small_units={small_units}
 Xf2 vdda vddd vss ap an bp bn clk_i nbias_cmp f2 f2b comp_equal
-Xf3 vdda vddd vss bp bn ap an clk_i nbias_cmp f3 f3b comp_weighted small_units={small_units}
+Xf3 vdda vddd vss bp bn ap an clk_i nbias_cmp f3 f3b comp_weighted large_units={large_units} small_units={small_units}
 Xf4 vdda vddd vss bp bn bp bn clk_i nbias_cmp f4 f4b comp_equal
-Xf5 vdda vddd vss bp bn an ap clk_i nbias_cmp f5 f5b comp_weighted small_units={small_units}
+Xf5 vdda vddd vss bp bn an ap clk_i nbias_cmp f5 f5b comp_weighted large_units={large_units} small_units={small_units}
 Xf6 vdda vddd vss bp bn an ap clk_i nbias_cmp f6 f6b comp_equal
-Xf7 vdda vddd vss an ap bp bn clk_i nbias_cmp f7 f7b comp_weighted small_units={small_units}
+Xf7 vdda vddd vss an ap bp bn clk_i nbias_cmp f7 f7b comp_weighted large_units={large_units} small_units={small_units}
 
 * ---------------------------------------------------------------------------
 * Coarse comparators and array dummies
 * ---------------------------------------------------------------------------
 * coarse i decides at k = 8i from both pairs on P(8i)
-Xc1 vdda vddd vss p8p p8n p8p p8n clk_i nbias_cmp c1 c1b comp_equal
-Xc2 vdda vddd vss p16p p16n p16p p16n clk_i nbias_cmp c2 c2b comp_equal
-Xc3 vdda vddd vss p24p p24n p24p p24n clk_i nbias_cmp c3 c3b comp_equal
-Xc4 vdda vddd vss p32p p32n p32p p32n clk_i nbias_cmp c4 c4b comp_equal
-Xc5 vdda vddd vss p40p p40n p40p p40n clk_i nbias_cmp c5 c5b comp_equal
-Xc6 vdda vddd vss p48p p48n p48p p48n clk_i nbias_cmp c6 c6b comp_equal
-Xc7 vdda vddd vss p56p p56n p56p p56n clk_i nbias_cmp c7 c7b comp_equal
+Xc1 vdda vddd vss p8p p8n clk_i nbias_cmp c1 c1b comp_coarse
+Xc2 vdda vddd vss p16p p16n clk_i nbias_cmp c2 c2b comp_coarse
+Xc3 vdda vddd vss p24p p24n clk_i nbias_cmp c3 c3b comp_coarse
+Xc4 vdda vddd vss p32p p32n clk_i nbias_cmp c4 c4b comp_coarse
+Xc5 vdda vddd vss p40p p40n clk_i nbias_cmp c5 c5b comp_coarse
+Xc6 vdda vddd vss p48p p48n clk_i nbias_cmp c6 c6b comp_coarse
+Xc7 vdda vddd vss p56p p56n clk_i nbias_cmp c7 c7b comp_coarse
 * outputs with no coarse comparator carry the same input load
 Xd0 vdda vss p0p p0n nbias_cmp comp_dummy
 Xd4 vdda vss p4p p4n nbias_cmp comp_dummy

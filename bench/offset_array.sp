@@ -1,0 +1,34 @@
+* offset_array: input-referred offset of one array quad
+* =============================================================================
+* offset_array.sp     Offset and gain of an array quad at k = 32
+* =============================================================================
+.include spice/preamp.spice
+.include spice/bias.spice
+.include spice/trim_dac.spice
+.include bench/sources.spice
+
+* bias and trim at code 1000
+Xbias vdda 0 ibf ibp itrim nbias_pre nbias_a nbias_b nbias_cmp bias
+Xtrim vdda vddd 0 ibt t3 t2 t1 t0 itrim trim_dac
+Vt3 t3 0 {vddd}
+Vt2 t2 0 0
+Vt1 t1 0 0
+Vt0 t0 0 0
+
+* quad on the middle tap pair, both taps at the input common mode
+Vtap tap 0 1.05
+Xq vdda 0 vinp vinn tap tap nbias_pre outp outn preamp
+Vd vd 0 0
+
+.control
+dc vd -40m 40m 0.25m
+let out = v(outp) - v(outn)
+meas dc offset_mv find v(vd) when out=0
+let offset_mv = offset_mv * 1e3
+let slope = deriv(out) / deriv(v(vd))
+meas dc gain find slope when out=0
+let out_cm = (v(outp) + v(outn)) / 2
+meas dc cm_v find out_cm when out=0
+print offset_mv gain cm_v
+.endc
+.end

@@ -1,0 +1,83 @@
+* offset_folder: input-referred offset of folder A at each of its crossings
+* =============================================================================
+* offset_folder.sp     Folder A offset with the other pairs saturated
+* =============================================================================
+.include spice/folder_a.spice
+.include spice/bias.spice
+.include spice/trim_dac.spice
+.include bench/sources.spice
+
+* bias and trim at code 1000
+Xbias vdda 0 ibf ibp itrim nbias_pre nbias_a nbias_b nbias_cmp bias
+Xtrim vdda vddd 0 ibt t3 t2 t1 t0 itrim trim_dac
+Vt3 t3 0 {vddd}
+Vt2 t2 0 0
+Vt1 t1 0 0
+Vt0 t0 0 0
+
+* Array outputs stand in as sources at the array's common mode. The pair
+* under test is swept, pairs below it sit at the positive and pairs above at
+* the negative array limit, as the array drives them near that crossing.
+Vd   vd  0 0
+Vcma cma 0 1.39
+Vd0  d0  0 0
+Vd8  d8  0 0
+Vd16 d16 0 0
+Vd24 d24 0 0
+Vd32 d32 0 0
+Vd40 d40 0 0
+Vd48 d48 0 0
+Vd56 d56 0 0
+Vd64 d64 0 0
+E0p  p0p  cma d0  0 0.5
+E0n  p0n  cma d0  0 -0.5
+E8p  p8p  cma d8  0 0.5
+E8n  p8n  cma d8  0 -0.5
+E16p p16p cma d16 0 0.5
+E16n p16n cma d16 0 -0.5
+E24p p24p cma d24 0 0.5
+E24n p24n cma d24 0 -0.5
+E32p p32p cma d32 0 0.5
+E32n p32n cma d32 0 -0.5
+E40p p40p cma d40 0 0.5
+E40n p40n cma d40 0 -0.5
+E48p p48p cma d48 0 0.5
+E48n p48n cma d48 0 -0.5
+E56p p56p cma d56 0 0.5
+E56n p56n cma d56 0 -0.5
+E64p p64p cma d64 0 0.5
+E64n p64n cma d64 0 -0.5
+
+Xfa vdda 0 p0p p0n p8p p8n p16p p16n p24p p24n p32p p32n p40p p40n p48p p48n
++ p56p p56n p64p p64n nbias_a ap an folder_a
+
+.control
+set limit = 0.4
+let offsets = vector(9)
+let slopes  = vector(9)
+let index = 0
+foreach target 0 8 16 24 32 40 48 56 64
+  foreach pair 0 8 16 24 32 40 48 56 64
+    if $pair < $target
+      alter vd$pair dc = $limit
+    else
+      alter vd$pair dc = -$limit
+    end
+  end
+  dc vd$target -80m 80m 0.5m
+  let out = v(ap) - v(an)
+  meas dc cross find v(d$target) when out=0
+  let slope = deriv(out) / deriv(v(d$target))
+  meas dc gain find slope when out=0
+  let offsets[index] = cross * 1e3
+  let slopes[index] = abs(gain)
+  let index = index + 1
+  destroy
+end
+let offset_mv     = offsets[4]
+let offset_rms_mv = sqrt(mean(offsets * offsets))
+let offset_max_mv = vecmax(abs(offsets))
+let gain          = mean(slopes)
+print offset_mv offset_rms_mv offset_max_mv gain
+.endc
+.end

@@ -10,8 +10,9 @@ import time
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
-from spanfold import frontend  # noqa: E402
+from spanfold import deck, sweep  # noqa: E402
 from spanfold.ripple import refer_ripple  # noqa: E402
+from spanfold.session import Session, SimulationError  # noqa: E402
 
 RIPPLE     = 0.025        # V amplitude on vdda, 50 mV peak-to-peak
 FREQUENCY  = 20e6         # Hz
@@ -22,14 +23,14 @@ def threshold_paths(crossings):
     """(name, comparator node, input Vd, slope) of the 63 fine and 7 coarse
     threshold paths, in that order."""
     paths = []
-    for k in range(1, frontend.THRESHOLDS + 1):
-        n = frontend.fine_comparator(k)
+    for k in range(1, sweep.THRESHOLDS + 1):
+        n = sweep.fine_comparator(k)
         paths.append((f"threshold {k} (fine comparator {n})",
-                      frontend.fine_node(n), crossings.fine[k - 1],
+                      deck.fine_node(n), crossings.fine[k - 1],
                       crossings.fine_slope[k - 1]))
-    for i in range(1, frontend.COARSE + 1):
+    for i in range(1, deck.COARSE + 1):
         paths.append((f"threshold {8 * i} (coarse comparator {i})",
-                      frontend.coarse_node(i), crossings.coarse[i - 1],
+                      deck.coarse_node(i), crossings.coarse[i - 1],
                       crossings.coarse_slope[i - 1]))
     return paths
 
@@ -42,7 +43,7 @@ def path_response(session, node, vd, slope):
     gain, which must match the sweep's slope at that crossing, because an
     operating point off the threshold or in another state gives another
     gain. A separate op for the check would add half again to the run."""
-    output = frontend.preamp_output(node)
+    output = deck.preamp_output(node)
     session.alter("vd", dc=vd)
 
     # gain from the input
@@ -51,7 +52,7 @@ def path_response(session, node, vd, slope):
     session.send(f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}")
     gain = session.point([f"mag({output})"])[0]
     if abs(gain / abs(slope) - 1) > GAIN_MATCH:
-        raise frontend.SimulationError(
+        raise SimulationError(
             f"gain of {node} at {vd * 1e3:.3f} mV is {gain:.3f}, the sweep "
             f"gave {abs(slope):.3f}")
 
@@ -65,13 +66,13 @@ def path_response(session, node, vd, slope):
 
 
 def measure(bench):
-    deck, missing = frontend.write_deck(
+    path, missing = deck.write_deck(
         bench.folder, "supply.sp", f"supply ripple, {bench.corner}",
         bench.header, bench.netlist)
-    session = frontend.Session(deck, bench.folder, bench.environment)
+    session = Session(path, bench.folder, bench.environment)
     try:
-        frontend.save_vectors(session)
-        crossings = frontend.sweep(session, "trim1000")
+        deck.save_vectors(session)
+        crossings = sweep.sweep(session, "trim1000")
         paths = threshold_paths(crossings)
         responses = [path_response(session, node, vd, slope)
                      for _, node, vd, slope in paths]
@@ -79,17 +80,17 @@ def measure(bench):
         session.abort()
         raise
     if session.close() != 0:
-        raise frontend.SimulationError("ngspice exited with an error")
+        raise SimulationError("ngspice exited with an error")
     return missing, paths, np.array(responses)
 
 
 def main():
     began = time.time()
-    bench = frontend.bench_setup("supply",
-                                 sys.argv[1] if len(sys.argv) > 1 else None)
+    bench = deck.bench_setup("supply",
+                             sys.argv[1] if len(sys.argv) > 1 else None)
     try:
         missing, paths, responses = measure(bench)
-    except (frontend.SimulationError, ValueError) as problem:
+    except (SimulationError, ValueError) as problem:
         print(f"supply: {problem}", file=sys.stderr)
         return 1
 
@@ -112,7 +113,7 @@ def main():
     print(f"note: worst path {referral.worst_index} is "
           f"{paths[referral.worst_index][0]}; indices 0 to 62 are thresholds "
           f"1 to 63, 63 to 69 the coarse comparators 1 to 7")
-    frontend.note_missing_cells(missing)
+    deck.note_missing_cells(missing)
     return 0
 
 

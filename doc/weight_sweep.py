@@ -12,8 +12,9 @@ import numpy as np
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
-from spanfold import frontend  # noqa: E402
+from spanfold import deck, sweep  # noqa: E402
 from spanfold.plots import plt  # noqa: E402
+from spanfold.session import Session, SimulationError  # noqa: E402
 
 WEIGHTS = [1.5, 1.6, 1.7, 1.8, 1.9, 2.0, 2.1, 2.2]
 CORNERS = ["tt", "ss_cold", "ff_hot"]
@@ -27,25 +28,25 @@ TOWARD_45 = {1: 1, 3: -1, 5: 1, 7: -1}
 TOWARD_B  = {2: 1, 6: -1}
 
 # folds 1 to 6; the end folds have less folder amplitude
-INNER = [k for k in range(1, frontend.THRESHOLDS + 1) if 8 < k < 56]
+INNER = [k for k in range(1, sweep.THRESHOLDS + 1) if 8 < k < 56]
 
 
 def crossing_errors(corner, small_units):
     """Error (LSB) of the 63 fine preamplifier crossings from k = 8j + n."""
-    bench = frontend.bench_setup(f"weight/{small_units:.2f}", corner)
-    deck, _ = frontend.write_deck(
+    bench = deck.bench_setup(f"weight/{small_units:.2f}", corner)
+    path, _ = deck.write_deck(
         bench.folder, "weight.sp", f"weight sweep, {corner}, "
         f"small_units {small_units:g}", bench.header, bench.netlist,
         small_units=small_units)
-    session = frontend.Session(deck, bench.folder, bench.environment)
+    session = Session(path, bench.folder, bench.environment)
     try:
-        frontend.save_vectors(session)
-        crossings = frontend.sweep(session, "trim1000")
+        deck.save_vectors(session)
+        crossings = sweep.sweep(session, "trim1000")
     except BaseException:
         session.abort()
         raise
     if session.close() != 0:
-        raise frontend.SimulationError("ngspice exited with an error")
+        raise SimulationError("ngspice exited with an error")
     return crossings.fine_error_lsb()
 
 

@@ -66,7 +66,7 @@ def path_response(session, node, vd, slope):
 
 
 def measure(bench):
-    path, missing = deck.write_deck(
+    path = deck.write_deck(
         bench.folder, "supply.sp", f"supply ripple, {bench.corner}",
         bench.header, bench.netlist)
     session = Session(path, bench.folder, bench.environment)
@@ -81,7 +81,7 @@ def measure(bench):
         raise
     if session.close() != 0:
         raise SimulationError("ngspice exited with an error")
-    return missing, paths, np.array(responses)
+    return paths, np.array(responses)
 
 
 def main():
@@ -89,7 +89,7 @@ def main():
     bench = deck.bench_setup("supply",
                              sys.argv[1] if len(sys.argv) > 1 else None)
     try:
-        missing, paths, responses = measure(bench)
+        paths, responses = measure(bench)
     except (SimulationError, ValueError) as problem:
         print(f"supply: {problem}", file=sys.stderr)
         return 1
@@ -113,7 +113,6 @@ def main():
     print(f"note: worst path {referral.worst_index} is "
           f"{paths[referral.worst_index][0]}; indices 0 to 62 are thresholds "
           f"1 to 63, 63 to 69 the coarse comparators 1 to 7")
-    deck.note_missing_cells(missing)
     return 0
 
 

@@ -34,7 +34,7 @@ INNER = [k for k in range(1, sweep.THRESHOLDS + 1) if 8 < k < 56]
 def crossing_errors(corner, small_units):
     """Error (LSB) of the 63 fine preamplifier crossings from k = 8j + n."""
     bench = deck.bench_setup(f"weight/{small_units:.2f}", corner)
-    path, _ = deck.write_deck(
+    path = deck.write_deck(
         bench.folder, "weight.sp", f"weight sweep, {corner}, "
         f"small_units {small_units:g}", bench.header, bench.netlist,
         small_units=small_units)

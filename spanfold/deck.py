@@ -69,12 +69,19 @@ def defined_cells(path):
             if len(w) > 1 and w[0].lower() == ".subckt"}
 
 
-def note_missing_cells(missing):
-    """Says which cells a bench took from spice/ rather than from the
-    netlist file it was given."""
+class MissingCellError(ValueError):
+    pass
+
+
+def check_cells(netlist, cells=CELLS):
+    """Stops a bench whose netlist file lacks a cell it needs. The cell is
+    never taken from spice/ instead, because under signoff that would judge
+    the schematic in place of the netlist handed over."""
+    missing = [c for c in cells if c not in defined_cells(netlist)]
     if missing:
-        print("note: cells taken from spice/ as the netlist file lacks them: "
-              + " ".join(missing))
+        raise MissingCellError(f"cells missing from {netlist}: "
+                               + " ".join(missing)
+                               + " (none is taken from spice/ instead)")
 
 
 def supply_levels(header):
@@ -161,15 +168,12 @@ def core_instance(small_units=None):
 
 
 def deck_text(title, header, netlist, small_units=None):
-    """Deck of the core and its bench sources. Cells the netlist file lacks
-    come from spice/, and are returned so the bench can say so."""
-    missing = [c for c in CELLS if c not in defined_cells(netlist)]
+    """Deck of the core and its bench sources, every cell from netlist."""
+    check_cells(netlist)
     lines = [f"* {title}",
              f".include {os.path.abspath(header)}",
-             f".include {os.path.abspath(netlist)}"]
-    lines += [f".include {os.path.join(ROOT, 'spice', c + '.spice')}"
-              for c in missing]
-    lines += [f".include {CORE}", "",
+             f".include {os.path.abspath(netlist)}",
+             f".include {CORE}", "",
               "* The direct Newton step of the operating point never",
               "* converged on this netlist and always fell back to gmin",
               "* stepping, so noopiter starts there and halves every op.",
@@ -181,16 +185,16 @@ def deck_text(title, header, netlist, small_units=None):
                                 period=CLOCK_PERIOD))
     lines += ["* " + "-" * 77, "* Core", "* " + "-" * 77,
               core_instance(small_units), "", ".end", ""]
-    return "\n".join(lines), missing
+    return "\n".join(lines)
 
 
 def write_deck(folder, name, title, header, netlist, small_units=None):
     os.makedirs(folder, exist_ok=True)
-    text, missing = deck_text(title, header, netlist, small_units)
+    text = deck_text(title, header, netlist, small_units)
     path = os.path.join(folder, name)
     with open(path, "w") as handle:
         handle.write(text)
-    return path, missing
+    return path
 
 
 # =============================================================================
@@ -220,7 +224,8 @@ class Bench:
 
 def bench_setup(name, corner=None):
     """Files of one run: those signoff hands over, or for a run by hand the
-    corner's nominal header and the schematics under build/work/frontend."""
+    corner's nominal header and the schematics of spice/, copied under
+    build/work/frontend."""
     if os.environ.get("SIGNOFF_HEADER"):
         folder = os.environ["SIGNOFF_DIR"]
         header = os.environ["SIGNOFF_HEADER"]

@@ -5,16 +5,17 @@
 # module only re-exports it, so that scripts written against the old single
 # module keep running while branches are merged.
 
+from spanfold import deck
 from spanfold.deck import (BENCH_SOURCES, CELLS, CLOCK_EDGE,  # noqa: F401
                            CLOCK_PERIOD, COARSE, CORE, DRIVEN, FINE,
                            MARK_WIDTH, PROBED, ROOT, SOURCES, STEP_START,
                            STEP_TIME, TRIM_BITS, TRIM_MID, Bench,
-                           bench_setup, coarse_node, core_instance,
-                           deck_text, defined_cells, fine_node,
-                           library_netlist, note_missing_cells,
-                           preamp_output, save_vectors, set_clock, set_trim,
+                           MissingCellError, bench_setup, check_cells,
+                           coarse_node, core_instance, defined_cells,
+                           fine_node, library_netlist, preamp_output,
+                           save_vectors, set_clock, set_trim,
                            spice_environment, subckt_ports, supply_levels,
-                           trim_levels, write_deck)
+                           trim_levels)
 from spanfold.latch_offset import (DISCARD, FIRST_STEP, MOST,  # noqa: F401
                                    PAUSE, REACH, RESOLUTION, FlipSearch,
                                    latch_offsets, set_marks,
@@ -30,3 +31,22 @@ from spanfold.sweep import (COARSE_WINDOW, MATCH_WINDOW,  # noqa: F401
                             sweep_points)
 from spanfold.trim_search import (calibration_decision,  # noqa: F401
                                   comparator1_at_calibration, search_trim)
+
+
+# The old deck_text and write_deck also returned the cells they had taken
+# from spice/. A missing cell now raises MissingCellError instead, so the
+# list kept for old callers is always empty.
+
+def deck_text(title, header, netlist, small_units=None):
+    return deck.deck_text(title, header, netlist, small_units), []
+
+
+def write_deck(folder, name, title, header, netlist, small_units=None):
+    return deck.write_deck(folder, name, title, header, netlist,
+                           small_units), []
+
+
+def note_missing_cells(missing):
+    if missing:
+        print("note: cells taken from spice/ as the netlist file lacks them: "
+              + " ".join(missing))

@@ -2,6 +2,10 @@
 # test_deck.py     Deck text of the front-end benches
 # =============================================================================
 
+import os
+import subprocess
+import sys
+
 import pytest
 
 from spanfold import deck
@@ -11,19 +15,57 @@ from spanfold import deck
 # Deck text
 # -----------------------------------------------------------------------------
 
-def test_deck_fills_missing_cells(tmp_path):
-    header = tmp_path / "header.spice"
+def header_file(folder):
+    header = folder / "header.spice"
     header.write_text(".param vdd=1.8\n.param vddd=1.8\n")
-    netlist = tmp_path / "cells.spice"
-    netlist.write_text(".subckt preamp vdda vss inp inn tp tn nbias outp "
-                       "outn\n.ends preamp\n")
-    text, missing = deck.deck_text("t", str(header), str(netlist), 1.9)
-    assert "preamp" not in missing and len(missing) == 11
-    # header, netlist, core, the bench sources and one file per missing cell
-    assert text.count(".include") == 4 + len(missing)
+    return header
+
+
+def partial_netlist(folder, drop):
+    """The project's schematics less the cells in drop."""
+    full = deck.library_netlist(str(folder / "full"))
+    text = open(full).read()
+    for cell in drop:
+        start = text.index(f".subckt {cell} ")
+        end = text.index(f".ends {cell}", start) + len(f".ends {cell}")
+        text = text[:start] + text[end:]
+    netlist = folder / "cells.spice"
+    netlist.write_text(text)
+    return netlist
+
+
+def test_deck_takes_every_cell_from_netlist(tmp_path):
+    header = header_file(tmp_path)
+    netlist = deck.library_netlist(str(tmp_path))
+    text = deck.deck_text("t", str(header), netlist, 1.9)
+    # header, netlist, core and the bench sources, nothing from spice/ cells
+    assert text.count(".include") == 4
     assert f".include {deck.BENCH_SOURCES}" in text
     assert "small_units=1.9" in text
     assert deck.supply_levels(str(header)) == (1.8, 1.8)
+
+
+@pytest.mark.parametrize("drop", [["bias"], ["trim_dac", "digital_buffer"],
+                                  list(deck.CELLS)])
+def test_missing_cell_stops_deck(tmp_path, drop):
+    header = header_file(tmp_path)
+    netlist = partial_netlist(tmp_path, drop)
+    with pytest.raises(deck.MissingCellError) as raised:
+        deck.write_deck(str(tmp_path / "run"), "t.sp", "t", str(header),
+                        str(netlist))
+    for cell in drop:
+        assert cell in str(raised.value).split()
+    assert not (tmp_path / "run" / "t.sp").exists()
+
+
+def test_garbled_netlist_stops_deck(tmp_path):
+    header = header_file(tmp_path)
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* bias trim_dac preamp named only in a comment\n")
+    with pytest.raises(deck.MissingCellError):
+        deck.deck_text("t", str(header), str(netlist))
+    with pytest.raises(FileNotFoundError):
+        deck.deck_text("t", str(header), str(tmp_path / "absent.spice"))
 
 
 def test_unknown_core_port_stops_deck(tmp_path, monkeypatch):
@@ -41,10 +83,49 @@ def test_unknown_core_port_stops_deck(tmp_path, monkeypatch):
 
 def test_former_module_keeps_its_names():
     from spanfold import frontend, latch_offset, session, sweep, trim_search
-    assert frontend.write_deck is deck.write_deck
+    assert frontend.check_cells is deck.check_cells
     assert frontend.Session is session.Session
     assert frontend.SimulationError is session.SimulationError
     assert frontend.sweep is sweep.sweep
     assert frontend.latch_offsets is latch_offset.latch_offsets
     assert frontend.search_trim is trim_search.search_trim
     assert frontend.TRIM_MID == 0b1000
+
+
+def test_former_deck_calls_return_no_missing_cells(tmp_path, capsys):
+    from spanfold import frontend
+    header = header_file(tmp_path)
+    netlist = deck.library_netlist(str(tmp_path))
+    path, missing = frontend.write_deck(str(tmp_path), "t.sp", "t",
+                                        str(header), netlist)
+    assert missing == [] and path.endswith("t.sp")
+    frontend.note_missing_cells(missing)
+    assert capsys.readouterr().out == ""
+    with pytest.raises(deck.MissingCellError):
+        frontend.write_deck(str(tmp_path), "t.sp", "t", str(header),
+                            str(partial_netlist(tmp_path, ["ladder"])))
+
+
+# -----------------------------------------------------------------------------
+# Benches under signoff
+# -----------------------------------------------------------------------------
+
+# A command bench run by signoff with a netlist that lacks a cell must stop
+# before ngspice starts, with the cell named on stderr.
+
+@pytest.mark.parametrize("script", ["linearity.py", "supply.py"])
+def test_bench_fails_on_missing_cell(tmp_path, script):
+    header = header_file(tmp_path)
+    netlist = partial_netlist(tmp_path, ["folder_b"])
+    environment = dict(os.environ, SIGNOFF_HEADER=str(header),
+                       SIGNOFF_NETLIST=str(netlist), SIGNOFF_DIR=str(tmp_path),
+                       SIGNOFF_CORNER="tt")
+    environment.pop("SPICE_USERINIT_DIR", None)
+    result = subprocess.run([sys.executable,
+                             os.path.join(deck.ROOT, "bench", script)],
+                            capture_output=True, text=True, env=environment,
+                            cwd=deck.ROOT, timeout=60)
+    assert result.returncode != 0
+    assert "folder_b" in result.stderr
+    assert " = " not in result.stdout
+    assert not (tmp_path / "ngspice.log").exists()

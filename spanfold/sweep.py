@@ -161,3 +161,46 @@ def sweep(session, label, span=SWEEP_SPAN, duration=SWEEP_TIME,
                                   [1], COARSE_WINDOW)
         coarse[i - 1], coarse_slope[i - 1] = x[0], s[0]
     return Crossings(fine, fine_slope, coarse, coarse_slope, fine_lag)
+
+
+# -----------------------------------------------------------------------------
+# Crossing errors by angle
+# -----------------------------------------------------------------------------
+
+ANGLE_22 = (1, 3, 5, 7)      # fine comparators at odd multiples of 22.5 deg
+ANGLE_45 = (2, 6)
+
+
+@dataclass(frozen=True)
+class AngleErrors:
+    """Mean crossing error (LSB) of each fine comparator, the signed mean of
+    largest magnitude among the 22.5-degree and among the 45-degree ones, and
+    the largest single crossing error."""
+
+    means: np.ndarray            # comparator n at index n
+    angle_22: float
+    angle_45: float
+    worst: float
+
+
+def comparator_errors(crossings):
+    """Errors (LSB) of the fine crossings, k = 8j + n, by comparator n.
+    Comparator 0 places seven thresholds, the others eight."""
+    fine = np.asarray(crossings.fine, dtype=float)
+    if fine.shape != (THRESHOLDS,):
+        raise ValueError(f"need {THRESHOLDS} fine crossings, got "
+                         f"{fine.size}")
+    if not np.all(np.isfinite(fine)):
+        raise ValueError("a fine crossing is not finite")
+    errors = fine / LSB + MID_CODE - np.arange(1, THRESHOLDS + 1)
+    return {n: errors[np.array(fine_thresholds(n)) - 1] for n in range(FINE)}
+
+
+def angle_errors(crossings):
+    errors = comparator_errors(crossings)
+    means = np.array([np.mean(errors[n]) for n in range(FINE)])
+    worst_22 = max(ANGLE_22, key=lambda n: abs(means[n]))
+    worst_45 = max(ANGLE_45, key=lambda n: abs(means[n]))
+    worst = max(float(np.max(np.abs(e))) for e in errors.values())
+    return AngleErrors(means, float(means[worst_22]), float(means[worst_45]),
+                       worst)

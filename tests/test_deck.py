@@ -113,7 +113,8 @@ def test_former_deck_calls_return_no_missing_cells(tmp_path, capsys):
 # A command bench run by signoff with a netlist that lacks a cell must stop
 # before ngspice starts, with the cell named on stderr.
 
-@pytest.mark.parametrize("script", ["linearity.py", "supply.py"])
+@pytest.mark.parametrize("script", ["linearity.py", "supply.py",
+                                    "interpolation.py"])
 def test_bench_fails_on_missing_cell(tmp_path, script):
     header = header_file(tmp_path)
     netlist = partial_netlist(tmp_path, ["folder_b"])

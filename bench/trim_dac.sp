@@ -1,9 +1,20 @@
-* trim_dac: folder B bias current over the 16 trim codes
+* trim_dac: folder B bias current over the 16 trim codes and its trim steps
 * =============================================================================
-* trim_dac.sp     Trim step, range and monotonicity of folder B bias
+* trim_dac.sp     Trim step, range, monotonicity and settling of folder B bias
 * =============================================================================
 .include spice/bias.spice
 .include spice/trim_dac.spice
+.include spice/digital_buffer.spice
+.include spice/preamp.spice
+.include spice/folder_b.spice
+
+* code 1000 until t1, then 1100, 1000, 0111 and 1000 for tcode each
+.param tcode = 500n
+.param tedge = 100p
+.param t1    = 100n
+.param t2    = {t1 + tcode}
+.param t3    = {t1 + 2 * tcode}
+.param t4    = {t1 + 3 * tcode}
 
 * supplies and bench currents
 Vdda vdda 0 {vdd}
@@ -12,16 +23,39 @@ Iibf vdda ibf 20u
 Iibp vdda ibp 15u
 Iibt ibt 0 1.6u
 
-* trim bits, set by the loop below
-Vtrim3 trim3 0 0
-Vtrim2 trim2 0 0
-Vtrim1 trim1 0 0
-Vtrim0 trim0 0 0
+* ladder ends for the replica quad
+Vreft reft 0 1.25
+Vrefb refb 0 0.85
+
+* Trim bits as the logic drives them, 100 ps edges through 1 kohm into the
+* core's buffers. The operating points of the loop below take the dc values,
+* and the transient takes the pwl steps.
+Vtrim3 trim3_x 0 dc 0 pwl(0 {vddd} {t3} {vddd} {t3 + tedge} 0 {t4} 0 {t4 + tedge} {vddd})
+Vtrim2 trim2_x 0 dc 0 pwl(0 0 {t1} 0 {t1 + tedge} {vddd} {t2} {vddd} {t2 + tedge} 0
++                         {t3} 0 {t3 + tedge} {vddd} {t4} {vddd} {t4 + tedge} 0)
+Vtrim1 trim1_x 0 dc 0 pwl(0 0 {t3} 0 {t3 + tedge} {vddd} {t4} {vddd} {t4 + tedge} 0)
+Vtrim0 trim0_x 0 dc 0 pwl(0 0 {t3} 0 {t3 + tedge} {vddd} {t4} {vddd} {t4 + tedge} 0)
+Rtrim3 trim3_x trim3 1k
+Rtrim2 trim2_x trim2 1k
+Rtrim1 trim1_x trim1 1k
+Rtrim0 trim0_x trim0 1k
+Xbt3 vddd 0 trim3 trim3_i digital_buffer
+Xbt2 vddd 0 trim2 trim2_i digital_buffer
+Xbt1 vddd 0 trim1 trim1_i digital_buffer
+Xbt0 vddd 0 trim0 trim0_i digital_buffer
 
 * bias and DAC as wired in the core, DAC output through a meter
 Xbias vdda 0 ibf ibp itrim nbias_pre nbias_a nbias_b nbias_cmp bias
-Xtrim vdda vddd 0 ibt trim3 trim2 trim1 trim0 dac_out trim_dac
+Xtrim vdda vddd 0 ibt trim3_i trim2_i trim1_i trim0_i dac_out trim_dac
 Vdac  dac_out itrim 0
+
+* Folder B on nbias_b, every pair held at its positive limit by the replica
+* quad of the core, as beyond the top of the range. Its vss pin returns
+* through a meter, which carries the sum of its 18 tail currents.
+Xpbal vdda 0 reft refb refb reft nbias_pre balp baln preamp
+Xfb vdda fb_vss balp baln balp baln balp baln balp baln balp baln balp baln
++ balp baln balp baln balp baln nbias_b bp bn folder_b
+Vtail fb_vss 0 0
 
 * Replica of the folder B bias diode on nbias_b. Its drain follows its gate,
 * so it carries exactly the diode current without a probe inside the bias cell.
@@ -32,6 +66,7 @@ Vrep  rep_force rep_drain 0
 .control
 let folder = vector(16)
 let dac    = vector(16)
+let tail   = vector(16)
 
 * Results stay in the const plot, and each operating point is read through
 * its plot name and then destroyed, so the vectors survive the loop.
@@ -61,6 +96,7 @@ while code < 16
   setplot const
   let folder[code] = {$run}.i(vrep)
   let dac[code]    = {$run}.i(vdac)
+  let tail[code]   = {$run}.i(vtail)
   destroy all
   let code = code + 1
 end
@@ -81,6 +117,17 @@ let full_ua = dac[15] * 1e6
 echo "folder B diode $&base_ua uA at code 0000, DAC unit $&unit_ua uA, full scale $&full_ua uA"
 
 print trim_step_pct trim_min_pct trim_max_pct trim_dnl_max trim_monotonic
+
+* settled tail current of every code, for the post-processing
+let trim_code = vector(16)
+setscale trim_code
+wrdata trim_codes.dat tail
+
+* code steps, to t4 + tcode
+set wr_singlescale
+set wr_vecnames
+tran 1n 2.1u 0 1n
+wrdata trim_steps.dat i(vtail) v(trim3_i) v(trim2_i) v(trim1_i) v(trim0_i) v(vddd)
 .endc
 
 .end

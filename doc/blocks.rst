@@ -64,14 +64,27 @@ comp            xf0.op - xf0.on                      ap - an
 =============== ==================================== ==============================
 
 bench/trim_dac.sp connects bias and trim_dac as they are wired in the core,
-with ibf (20 uA) and ibp (15 uA) from vdda and ibt (1.6 uA) to ground. The trim bits come from DC
-sources at 0 V or vddd, and a control loop steps all 16 codes. The folder B
-current is read from a replica of the bias diode (nfet_01v8, W 8 um, L 1 um)
-whose gate is on nbias_b and whose drain is forced to the same voltage. The
-step and range figures are given in percent of the code-1000 current. The
-mean step is the full range divided by 15. trim_dnl_max is the largest
-value of abs(step / mean step - 1), and trim_monotonic is 1 only when every
-step is positive.
+with ibf (20 uA) and ibp (15 uA) from vdda and ibt (1.6 uA) to ground. Each
+trim bit comes from a source at 0 V or vddd through 1 kohm, as from the
+logic's bridge, and passes a digital_buffer as in the core. A control loop
+first steps all 16 codes in operating points. The folder B current is read
+from a replica of the bias diode (nfet_01v8, W 8 um, L 1 um) whose gate is on
+nbias_b and whose drain is forced to the same voltage. The step and range
+figures are given in percent of the code-1000 current. The mean step is the
+full range divided by 15. trim_dnl_max is the largest value of
+abs(step / mean step - 1), and trim_monotonic is 1 only when every step is
+positive.
+
+A transient then steps the code from 1000 to 1100, back to 1000, to 0111 and
+back to 1000, 500 ns apart, with 100 ps edges. A folder_b cell loads nbias_b,
+with every pair held at its positive limit by a replica array quad as beyond
+the top of the range, and its vss pin returns through a meter that carries
+the sum of its 18 tail currents. bench/trim_dac.py takes each step from the
+first trim bit that crosses half of vddd at the DAC inputs. The settling time
+of a step ends when the tail current stays within 10 % of the step of the
+operating-point current of the new code, and trim_settle_ns is the longest of
+the four. A step that has not settled 375 ns after its edge stops the
+post-processing with an error.
 
 3. Figures
 ----------
@@ -95,10 +108,12 @@ trim_min_pct      %      -4.02     -4.12     -3.95     trim_dac.sp
 trim_max_pct      %      3.52      3.61      3.46      trim_dac.sp
 trim_dnl_max      step   0.006     0.006     0.003     trim_dac.sp
 trim_monotonic           1         1         1         trim_dac.sp
+trim_settle_ns    ns     90.6      97.9      82.7      trim_dac.sp
 ================= ====== ========= ========= ========= ===================
 
 The figures were made by running each bench by hand at each corner on the
-netlists of this landing.
+netlists of this landing. trim_settle_ns comes from
+``signoff sim signoff/spanfold.toml trim_dac --corner CORNER``.
 
 4. Limitations
 --------------
@@ -109,6 +124,14 @@ loads (W 16 folding pairs and eight comparator pairs on each folder output)
 through resistive loads of 7 and 3 kohm. The coarse comparators take P(8i)
 directly, so the folder's delay of about 0.6 ns is also the coarse-to-fine
 skew, above its 0.4 ns target. Neither is measured in a transient yet.
+
+A trim step settles in 83 to 98 ns, the slowest being 1000 to 1100. The
+tail current follows nbias_b, whose 60-square res_high_po filter drives its
+own gate capacitor and the 18 folder B tail gates, with a time constant near
+40 ns. With the folder's gates taken off nbias_b, the same step settles in
+43 ns at tt. The calibration search votes 30 ns after each trim step at
+100 MS/s, when the tail current has covered only 49 to 55 % of the step.
+The row trim_settle (at most 25 ns) is listed as pending.
 
 The calibration gates see 0.56 to 1.7 kohm, in series with the ladder's tap
 resistance. Whether the input settles inside the three cycles that each trim

@@ -60,11 +60,18 @@ def valid_samples(minimum, time, vd, clk, code, done):
 def ramp_figures(args, time, vd, clk, code, done):
     sampled, values = valid_samples(256, time, vd, clk, code, done)
     ideal = checks.ideal_codes(sampled)
-    ramp = np.abs(sampled) <= 0.4
+    span = np.abs(sampled) <= checks.FULL_SCALE / 2
+
+    # code_errors lets each sample be 1 LSB off the ideal code of its input,
+    # which a threshold error below 1 LSB can cause. code_errors_exact counts
+    # every sample off at all.
     print(f"code_errors = {checks.code_errors(values, ideal, 1)}")
+    print(f"code_errors_exact = {checks.code_errors(values, ideal, 0)}")
     if args.kind == "ramp":
-        print(f"missing_codes = {len(checks.missing_codes(values))}")
-        print(f"monotonic_errors = {checks.monotonic_errors(values[ramp])}")
+        # Only samples inside the span count, because the overdriven ones
+        # always give codes 0 and 63.
+        print(f"missing_codes = {len(checks.missing_codes(values[span]))}")
+        print(f"monotonic_errors = {checks.monotonic_errors(values[span])}")
         print(f"sparkles = {len(checks.sparkles(values))}")
         print(f"overdrive_low_code = {int(np.max(values[sampled < -0.4]))}")
         print(f"overdrive_high_code = {int(np.min(values[sampled > 0.4]))}")

@@ -16,7 +16,8 @@ LSB = 12.5e-3
 
 def record(folder, latency=2, damage=None, cycles=330, done_edge=53, carry=False):
     """A ramp (or carry) record as the deck writes it: an ideal converter
-    that outputs each sample's code `latency` edges later."""
+    that outputs each sample's code `latency` edges later. damage(codes,
+    sampled) may change the codes in place."""
     time = np.arange(0, cycles * PERIOD, 0.5e-9)
     clk = np.where(((time - PERIOD / 2) % PERIOD) < PERIOD / 2, 1.8, 0.0)
     clk[time < PERIOD / 2] = 0.0
@@ -32,7 +33,7 @@ def record(folder, latency=2, damage=None, cycles=330, done_edge=53, carry=False
     sampled = np.interp(edges, time, vd)
     codes = np.clip(np.floor(sampled / LSB + 1e-9) + 32, 0, 63)
     if damage:
-        damage(codes)
+        damage(codes, sampled)
     code = np.zeros_like(time)
     done = np.zeros_like(time)
     for n, value in enumerate(codes):
@@ -61,6 +62,7 @@ def test_clean_ramp(tmp_path):
     status, values = figures(tmp_path)
     assert status == 0
     assert values["code_errors"] == 0
+    assert values["code_errors_exact"] == 0
     assert values["missing_codes"] == 0
     assert values["monotonic_errors"] == 0
     assert values["sparkles"] == 0
@@ -69,7 +71,7 @@ def test_clean_ramp(tmp_path):
 
 
 def test_sparkle_is_counted(tmp_path):
-    def sparkle(codes):
+    def sparkle(codes, sampled):
         codes[200] = codes[200] + 5
     record(tmp_path, damage=sparkle)
     status, values = figures(tmp_path)
@@ -80,12 +82,48 @@ def test_sparkle_is_counted(tmp_path):
 
 
 def test_missing_code_is_counted(tmp_path):
-    def drop(codes):
+    def drop(codes, sampled):
         codes[codes == 40] = 41
     record(tmp_path, damage=drop)
     _, values = figures(tmp_path)
     assert values["missing_codes"] == 1
     assert values["code_errors"] == 0
+
+
+def test_one_code_errors_count_only_without_tolerance(tmp_path):
+    def nudge(codes, sampled):
+        codes[150] += 1
+        codes[151] += 1
+        codes[230] -= 1
+    record(tmp_path, damage=nudge)
+    status, values = figures(tmp_path)
+    assert status == 0
+    assert values["code_errors"] == 0
+    assert values["code_errors_exact"] == 3
+
+
+def test_two_code_error_counts_in_both(tmp_path):
+    def jump(codes, sampled):
+        codes[120] -= 2
+        codes[121] += 1
+    record(tmp_path, damage=jump)
+    _, values = figures(tmp_path)
+    assert values["code_errors"] == 1
+    assert values["code_errors_exact"] == 2
+
+
+@pytest.mark.parametrize("end, neighbour", [(0, 1), (63, 62)])
+def test_end_code_missing_inside_span(tmp_path, end, neighbour):
+    # the overdriven samples still give the end code, which must not hide it
+    def lose_end(codes, sampled):
+        inside = (np.abs(sampled) <= 0.4) & (codes == end)
+        assert np.count_nonzero(inside) == 4
+        codes[inside] = neighbour
+    record(tmp_path, damage=lose_end)
+    _, values = figures(tmp_path)
+    assert values["missing_codes"] == 1
+    assert values["overdrive_low_code"] == 0
+    assert values["overdrive_high_code"] == 63
 
 
 def test_carry_at_fixed_latency(tmp_path):

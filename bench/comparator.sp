@@ -1,6 +1,6 @@
 * comparator.sp
 * =============================================================================
-* comparator.sp     Comparator decision delay, polarity and hold
+* comparator.sp     Comparator gain, pole, weight, delay, polarity and hold
 * =============================================================================
 
 * =============================================================================
@@ -48,6 +48,40 @@ Xbuf_weighted vddd vss out_weighted buf_weighted digital_buffer
 cw_weighted buf_weighted vss 50f
 
 * =============================================================================
+* Small-signal copies
+* =============================================================================
+
+* Clock pins low, as while the preamplifier settles before a rising edge.
+* 2.5 kohm sources at 1.35 V, 1 V differential ac.
+Vdrive_p drive_p cm dc 0 ac 0.5
+Vdrive_n drive_n cm dc 0 ac -0.5
+
+* equal cell, one input on both pairs
+R9  drive_p both_ap   2.5k
+R10 drive_n both_an   2.5k
+R11 drive_p both_bp   2.5k
+R12 drive_n both_bn   2.5k
+Xboth vdda vddd vss both_ap both_an both_bp both_bn vss nbias out_both outb_both comp_equal
+
+* weighted cell, large pair driven
+R13 drive_p large_ap  2.5k
+R14 drive_n large_an  2.5k
+R15 cm      large_bp  2.5k
+R16 cm      large_bn  2.5k
+Xlarge vdda vddd vss large_ap large_an large_bp large_bn vss nbias out_large outb_large comp_weighted
+
+* weighted cell, small pair driven
+R17 cm      small_ap  2.5k
+R18 cm      small_an  2.5k
+R19 drive_p small_bp  2.5k
+R20 drive_n small_bn  2.5k
+Xsmall vdda vddd vss small_ap small_an small_bp small_bn vss nbias out_small outb_small comp_weighted
+
+* clock pin, inputs idle
+Vclock clock_pin vss dc 0 ac 1
+Xclock vdda vddd vss cm cm cm cm clock_pin nbias out_clock outb_clock comp_equal
+
+* =============================================================================
 * Clock load
 * =============================================================================
 
@@ -72,6 +106,24 @@ Xload13 vdda vddd vss load cm load cm clk nbias load13 loadb13 comp_weighted
 * =============================================================================
 
 .control
+* operating point and .ac of the small-signal copies, reduced by
+* bench/comparator.py
+op
+let tail_ua       = @m.xboth.xta.msky130_fd_pr__nfet_01v8[id] * 1e6
+let tail_large_ua = @m.xlarge.xta.msky130_fd_pr__nfet_01v8[id] * 1e6
+let tail_small_ua = @m.xlarge.xtb.msky130_fd_pr__nfet_01v8[id] * 1e6
+let out_cm        = (v(xboth.op) + v(xboth.on)) / 2
+print tail_ua tail_large_ua tail_small_ua out_cm
+
+set wr_singlescale
+set wr_vecnames
+ac dec 40 1meg 100g
+let h_both  = v(xboth.op) - v(xboth.on)
+let h_large = v(xlarge.op) - v(xlarge.on)
+let h_small = v(xsmall.op) - v(xsmall.on)
+wrdata comparator_ac.dat h_both h_large h_small v(drive_p) v(both_ap) i(vclock)
+
+* decisions
 tran 10p 81n
 let vdd_d = v(vddd)[0]
 let half  = vdd_d / 2

@@ -107,31 +107,35 @@ clock_buffer        0.6 / 1.5, 1.8 / 4.5,         15 clk pins (5 fF each) and 10
 4. Performance
 --------------
 
-The figures below come from the schematic netlists of the four cells,
-without mismatch. bench/comparator_ac.sp gives the small-signal figures and
-bench/comparator.sp the transient ones. Both decks were run by hand in
-ngspice with the corner headers of spanfold.corners. Gain and pole are taken
-from comp_equal with one differential input on both pairs through 2.5 kohm
-and clk low. The pole is the -3 dB frequency of the preamplifier output.
-Weight is the ratio of the low-frequency gains of comp_weighted with only
-pair b and with only pair a driven. The transient bench clocks both cells at
-100 MHz through clock_buffer with thirteen more comparators on clk. It
-applies +1.4 mV or -1.4 mV to pair a (0.1 LSB at the first folders' 14 mV per LSB, 0.04 LSB at the present 32 mV per LSB) with pair b
-at zero, in the order + + - - + - + -, and loads each output with a
-digital_buffer and 50 fF.
+The figures below come from the schematic netlists of the four cells, without
+mismatch, run by ``signoff sim signoff/spanfold.toml comparator`` at each
+corner. bench/comparator.sp holds four small-signal copies with clk low beside
+the clocked cells. An operating point gives their tail currents and output
+common mode, and an .ac run from 1 MHz to 100 GHz, which bench/comparator.py
+reduces, gives the rest of the small-signal figures. Gain and pole are taken
+from comp_equal with one differential input on both pairs through 2.5 kohm and
+clk low. The pole is the -3 dB frequency of the preamplifier output. Weight is
+the ratio of the low-frequency gains of comp_weighted, at the core's
+small_units of 1.92, with only pair b and with only pair a driven. The pin
+capacitances are taken at 100 MHz. The transient bench clocks both cells at
+100 MHz through clock_buffer with thirteen more comparators on clk. It applies
++1.4 mV or -1.4 mV to pair a (0.1 LSB at the first folders' 14 mV per LSB,
+0.04 LSB at the present 32 mV per LSB) with pair b at zero, in the
+order ``+ + - - + - + -``, and loads each output with a digital_buffer and
+50 fF.
 
 The table below gives the figures at the three corners.
 
 ================================ ========== ========== ========== ==============================
 Figure                           tt         ss_cold    ff_hot     Bench
 ================================ ========== ========== ========== ==============================
-gain                             3.89       4.89       3.07       comparator_ac.sp
-pole_mhz                         1737       1510       2018       comparator_ac.sp
-weight (small_units = 1.83)      0.413      0.407      0.419      comparator_ac.sp
-tail_ua (one comp_equal tail)    31.8       32.9       31.1       comparator_ac.sp
-Preamplifier output common mode  1.56 V     1.43 V     1.69 V     comparator_ac.sp
-Input capacitance, one gate      10.3 fF    11.4 fF    9.5 fF     comparator_ac.sp
-clk pin capacitance, clk low     5.0 fF     4.9 fF     5.0 fF     comparator_ac.sp
+gain                             3.89       4.89       3.07       comparator.sp
+pole_mhz                         1737       1510       2018       comparator.sp
+weight (small_units = 1.92)      0.444      0.437      0.449      comparator.sp
+tail_ua (one comp_equal tail)    31.8       32.9       31.1       comparator.sp
+Preamplifier output common mode  1.56 V     1.43 V     1.69 V     comparator.sp
+Input capacitance, one gate      10.3 fF    11.4 fF    9.5 fF     comparator.sp
+clk pin capacitance, clk low     5.0 fF     4.9 fF     5.0 fF     comparator.sp
 delay_ns, worst of both cells    0.363      0.495      0.305      comparator.sp
 Shortest clk to buffer output    0.472 ns   0.632 ns   0.393 ns   comparator.sp
 Decisions correct at +-1.4 mV    yes        yes        yes        comparator.sp

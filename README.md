@@ -60,6 +60,15 @@ corners with 8 fixed-seed mismatch samples; the value is the worst of them.
 | ramp_150msps (stretch) | ramp150.code_errors | at most 0 | 0 | every | schematic | met |
 | sndr_25mhz (stretch) | model.sndr_25mhz_db | at least 35 dB | | | model not built | not measured |
 
+A ramp sample counts in ramp.code_errors when its code lies more than 1 LSB from the
+ideal code of the sampled input. The ramp bench prints ramp.code_errors_exact beside
+it, which counts every sample that is off at all and gates no row. carry.code_errors
+allows no error. ramp.missing_codes counts the codes that no sample within the
+full-scale span (±0.4 V) gives, because the overdriven samples at either end would
+always supply codes 0 and 63. Under that rule, `signoff sim` after the run above gives
+0 missing codes at every corner, and code_errors_exact of 2, 27 and 11 at tt, ss_cold
+and ff_hot.
+
 The project's own rows, from the same run, hold the fixes of the design review.
 
 | Row | Figure | Limit | Value | Corners | From | Status |
@@ -73,6 +82,17 @@ The project's own rows, from the same run, hold the fixes of the design review.
 | comparator_pole | stage_ac.pole_comp_mhz | at least 1000 MHz | 1788 MHz (ss_cold) | every | schematic | met |
 | comparator_delay | comparator.delay_ns | at most 2 ns | 0.50 ns (ss_cold) | every | schematic | met |
 | trim_monotonic | trim_dac.trim_monotonic | at least 1 | 1 | every | schematic | met |
+
+The rows below were added after that run. Their values come from
+`signoff sim signoff/spanfold.toml BENCH --corner tt,ss_cold,ff_hot` on the same
+netlists.
+
+| Row | Figure | Limit | Value | Corners | From | Status |
+|---|---|---|---|---|---|---|
+| mux_resistance | input_mux.ron_max_ohm | at most 250 ohm | 207 ohm (ss_cold) | every | schematic | met |
+| comparator_correct | comparator.correct | at least 1 | 1 | every | schematic | met |
+| comparator_hold | comparator.hold_ok | at least 1 | 1 | every | schematic | met |
+| trim_settle | trim_dac.trim_settle_ns | at most 25 ns | 97.9 ns (ss_cold) | every | schematic | pending |
 
 The ideal 6-bit quantizer gives 37.70 dB, not 37.88 dB, because a sine of exactly full
 scale dwells in the two end codes, where the quantization error is not uniform. The

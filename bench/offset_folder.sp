@@ -51,6 +51,7 @@ E64n p64n cma d64 0 -0.5
 Xfa vdda 0 p0p p0n p8p p8n p16p p16n p24p p24n p32p p32n p40p p40n p48p p48n
 + p56p p56n p64p p64n nbias_a ap an folder_a
 
+.options itl2=300
 .control
 set limit = 0.4
 let offsets = vector(9)

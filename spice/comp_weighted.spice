@@ -12,8 +12,8 @@
 * loads
 * 5.8 kohm: 62 uA a side drops 0.36 V, and with 25 fF on each output the
 * pole sits near 1.1 GHz
-XRP vdda on vss sky130_fd_pr__res_high_po w=1 l=16.5
-XRN vdda op vss sky130_fd_pr__res_high_po w=1 l=16.5
+XRP vdda on vss sky130_fd_pr__res_high_po w=1 l=23
+XRN vdda op vss sky130_fd_pr__res_high_po w=1 l=23
 
 * Both pairs are built from one unit: a W 1 L 1 regular-Vt device on each
 * side and a W 5 L 1 tail of 12.5 uA. The unit runs near gm/ID 8, in strong
@@ -40,17 +40,17 @@ cw_on on vss 2f
 * =============================================================================
 
 * clock switch
-XS0  st clk vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XS0  st clk vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * input pair, regular Vt for matching: 3.4 mV of pair offset, about 1.2 mV
 * at the preamplifier input
-XS1  dp op st vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XS2  dn on st vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XS1  dp op st vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XS2  dn on st vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * The nmos cross pair moves the threshold by 0.17 mV per mV of its own
 * mismatch, nearly as much as the input pair, so it is sized for offset too.
-XS3  lp ln dp vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XS4  ln lp dn vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XS3  lp ln dp vss sky130_fd_pr__nfet_01v8 w=3 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XS4  ln lp dn vss sky130_fd_pr__nfet_01v8 w=3 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * pmos cross pair, no measurable offset weight
 XS5  lp ln vddd vddd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -10,14 +10,14 @@
 
 .subckt folder_b vdda vss p4p p4n p12p p12n p20p p20n p28p p28n p36p p36n p44p p44n
 + p52p p52n p60p p60n balp baln nbias outp outn
-+ params: rdeg=6
++ params: rdeg=1
 
 * loads
 * 3 kohm at w 3.5 l 31: 180 uA of common-mode current drops 0.55 V, and
 * the area holds the load mismatch to 0.2 %, since this drop times that
 * mismatch is an offset of the folded signal itself
-XRL1 vdda outp vss sky130_fd_pr__res_high_po w=3.5 l=31
-XRL2 vdda outn vss sky130_fd_pr__res_high_po w=3.5 l=31
+XRL1 vdda outp vss sky130_fd_pr__res_high_po w=8 l=43
+XRL2 vdda outn vss sky130_fd_pr__res_high_po w=8 l=43
 
 * folding pairs
 * W 16 L 1 lvt in two fingers at 20 uA a side, gm/ID 17, about 1.9 mV of
@@ -27,67 +27,67 @@ XRL2 vdda outn vss sky130_fd_pr__res_high_po w=3.5 l=31
 * sources, so a pair is linear to about 2 LSB and fully switched near 4 LSB.
 
 * pair on P4, sign +
-XM4a outn p4p s4a vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
-XM4b outp p4n s4b vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+XM4a outn p4p s4a vss sky130_fd_pr__nfet_01v8_lvt w=30 l=1 nf=6 ad=4.35 as=5.8 pd=34.74 ps=46.32
+XM4b outp p4n s4b vss sky130_fd_pr__nfet_01v8_lvt w=30 l=1 nf=6 ad=4.35 as=5.8 pd=34.74 ps=46.32
 XR4 s4a s4b vss sky130_fd_pr__res_high_po w=1 l={rdeg}
-XT4a s4a nbias vss vss sky130_fd_pr__nfet_01v8 w=6 l=4.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XT4b s4b nbias vss vss sky130_fd_pr__nfet_01v8 w=6 l=4.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XT4a s4a nbias vss vss sky130_fd_pr__nfet_01v8 w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XT4b s4b nbias vss vss sky130_fd_pr__nfet_01v8 w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * pair on P12, sign -
-XM12a outp p12p s12a vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
-XM12b outn p12n s12b vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+XM12a outp p12p s12a vss sky130_fd_pr__nfet_01v8_lvt w=30 l=1 nf=6 ad=4.35 as=5.8 pd=34.74 ps=46.32
+XM12b outn p12n s12b vss sky130_fd_pr__nfet_01v8_lvt w=30 l=1 nf=6 ad=4.35 as=5.8 pd=34.74 ps=46.32
 XR12 s12a s12b vss sky130_fd_pr__res_high_po w=1 l={rdeg}
-XT12a s12a nbias vss vss sky130_fd_pr__nfet_01v8 w=6 l=4.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XT12b s12b nbias vss vss sky130_fd_pr__nfet_01v8 w=6 l=4.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XT12a s12a nbias vss vss sky130_fd_pr__nfet_01v8 w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XT12b s12b nbias vss vss sky130_fd_pr__nfet_01v8 w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * pair on P20, sign +
-XM20a outn p20p s20a vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
-XM20b outp p20n s20b vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+XM20a outn p20p s20a vss sky130_fd_pr__nfet_01v8_lvt w=30 l=1 nf=6 ad=4.35 as=5.8 pd=34.74 ps=46.32
+XM20b outp p20n s20b vss sky130_fd_pr__nfet_01v8_lvt w=30 l=1 nf=6 ad=4.35 as=5.8 pd=34.74 ps=46.32
 XR20 s20a s20b vss sky130_fd_pr__res_high_po w=1 l={rdeg}
-XT20a s20a nbias vss vss sky130_fd_pr__nfet_01v8 w=6 l=4.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XT20b s20b nbias vss vss sky130_fd_pr__nfet_01v8 w=6 l=4.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XT20a s20a nbias vss vss sky130_fd_pr__nfet_01v8 w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XT20b s20b nbias vss vss sky130_fd_pr__nfet_01v8 w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * pair on P28, sign -
-XM28a outp p28p s28a vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
-XM28b outn p28n s28b vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+XM28a outp p28p s28a vss sky130_fd_pr__nfet_01v8_lvt w=30 l=1 nf=6 ad=4.35 as=5.8 pd=34.74 ps=46.32
+XM28b outn p28n s28b vss sky130_fd_pr__nfet_01v8_lvt w=30 l=1 nf=6 ad=4.35 as=5.8 pd=34.74 ps=46.32
 XR28 s28a s28b vss sky130_fd_pr__res_high_po w=1 l={rdeg}
-XT28a s28a nbias vss vss sky130_fd_pr__nfet_01v8 w=6 l=4.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XT28b s28b nbias vss vss sky130_fd_pr__nfet_01v8 w=6 l=4.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XT28a s28a nbias vss vss sky130_fd_pr__nfet_01v8 w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XT28b s28b nbias vss vss sky130_fd_pr__nfet_01v8 w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * pair on P36, sign +
-XM36a outn p36p s36a vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
-XM36b outp p36n s36b vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+XM36a outn p36p s36a vss sky130_fd_pr__nfet_01v8_lvt w=30 l=1 nf=6 ad=4.35 as=5.8 pd=34.74 ps=46.32
+XM36b outp p36n s36b vss sky130_fd_pr__nfet_01v8_lvt w=30 l=1 nf=6 ad=4.35 as=5.8 pd=34.74 ps=46.32
 XR36 s36a s36b vss sky130_fd_pr__res_high_po w=1 l={rdeg}
-XT36a s36a nbias vss vss sky130_fd_pr__nfet_01v8 w=6 l=4.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XT36b s36b nbias vss vss sky130_fd_pr__nfet_01v8 w=6 l=4.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XT36a s36a nbias vss vss sky130_fd_pr__nfet_01v8 w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XT36b s36b nbias vss vss sky130_fd_pr__nfet_01v8 w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * pair on P44, sign -
-XM44a outp p44p s44a vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
-XM44b outn p44n s44b vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+XM44a outp p44p s44a vss sky130_fd_pr__nfet_01v8_lvt w=30 l=1 nf=6 ad=4.35 as=5.8 pd=34.74 ps=46.32
+XM44b outn p44n s44b vss sky130_fd_pr__nfet_01v8_lvt w=30 l=1 nf=6 ad=4.35 as=5.8 pd=34.74 ps=46.32
 XR44 s44a s44b vss sky130_fd_pr__res_high_po w=1 l={rdeg}
-XT44a s44a nbias vss vss sky130_fd_pr__nfet_01v8 w=6 l=4.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XT44b s44b nbias vss vss sky130_fd_pr__nfet_01v8 w=6 l=4.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XT44a s44a nbias vss vss sky130_fd_pr__nfet_01v8 w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XT44b s44b nbias vss vss sky130_fd_pr__nfet_01v8 w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * pair on P52, sign +
-XM52a outn p52p s52a vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
-XM52b outp p52n s52b vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+XM52a outn p52p s52a vss sky130_fd_pr__nfet_01v8_lvt w=30 l=1 nf=6 ad=4.35 as=5.8 pd=34.74 ps=46.32
+XM52b outp p52n s52b vss sky130_fd_pr__nfet_01v8_lvt w=30 l=1 nf=6 ad=4.35 as=5.8 pd=34.74 ps=46.32
 XR52 s52a s52b vss sky130_fd_pr__res_high_po w=1 l={rdeg}
-XT52a s52a nbias vss vss sky130_fd_pr__nfet_01v8 w=6 l=4.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XT52b s52b nbias vss vss sky130_fd_pr__nfet_01v8 w=6 l=4.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XT52a s52a nbias vss vss sky130_fd_pr__nfet_01v8 w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XT52b s52b nbias vss vss sky130_fd_pr__nfet_01v8 w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * pair on P60, sign -
-XM60a outp p60p s60a vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
-XM60b outn p60n s60b vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+XM60a outp p60p s60a vss sky130_fd_pr__nfet_01v8_lvt w=30 l=1 nf=6 ad=4.35 as=5.8 pd=34.74 ps=46.32
+XM60b outn p60n s60b vss sky130_fd_pr__nfet_01v8_lvt w=30 l=1 nf=6 ad=4.35 as=5.8 pd=34.74 ps=46.32
 XR60 s60a s60b vss sky130_fd_pr__res_high_po w=1 l={rdeg}
-XT60a s60a nbias vss vss sky130_fd_pr__nfet_01v8 w=6 l=4.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XT60b s60b nbias vss vss sky130_fd_pr__nfet_01v8 w=6 l=4.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XT60a s60a nbias vss vss sky130_fd_pr__nfet_01v8 w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XT60b s60b nbias vss vss sky130_fd_pr__nfet_01v8 w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * balance pair, held at its negative limit
-XMbala outn baln sbala vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
-XMbalb outp balp sbalb vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+XMbala outn baln sbala vss sky130_fd_pr__nfet_01v8_lvt w=30 l=1 nf=6 ad=4.35 as=5.8 pd=34.74 ps=46.32
+XMbalb outp balp sbalb vss sky130_fd_pr__nfet_01v8_lvt w=30 l=1 nf=6 ad=4.35 as=5.8 pd=34.74 ps=46.32
 XRbal sbala sbalb vss sky130_fd_pr__res_high_po w=1 l={rdeg}
-XTbala sbala nbias vss vss sky130_fd_pr__nfet_01v8 w=6 l=4.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XTbalb sbalb nbias vss vss sky130_fd_pr__nfet_01v8 w=6 l=4.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XTbala sbala nbias vss vss sky130_fd_pr__nfet_01v8 w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XTbalb sbalb nbias vss vss sky130_fd_pr__nfet_01v8 w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * wire loads
 cw_outp outp vss 15f

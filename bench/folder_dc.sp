@@ -15,8 +15,8 @@
 Vd vd 0 pwl(0 -0.45 4u 0.45 8u -0.45)
 
 * bias and trim at code 1000
-Xbias vdda 0 ibf ibp itrim nbias_pre nbias_a nbias_b nbias_cmp bias
-Xtrim vdda vddd 0 ibt t3 t2 t1 t0 itrim trim_dac
+Xbias vdda 0 istart itref nbias_pre nbias_a nbias_t nbias_cmp bias
+Xtrim vdda vddd 0 itref t3 t2 t1 t0 nbias_t trim_dac
 Vt3 t3 0 {vddd}
 Vt2 t2 0 0
 Vt1 t1 0 0
@@ -48,7 +48,7 @@ Xpbal vdda 0 reft refb refb reft nbias_pre balp baln preamp
 Xfa vdda 0 p0p p0n p8p p8n p16p p16n p24p p24n p32p p32n p40p p40n p48p p48n
 + p56p p56n p64p p64n nbias_a ap an folder_a
 Xfb vdda 0 p4p p4n p12p p12n p20p p20n p28p p28n p36p p36n p44p p44n p52p p52n
-+ p60p p60n balp baln nbias_b bp bn folder_b
++ p60p p60n balp baln nbias_a nbias_t bp bn folder_b
 
 .control
 * A .dc sweep falls back to source stepping at every point at ss_cold and

@@ -13,6 +13,7 @@ from spanfold.settling import code_steps, settling_time  # noqa: E402
 
 BAND     = 0.1               # of the step, either side of the final value
 REQUIRED = [(0b1000, 0b1100), (0b1100, 0b1000), (0b0111, 0b1000)]
+GUARD    = 1e-9              # s, switching glitch around a bit edge
 COLUMNS  = ["time", "i(vtail)", "v(trim3_i)", "v(trim2_i)", "v(trim1_i)",
             "v(trim0_i)", "v(vddd)"]
 
@@ -50,10 +51,13 @@ def settling(time, current, bits, vddd, settled):
     if absent:
         raise ValueError("no trim step " + ", ".join(
             f"{a:04b} to {b:04b}" for a, b in absent) + " in the record")
-    ends = [step.time for step in steps[1:]] + [float(time[-1])]
+    # The bit edge kicks the tail current for a few tens of ps, so the record
+    # before a step is judged a guard time ahead of the next edge.
+    ends = [step.time - GUARD for step in steps[1:]] + [float(time[-1])]
     return [((step.before, step.after),
              settling_time(time, current, step.time, end,
-                           settled[step.before], settled[step.after], BAND))
+                           settled[step.before], settled[step.after], BAND,
+                           lead=GUARD))
             for step, end in zip(steps, ends)]
 
 

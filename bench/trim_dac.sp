@@ -16,12 +16,10 @@
 .param t3    = {t1 + 2 * tcode}
 .param t4    = {t1 + 3 * tcode}
 
-* supplies and bench currents
+* supplies and the start-up current
 Vdda vdda 0 {vdd}
 Vddd vddd 0 {vddd}
-Iibf vdda ibf 20u
-Iibp vdda ibp 15u
-Iibt ibt 0 1.6u
+Istart vdda istart 1u
 
 * ladder ends for the replica quad
 Vreft reft 0 1.25
@@ -45,23 +43,24 @@ Xbt1 vddd 0 trim1 trim1_i digital_buffer
 Xbt0 vddd 0 trim0 trim0_i digital_buffer
 
 * bias and DAC as wired in the core, DAC output through a meter
-Xbias vdda 0 ibf ibp itrim nbias_pre nbias_a nbias_b nbias_cmp bias
-Xtrim vdda vddd 0 ibt trim3_i trim2_i trim1_i trim0_i dac_out trim_dac
-Vdac  dac_out itrim 0
+Xbias vdda 0 istart itref nbias_pre nbias_a nbias_t nbias_cmp bias
+Xtrim vdda vddd 0 itref trim3_i trim2_i trim1_i trim0_i dac_out trim_dac
+Vdac  dac_out nbias_t 0
 
 * Folder B on nbias_b, every pair held at its positive limit by the replica
 * quad of the core, as beyond the top of the range. Its vss pin returns
 * through a meter, which carries the sum of its 18 tail currents.
 Xpbal vdda 0 reft refb refb reft nbias_pre balp baln preamp
 Xfb vdda fb_vss balp baln balp baln balp baln balp baln balp baln balp baln
-+ balp baln balp baln balp baln nbias_b bp bn folder_b
++ balp baln balp baln balp baln nbias_a nbias_t bp bn folder_b
 Vtail fb_vss 0 0
 
-* Replica of the folder B bias diode on nbias_b. Its drain follows its gate,
-* so it carries exactly the diode current without a probe inside the bias cell.
-XMrep rep_drain nbias_b 0 0 sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-Erep  rep_force 0 nbias_b 0 1
-Vrep  rep_force rep_drain 0
+
+* A step is 0.5 % of the folder B current, finer than the default relative
+* tolerance, so the transient runs at 1e-5 to resolve its settling. Gear
+* integration avoids the point-to-point ringing of the trapezoidal rule in
+* the metered current.
+.options reltol=1e-5 abstol=1e-13 method=gear
 
 .control
 let folder = vector(16)
@@ -94,7 +93,7 @@ while code < 16
   op
   set run = $curplot
   setplot const
-  let folder[code] = {$run}.i(vrep)
+  let folder[code] = {$run}.i(vtail)
   let dac[code]    = {$run}.i(vdac)
   let tail[code]   = {$run}.i(vtail)
   destroy all
@@ -114,7 +113,7 @@ let trim_monotonic = vecmin(steps gt 0)
 let base_ua = folder[0] * 1e6
 let unit_ua = dac[1] * 1e6
 let full_ua = dac[15] * 1e6
-echo "folder B diode $&base_ua uA at code 0000, DAC unit $&unit_ua uA, full scale $&full_ua uA"
+echo "folder B tails $&base_ua uA at code 0000, DAC unit $&unit_ua uA, full scale $&full_ua uA"
 
 print trim_step_pct trim_min_pct trim_max_pct trim_dnl_max trim_monotonic
 

@@ -141,8 +141,8 @@ Vtrim1 trim1 0 0
 Vtrim0 trim0 0 0
 """
 
-DRIVEN = {"vdda", "vddd", "vss", "vinp", "vinn", "reft", "refb", "ibf", "ibp",
-          "ibt", "clk", "cal_en", "trim3", "trim2", "trim1", "trim0"}
+DRIVEN = {"vdda", "vddd", "vss", "vinp", "vinn", "reft", "refb", "istart",
+          "clk", "cal_en", "trim3", "trim2", "trim1", "trim0"}
 PROBED = {f"fine{n}" for n in range(FINE)} | \
          {f"coarse{i}" for i in range(COARSE)}
 

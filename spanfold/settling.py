@@ -75,11 +75,12 @@ def code_steps(time, bits, level, merge=1e-9):
 # -----------------------------------------------------------------------------
 
 def settling_time(time, signal, start, end, initial, final, band=0.1,
-                  hold=0.25):
+                  hold=0.25, lead=0.0):
     """Time (s) from start until signal stays within band times the step
     (final - initial) of final, up to end.
 
-    The signal must sit within the band of initial at start, and must have
+    The signal must sit within the band of initial lead (s) before start, and
+    must have
     settled before the last hold share of the window, else the step or its
     settled values do not match the record and ValueError is raised."""
     time = np.asarray(time, dtype=float)
@@ -95,13 +96,14 @@ def settling_time(time, signal, start, end, initial, final, band=0.1,
     if np.count_nonzero(window) < 3:
         raise ValueError("fewer than three samples in the window")
     at_start = np.interp(start, time, signal)
+    before = np.interp(start - lead, time, signal)
     t = np.concatenate(([start], time[window]))
     y = np.concatenate(([at_start], signal[window]))
     if not np.all(np.isfinite(y)):
         raise ValueError("signal holds a value that is not finite")
     limit = band * abs(step)
-    if abs(at_start - initial) > limit:
-        raise ValueError(f"signal at the step is {at_start:.6g}, not the "
+    if abs(before - initial) > limit:
+        raise ValueError(f"signal at the step is {before:.6g}, not the "
                          f"settled {initial:.6g}")
 
     outside = np.flatnonzero(np.abs(y - final) > limit)

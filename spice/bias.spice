@@ -1,7 +1,7 @@
 * =============================================================================
 * bias.spice     Constant-gm reference and tail bias lines
 * =============================================================================
-.subckt bias vdda vss ibf ibp itrim nbias_pre nbias_a nbias_b nbias_cmp
+.subckt bias vdda vss istart itref nbias_pre nbias_a nbias_t nbias_cmp
 + params: rb_l=17
 
 * -----------------------------------------------------------------------------
@@ -10,17 +10,14 @@
 * The loop sets gm of XG1 to a fixed multiple of 1/R of XRB, so every tail
 * mirrored from it holds gm*R of its stage over corners. XG1 runs at the
 * array and folding devices' current density (1 uA/um at L 1), so their gm
-* follows XG1's. ibp injects a start-up current into ng1, so the loop never
-* rests at zero current.
+* follows XG1's. The bench's istart flows into ng1, so the loop never rests
+* at zero current; it is 5 % of the loop current.
 XG1  ng1 ng1 vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=4 ad=2.9 as=4.35 pd=22 ps=33
 XG2  pg  ng1 sg2 vss sky130_fd_pr__nfet_01v8_lvt w=80 l=1 nf=16 ad=11.6 as=13.05 pd=88 ps=99
 XRB  sg2 vss vss sky130_fd_pr__res_high_po w=2 l={rb_l}
 XPG1 ng1 pg vdda vdda sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XPG2 pg  pg vdda vdda sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
-Rstart ibp ng1 1
-
-* bench current of the earlier bias, terminated
-XMX  ibf ibf vss vss sky130_fd_pr__nfet_01v8 w=6 l=4.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+Rstart istart ng1 1
 
 * -----------------------------------------------------------------------------
 * Array tails
@@ -34,18 +31,23 @@ XCFP vss nbias_pre vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20
 * -----------------------------------------------------------------------------
 * Folder tails
 * -----------------------------------------------------------------------------
-* folder A, 30 uA into the diode of a half-tail
+* 30 uA into the diode of a half-tail. Folder A's tails and folder B's main
+* tails (W 9.2, 92 %) share this line.
 XPA  naraw pg vdda vdda sky130_fd_pr__pfet_01v8 w=15 l=2 ad=4.35 as=4.35 pd=30.58 ps=30.58
 XMA  naraw naraw vss vss sky130_fd_pr__nfet_01v8 w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XRFA naraw nbias_a vss sky130_fd_pr__res_high_po w=1 l=60
 XCFA vss nbias_a vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* folder B: 96 % of folder A, the trim DAC adds 0 to 7.5 %
-XPB  nbraw pg vdda vdda sky130_fd_pr__pfet_01v8 w=14.4 l=2 ad=4.18 as=4.18 pd=29.38 ps=29.38
-XMB  nbraw nbraw vss vss sky130_fd_pr__nfet_01v8 w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
-Xitrim itrim nbraw vss sky130_fd_pr__res_high_po w=4 l=1
-XRFB nbraw nbias_b vss sky130_fd_pr__res_high_po w=1 l=60
-XCFB vss nbias_b vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* Folder B trim line. Each of folder B's 18 half-tails carries a W 1 L 2
+* trim device, and this W 18 diode carries their total: a 21.6 uA base
+* (8 steps) plus the DAC's 0 to 15 steps of 2.7 uA, so a step moves folder
+* B by 0.5 % and code 1000 matches folder A. The line has no filter, and the
+* base keeps the diode's gm up, so a trim step settles in a few ns.
+XPT  nbias_t pg vdda vdda sky130_fd_pr__pfet_01v8 w=10.8 l=2 ad=3.13 as=3.13 pd=22.18 ps=22.18
+XMT  nbias_t nbias_t vss vss sky130_fd_pr__nfet_01v8 w=18 l=2 nf=18 ad=2.61 as=2.9 pd=23.2 ps=25.8
+
+* trim DAC reference, 10.8 uA out of its four-unit diode
+XMR  itref ncraw vss vss sky130_fd_pr__nfet_01v8 w=4.32 l=1 ad=1.25 as=1.25 pd=9.22 ps=9.22
 
 * -----------------------------------------------------------------------------
 * Comparator tails

@@ -20,15 +20,15 @@ Vt0 t0 0 0
 * the negative array limit, as the array drives them near that crossing.
 Vd   vd  0 0
 Vcma cma 0 1.39
-Vd0  d0  0 0
-Vd8  d8  0 0
-Vd16 d16 0 0
-Vd24 d24 0 0
-Vd32 d32 0 0
-Vd40 d40 0 0
-Vd48 d48 0 0
-Vd56 d56 0 0
-Vd64 d64 0 0
+Vd0  d0  0 pwl(0 0 1 0)
+Vd8  d8  0 pwl(0 0 1 0)
+Vd16 d16 0 pwl(0 0 1 0)
+Vd24 d24 0 pwl(0 0 1 0)
+Vd32 d32 0 pwl(0 0 1 0)
+Vd40 d40 0 pwl(0 0 1 0)
+Vd48 d48 0 pwl(0 0 1 0)
+Vd56 d56 0 pwl(0 0 1 0)
+Vd64 d64 0 pwl(0 0 1 0)
 E0p  p0p  cma d0  0 0.5
 E0n  p0n  cma d0  0 -0.5
 E8p  p8p  cma d8  0 0.5
@@ -51,26 +51,39 @@ E64n p64n cma d64 0 -0.5
 Xfa vdda 0 p0p p0n p8p p8n p16p p16n p24p p24n p32p p32n p40p p40n p48p p48n
 + p56p p56n p64p p64n nbias_a ap an folder_a
 
-.options itl2=300
 .control
-set limit = 0.4
+* The pair under test is ramped up and down through its crossing, and the
+* two crossings are averaged so the folder's lag cancels. A .dc sweep of
+* this deck falls back to gmin stepping at every point at ss_cold.
+let limit = 0.4
+let span = 0.08
+let ramp = 400e-9
 let offsets = vector(9)
 let slopes  = vector(9)
 let index = 0
 foreach target 0 8 16 24 32 40 48 56 64
   foreach pair 0 8 16 24 32 40 48 56 64
     if $pair < $target
-      alter vd$pair dc = $limit
+      let level = limit
     else
-      alter vd$pair dc = -$limit
+      let level = -limit
     end
+    alter @vd{$pair}[pwl] = [ 0 $&level 1 $&level ]
   end
-  dc vd$target -80m 80m 0.5m
+  let low = -span
+  let high = span
+  let turn = ramp
+  let stop = 2 * ramp
+  alter @vd{$target}[pwl] = [ 0 $&low $&turn $&high $&stop $&low ]
+  tran 0.5n $&stop 0 0.5n
   let out = v(ap) - v(an)
-  meas dc cross find v(d$target) when out=0
-  let slope = deriv(out) / deriv(v(d$target))
-  meas dc gain find slope when out=0
-  let offsets[index] = cross * 1e3
+  meas tran first find v(d$target) when out=0 cross=1
+  meas tran second find v(d$target) when out=0 cross=2
+  meas tran at_first when out=0 cross=1
+  let rate = 2 * span / ramp
+  let slope = deriv(out) / (rate + 0 * out)
+  meas tran gain find slope at=at_first
+  let offsets[index] = (first + second) / 2 * 1e3
   let slopes[index] = abs(gain)
   let index = index + 1
   destroy

@@ -31,9 +31,9 @@ from spanfold.sweep import THRESHOLDS, fine_comparator
 
 DISCARD    = 3
 FIRST_STEP = 0.125       # LSB, first step out from the crossing
-RESOLUTION = 0.0625      # LSB, final bracket
+RESOLUTION = 0.015625    # LSB, final bracket
 REACH      = 2.0         # LSB, farthest test from the crossing
-MOST       = 12          # decisions per comparator
+MOST       = 16          # decisions per comparator
 PAUSE      = STEP_START - 1e-12
 
 

@@ -28,11 +28,11 @@ def test_flip_search_brackets_flip(flip_lsb, rising):
     search = run_search(flip_lsb * LSB, rising)
     assert abs(search.place() - flip_lsb * LSB) <= \
         latch_offset.RESOLUTION * LSB / 2 + 1e-12
-    assert len(search.tests) <= 10
+    assert len(search.tests) <= 12
 
 
-def test_flip_search_small_offset_takes_three_decisions():
-    assert len(run_search(0.1 * LSB, True).tests) == 3
+def test_flip_search_small_offset_takes_five_decisions():
+    assert len(run_search(0.1 * LSB, True).tests) == 5
 
 
 def test_flip_search_gives_up_beyond_reach():

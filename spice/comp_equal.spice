@@ -12,8 +12,8 @@
 * loads
 * 5.8 kohm: 62 uA a side drops 0.36 V, and with 25 fF on each output the
 * pole sits near 1.1 GHz
-XRP vdda on vss sky130_fd_pr__res_high_po w=1 l=23
-XRN vdda op vss sky130_fd_pr__res_high_po w=1 l=23
+XRP vdda on vss sky130_fd_pr__res_high_po w=2 l=24
+XRN vdda op vss sky130_fd_pr__res_high_po w=2 l=24
 
 * Both pairs are built from one unit: a W 1 L 1 regular-Vt device on each
 * side and a W 5 L 1 tail of 12.5 uA. The unit runs near gm/ID 8, in strong
@@ -24,16 +24,16 @@ XRN vdda op vss sky130_fd_pr__res_high_po w=1 l=23
 * pair a
 XMA1 on ap sa vss sky130_fd_pr__nfet_01v8 w={units*1} l=1 ad={units*0.29} as={units*0.29} pd={units*2.58} ps={units*2.58}
 XMA2 op an sa vss sky130_fd_pr__nfet_01v8 w={units*1} l=1 ad={units*0.29} as={units*0.29} pd={units*2.58} ps={units*2.58}
-XTA  sa nbias vss vss sky130_fd_pr__nfet_01v8 w={units*5} l=1 ad={units*1.45} as={units*1.45} pd={units*10.58} ps={units*10.58}
+XTA  sa nbias vss vss sky130_fd_pr__nfet_01v8 w={units*7.6} l=1 ad={units*2.2} as={units*2.2} pd={units*15.78} ps={units*15.78}
 
 * pair b
 XMB1 on bp sb vss sky130_fd_pr__nfet_01v8 w={units*1} l=1 ad={units*0.29} as={units*0.29} pd={units*2.58} ps={units*2.58}
 XMB2 op bn sb vss sky130_fd_pr__nfet_01v8 w={units*1} l=1 ad={units*0.29} as={units*0.29} pd={units*2.58} ps={units*2.58}
-XTB  sb nbias vss vss sky130_fd_pr__nfet_01v8 w={units*5} l=1 ad={units*1.45} as={units*1.45} pd={units*10.58} ps={units*10.58}
+XTB  sb nbias vss vss sky130_fd_pr__nfet_01v8 w={units*7.6} l=1 ad={units*2.2} as={units*2.2} pd={units*15.78} ps={units*15.78}
 
 * wire to the latch
-cw_op op vss 2f
-cw_on on vss 2f
+cw_op op vss 15f
+cw_on on vss 15f
 
 * =============================================================================
 * StrongARM latch
@@ -49,12 +49,12 @@ XS2  dn on st vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=
 
 * The nmos cross pair moves the threshold by 0.17 mV per mV of its own
 * mismatch, nearly as much as the input pair, so it is sized for offset too.
-XS3  lp ln dp vss sky130_fd_pr__nfet_01v8 w=3 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XS4  ln lp dn vss sky130_fd_pr__nfet_01v8 w=3 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XS3  lp ln dp vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XS4  ln lp dn vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * pmos cross pair, no measurable offset weight
-XS5  lp ln vddd vddd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XS6  ln lp vddd vddd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XS5  lp ln vddd vddd sky130_fd_pr__pfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XS6  ln lp vddd vddd sky130_fd_pr__pfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * reset
 XS7  lp clk vddd vddd sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78

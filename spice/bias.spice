@@ -2,7 +2,7 @@
 * bias.spice     Constant-gm reference and tail bias lines
 * =============================================================================
 .subckt bias vdda vss istart itref nbias_pre nbias_a nbias_t nbias_cmp
-+ params: rb_l=17 trim_scale=1
++ params: rb_l=17
 
 * -----------------------------------------------------------------------------
 * Constant-gm core
@@ -43,11 +43,11 @@ XCFA vss nbias_a vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.5
 * (8 steps) plus the DAC's 0 to 15 steps of 2.7 uA, so a step moves folder
 * B by 0.5 % and code 1000 matches folder A. The line has no filter, and the
 * base keeps the diode's gm up, so a trim step settles in a few ns.
-XPT  nbias_t pg vdda vdda sky130_fd_pr__pfet_01v8 w={10.8*trim_scale} l=2 ad=3.13 as=3.13 pd=22.18 ps=22.18
+XPT  nbias_t pg vdda vdda sky130_fd_pr__pfet_01v8 w=10.8 l=2 ad=3.13 as=3.13 pd=22.18 ps=22.18
 XMT  nbias_t nbias_t vss vss sky130_fd_pr__nfet_01v8 w=18 l=2 nf=18 ad=2.61 as=2.9 pd=23.2 ps=25.8
 
 * trim DAC reference, 10.8 uA out of its four-unit diode
-XMR  itref ncraw vss vss sky130_fd_pr__nfet_01v8 w={4.32*trim_scale} l=1 ad=1.25 as=1.25 pd=9.22 ps=9.22
+XMR  itref ncraw vss vss sky130_fd_pr__nfet_01v8 w=4.32 l=1 ad=1.25 as=1.25 pd=9.22 ps=9.22
 
 * -----------------------------------------------------------------------------
 * Comparator tails

@@ -7,12 +7,12 @@
 .subckt spanfold_core vdda vddd vss vinp vinn reft refb istart clk cal_en
 + trim3 trim2 trim1 trim0 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0
 + coarse6 coarse5 coarse4 coarse3 coarse2 coarse1 coarse0
-+ params: large_units=7 small_units=3 trim_scale=1
++ params: large_units=7 small_units=3
 
 * ---------------------------------------------------------------------------
 * Bias, trim and input selection
 * ---------------------------------------------------------------------------
-Xbias vdda vss istart itref nbias_pre nbias_a nbias_t nbias_cmp bias trim_scale={trim_scale}
+Xbias vdda vss istart itref nbias_pre nbias_a nbias_t nbias_cmp bias
 Xtrim vdda vddd vss itref trim3_i trim2_i trim1_i trim0_i nbias_t trim_dac
 Xmux vdda vddd vss vinp vinn t33 t31 cal_en_i inp inn input_mux
 
@@ -85,7 +85,7 @@ cw_p64n p64n vss 10f
 * Folders
 * ---------------------------------------------------------------------------
 Xfa vdda vss p0p p0n p8p p8n p16p p16n p24p p24n p32p p32n p40p p40n p48p p48n p56p p56n p64p p64n nbias_a ap an folder_a
-Xfb vdda vss p4p p4n p12p p12n p20p p20n p28p p28n p36p p36n p44p p44n p52p p52n p60p p60n balp baln nbias_a nbias_t bp bn folder_b trim_scale={trim_scale}
+Xfb vdda vss p4p p4n p12p p12n p20p p20n p28p p28n p36p p36n p44p p44n p52p p52n p60p p60n balp baln nbias_a nbias_t bp bn folder_b
 
 * A and B each run to eight comparator pairs
 cw_ap ap vss 30f

@@ -26,7 +26,7 @@ cw_clk clk vss 100f
 
 * Pair a gets +1.4 mV or -1.4 mV, pair b sits at zero. The input changes
 * halfway through each reset phase in the order + + - - + - + -.
-Vcm  cm  vss 1.35
+Vcm  cm  vss 1.31
 Vdif dif cm  pwl(0 0.7m 18.5n 0.7m 18.6n -0.7m 38.5n -0.7m 38.6n 0.7m
 +                48.5n 0.7m 48.6n -0.7m 58.5n -0.7m 58.6n 0.7m 68.5n 0.7m 68.6n -0.7m)
 Einv dif_n cm dif cm -1

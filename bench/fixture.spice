@@ -24,7 +24,7 @@ Vrst  rst 0 pwl(0 0 {trst} 0 {trst+100p} {vddd})
 * ---------------------------------------------------------------------------
 * Core
 * ---------------------------------------------------------------------------
-Xcore vdda vddd 0 vinp vinn reft refb istart clk cal_en
+Xcore vdda vddd 0 vinp vinn reft refb ibias clk cal_en
 + trim3 trim2 trim1 trim0 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0
 + coarse6 coarse5 coarse4 coarse3 coarse2 coarse1 coarse0 spanfold_core
 

@@ -15,7 +15,7 @@
 Vd vd 0 pwl(0 -0.45 4u 0.45 8u -0.45)
 
 * bias and trim at code 1000
-Xbias vdda 0 istart itref nbias_pre nbias_a nbias_t nbias_cmp bias
+Xbias vdda 0 ibias itref nbias_pre nbias_a nbias_t nbias_cmp bias
 Xtrim vdda vddd 0 itref t3 t2 t1 t0 nbias_t trim_dac
 Vt3 t3 0 {vddd}
 Vt2 t2 0 0

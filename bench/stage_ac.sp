@@ -34,7 +34,7 @@ Vtrim2 trim2  0 0
 Vtrim1 trim1  0 0
 Vtrim0 trim0  0 0
 
-Xcore vdda vddd 0 vinp vinn reft refb istart clk cal_en
+Xcore vdda vddd 0 vinp vinn reft refb ibias clk cal_en
 + trim3 trim2 trim1 trim0 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0
 + coarse6 coarse5 coarse4 coarse3 coarse2 coarse1 coarse0 spanfold_core
 
@@ -75,7 +75,18 @@ foreach stage array folder comp
   let pole_{$stage}_mhz = f_low * (f_high / f_low) ^ ((ratio[i - 1] - level) / (ratio[i - 1] - ratio[i])) / 1e6
 end
 
+* Coarse-to-fine skew: group delay at 10 MHz from the input to fine
+* comparator 0's preamplifier output (array, folder A, preamplifier) and to
+* coarse comparator 4's (array, coarse preamplifier), both at their crossing.
+let fine_out   = (v(xcore.xf0.op) - v(xcore.xf0.on)) / in_diff
+let coarse_out = (v(xcore.xc4.op) - v(xcore.xc4.on)) / in_diff
+let j = vecmin(index + 1e9 * (1 - (real(frequency) ge 10meg)))
+let w0 = 2 * pi * real(frequency[j])
+let delay_fine_ns   = (cph(fine_out)[0] - cph(fine_out)[j]) / w0 * 1e9
+let delay_coarse_ns = (cph(coarse_out)[0] - cph(coarse_out)[j]) / w0 * 1e9
+let skew_ns = delay_fine_ns - delay_coarse_ns
 print pole_array_mhz pole_folder_mhz pole_comp_mhz gain_array gain_folder gain_comp
+print delay_fine_ns delay_coarse_ns skew_ns
 .endc
 
 .end

@@ -16,10 +16,10 @@
 .param t3    = {t1 + 2 * tcode}
 .param t4    = {t1 + 3 * tcode}
 
-* supplies and the start-up current
+* supplies and the bias current
 Vdda vdda 0 {vdd}
 Vddd vddd 0 {vddd}
-Istart vdda istart 1u
+.include bench/bias_reference.spice
 
 * ladder ends for the replica quad
 Vreft reft 0 1.25
@@ -43,7 +43,7 @@ Xbt1 vddd 0 trim1 trim1_i digital_buffer
 Xbt0 vddd 0 trim0 trim0_i digital_buffer
 
 * bias and DAC as wired in the core, DAC output through a meter
-Xbias vdda 0 istart itref nbias_pre nbias_a nbias_t nbias_cmp bias
+Xbias vdda 0 ibias itref nbias_pre nbias_a nbias_t nbias_cmp bias
 Xtrim vdda vddd 0 itref trim3_i trim2_i trim1_i trim0_i dac_out trim_dac
 Vdac  dac_out nbias_t 0
 

@@ -141,7 +141,7 @@ Vtrim1 trim1 0 0
 Vtrim0 trim0 0 0
 """
 
-DRIVEN = {"vdda", "vddd", "vss", "vinp", "vinn", "reft", "refb", "istart",
+DRIVEN = {"vdda", "vddd", "vss", "vinp", "vinn", "reft", "refb", "ibias",
           "clk", "cal_en", "trim3", "trim2", "trim1", "trim0"}
 PROBED = {f"fine{n}" for n in range(FINE)} | \
          {f"coarse{i}" for i in range(COARSE)}

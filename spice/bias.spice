@@ -1,23 +1,17 @@
 * =============================================================================
-* bias.spice     Constant-gm reference and tail bias lines
+* bias.spice     Tail bias lines from the bias current
 * =============================================================================
-.subckt bias vdda vss istart itref nbias_pre nbias_a nbias_t nbias_cmp
-+ params: rb_l=17
+.subckt bias vdda vss ibias itref nbias_pre nbias_a nbias_t nbias_cmp
 
 * -----------------------------------------------------------------------------
-* Constant-gm core
+* Reference
 * -----------------------------------------------------------------------------
-* The loop sets gm of XG1 to a fixed multiple of 1/R of XRB, so every tail
-* mirrored from it holds gm*R of its stage over corners. XG1 runs at the
-* array and folding devices' current density (1 uA/um at L 1), so their gm
-* follows XG1's. The bench's istart flows into ng1, so the loop never rests
-* at zero current; it is 5 % of the loop current.
-XG1  ng1 ng1 vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=4 ad=2.9 as=4.35 pd=22 ps=33
-XG2  pg  ng1 sg2 vss sky130_fd_pr__nfet_01v8_lvt w=80 l=1 nf=16 ad=11.6 as=13.05 pd=88 ps=99
-XRB  sg2 vss vss sky130_fd_pr__res_high_po w=2 l={rb_l}
-XPG1 ng1 pg vdda vdda sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XPG2 pg  pg vdda vdda sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
-Rstart istart ng1 1
+* ibias is a constant-gm current from the chip's bias generator (PTAT over
+* res_high_po), so every tail mirrored from pg holds gm*R of its stage over
+* corners. Long devices keep the mirror ratios within 1 %.
+XI1  ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XI2  pg    ibias vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XPG2 pg    pg    vdda vdda sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * -----------------------------------------------------------------------------
 * Array tails

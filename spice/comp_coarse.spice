@@ -19,6 +19,13 @@ XMA1 on inp sa vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=
 XMA2 op inn sa vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XTA  sa nbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
+* delay match
+* The coarse path skips the folders, so its preamplifier outputs carry
+* W 3 L 2 gate capacitors that add the folder's delay, about 1 ns, to
+* keep the coarse decisions within the fold correction at high slew.
+XCP vss op vss vss sky130_fd_pr__nfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XCN vss on vss vss sky130_fd_pr__nfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+
 * wire to the latch
 cw_op op vss 2f
 cw_on on vss 2f

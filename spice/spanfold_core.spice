@@ -4,7 +4,7 @@
 * Every digital signal crossing the core's edge passes a transistor buffer, so
 * the logic's bridges never drive or load an analog block directly.
 
-.subckt spanfold_core vdda vddd vss vinp vinn reft refb istart clk cal_en
+.subckt spanfold_core vdda vddd vss vinp vinn reft refb ibias clk cal_en
 + trim3 trim2 trim1 trim0 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0
 + coarse6 coarse5 coarse4 coarse3 coarse2 coarse1 coarse0
 + params: large_units=7 small_units=3
@@ -12,7 +12,7 @@
 * ---------------------------------------------------------------------------
 * Bias, trim and input selection
 * ---------------------------------------------------------------------------
-Xbias vdda vss istart itref nbias_pre nbias_a nbias_t nbias_cmp bias
+Xbias vdda vss ibias itref nbias_pre nbias_a nbias_t nbias_cmp bias
 Xtrim vdda vddd vss itref trim3_i trim2_i trim1_i trim0_i nbias_t trim_dac
 Xmux vdda vddd vss vinp vinn t33 t31 cal_en_i inp inn input_mux
 

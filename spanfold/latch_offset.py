@@ -2,6 +2,8 @@
 # latch_offset.py     Latch offsets of the fine comparators, clocked search
 # =============================================================================
 
+from dataclasses import dataclass
+
 import numpy as np
 
 from spanfold.codes import LSB
@@ -113,6 +115,70 @@ def set_marks(session, running):
                                   MARK_WIDTH, CLOCK_PERIOD])
 
 
+@dataclass(frozen=True)
+class Channel:
+    """An input source and the searches run on it one after another, each
+    reading its decision from its own output node."""
+
+    source: str
+    searches: list
+    outputs: list
+
+
+def clocked_search(session, channels, vddd):
+    """Runs the searches of every channel on one clocked transient, the
+    channels side by side and one test value a cycle on each. A channel
+    whose searches are done holds its last input. Returns the number of
+    cycles run."""
+    for channel in channels:
+        if not channel.searches or \
+                len(channel.searches) != len(channel.outputs):
+            raise ValueError(f"{channel.source}: need one output a search")
+    longest = DISCARD + max(sum(search.most for search in channel.searches)
+                            for channel in channels)
+    index = [0] * len(channels)
+    current = [channel.searches[0].value() for channel in channels]
+    points = [[0.0, value] for value in current]
+    for channel, wave in zip(channels, points):
+        session.alter(channel.source, pwl=wave)
+    set_clock(session, True, vddd)
+    set_marks(session, True)
+    session.send(f"stop when time > {CLOCK_PERIOD + PAUSE:g}")
+    session.send(f"tran 1n {longest * CLOCK_PERIOD:g} 0 1n", pausing=True)
+
+    cycle = 0
+    while True:
+        for i, channel in enumerate(channels):
+            if cycle < DISCARD or index[i] == len(channel.searches):
+                continue
+            search = channel.searches[index[i]]
+            level = session.last([f"v({channel.outputs[index[i]]})"])[0]
+            search.record(current[i], level > vddd / 2)
+            if search.done:
+                index[i] += 1
+        if all(n == len(channel.searches)
+               for n, channel in zip(index, channels)):
+            break
+        start = (cycle + 1) * CLOCK_PERIOD + STEP_START
+        for i, channel in enumerate(channels):
+            if index[i] == len(channel.searches):
+                continue
+            following = channel.searches[index[i]].value() \
+                if cycle + 1 >= DISCARD else current[i]
+            points[i] += [start, current[i], start + STEP_TIME, following]
+            session.alter(channel.source, pwl=points[i])
+            current[i] = following
+        cycle += 1
+        session.send("delete all")
+        session.send(f"stop when time > "
+                     f"{(cycle + 1) * CLOCK_PERIOD + PAUSE:g}")
+        session.send("resume", pausing=True)
+    session.send("delete all")
+    set_marks(session, False)
+    set_clock(session, False, vddd)
+    return cycle + 1
+
+
 def latch_offsets(session, crossings, vddd):
     """Latch offset of each fine comparator as the preamplifier output (V)
     it adds, found at its crossing in fold 4 (k = 32 + n).
@@ -123,43 +189,13 @@ def latch_offsets(session, crossings, vddd):
     searches = [FlipSearch(crossings.fine[31 + n],
                            crossings.fine_slope[31 + n] > 0)
                 for n in range(FINE)]
-    longest = DISCARD + FINE * MOST
-
-    n = 0
-    current = searches[0].value()
-    points = [0.0, current]
-    session.alter("vd", pwl=points)
-    set_clock(session, True, vddd)
-    set_marks(session, True)
-    session.send(f"stop when time > {CLOCK_PERIOD + PAUSE:g}")
-    session.send(f"tran 1n {longest * CLOCK_PERIOD:g} 0 1n", pausing=True)
-    cycle = 0
-    while True:
-        if cycle >= DISCARD:
-            level = session.last([f"v(fine{n})"])[0]
-            searches[n].record(current, level > vddd / 2)
-            if searches[n].done:
-                n += 1
-        if n == FINE:
-            break
-        following = searches[n].value() if cycle + 1 >= DISCARD else current
-        start = (cycle + 1) * CLOCK_PERIOD + STEP_START
-        points += [start, current, start + STEP_TIME, following]
-        session.alter("vd", pwl=points)
-        current = following
-        cycle += 1
-        session.send("delete all")
-        session.send(f"stop when time > "
-                     f"{(cycle + 1) * CLOCK_PERIOD + PAUSE:g}")
-        session.send("resume", pausing=True)
-    session.send("delete all")
-    set_marks(session, False)
-    set_clock(session, False, vddd)
+    channel = Channel("vd", searches, [f"fine{n}" for n in range(FINE)])
+    cycles = clocked_search(session, [channel], vddd)
 
     offsets = np.array([-crossings.fine_slope[31 + n] *
                         (search.place() - crossings.fine[31 + n])
                         for n, search in enumerate(searches)])
-    return offsets, searches, cycle + 1
+    return offsets, searches, cycles
 
 
 def with_latch_offsets(crossings, offsets):

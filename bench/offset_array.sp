@@ -22,13 +22,17 @@ Vd vd 0 0
 
 .control
 dc vd -40m 40m 0.25m
+* Every figure is printed once, in its own unit, because signoff judges each
+* value printed under a name and meas prints its result in volts.
 let out = v(outp) - v(outn)
-meas dc offset_mv find v(vd) when out=0
-let offset_mv = offset_mv * 1e3
+meas dc offset_at find v(vd) when out=0
 let slope = deriv(out) / deriv(v(vd))
-meas dc gain find slope when out=0
+meas dc slope_at find slope when out=0
 let out_cm = (v(outp) + v(outn)) / 2
-meas dc cm_v find out_cm when out=0
+meas dc cm_at find out_cm when out=0
+let offset_mv = offset_at * 1e3
+let gain = slope_at
+let cm_v = cm_at
 print offset_mv gain cm_v
 .endc
 .end

@@ -82,9 +82,9 @@ foreach target 0 8 16 24 32 40 48 56 64
   meas tran at_first when out=0 cross=1
   let rate = 2 * span / ramp
   let slope = deriv(out) / (rate + 0 * out)
-  meas tran gain find slope at=at_first
+  meas tran slope_at find slope at=at_first
   let offsets[index] = (first + second) / 2 * 1e3
-  let slopes[index] = abs(gain)
+  let slopes[index] = abs(slope_at)
   let index = index + 1
   destroy
 end

@@ -1,0 +1,186 @@
+#!/usr/bin/env python3
+# =============================================================================
+# offset_latch.py     StrongARM latch offset of both comparator cells
+# =============================================================================
+
+import os
+import sys
+import time
+
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+from spanfold import deck  # noqa: E402
+from spanfold.latch_offset import Channel, FlipSearch, clocked_search  # noqa: E402
+from spanfold.linearity import zero_crossings  # noqa: E402
+from spanfold.session import Session, SimulationError  # noqa: E402
+
+CELLS       = ("comp_equal", "comp_weighted", "clock_buffer",
+               "digital_buffer", "bias", "trim_dac")
+UNDER_TEST  = {"equal": "comp_equal", "weighted": "comp_weighted"}
+
+COMMON_MODE = 1.31           # V, folder output common mode
+SWEEP_SPAN  = 20e-3          # V either side of zero, preamplifier crossing
+SWEEP_STEP  = 0.5e-3         # V
+OTHER_PINS  = 13             # comparators on clk_i beside the two under test
+PIN_CAP     = 6.7e-15        # F, clk pin of one comparator at tt
+WIRE_CAP    = 100e-15        # F, clock spine
+
+# search, in mV at the comparator input
+MILLIVOLT   = 1e-3
+FIRST_STEP  = 0.25
+RESOLUTION  = 0.025
+REACH       = 16.0
+MOST        = 16
+
+
+# =============================================================================
+# Deck
+# =============================================================================
+
+CELL_UNDER_TEST = """\
+* {name}: both pairs on one differential source
+V{name} x_{name} 0 dc 0 pwl(0 0 1 0)
+E{name}p {name}_p cmf x_{name} 0 0.5
+E{name}n {name}_n cmf x_{name} 0 -0.5
+X{name} vdda vddd 0 {name}_p {name}_n {name}_p {name}_n clk_i nbias_cmp
++ {name} {name}_b {cell}
+Xbuf_{name} vddd 0 {name} {name}_out digital_buffer
+cw_{name} {name}_out 0 50f
+"""
+
+DECK = """\
+* {title}
+.include {header}
+.include {netlist}
+.include {sources}
+
+* -----------------------------------------------------------------------------
+* Bias and trim at code 1000
+* -----------------------------------------------------------------------------
+Vd   vd 0 0
+Xbias vdda 0 istart itref nbias_pre nbias_a nbias_t nbias_cmp bias
+Xtrim vdda vddd 0 itref t3 t2 t1 t0 nbias_t trim_dac
+Vt3 t3 0 {{vddd}}
+Vt2 t2 0 0
+Vt1 t1 0 0
+Vt0 t0 0 0
+
+* -----------------------------------------------------------------------------
+* Clock through the comparator row's buffer, held low until the search
+* -----------------------------------------------------------------------------
+* Vmark drives nothing and only places breakpoints at the input steps.
+Vclk  clk  0 pulse(0 0 1 {edge:g} {edge:g} {high:g} {period:g})
+Vmark mark 0 pulse(0 0 1 {step:g} {edge:g} {mark:g} {period:g})
+Xclk vddd 0 clk clk_i clock_buffer
+cw_clk clk_i 0 {wire:g}
+* clk pins of the other comparators on the spine
+cpins clk_i 0 {pins:g}
+
+* -----------------------------------------------------------------------------
+* Comparators at the folder common mode
+* -----------------------------------------------------------------------------
+Vcmf cmf 0 {common_mode:g}
+{cells}
+.end
+"""
+
+
+def deck_text(title, header, netlist):
+    deck.check_cells(netlist, CELLS)
+    cells = "\n".join(CELL_UNDER_TEST.format(name=name, cell=cell)
+                      for name, cell in UNDER_TEST.items())
+    return DECK.format(title=title, header=os.path.abspath(header),
+                       netlist=os.path.abspath(netlist),
+                       sources=deck.BENCH_SOURCES, edge=deck.CLOCK_EDGE,
+                       high=deck.CLOCK_PERIOD / 2 - deck.CLOCK_EDGE,
+                       period=deck.CLOCK_PERIOD, step=deck.STEP_TIME,
+                       mark=deck.MARK_WIDTH, wire=WIRE_CAP,
+                       pins=OTHER_PINS * PIN_CAP, common_mode=COMMON_MODE,
+                       cells=cells)
+
+
+# =============================================================================
+# Measurement
+# =============================================================================
+
+def preamp_output(name):
+    return f"v(x{name}.op)-v(x{name}.on)"
+
+
+def preamp_crossing(session, name):
+    """Input (V) at which the preamplifier output of one cell crosses zero,
+    clock held low."""
+    session.send(f"dc v{name} {-SWEEP_SPAN:g} {SWEEP_SPAN:g} {SWEEP_STEP:g}")
+    data = session.table([preamp_output(name)], f"dc_{name}.dat")
+    places, signs = zero_crossings(data[:, 0], data[:, 1])
+    if places.size != 1 or signs[0] != 1:
+        raise SimulationError(f"{name}: {places.size} preamplifier "
+                              f"crossings within {SWEEP_SPAN * 1e3:g} mV, "
+                              "one rising crossing expected")
+    return float(places[0])
+
+
+def measure(bench):
+    path = os.path.join(bench.folder, "offset_latch.sp")
+    with open(path, "w") as handle:
+        handle.write(deck_text(f"offset_latch, {bench.corner}", bench.header,
+                               bench.netlist))
+    _, vddd = deck.supply_levels(bench.header)
+    session = Session(path, bench.folder, bench.environment)
+    try:
+        vectors = ["v(vd)"]
+        for name in UNDER_TEST:
+            vectors += [f"v(x{name}.op)", f"v(x{name}.on)", f"v({name}_out)"]
+        session.send("save " + " ".join(vectors))
+
+        # preamplifier crossings, latches in reset
+        crossings = {name: preamp_crossing(session, name)
+                     for name in UNDER_TEST}
+
+        # clocked flip search on both cells at once
+        searches = {name: FlipSearch(crossings[name], True, lsb=MILLIVOLT,
+                                     first_step=FIRST_STEP,
+                                     resolution=RESOLUTION, reach=REACH,
+                                     most=MOST)
+                    for name in UNDER_TEST}
+        channels = [Channel(f"v{name}", [searches[name]], [f"{name}_out"])
+                    for name in UNDER_TEST]
+        cycles = clocked_search(session, channels, vddd)
+    except BaseException:
+        session.abort()
+        raise
+    if session.close() != 0:
+        raise SimulationError("ngspice exited with an error")
+    return crossings, searches, cycles
+
+
+def main():
+    began = time.time()
+    bench = deck.bench_setup("offset_latch",
+                             sys.argv[1] if len(sys.argv) > 1 else None)
+    try:
+        crossings, searches, cycles = measure(bench)
+    except (SimulationError, ValueError) as problem:
+        print(f"offset_latch: {problem}", file=sys.stderr)
+        return 1
+
+    for name in UNDER_TEST:
+        flip = searches[name].place()
+        print(f"latch_{name}_mv = {(flip - crossings[name]) * 1e3:.4f}")
+    for name in UNDER_TEST:
+        print(f"preamp_{name}_mv = {crossings[name] * 1e3:.4f}")
+    decisions = max(len(search.tests) for search in searches.values())
+    print(f"decisions = {decisions}")
+    print(f"run_time_s = {time.time() - began:.1f}")
+    print(f"simulated = {bench.corner} transistor netlist, dc sweeps of both "
+          f"preamplifiers, {cycles}-cycle clocked search at "
+          f"{COMMON_MODE:g} V common mode")
+    print("note: tests (mV from the preamplifier crossing, decision) "
+          + "; ".join(f"{name} " + " ".join(
+              f"{(test - crossings[name]) * 1e3:+.3f} {int(bit)}"
+              for test, bit in searches[name].tests)
+              for name in UNDER_TEST))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -30,9 +30,9 @@ Xcore vdda vddd 0 vinp vinn reft refb istart clk cal_en
 
 .control
 * The first period is dropped, so the bias lines have settled from the
-* operating point. Steps of up to 50 ps gave the same residual at tt, to
-* 0.1 uV, as 10 ps steps with reltol 1e-4. bench/input_settling.py reduces
-* the record.
+* operating point. Steps of up to 50 ps gave the residual of 10 ps steps
+* with reltol 1e-4 within 1 uV at tt. bench/input_settling.py reduces the
+* record.
 set wr_singlescale
 set wr_vecnames
 save v(vd) v(xcore.inp) v(xcore.inn) v(xcore.t4) v(xcore.t16) v(xcore.t32) v(xcore.t48) v(xcore.t60)

@@ -1,0 +1,455 @@
+#!/usr/bin/env python3
+# =============================================================================
+# offset_budget.py     Offset budget table from sign-off runs
+# =============================================================================
+
+import argparse
+import csv
+import glob
+import math
+import os
+import re
+import sys
+import textwrap
+import tomllib
+
+import numpy as np
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+
+CORNERS     = ["tt", "ss_cold", "ff_hot"]
+LSB_MV      = 12.5
+THRESHOLDS  = 63
+SAMPLES     = 24
+LIN_SAMPLES = 8
+PEAK_SIGMAS = 3.0            # a peak over the 63 thresholds, in sigma
+
+BLOCK_RUN = ("signoff sim signoff/spanfold.toml offset_array offset_folder "
+             "offset_comparator offset_latch --corner tt,ss_cold,ff_hot "
+             "--samples 24 -j 2 --out build/sim/offset_budget")
+GAIN_RUN = ("signoff sim signoff/spanfold.toml folder_dc stage_ac "
+            "--corner tt,ss_cold,ff_hot -j 2 --out build/sim/stage_gains")
+LINEARITY_RUN = ("signoff sim signoff/spanfold.toml linearity "
+                 "--corner tt,ss_cold,ff_hot --samples 8 -j 1 "
+                 "--out build/sim/linearity_8")
+LINEARITY_COMMIT = "2d6117b"
+
+# row, stage, input the row is referred to
+STAGES = [
+    ("array_offset",           "Array quad",                  "Vd"),
+    ("folder_offset",          "Folder A",                    "P(k)"),
+    ("preamp_offset_equal",    "Preamplifier, comp_equal",    "A, B"),
+    ("preamp_offset_weighted", "Preamplifier, comp_weighted", "A, B"),
+    ("latch_offset_equal",     "Latch, comp_equal",           "A, B"),
+    ("latch_offset_weighted",  "Latch, comp_weighted",        "A, B"),
+]
+
+FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?\d+)?)"
+                    r"\s*$")
+
+
+# =============================================================================
+# Limits and run folders
+# =============================================================================
+
+def row_limits():
+    """Upper limit of every row of the configuration and its include."""
+    limits = {}
+    for name in ("spanfold.toml", "spanfold.limits.toml"):
+        with open(os.path.join(ROOT, "signoff", name), "rb") as handle:
+            for spec in tomllib.load(handle).get("spec", []):
+                if "max" in spec:
+                    limits[spec["name"]] = float(spec["max"])
+    return limits
+
+
+def read_values(run):
+    """Row values of a run by (row, corner), from spec/values.csv, with the
+    place each was found. A row judged on every sample has one line a
+    sample, and a sigma row one line a corner."""
+    path = os.path.join(run, "spec", "values.csv")
+    values = {}
+    with open(path) as handle:
+        for line in csv.DictReader(handle):
+            if line["netlist"] != "schematic":
+                raise ValueError(f"{path}: {line['row']} comes from the "
+                                 f"{line['netlist']}, not the schematic")
+            corner = re.match(r"[a-z_]+", line["where"]).group(0)
+            values.setdefault((line["row"], corner), []).append(
+                (float(line["value"]), line["where"]))
+    return values
+
+
+def sigma_value(values, row, corner):
+    found = values.get((row, corner), [])
+    if len(found) != 1 or f"sigma of {SAMPLES} samples" not in found[0][1]:
+        raise ValueError(f"row {row} at {corner}: no sigma of {SAMPLES} "
+                         "samples")
+    return found[0][0]
+
+
+def worst_sample(values, row, corner):
+    found = values.get((row, corner), [])
+    if len(found) != LIN_SAMPLES:
+        raise ValueError(f"row {row} at {corner}: {len(found)} samples, "
+                         f"{LIN_SAMPLES} expected")
+    return max(value for value, _ in found)
+
+
+def printed(path):
+    """Last value printed under each name in one log."""
+    figures = {}
+    with open(path) as handle:
+        for line in handle:
+            match = FIGURE.match(line)
+            if match:
+                figures[match.group(1)] = float(match.group(2))
+    return figures
+
+
+def run_figure(run, bench, corner, name, log="run.log"):
+    path = os.path.join(run, "spec", bench, corner, log)
+    figures = printed(path)
+    if name not in figures:
+        raise ValueError(f"{path} prints no {name}")
+    return figures[name]
+
+
+def sample_folders(run, bench, corner, count):
+    folders = sorted(glob.glob(os.path.join(run, "spec", bench,
+                                            f"{corner}_sample_*")))
+    if len(folders) != count:
+        raise ValueError(f"{bench} at {corner}: {len(folders)} samples, "
+                         f"{count} expected")
+    return folders
+
+
+def sample_figures(run, bench, corner, name, count, log="run.log"):
+    return np.array([printed(os.path.join(folder, log))[name]
+                     for folder in sample_folders(run, bench, corner,
+                                                  count)])
+
+
+def sample_mean(run, bench, corner, name, count):
+    return float(np.mean(sample_figures(run, bench, corner, name, count)))
+
+
+def sample_sigma(run, bench, corner, name, count, log="run.log"):
+    return float(np.std(sample_figures(run, bench, corner, name, count, log),
+                        ddof=1))
+
+
+def threshold_sigma(run, corner):
+    """rms over the 63 thresholds of each one's sigma over the samples, at
+    trim code 1000 with the latch shift (mV)."""
+    columns = []
+    for folder in sample_folders(run, "linearity", corner, LIN_SAMPLES):
+        with open(os.path.join(folder, "thresholds.csv")) as handle:
+            lines = [line for line in handle if not line.startswith("#")]
+        rows = [row for row in csv.DictReader(lines) if row["before_mv"]]
+        if len(rows) != THRESHOLDS:
+            raise ValueError(f"{folder}: {len(rows)} fine thresholds")
+        columns.append([float(row["before_mv"]) for row in rows])
+    spread = np.std(np.array(columns), axis=0, ddof=1)
+    return float(np.sqrt(np.mean(spread ** 2)))
+
+
+# =============================================================================
+# Budget
+# =============================================================================
+
+def budget(block_run, gain_run, linearity_run):
+    values = read_values(block_run)
+    linearity = read_values(linearity_run)
+    result = {}
+    for corner in CORNERS:
+        sigma = {row: sigma_value(values, row, corner)
+                 for row, *_ in STAGES}
+        array_gain = sample_mean(block_run, "offset_array", corner, "gain",
+                                 SAMPLES)
+        folder_gain = run_figure(gain_run, "stage_ac", corner,
+                                 "gain_folder")
+        slope = run_figure(gain_run, "folder_dc", corner, "slope_min_mv",
+                           "post.log")
+        crossing = {name: sample_sigma(block_run, "offset_latch", corner,
+                                       f"preamp_{name}_mv", SAMPLES,
+                                       "command.log")
+                    for name in ("equal", "weighted")}
+        at_input = {
+            "array_offset": sigma["array_offset"],
+            "folder_offset": sigma["folder_offset"] / array_gain,
+        }
+        for row in ("preamp_offset_equal", "preamp_offset_weighted",
+                    "latch_offset_equal", "latch_offset_weighted"):
+            at_input[row] = sigma[row] * LSB_MV / slope
+        total = math.sqrt(
+            at_input["array_offset"] ** 2 + at_input["folder_offset"] ** 2 +
+            max(at_input["preamp_offset_equal"],
+                at_input["preamp_offset_weighted"]) ** 2 +
+            max(at_input["latch_offset_equal"],
+                at_input["latch_offset_weighted"]) ** 2)
+        result[corner] = {
+            "sigma": sigma, "at_input": at_input, "total": total,
+            "array_gain": array_gain, "folder_gain": folder_gain,
+            "slope": slope, "crossing": crossing,
+            "measured": threshold_sigma(linearity_run, corner),
+            "dnl": worst_sample(linearity, "dnl", corner),
+            "inl": worst_sample(linearity, "inl", corner),
+        }
+    return result
+
+
+# =============================================================================
+# Document
+# =============================================================================
+
+def table(header, rows):
+    widths = [max(len(str(line[i])) for line in [header] + rows)
+              for i in range(len(header))]
+    rule = " ".join("=" * width for width in widths)
+
+    def line(cells):
+        return " ".join(f"{cell:<{width}}"
+                        for cell, width in zip(cells, widths)).rstrip()
+
+    return "\n".join([rule, line(header), rule] +
+                     [line(row) for row in rows] + [rule])
+
+
+def refill(text, width=76):
+    """Fills every prose paragraph to width. Headings, tables, comments and
+    indented blocks are kept as written."""
+    blocks = []
+    for block in text.split("\n\n"):
+        lines = block.split("\n")
+        plain = not any(line.startswith(("=", "..", " ")) or
+                        set(line) <= set("-=") for line in lines)
+        blocks.append(textwrap.fill(" ".join(lines), width) if plain
+                      else block)
+    return "\n\n".join(blocks)
+
+
+def corner_columns(result, pick, form):
+    return [form.format(pick(result[corner])) for corner in CORNERS]
+
+
+def document(result, limits):
+    allowed_dnl = limits["dnl"] / (PEAK_SIGMAS * math.sqrt(2))
+    allowed_inl = limits["inl"] / PEAK_SIGMAS
+
+    # stage offsets at their own inputs
+    stage_rows = []
+    for row, stage, where in STAGES:
+        limit = limits[row]
+        worst = max(result[corner]["sigma"][row] for corner in CORNERS)
+        stage_rows.append(
+            [stage, where, f"{limit:.2f}"] +
+            corner_columns(result, lambda r: r["sigma"][row], "{:.3f}") +
+            ["met" if worst <= limit else "not met"])
+    for name in ("equal", "weighted"):
+        stage_rows.append(
+            [f"offset_latch crossing, comp_{name}", "A, B", ""] +
+            corner_columns(result, lambda r: r["crossing"][name], "{:.3f}") +
+            [""])
+    stage_table = table(["Stage", "Input", "Limit"] + CORNERS + ["Row"],
+                        stage_rows)
+
+    # gains
+    gain_rows = [
+        ["Array gain (offset_array)", "V/V"] +
+        corner_columns(result, lambda r: r["array_gain"], "{:.3f}"),
+        ["Folder gain (stage_ac)", "V/V"] +
+        corner_columns(result, lambda r: r["folder_gain"], "{:.3f}"),
+        ["Folded slope (folder_dc)", "mV/LSB"] +
+        corner_columns(result, lambda r: r["slope"], "{:.2f}"),
+    ]
+    gain_table = table(["Figure", "Unit"] + CORNERS, gain_rows)
+
+    # referred to Vd
+    input_rows = []
+    for row, stage, *_ in STAGES:
+        input_rows.append([stage] + corner_columns(
+            result, lambda r: r["at_input"][row], "{:.3f}"))
+    input_rows.append(["Sum in quadrature (mV)"] + corner_columns(
+        result, lambda r: r["total"], "{:.3f}"))
+    input_rows.append(["Sum in quadrature (LSB)"] + corner_columns(
+        result, lambda r: r["total"] / LSB_MV, "{:.3f}"))
+    input_table = table(["Stage"] + CORNERS, input_rows)
+
+    # against linearity
+    check_rows = [
+        ["Budget sum"] +
+        corner_columns(result, lambda r: r["total"] / LSB_MV, "{:.3f}"),
+        ["Threshold sigma, linearity run"] +
+        corner_columns(result, lambda r: r["measured"] / LSB_MV, "{:.3f}"),
+        ["Sigma allowed by the DNL limit"] + [f"{allowed_dnl:.3f}"] * 3,
+        ["Sigma allowed by the INL limit"] + [f"{allowed_inl:.3f}"] * 3,
+        ["Peak DNL, worst sample"] +
+        corner_columns(result, lambda r: r["dnl"], "{:.3f}"),
+        ["Peak INL, worst sample"] +
+        corner_columns(result, lambda r: r["inl"], "{:.3f}"),
+    ]
+    check_table = table(["Figure (LSB)"] + CORNERS, check_rows)
+
+    return refill(TEMPLATE.format(
+        block_run=BLOCK_RUN, gain_run=GAIN_RUN, linearity_run=LINEARITY_RUN,
+        commit=LINEARITY_COMMIT, samples=SAMPLES, lin_samples=LIN_SAMPLES,
+        stage_table=stage_table, gain_table=gain_table,
+        input_table=input_table, check_table=check_table, peak=PEAK_SIGMAS,
+        dnl=limits["dnl"], inl=limits["inl"], allowed_dnl=allowed_dnl,
+        allowed_inl=allowed_inl, allowed_dnl_mv=allowed_dnl * LSB_MV,
+        allowed_inl_mv=allowed_inl * LSB_MV))
+
+
+TEMPLATE = """\
+..
+   =============================================================================
+   offset_budget.rst     Random offset budget of the front end
+   =============================================================================
+
+Offset budget
+=============
+
+1. Design
+---------
+
+A fine threshold lies where a comparator's preamplifier output crosses zero,
+moved by the offset of its StrongARM latch. Four stages add random offset to
+it. The array quad compares Vd with its tap pair at a gain near 3.4, folder A
+sums the array outputs at a gain near 0.75, and one LSB of Vd then moves the
+folded signal by about 33 mV. The comparator preamplifier weighs the folded
+signals A and B, and the latch decides on its output. The offset of a later
+stage is divided by the gain in front of it when it is referred to Vd.
+
+Each stage has a limit on the sigma of its offset at its own input. The
+limits are rows of signoff/spanfold.toml, judged on {samples} mismatch samples
+with fixed seeds at tt, ss_cold and ff_hot.
+
+2. Measurement
+--------------
+
+This file is generated by doc/offset_budget.py and should not be edited by
+hand. Every figure in it comes from the schematic netlists in spice/, without
+layout, from three runs. The stage offsets come from the first.
+
+.. code-block:: text
+
+   {block_run}
+
+The array gain is the mean of offset_array's gain over the samples of that
+run. The folder gain (stage_ac's low-frequency ratio of A to P32) and the
+folded slope (folder_dc's smallest slope at a crossing of A or B) come from
+a nominal run.
+
+.. code-block:: text
+
+   {gain_run}
+
+The linearity figures come from a run on the netlists of commit {commit},
+which hold the same spice/ as this file's runs.
+
+.. code-block:: text
+
+   {linearity_run}
+
+Each stage has a bench of its own, as listed below.
+
+======================== ======================================================
+Bench                    Stage and stimulus
+======================== ======================================================
+offset_array             One quad at k = 32, .dc sweep of Vd, crossing of P32
+offset_folder            Folder A from ideal array outputs at its middle
+                         crossing, the other pairs at the array limits, ramp
+                         up and down
+offset_comparator        Both cells with clk low, both pairs on one source at
+                         1.26 V, .dc sweep
+offset_latch             Both cells clocked through the clock buffer at
+                         1.31 V. The flip of the decisions, found by
+                         bench/offset_latch.py, less the preamplifier crossing
+======================== ======================================================
+
+3. Stage offsets
+----------------
+
+The table below gives the sigma of each stage at its own input, in mV, with
+the limit of its row. Folder A is referred to its input (an array output)
+and the comparator stages to the folded signal at the comparator input.
+
+{stage_table}
+
+offset_latch also finds the preamplifier crossing of its own two cells at
+1.31 V, given in the last two lines. These cells draw other mismatch
+samples than those of offset_comparator, and the sigma of {samples} samples
+has a standard error of about 15 %, so the two benches can differ by more
+than that.
+
+4. Gains
+--------
+
+The gains that refer the stages to Vd are given in the table below.
+
+{gain_table}
+
+5. Budget at the input
+----------------------
+
+The table below refers every stage to Vd, in mV. The folder offset is
+divided by the array gain. A comparator offset is divided by the folded
+slope and multiplied by 12.5 mV. The sum in quadrature takes the larger of
+the two cells of each comparator stage.
+
+{input_table}
+
+6. Comparison with linearity
+----------------------------
+
+A peak over the 63 thresholds of a sample is taken as {peak:g} sigma, and
+adjacent thresholds are taken as independent. The DNL limit of {dnl} LSB then
+allows a threshold sigma of {allowed_dnl:.3f} LSB ({allowed_dnl_mv:.2f} mV),
+and the INL limit of {inl} LSB allows {allowed_inl:.3f} LSB
+({allowed_inl_mv:.2f} mV).
+
+The measured threshold sigma comes from the linearity run with {lin_samples}
+samples at each corner. The sigma of every threshold over the samples is
+taken at trim code 1000 with the latch offset included, and the figure is
+the rms of these sigmas over the 63 thresholds. Peak DNL and INL are the dnl
+and inl rows of the same run after calibration, the worst of its samples.
+The table below compares them with the budget.
+
+{check_table}
+
+The sum holds one array quad and folder A at its own crossing. It leaves out
+folder B and the share of a threshold that comes from more than one quad, so
+the measured threshold sigma can be larger than the sum.
+"""
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--blocks",
+                        default=os.path.join(ROOT, "build", "sim",
+                                             "offset_budget"))
+    parser.add_argument("--gains",
+                        default=os.path.join(ROOT, "build", "sim",
+                                             "stage_gains"))
+    parser.add_argument("--linearity",
+                        default=os.path.join(ROOT, "build", "sim",
+                                             "linearity_8"))
+    parser.add_argument("--out",
+                        default=os.path.join(ROOT, "doc", "offset_budget.rst"))
+    options = parser.parse_args()
+    try:
+        result = budget(options.blocks, options.gains, options.linearity)
+    except (OSError, ValueError, KeyError) as problem:
+        print(f"offset_budget: {problem}", file=sys.stderr)
+        return 1
+    with open(options.out, "w") as handle:
+        handle.write(document(result, row_limits()))
+    for corner in CORNERS:
+        print(f"{corner}: budget {result[corner]['total']:.3f} mV, "
+              f"threshold sigma {result[corner]['measured']:.3f} mV")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

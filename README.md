@@ -94,6 +94,37 @@ netlists.
 | comparator_hold | comparator.hold_ok | at least 1 | 1 | every | schematic | met |
 | trim_settle | trim_dac.trim_settle_ns | at most 25 ns | 97.9 ns (ss_cold) | every | schematic | pending |
 
+The rows below hold the offset budget of the redesigned front end, its input
+settling and the start-up of its bias. The offset values come from
+`signoff sim signoff/spanfold.toml offset_array offset_folder offset_comparator offset_latch --corner tt,ss_cold,ff_hot --samples 24`,
+and each is the sigma of 24 fixed-seed mismatch samples at the worst corner.
+The other three come from
+`signoff sim signoff/spanfold.toml input_settling bias_startup --corner tt,ss_cold,ff_hot`.
+Both runs used the schematic netlists of the redesign, and
+`doc/offset_budget.rst` refers the stage offsets to the input.
+
+| Row | Figure | Limit | Value | Corners | From | Status |
+|---|---|---|---|---|---|---|
+| array_offset | offset_array.offset_mv | sigma at most 1.25 mV | 1.36 mV (ff_hot) | every, 24 samples | schematic | pending |
+| folder_offset | offset_folder.offset_mv | sigma at most 3.0 mV | 2.06 mV (ff_hot) | every, 24 samples | schematic | met |
+| preamp_offset_equal | offset_comparator.equal_mv | sigma at most 2.0 mV | 1.49 mV (ff_hot) | every, 24 samples | schematic | met |
+| preamp_offset_weighted | offset_comparator.weighted_mv | sigma at most 2.0 mV | 1.63 mV (ff_hot) | every, 24 samples | schematic | met |
+| latch_offset_equal | offset_latch.latch_equal_mv | sigma at most 1.5 mV | 1.12 mV (ff_hot) | every, 24 samples | schematic | met |
+| latch_offset_weighted | offset_latch.latch_weighted_mv | sigma at most 1.5 mV | 0.71 mV (ff_hot) | every, 24 samples | schematic | met |
+| input_residual | input_settling.residual_mv | at most 1.25 mV | 0.60 mV (ss_cold) | every | schematic | met |
+| ladder_kickback | input_settling.tap_mvpp | at most 2.5 mV | 1.41 mV (ss_cold) | every | schematic | met |
+| bias_startup | bias_startup.startup_us | at most 2 us | 0.89 us (ss_cold) | every | schematic | met |
+
+The folder offset is taken at folder A's input and the comparator offsets at
+the comparator input (the folded signal). input_residual is the largest error
+of the core input (inp - inn) under a 10 MHz full-scale sine, once the
+fundamental's gain and phase and the dc are removed, and ladder_kickback is
+the largest peak-to-peak swing of taps T4, T16, T32, T48 and T60 meanwhile,
+both with the clock held low. bias_startup is the later of two times after
+which the current of the constant-gm core stays above 90 % of its final
+value, once from a 1 us ramp of both supplies from 0 V and once with the
+supplies held and the core started from zero current.
+
 The ideal 6-bit quantizer gives 37.70 dB, not 37.88 dB, because a sine of exactly full
 scale dwells in the two end codes, where the quantization error is not uniform. The
 analysis code is not tuned toward the textbook figure. The last line of that run is

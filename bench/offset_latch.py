@@ -10,7 +10,6 @@ import time
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from spanfold import deck  # noqa: E402
 from spanfold.latch_offset import Channel, FlipSearch, clocked_search  # noqa: E402
-from spanfold.linearity import zero_crossings  # noqa: E402
 from spanfold.session import Session, SimulationError  # noqa: E402
 
 CELLS       = ("comp_equal", "comp_weighted", "clock_buffer",
@@ -18,8 +17,10 @@ CELLS       = ("comp_equal", "comp_weighted", "clock_buffer",
 UNDER_TEST  = {"equal": "comp_equal", "weighted": "comp_weighted"}
 
 COMMON_MODE = 1.31           # V, folder output common mode
-SWEEP_SPAN  = 20e-3          # V either side of zero, preamplifier crossing
-SWEEP_STEP  = 0.5e-3         # V
+SPAN        = 20e-3          # V either side of zero, preamplifier crossing
+SECANT_STEP = 2e-3           # V, second operating point of the crossing
+TOLERANCE   = 0.1e-6         # V, last secant step
+POINTS      = 10             # operating points per crossing
 OTHER_PINS  = 13             # comparators on clk_i beside the two under test
 PIN_CAP     = 6.7e-15        # F, clk pin of one comparator at tt
 WIRE_CAP    = 100e-15        # F, clock spine
@@ -108,17 +109,34 @@ def preamp_output(name):
     return f"v(x{name}.op)-v(x{name}.on)"
 
 
+def preamp_output_at(session, name, level):
+    session.alter(f"v{name}", dc=level)
+    session.send("op")
+    return session.point([preamp_output(name)])[0]
+
+
+# A .dc sweep of these cells falls back to gmin stepping at every point at
+# ss_cold, so the crossing is found by secant steps on a few operating points.
+
 def preamp_crossing(session, name):
     """Input (V) at which the preamplifier output of one cell crosses zero,
     clock held low."""
-    session.send(f"dc v{name} {-SWEEP_SPAN:g} {SWEEP_SPAN:g} {SWEEP_STEP:g}")
-    data = session.table([preamp_output(name)], f"dc_{name}.dat")
-    places, signs = zero_crossings(data[:, 0], data[:, 1])
-    if places.size != 1 or signs[0] != 1:
-        raise SimulationError(f"{name}: {places.size} preamplifier "
-                              f"crossings within {SWEEP_SPAN * 1e3:g} mV, "
-                              "one rising crossing expected")
-    return float(places[0])
+    points = [(0.0, preamp_output_at(session, name, 0.0)),
+              (SECANT_STEP, preamp_output_at(session, name, SECANT_STEP))]
+    while len(points) <= POINTS:
+        (x0, y0), (x1, y1) = points[-2:]
+        if not (y1 - y0) / (x1 - x0) > 0:
+            raise SimulationError(f"{name}: the preamplifier output does "
+                                  "not rise with the input")
+        x2 = x1 - y1 * (x1 - x0) / (y1 - y0)
+        if abs(x2) > SPAN:
+            raise SimulationError(f"{name}: no preamplifier crossing within "
+                                  f"{SPAN * 1e3:g} mV")
+        if abs(x2 - x1) < TOLERANCE:
+            return float(x2)
+        points.append((x2, preamp_output_at(session, name, x2)))
+    raise SimulationError(f"{name}: no preamplifier crossing in {POINTS} "
+                          "operating points")
 
 
 def measure(bench):
@@ -173,8 +191,8 @@ def main():
     decisions = max(len(search.tests) for search in searches.values())
     print(f"decisions = {decisions}")
     print(f"run_time_s = {time.time() - began:.1f}")
-    print(f"simulated = {bench.corner} transistor netlist, dc sweeps of both "
-          f"preamplifiers, {cycles}-cycle clocked search at "
+    print(f"simulated = {bench.corner} transistor netlist, operating points "
+          f"of both preamplifiers, {cycles}-cycle clocked search at "
           f"{COMMON_MODE:g} V common mode")
     print("note: tests (mV from the preamplifier crossing, decision) "
           + "; ".join(f"{name} " + " ".join(

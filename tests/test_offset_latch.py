@@ -2,6 +2,7 @@
 # test_offset_latch.py     Latch offset bench deck and its failures
 # =============================================================================
 
+import math
 import os
 import subprocess
 import sys
@@ -65,3 +66,49 @@ def test_bench_exits_non_zero_without_its_cells(tmp_path):
     assert result.returncode != 0
     assert "latch_equal_mv" not in result.stdout
     assert "comp_weighted" in result.stderr
+
+
+# -----------------------------------------------------------------------------
+# Preamplifier crossing on a stand-in session
+# -----------------------------------------------------------------------------
+
+class Preamplifier:
+    """Operating points of one preamplifier whose output is a tanh of its
+    input less the offset."""
+
+    def __init__(self, offset, gain=4.2, limit=0.4):
+        self.offset, self.gain, self.limit = offset, gain, limit
+        self.level = None
+        self.points = 0
+
+    def alter(self, source, **values):
+        self.level = values["dc"]
+
+    def send(self, command, pausing=False):
+        if command == "op":
+            self.points += 1
+        return []
+
+    def point(self, expressions):
+        x = self.level - self.offset
+        return [self.limit * math.tanh(self.gain * x / self.limit)]
+
+
+@pytest.mark.parametrize("offset", [-6.3e-3, -0.41e-3, 0.0, 2.7e-3, 11e-3])
+def test_preamp_crossing_known_offset(offset):
+    session = Preamplifier(offset)
+    found = offset_latch.preamp_crossing(session, "equal")
+    assert found == pytest.approx(offset, abs=0.2e-6)
+    assert session.points <= offset_latch.POINTS
+
+
+def test_preamp_crossing_rejects_a_falling_output():
+    session = Preamplifier(1e-3, gain=-4.2)
+    with pytest.raises(offset_latch.SimulationError):
+        offset_latch.preamp_crossing(session, "equal")
+
+
+def test_preamp_crossing_rejects_an_offset_beyond_the_span():
+    session = Preamplifier(35e-3)
+    with pytest.raises(offset_latch.SimulationError):
+        offset_latch.preamp_crossing(session, "weighted")

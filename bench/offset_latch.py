@@ -54,6 +54,10 @@ DECK = """\
 .include {netlist}
 .include {sources}
 
+* With the default reltol of 1e-3 the flip moved by up to 0.14 mV at ff_hot.
+* At 1e-4 it lands where 1e-5 puts it, within the search's resolution.
+.options reltol=1e-4
+
 * -----------------------------------------------------------------------------
 * Bias and trim at code 1000
 * -----------------------------------------------------------------------------

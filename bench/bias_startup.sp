@@ -40,7 +40,6 @@ tran 1n 4u 0 5n
 * core current, that of the pmos diode XPG2, in uA
 let ramp = abs(@m.xbias.xpg2.msky130_fd_pr__pfet_01v8[id]) * 1e6
 let held = abs(@m.xheld.xpg2.msky130_fd_pr__pfet_01v8[id]) * 1e6
-let held_start = held[0]
 
 * final value and the last rise through 90 % of it
 meas tran ramp_end find ramp at=4u
@@ -54,7 +53,7 @@ meas tran held_at when held=$&held_level rise=last
 let core_ua         = ramp_end
 let core_held_ua    = held_end
 let core_drift_pct  = (ramp_end - ramp_before) / ramp_end * 100
-let held_start_ua   = held_start
+let held_start_ua   = held[0]
 let startup_ramp_us = ramp_at * 1e6
 let startup_held_us = held_at * 1e6
 let startup_us      = startup_ramp_us

@@ -109,8 +109,8 @@ Both runs used the schematic netlists of the redesign, and
 | folder_offset | offset_folder.offset_mv | sigma at most 3.0 mV | 2.06 mV (ff_hot) | every, 24 samples | schematic | met |
 | preamp_offset_equal | offset_comparator.equal_mv | sigma at most 2.0 mV | 1.49 mV (ff_hot) | every, 24 samples | schematic | met |
 | preamp_offset_weighted | offset_comparator.weighted_mv | sigma at most 2.0 mV | 1.63 mV (ff_hot) | every, 24 samples | schematic | met |
-| latch_offset_equal | offset_latch.latch_equal_mv | sigma at most 1.5 mV | 1.12 mV (ff_hot) | every, 24 samples | schematic | met |
-| latch_offset_weighted | offset_latch.latch_weighted_mv | sigma at most 1.5 mV | 0.71 mV (ff_hot) | every, 24 samples | schematic | met |
+| latch_offset_equal | offset_latch.latch_equal_mv | sigma at most 1.5 mV | 1.07 mV (ff_hot) | every, 24 samples | schematic | met |
+| latch_offset_weighted | offset_latch.latch_weighted_mv | sigma at most 1.5 mV | 0.68 mV (ff_hot) | every, 24 samples | schematic | met |
 | input_residual | input_settling.residual_mv | at most 1.25 mV | 0.60 mV (ss_cold) | every | schematic | met |
 | ladder_kickback | input_settling.tap_mvpp | at most 2.5 mV | 1.41 mV (ss_cold) | every | schematic | met |
 | bias_startup | bias_startup.startup_us | at most 2 us | 0.89 us (ss_cold) | every | schematic | met |

@@ -12,6 +12,7 @@ SIGNED  := $(filter-out %.limits.toml,$(CONFIGS))
 all: cosim gmid demo
 
 include mk/logic.mk
+include mk/layout.mk
 
 # -----------------------------------------------------------------------------
 # gm/ID tables
@@ -36,7 +37,7 @@ check: test signoff
 test: cosim
 	$(PYTHON) -m pytest -q tests
 
-signoff: cosim
+signoff: cosim layout
 	@for config in $(SIGNED); do \
 	    echo "signoff run $$config"; \
 	    signoff run $$config || exit 1; \

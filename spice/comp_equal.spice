@@ -9,27 +9,43 @@
 * Preamplifier
 * =============================================================================
 
-* loads
-* 7.6 kohm: gain 3.9 for one input on both pairs, output common mode 1.56 V
-XRP vdda on vss sky130_fd_pr__res_high_po w=1 l=22
-XRN vdda op vss sky130_fd_pr__res_high_po w=1 l=22
+* loads, two 11 um segments each, interleaved with dummies in the layout
+* 7.9 kohm: gain 4.1 for one input on both pairs, output common mode 1.57 V
+XRP1 vdda rp1 vss sky130_fd_pr__res_high_po w=1 l=11
+XRP2 rp1  on  vss sky130_fd_pr__res_high_po w=1 l=11
+XRN1 vdda rn1 vss sky130_fd_pr__res_high_po w=1 l=11
+XRN2 rn1  op  vss sky130_fd_pr__res_high_po w=1 l=11
 
-* pair a
+* pair a, two 2 um units a side, each drawn as two 1 um fingers
 * gm/ID 17.8 at L 0.25, 3.8 uA/um. WL of 1 um2 gives 6 mV of pair offset
 * and about 10 fF per gate, which every folder output sees eight times.
-XMA1 on ap sa vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMA2 op an sa vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* three 2 um units of the bias diode, 30 uA, gm/ID 9.3, Vdsat 0.18 V
-XTA  sa nbias vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMA1_1 on ap sa vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMA1_2 on ap sa vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMA1_3 on ap sa vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMA1_4 on ap sa vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMA2_1 op an sa vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMA2_2 op an sa vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMA2_3 op an sa vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMA2_4 op an sa vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* two 3 um tail units, 29 uA, each drawn as two 1.5 um fingers
+XTA_1 sa nbias vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XTA_2 sa nbias vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XTA_3 sa nbias vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XTA_4 sa nbias vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
-* pair b
-XMB1 on bp sb vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMB2 op bn sb vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XTB  sb nbias vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-
-* wire to the latch
-cw_op op vss 2f
-cw_on on vss 2f
+* pair b, as pair a
+XMB1_1 on bp sb vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMB1_2 on bp sb vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMB1_3 on bp sb vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMB1_4 on bp sb vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMB2_1 op bn sb vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMB2_2 op bn sb vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMB2_3 op bn sb vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMB2_4 op bn sb vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XTB_1 sb nbias vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XTB_2 sb nbias vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XTB_3 sb nbias vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XTB_4 sb nbias vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 * =============================================================================
 * StrongARM latch

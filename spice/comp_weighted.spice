@@ -4,43 +4,49 @@
 * =============================================================================
 
 .subckt comp_weighted vdda vddd vss ap an bp bn clk nbias out outb
-+ params: small_units=1.92
 
-* small_units is the small pair's tail in 2 um units of the bias diode (10 uA
-* each), and the large pair takes the rest of six. 1.83 gives a gm ratio of
-* 0.413 at tt on the cell alone, the tangent of 22.5 degrees. In the whole
-* front end the 22.5-degree crossings fall on their ideal places at tt with
-* 1.92 (doc/weight_sweep.py), which is the default. Tail widths that are not
-* whole units carry a narrow-width error of a few percent, which the
-* simulated weight already includes.
+* Pair a has three units and pair b one, out of the four of comp_equal.
+* Both pairs are built from the same input and tail fingers, so they run at
+* the same current density and the gm ratio of b to a is 1/3 at every corner.
 
 * =============================================================================
 * Preamplifier
 * =============================================================================
 
 * loads, as in comp_equal
-XRP vdda on vss sky130_fd_pr__res_high_po w=1 l=22
-XRN vdda op vss sky130_fd_pr__res_high_po w=1 l=22
+XRP1 vdda rp1 vss sky130_fd_pr__res_high_po w=1 l=11
+XRP2 rp1  on  vss sky130_fd_pr__res_high_po w=1 l=11
+XRN1 vdda rn1 vss sky130_fd_pr__res_high_po w=1 l=11
+XRN2 rn1  op  vss sky130_fd_pr__res_high_po w=1 l=11
 
-* Input devices are scaled with their tails rather than kept identical, so
-* both pairs run at the same current density and gm/ID. The gm ratio then
-* follows the tail ratio at every corner, where identical devices would put
-* the small pair deeper in weak inversion and let the weight drift with it.
+* pair a, large: three 2 um units a side, each two 1 um fingers
+XMA1_1 on ap sa vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMA1_2 on ap sa vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMA1_3 on ap sa vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMA1_4 on ap sa vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMA1_5 on ap sa vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMA1_6 on ap sa vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMA2_1 op an sa vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMA2_2 op an sa vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMA2_3 op an sa vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMA2_4 op an sa vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMA2_5 op an sa vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMA2_6 op an sa vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* three 3 um tail units, 43 uA, each two 1.5 um fingers
+XTA_1 sa nbias vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XTA_2 sa nbias vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XTA_3 sa nbias vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XTA_4 sa nbias vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XTA_5 sa nbias vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XTA_6 sa nbias vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
-* pair a, large
-* gm/ID 17.8 at L 0.25, 3.8 uA/um, 1.32 um of gate per 10 uA of tail
-XMA1 on ap sa vss sky130_fd_pr__nfet_01v8_lvt w={4*(6-small_units)/3} l=0.25 ad={4*(6-small_units)/3*0.29} as={4*(6-small_units)/3*0.29} pd={2*(4*(6-small_units)/3+0.29)} ps={2*(4*(6-small_units)/3+0.29)}
-XMA2 op an sa vss sky130_fd_pr__nfet_01v8_lvt w={4*(6-small_units)/3} l=0.25 ad={4*(6-small_units)/3*0.29} as={4*(6-small_units)/3*0.29} pd={2*(4*(6-small_units)/3+0.29)} ps={2*(4*(6-small_units)/3+0.29)}
-XTA  sa nbias vss vss sky130_fd_pr__nfet_01v8 w={2*(6-small_units)} l=1 ad={2*(6-small_units)*0.29} as={2*(6-small_units)*0.29} pd={2*(2*(6-small_units)+0.29)} ps={2*(2*(6-small_units)+0.29)}
-
-* pair b, small
-XMB1 on bp sb vss sky130_fd_pr__nfet_01v8_lvt w={4*small_units/3} l=0.25 ad={4*small_units/3*0.29} as={4*small_units/3*0.29} pd={2*(4*small_units/3+0.29)} ps={2*(4*small_units/3+0.29)}
-XMB2 op bn sb vss sky130_fd_pr__nfet_01v8_lvt w={4*small_units/3} l=0.25 ad={4*small_units/3*0.29} as={4*small_units/3*0.29} pd={2*(4*small_units/3+0.29)} ps={2*(4*small_units/3+0.29)}
-XTB  sb nbias vss vss sky130_fd_pr__nfet_01v8 w={2*small_units} l=1 ad={2*small_units*0.29} as={2*small_units*0.29} pd={2*(2*small_units+0.29)} ps={2*(2*small_units+0.29)}
-
-* wire to the latch
-cw_op op vss 2f
-cw_on on vss 2f
+* pair b, small: one unit a side
+XMB1_1 on bp sb vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMB1_2 on bp sb vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMB2_1 op bn sb vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMB2_2 op bn sb vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XTB_1 sb nbias vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XTB_2 sb nbias vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 * =============================================================================
 * StrongARM latch

@@ -315,7 +315,7 @@ class Row:
 
     def __init__(self, name, groups, gap=PIECE_GAP):
         self.name, self.groups, self.gap = name, [g for g in groups if g], gap
-        self.shapes, self.terminals, self.pieces = Shapes(), [], []
+        self.shapes, self.terminals, self.pieces, self.turned = Shapes(), [], [], False
         x, spans = 0, []
         for group in self.groups:
             start = x
@@ -364,6 +364,7 @@ class Row:
         side = {"below": "above", "above": "below"}
         turned.terminals = [(x, net, side[where], -end) for x, net, where, end in self.terminals]
         turned.y_min, turned.y_max = -self.y_max, -self.y_min
+        turned.turned = True
         return turned
 
 

@@ -112,6 +112,8 @@ SPINE       = 340      # m3
 SPINE_PITCH = 700
 SPINE_SHORTEST = 1000
 COLUMN_GAP  = 2000
+STRIP       = 410      # substrate tap across a column
+STRIP_SPACE = 300
 IMPLANT     = 125
 LVTN_GROW   = 180
 NWELL_GROW  = 180
@@ -508,10 +510,11 @@ def stub(shapes, x, end, track):
 
 
 class Column:
-    """Rows stacked bottom to top with their channels, centred on one axis."""
+    """Rows stacked bottom to top with their channels, centred on one axis.
+    With strips, a substrate tap runs across the column between rows."""
 
-    def __init__(self, rows, x0=0, y0=0):
-        self.rows, self.x0 = rows, x0
+    def __init__(self, rows, x0=0, y0=0, strips=False):
+        self.rows, self.x0, self.strips = rows, x0, []
         self.width = max(r.x_max - r.x_min for r in rows)
         self.axis = x0 + snap(self.width // 2)
         self.channels = []                   # (row, side, lanes, terminals)
@@ -535,6 +538,9 @@ class Column:
                     lane, part = lane_for(lanes, net, x, self.axis)
                     lane.ends[part] += [x - 160, x + 160]
             y = row.base + row.y_max + MARGIN + len(sides["above"][1]) * TRACK_PITCH + CHANNEL_GAP
+            if strips and row is not rows[-1]:
+                self.strips.append(y - CHANNEL_GAP + STRIP_SPACE)
+                y = self.strips[-1] + STRIP + STRIP_SPACE
         self.bottom, self.top = y0, y - CHANNEL_GAP
         self.lanes = [lane for _, _, lanes, _ in self.channels for lane in lanes]
 
@@ -548,6 +554,26 @@ class Column:
             for part in lane.parts:
                 if part[0] == net and part[1] in (half, "all"):
                     lane.ends[part] += [x - 185, x + 185]
+
+    def strip_centres(self):
+        return [y + STRIP // 2 for y in self.strips]
+
+    def draw_strips(self, shapes, spines):
+        """Taps across the column, reaching the vss spines through a via stack."""
+        left, right = self.x0, self.x0 + self.width
+        for y in self.strips:
+            shapes.box("tap", left, y, right, y + STRIP)
+            shapes.box("psdm", left - IMPLANT, y - IMPLANT, right + IMPLANT, y + STRIP + IMPLANT)
+            for x in cuts(left + TAP_SIDE, right - TAP_SIDE, CUT, 2 * CUT):
+                shapes.box("licon", x, y + TAP_SIDE, x + CUT, y + TAP_SIDE + CUT)
+            shapes.box("li", left + TAP_SIDE - 80, y + TAP_SIDE - 80, right - TAP_SIDE + 80, y + TAP_SIDE + CUT + 80)
+            middle = y + STRIP // 2
+            for x in spines:
+                shapes.box("mcon", x - CUT // 2, middle - CUT // 2, x + CUT // 2, middle + CUT // 2)
+                shapes.box("m1", x - 160, middle - 145, x + 160, middle + 145)
+                shapes.box("via1", x - VIA1 // 2, middle - VIA1 // 2, x + VIA1 // 2, middle + VIA1 // 2)
+                shapes.box("m2", x - 185, middle - 185, x + 185, middle + 185)
+                shapes.box("via2", x - VIA2 // 2, middle - VIA2 // 2, x + VIA2 // 2, middle + VIA2 // 2)
 
     def draw(self, shapes):
         for row in self.rows:
@@ -708,7 +734,7 @@ def via3(shapes, x, y):
 def columns(name, latch_x=0, latch_y=0):
     units = UNITS[name]
     inputs = [row if k % 2 == 0 else row.flipped() for k, row in enumerate(input_rows(units))]
-    preamp = Column([tail_row(units), *inputs, load_row()])
+    preamp = Column([tail_row(units), *inputs, load_row()], strips=True)
     latch = Column([latch_row("strongarm", STRONGARM_ORDER), latch_row("sr_latch", SR_LATCH_ORDER)], latch_x, latch_y)
     return preamp, latch
 
@@ -732,7 +758,7 @@ def comparator(name):
     crossing["vss"] = free_height(list(crossing.values()), snap((max(preamp.bottom, latch.bottom) + min(preamp.top, latch.top)) // 2),
                                   max(preamp.bottom, latch.bottom), min(preamp.top, latch.top))
     plans = {preamp: spine_plan(preamp, {("op", "R"): [crossing["op"]], ("on", "R"): [crossing["on"]],
-                                         ("vss", "all"): [crossing["vss"]]}),
+                                         ("vss", "all"): [crossing["vss"], *preamp.strip_centres()]}),
              latch: spine_plan(latch, {("op", "L"): [crossing["op"]], ("on", "R"): [crossing["on"]],
                                        ("vss", "all"): [crossing["vss"]]})}
 
@@ -758,6 +784,7 @@ def comparator(name):
             for x in xs:
                 column.reach(net, half, x)
         column.draw(shapes)
+        column.draw_strips(shapes, where[column].get(("vss", "all"), []))
         for key, xs in where[column].items():
             low, high, lane_ys, _ = plan[key]
             for x in xs:

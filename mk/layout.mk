@@ -1,5 +1,5 @@
 # =============================================================================
-# layout.mk     Drawn comparator cells
+# layout.mk     Drawn comparator cells and their picture
 # =============================================================================
 
 BUILD  ?= build
@@ -7,11 +7,17 @@ PYTHON ?= python3
 
 LAYOUT_DIR := $(BUILD)/layout
 LAYOUT_GDS := $(LAYOUT_DIR)/comp_equal.gds $(LAYOUT_DIR)/comp_weighted.gds
+LAYOUT_PNG := doc/comparators_layout.png
 
-.PHONY: layout
+.PHONY: layout layout-png
 
 layout: $(LAYOUT_GDS)
 
 # one run writes both cells
 $(LAYOUT_GDS) &: layout/comparators.py
 	$(PYTHON) layout/comparators.py --out $(LAYOUT_DIR)
+
+layout-png: $(LAYOUT_PNG)
+
+$(LAYOUT_PNG): layout/plot.py $(LAYOUT_GDS)
+	$(PYTHON) layout/plot.py $(LAYOUT_GDS) --out $@

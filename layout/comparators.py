@@ -153,7 +153,6 @@ class Shapes:
 
 
 def cuts(start, stop, size, space):
-    """Cut positions (lower edges) centred in [start, stop]."""
     count = max(1, (stop - start + space) // (size + space))
     span = count * size + (count - 1) * space
     first = start + snap((stop - start - span) // 2)
@@ -240,7 +239,6 @@ class Tap:
 
 
 class Resistor:
-    """One res_high_po segment; bottom and top are its nets, equal for a dummy."""
 
     def __init__(self, name, bottom, top, w, l):
         self.name, self.bottom, self.top = name, bottom, top
@@ -276,14 +274,13 @@ SWAP = {"MA1": "MA2", "MA2": "MA1", "MB1": "MB2", "MB2": "MB1"}
 
 
 def spread(first, second, count_first, count_second):
-    """count_first of first with count_second of second spread among them."""
     total = count_first + count_second
     places = {(2 * k + 1) * total // (2 * count_second) for k in range(count_second)}
     return [second if k in places else first for k in range(total)]
 
 
 def halves(members):
-    """Half of each member's pieces, interleaved; members is [(name, pieces)]."""
+    """Half of each member's pieces, interleaved, for [(name, pieces)]."""
     for name, pieces in members:
         if pieces <= 0 or pieces % 2:
             raise ValueError(f"{name} has {pieces} pieces, and a common-centroid "
@@ -293,7 +290,6 @@ def halves(members):
 
 
 def pair_rows(pieces_a, pieces_b):
-    """The two input rows, for pieces_a and pieces_b pieces on each side."""
     turns, half = defaultdict(int), []
     for slot in halves([("a", pieces_a), ("b", pieces_b)]):
         sides = ("MA1", "MA2") if slot == "a" else ("MB1", "MB2")
@@ -313,7 +309,7 @@ def mirrored_row(members):
 # =============================================================================
 
 class Row:
-    """Groups of pieces, each group under one implant, drawn left to right."""
+    """Groups of pieces left to right, one implant to a group."""
 
     def __init__(self, name, groups, gap=PIECE_GAP):
         self.name, self.groups, self.gap = name, [g for g in groups if g], gap
@@ -352,12 +348,10 @@ class Row:
             self._well(well)
 
     def _well(self, spans):
-        """One nwell over neighbouring pmos groups and their taps."""
         top = max(s[2] for s in spans)
         self.shapes.box("nwell", spans[0][0] - NWELL_GROW, -NWELL_GROW, spans[-1][1] + NWELL_GROW, top + NWELL_GROW)
 
     def flipped(self):
-        """The row upside down: gates above, drains and sources below."""
         turned = copy.copy(self)
         turned.shapes = Shapes()
         for layer, boxes in self.shapes.boxes.items():
@@ -501,7 +495,6 @@ def lane_for(lanes, net, x, axis):
 
 
 def stub(shapes, x, end, track):
-    """m1 from the edge of a landing to a lane, and its via1."""
     if track < end:
         shapes.box("m1", x - STUB // 2, track - VIA1 // 2 - 85, x + STUB // 2, end + 50)
     else:
@@ -545,11 +538,10 @@ class Column:
         self.lanes = [lane for _, _, lanes, _ in self.channels for lane in lanes]
 
     def parts(self, net):
-        """(lane, half) of every lane part of net."""
         return [(lane, half) for lane in self.lanes for name, half in lane.parts if name == net]
 
     def reach(self, net, half, x):
-        """Make every lane part of net on that half, or on the whole width, reach x."""
+        # lane parts on that half or the whole width
         for lane in self.lanes:
             for part in lane.parts:
                 if part[0] == net and part[1] in (half, "all"):
@@ -559,7 +551,6 @@ class Column:
         return [y + STRIP // 2 for y in self.strips]
 
     def draw_strips(self, shapes, spines):
-        """Taps across the column, reaching the vss spines through a via stack."""
         left, right = self.x0, self.x0 + self.width
         for y in self.strips:
             shapes.box("tap", left, y, right, y + STRIP)
@@ -692,7 +683,7 @@ def place_spines(column, plan):
     for left, right in couples:
         low, high = extent((left, right))
         alone = left is not None and left[1] == "all"
-        for k in range(0 if alone else 1, column.width // SPINE_PITCH + 8):
+        for k in range(0 if alone else 1, (column.width // 2 - SPINE) // SPINE_PITCH + 1):
             if k == 0:
                 if free(0, low, high):
                     taken[0].append((low, high))
@@ -711,6 +702,8 @@ def place_spines(column, plan):
                     if right:
                         where[right] = [xs[1]]
                 break
+        else:
+            raise ValueError(f"no room over the column for the spines of {left or right}")
         for key in (left, right):
             if key:
                 plan[key][0], plan[key][1] = low, high
@@ -762,7 +755,7 @@ def comparator(name):
              latch: spine_plan(latch, {("op", "L"): [crossing["op"]], ("on", "R"): [crossing["on"]],
                                        ("vss", "all"): [crossing["vss"]]})}
 
-    # heights of the joins between a net's left and right spines
+    # join heights
     used, joins = list(crossing.values()), {}
     for column, plan in plans.items():
         settle(plan)
@@ -793,7 +786,7 @@ def comparator(name):
         x0, x1 = where[column][net, "L"][0], where[column][net, "R"][0]
         strap(shapes, x0, x1, y, [x0, x1])
 
-    # op, on and vss between the columns; op runs on past its via to match on's length
+    # op, on and vss between the columns. op runs on past its via to match on.
     ends = {"op": (where[preamp]["op", "R"][0], where[latch]["op", "L"][0]),
             "on": (where[preamp]["on", "R"][0], where[latch]["on", "R"][0]),
             "vss": (where[preamp]["vss", "all"][-1], where[latch]["vss", "all"][0])}

@@ -220,3 +220,171 @@ The latch kicks the preamplifier outputs by about 0.4 V at each clock edge.
 The kick recovers within about 1 ns at tt. It also reaches the folder
 outputs through the input pairs as a common-mode step of up to 26 mV for one
 comparator behind 2.5 kohm.
+
+7. Layout
+---------
+
+Both comparators are drawn by ``layout/comparators.py``, a gdstk script
+that ``make layout`` runs to write ``build/layout/comp_equal.gds`` and
+``build/layout/comp_weighted.gds``. Every size comes from one table at the
+top of the script, and both cells are redrawn from it. Each transistor is a
+set of one-finger pieces on diffusions of their own, and each load is a
+chain of res_high_po segments.
+
+7.1 Floorplan
+~~~~~~~~~~~~~
+
+The preamplifier is the left column of each cell, with the tail row at the
+bottom, the two input rows above it and the load row at the top. The second
+input row is drawn upside down, so the drains of both rows face each other,
+and the loads have their outputs at their lower heads. The StrongARM row and
+the SR latch row form a second column to the right, level with the upper
+input row. ``doc/comparators_layout.png`` shows both cells, drawn by
+``make layout-png`` from the GDS of ``make layout`` at the commit named in
+section 7.5.
+
+Every row has a channel of m2 lanes below and above it, and each terminal
+reaches its lane through an m1 stub. Nets in more than one channel run on
+m3 spines over their own column, and op, on and vss cross between the
+columns on m4. A substrate tap runs across the preamplifier between rows, so
+that long input units keep every n-diffusion within the 15 um of LU.2.
+
+7.2 Sizes
+~~~~~~~~~
+
+The table below gives the size table of the script as drawn. The latch
+devices keep the sizes of section 3, one finger each.
+
+======================== ======================================= ==================
+Entry                    comp_equal                              comp_weighted
+======================== ======================================= ==================
+Input unit               nfet_01v8_lvt, W 2, L 0.25, two fingers same
+Units, pair a / pair b   2 / 2                                   3 / 1
+Tail unit                nfet_01v8, W 3, L 1, two fingers        same
+Load, each side          res_high_po, w 1, two segments of l 11  same
+======================== ======================================= ==================
+
+A pair of n units has n units on each side and n tail units, so both cells
+have four tail units and draw the same current, 57 uA at tt. comp_weighted
+replaces small_units with whole units, and its gm ratio of pair b to pair a
+is 1/3 at every corner, since both pairs use the same fingers at the same
+current. This is below the 0.413 that small_units = 1.83 gave, so the
+22.5-degree crossings of the core move until the redesigned table sets the
+counts (five and two units give 0.4). The two-segment load is 7.9 kohm at tt against
+7.5 kohm for one l = 22 segment. Both figures come from an operating point
+of the schematics, run by hand in ngspice with the tt header of the run in
+section 7.5.
+
+7.3 Matching
+~~~~~~~~~~~~
+
+The input array has two rows. The first row is a half row followed by its
+mirror image with the sides of each pair swapped, and the second row is the
+first with the sides swapped. Every side of both pairs then has its centroid
+at the centre of the array, and each row is its own mirror image with the
+sides swapped. The tails and the loads are one row each, a half row followed
+by its mirror image. A shorted dummy stands at both ends of every matched
+row, and the loads have a dummy resistor with both heads on vss at each
+end. The table below gives the order of the pieces from left to right (D is
+a dummy).
+
+============== ========== ================================================
+Cell           Row        Pieces
+============== ========== ================================================
+comp_equal     loads      D RP RN RN RP D
+comp_equal     input 2    D MA2 MB2 MA1 MB1 MB2 MA2 MB1 MA1 D
+comp_equal     input 1    D MA1 MB1 MA2 MB2 MB1 MA1 MB2 MA2 D
+comp_equal     tails      D TA TB TA TB TB TA TB TA D
+comp_weighted  loads      D RP RN RN RP D
+comp_weighted  input 2    D MA2 MA1 MB2 MA2 MA1 MB1 MA2 MA1 D
+comp_weighted  input 1    D MA1 MA2 MB1 MA1 MA2 MB2 MA1 MA2 D
+comp_weighted  tails      D TA TA TB TA TA TB TA TA D
+============== ========== ================================================
+
+``tests/test_layout.py`` checks for both cells, and for three tables the
+redesign may choose, that all four input sides share one centroid to 1 nm,
+as do the tails and the loads, that the drawn widths add up to the table and
+that every matched row ends in dummies. The script refuses a count whose
+pieces cannot be placed this way (an odd number of pieces on a side) and a
+finger below the kit's model bins.
+
+7.4 Symmetric wiring
+~~~~~~~~~~~~~~~~~~~~
+
+The StrongARM row and the SR latch row are each their own mirror image with
+p and n swapped, like the input rows. The wiring follows the same mirror. A
+lane for a pair holds one side left of the column's axis and the other side
+right of it, and a second lane the reverse where both sides have terminals
+on both halves. Each such lane lies between vss shields, and every spine has
+its mirror image. The table below gives the capacitance of both sides of
+each pair in the netlists that the run of section 7.5 extracted.
+
+============= ================== ==================
+Net pair      comp_equal (fF)    comp_weighted (fF)
+============= ================== ==================
+op / on       23.42 / 23.58      23.31 / 23.36
+dp / dn       4.02 / 3.99        4.03 / 3.99
+lp / ln       14.50 / 14.42      14.50 / 14.42
+lpi / lni     7.25 / 7.23        7.25 / 7.23
+lpb / lnb     8.52 / 8.49        8.52 / 8.49
+out / outb    11.06 / 11.11      11.06 / 11.11
+============= ================== ==================
+
+The rest of the difference on op and on comes from the load row, where the
+two output heads have different neighbours, and from the m4 crossing to the
+latch. The rising clock kicks op and on by a large common-mode step, which a
+difference of a few percent in their capacitance turns into a differential
+step larger than a 0.1 LSB input. The wiring is mirrored to avoid that.
+
+7.5 Sign-off
+~~~~~~~~~~~~
+
+The figures in this section come from one whole run,
+``signoff run signoff/comparators.toml -j 2``, on commit dec0ea4 (14 s on
+two cores), whose last line was SIGNOFF PASS. The table below gives the
+checks on each cell.
+
+============================== ========================== ==========================
+Check                          comp_equal                 comp_weighted
+============================== ========================== ==========================
+Size                           44.88 um x 51.25 um        44.88 um x 49.57 um
+Area (area_um2)                2300                       2225
+DRC, Magic full rules          no violation               no violation
+DRC, KLayout deck              no violation               no violation
+LVS                            55 devices, 11 ports match 55 devices, 11 ports match
+Extracted wiring (wiring_fF)   238.3 fF                   230.6 fF
+============================== ========================== ==========================
+
+Each cell has one row on its own bench, ``bench/comp_equal_delay.sp`` and
+``bench/comp_weighted_delay.sp``. The bench clocks the extracted cell alone
+at 100 MHz with 100 ps edges, feeds its tails from a 10 uA bias diode and
+applies +4 mV or -4 mV (0.1 LSB at 40 mV per LSB) to pair a through
+2.5 kohm, with pair b at zero. The sign turns in every reset phase, and
+delay_ns is the longest of four clock-to-out delays, each from clk at half
+the supply to out at half the supply. A wrong decision counts as 10 ns. The
+table below gives the rows from the same run, and the same bench on the
+schematics from ``signoff sim ... --schematic`` on the same commit.
+
+========================== ========== ========== ========== ==========
+Figure                     tt         ss_cold    ff_hot     Limit
+========================== ========== ========== ========== ==========
+equal_delay, extracted     0.831 ns   1.083 ns   0.694 ns   2.0 ns
+weighted_delay, extracted  0.815 ns   1.053 ns   0.682 ns   2.0 ns
+equal_delay, schematic     0.393 ns   0.519 ns   0.327 ns
+weighted_delay, schematic  0.383 ns   0.498 ns   0.320 ns
+========================== ========== ========== ========== ==========
+
+The planted fault ``tests/faults/tail_b_on_sa.patch`` straps the drains of
+tail B to sa in the script. The same run planted it in a copy of the
+project, rebuilt the GDS with ``make layout`` and found LVS failing on
+comp_equal, where pair b was left without a tail.
+
+7.6 Limitations
+~~~~~~~~~~~~~~~
+
+The drawn latch decides in about twice the time of the schematic. lp and ln
+each carry 14.5 fF of wiring, 8.9 fF of it to the vss shields, because their
+lanes span the latch rows. A more compact latch would recover much of this.
+The channel wiring also leaves the cells loose, at about 2300 um2 each.
+
+``signoff/spanfold.toml`` still simulates the schematics of both cells.

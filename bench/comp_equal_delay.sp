@@ -1,6 +1,6 @@
 * comp_equal_delay.sp
 * =============================================================================
-* comp_equal_delay.sp     Drawn comp_equal alone: clock to out at 0.1 LSB
+* comp_equal_delay.sp     Clock to out of the drawn comp_equal at 0.1 LSB
 * =============================================================================
 
 * =============================================================================

@@ -1,6 +1,6 @@
 * comp_weighted_delay.sp
 * =============================================================================
-* comp_weighted_delay.sp     Drawn comp_weighted alone: clock to out at 0.1 LSB
+* comp_weighted_delay.sp     Clock to out of the drawn comp_weighted at 0.1 LSB
 * =============================================================================
 
 * =============================================================================

@@ -1,35 +1,60 @@
 * =============================================================================
-* bias.spice     Tail bias lines from the bench currents
+* bias.spice     Constant-gm reference and tail bias lines
 * =============================================================================
-.subckt bias vdda vss ibf ibp itrim nbias_pre nbias_a nbias_b nbias_cmp
+.subckt bias vdda vss istart itref nbias_pre nbias_a nbias_t nbias_cmp
++ params: rb_l=17
 
-* array tails, ibp = 15 uA
-* one 10 um unit, gm/ID 15 at L 1; the tails use four
-XMP ibp ibp vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XRFP ibp nbias_pre vss sky130_fd_pr__res_high_po w=1 l=60
+* -----------------------------------------------------------------------------
+* Constant-gm core
+* -----------------------------------------------------------------------------
+* The loop sets gm of XG1 to a fixed multiple of 1/R of XRB, so every tail
+* mirrored from it holds gm*R of its stage over corners. XG1 runs at the
+* array and folding devices' current density (1 uA/um at L 1), so their gm
+* follows XG1's. The bench's istart flows into ng1, so the loop never rests
+* at zero current; it is 5 % of the loop current.
+XG1  ng1 ng1 vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=4 ad=2.9 as=4.35 pd=22 ps=33
+XG2  pg  ng1 sg2 vss sky130_fd_pr__nfet_01v8_lvt w=80 l=1 nf=16 ad=11.6 as=13.05 pd=88 ps=99
+XRB  sg2 vss vss sky130_fd_pr__res_high_po w=2 l={rb_l}
+XPG1 ng1 pg vdda vdda sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XPG2 pg  pg vdda vdda sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+Rstart istart ng1 1
+
+* -----------------------------------------------------------------------------
+* Array tails
+* -----------------------------------------------------------------------------
+* 20 uA into a W 12.5 L 1 diode; the 80 uA tails are W 50
+XPP  npraw pg vdda vdda sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMP  npraw npraw vss vss sky130_fd_pr__nfet_01v8 w=12.5 l=1 ad=3.63 as=3.63 pd=25.58 ps=25.58
+XRFP npraw nbias_pre vss sky130_fd_pr__res_high_po w=1 l=60
 XCFP vss nbias_pre vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* folder A tails, ibf = 20 uA
-* two 4 um units; a folder tail uses four
-XMF ibf ibf vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XRFA ibf nbias_a vss sky130_fd_pr__res_high_po w=1 l=60
+* -----------------------------------------------------------------------------
+* Folder tails
+* -----------------------------------------------------------------------------
+* 30 uA into the diode of a half-tail. Folder A's tails and folder B's main
+* tails (W 9.2, 92 %) share this line.
+XPA  naraw pg vdda vdda sky130_fd_pr__pfet_01v8 w=15 l=2 ad=4.35 as=4.35 pd=30.58 ps=30.58
+XMA  naraw naraw vss vss sky130_fd_pr__nfet_01v8 w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XRFA naraw nbias_a vss sky130_fd_pr__res_high_po w=1 l=60
 XCFA vss nbias_a vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* pmos reference, 20 uA
-* gm/ID 10 at L 1, 1.25 uA/um
-XMFM pbias ibf vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMPD pbias pbias vdda vdda sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* Folder B trim line. Each of folder B's 18 half-tails carries a W 1 L 2
+* trim device, and this W 18 diode carries their total: a 21.6 uA base
+* (8 steps) plus the DAC's 0 to 15 steps of 2.7 uA, so a step moves folder
+* B by 0.5 % and code 1000 matches folder A. The line has no filter, and the
+* base keeps the diode's gm up, so a trim step settles in a few ns.
+XPT  nbias_t pg vdda vdda sky130_fd_pr__pfet_01v8 w=10.8 l=2 ad=3.13 as=3.13 pd=22.18 ps=22.18
+XMT  nbias_t nbias_t vss vss sky130_fd_pr__nfet_01v8 w=18 l=2 nf=18 ad=2.61 as=2.9 pd=23.2 ps=25.8
 
-* folder B tails: 96 % of folder A, the trim DAC adds 0 to 7.5 %
-XMPB nbraw pbias vdda vdda sky130_fd_pr__pfet_01v8 w=15.36 l=1 ad=4.45 as=4.45 pd=31.3 ps=31.3
-XMB nbraw nbraw vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-Xitrim itrim nbraw vss sky130_fd_pr__res_high_po w=4 l=1
-XRFB nbraw nbias_b vss sky130_fd_pr__res_high_po w=1 l=60
-XCFB vss nbias_b vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* trim DAC reference, 10.8 uA out of its four-unit diode
+XMR  itref ncraw vss vss sky130_fd_pr__nfet_01v8 w=4.32 l=1 ad=1.25 as=1.25 pd=9.22 ps=9.22
 
-* comparator tails, 10 uA into a 2 um unit
-XMPC ncraw pbias vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMC ncraw ncraw vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* -----------------------------------------------------------------------------
+* Comparator tails
+* -----------------------------------------------------------------------------
+* 10 uA into a W 4 unit; a 12.5 uA tail unit is W 5
+XPC  ncraw pg vdda vdda sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMC  ncraw ncraw vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XRFC ncraw nbias_cmp vss sky130_fd_pr__res_high_po w=1 l=60
 XCFC vss nbias_cmp vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
 .ends bias

@@ -1,72 +1,60 @@
-* comp_weighted.spice
 * =============================================================================
 * comp_weighted.spice     Weighted two-pair preamplifier and latches
 * =============================================================================
 
 .subckt comp_weighted vdda vddd vss ap an bp bn clk nbias out outb
-
-* Pair a has three units and pair b one, out of the four of comp_equal.
-* Both pairs are built from the same input and tail fingers, so they run at
-* the same current density and the gm ratio of b to a is 1/3 at every corner.
++ params: large_units=7 small_units=3
 
 * =============================================================================
 * Preamplifier
 * =============================================================================
 
-* loads, as in comp_equal
-XRP1 vdda rp1 vss sky130_fd_pr__res_high_po w=1 l=11
-XRP2 rp1  on  vss sky130_fd_pr__res_high_po w=1 l=11
-XRN1 vdda rn1 vss sky130_fd_pr__res_high_po w=1 l=11
-XRN2 rn1  op  vss sky130_fd_pr__res_high_po w=1 l=11
+* loads
+* 5.8 kohm: 62 uA a side drops 0.36 V, and with 25 fF on each output the
+* pole sits near 1.1 GHz
+XRP vdda on vss sky130_fd_pr__res_high_po w=2 l=24
+XRN vdda op vss sky130_fd_pr__res_high_po w=2 l=24
 
-* pair a, large: three 2 um units a side, each two 1 um fingers
-XMA1_1 on ap sa vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMA1_2 on ap sa vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMA1_3 on ap sa vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMA1_4 on ap sa vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMA1_5 on ap sa vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMA1_6 on ap sa vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMA2_1 op an sa vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMA2_2 op an sa vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMA2_3 op an sa vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMA2_4 op an sa vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMA2_5 op an sa vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMA2_6 op an sa vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* three 3 um tail units, 43 uA, each two 1.5 um fingers
-XTA_1 sa nbias vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XTA_2 sa nbias vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XTA_3 sa nbias vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XTA_4 sa nbias vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XTA_5 sa nbias vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XTA_6 sa nbias vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* Both pairs are built from one unit: a W 1 L 1 regular-Vt device on each
+* side and a W 5 L 1 tail of 12.5 uA. The unit runs near gm/ID 8, in strong
+* enough inversion that a pair stays linear over three LSB of folded swing,
+* and regular Vt matches 1.6 times better than low Vt for the same area.
+* The gm ratio of two pairs is then the ratio of their unit counts.
 
-* pair b, small: one unit a side
-XMB1_1 on bp sb vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMB1_2 on bp sb vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMB2_1 op bn sb vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMB2_2 op bn sb vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XTB_1 sb nbias vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XTB_2 sb nbias vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* pair a
+XMA1 on ap sa vss sky130_fd_pr__nfet_01v8 w={large_units*1} l=1 ad={large_units*0.29} as={large_units*0.29} pd={large_units*2.58} ps={large_units*2.58}
+XMA2 op an sa vss sky130_fd_pr__nfet_01v8 w={large_units*1} l=1 ad={large_units*0.29} as={large_units*0.29} pd={large_units*2.58} ps={large_units*2.58}
+XTA  sa nbias vss vss sky130_fd_pr__nfet_01v8 w={large_units*7.6} l=1 ad={large_units*2.2} as={large_units*2.2} pd={large_units*15.78} ps={large_units*15.78}
+
+* pair b
+XMB1 on bp sb vss sky130_fd_pr__nfet_01v8 w={small_units*1} l=1 ad={small_units*0.29} as={small_units*0.29} pd={small_units*2.58} ps={small_units*2.58}
+XMB2 op bn sb vss sky130_fd_pr__nfet_01v8 w={small_units*1} l=1 ad={small_units*0.29} as={small_units*0.29} pd={small_units*2.58} ps={small_units*2.58}
+XTB  sb nbias vss vss sky130_fd_pr__nfet_01v8 w={small_units*7.6} l=1 ad={small_units*2.2} as={small_units*2.2} pd={small_units*15.78} ps={small_units*15.78}
+
+* wire to the latch
+cw_op op vss 15f
+cw_on on vss 15f
 
 * =============================================================================
 * StrongARM latch
 * =============================================================================
 
 * clock switch
-XS0  st clk vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XS0  st clk vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* input pair, 4.9 mV of pair offset, 1.3 mV at the preamplifier input
-XS1  dp op st vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XS2  dn on st vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* input pair, regular Vt for matching: 3.4 mV of pair offset, about 1.2 mV
+* at the preamplifier input
+XS1  dp op st vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XS2  dn on st vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * The nmos cross pair moves the threshold by 0.17 mV per mV of its own
 * mismatch, nearly as much as the input pair, so it is sized for offset too.
-XS3  lp ln dp vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XS4  ln lp dn vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XS3  lp ln dp vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XS4  ln lp dn vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * pmos cross pair, no measurable offset weight
-XS5  lp ln vddd vddd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XS6  ln lp vddd vddd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XS5  lp ln vddd vddd sky130_fd_pr__pfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XS6  ln lp vddd vddd sky130_fd_pr__pfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * reset
 XS7  lp clk vddd vddd sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78

@@ -4,16 +4,16 @@
 * Every digital signal crossing the core's edge passes a transistor buffer, so
 * the logic's bridges never drive or load an analog block directly.
 
-.subckt spanfold_core vdda vddd vss vinp vinn reft refb ibf ibp ibt clk cal_en
+.subckt spanfold_core vdda vddd vss vinp vinn reft refb istart clk cal_en
 + trim3 trim2 trim1 trim0 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0
 + coarse6 coarse5 coarse4 coarse3 coarse2 coarse1 coarse0
-+ params: small_units=1.92
++ params: large_units=7 small_units=3
 
 * ---------------------------------------------------------------------------
 * Bias, trim and input selection
 * ---------------------------------------------------------------------------
-Xbias vdda vss ibf ibp itrim nbias_pre nbias_a nbias_b nbias_cmp bias
-Xtrim vdda vddd vss ibt trim3_i trim2_i trim1_i trim0_i itrim trim_dac
+Xbias vdda vss istart itref nbias_pre nbias_a nbias_t nbias_cmp bias
+Xtrim vdda vddd vss itref trim3_i trim2_i trim1_i trim0_i nbias_t trim_dac
 Xmux vdda vddd vss vinp vinn t33 t31 cal_en_i inp inn input_mux
 
 * ---------------------------------------------------------------------------
@@ -85,7 +85,7 @@ cw_p64n p64n vss 10f
 * Folders
 * ---------------------------------------------------------------------------
 Xfa vdda vss p0p p0n p8p p8n p16p p16n p24p p24n p32p p32n p40p p40n p48p p48n p56p p56n p64p p64n nbias_a ap an folder_a
-Xfb vdda vss p4p p4n p12p p12n p20p p20n p28p p28n p36p p36n p44p p44n p52p p52n p60p p60n balp baln nbias_b bp bn folder_b
+Xfb vdda vss p4p p4n p12p p12n p20p p20n p28p p28n p36p p36n p44p p44n p52p p52n p60p p60n balp baln nbias_a nbias_t bp bn folder_b
 
 * A and B each run to eight comparator pairs
 cw_ap ap vss 30f
@@ -98,25 +98,25 @@ cw_bn bn vss 30f
 * ---------------------------------------------------------------------------
 * n = 0 to 7 at n x 22.5 degrees; A ~ sin, B ~ -cos of the phase
 Xf0 vdda vddd vss ap an ap an clk_i nbias_cmp f0 f0b comp_equal
-Xf1 vdda vddd vss ap an bp bn clk_i nbias_cmp f1 f1b comp_weighted small_units={small_units}
+Xf1 vdda vddd vss ap an bp bn clk_i nbias_cmp f1 f1b comp_weighted large_units={large_units} small_units={small_units}
 Xf2 vdda vddd vss ap an bp bn clk_i nbias_cmp f2 f2b comp_equal
-Xf3 vdda vddd vss bp bn ap an clk_i nbias_cmp f3 f3b comp_weighted small_units={small_units}
+Xf3 vdda vddd vss bp bn ap an clk_i nbias_cmp f3 f3b comp_weighted large_units={large_units} small_units={small_units}
 Xf4 vdda vddd vss bp bn bp bn clk_i nbias_cmp f4 f4b comp_equal
-Xf5 vdda vddd vss bp bn an ap clk_i nbias_cmp f5 f5b comp_weighted small_units={small_units}
+Xf5 vdda vddd vss bp bn an ap clk_i nbias_cmp f5 f5b comp_weighted large_units={large_units} small_units={small_units}
 Xf6 vdda vddd vss bp bn an ap clk_i nbias_cmp f6 f6b comp_equal
-Xf7 vdda vddd vss an ap bp bn clk_i nbias_cmp f7 f7b comp_weighted small_units={small_units}
+Xf7 vdda vddd vss an ap bp bn clk_i nbias_cmp f7 f7b comp_weighted large_units={large_units} small_units={small_units}
 
 * ---------------------------------------------------------------------------
 * Coarse comparators and array dummies
 * ---------------------------------------------------------------------------
 * coarse i decides at k = 8i from both pairs on P(8i)
-Xc1 vdda vddd vss p8p p8n p8p p8n clk_i nbias_cmp c1 c1b comp_equal
-Xc2 vdda vddd vss p16p p16n p16p p16n clk_i nbias_cmp c2 c2b comp_equal
-Xc3 vdda vddd vss p24p p24n p24p p24n clk_i nbias_cmp c3 c3b comp_equal
-Xc4 vdda vddd vss p32p p32n p32p p32n clk_i nbias_cmp c4 c4b comp_equal
-Xc5 vdda vddd vss p40p p40n p40p p40n clk_i nbias_cmp c5 c5b comp_equal
-Xc6 vdda vddd vss p48p p48n p48p p48n clk_i nbias_cmp c6 c6b comp_equal
-Xc7 vdda vddd vss p56p p56n p56p p56n clk_i nbias_cmp c7 c7b comp_equal
+Xc1 vdda vddd vss p8p p8n clk_i nbias_cmp c1 c1b comp_coarse
+Xc2 vdda vddd vss p16p p16n clk_i nbias_cmp c2 c2b comp_coarse
+Xc3 vdda vddd vss p24p p24n clk_i nbias_cmp c3 c3b comp_coarse
+Xc4 vdda vddd vss p32p p32n clk_i nbias_cmp c4 c4b comp_coarse
+Xc5 vdda vddd vss p40p p40n clk_i nbias_cmp c5 c5b comp_coarse
+Xc6 vdda vddd vss p48p p48n clk_i nbias_cmp c6 c6b comp_coarse
+Xc7 vdda vddd vss p56p p56n clk_i nbias_cmp c7 c7b comp_coarse
 * outputs with no coarse comparator carry the same input load
 Xd0 vdda vss p0p p0n nbias_cmp comp_dummy
 Xd4 vdda vss p4p p4n nbias_cmp comp_dummy

@@ -3,37 +3,53 @@
 * =============================================================================
 
 .subckt comp_weighted vdda vddd vss ap an bp bn clk nbias out outb
-+ params: large_units=7 small_units=3
 
 * =============================================================================
 * Preamplifier
 * =============================================================================
 
-* loads
-* 5.8 kohm: 62 uA a side drops 0.36 V, and with 25 fF on each output the
-* pole sits near 1.1 GHz
+* loads, one w 2 l 24 segment a side, about 4.2 kohm
 XRP vdda on vss sky130_fd_pr__res_high_po w=2 l=24
 XRN vdda op vss sky130_fd_pr__res_high_po w=2 l=24
 
 * Both pairs are built from one unit: a W 1 L 1 regular-Vt device on each
-* side and a W 5 L 1 tail of 12.5 uA. The unit runs near gm/ID 8, in strong
-* enough inversion that a pair stays linear over three LSB of folded swing,
-* and regular Vt matches 1.6 times better than low Vt for the same area.
-* The gm ratio of two pairs is then the ratio of their unit counts.
+* side and a W 7.6 L 1 tail of 19 uA on nbias. The gm ratio of the two pairs
+* is then the ratio of their unit counts at every corner. Each unit is one
+* instance, as the layout draws it.
 
-* pair a
-XMA1 on ap sa vss sky130_fd_pr__nfet_01v8 w={large_units*1} l=1 ad={large_units*0.29} as={large_units*0.29} pd={large_units*2.58} ps={large_units*2.58}
-XMA2 op an sa vss sky130_fd_pr__nfet_01v8 w={large_units*1} l=1 ad={large_units*0.29} as={large_units*0.29} pd={large_units*2.58} ps={large_units*2.58}
-XTA  sa nbias vss vss sky130_fd_pr__nfet_01v8 w={large_units*7.6} l=1 ad={large_units*2.2} as={large_units*2.2} pd={large_units*15.78} ps={large_units*15.78}
+* pair a, large, 7 units
+XMA1_0 on ap sa vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMA1_1 on ap sa vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMA1_2 on ap sa vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMA1_3 on ap sa vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMA1_4 on ap sa vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMA1_5 on ap sa vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMA1_6 on ap sa vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMA2_0 op an sa vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMA2_1 op an sa vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMA2_2 op an sa vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMA2_3 op an sa vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMA2_4 op an sa vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMA2_5 op an sa vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMA2_6 op an sa vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XTA_0 sa nbias vss vss sky130_fd_pr__nfet_01v8 w=7.6 l=1 ad=2.2 as=2.2 pd=15.78 ps=15.78
+XTA_1 sa nbias vss vss sky130_fd_pr__nfet_01v8 w=7.6 l=1 ad=2.2 as=2.2 pd=15.78 ps=15.78
+XTA_2 sa nbias vss vss sky130_fd_pr__nfet_01v8 w=7.6 l=1 ad=2.2 as=2.2 pd=15.78 ps=15.78
+XTA_3 sa nbias vss vss sky130_fd_pr__nfet_01v8 w=7.6 l=1 ad=2.2 as=2.2 pd=15.78 ps=15.78
+XTA_4 sa nbias vss vss sky130_fd_pr__nfet_01v8 w=7.6 l=1 ad=2.2 as=2.2 pd=15.78 ps=15.78
+XTA_5 sa nbias vss vss sky130_fd_pr__nfet_01v8 w=7.6 l=1 ad=2.2 as=2.2 pd=15.78 ps=15.78
+XTA_6 sa nbias vss vss sky130_fd_pr__nfet_01v8 w=7.6 l=1 ad=2.2 as=2.2 pd=15.78 ps=15.78
 
-* pair b
-XMB1 on bp sb vss sky130_fd_pr__nfet_01v8 w={small_units*1} l=1 ad={small_units*0.29} as={small_units*0.29} pd={small_units*2.58} ps={small_units*2.58}
-XMB2 op bn sb vss sky130_fd_pr__nfet_01v8 w={small_units*1} l=1 ad={small_units*0.29} as={small_units*0.29} pd={small_units*2.58} ps={small_units*2.58}
-XTB  sb nbias vss vss sky130_fd_pr__nfet_01v8 w={small_units*7.6} l=1 ad={small_units*2.2} as={small_units*2.2} pd={small_units*15.78} ps={small_units*15.78}
-
-* wire to the latch
-cw_op op vss 15f
-cw_on on vss 15f
+* pair b, small, 3 units
+XMB1_0 on bp sb vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMB1_1 on bp sb vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMB1_2 on bp sb vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMB2_0 op bn sb vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMB2_1 op bn sb vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMB2_2 op bn sb vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XTB_0 sb nbias vss vss sky130_fd_pr__nfet_01v8 w=7.6 l=1 ad=2.2 as=2.2 pd=15.78 ps=15.78
+XTB_1 sb nbias vss vss sky130_fd_pr__nfet_01v8 w=7.6 l=1 ad=2.2 as=2.2 pd=15.78 ps=15.78
+XTB_2 sb nbias vss vss sky130_fd_pr__nfet_01v8 w=7.6 l=1 ad=2.2 as=2.2 pd=15.78 ps=15.78
 
 * =============================================================================
 * StrongARM latch

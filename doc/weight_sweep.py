@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # =============================================================================
-# weight_sweep.py     Interpolation weight against fine crossing error
+# weight_sweep.py     Fine crossing error of the weighted cells by corner
 # =============================================================================
 
 import argparse
@@ -13,12 +13,10 @@ import numpy as np
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 from spanfold import deck, sweep  # noqa: E402
-from spanfold.plots import plt  # noqa: E402
 from spanfold.session import Session, SimulationError  # noqa: E402
 
-WEIGHTS = [1.5, 1.6, 1.7, 1.8, 1.9, 2.0, 2.1, 2.2]
 CORNERS = ["tt", "ss_cold", "ff_hot"]
-TARGET  = 0.05           # LSB, mean 22.5-degree error at the chosen weight
+TARGET  = 0.05           # LSB, mean 22.5-degree error at tt
 
 # A larger small-pair weight moves each 22.5-degree crossing toward its
 # 45-degree neighbour, and more B amplitude moves the 45-degree crossings
@@ -31,13 +29,12 @@ TOWARD_B  = {2: 1, 6: -1}
 INNER = [k for k in range(1, sweep.THRESHOLDS + 1) if 8 < k < 56]
 
 
-def crossing_errors(corner, small_units):
+def crossing_errors(corner):
     """Error (LSB) of the 63 fine preamplifier crossings from k = 8j + n."""
-    bench = deck.bench_setup(f"weight/{small_units:.2f}", corner)
-    path = deck.write_deck(
-        bench.folder, "weight.sp", f"weight sweep, {corner}, "
-        f"small_units {small_units:g}", bench.header, bench.netlist,
-        small_units=small_units)
+    bench = deck.bench_setup("weight", corner)
+    path = deck.write_deck(bench.folder, "weight.sp",
+                           f"fine crossing error, {corner}", bench.header,
+                           bench.netlist)
     session = Session(path, bench.folder, bench.environment)
     try:
         deck.save_vectors(session)
@@ -82,68 +79,20 @@ def write_rows(path, title, key, rows):
             handle.write(",".join([str(name)] + values) + "\n")
 
 
-def pick(weights, means):
-    """Weight at which the signed 22.5-degree mean crosses zero, to 0.01."""
-    weights, means = np.asarray(weights), np.asarray(means)
-    change = np.flatnonzero(np.diff(np.sign(means)) != 0)
-    if change.size == 0:
-        raise ValueError("the 22.5-degree error keeps its sign over the sweep")
-    i = change[0]
-    place = weights[i] - means[i] * (weights[i + 1] - weights[i]) / \
-        (means[i + 1] - means[i])
-    return round(float(place), 2)
-
-
-def plot(path, weights, rows, chosen):
-    figure, axes = plt.subplots(figsize=(7, 4.5))
-    axes.plot(weights, [rows[w]["mean22_lsb"] for w in weights], "o-",
-              label="22.5 deg, mean toward 45 deg")
-    axes.plot(weights, [rows[w]["worst22_lsb"] for w in weights], "o--",
-              label="22.5 deg, worst magnitude")
-    axes.plot(weights, [rows[w]["mean45_lsb"] for w in weights], "s-",
-              label="45 deg, mean toward B")
-    axes.plot(weights, [rows[w]["worst45_lsb"] for w in weights], "s--",
-              label="45 deg, worst magnitude")
-    axes.axvline(chosen, color="0.5", linewidth=0.8)
-    axes.axhspan(-TARGET, TARGET, color="0.9")
-    axes.set_xlabel("small_units")
-    axes.set_ylabel("crossing error, folds 1 to 6 (LSB)")
-    axes.set_title("doc/weight_sweep.py: fine crossing error against weight, "
-                   f"tt (chosen {chosen:g})", fontsize=10)
-    axes.grid(alpha=0.3)
-    axes.legend(fontsize=8)
-    figure.tight_layout()
-    figure.savefig(path, dpi=120)
-    plt.close(figure)
-
-
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--jobs", type=int, default=3)
     options = parser.parse_args()
     here = os.path.dirname(os.path.abspath(__file__))
 
-    # sweep at tt
-    with concurrent.futures.ThreadPoolExecutor(options.jobs) as pool:
-        errors = dict(zip(WEIGHTS, pool.map(
-            lambda w: crossing_errors("tt", w), WEIGHTS)))
-    rows = {w: summary(errors[w]) for w in WEIGHTS}
-    chosen = pick(WEIGHTS, [rows[w]["mean22_lsb"] for w in WEIGHTS])
-
-    # chosen weight at every corner
     with concurrent.futures.ThreadPoolExecutor(options.jobs) as pool:
         drift = dict(zip(CORNERS, pool.map(
-            lambda c: summary(crossing_errors(c, chosen)), CORNERS)))
+            lambda c: summary(crossing_errors(c)), CORNERS)))
 
-    write_rows(os.path.join(here, "weight_sweep.csv"),
-               "fine crossing error against small_units, tt, schematic",
-               "small_units", rows)
     write_rows(os.path.join(here, "crossing_drift.csv"),
-               f"fine crossing error at small_units {chosen:g} by corner, "
+               "fine crossing error of the unit-count cells by corner, "
                "schematic", "corner", drift)
-    plot(os.path.join(here, "weight_sweep.png"), WEIGHTS, rows, chosen)
 
-    print(f"small_units = {chosen:g}")
     for corner, row in drift.items():
         print(f"{corner}: 22.5 deg mean {row['mean22_lsb']:+.4f}, mean "
               f"magnitude {row['abs22_lsb']:.4f}, worst "

@@ -147,7 +147,7 @@ PROBED = {f"fine{n}" for n in range(FINE)} | \
          {f"coarse{i}" for i in range(COARSE)}
 
 
-def core_instance(small_units=None):
+def core_instance():
     ports = subckt_ports(CORE, "spanfold_core")
     unknown = [p for p in ports if p.lower() not in DRIVEN | PROBED]
     if unknown:
@@ -155,8 +155,6 @@ def core_instance(small_units=None):
                          + " ".join(unknown))
     nodes = ["0" if p.lower() == "vss" else p for p in ports]
     words = ["Xcore"] + nodes + ["spanfold_core"]
-    if small_units is not None:
-        words.append(f"small_units={small_units:g}")
     lines, line = [], ""
     for word in words:
         if len(line) + len(word) > 76:
@@ -167,7 +165,7 @@ def core_instance(small_units=None):
     return "\n".join(lines)
 
 
-def deck_text(title, header, netlist, small_units=None):
+def deck_text(title, header, netlist):
     """Deck of the core and its bench sources, every cell from netlist."""
     check_cells(netlist)
     lines = [f"* {title}",
@@ -184,13 +182,13 @@ def deck_text(title, header, netlist, small_units=None):
                                 high=CLOCK_PERIOD / 2 - CLOCK_EDGE,
                                 period=CLOCK_PERIOD))
     lines += ["* " + "-" * 77, "* Core", "* " + "-" * 77,
-              core_instance(small_units), "", ".end", ""]
+              core_instance(), "", ".end", ""]
     return "\n".join(lines)
 
 
-def write_deck(folder, name, title, header, netlist, small_units=None):
+def write_deck(folder, name, title, header, netlist):
     os.makedirs(folder, exist_ok=True)
-    text = deck_text(title, header, netlist, small_units)
+    text = deck_text(title, header, netlist)
     path = os.path.join(folder, name)
     with open(path, "w") as handle:
         handle.write(text)

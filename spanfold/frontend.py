@@ -37,13 +37,12 @@ from spanfold.trim_search import (calibration_decision,  # noqa: F401
 # from spice/. A missing cell now raises MissingCellError instead, so the
 # list kept for old callers is always empty.
 
-def deck_text(title, header, netlist, small_units=None):
-    return deck.deck_text(title, header, netlist, small_units), []
+def deck_text(title, header, netlist):
+    return deck.deck_text(title, header, netlist), []
 
 
-def write_deck(folder, name, title, header, netlist, small_units=None):
-    return deck.write_deck(folder, name, title, header, netlist,
-                           small_units), []
+def write_deck(folder, name, title, header, netlist):
+    return deck.write_deck(folder, name, title, header, netlist), []
 
 
 def note_missing_cells(missing):

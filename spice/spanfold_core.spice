@@ -7,7 +7,6 @@
 .subckt spanfold_core vdda vddd vss vinp vinn reft refb istart clk cal_en
 + trim3 trim2 trim1 trim0 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0
 + coarse6 coarse5 coarse4 coarse3 coarse2 coarse1 coarse0
-+ params: large_units=7 small_units=3
 
 * ---------------------------------------------------------------------------
 * Bias, trim and input selection
@@ -98,13 +97,13 @@ cw_bn bn vss 30f
 * ---------------------------------------------------------------------------
 * n = 0 to 7 at n x 22.5 degrees; A ~ sin, B ~ -cos of the phase
 Xf0 vdda vddd vss ap an ap an clk_i nbias_cmp f0 f0b comp_equal
-Xf1 vdda vddd vss ap an bp bn clk_i nbias_cmp f1 f1b comp_weighted large_units={large_units} small_units={small_units}
+Xf1 vdda vddd vss ap an bp bn clk_i nbias_cmp f1 f1b comp_weighted
 Xf2 vdda vddd vss ap an bp bn clk_i nbias_cmp f2 f2b comp_equal
-Xf3 vdda vddd vss bp bn ap an clk_i nbias_cmp f3 f3b comp_weighted large_units={large_units} small_units={small_units}
+Xf3 vdda vddd vss bp bn ap an clk_i nbias_cmp f3 f3b comp_weighted
 Xf4 vdda vddd vss bp bn bp bn clk_i nbias_cmp f4 f4b comp_equal
-Xf5 vdda vddd vss bp bn an ap clk_i nbias_cmp f5 f5b comp_weighted large_units={large_units} small_units={small_units}
+Xf5 vdda vddd vss bp bn an ap clk_i nbias_cmp f5 f5b comp_weighted
 Xf6 vdda vddd vss bp bn an ap clk_i nbias_cmp f6 f6b comp_equal
-Xf7 vdda vddd vss an ap bp bn clk_i nbias_cmp f7 f7b comp_weighted large_units={large_units} small_units={small_units}
+Xf7 vdda vddd vss an ap bp bn clk_i nbias_cmp f7 f7b comp_weighted
 
 * ---------------------------------------------------------------------------
 * Coarse comparators and array dummies

@@ -37,11 +37,11 @@ def partial_netlist(folder, drop):
 def test_deck_takes_every_cell_from_netlist(tmp_path):
     header = header_file(tmp_path)
     netlist = deck.library_netlist(str(tmp_path))
-    text = deck.deck_text("t", str(header), netlist, 1.9)
+    text = deck.deck_text("t", str(header), netlist)
     # header, netlist, core and the bench sources, nothing from spice/ cells
     assert text.count(".include") == 4
     assert f".include {deck.BENCH_SOURCES}" in text
-    assert "small_units=1.9" in text
+    assert "params" not in text.lower()
     assert deck.supply_levels(str(header)) == (1.8, 1.8)
 
 
@@ -71,7 +71,7 @@ def test_garbled_netlist_stops_deck(tmp_path):
 def test_unknown_core_port_stops_deck(tmp_path, monkeypatch):
     core = tmp_path / "core.spice"
     core.write_text(".subckt spanfold_core vdda vss vinp vinn extra\n"
-                    "+ params: small_units=1.83\n.ends\n")
+                    ".ends\n")
     monkeypatch.setattr(deck, "CORE", str(core))
     with pytest.raises(ValueError, match="extra"):
         deck.core_instance()

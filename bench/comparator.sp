@@ -61,14 +61,16 @@ R9  drive_p both_ap   2.5k
 R10 drive_n both_an   2.5k
 R11 drive_p both_bp   2.5k
 R12 drive_n both_bn   2.5k
-Xboth vdda vddd vss both_ap both_an both_bp both_bn vss nbias out_both outb_both comp_equal
+Vdda_both vdda vdda_both 0
+Xboth vdda_both vddd vss both_ap both_an both_bp both_bn vss nbias out_both outb_both comp_equal
 
 * weighted cell, large pair driven
 R13 drive_p large_ap  2.5k
 R14 drive_n large_an  2.5k
 R15 cm      large_bp  2.5k
 R16 cm      large_bn  2.5k
-Xlarge vdda vddd vss large_ap large_an large_bp large_bn vss nbias out_large outb_large comp_weighted
+Vdda_large vdda vdda_large 0
+Xlarge vdda_large vddd vss large_ap large_an large_bp large_bn vss nbias out_large outb_large comp_weighted
 
 * weighted cell, small pair driven
 R17 cm      small_ap  2.5k
@@ -109,11 +111,12 @@ Xload13 vdda vddd vss load cm load cm clk nbias load13 loadb13 comp_weighted
 * operating point and .ac of the small-signal copies, reduced by
 * bench/comparator.py
 op
-let tail_ua       = @m.xboth.xta.msky130_fd_pr__nfet_01v8[id] * 1e6
-let tail_large_ua = @m.xlarge.xta.msky130_fd_pr__nfet_01v8[id] * 1e6
-let tail_small_ua = @m.xlarge.xtb.msky130_fd_pr__nfet_01v8[id] * 1e6
-let out_cm        = (v(xboth.op) + v(xboth.on)) / 2
-print tail_ua tail_large_ua tail_small_ua out_cm
+* An extracted cell has no device names to probe, so the tails are read
+* from each copy's own vdda: with clk low the loads carry all of it.
+let tail_ua           = i(vdda_both) / 2 * 1e6
+let tails_weighted_ua = i(vdda_large) * 1e6
+let out_cm            = (v(xboth.op) + v(xboth.on)) / 2
+print tail_ua tails_weighted_ua out_cm
 
 set wr_singlescale
 set wr_vecnames

@@ -5,6 +5,7 @@
 
 import argparse
 import copy
+import itertools
 import os
 from collections import defaultdict
 
@@ -16,49 +17,50 @@ import gdstk
 # Widths and lengths in um. A unit is drawn as its fingers, one finger to a
 # diffusion. A pair of n units has n units on each side and n tail units.
 
-UNIT_INPUT = {"model": "nfet_01v8_lvt", "w": 2.0, "l": 0.25, "fingers": 2}
-UNIT_TAIL  = {"model": "nfet_01v8",     "w": 3.0, "l": 1.0,  "fingers": 2}
-LOAD       = {"w": 1.0, "l": 11.0, "segments": 2}
+UNIT_INPUT = {"model": "nfet_01v8", "w": 1.0, "l": 1.0, "fingers": 1}
+UNIT_TAIL  = {"model": "nfet_01v8", "w": 7.6, "l": 1.0, "fingers": 1}
+LOAD       = {"w": 2.0, "l": 24.0}
 
 UNITS = {
-    "comp_equal":    {"a": 2, "b": 2},
-    "comp_weighted": {"a": 3, "b": 1},
+    "comp_equal":    {"a": 5, "b": 5},
+    "comp_weighted": {"a": 7, "b": 3},
 }
 
-# StrongARM and SR latch, one finger each
+# StrongARM and SR latch
 LATCH = {
-    #        model            drain   gate    source  w     l
-    "XS0":  ("nfet_01v8",     "st",   "clk",  "vss",  2.0,  0.15),
-    "XS1":  ("nfet_01v8_lvt", "dp",   "op",   "st",   3.0,  0.5),
-    "XS2":  ("nfet_01v8_lvt", "dn",   "on",   "st",   3.0,  0.5),
-    "XS3":  ("nfet_01v8_lvt", "lp",   "ln",   "dp",   2.0,  0.3),
-    "XS4":  ("nfet_01v8_lvt", "ln",   "lp",   "dn",   2.0,  0.3),
-    "XS5":  ("pfet_01v8",     "lp",   "ln",   "vddd", 1.0,  0.15),
-    "XS6":  ("pfet_01v8",     "ln",   "lp",   "vddd", 1.0,  0.15),
-    "XS7":  ("pfet_01v8",     "lp",   "clk",  "vddd", 0.6,  0.15),
-    "XS8":  ("pfet_01v8",     "ln",   "clk",  "vddd", 0.6,  0.15),
-    "XS9":  ("pfet_01v8",     "dp",   "clk",  "vddd", 0.6,  0.15),
-    "XS10": ("pfet_01v8",     "dn",   "clk",  "vddd", 0.6,  0.15),
-    "XI1":  ("nfet_01v8",     "lpi",  "lp",   "vss",  0.42, 0.15),
-    "XI2":  ("pfet_01v8",     "lpi",  "lp",   "vddd", 0.84, 0.15),
-    "XI3":  ("nfet_01v8",     "lni",  "ln",   "vss",  0.42, 0.15),
-    "XI4":  ("pfet_01v8",     "lni",  "ln",   "vddd", 0.84, 0.15),
-    "XI5":  ("nfet_01v8",     "lpb",  "lpi",  "vss",  0.84, 0.15),
-    "XI6":  ("pfet_01v8",     "lpb",  "lpi",  "vddd", 1.68, 0.15),
-    "XI7":  ("nfet_01v8",     "lnb",  "lni",  "vss",  0.84, 0.15),
-    "XI8":  ("pfet_01v8",     "lnb",  "lni",  "vddd", 1.68, 0.15),
-    "XL1":  ("pfet_01v8",     "out",  "lpb",  "vddd", 1.0,  0.15),
-    "XL2":  ("pfet_01v8",     "out",  "outb", "vddd", 1.0,  0.15),
-    "XL3":  ("nfet_01v8",     "out",  "lpb",  "xp",   1.0,  0.15),
-    "XL4":  ("nfet_01v8",     "xp",   "outb", "vss",  1.0,  0.15),
-    "XL5":  ("pfet_01v8",     "outb", "lnb",  "vddd", 1.0,  0.15),
-    "XL6":  ("pfet_01v8",     "outb", "out",  "vddd", 1.0,  0.15),
-    "XL7":  ("nfet_01v8",     "outb", "lnb",  "xn",   1.0,  0.15),
-    "XL8":  ("nfet_01v8",     "xn",   "out",  "vss",  1.0,  0.15),
+    #        model            drain   gate    source  w     l     fingers
+    "XS0":  ("nfet_01v8",     "st",   "clk",  "vss",  4.0,  0.15, 1),
+    "XS1":  ("nfet_01v8",     "dp",   "op",   "st",   8.0,  0.5,  2),
+    "XS2":  ("nfet_01v8",     "dn",   "on",   "st",   8.0,  0.5,  2),
+    "XS3":  ("nfet_01v8",     "lp",   "ln",   "dp",   4.0,  0.5,  1),
+    "XS4":  ("nfet_01v8",     "ln",   "lp",   "dn",   4.0,  0.5,  1),
+    "XS5":  ("pfet_01v8",     "lp",   "ln",   "vddd", 2.0,  0.3,  1),
+    "XS6":  ("pfet_01v8",     "ln",   "lp",   "vddd", 2.0,  0.3,  1),
+    "XS7":  ("pfet_01v8",     "lp",   "clk",  "vddd", 0.6,  0.15, 1),
+    "XS8":  ("pfet_01v8",     "ln",   "clk",  "vddd", 0.6,  0.15, 1),
+    "XS9":  ("pfet_01v8",     "dp",   "clk",  "vddd", 0.6,  0.15, 1),
+    "XS10": ("pfet_01v8",     "dn",   "clk",  "vddd", 0.6,  0.15, 1),
+    "XI1":  ("nfet_01v8",     "lpi",  "lp",   "vss",  0.42, 0.15, 1),
+    "XI2":  ("pfet_01v8",     "lpi",  "lp",   "vddd", 0.84, 0.15, 1),
+    "XI3":  ("nfet_01v8",     "lni",  "ln",   "vss",  0.42, 0.15, 1),
+    "XI4":  ("pfet_01v8",     "lni",  "ln",   "vddd", 0.84, 0.15, 1),
+    "XI5":  ("nfet_01v8",     "lpb",  "lpi",  "vss",  0.84, 0.15, 1),
+    "XI6":  ("pfet_01v8",     "lpb",  "lpi",  "vddd", 1.68, 0.15, 1),
+    "XI7":  ("nfet_01v8",     "lnb",  "lni",  "vss",  0.84, 0.15, 1),
+    "XI8":  ("pfet_01v8",     "lnb",  "lni",  "vddd", 1.68, 0.15, 1),
+    "XL1":  ("pfet_01v8",     "out",  "lpb",  "vddd", 1.0,  0.15, 1),
+    "XL2":  ("pfet_01v8",     "out",  "outb", "vddd", 1.0,  0.15, 1),
+    "XL3":  ("nfet_01v8",     "out",  "lpb",  "xp",   1.0,  0.15, 1),
+    "XL4":  ("nfet_01v8",     "xp",   "outb", "vss",  1.0,  0.15, 1),
+    "XL5":  ("pfet_01v8",     "outb", "lnb",  "vddd", 1.0,  0.15, 1),
+    "XL6":  ("pfet_01v8",     "outb", "out",  "vddd", 1.0,  0.15, 1),
+    "XL7":  ("nfet_01v8",     "outb", "lnb",  "xn",   1.0,  0.15, 1),
+    "XL8":  ("nfet_01v8",     "xn",   "out",  "vss",  1.0,  0.15, 1),
 }
 
 # Left to right, each row its own mirror image with p and n swapped. NAME* is
-# mirrored, ~NAME is a shorted dummy of NAME's size, and | starts a group.
+# mirrored, ~NAME is a shorted dummy of one finger of NAME, and | starts a
+# group.
 STRONGARM_ORDER = ("ntap | XS9 XS7 XS5 | ~XS3 XS3 XS1 | ptap | XS0 | ptap | "
                    "XS2* XS4* ~XS4* | XS6* XS8* XS10* | ntap")
 SR_LATCH_ORDER  = ("ptap | XI1 XI5 XL3 XL4 | XI2 XI6 XL1 XL2 | ntap | "
@@ -69,9 +71,10 @@ PORTS = "vdda vddd vss ap an bp bn clk nbias out outb".split()
 # two sides of each differential net, routed alike
 PAIRS = [("ap", "an"), ("bp", "bn"), ("sa", "sb"), ("on", "op"), ("dp", "dn"),
          ("lp", "ln"), ("lpi", "lni"), ("lpb", "lnb"), ("out", "outb"), ("xp", "xn")]
-PAIRS += [(f"rp{k}", f"rn{k}") for k in range(1, LOAD["segments"])]
 PARTNER = {a: b for a, b in PAIRS} | {b: a for a, b in PAIRS}
-SHIELD  = "vss"
+
+# lanes kept one free track away from their neighbours
+SPREAD = {"op", "on", "lp", "ln"}
 
 # smallest finger width of each model in the kit's bins
 SMALLEST_W = {"nfet_01v8": 0.36, "nfet_01v8_lvt": 0.42, "pfet_01v8": 0.42}
@@ -102,23 +105,22 @@ HEAD_GAP    = 300      # diffusion to gate head
 LI_END      = 100
 M1_END      = 60
 STUB        = 260      # m1 strip on a contact column or to a track
+STUB_CLEAR  = 400      # stubs closer than this from both sides of a channel collide
 VIA1        = 150
 VIA2        = 200
 TRACK       = 280      # m2
 TRACK_PITCH = 420
-CHANNEL_GAP = 600
 MARGIN      = 300
 SPINE       = 340      # m3
 SPINE_PITCH = 700
 SPINE_SHORTEST = 1000
 COLUMN_GAP  = 2000
-STRIP       = 410      # substrate tap across a column
-STRIP_SPACE = 300
 IMPLANT     = 125
 LVTN_GROW   = 180
 NWELL_GROW  = 180
 PIECE_GAP   = 300
 GROUP_GAP   = 800
+TIE_LOW     = 450      # bottom of the li that shorts a dummy, below its diffusion
 
 # res_high_po, heads as the kit's PCell draws them
 RES_HEAD    = 2080     # poly past the resistor marker
@@ -159,10 +161,11 @@ def cuts(start, stop, size, space):
     return [first + k * (size + space) for k in range(count)]
 
 
-def contact_column(shapes, x, y0, y1, licons=True):
+def contact_column(shapes, x, y0, y1, licons=True, metal=True):
     """Contacts, li, mcon and m1 on a column centred on x over [y0, y1].
 
-    Without licons the li is the caller's. Returns the m1 landing's ends."""
+    Without licons the li is the caller's. Returns the ends of the m1
+    landing, or of the li where there is no metal."""
     half = CUT // 2
     if licons:
         rows = cuts(y0, y1, CUT, LICON_SPACE)
@@ -170,6 +173,8 @@ def contact_column(shapes, x, y0, y1, licons=True):
             shapes.box("licon", x - half, y, x + half, y + CUT)
         y0, y1 = rows[0] - LI_END, rows[-1] + CUT + LI_END
         shapes.box("li", x - half, y0, x + half, y1)
+    if not metal:
+        return y0, y1
     marks = cuts(y0, y1, CUT, MCON_SPACE)
     for y in marks:
         shapes.box("mcon", x - half, y, x + half, y + CUT)
@@ -183,17 +188,19 @@ def contact_column(shapes, x, y0, y1, licons=True):
 # =============================================================================
 # A piece draws itself with its lower left diffusion corner at (x, 0) and
 # lists its terminals as (x, net, side, end of its m1 landing). Gates and
-# resistor bottoms go to the channel below the row, drains, sources, taps and
-# resistor tops to the channel above.
+# resistor bottoms go to the channel below the row, resistor tops to the
+# channel above, and drains, sources and taps to the side they are given.
 
 class Mos:
-    def __init__(self, name, model, drain, gate, source, w, l, flip=False):
+    def __init__(self, name, model, drain, gate, source, w, l, flip=False,
+                 sides=("above", "above"), tied=False):
         if model not in SMALLEST_W:
             raise ValueError(f"{name}: no rules for {model}")
         if w < SMALLEST_W[model] - 1e-9 or l < SMALLEST_L[model] - 1e-9:
             raise ValueError(f"{name}: {model} W {w:g} L {l:g} is below the kit's model bins")
         self.name, self.model, self.w, self.l = name, model, nm(w), nm(l)
         self.drain, self.gate, self.source, self.flip = drain, gate, source, flip
+        self.sides, self.tied = sides, tied
         self.width = self.l + 2 * DIFF_EXT
         self.implant = "psdm" if model.startswith("pfet") else "nsdm"
         self.lvt = model.endswith("_lvt")
@@ -215,17 +222,26 @@ class Mos:
         shapes.box("m1", gate - STUB // 2, landing, gate + STUB // 2, centre + CUT // 2 + M1_END)
 
         left, right = x + 60 + CUT // 2, x + self.width - 60 - CUT // 2
-        nets = (self.source, self.drain) if self.flip else (self.drain, self.source)
         terminals = [(gate, self.gate, "below", landing)]
-        for column, net in zip((left, right), nets):
-            _, top = contact_column(shapes, column, 60, w - 60)
-            terminals.append((column, net, "above", top))
+        if self.tied:
+            # drain and source joined to the gate head on li, so a dummy
+            # needs only its gate lane
+            for column in (left, right):
+                bottom, _ = contact_column(shapes, column, 60, w - 60, metal=False)
+                shapes.box("li", column - CUT // 2, -TIE_LOW, column + CUT // 2, bottom)
+            shapes.box("li", left - CUT // 2, -TIE_LOW, right + CUT // 2, -HEAD_GAP + 20)
+            return terminals
+        nets = (self.source, self.drain) if self.flip else (self.drain, self.source)
+        sides = self.sides[::-1] if self.flip else self.sides
+        for column, net, side in zip((left, right), nets, sides):
+            bottom, top = contact_column(shapes, column, 60, w - 60)
+            terminals.append((column, net, side, top if side == "above" else bottom))
         return terminals
 
 
 class Tap:
-    def __init__(self, net, height, well=False):
-        self.net, self.height, self.well = net, height, well
+    def __init__(self, net, height, well=False, side="above"):
+        self.net, self.height, self.well, self.side = net, height, well, side
         self.width = CUT + 2 * TAP_SIDE
         self.implant = "nsdm" if well else "psdm"
         self.lvt, self.w = False, height
@@ -234,8 +250,8 @@ class Tap:
     def draw(self, shapes, x):
         shapes.box("tap", x, 0, x + self.width, self.height)
         column = x + self.width // 2
-        _, top = contact_column(shapes, column, TAP_SIDE, self.height - TAP_SIDE)
-        return [(column, self.net, "above", top)]
+        bottom, top = contact_column(shapes, column, TAP_SIDE, self.height - TAP_SIDE)
+        return [(column, self.net, self.side, top if self.side == "above" else bottom)]
 
 
 class Resistor:
@@ -263,45 +279,148 @@ class Resistor:
 # =============================================================================
 # Common centroid
 # =============================================================================
-# The input array is two rows. The first row is a half row followed by its
-# mirror image with the sides of each pair swapped, and the second row is
-# the first with the sides swapped. Every member is then point-symmetric
-# about the array's centre, and each row is its own mirror image but for
-# the sides, so the two sides of a pair can be wired as mirror images. The
-# tails and the loads are one row each, a half row and its mirror image.
+# The input array is three rows. Each row has a shorted dummy on the axis and
+# is its own mirror image with the sides of every pair swapped, so the two
+# sides of a pair are wired as mirror images. A left-half place p from the
+# axis holds one unit of pair a or b, with side 1 (drain on on) or side 2
+# left. Side 1 of a pair then sits at the centre of the array when its
+# signed places add to zero, and pair a and pair b share the centre in y
+# when the outer rows hold the same counts and the middle row lies halfway
+# between them. Odd counts need the dummy on the axis, since places measured
+# from a piece boundary are half-integers and five of them never add to
+# zero.
+#
+# Of the arrangements that do this, the one chosen puts the fewest op and on
+# lane lengths into the two drain channels (rows 0 and 1, row 2 and the
+# loads), and its drain and source lanes can be stacked without two stubs
+# meeting.
 
-SWAP = {"MA1": "MA2", "MA2": "MA1", "MB1": "MB2", "MB2": "MB1"}
-
-
-def spread(first, second, count_first, count_second):
-    total = count_first + count_second
-    places = {(2 * k + 1) * total // (2 * count_second) for k in range(count_second)}
-    return [second if k in places else first for k in range(total)]
-
-
-def halves(members):
-    """Half of each member's pieces, interleaved, for [(name, pieces)]."""
-    for name, pieces in members:
-        if pieces <= 0 or pieces % 2:
-            raise ValueError(f"{name} has {pieces} pieces, and a common-centroid "
-                             "array needs an even number of each")
-    (big, big_count), (small, small_count) = sorted(members, key=lambda m: -m[1])
-    return spread(big, small, big_count // 2, small_count // 2)
+def signed_zero(places):
+    """Side choices (+1 for side 1 on the left) whose signed places add to 0."""
+    return [signs for signs in itertools.product((1, -1), repeat=len(places))
+            if sum(s * p for s, p in zip(signs, places)) == 0]
 
 
-def pair_rows(pieces_a, pieces_b):
-    turns, half = defaultdict(int), []
-    for slot in halves([("a", pieces_a), ("b", pieces_b)]):
-        sides = ("MA1", "MA2") if slot == "a" else ("MB1", "MB2")
-        half.append(sides[turns[slot] % 2])
-        turns[slot] += 1
-    first = half + [SWAP[m] for m in reversed(half)]
-    return [first, [SWAP[m] for m in first]]
+def stackable(edges):
+    """True when lanes can be ordered with every (lower, upper) edge kept."""
+    edges = {(a, b) for a, b in edges if a != b}
+    nodes = {n for edge in edges for n in edge}
+    while nodes:
+        free = [n for n in nodes if not any(b == n for _, b in edges)]
+        if not free:
+            return False
+        nodes -= set(free)
+        edges = {(a, b) for a, b in edges if a not in free}
+    return True
 
 
-def mirrored_row(members):
-    half = halves(members)
-    return half + half[::-1]
+def row_widths(count):
+    """Half-row sizes (outer, middle, outer) that hold count units a side."""
+    for middle in range(2, count, 2):
+        if (count - middle) % 2 == 0 and (count - middle) // 2 > 0:
+            yield ((count - middle) // 2, middle, (count - middle) // 2)
+
+
+def input_arrangement(count_a, count_b):
+    """Left halves of the three input rows, bottom to top, each as
+    [(pair, side)] from the axis out, and the side of the loads."""
+    found = []
+    for widths in row_widths(count_a + count_b):
+        places = [(row, p) for row, width in enumerate(widths) for p in range(1, width + 1)]
+        for chosen in itertools.combinations(range(len(places)), count_a):
+            in_a = set(chosen)
+            per_row = [sum(1 for i in chosen if places[i][0] == row) for row in range(3)]
+            if per_row[0] != per_row[2] or per_row[1] % 2 != count_a % 2:
+                continue
+            rest = [i for i in range(len(places)) if i not in in_a]
+            for signs_a in signed_zero([places[i][1] for i in chosen]):
+                for signs_b in signed_zero([places[i][1] for i in rest]):
+                    slots = {}
+                    for i, s in zip(chosen, signs_a):
+                        slots[places[i]] = ("a", s)
+                    for i, s in zip(rest, signs_b):
+                        slots[places[i]] = ("b", s)
+                    for load_side in (1, -1):
+                        score = arrangement_score(widths, slots, load_side)
+                        if score is not None:
+                            found.append((score, widths, sorted(slots.items()), load_side))
+    if not found:
+        raise ValueError(f"no common-centroid arrangement of {count_a} and {count_b} units")
+    _, widths, slots, load_side = min(found)
+    slots = dict(slots)
+    return [[slots[row, p] for p in range(1, width + 1)] for row, width in enumerate(widths)], load_side
+
+
+def arrangement_score(widths, slots, load_side):
+    """(op lane length, widest row, neighbours of one pair), or None when two
+    channels cannot be stacked."""
+    def at(row, p):
+        return slots.get((row, p))
+
+    # the drains of rows 0 and 1 share a channel, as do the gates and sources
+    # of rows 1 and 2
+    drains, sources, gates = set(), set(), set()
+    for p in range(1, max(widths) + 1):
+        low, high = at(0, p), at(1, p)
+        if low and high:
+            drains.add((low[1], high[1]))
+        low, high = at(1, p), at(2, p)
+        if low and high:
+            gates.add((low, high))
+            sources.add((low[0], high[0]))
+    if not (stackable(drains) and stackable(sources) and stackable(gates)):
+        return None
+
+    # A lane costs its reach from the axis and two places for its spine. The
+    # drain channel of rows 0 and 1 is padded to the height of the gate
+    # channel of rows 1 and 2, and a track of padding lengthens the drain
+    # stubs by about as much as one place of lane.
+    length = 0
+    for rows, extra in (((0, 1), None), ((2,), load_side)):
+        for side in (1, -1):
+            reach = [p for (row, p), (_, s) in slots.items() if row in rows and s == side]
+            if extra == side:
+                reach.append(1)
+            length += max(reach) + 2 if reach else 0
+    if needs_even(slots):
+        drain_tracks = 2 * len({side for side, _ in drains} | {side for _, side in drains}) - 1
+        gate_tracks = len({slots[place] for place in slots if place[0] in (1, 2)}) + 3
+        length += max(0, gate_tracks - drain_tracks)
+    clusters = sum(1 for (row, p), (pair, _) in slots.items()
+                   if at(row, p + 1) and at(row, p + 1)[0] == pair)
+    return length, max(widths), clusters
+
+
+def needs_even(slots):
+    """True unless the middle row holds the pairs in their overall ratio,
+    in which case it need not lie halfway between the outer rows."""
+    count = defaultdict(int)
+    for (row, _), (pair, _) in slots.items():
+        count[pair, row == 1] += 1
+    total_a, total_b = count["a", True] + count["a", False], count["b", True] + count["b", False]
+    return count["a", True] * total_b != count["b", True] * total_a
+
+
+def tail_arrangement(count_a, count_b):
+    """Pair of each place -5..5 of the tail row, 0 being the dummy, with both
+    tails' places adding to zero and their spreads as close as they come."""
+    half = (count_a + count_b) // 2
+    if (count_a + count_b) % 2:
+        raise ValueError(f"{count_a} and {count_b} tail units do not fill two halves")
+    places = [p for p in range(-half, half + 1) if p]
+    found = []
+    for chosen in itertools.combinations(places, count_b):
+        if sum(chosen):
+            continue
+        rest = [p for p in places if p not in chosen]
+        spread = abs(sum(p * p for p in chosen) / count_b - sum(p * p for p in rest) / count_a)
+        order = ["b" if p in chosen else "a" for p in places]
+        clusters = sum(1 for k in range(len(order) - 1) if order[k] == order[k + 1])
+        found.append((spread, clusters, chosen))
+    if not found:
+        raise ValueError(f"no common-centroid tail row for {count_a} and {count_b} units")
+    chosen = min(found)[2]
+    return {p: "b" if p in chosen else "a" for p in places}
 
 
 # =============================================================================
@@ -365,63 +484,74 @@ class Row:
 
 
 def dummy_mos(unit):
-    def make(flip):
-        return Mos("dummy", unit["model"], "vss", "vss", "vss", unit["w"] / unit["fingers"], unit["l"], flip)
-    return make
+    return Mos("dummy", unit["model"], "vss", "vss", "vss", unit["w"] / unit["fingers"], unit["l"], tied=True)
 
 
-def matched_row(name, sequence, make, dummy, tap_height):
-    """Pieces in the right half are mirrored, so the row is its own mirror image."""
-    middle = len(sequence) / 2
-    pieces = [dummy(False)] + [make(member, k >= middle) for k, member in enumerate(sequence)] + [dummy(True)]
-    return Row(name, [[Tap("vss", tap_height)], pieces, [Tap("vss", tap_height)]])
+def centred_row(name, left, make, unit, tap_height):
+    """left holds the pieces' members from the axis out; the right half is the
+    mirror image, its pieces mirrored too, with a dummy on the axis and at
+    both ends."""
+    pieces = ([dummy_mos(unit)] + [make(member, False) for member in reversed(left)] + [dummy_mos(unit)]
+              + [make(SWAP.get(member, member), True) for member in left] + [dummy_mos(unit)])
+    taps = [Tap("vss", tap_height, side="below") for _ in range(2)]
+    return Row(name, [[taps[0]], pieces, [taps[1]]])
+
+
+SWAP = {"MA1": "MA2", "MA2": "MA1", "MB1": "MB2", "MB2": "MB1", "RP": "RN", "RN": "RP"}
 
 
 def input_rows(units):
     unit = UNIT_INPUT
+    if unit["fingers"] != 1:
+        raise ValueError("the input array places whole units, one finger each")
     nets = {"MA1": ("on", "ap", "sa"), "MA2": ("op", "an", "sa"),
             "MB1": ("on", "bp", "sb"), "MB2": ("op", "bn", "sb")}
-    finger = unit["w"] / unit["fingers"]
 
     def make(member, flip):
-        return Mos(member, unit["model"], *nets[member], finger, unit["l"], flip)
+        return Mos(member, unit["model"], *nets[member], unit["w"], unit["l"], flip, sides=("above", "below"))
 
-    sequences = pair_rows(units["a"] * unit["fingers"], units["b"] * unit["fingers"])
-    return [matched_row(f"input{k}", sequence, make, dummy_mos(unit), max(nm(finger), 410))
-            for k, sequence in enumerate(sequences)]
+    halves, _ = input_arrangement(units["a"], units["b"])
+    rows = []
+    for k, half in enumerate(halves):
+        left = [("MA" if pair == "a" else "MB") + ("1" if side > 0 else "2") for pair, side in half]
+        row = centred_row(f"input{k}", left, make, unit, max(nm(unit["w"]), 410))
+        rows.append(row.flipped() if k == 1 else row)
+    return rows
 
 
 def tail_row(units):
     unit = UNIT_TAIL
-    members = [("TA", units["a"] * unit["fingers"]), ("TB", units["b"] * unit["fingers"])]
+    if unit["fingers"] != 1:
+        raise ValueError("the tail row places whole units, one finger each")
     drains = {"TA": "sa", "TB": "sb"}
-    finger = unit["w"] / unit["fingers"]
 
     def make(member, flip):
-        return Mos(member, unit["model"], drains[member], "nbias", "vss", finger, unit["l"], flip)
+        return Mos(member, unit["model"], drains[member], "nbias", "vss", unit["w"], unit["l"], flip,
+                   sides=("above", "below"))
 
-    return matched_row("tails", mirrored_row(members), make, dummy_mos(unit), max(nm(finger), 410))
+    order = tail_arrangement(units["a"], units["b"])
+    pieces = [dummy_mos(unit)]
+    for p in sorted(order):
+        if p == 1:
+            pieces.append(dummy_mos(unit))
+        pieces.append(make("T" + order[p].upper(), p > 0))
+    pieces.append(dummy_mos(unit))
+    taps = [Tap("vss", nm(unit["w"]), side="below") for _ in range(2)]
+    return Row("tails", [[taps[0]], pieces, [taps[1]]])
 
 
-def load_chain(name, output, segments):
-    """(bottom, top) nets of each segment, vdda at the top of the first and
-    the output at the bottom of the last, next to the input rows."""
-    nodes = ["vdda"] + [f"{name}{k}" for k in range(1, segments)] + [output]
-    return [(nodes[k + 1], nodes[k]) for k in range(segments)]
-
-
-def load_row():
-    w, l, segments = LOAD["w"], LOAD["l"], LOAD["segments"]
-    sequence = mirrored_row([("RP", segments), ("RN", segments)])
-    chains = {"RP": load_chain("rp", "on", segments), "RN": load_chain("rn", "op", segments)}
-    used = defaultdict(int)
-    pieces = [Resistor("dummy", "vss", "vss", w, l)]
-    for member in sequence:
-        bottom, top = chains[member][used[member]]
-        used[member] += 1
-        pieces.append(Resistor(member, bottom, top, w, l))
-    pieces.append(Resistor("dummy", "vss", "vss", w, l))
-    return Row("loads", [[Tap("vss", 1000)], pieces, [Tap("vss", 1000)]], gap=RES_GAP)
+def load_row(side):
+    """One segment a side, RP (on) on the left for side 1, with a dummy
+    resistor beside each."""
+    w, l = LOAD["w"], LOAD["l"]
+    left = "RP" if side > 0 else "RN"
+    outputs = {"RP": "on", "RN": "op"}
+    pieces = [Resistor("dummy", "vss", "vss", w, l),
+              Resistor(left, outputs[left], "vdda", w, l),
+              Resistor(SWAP[left], outputs[SWAP[left]], "vdda", w, l),
+              Resistor("dummy", "vss", "vss", w, l)]
+    taps = [Tap("vss", 1000) for _ in range(2)]
+    return Row("loads", [[taps[0]], pieces, [taps[1]]], gap=RES_GAP)
 
 
 def latch_row(name, order):
@@ -433,10 +563,12 @@ def latch_row(name, order):
                 group.append(Tap("vddd", 410, well=True) if word == "ntap" else Tap("vss", 410))
                 continue
             device = word.strip("~*")
-            model, drain, gate, source, w, l = LATCH[device]
+            model, drain, gate, source, w, l, fingers = LATCH[device]
             if word.startswith("~"):
-                drain = gate = source = "vss"
-            group.append(Mos(device, model, drain, gate, source, w, l, flip=word.endswith("*")))
+                group.append(Mos(device, model, "vss", "vss", "vss", w / fingers, l, tied=True))
+                continue
+            for _ in range(fingers):
+                group.append(Mos(device, model, drain, gate, source, w / fingers, l, flip=word.endswith("*")))
         groups.append(group)
     return Row(name, groups)
 
@@ -444,34 +576,47 @@ def latch_row(name, order):
 # =============================================================================
 # Channels
 # =============================================================================
-# Each row has a channel of m2 lanes on either side. A terminal reaches its
-# lane by an m1 stub. Every row is its own mirror image with the two sides
-# of each pair swapped, and so is its wiring: a lane for a pair holds one
-# side left of the axis and the other side right of it, a second lane the
-# reverse where both sides have terminals on both halves, and each such lane
-# lies between vss shields. Nets with no partner run the whole width.
+# A channel of m2 lanes lies below and above every row, or one channel is
+# shared by two rows that face each other. A terminal reaches its lane by an
+# m1 stub. Every row is its own mirror image with the two sides of each pair
+# swapped, and so is its wiring: a lane for a pair holds one side left of the
+# axis and the other side right of it, and a second lane the reverse where
+# both sides have terminals on both halves. Nets with no partner run the
+# whole width.
 
 class Lane:
-    def __init__(self, parts, stubs=True):
-        self.parts, self.stubs, self.y = parts, stubs, 0     # parts: [(net, half)]
+    def __init__(self, parts):
+        self.parts, self.y, self.apart = parts, 0, False      # parts: [(net, half)]
         self.ends = {part: [] for part in parts}
+
+    def nets(self):
+        return {net for net, _ in self.parts}
+
+
+def lane_for(lanes, net, x, axis):
+    half = "L" if x < axis else "R"
+    for lane in lanes:
+        if (net, "all") in lane.parts:
+            return lane, (net, "all")
+        if (net, half) in lane.parts:
+            return lane, (net, half)
+    raise ValueError(f"no lane for {net}")
 
 
 def plan_lanes(terminals, axis):
-    """Lanes from the row outward for terminals [(x, net, end)]."""
+    """Lanes, bottom to top, for terminals [(x, net, end, from_below)]."""
     order = []
-    for _, net, _ in sorted(terminals):
+    for _, net, _, _ in sorted(terminals):
         if net not in order:
             order.append(net)
 
     def xs(net):
-        return sorted(x for x, name, _ in terminals if name == net)
+        return sorted(x for x, name, _, _ in terminals if name == net)
 
     pairs = [(net, PARTNER[net]) for net in order if PARTNER.get(net) in order
              and order.index(net) < order.index(PARTNER[net])]
     paired = {net for pair in pairs for net in pair}
-    singles = sorted((net for net in order if net not in paired), key=lambda net: net == SHIELD)
-    lanes = [Lane([(net, "all")]) for net in singles]
+    lanes = [Lane([(net, "all")]) for net in order if net not in paired]
     for a, b in pairs:
         if xs(b) == sorted(2 * axis - x for x in xs(a)):
             halves_a = {"L" if x < axis else "R" for x in xs(a)}
@@ -479,63 +624,135 @@ def plan_lanes(terminals, axis):
             found = [found[0]] if halves_a == {"L"} else [found[1]] if halves_a == {"R"} else found
         else:
             found = [[(a, "all")], [(b, "all")]]
-        for parts in found:
-            if not lanes or lanes[-1].parts != [(SHIELD, "all")]:
-                lanes.append(Lane([(SHIELD, "all")], stubs=False))
-            lanes += [Lane(parts), Lane([(SHIELD, "all")], stubs=False)]
-    return lanes
+        lanes += [Lane(parts) for parts in found]
+
+    # A stub from below must end under a stub from above at the same place.
+    after = defaultdict(set)
+    for x, net, _, below in terminals:
+        if not below:
+            continue
+        lower, _ = lane_for(lanes, net, x, axis)
+        for x2, net2, _, below2 in terminals:
+            if not below2 and abs(x - x2) < STUB_CLEAR:
+                upper, _ = lane_for(lanes, net2, x2, axis)
+                if upper is not lower:
+                    after[id(upper)].add(id(lower))
+
+    # nets mostly from below first, then by first appearance
+    def pull(lane):
+        found = [below for x, net, _, below in terminals if (net, "all") in lane.parts
+                 or (net, "L" if x < axis else "R") in lane.parts]
+        return sum(1 for b in found if not b) / max(1, len(found))
+
+    placed, waiting = [], sorted(lanes, key=lambda lane: (pull(lane), lanes.index(lane)))
+    while waiting:
+        done = {id(lane) for lane in placed}
+        ready = [lane for lane in waiting if after[id(lane)] <= done]
+        if not ready:
+            raise ValueError("the lanes of a shared channel cannot be stacked")
+        placed.append(ready[0])
+        waiting.remove(ready[0])
+    # The ends of two such stubs on neighbouring lanes come closer than the
+    # m1 spacing, so those lanes keep a free track between them.
+    for lower, upper in zip(placed, placed[1:]):
+        upper.apart = id(lower) in after[id(upper)]
+    return placed
 
 
-def lane_for(lanes, net, x, axis):
-    half = "L" if x < axis else "R"
-    for lane in lanes:
-        if lane.stubs and ((net, "all") in lane.parts or (net, half) in lane.parts):
-            return lane, ((net, "all") if (net, "all") in lane.parts else (net, half))
-    raise ValueError(f"no lane for {net}")
-
-
-def stub(shapes, x, end, track):
+def stub(shapes, x, end, track, via=True):
     if track < end:
         shapes.box("m1", x - STUB // 2, track - VIA1 // 2 - 85, x + STUB // 2, end + 50)
     else:
         shapes.box("m1", x - STUB // 2, end - 50, x + STUB // 2, track + VIA1 // 2 + 85)
-    shapes.box("via1", x - VIA1 // 2, track - VIA1 // 2, x + VIA1 // 2, track + VIA1 // 2)
+    if via:
+        shapes.box("via1", x - VIA1 // 2, track - VIA1 // 2, x + VIA1 // 2, track + VIA1 // 2)
+
+
+class Channel:
+    def __init__(self, lower, upper, terminals, axis):
+        self.lower, self.upper = lower, upper       # rows, or None
+        self.lanes = plan_lanes(terminals, axis) if terminals else []
+        self.terminals = terminals
+        self.tracks, self.pad = [], 0
+        k = 0
+        for i, lane in enumerate(self.lanes):
+            if i and ((lane.nets() | self.lanes[i - 1].nets()) & SPREAD or lane.apart):
+                k += 1
+            self.tracks.append(k)
+            k += 1
+        self.height = 2 * MARGIN + k * TRACK_PITCH if self.lanes else 0
+
+    def place(self, y):
+        for lane, k in zip(self.lanes, self.tracks):
+            lane.y = y + MARGIN + snap(self.pad // 2) + TRACK_PITCH // 2 + k * TRACK_PITCH
+        return y + self.height + self.pad
 
 
 class Column:
     """Rows stacked bottom to top with their channels, centred on one axis.
-    With strips, a substrate tap runs across the column between rows."""
+    Rows k - 1 and k share a channel for k in shared. The rows in even have
+    their centres evenly spaced, by padding the narrower channels."""
 
-    def __init__(self, rows, x0=0, y0=0, strips=False):
-        self.rows, self.x0, self.strips = rows, x0, []
+    def __init__(self, rows, x0=0, y0=0, shared=(), even=()):
+        self.rows, self.x0 = rows, x0
         self.width = max(r.x_max - r.x_min for r in rows)
         self.axis = x0 + snap(self.width // 2)
-        self.channels = []                   # (row, side, lanes, terminals)
-        y = y0
         for row in rows:
             row.dx = self.axis - snap((row.x_min + row.x_max) // 2)
-            sides = {}
-            for side in ("below", "above"):
-                terminals = [(x + row.dx, net, end) for x, net, where, end in row.terminals if where == side]
-                sides[side] = (terminals, plan_lanes(terminals, self.axis))
-            y += len(sides["below"][1]) * TRACK_PITCH
-            row.base = y + MARGIN - row.y_min
-            for k, lane in enumerate(sides["below"][1]):
-                lane.y = row.base + row.y_min - MARGIN - TRACK_PITCH // 2 - k * TRACK_PITCH
-            for k, lane in enumerate(sides["above"][1]):
-                lane.y = row.base + row.y_max + MARGIN + TRACK_PITCH // 2 + k * TRACK_PITCH
-            for side, (terminals, lanes) in sides.items():
-                terminals = [(x, net, end + row.base) for x, net, end in terminals]
-                self.channels.append((row, side, lanes, terminals))
-                for x, net, _ in terminals:
-                    lane, part = lane_for(lanes, net, x, self.axis)
-                    lane.ends[part] += [x - 160, x + 160]
-            y = row.base + row.y_max + MARGIN + len(sides["above"][1]) * TRACK_PITCH + CHANNEL_GAP
-            if strips and row is not rows[-1]:
-                self.strips.append(y - CHANNEL_GAP + STRIP_SPACE)
-                y = self.strips[-1] + STRIP + STRIP_SPACE
-        self.bottom, self.top = y0, y - CHANNEL_GAP
-        self.lanes = [lane for _, _, lanes, _ in self.channels for lane in lanes]
+
+        def terminals(row, side):
+            return [(x + row.dx, net, end, side == "above") for x, net, where, end in row.terminals if where == side]
+
+        self.stack = [Channel(None, rows[0], terminals(rows[0], "below"), self.axis)]
+        for k, row in enumerate(rows):
+            self.stack.append(row)
+            upper = rows[k + 1] if k + 1 < len(rows) else None
+            if upper is not None and k + 1 in shared:
+                self.stack.append(Channel(row, upper, terminals(row, "above") + terminals(upper, "below"), self.axis))
+            else:
+                self.stack.append(Channel(row, None, terminals(row, "above"), self.axis))
+                if upper is not None:
+                    self.stack.append(Channel(None, upper, terminals(upper, "below"), self.axis))
+        self._place(y0)
+        if even:
+            self._even(even, y0)
+
+        self.channels = [item for item in self.stack if isinstance(item, Channel)]
+        for channel in self.channels:
+            channel.ends = []
+            for x, net, end, below in channel.terminals:
+                row = channel.lower if below else channel.upper
+                channel.ends.append((x, net, end + row.base))
+                lane, part = lane_for(channel.lanes, net, x, self.axis)
+                lane.ends[part] += [x - 160, x + 160]
+        self.lanes = [lane for channel in self.channels for lane in channel.lanes]
+
+    def _place(self, y):
+        self.bottom = y
+        for item in self.stack:
+            if isinstance(item, Channel):
+                y = item.place(y)
+            else:
+                item.base = y - item.y_min
+                y = item.base + item.y_max
+        self.top = y
+
+    def centre(self, row):
+        height = max(piece.w for piece, _ in row.pieces if isinstance(piece, Mos))
+        return row.base + (-height // 2 if row.turned else height // 2)
+
+    def _even(self, rows, y0):
+        first, middle, last = (self.rows[k] for k in rows)
+        for _ in range(3):
+            low = self.centre(middle) - self.centre(first)
+            high = self.centre(last) - self.centre(middle)
+            if low == high:
+                return
+            start, stop = (middle, last) if low > high else (first, middle)
+            between = self.stack[self.stack.index(start) + 1:self.stack.index(stop)]
+            between[len(between) // 2].pad += abs(low - high)
+            self._place(y0)
+        raise ValueError("rows could not be evenly spaced")
 
     def parts(self, net):
         return [(lane, half) for lane in self.lanes for name, half in lane.parts if name == net]
@@ -547,42 +764,28 @@ class Column:
                 if part[0] == net and part[1] in (half, "all"):
                     lane.ends[part] += [x - 185, x + 185]
 
-    def strip_centres(self):
-        return [y + STRIP // 2 for y in self.strips]
-
-    def draw_strips(self, shapes, spines):
-        left, right = self.x0, self.x0 + self.width
-        for y in self.strips:
-            shapes.box("tap", left, y, right, y + STRIP)
-            shapes.box("psdm", left - IMPLANT, y - IMPLANT, right + IMPLANT, y + STRIP + IMPLANT)
-            for x in cuts(left + TAP_SIDE, right - TAP_SIDE, CUT, 2 * CUT):
-                shapes.box("licon", x, y + TAP_SIDE, x + CUT, y + TAP_SIDE + CUT)
-            shapes.box("li", left + TAP_SIDE - 80, y + TAP_SIDE - 80, right - TAP_SIDE + 80, y + TAP_SIDE + CUT + 80)
-            middle = y + STRIP // 2
-            for x in spines:
-                shapes.box("mcon", x - CUT // 2, middle - CUT // 2, x + CUT // 2, middle + CUT // 2)
-                shapes.box("m1", x - 160, middle - 145, x + 160, middle + 145)
-                shapes.box("via1", x - VIA1 // 2, middle - VIA1 // 2, x + VIA1 // 2, middle + VIA1 // 2)
-                shapes.box("m2", x - 185, middle - 185, x + 185, middle + 185)
-                shapes.box("via2", x - VIA2 // 2, middle - VIA2 // 2, x + VIA2 // 2, middle + VIA2 // 2)
-
     def draw(self, shapes):
         for row in self.rows:
             for layer, boxes in row.shapes.boxes.items():
                 for b in boxes:
                     shapes.box(layer, b[0] + row.dx, b[1] + row.base, b[2] + row.dx, b[3] + row.base)
-        for row, side, lanes, terminals in self.channels:
-            for x, net, end in terminals:
-                stub(shapes, x, end, lane_for(lanes, net, x, self.axis)[0].y)
-            spans = [self._span(lane) for lane in lanes]
-            for k, lane in enumerate(lanes):
-                for (net, half), (left, right) in spans[k].items():
-                    if net == SHIELD and half == "all":
-                        # a shield covers the lanes beside it
-                        for j in (k - 1, k + 1):
-                            if 0 <= j < len(lanes) and lanes[j].parts[0][0] != SHIELD:
-                                for l2, r2 in spans[j].values():
-                                    left, right = min(left, l2), max(right, r2)
+        for channel in self.channels:
+            # Stubs of one net that meet from both sides of a lane share one
+            # via and are bridged at the lane, since two vias so close
+            # would merge into one longer than the kit allows.
+            vias = defaultdict(list)
+            for x, net, end in sorted(channel.ends):
+                lane = lane_for(channel.lanes, net, x, self.axis)[0]
+                stub(shapes, x, end, lane.y, via=False)
+                near = [v for v in vias[id(lane)] if abs(v - x) < STUB_CLEAR]
+                if near:
+                    shapes.box("m1", min(near[0], x) - STUB // 2, lane.y - VIA1 // 2 - 85,
+                               max(near[0], x) + STUB // 2, lane.y + VIA1 // 2 + 85)
+                    continue
+                vias[id(lane)].append(x)
+                shapes.box("via1", x - VIA1 // 2, lane.y - VIA1 // 2, x + VIA1 // 2, lane.y + VIA1 // 2)
+            for lane in channel.lanes:
+                for (left, right) in self._span(lane).values():
                     shapes.box("m2", left, lane.y - TRACK // 2, right, lane.y + TRACK // 2)
 
     def _span(self, lane):
@@ -642,16 +845,16 @@ def settle(plan):
         item[0], item[1] = min(ys), max(max(ys), min(ys) + SPINE_SHORTEST)
 
 
-def needs_join(column, plan):
-    return sorted(net for net, half in plan if half == "L" and (net, "R") in plan
+def needs_join(column, plan, joined=()):
+    return sorted(net for net, half in plan if half == "L" and (net, "R") in plan and net not in joined
                   and not any(h == "all" for _, h in column.parts(net)))
 
 
 def free_height(used, near, low, high):
-    """A height near near, inside [low, high] where it can be, clear of used."""
-    for step in range(0, 60):
+    """A height near near, inside [low, high], clear of used."""
+    for step in range(0, 200):
         for y in (near - step * SPINE_PITCH // 2, near + step * SPINE_PITCH // 2):
-            if all(abs(y - u) >= SPINE_PITCH for u in used) and (low <= y <= high or step > 40):
+            if all(abs(y - u) >= SPINE_PITCH for u in used) and low <= y <= high:
                 return y
     raise ValueError("no free height for an m4 strap")
 
@@ -678,7 +881,7 @@ def place_spines(column, plan):
         keys = [key for key in couple if key]
         return min(plan[k][0] for k in keys), max(plan[k][1] for k in keys)
 
-    couples.sort(key=lambda c: (c[0] is None or c[0][0] != SHIELD, -(extent(c)[1] - extent(c)[0]), str(c)))
+    couples.sort(key=lambda c: (c[0] is None or c[0][0] != "vss", -(extent(c)[1] - extent(c)[0]), str(c)))
     where = {}
     for left, right in couples:
         low, high = extent((left, right))
@@ -690,9 +893,12 @@ def place_spines(column, plan):
                     where[left] = [column.axis]
                     break
                 continue
-            if free(-k, low, high) and free(k, low, high):
-                taken[-k].append((low, high))
-                taken[k].append((low, high))
+            # op, on, lp and ln keep the places beside them empty
+            wide = any(key and key[0] in SPREAD for key in (left, right))
+            around = (-k - 1, -k, -k + 1, k - 1, k, k + 1) if wide else (-k, k)
+            if all(free(j, low, high) for j in around if j or not wide):
+                for j in around:
+                    taken[j].append((low, high))
                 xs = (column.axis - k * SPINE_PITCH, column.axis + k * SPINE_PITCH)
                 if alone:
                     where[left] = list(xs)
@@ -724,88 +930,60 @@ def via3(shapes, x, y):
 # Cell
 # =============================================================================
 
-def columns(name, latch_x=0, latch_y=0):
+def column(name):
     units = UNITS[name]
-    inputs = [row if k % 2 == 0 else row.flipped() for k, row in enumerate(input_rows(units))]
-    preamp = Column([tail_row(units), *inputs, load_row()], strips=True)
-    latch = Column([latch_row("strongarm", STRONGARM_ORDER), latch_row("sr_latch", SR_LATCH_ORDER)], latch_x, latch_y)
-    return preamp, latch
-
-
-def lane_y(column, net, row_name):
-    return next(lane.y for row, _, lanes, _ in column.channels if row.name == row_name
-                for lane in lanes if lane.stubs and any(name == net for name, _ in lane.parts))
+    halves, load_side = input_arrangement(units["a"], units["b"])
+    slots = {(row, p): slot for row, half in enumerate(halves) for p, slot in enumerate(half, 1)}
+    # The latch is turned upside down under the input rows, so its op and on
+    # gates face up and reach the preamplifier on short spines that mirror
+    # each other. The tails go under the latch, since their drains matter
+    # less than op and on.
+    rows = [tail_row(units), latch_row("sr_latch", SR_LATCH_ORDER).flipped(),
+            latch_row("strongarm", STRONGARM_ORDER).flipped(), *input_rows(units), load_row(load_side)]
+    # Facing input rows share their channels, as do input row 2 and the loads.
+    return Column(rows, shared={2, 4, 5, 6}, even=(3, 4, 5) if needs_even(slots) else ())
 
 
 def comparator(name):
-    # latch beside the preamplifier, its op and on lane level with the top input row's
-    preamp, latch = columns(name)
-    top_input = preamp.rows[-2].name
-    latch_x = preamp.x0 + preamp.width + COLUMN_GAP
-    latch_y = snap(lane_y(preamp, "op", top_input) - lane_y(latch, "op", "strongarm"))
-    preamp, latch = columns(name, latch_x, latch_y)
-
-    # op and on cross on m4 two lane pitches either side of the latch's lane
-    level = lane_y(latch, "op", "strongarm")
-    crossing = {"op": level - 2 * TRACK_PITCH, "on": level + 2 * TRACK_PITCH}
-    crossing["vss"] = free_height(list(crossing.values()), snap((max(preamp.bottom, latch.bottom) + min(preamp.top, latch.top)) // 2),
-                                  max(preamp.bottom, latch.bottom), min(preamp.top, latch.top))
-    plans = {preamp: spine_plan(preamp, {("op", "R"): [crossing["op"]], ("on", "R"): [crossing["on"]],
-                                         ("vss", "all"): [crossing["vss"], *preamp.strip_centres()]}),
-             latch: spine_plan(latch, {("op", "L"): [crossing["op"]], ("on", "R"): [crossing["on"]],
-                                       ("vss", "all"): [crossing["vss"]]})}
+    cell = column(name)
+    plan = spine_plan(cell, {})
 
     # join heights
-    used, joins = list(crossing.values()), {}
-    for column, plan in plans.items():
-        settle(plan)
-        for net in needs_join(column, plan):
-            low = max(min(plan[net, h][2]) for h in "LR")
-            high = min(max(plan[net, h][2]) for h in "LR")
-            y = free_height(used, snap((low + high) // 2), min(low, high), max(low, high))
-            used.append(y)
-            joins[column, net] = y
-            for half in "LR":
-                plan[net, half][3].append(y)
-        settle(plan)
+    used, joins = [], {}
+    settle(plan)
+    for net in needs_join(cell, plan):
+        left, right = plan[net, "L"][2], plan[net, "R"][2]
+        low, high = max(min(left), min(right)), min(max(left), max(right))
+        y = free_height(used, snap((low + high) // 2), min(left + right), max(left + right))
+        used.append(y)
+        joins[net] = y
+        for half in "LR":
+            plan[net, half][3].append(y)
+    settle(plan)
 
     shapes = Shapes()
-    where = {}
-    for column, plan in plans.items():
-        where[column] = place_spines(column, plan)
-        for (net, half), xs in where[column].items():
-            for x in xs:
-                column.reach(net, half, x)
-        column.draw(shapes)
-        column.draw_strips(shapes, where[column].get(("vss", "all"), []))
-        for key, xs in where[column].items():
-            low, high, lane_ys, _ = plan[key]
-            for x in xs:
-                draw_spine(shapes, x, low, high, lane_ys)
-    for (column, net), y in joins.items():
-        x0, x1 = where[column][net, "L"][0], where[column][net, "R"][0]
+    where = place_spines(cell, plan)
+    for (net, half), xs in where.items():
+        for x in xs:
+            cell.reach(net, half, x)
+    cell.draw(shapes)
+    for key, xs in where.items():
+        low, high, lane_ys, _ = plan[key]
+        for x in xs:
+            draw_spine(shapes, x, low, high, lane_ys)
+    for net, y in joins.items():
+        x0, x1 = where[net, "L"][0], where[net, "R"][0]
         strap(shapes, x0, x1, y, [x0, x1])
-
-    # op, on and vss between the columns. op runs on past its via to match on.
-    ends = {"op": (where[preamp]["op", "R"][0], where[latch]["op", "L"][0]),
-            "on": (where[preamp]["on", "R"][0], where[latch]["on", "R"][0]),
-            "vss": (where[preamp]["vss", "all"][-1], where[latch]["vss", "all"][0])}
-    length = max(ends["op"][1] - ends["op"][0], ends["on"][1] - ends["on"][0])
-    for net, (x0, x1) in ends.items():
-        strap(shapes, x0, x0 + length if net != "vss" else x1, crossing[net], [x0, x1])
 
     # port labels on a spine, or on the lane of a net with no spine
     for net in PORTS:
-        for column, plan in plans.items():
-            keys = sorted(key for key in where[column] if key[0] == net)
-            if keys:
-                low, high = plan[keys[0]][:2]
-                shapes.labels.append((net, where[column][keys[0]][0], snap((low + high) // 2), "m3label"))
-                break
+        keys = sorted(key for key in where if key[0] == net)
+        if keys:
+            low, high = plan[keys[0]][:2]
+            shapes.labels.append((net, where[keys[0]][0], snap((low + high) // 2), "m3label"))
         else:
-            column = preamp if preamp.parts(net) else latch
-            lane, _ = column.parts(net)[0]
-            left, right = column._span(lane)[lane.parts[0]]
+            lane, _ = cell.parts(net)[0]
+            left, right = cell._span(lane)[lane.parts[0]]
             shapes.labels.append((net, snap((left + right) // 2), lane.y, "m2label"))
     return shapes
 

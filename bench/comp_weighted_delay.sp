@@ -13,7 +13,7 @@ Vddd  vddd 0 {vddd}
 
 * bias diode of the comparator tails
 Ibias vdda nbias 10u
-XMB nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMB nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * 100 MHz, first rising edge at 1 ns
 Vclk clk vss pulse(0 {vddd} 1n 100p 100p 4.9n 10n)

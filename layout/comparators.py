@@ -292,8 +292,7 @@ class Resistor:
 #
 # Of the arrangements that do this, the one chosen puts the fewest op and on
 # lane lengths into the two drain channels (rows 0 and 1, row 2 and the
-# loads), and its drain and source lanes can be stacked without two stubs
-# meeting.
+# loads), and its lanes can be stacked without two stubs meeting.
 
 def signed_zero(places):
     """Side choices (+1 for side 1 on the left) whose signed places add to 0."""
@@ -321,9 +320,9 @@ def row_widths(count):
             yield ((count - middle) // 2, middle, (count - middle) // 2)
 
 
-def input_arrangement(count_a, count_b):
+def input_arrangements(count_a, count_b):
     """Left halves of the three input rows, bottom to top, each as
-    [(pair, side)] from the axis out, and the side of the loads."""
+    [(pair, side)] from the axis out, and the side of the loads, best first."""
     found = []
     for widths in row_widths(count_a + count_b):
         places = [(row, p) for row, width in enumerate(widths) for p in range(1, width + 1)]
@@ -346,9 +345,9 @@ def input_arrangement(count_a, count_b):
                             found.append((score, widths, sorted(slots.items()), load_side))
     if not found:
         raise ValueError(f"no common-centroid arrangement of {count_a} and {count_b} units")
-    _, widths, slots, load_side = min(found)
-    slots = dict(slots)
-    return [[slots[row, p] for p in range(1, width + 1)] for row, width in enumerate(widths)], load_side
+    for _, widths, slots, load_side in sorted(found):
+        slots = dict(slots)
+        yield [[slots[row, p] for p in range(1, width + 1)] for row, width in enumerate(widths)], load_side
 
 
 def arrangement_score(widths, slots, load_side):
@@ -500,7 +499,7 @@ def centred_row(name, left, make, unit, tap_height):
 SWAP = {"MA1": "MA2", "MA2": "MA1", "MB1": "MB2", "MB2": "MB1", "RP": "RN", "RN": "RP"}
 
 
-def input_rows(units):
+def input_rows(halves):
     unit = UNIT_INPUT
     if unit["fingers"] != 1:
         raise ValueError("the input array places whole units, one finger each")
@@ -510,7 +509,6 @@ def input_rows(units):
     def make(member, flip):
         return Mos(member, unit["model"], *nets[member], unit["w"], unit["l"], flip, sides=("above", "below"))
 
-    halves, _ = input_arrangement(units["a"], units["b"])
     rows = []
     for k, half in enumerate(halves):
         left = [("MA" if pair == "a" else "MB") + ("1" if side > 0 else "2") for pair, side in half]
@@ -738,7 +736,8 @@ class Column:
         self.top = y
 
     def centre(self, row):
-        height = max(piece.w for piece, _ in row.pieces if isinstance(piece, Mos))
+        height = max(piece.l if isinstance(piece, Resistor) else piece.w
+                     for piece, _ in row.pieces if not isinstance(piece, Tap))
         return row.base + (-height // 2 if row.turned else height // 2)
 
     def _even(self, rows, y0):
@@ -932,16 +931,25 @@ def via3(shapes, x, y):
 
 def column(name):
     units = UNITS[name]
-    halves, load_side = input_arrangement(units["a"], units["b"])
-    slots = {(row, p): slot for row, half in enumerate(halves) for p, slot in enumerate(half, 1)}
-    # The latch is turned upside down under the input rows, so its op and on
-    # gates face up and reach the preamplifier on short spines that mirror
-    # each other. The tails go under the latch, since their drains matter
-    # less than op and on.
-    rows = [tail_row(units), latch_row("sr_latch", SR_LATCH_ORDER).flipped(),
-            latch_row("strongarm", STRONGARM_ORDER).flipped(), *input_rows(units), load_row(load_side)]
-    # Facing input rows share their channels, as do input row 2 and the loads.
-    return Column(rows, shared={2, 4, 5, 6}, even=(3, 4, 5) if needs_even(slots) else ())
+    for halves, load_side in input_arrangements(units["a"], units["b"]):
+        slots = {(row, p): slot for row, half in enumerate(halves) for p, slot in enumerate(half, 1)}
+        # The latch is turned upside down under the input rows, so its op and
+        # on gates face up and reach the preamplifier on short spines that
+        # mirror each other. The tails go under the latch, since their drains
+        # matter less than op and on.
+        rows = [tail_row(units), latch_row("sr_latch", SR_LATCH_ORDER).flipped(),
+                latch_row("strongarm", STRONGARM_ORDER).flipped(), *input_rows(halves), load_row(load_side)]
+        # The two latch rows, the facing input rows, and input row 2 and the
+        # loads share their channels.
+        try:
+            cell = Column(rows, shared={2, 4, 5, 6}, even=(3, 4, 5) if needs_even(slots) else ())
+        except ValueError as problem:
+            if "stacked" in str(problem):
+                continue
+            raise
+        cell.slots = slots
+        return cell
+    raise ValueError(f"no arrangement of {units['a']} and {units['b']} units can be wired")
 
 
 def comparator(name):

@@ -53,7 +53,7 @@ def main():
     parser.add_argument("gds", nargs="+")
     parser.add_argument("--out", required=True)
     args = parser.parse_args()
-    figure, panels = plt.subplots(1, len(args.gds), figsize=(3.6 * len(args.gds), 4.2))
+    figure, panels = plt.subplots(1, len(args.gds), figsize=(3.2 * len(args.gds), 7.0))
     for axes, path in zip(list(getattr(panels, "flat", [panels])), args.gds):
         panel(axes, path, path.rsplit("/", 1)[-1].removesuffix(".gds"))
     handles = [Patch(facecolor=colour, alpha=alpha, label=name) for _, name, colour, alpha in LAYERS]

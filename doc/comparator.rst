@@ -231,151 +231,178 @@ comparator behind 2.5 kohm.
 Both comparators are drawn by ``layout/comparators.py``, a gdstk script
 that ``make layout`` runs to write ``build/layout/comp_equal.gds`` and
 ``build/layout/comp_weighted.gds``. Every size comes from one table at the
-top of the script, and both cells are redrawn from it. Each transistor is a
-set of one-finger pieces on diffusions of their own, and each load is a
-chain of res_high_po segments.
+top of the script, and both cells are redrawn from it. Each input and tail
+unit is one finger on a diffusion of its own, and each load is one
+res_high_po segment, so these devices are drawn at the sizes of the
+schematics.
 
 7.1 Floorplan
 ~~~~~~~~~~~~~
 
-The preamplifier is the left column of each cell, with the tail row at the
-bottom, the two input rows above it and the load row at the top. The second
-input row is drawn upside down, so the drains of both rows face each other,
-and the loads have their outputs at their lower heads. The StrongARM row and
-the SR latch row form a second column to the right, level with the upper
-input row. ``doc/comparators_layout.png`` shows both cells, drawn by
-``make layout-png`` from the GDS of ``make layout`` at the commit named in
-section 7.5.
+Each cell is one column about a vertical axis. From the bottom, it holds the
+tail row, the SR latch row, the StrongARM row, the three input rows and the
+load row. Both latch rows are drawn upside down, so the StrongARM gates face
+the input array and its drains face the SR latch. The middle input row is
+also drawn upside down, so the drains of input rows 0 and 1 face each other.
+``doc/comparators_layout.png`` shows both cells, drawn by ``make layout-png``
+from the GDS of ``make layout`` at the commit named in section 7.5.
 
-Every row has a channel of m2 lanes below and above it, and each terminal
-reaches its lane through an m1 stub. Nets in more than one channel run on
-m3 spines over their own column, and op, on and vss cross between the
-columns on m4. A substrate tap runs across the preamplifier between rows, so
-that long input units keep every n-diffusion within the 15 um of LU.2.
+Every row but the tail row is its own mirror image about the axis with the
+two sides of each pair swapped, and so is its wiring. Each row has a channel of m2 lanes below
+and above it, and two rows that face each other share one channel. A
+terminal reaches its lane through an m1 stub. A lane for a pair holds one
+side left of the axis and the other side right of it, and a second lane the
+reverse where both sides have terminals on both halves. Nets in more than
+one lane run on m3 spines that mirror each other, and the left and right
+spines of a net are joined on m4. op and on reach the StrongARM gates on
+spines that mirror each other, so the cell needs no crossing between
+columns. Every dummy has its drain and source shorted to its gate on li, so
+it needs only a gate lane.
+
+The latch was first placed beside the preamplifier, as in the earlier
+drawing. op and on then crossed to it on about 29 um of m4 each, and carried
+16.1 to 16.7 fF with up to 4 % between the two sides. Under the input rows
+they carry 14.0 to 14.8 fF (section 7.4). The tails sit under the latch,
+because their drains (sa, sb) tolerate the longer spines better than op and
+on.
+
+Every row ends in substrate or well taps.
 
 7.2 Sizes
 ~~~~~~~~~
 
-The table below gives the size table of the script as drawn. The latch
-devices keep the sizes of section 3, one finger each.
+The table below gives the size table of the script as drawn. Widths and
+lengths are in um.
 
-======================== ======================================= ==================
+======================== ======================================= ====================
 Entry                    comp_equal                              comp_weighted
-======================== ======================================= ==================
-Input unit               nfet_01v8_lvt, W 2, L 0.25, two fingers same
-Units, pair a / pair b   2 / 2                                   3 / 1
-Tail unit                nfet_01v8, W 3, L 1, two fingers        same
-Load, each side          res_high_po, w 1, two segments of l 11  same
-======================== ======================================= ==================
+======================== ======================================= ====================
+Input unit               nfet_01v8, W 1, L 1, one finger         same
+Units, pair a / pair b   5 / 5                                   7 / 3
+Tail unit                nfet_01v8, W 7.6, L 1, one finger       same
+Load, each side          res_high_po, w 2, l 24, one segment     same
+XS1, XS2                 nfet_01v8, W 8, L 0.5, two fingers      same
+Other latch devices      sizes of the schematic, one finger      same
+======================== ======================================= ====================
 
 A pair of n units has n units on each side and n tail units, so both cells
-have four tail units and draw the same current, 57 uA at tt. comp_weighted
-replaces small_units with whole units, and its gm ratio of pair b to pair a
-is 1/3 at every corner, since both pairs use the same fingers at the same
-current. This is below the 0.413 that small_units = 1.83 gave, so the
-22.5-degree crossings of the core move until the redesigned table sets the
-counts (five and two units give 0.4). The two-segment load is 7.9 kohm at tt against
-7.5 kohm for one l = 22 segment. Both figures come from an operating point
-of the schematics, run by hand in ngspice with the tt header of the run in
-section 7.5.
+have ten tail units and draw the same current.
 
 7.3 Matching
 ~~~~~~~~~~~~
 
-The input array has two rows. The first row is a half row followed by its
-mirror image with the sides of each pair swapped, and the second row is the
-first with the sides swapped. Every side of both pairs then has its centroid
-at the centre of the array, and each row is its own mirror image with the
-sides swapped. The tails and the loads are one row each, a half row followed
-by its mirror image. A shorted dummy stands at both ends of every matched
-row, and the loads have a dummy resistor with both heads on vss at each
-end. The table below gives the order of the pieces from left to right (D is
-a dummy).
+The input array has three rows with a shorted dummy on the axis of each.
+Place p of a row is p pieces from that dummy. Every unit in the left half of
+a row has its mirror image in the right half with the sides swapped, so side
+1 of pair a sits at the centre of the array in x when the signed places of
+its units add to zero, the sign telling which side is on the left. The dummy
+on the axis is needed because five or seven places counted from a piece
+boundary are half-integers and never add to zero. In y, rows 0 and 2 hold the
+same counts of each pair. Where row 1 holds the pairs in another ratio than
+the whole array, it lies exactly halfway between rows 0 and 2, and the drain
+channel of rows 0 and 1 is padded to the height of the gate channel of rows
+1 and 2 for that. All four sides of both pairs then share one centroid.
 
-============== ========== ================================================
+Of the arrangements that meet these conditions, the script takes the one
+with the least op and on lane length and padding, and whose shared channels
+can be wired without two stubs meeting. The tail row holds its units on the
+places -5 to 5 about a dummy on the axis, with the places of each tail adding
+to zero. The loads are one segment a side and cannot share a centroid, so RP
+and RN mirror each other about the axis, with a dummy resistor beside each. A
+shorted dummy stands at both ends of every input and tail row. The table
+below gives the order of the pieces from left to right (D is a dummy).
+
+============== ========== ============================================================
 Cell           Row        Pieces
-============== ========== ================================================
-comp_equal     loads      D RP RN RN RP D
-comp_equal     input 2    D MA2 MB2 MA1 MB1 MB2 MA2 MB1 MA1 D
-comp_equal     input 1    D MA1 MB1 MA2 MB2 MB1 MA1 MB2 MA2 D
-comp_equal     tails      D TA TB TA TB TB TA TB TA D
-comp_weighted  loads      D RP RN RN RP D
-comp_weighted  input 2    D MA2 MA1 MB2 MA2 MA1 MB1 MA2 MA1 D
-comp_weighted  input 1    D MA1 MA2 MB1 MA1 MA2 MB2 MA1 MA2 D
-comp_weighted  tails      D TA TA TB TA TA TB TA TA D
-============== ========== ================================================
+============== ========== ============================================================
+comp_equal     loads      D RP RN D
+comp_equal     input 2    D MB1 MA1 MA1 D MA2 MA2 MB2 D
+comp_equal     input 1    D MB2 MB2 MB1 MA1 D MA2 MB2 MB1 MB1 D
+comp_equal     input 0    D MA2 MB1 MA2 D MA1 MB2 MA1 D
+comp_equal     tails      D TB TA TB TA TA D TB TA TB TB TA D
+comp_weighted  loads      D RN RP D
+comp_weighted  input 2    D MA2 MB2 MA2 D MA1 MB1 MA1 D
+comp_weighted  input 1    D MB1 MA1 MA2 MA1 D MA2 MA1 MA2 MB2 D
+comp_weighted  input 0    D MA1 MB2 MA2 D MA1 MB1 MA2 D
+comp_weighted  tails      D TB TA TA TA TA D TA TB TB TA TA D
+============== ========== ============================================================
 
-``tests/test_layout.py`` checks for both cells, and for three tables the
-redesign may choose, that all four input sides share one centroid to 1 nm,
-as do the tails and the loads, that the drawn widths add up to the table and
-that every matched row ends in dummies. The script refuses a count whose
-pieces cannot be placed this way (an odd number of pieces on a side) and a
-finger below the kit's model bins.
+Input row 1 of comp_equal holds pair a and pair b as 1 to 3, against 5 to 5
+for the whole array, so in both cells row 1 lies halfway between rows 0
+and 2.
 
-7.4 Symmetric wiring
-~~~~~~~~~~~~~~~~~~~~
+``tests/test_layout.py`` checks for both cells, and for three other tables,
+that all four input sides share one centroid to 1 nm, as do the two tails,
+that RP and RN mirror each other, that the drawn widths add up to the table,
+that every matched row ends in dummies, that row 1 lies halfway where it must
+and that op and on have mirror-image lanes. The script refuses counts that
+have no such arrangement, a unit drawn as several fingers and a unit below
+the kit's model bins.
 
-The StrongARM row and the SR latch row are each their own mirror image with
-p and n swapped, like the input rows. The wiring follows the same mirror. A
-lane for a pair holds one side left of the column's axis and the other side
-right of it, and a second lane the reverse where both sides have terminals
-on both halves. Each such lane lies between vss shields, and every spine has
-its mirror image. The table below gives the capacitance of both sides of
-each pair in the netlists that the run of section 7.5 extracted.
+7.4 Wiring capacitance
+~~~~~~~~~~~~~~~~~~~~~~
+
+The table below gives the capacitance on both sides of each pair in the
+netlists that the run of section 7.5 extracted, summed over every capacitor
+on the net.
 
 ============= ================== ==================
 Net pair      comp_equal (fF)    comp_weighted (fF)
 ============= ================== ==================
-op / on       23.42 / 23.58      23.31 / 23.36
-dp / dn       4.02 / 3.99        4.03 / 3.99
-lp / ln       14.50 / 14.42      14.50 / 14.42
-lpi / lni     7.25 / 7.23        7.25 / 7.23
-lpb / lnb     8.52 / 8.49        8.52 / 8.49
-out / outb    11.06 / 11.11      11.06 / 11.11
+op / on       13.95 / 13.98      14.46 / 14.75
+dp / dn       4.51 / 4.51        4.51 / 4.51
+lp / ln       10.92 / 10.93      10.89 / 10.90
+lpi / lni     5.61 / 5.61        5.61 / 5.61
+lpb / lnb     6.56 / 6.56        6.56 / 6.56
+out / outb    8.50 / 8.56        8.50 / 8.56
+sa / sb       38.10 / 36.52      45.09 / 34.01
 ============= ================== ==================
 
-The rest of the difference on op and on comes from the load row, where the
-two output heads have different neighbours, and from the m4 crossing to the
-latch. The rising clock kicks op and on by a large common-mode step, which a
-difference of a few percent in their capacitance turns into a differential
-step larger than a 0.1 LSB input. The wiring is mirrored to avoid that.
+Of the 13.95 fF on op in comp_equal, 4.8 fF is to vss and the substrate,
+3.7 fF to the input gates (mostly an and bn), 2.6 fF to sa and sb and 1.3 fF
+to on. op and on differ by 0.2 % in comp_equal and by 2.0 % in comp_weighted,
+where op couples less to ap than on does to an. sa and sb differ because the
+tail row is not a mirror image.
 
 7.5 Sign-off
 ~~~~~~~~~~~~
 
 The figures in this section come from one whole run,
-``signoff run signoff/comparators.toml -j 2``, on commit dec0ea4 (14 s on
-two cores), whose last line was SIGNOFF PASS. The table below gives the
-checks on each cell.
+``signoff run signoff/comparators.toml -j 2``, on commit a75a0ec
+(21 s on two cores), whose last line was SIGNOFF PASS. The
+configuration is of kind analog and repeats the three corners of
+``signoff/spanfold.limits.toml``. The table below gives the checks on each
+cell.
 
 ============================== ========================== ==========================
 Check                          comp_equal                 comp_weighted
 ============================== ========================== ==========================
-Size                           44.88 um x 51.25 um        44.88 um x 49.57 um
-Area (area_um2)                2300                       2225
+Size                           26.81 um x 76.10 um        26.81 um x 78.20 um
+Area (area_um2)                2040                       2097
 DRC, Magic full rules          no violation               no violation
 DRC, KLayout deck              no violation               no violation
-LVS                            55 devices, 11 ports match 55 devices, 11 ports match
-Extracted wiring (wiring_fF)   238.3 fF                   230.6 fF
+LVS                            59 devices, 11 ports match 59 devices, 11 ports match
+Extracted wiring (wiring_fF)   190.7 fF                   196.8 fF
 ============================== ========================== ==========================
 
 Each cell has one row on its own bench, ``bench/comp_equal_delay.sp`` and
 ``bench/comp_weighted_delay.sp``. The bench clocks the extracted cell alone
-at 100 MHz with 100 ps edges, feeds its tails from a 10 uA bias diode and
-applies +4 mV or -4 mV (0.1 LSB at 40 mV per LSB) to pair a through
-2.5 kohm, with pair b at zero. The sign turns in every reset phase, and
-delay_ns is the longest of four clock-to-out delays, each from clk at half
-the supply to out at half the supply. A wrong decision counts as 10 ns. The
-table below gives the rows from the same run, and the same bench on the
-schematics from ``signoff sim ... --schematic`` on the same commit.
+at 100 MHz with 100 ps edges, feeds its tails from a 10 uA bias diode of
+W 4 L 1, as the unit tails are scaled, and applies +4 mV or -4 mV to pair a
+through 2.5 kohm, with pair b at zero. The sign turns in every reset phase,
+and delay_ns is the longest of four clock-to-out delays, each from clk at
+half the supply to out at half the supply. A wrong decision counts as
+10 ns. The table below gives the rows from the same run, and the same bench
+on the schematics from ``signoff sim signoff/comparators.toml equal_delay
+weighted_delay --schematic``.
 
 ========================== ========== ========== ========== ==========
 Figure                     tt         ss_cold    ff_hot     Limit
 ========================== ========== ========== ========== ==========
-equal_delay, extracted     0.831 ns   1.083 ns   0.694 ns   2.0 ns
-weighted_delay, extracted  0.815 ns   1.053 ns   0.682 ns   2.0 ns
-equal_delay, schematic     0.393 ns   0.519 ns   0.327 ns
-weighted_delay, schematic  0.383 ns   0.498 ns   0.320 ns
+equal_delay, extracted     0.953 ns   1.360 ns   0.766 ns   2.0 ns
+weighted_delay, extracted  0.922 ns   1.265 ns   0.714 ns   2.0 ns
+equal_delay, schematic     0.744 ns   0.884 ns   0.581 ns
+weighted_delay, schematic  0.690 ns   0.823 ns   0.552 ns
 ========================== ========== ========== ========== ==========
 
 The planted fault ``tests/faults/tail_b_on_sa.patch`` straps the drains of
@@ -383,12 +410,101 @@ tail B to sa in the script. The same run planted it in a copy of the
 project, rebuilt the GDS with ``make layout`` and found LVS failing on
 comp_equal, where pair b was left without a tail.
 
-7.6 Limitations
+7.6 Converter benches
+~~~~~~~~~~~~~~~~~~~~~
+
+``signoff/spanfold.toml`` gives comp_equal and comp_weighted the layout of
+``make layout`` with parasitics "c", so every bench of that configuration
+simulates both cells as Magic extracts them, and the other cells as
+schematics. A bench never falls back to ``spice/``. A command bench whose
+netlist lacks a cell stops with MissingCellError, and a deck bench whose
+cell has no layout gives no value, so its rows fail.
+
+The figures below come from ``signoff sim signoff/spanfold.toml BENCH
+--corner CORNER``, one corner at a time, on commit 1a4f593, whose cells are
+those of section 7.5. The comparator pole of the schematics with no wire
+load is given for reference, from the same stage_ac bench with
+``--schematic``.
+
+The table below gives the rows and the small-signal figures.
+
+=================================== ========== ========== ========== ==============
+Figure                              tt         ss_cold    ff_hot     Limit
+=================================== ========== ========== ========== ==============
+stage_ac.pole_comp_mhz              1280       1106       1506       at least 1000
+pole_comp_mhz, schematic, no wire   2881       2262       3806
+stage_ac.gain_comp                  2.61       2.93       2.37
+stage_ac.pole_array_mhz             152.7      133.7      177.1      at least 700
+stage_ac.pole_folder_mhz            150.8      139.7      150.2      at least 700
+comparator.delay_ns                 1.138      1.665      0.968      at most 2
+comparator.correct                  1          1          1          at least 1
+comparator.hold_ok                  1          1          1          at least 1
+comparator.pole_mhz                 812        731        901
+comparator.gain                     2.55       3.26       2.06
+comparator.weight                   0.4286     0.4286     0.4286
+comparator.cin_ff                   49.7       52.0       48.0
+comparator.clk_cin_ff               11.8       11.8       11.9
+comparator.tail_ua                  97.9       99.6       97.0
+=================================== ========== ========== ========== ==============
+
+comparator_pole holds at every corner, with 10.6 % to spare at ss_cold. The
+array and folder poles miss as they did on the schematics, and the folder
+pole drops by about 30 MHz, because the drain wiring couples to the input
+gates and raises the comparator input capacitance from 33 fF to about
+50 fF at tt. comparator.tail_ua is now read from the supply of one comp_equal copy
+and halved, since an extracted cell has no device names to probe.
+
+The table below gives the interpolation figures, in LSB.
+
+=================================== ========== ========== ========== ==============
+Figure                              tt         ss_cold    ff_hot     Limit
+=================================== ========== ========== ========== ==============
+comparator_1_mean_lsb               +0.0443    -0.0203    +0.0717
+comparator_3_mean_lsb               -0.0359    +0.0174    -0.0494
+comparator_5_mean_lsb               +0.0359    -0.0175    +0.0494
+comparator_7_mean_lsb               -0.0442    +0.0204    -0.0716
+angle_22_error_lsb                  0.0443     0.0204     0.0717     at most 0.05
+angle_45_error_lsb                  0.0044     0.0030     0.0125     at most 0.05
+crossing_worst_lsb                  0.088      0.029      0.170
+=================================== ========== ========== ========== ==============
+
+angle_22_drift misses at ff_hot by 0.022 LSB. The weight of comp_weighted is
+3/7, or 0.4286, against tan(22.5 degrees) = 0.4142, which puts the
+22.5-degree crossing 0.7 degrees, or 0.031 LSB, toward its 45-degree
+neighbour. The other whole-unit splits of ten units give 4/6 and 2/8, whose
+crossings land 11.2 degrees (+0.50 LSB) and 8.5 degrees (-0.38 LSB) away,
+an order of magnitude further than the corner spread measured above. They
+were therefore not drawn, and the cells keep 7 and 3 units.
+
+The table below gives the linearity rows, each the worst of 8 mismatch
+samples, from ``signoff sim signoff/spanfold.toml linearity --corner CORNER
+--samples 8 -j 1``. The three corners took 21, 20 and 15 minutes.
+
+=================================== ========== ========== ========== ==============
+Figure                              tt         ss_cold    ff_hot     Limit
+=================================== ========== ========== ========== ==============
+linearity.dnl_lsb                   0.482      0.510      0.518      at most 0.6
+linearity.inl_lsb                   0.449      0.501      0.500      at most 0.8
+linearity.coarse_margin_lsb         3.405      3.393      3.410      at least 0
+linearity.latch_shift_peak_lsb      0.160      0.166      0.172
+=================================== ========== ========== ========== ==============
+
+At ss_cold and ff_hot the trim search of every sample ended at a rail and
+restored code 1000. In sample 1 at ss_cold, comparator 1 stayed 3.9 to
+5.7 mV below its threshold at every trial code.
+
+7.7 Limitations
 ~~~~~~~~~~~~~~~
 
-The drawn latch decides in about twice the time of the schematic. lp and ln
-each carry 14.5 fF of wiring, 8.9 fF of it to the vss shields, because their
-lanes span the latch rows. A more compact latch would recover much of this.
-The channel wiring also leaves the cells loose, at about 2300 um2 each.
+op and on carry 14.0 fF in comp_equal and 14.5 to 14.8 fF in comp_weighted,
+above the 12 fF aimed at. The spines from the StrongARM lane to the two
+drain channels, and the padding that keeps input row 1 halfway between the
+outer rows, take most of the excess. In comp_weighted the two sides differ
+by 2.0 %.
 
-``signoff/spanfold.toml`` still simulates the schematics of both cells.
+The tails sit under the latch, so sa and sb run past the latch rows on m3
+and take 34 to 45 fF. The tail row is common centroid but not a mirror
+image, so sa and sb differ by up to a third.
+
+The latch is stacked under the input rows rather than beside them. The cells
+are 27 um wide and 76 to 78 um tall, of which the loads take 30 um.

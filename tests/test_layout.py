@@ -1,0 +1,158 @@
+# =============================================================================
+# test_layout.py  Placement checks of the drawn comparator cells
+# =============================================================================
+
+import importlib.util
+from collections import defaultdict
+from pathlib import Path
+
+import pytest
+
+SCRIPT = Path(__file__).resolve().parent.parent / "layout" / "comparators.py"
+spec = importlib.util.spec_from_file_location("comparators", SCRIPT)
+comparators = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(comparators)
+
+CELLS = sorted(comparators.UNITS)
+MATCHED = ("tails", "input0", "input1", "input2", "loads")
+
+# unit counts and unit sizes the redesign may still move to
+TABLES = [
+    ({"w": 1.0, "l": 1.0}, {"a": 6, "b": 4}),
+    ({"w": 1.0, "l": 1.0}, {"a": 8, "b": 2}),
+    ({"w": 2.0, "l": 0.5}, {"a": 5, "b": 3}),
+]
+
+
+def rows(cell):
+    return {row.name: row for row in cell.rows}
+
+
+def centroids(cell, prefix):
+    """Centroid (nm) of every drawn piece whose name starts with prefix."""
+    sums = defaultdict(lambda: [0, 0, 0])
+    for row in cell.rows:
+        if row.name not in MATCHED:
+            continue
+        for piece, x in row.pieces:
+            if not piece.name.startswith(prefix):
+                continue
+            sums[piece.name][0] += row.dx + x + piece.width / 2
+            sums[piece.name][1] += cell.centre(row)
+            sums[piece.name][2] += 1
+    return {name: (x / n, y / n) for name, (x, y, n) in sums.items()}
+
+
+def assert_same(points):
+    first = next(iter(points.values()))
+    for name, point in points.items():
+        assert point == pytest.approx(first, abs=1), name
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_input_sides_and_pairs_share_one_centroid(cell):
+    found = centroids(comparators.column(cell), "M")
+    assert set(found) == {"MA1", "MA2", "MB1", "MB2"}
+    assert_same(found)
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_tails_share_a_centroid_and_loads_mirror(cell):
+    column = comparators.column(cell)
+    assert_same(centroids(column, "T"))
+    loads = centroids(column, "R")
+    assert set(loads) == {"RP", "RN"}
+    (x_p, y_p), (x_n, y_n) = loads["RP"], loads["RN"]
+    assert x_p + x_n == pytest.approx(2 * column.axis, abs=1)
+    assert y_p == y_n
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_drawn_width_is_the_table(cell):
+    column = comparators.column(cell)
+    width = defaultdict(int)
+    for row in column.rows:
+        for piece, _ in row.pieces:
+            if row.name in MATCHED and piece.name != "dummy" and not isinstance(piece, comparators.Tap):
+                width[piece.name] += piece.w
+    units = comparators.UNITS[cell]
+    unit, tail, load = comparators.UNIT_INPUT, comparators.UNIT_TAIL, comparators.LOAD
+    for side in "12":
+        assert width["MA" + side] == comparators.nm(units["a"] * unit["w"])
+        assert width["MB" + side] == comparators.nm(units["b"] * unit["w"])
+    assert width["TA"] == comparators.nm(units["a"] * tail["w"])
+    assert width["TB"] == comparators.nm(units["b"] * tail["w"])
+    assert width["RP"] == width["RN"] == comparators.nm(load["w"])
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_every_matched_row_ends_in_dummies(cell):
+    for name, row in rows(comparators.column(cell)).items():
+        if name not in MATCHED:
+            continue
+        pieces = [piece for piece, _ in row.pieces if not isinstance(piece, comparators.Tap)]
+        assert pieces[0].name == pieces[-1].name == "dummy", name
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_middle_input_row_lies_halfway_where_needed(cell):
+    column = comparators.column(cell)
+    low, middle, high = (column.centre(rows(column)[f"input{k}"]) for k in range(3))
+    if comparators.needs_even(column.slots):
+        assert middle - low == high - middle
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_pairs_are_wired_as_mirror_images(cell):
+    """A row that is not its own mirror image falls back to whole-width lanes,
+    which still match in LVS but put an offset into the comparator."""
+    column = comparators.column(cell)
+    for lane in column.lanes:
+        for net, half in lane.parts:
+            if net in comparators.PARTNER and net not in ("sa", "sb"):
+                assert half in ("L", "R"), net
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_op_and_on_lanes_mirror_each_other(cell):
+    column = comparators.column(cell)
+    comparators.comparator(cell)
+    spans = {"op": [], "on": []}
+    for lane in column.lanes:
+        for (net, half), (left, right) in column._span(lane).items():
+            if net in spans:
+                spans[net].append((lane.y, half, left, right))
+    mirrored = sorted((y, "R" if half == "L" else "L", 2 * column.axis - right, 2 * column.axis - left)
+                      for y, half, left, right in spans["op"])
+    assert mirrored == sorted(spans["on"])
+
+
+def test_impossible_counts_are_refused():
+    with pytest.raises(ValueError, match="common-centroid"):
+        next(comparators.input_arrangements(1, 1))
+    with pytest.raises(ValueError, match="two halves"):
+        comparators.tail_arrangement(3, 2)
+
+
+def test_fingered_units_are_refused(monkeypatch):
+    monkeypatch.setitem(comparators.UNIT_INPUT, "fingers", 2)
+    with pytest.raises(ValueError, match="whole units"):
+        comparators.column("comp_equal")
+
+
+def test_unit_below_the_model_bins_is_refused(monkeypatch):
+    monkeypatch.setitem(comparators.UNIT_INPUT, "w", 0.3)
+    with pytest.raises(ValueError, match="model bins"):
+        comparators.column("comp_equal")
+
+
+@pytest.mark.parametrize("unit, units", TABLES)
+def test_other_tables_redraw_with_one_centroid(monkeypatch, unit, units):
+    for key, value in unit.items():
+        monkeypatch.setitem(comparators.UNIT_INPUT, key, value)
+    monkeypatch.setitem(comparators.UNITS, "comp_weighted", units)
+    shapes = comparators.comparator("comp_weighted")
+    assert {label[0] for label in shapes.labels} == set(comparators.PORTS)
+    column = comparators.column("comp_weighted")
+    assert_same(centroids(column, "M"))
+    assert_same(centroids(column, "T"))

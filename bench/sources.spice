@@ -8,7 +8,7 @@ Vdda  vdda 0 dc {vdd} ac 0
 Vddd  vddd 0 {vddd}
 Vreft reft 0 1.25
 Vrefb refb 0 0.85
-.include bench/bias_reference.spice
+.include bias_reference.spice
 
 * input, 25 ohm on each side about 1.05 V
 Vcm  cm 0 1.05

@@ -16,7 +16,7 @@ XPG2 pg    pg    vdda vdda sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.
 * -----------------------------------------------------------------------------
 * Array tails
 * -----------------------------------------------------------------------------
-* 20 uA into a W 12.5 L 1 diode; the 80 uA tails are W 50
+* 20 uA into a W 12.5 L 1 diode; the W 50 tails carry 77 uA
 XPP  npraw pg vdda vdda sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMP  npraw npraw vss vss sky130_fd_pr__nfet_01v8 w=12.5 l=1 ad=3.63 as=3.63 pd=25.58 ps=25.58
 XRFP npraw nbias_pre vss sky130_fd_pr__res_high_po w=1 l=60
@@ -25,8 +25,9 @@ XCFP vss nbias_pre vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20
 * -----------------------------------------------------------------------------
 * Folder tails
 * -----------------------------------------------------------------------------
-* 30 uA into the diode of a half-tail. Folder A's tails and folder B's main
-* tails (W 9.2, 92 %) share this line.
+* 30 uA into the diode of a half-tail, whose L 8 keeps the tails matched
+* in strong inversion. Folder A's tails and folder B's main tails (W 9.2,
+* 92 %) share this line.
 XPA  naraw pg vdda vdda sky130_fd_pr__pfet_01v8 w=15 l=2 ad=4.35 as=4.35 pd=30.58 ps=30.58
 XMA  naraw naraw vss vss sky130_fd_pr__nfet_01v8 w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XRFA naraw nbias_a vss sky130_fd_pr__res_high_po w=1 l=60
@@ -46,7 +47,7 @@ XMR  itref ncraw vss vss sky130_fd_pr__nfet_01v8 w=4.32 l=1 ad=1.25 as=1.25 pd=9
 * -----------------------------------------------------------------------------
 * Comparator tails
 * -----------------------------------------------------------------------------
-* 10 uA into a W 4 unit; a 12.5 uA tail unit is W 5
+* 10 uA into a W 4 diode; a comparator tail unit of W 7.6 carries 19 uA
 XPC  ncraw pg vdda vdda sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XMC  ncraw ncraw vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XRFC ncraw nbias_cmp vss sky130_fd_pr__res_high_po w=1 l=60

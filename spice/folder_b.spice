@@ -10,26 +10,28 @@
 
 .subckt folder_b vdda vss p4p p4n p12p p12n p20p p20n p28p p28n p36p p36n p44p p44n
 + p52p p52n p60p p60n balp baln nbias ntrim outp outn
-+ params: rdeg=1
 
 * loads
-* 3 kohm at w 3.5 l 31: 180 uA of common-mode current drops 0.55 V, and
-* the area holds the load mismatch to 0.2 %, since this drop times that
-* mismatch is an offset of the folded signal itself
+* 1.8 kohm at w 8 l 43: 260 uA of common-mode current drops 0.47 V at tt.
+* This drop times the load mismatch is an offset of the folded signal
+* itself, so the area holds the mismatch to 0.1 %.
 XRL1 vdda outp vss sky130_fd_pr__res_high_po w=8 l=43
 XRL2 vdda outn vss sky130_fd_pr__res_high_po w=8 l=43
 
 * folding pairs
-* W 16 L 1 lvt in two fingers at 20 uA a side, gm/ID 17, about 1.9 mV of
-* pair offset, which the array gain divides by four. Each side has its own
-* 20 uA tail, W 6 L 4.5 in strong inversion so that a saturated pair's
-* current matches its neighbours' to 0.3 %, and a res_high_po joins the
-* sources, so a pair is linear to about 2 LSB and fully switched near 4 LSB.
+* W 30 L 1 lvt in six fingers at 29 uA a side, gm/ID 18, about 1.6 mV of
+* pair offset, which the array gain divides by 3.4. Each side has its own
+* tail, W 10 L 8 in strong inversion so that a saturated pair's current
+* matches its neighbours' to 0.2 %. A 0.7 kohm res_high_po joins the
+* sources, so a pair switches fully within about 4 LSB of its crossing.
+* Folder B's tails are W 9.2 (92 %) on folder A's line, and each carries a
+* W 1 L 2 trim device on ntrim that adds 4 to 11.5 % (code 0000 to 1111),
+* so folder B matches folder A at code 1000.
 
 * pair on P4, sign +
 XM4a outn p4p s4a vss sky130_fd_pr__nfet_01v8_lvt w=30 l=1 nf=6 ad=4.35 as=5.8 pd=34.74 ps=46.32
 XM4b outp p4n s4b vss sky130_fd_pr__nfet_01v8_lvt w=30 l=1 nf=6 ad=4.35 as=5.8 pd=34.74 ps=46.32
-XR4 s4a s4b vss sky130_fd_pr__res_high_po w=1 l={rdeg}
+XR4 s4a s4b vss sky130_fd_pr__res_high_po w=1 l=1
 XT4a s4a nbias vss vss sky130_fd_pr__nfet_01v8 w=9.2 l=8 ad=2.67 as=2.67 pd=19.02 ps=19.02
 XQ4a s4a ntrim vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XT4b s4b nbias vss vss sky130_fd_pr__nfet_01v8 w=9.2 l=8 ad=2.67 as=2.67 pd=19.02 ps=19.02
@@ -38,7 +40,7 @@ XQ4b s4b ntrim vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 p
 * pair on P12, sign -
 XM12a outp p12p s12a vss sky130_fd_pr__nfet_01v8_lvt w=30 l=1 nf=6 ad=4.35 as=5.8 pd=34.74 ps=46.32
 XM12b outn p12n s12b vss sky130_fd_pr__nfet_01v8_lvt w=30 l=1 nf=6 ad=4.35 as=5.8 pd=34.74 ps=46.32
-XR12 s12a s12b vss sky130_fd_pr__res_high_po w=1 l={rdeg}
+XR12 s12a s12b vss sky130_fd_pr__res_high_po w=1 l=1
 XT12a s12a nbias vss vss sky130_fd_pr__nfet_01v8 w=9.2 l=8 ad=2.67 as=2.67 pd=19.02 ps=19.02
 XQ12a s12a ntrim vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XT12b s12b nbias vss vss sky130_fd_pr__nfet_01v8 w=9.2 l=8 ad=2.67 as=2.67 pd=19.02 ps=19.02
@@ -47,7 +49,7 @@ XQ12b s12b ntrim vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58
 * pair on P20, sign +
 XM20a outn p20p s20a vss sky130_fd_pr__nfet_01v8_lvt w=30 l=1 nf=6 ad=4.35 as=5.8 pd=34.74 ps=46.32
 XM20b outp p20n s20b vss sky130_fd_pr__nfet_01v8_lvt w=30 l=1 nf=6 ad=4.35 as=5.8 pd=34.74 ps=46.32
-XR20 s20a s20b vss sky130_fd_pr__res_high_po w=1 l={rdeg}
+XR20 s20a s20b vss sky130_fd_pr__res_high_po w=1 l=1
 XT20a s20a nbias vss vss sky130_fd_pr__nfet_01v8 w=9.2 l=8 ad=2.67 as=2.67 pd=19.02 ps=19.02
 XQ20a s20a ntrim vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XT20b s20b nbias vss vss sky130_fd_pr__nfet_01v8 w=9.2 l=8 ad=2.67 as=2.67 pd=19.02 ps=19.02
@@ -56,7 +58,7 @@ XQ20b s20b ntrim vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58
 * pair on P28, sign -
 XM28a outp p28p s28a vss sky130_fd_pr__nfet_01v8_lvt w=30 l=1 nf=6 ad=4.35 as=5.8 pd=34.74 ps=46.32
 XM28b outn p28n s28b vss sky130_fd_pr__nfet_01v8_lvt w=30 l=1 nf=6 ad=4.35 as=5.8 pd=34.74 ps=46.32
-XR28 s28a s28b vss sky130_fd_pr__res_high_po w=1 l={rdeg}
+XR28 s28a s28b vss sky130_fd_pr__res_high_po w=1 l=1
 XT28a s28a nbias vss vss sky130_fd_pr__nfet_01v8 w=9.2 l=8 ad=2.67 as=2.67 pd=19.02 ps=19.02
 XQ28a s28a ntrim vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XT28b s28b nbias vss vss sky130_fd_pr__nfet_01v8 w=9.2 l=8 ad=2.67 as=2.67 pd=19.02 ps=19.02
@@ -65,7 +67,7 @@ XQ28b s28b ntrim vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58
 * pair on P36, sign +
 XM36a outn p36p s36a vss sky130_fd_pr__nfet_01v8_lvt w=30 l=1 nf=6 ad=4.35 as=5.8 pd=34.74 ps=46.32
 XM36b outp p36n s36b vss sky130_fd_pr__nfet_01v8_lvt w=30 l=1 nf=6 ad=4.35 as=5.8 pd=34.74 ps=46.32
-XR36 s36a s36b vss sky130_fd_pr__res_high_po w=1 l={rdeg}
+XR36 s36a s36b vss sky130_fd_pr__res_high_po w=1 l=1
 XT36a s36a nbias vss vss sky130_fd_pr__nfet_01v8 w=9.2 l=8 ad=2.67 as=2.67 pd=19.02 ps=19.02
 XQ36a s36a ntrim vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XT36b s36b nbias vss vss sky130_fd_pr__nfet_01v8 w=9.2 l=8 ad=2.67 as=2.67 pd=19.02 ps=19.02
@@ -74,7 +76,7 @@ XQ36b s36b ntrim vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58
 * pair on P44, sign -
 XM44a outp p44p s44a vss sky130_fd_pr__nfet_01v8_lvt w=30 l=1 nf=6 ad=4.35 as=5.8 pd=34.74 ps=46.32
 XM44b outn p44n s44b vss sky130_fd_pr__nfet_01v8_lvt w=30 l=1 nf=6 ad=4.35 as=5.8 pd=34.74 ps=46.32
-XR44 s44a s44b vss sky130_fd_pr__res_high_po w=1 l={rdeg}
+XR44 s44a s44b vss sky130_fd_pr__res_high_po w=1 l=1
 XT44a s44a nbias vss vss sky130_fd_pr__nfet_01v8 w=9.2 l=8 ad=2.67 as=2.67 pd=19.02 ps=19.02
 XQ44a s44a ntrim vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XT44b s44b nbias vss vss sky130_fd_pr__nfet_01v8 w=9.2 l=8 ad=2.67 as=2.67 pd=19.02 ps=19.02
@@ -83,7 +85,7 @@ XQ44b s44b ntrim vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58
 * pair on P52, sign +
 XM52a outn p52p s52a vss sky130_fd_pr__nfet_01v8_lvt w=30 l=1 nf=6 ad=4.35 as=5.8 pd=34.74 ps=46.32
 XM52b outp p52n s52b vss sky130_fd_pr__nfet_01v8_lvt w=30 l=1 nf=6 ad=4.35 as=5.8 pd=34.74 ps=46.32
-XR52 s52a s52b vss sky130_fd_pr__res_high_po w=1 l={rdeg}
+XR52 s52a s52b vss sky130_fd_pr__res_high_po w=1 l=1
 XT52a s52a nbias vss vss sky130_fd_pr__nfet_01v8 w=9.2 l=8 ad=2.67 as=2.67 pd=19.02 ps=19.02
 XQ52a s52a ntrim vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XT52b s52b nbias vss vss sky130_fd_pr__nfet_01v8 w=9.2 l=8 ad=2.67 as=2.67 pd=19.02 ps=19.02
@@ -92,7 +94,7 @@ XQ52b s52b ntrim vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58
 * pair on P60, sign -
 XM60a outp p60p s60a vss sky130_fd_pr__nfet_01v8_lvt w=30 l=1 nf=6 ad=4.35 as=5.8 pd=34.74 ps=46.32
 XM60b outn p60n s60b vss sky130_fd_pr__nfet_01v8_lvt w=30 l=1 nf=6 ad=4.35 as=5.8 pd=34.74 ps=46.32
-XR60 s60a s60b vss sky130_fd_pr__res_high_po w=1 l={rdeg}
+XR60 s60a s60b vss sky130_fd_pr__res_high_po w=1 l=1
 XT60a s60a nbias vss vss sky130_fd_pr__nfet_01v8 w=9.2 l=8 ad=2.67 as=2.67 pd=19.02 ps=19.02
 XQ60a s60a ntrim vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XT60b s60b nbias vss vss sky130_fd_pr__nfet_01v8 w=9.2 l=8 ad=2.67 as=2.67 pd=19.02 ps=19.02
@@ -101,7 +103,7 @@ XQ60b s60b ntrim vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58
 * balance pair, held at its negative limit
 XMbala outn baln sbala vss sky130_fd_pr__nfet_01v8_lvt w=30 l=1 nf=6 ad=4.35 as=5.8 pd=34.74 ps=46.32
 XMbalb outp balp sbalb vss sky130_fd_pr__nfet_01v8_lvt w=30 l=1 nf=6 ad=4.35 as=5.8 pd=34.74 ps=46.32
-XRbal sbala sbalb vss sky130_fd_pr__res_high_po w=1 l={rdeg}
+XRbal sbala sbalb vss sky130_fd_pr__res_high_po w=1 l=1
 XTbala sbala nbias vss vss sky130_fd_pr__nfet_01v8 w=9.2 l=8 ad=2.67 as=2.67 pd=19.02 ps=19.02
 XQbala sbala ntrim vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XTbalb sbalb nbias vss vss sky130_fd_pr__nfet_01v8 w=9.2 l=8 ad=2.67 as=2.67 pd=19.02 ps=19.02

@@ -11,8 +11,9 @@ XIP cal_enb cal_en vddd vddd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 
 XIN cal_enb cal_en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * signal gates, on while cal_en is low
-* W 40 and 80: at most about 100 ohm at tt and 210 ohm at ss_cold over
-* 0.85 to 1.25 V, in series with the 25 ohm source
+* W 80 and 160: at most about 50 ohm at tt and 105 ohm at ss_cold over
+* 0.85 to 1.25 V, in series with the 25 ohm source. The larger array gates
+* made the earlier W 40 and 80 the main input delay.
 XSPn inp cal_enb vinp vss sky130_fd_pr__nfet_01v8_lvt w=80 l=0.15 nf=8 ad=11.6 as=13.05 pd=87.2 ps=98.1
 XSPp inp cal_en vinp vdda sky130_fd_pr__pfet_01v8_lvt w=160 l=0.35 nf=16 ad=23.2 as=26.1 pd=174.4 ps=196.2
 XSNn inn cal_enb vinn vss sky130_fd_pr__nfet_01v8_lvt w=80 l=0.15 nf=8 ad=11.6 as=13.05 pd=87.2 ps=98.1

@@ -5,18 +5,19 @@
 * the tap pair's threshold and the input common mode cancels.
 
 .subckt preamp vdda vss inp inn tp tn nbias outp outn
-+ params: rl_w=2.5 rl_l=40
 
 * loads
-* 7.3 kohm at w 2 l 44: gm*RL near 3.9 at tt. The area keeps the load
-* mismatch near 0.3 mV at the input.
-XRL1 vdda outp vss sky130_fd_pr__res_high_po w={rl_w} l={rl_l}
-XRL2 vdda outn vss sky130_fd_pr__res_high_po w={rl_w} l={rl_l}
+* 5.4 kohm at w 2.5 l 40: 77 uA drops 0.42 V and gm*RL is 3.4 at every
+* corner, since the tails follow the constant-gm bias current. The area holds
+* the load mismatch to 0.3 mV at the input.
+XRL1 vdda outp vss sky130_fd_pr__res_high_po w=2.5 l=40
+XRL2 vdda outn vss sky130_fd_pr__res_high_po w=2.5 l=40
 
 * input pair against the top tap
-* W 24 L 1 lvt in four fingers, 1.25 uA/um, gm/ID 17.5. WL of 24 um2 gives
-* about 2 mV of quad offset; larger gates would add input capacitance that
-* swings with the signal.
+* W 40 L 1 lvt in eight fingers, 1 uA/um, gm/ID 18 at tt. WL of 40 um2 gives
+* about 1.3 mV of quad offset. Low Vt keeps the tails saturated with both
+* gates at 0.85 V. Larger gates would load the ladder taps and the input
+* further, which the input_settling bench holds.
 XM1 outn inp  s1 vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 nf=8 ad=5.8 as=7.25 pd=46.32 ps=57.9
 XM2 outp tp   s1 vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 nf=8 ad=5.8 as=7.25 pd=46.32 ps=57.9
 
@@ -24,9 +25,9 @@ XM2 outp tp   s1 vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 nf=8 ad=5.8 as=7.25 pd
 XM3 outn tn   s2 vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 nf=8 ad=5.8 as=7.25 pd=46.32 ps=57.9
 XM4 outp inn  s2 vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 nf=8 ad=5.8 as=7.25 pd=46.32 ps=57.9
 
-* tails, 60 uA each
-* four 10 um units of the bias diode (15 uA), gm/ID 15, Vdsat 0.13 V, so the
-* tail stays saturated with the input at 0.85 V at ss_cold
+* tails, 77 uA each at tt
+* four W 12.5 units of the bias diode, gm/ID 15, Vdsat 0.11 V, so the tail
+* stays saturated with both gates at 0.85 V
 XMT1 s1 nbias vss vss sky130_fd_pr__nfet_01v8 w=50 l=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
 XMT2 s2 nbias vss vss sky130_fd_pr__nfet_01v8 w=50 l=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
 

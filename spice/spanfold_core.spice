@@ -86,7 +86,7 @@ cw_p64n p64n vss 10f
 Xfa vdda vss p0p p0n p8p p8n p16p p16n p24p p24n p32p p32n p40p p40n p48p p48n p56p p56n p64p p64n nbias_a ap an folder_a
 Xfb vdda vss p4p p4n p12p p12n p20p p20n p28p p28n p36p p36n p44p p44n p52p p52n p60p p60n balp baln nbias_a nbias_t bp bn folder_b
 
-* A and B each run to eight comparator pairs
+* A and B each run to twenty comparator units a side
 cw_ap ap vss 30f
 cw_an an vss 30f
 cw_bp bp vss 30f
@@ -108,7 +108,7 @@ Xf7 vdda vddd vss an ap bp bn clk_i nbias_cmp f7 f7b comp_weighted
 * ---------------------------------------------------------------------------
 * Coarse comparators and array dummies
 * ---------------------------------------------------------------------------
-* coarse i decides at k = 8i from both pairs on P(8i)
+* coarse i decides at k = 8i on P(8i)
 Xc1 vdda vddd vss p8p p8n clk_i nbias_cmp c1 c1b comp_coarse
 Xc2 vdda vddd vss p16p p16n clk_i nbias_cmp c2 c2b comp_coarse
 Xc3 vdda vddd vss p24p p24n clk_i nbias_cmp c3 c3b comp_coarse

@@ -12,6 +12,7 @@ SIGNED  := $(filter-out %.limits.toml,$(CONFIGS))
 all: cosim gmid demo
 
 include mk/logic.mk
+include mk/crossings.mk
 
 # -----------------------------------------------------------------------------
 # gm/ID tables

@@ -88,8 +88,10 @@ def read_figures(paths):
                 match = FIGURE.match(line)
                 if not match:
                     continue
-                number = re.fullmatch(NUMBER, match[2].rstrip(","))
-                figures[match[1].lower()] = float(number[0]) if number else None
+                # an ac print gives a real value as "real,0.0e+00"
+                number = re.fullmatch(rf"({NUMBER})(?:,-?0\.0*e\+00)?",
+                                      match[2])
+                figures[match[1].lower()] = float(number[1]) if number else None
     return figures
 
 

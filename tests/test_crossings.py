@@ -73,7 +73,7 @@ LOGS = {
     "stage/slow/run.log": """
         Doing analysis at TEMP = -40.000000 and TNOM = 27.000000
         pole_mhz = 2.2830000000e+02
-        gain = 3.2530761682e+00
+        gain = 3.2530761682e+00,0.0000000000e+00
         """,
     "stage/fast/run.log": """
         Doing analysis at TEMP = 85.000000 and TNOM = 27.000000

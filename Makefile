@@ -13,6 +13,7 @@ all: cosim gmid demo
 
 include mk/logic.mk
 include mk/layout.mk
+include mk/crossings.mk
 
 # -----------------------------------------------------------------------------
 # gm/ID tables

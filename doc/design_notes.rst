@@ -147,3 +147,195 @@ A 40-step ramp placed each comparator's flip to within 0.12 LSB and showed
 searches instead: the transient pauses in each reset phase and sets the next
 input from the last decision, which resolves an offset to about 0.03 LSB in
 four decisions.
+
+13. Threshold error three times the budget
+------------------------------------------
+
+In the first cut a threshold's sigma was 0.53, 0.46 and 0.78 LSB at tt,
+ss_cold and ff_hot. Block mismatch runs of that netlist (``signoff sim
+signoff/spanfold.toml offset_array offset_folder offset_comparator --samples
+40``) put the array quad at 3.37 mV at every corner, folder A at 8.5 mV at
+its input (2.7 mV at the converter input at tt) and the comparator
+preamplifiers at 6.4 mV (comp_equal) and 4.7 mV (comp_weighted) at their
+input, 0.20 and 0.15 LSB through the 32 mV/LSB folded slope at tt. Every
+stage was two to three times its share, and the gains fell at ff_hot. The
+front end was redesigned stage by stage against a budget, which
+``doc/offset_budget.rst`` holds with the block runs of the redesign.
+
+14. Folder offset set by its own loads
+--------------------------------------
+
+Folder A's 8.5 mV came mostly from its loads. The w 1 l 8 res_high_po loads
+mismatch by 0.73 % each, and they carry 0.54 V of common-mode drop, so the
+folded signal itself moved by about 5.6 mV; the current mismatch of the
+eight saturated pairs added about 3 mV. The loads are now w 8 l 43 (0.11 %)
+and the split tails W 10 L 8 in strong inversion (0.2 % between pairs), and
+the folder's offset at its input fell to 1.8 to 2.1 mV.
+
+15. Gains moving with temperature
+---------------------------------
+
+With constant bench currents the array gain was 4.20, 3.38 and 2.76 at
+ss_cold, tt and ff_hot (stage_ac, first redesign attempt), because gm/ID of
+the weak-inversion input devices falls as 1/T and res_high_po falls at
+ff_hot; the folded slope at the comparators then spread 2.3 times and ff_hot
+gave twice the threshold error of ss_cold. An on-chip constant-gm core
+fixed it but took the bias generation out of the bench. The bench now gives
+one bias current that holds gm*R, 20 uA times T/300 K times a typical
+res_high_po's value over the die's (``bench/bias_reference.spice``), and the
+bias cell only mirrors it. The array gain is 3.17, 3.37 and 3.42 and the
+folded slope 28, 32 and 31 mV/LSB (stage_ac and folder_dc).
+
+16. Ladder taps disturbed by the larger array gates
+---------------------------------------------------
+
+With W 40 array devices on 750 ohm taps, a 10 MHz full-scale sine moved T32
+by 8.6 mV peak-to-peak at ss_cold, because each tap drives the gate-source
+capacitance of two devices whose sources follow the input. The ladder
+segments are now w 100 l 1 (7.5 ohm, worst tap 120 ohm, 0.83 mA from the
+0.4 V reference), and T32 moves by 1.4 mV (input_settling bench).
+
+17. Trim steps settling through the bias filter
+-----------------------------------------------
+
+A trim step reached 10 % of its final value only after 83 to 98 ns (trim_dac
+bench), against a 30 ns wait in the search. The DAC fed folder B's bias
+diode, whose line ran through a 20 kohm filter into the gates of all 18 tails.
+Folder B's main tails now share folder A's line at 92 %, and a W 1 L 2 trim
+device beside each carries the trim on a line of its own, driven by a diode
+with a 21.6 uA base current and no filter. A step settles in 2.3 to 2.8 ns.
+
+18. Trim settling hidden by the simulator's tolerance
+-----------------------------------------------------
+
+The first transient of the new trim line never settled within 10 % of a
+0.5 % step. At the default relative tolerance ngspice holds the 540 uA tail
+current only to about 0.5 uA, and the trapezoidal rule rang from point to
+point in the metered current. The trim_dac transient now runs at a relative
+tolerance of 1e-5 with Gear integration, and judges the settled value 1 ns
+ahead of each bit edge, whose kick lasts a few tens of ps.
+
+19. Folder offset bench stuck in gmin stepping
+----------------------------------------------
+
+The ``.dc`` sweep of folder A's offset needed gmin stepping at every point
+at ss_cold and took two minutes a sample, whatever the iteration limits. The
+bench now ramps the pair under test up and down in a transient and averages
+the two crossings, in 9 s a sample.
+
+20. Latch offset biased by the search's last bracket
+----------------------------------------------------
+
+Without mismatch every comparator showed a latch offset of exactly 0.031
+LSB, with its sign alternating between folds. The flip search starts at the
+preamplifier crossing and ended with a bracket of 0.0625 LSB whose midpoint
+is half a bracket from a flip that lies at its start. The final bracket is
+now 1/64 LSB, which leaves 0.008 LSB.
+
+21. Comparator pole with the drawn wiring
+-----------------------------------------
+
+The first unit comparators had 8 kohm loads and a preamplifier pole of
+1.02 GHz at ss_cold on the schematic, while the first drawing put 23 fF of
+wiring on each output, which would halve the pole. The loads are now w 2 l
+24 (4.1 kohm) with 19 uA unit tails, and the drawn cells carry 14 fF on op
+and on. The pole of the extracted cells is 1.11 GHz at ss_cold (stage_ac).
+
+22. Coarse decisions ahead of the fine path
+-------------------------------------------
+
+The coarse comparators take the array outputs, so they decided about 1 ns
+ahead of the fine comparators, behind the folders (0.97 to 1.08 ns of group
+delay at 10 MHz, stage_ac). At the slew of a 25 MHz full-scale sine that is
+about 5 LSB, beyond the fold correction. Gate capacitors on the coarse
+preamplifier outputs now add a matching delay, and the skew is 0.25 to
+0.30 ns with the drawn comparators.
+
+23. End thresholds pulled inward at ff_hot
+------------------------------------------
+
+Without mismatch, thresholds 1 and 2 sit 0.14 and 0.09 LSB high at ff_hot,
+and 62 and 63 as far low (linearity bench at nominal), so crossing_worst is
+0.17 LSB there against 0.1. Folder B's first and last crossings are off by
+0.03 LSB and folder A's are not, so the cause is folder B's missing outer
+pairs. Near k = 1 a pair on P(-4) would still be switching, 5 LSB from its
+crossing, while the balance pair that stands in for it is fully switched.
+At 85 C the array quads are still near their linear range 5 LSB from their
+crossing, so the folding pairs there carry a tail of a few percent. Three
+attempts were recorded:
+
+* Folding-pair degeneration of 0.35, 0.5, 0.7, 0.9, 1.4 and 1.7 kohm (w 1,
+  l 0.5 to 4): the worst end error at ff_hot went from 0.14 to 0.29 LSB,
+  least with the least degeneration, and 0.7 kohm was kept for the
+  22.5-degree drift.
+* Array gain from 3.47 to 4.08 (loads w 2.5 l 40 to l 48): crossing_worst at
+  ff_hot fell from 0.15 to 0.09 LSB, but comparator 1's mean error at
+  ss_cold grew from -0.03 to -0.10 LSB and the array pole fell from 133 to
+  113 MHz at ss_cold, so the gain was kept.
+* Comparator unit width 0.6, 1.0, 1.3 and 1.6 um: crossing_worst at ff_hot
+  stayed between 0.146 and 0.172 LSB.
+
+A true outer pair needs taps below 0.85 V and above 1.25 V, outside the
+allowed ladder range, and a pair with a built-in offset on P0 would make
+folder B cross zero 4 LSB below the range, which changes the fine pattern
+that the logic's overrange clamp relies on. The row stays listed.
+
+24. 22.5-degree drift with the folded shape
+-------------------------------------------
+
+The constant-gm bias holds the folded slope, but the folded shape in LSB
+still widens with absolute temperature, because the pairs' switching range
+scales with nUT and with the bias current times the degeneration. With the
+drawn comparators comparator 1's mean error is +0.045, -0.010 and +0.071 LSB
+at tt, ss_cold and ff_hot (interpolation bench), so angle_22_drift misses at
+ff_hot. The ff_hot figure contains threshold 1's end error of note 23. Three
+attempts were recorded (schematic comparators with a 15 fF wire estimate):
+
+* Folding-pair degeneration 0.5, 0.7 and 1 kohm: comparator 1 at ff_hot
+  0.053 to 0.059 LSB, at ss_cold -0.016 to -0.042 LSB.
+* Weight 4/9 (13 units) in place of 3/7: +0.057, +0.000 and +0.085 LSB.
+* Unit width 0.6, 1.3 and 1.6 um: +0.041, -0.020, +0.069; +0.020, -0.037,
+  +0.049; +0.012, -0.049, +0.044 LSB. Every choice leaves a spread of about
+  0.09 LSB between ss_cold and ff_hot, and the drawing adds about +0.01.
+
+The 45-degree crossings move by at most 0.013 LSB. The row stays listed
+with its figure.
+
+25. Array and folder poles
+--------------------------
+
+The project's rows ask for 700 MHz from the array and the folder at every
+corner. The first cut had 228 and 216 MHz at ss_cold with W 12 array gates.
+The offset budget needs array gates of WL 40 um2, folding pairs of 30 um2
+and twenty comparator units on each folder output. Three attempts were
+recorded at ss_cold (stage_ac):
+
+* W 24 array gates at 60 uA a pair, W 16 folding pairs: 163 and 118 MHz.
+* W 40 array gates at 80 uA a pair, W 30 folding pairs, loads halved in
+  resistance with the constant-gm bias: 133 and 167 MHz.
+* The same with the drawn comparators (50 fF on each folder output from
+  their units): 134 and 140 MHz.
+
+The array's gain-bandwidth is its gm over its output capacitance (about
+150 fF of drains, the folding pair's gate and the coarse input), so 700 MHz
+at a gain of 3.4 needs about four times the array current, some 9 mW more,
+beyond the 15 mW limit; the folder is bound the same way by the comparator
+gates that the comparator offset budget sets. Both rows stay listed. The
+10 MHz row is met with margin on transistors (36.9 dB at tt in a 128-point
+transient of the review) and the coarse-to-fine skew is matched (note 22).
+
+26. Calibration that follows comparator 1
+-----------------------------------------
+
+The search decides from comparator 1 on T33 and T31. Its output there
+spreads by about 15 mV sigma over mismatch samples (0.2 LSB), while one trim
+step moves it by 0.33 to 0.36 mV, so the reach of -8 to +7 steps covers
+about 0.2 sigma. The mismatch of folder B against folder A is small by
+construction, since both share one bias line and their loads match to
+0.1 %. The trim reach was compared over the 24 samples of the linearity
+bench (``signoff sim ... linearity --samples 8`` at each corner with the
+DAC unit and base scaled): reach 2 %, 4 % and 8 % railed in 22, 21 and 18
+samples, and the worst DNL and INL after calibration differed by less than
+0.01 LSB between the three. The reach of -4 to +3.5 % in 0.5 % steps was
+kept, which bounds the rotation of the 45-degree thresholds to 0.05 LSB.
+Without mismatch the search ends inside its range at every corner.

@@ -17,8 +17,8 @@ from spanfold.corners import CORNERS, header, spice_environment  # noqa: E402
 
 DEVICES = {
     "nfet_01v8_lvt": {"type": "n", "lengths": [0.15, 0.25, 0.5, 1.0]},
-    "nfet_01v8":     {"type": "n", "lengths": [0.15, 0.5, 1.0, 2.0]},
-    "pfet_01v8":     {"type": "p", "lengths": [0.15, 0.35, 1.0]},
+    "nfet_01v8":     {"type": "n", "lengths": [0.15, 0.5, 1.0, 2.0, 8.0]},
+    "pfet_01v8":     {"type": "p", "lengths": [0.15, 0.35, 1.0, 2.0, 4.0]},
     "pfet_01v8_lvt": {"type": "p", "lengths": [0.35, 1.0]},
 }
 WIDTH = 4.0

@@ -25,7 +25,7 @@ CROSSINGS_GATHER  := $(PYTHON) crossings/gather.py --config $(CROSSINGS_CONFIG) 
 
 # The table is written even when a run fails, so that the failure is on
 # record. The target then fails with the exit code of signoff sim.
-crossings: cosim
+crossings: cosim layout
 	mkdir -p $(CROSSINGS_OUT)
 	@status=0; \
 	signoff sim -j 2 $(CROSSINGS_CONFIG) $(CROSSINGS_BENCHES) \

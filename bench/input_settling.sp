@@ -20,7 +20,7 @@ Vtrim2 trim2  0 0
 Vtrim1 trim1  0 0
 Vtrim0 trim0  0 0
 
-Xcore vdda vddd 0 vinp vinn reft refb istart clk cal_en
+Xcore vdda vddd 0 vinp vinn reft refb ibias clk cal_en
 + trim3 trim2 trim1 trim0 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0
 + coarse6 coarse5 coarse4 coarse3 coarse2 coarse1 coarse0 spanfold_core
 

@@ -64,7 +64,7 @@ DECK = """\
 * Vd idles the input network of the sources file. It must stay, because
 * Session.last takes the length of the record from v(vd).
 Vd   vd 0 0
-Xbias vdda 0 istart itref nbias_pre nbias_a nbias_t nbias_cmp bias
+Xbias vdda 0 ibias itref nbias_pre nbias_a nbias_t nbias_cmp bias
 Xtrim vdda vddd 0 itref t3 t2 t1 t0 nbias_t trim_dac
 Vt3 t3 0 {{vddd}}
 Vt2 t2 0 0

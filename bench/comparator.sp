@@ -52,7 +52,7 @@ cw_weighted buf_weighted vss 50f
 * =============================================================================
 
 * Clock pins low, as while the preamplifier settles before a rising edge.
-* 2.5 kohm sources at 1.35 V, 1 V differential ac.
+* 2.5 kohm sources at 1.31 V, 1 V differential ac.
 Vdrive_p drive_p cm dc 0 ac 0.5
 Vdrive_n drive_n cm dc 0 ac -0.5
 

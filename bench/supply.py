@@ -35,35 +35,36 @@ def threshold_paths(crossings):
     return paths
 
 
-def path_response(session, node, vd, slope):
-    """Ripple amplitude (V) at the path's preamplifier output and its gain
-    from Vd, both at FREQUENCY, with the input held at the threshold.
-
-    Each ac run solves its own operating point. It is checked through the
-    gain, which must match the sweep's slope at that crossing, because an
-    operating point off the threshold or in another state gives another
-    gain. A separate op for the check would add half again to the run."""
+def path_ripple(session, node, vd):
+    """Ripple amplitude (V) at the path's preamplifier output at FREQUENCY,
+    with the input held at the path's threshold."""
     output = deck.preamp_output(node)
     session.alter("vd", dc=vd)
-
-    # gain from the input
-    session.alter("vdda", acmag=0.0)
-    session.alter("vd", acmag=1.0)
-    session.send(f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}")
-    gain = session.point([f"mag({output})"])[0]
-    if abs(gain / abs(slope) - 1) > GAIN_MATCH:
-        raise SimulationError(
-            f"gain of {node} at {vd * 1e3:.3f} mV is {gain:.3f}, the sweep "
-            f"gave {abs(slope):.3f}")
-
-    # ripple on vdda alone
     session.alter("vd", acmag=0.0)
     session.alter("vdda", acmag=RIPPLE)
     session.send(f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}")
     ripple = session.point([f"mag({output})"])[0]
     session.alter("vdda", acmag=0.0)
-    return ripple, gain
+    return ripple
 
+
+def path_gain(session, node, vd):
+    """Gain (V/V) from Vd to the path's preamplifier output at FREQUENCY."""
+    output = deck.preamp_output(node)
+    session.alter("vd", dc=vd)
+    session.alter("vdda", acmag=0.0)
+    session.alter("vd", acmag=1.0)
+    session.send(f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}")
+    gain = session.point([f"mag({output})"])[0]
+    session.alter("vd", acmag=0.0)
+    return gain
+
+
+# Every ac run solves its own operating point in gmin stepping, about a
+# second each, so each path gets one run with the ripple alone. Its gain is
+# the sweep's slope, scaled by the ac gain measured at the worst path. That
+# run also checks the worst path's operating point, since an input off the
+# threshold or another state would give a gain unlike the sweep's slope.
 
 def measure(bench):
     path = deck.write_deck(
@@ -74,14 +75,23 @@ def measure(bench):
         deck.save_vectors(session)
         crossings = sweep.sweep(session, "trim1000")
         paths = threshold_paths(crossings)
-        responses = [path_response(session, node, vd, slope)
-                     for _, node, vd, slope in paths]
+        ripples = np.array([path_ripple(session, node, vd)
+                            for _, node, vd, _ in paths])
+        slopes = np.abs([slope for *_, slope in paths])
+        worst = int(np.argmax(ripples / slopes))
+        _, node, vd, _ = paths[worst]
+        gain = path_gain(session, node, vd)
     except BaseException:
         session.abort()
         raise
     if session.close() != 0:
         raise SimulationError("ngspice exited with an error")
-    return paths, np.array(responses)
+    if abs(gain / slopes[worst] - 1) > GAIN_MATCH:
+        raise SimulationError(
+            f"gain of {node} at {vd * 1e3:.3f} mV is {gain:.3f}, the sweep "
+            f"gave {slopes[worst]:.3f}")
+    gains = slopes * gain / slopes[worst]
+    return paths, np.column_stack([ripples, gains]), gain / slopes[worst]
 
 
 def main():
@@ -89,7 +99,7 @@ def main():
     bench = deck.bench_setup("supply",
                              sys.argv[1] if len(sys.argv) > 1 else None)
     try:
-        paths, responses = measure(bench)
+        paths, responses, rolloff = measure(bench)
     except (SimulationError, ValueError) as problem:
         print(f"supply: {problem}", file=sys.stderr)
         return 1
@@ -106,10 +116,13 @@ def main():
     print(f"ripple_mvpp = {referral.worst_mv:.4f}")
     print(f"ripple_worst_index = {referral.worst_index}")
     print(f"ripple_lsb = {referral.worst_lsb:.4f}")
+    print(f"gain_ratio = {rolloff:.4f}")
     print(f"run_time_s = {time.time() - began:.1f}")
     print(f"simulated = {bench.corner} transistor netlist, quasi-static sweep "
-          f"at trim 1000, two {FREQUENCY / 1e6:g} MHz ac runs at each of "
-          f"{len(paths)} thresholds")
+          f"at trim 1000, one {FREQUENCY / 1e6:g} MHz ac run at each of "
+          f"{len(paths)} thresholds and one more for the worst path's gain")
+    print("note: path gains are the sweep's slopes times gain_ratio, the ac "
+          "gain over the slope at the worst path")
     print(f"note: worst path {referral.worst_index} is "
           f"{paths[referral.worst_index][0]}; indices 0 to 62 are thresholds "
           f"1 to 63, 63 to 69 the coarse comparators 1 to 7")

@@ -47,7 +47,7 @@ Xbias vdda 0 ibias itref nbias_pre nbias_a nbias_t nbias_cmp bias
 Xtrim vdda vddd 0 itref trim3_i trim2_i trim1_i trim0_i dac_out trim_dac
 Vdac  dac_out nbias_t 0
 
-* Folder B on nbias_b, every pair held at its positive limit by the replica
+* Folder B on its trim line, every pair held at its positive limit by the replica
 * quad of the core, as beyond the top of the range. Its vss pin returns
 * through a meter, which carries the sum of its 18 tail currents.
 Xpbal vdda 0 reft refb refb reft nbias_pre balp baln preamp

@@ -1,139 +1,258 @@
 ..
    =============================================================================
-   blocks.rst     Input mux, front-end stage and trim DAC figures
+   blocks.rst     Input mux, bias, trim DAC, array and folders
    =============================================================================
 
-Input multiplexer, front-end stages and trim DAC
-================================================
+Front-end blocks
+================
 
 1. Design
 ---------
 
-The differential input enters the core through input_mux. Each side has a
-transmission gate of nfet_01v8_lvt and pfet_01v8_lvt devices, which passes
-vinp and vinn while cal_en is low. With cal_en high, a second, smaller pair of
-gates connects inp and inn to the ladder taps T33 and T31 instead. The select
-inverter runs on vddd.
+The differential input enters the core through input_mux, which passes vinp
+and vinn to inp and inn while cal_en is low. With cal_en high it connects
+inp and inn to the ladder taps T33 and T31 instead, for the calibration
+search.
 
-The signal then passes three amplifying stages. The 17 preamplifier quads of
-the array compare the input with their tap pairs (output P(k)). Folder A sums
-the nine outputs P0, P8 ... P64 with alternating sign, and folder B does the
-same with P4 ... P60 and a balance pair. The preamplifier of each fine
-comparator weighs A and B, and its output drives the StrongARM latch.
-Comparator 0 takes A on both pairs.
+The ladder divides the reference span between refb and reft into 64 equal
+segments. Each of the 17 array quads (preamp) compares Vd = inp - inn with
+the difference of a tap pair T(k) - T(64-k), for k = 0, 4 ... 64, so that
+its output P(k) crosses zero at Vd = (k - 32) x 12.5 mV with the 0.85 V and
+1.25 V references of the benches. Folder A sums P0, P8 ... P64 with
+alternating sign into A, and folder B sums P4, P12 ... P60 and a balance
+pair into B. The fine comparators weigh A and B, and the coarse comparators
+take P(8i) directly (doc/comparator.rst).
 
-trim_dac sets the tail current of folder B. The bias block mirrors 96 % of
-the 20 uA reference into the folder B bias diode. The bench sinks a 1.6 uA
-reference (ibt) from the DAC's diode of 16 equal pmos units, and the DAC
-mirrors it into 1, 2, 4 and 8 repeated units (0.1 to 0.8 uA), steering each
-bit either into the folder B diode (itrim) or to vss. Code 1000 is the nominal setting, and the
-intended range is -4 % to +3.5 % of the code-1000 current in steps of 0.5 %.
+The bias cell mirrors one bench current, ibias, into four tail lines and the
+trim DAC reference. The trim DAC adds a 4-bit current to the line of folder
+B's trim devices, which scales folder B against folder A in steps of about
+0.5 %.
 
-2. Measurement
---------------
+2. Bias
+-------
 
-Every figure below comes from the schematic netlists in spice/,
-without mismatch. The benches were run by hand in ngspice with the corner
-headers of spanfold.corners. Each prints its figures as name = number lines.
+The benches supply ibias from ``bench/bias_reference.spice``, which stands
+for a chip's constant-gm generator. It gives 20 uA at 27 C on a typical
+res_high_po, proportional to absolute temperature and inversely to the value
+of a res_high_po on the same die, so gm*R of every stage holds over
+temperature and resistor corner. There is no constant-gm core on chip.
 
-bench/input_mux.sp drives one input_mux with cal_en low and a second one with
-cal_en high, both from sources at 0 V or vddd. A .dc sweep steps the common
-level from 0.85 V to 1.25 V in 2.5 mV steps. At every level the gate under
-test has 1 mV across it (level + 0.5 mV at its input, level - 0.5 mV at its
-output), and the on-resistance is 1 mV divided by the current. The idle
-inputs are held at the same level, so the leakage of the off gates does not
-enter the measurement. The figures are the largest values over the sweep.
-The log also gives the level of each worst case.
+ibias enters the nmos diode XI1 (W 10 L 2). XI2 mirrors it into the pmos
+diode XPG2 (W 10 L 2), whose gate pg feeds one pmos source for each line.
+The array, folder and comparator lines each have a filter of a res_high_po
+(w 1 l 60) into an nfet gate capacitor (W 10 L 10). The lines are given in
+the table below, with the mirror ratio of each to ibias. itref is taken by
+XMR from the comparator diode and pulled out of the trim DAC's reference
+diode.
 
-bench/stage_ac.sp builds the whole core with the sources of the fixture. The
-clock is held low, cal_en is low and the trim code is 1000. The input is
-biased at Vd = +1.25 mV (0.1 LSB above threshold 32) through 25 ohm on each
-side, and an .ac analysis from 1 MHz to 20 GHz drives Vd. Each stage is
-characterised by the ratio of its differential output to its differential
-input, as listed in the table below. The gain is the ratio at 1 MHz, and the
-pole is the frequency where the ratio has fallen by 3 dB. The bench logs the
-common mode and differential levels of P32, A and the comparator 0
-preamplifier, so that the operating point can be checked by hand.
+========= ============== ===== ============== ===================================
+Line      Source         Ratio Diode          Load in the core
+========= ============== ===== ============== ===================================
+nbias_pre XPP W 10 L 2   1     XMP W 12.5 L 1 Array tails
+nbias_a   XPA W 15 L 2   1.5   XMA W 10 L 8   Folder A tails, folder B main tails
+nbias_t   XPT W 10.8 L 2 1.08  XMT W 18 L 2   Folder B trim devices
+nbias_cmp XPC W 5 L 2    0.5   XMC W 4 L 1    Comparator, coarse and dummy tails
+itref     XMR W 4.32 L 1 0.54                 trim_dac reference diode
+========= ============== ===== ============== ===================================
 
-=============== ==================================== ==============================
-Stage           Output                               Input
-=============== ==================================== ==============================
-array           p32p - p32n                          vinp - vinn at the core pins
-folder          ap - an                              p32p - p32n
-comp            xf0.op - xf0.on                      ap - an
-=============== ==================================== ==============================
+The nbias_t diode carries a base current of 8 DAC units from XPT plus the
+DAC output, so code 1000 sets folder B's tails equal to folder A's. The line
+has no filter and keeps its gm up with the base current, so a trim step
+settles in a few nanoseconds.
 
-bench/trim_dac.sp connects bias and trim_dac as they are wired in the core,
-with ibf (20 uA) and ibp (15 uA) from vdda and ibt (1.6 uA) to ground. Each
-trim bit comes from a source at 0 V or vddd through 1 kohm, as from the
-logic's bridge, and passes a digital_buffer as in the core. A control loop
-first steps all 16 codes in operating points. The folder B current is read
-from a replica of the bias diode (nfet_01v8, W 8 um, L 1 um) whose gate is on
-nbias_b and whose drain is forced to the same voltage. The step and range
-figures are given in percent of the code-1000 current. The mean step is the
-full range divided by 15. trim_dnl_max is the largest value of
-abs(step / mean step - 1), and trim_monotonic is 1 only when every step is
-positive.
+3. Input multiplexer
+--------------------
 
-A transient then steps the code from 1000 to 1100, back to 1000, to 0111 and
-back to 1000, 500 ns apart, with 100 ps edges. A folder_b cell loads nbias_b,
-with every pair held at its positive limit by a replica array quad as beyond
-the top of the range, and its vss pin returns through a meter that carries
-the sum of its 18 tail currents. bench/trim_dac.py takes each step from the
-first trim bit that crosses half of vddd at the DAC inputs. The settling time
-of a step ends when the tail current stays within 10 % of the step of the
-operating-point current of the new code, and trim_settle_ns is the longest of
-the four. A step that has not settled 375 ns after its edge stops the
-post-processing with an error.
+The signal and calibration gates are transmission gates of low-Vt devices,
+because near 0.95 V at 1.7 V and -40 C neither device of a regular-Vt gate
+has much overdrive. The select inverter runs on vddd. The devices are given
+in the table below, with widths and lengths in um.
 
-3. Figures
+============ ================= ============ ==================================
+Device       Type              W / L        Role
+============ ================= ============ ==================================
+XIP          pfet_01v8         2 / 0.15     Select inverter, cal_enb
+XIN          nfet_01v8         1 / 0.15     Select inverter
+XSPn, XSNn   nfet_01v8_lvt     80 / 0.15    Signal gates, 8 fingers
+XSPp, XSNp   pfet_01v8_lvt     160 / 0.35   Signal gates, 16 fingers
+XCPn, XCNn   nfet_01v8_lvt     5 / 0.15     Calibration gates to T33 and T31
+XCPp, XCNp   pfet_01v8_lvt     10 / 0.35    Calibration gates
+============ ================= ============ ==================================
+
+The calibration gates are small because the ladder's tap resistance
+dominates their path.
+
+4. Ladder and array
+-------------------
+
+The ladder is 64 res_high_po segments of w 100 l 1 between refb and reft,
+with taps T4, T8 ... T60 and T31, T32 and T33. The low segment value keeps
+the taps stiff against the gate capacitance of the W 40 array devices.
+
+Each quad holds two input pairs on one load pair, one against the top tap
+and one against the bottom tap, so that outp - outn is proportional to
+Vd - (T(k) - T(64-k)) and the input common mode cancels. Its devices are
+given in the table below. A replica quad (Xpbal) held at its positive limit
+drives the gates of folder B's balance pair.
+
+================ ============= ======== ==================================
+Device           Type          W / L    Role
+================ ============= ======== ==================================
+XRL1, XRL2       res_high_po   2.5 / 40 Loads
+XM1 to XM4       nfet_01v8_lvt 40 / 1   Input pairs, 8 fingers, low Vt
+XMT1, XMT2       nfet_01v8     50 / 1   Tails, four nbias_pre diode widths
+cw_outp, cw_outn capacitor     10 fF    Wire
+================ ============= ======== ==================================
+
+Low Vt keeps the tails saturated with both gates at 0.85 V. In the core, inp
+and inn carry 60 fF of wire past the 17 quads, and every array output
+another 10 fF. Each array output also drives one folding pair and either a
+coarse comparator or a comp_dummy.
+
+5. Folders
 ----------
 
-The table below gives the figures of the three benches at the sign-off
-corners. All values are from the schematic.
+Folder A has nine pairs on P0, P8 ... P64 with alternating sign, so
+saturated pairs cancel two by two and A crosses zero at k = 0, 8 ... 64.
+Folder B has eight alternating pairs on P4, P12 ... P60, which leave no net
+current when saturated, and a balance pair held at its negative limit by the
+replica quad, which adds the missing half-scale current. Both folders then
+carry the same load current and output common mode. The devices are given in
+the table below.
 
-================= ====== ========= ========= ========= ===================
-Figure            Unit   tt        ss_cold   ff_hot    Bench
-================= ====== ========= ========= ========= ===================
-ron_max_ohm       ohm    94.6      207       70.6      input_mux.sp
-ron_cal_max_ohm   ohm    764       1716      563       input_mux.sp
-pole_array_mhz    MHz    257       228       298       stage_ac.sp
-pole_folder_mhz   MHz    243       216       279       stage_ac.sp
-pole_comp_mhz     MHz    2070      1788      2436      stage_ac.sp
-gain_array               3.20      3.92      2.62      stage_ac.sp
-gain_folder              0.810     0.952     0.606     stage_ac.sp
-gain_comp                3.93      4.80      3.17      stage_ac.sp
-trim_step_pct     %      0.503     0.515     0.494     trim_dac.sp
-trim_min_pct      %      -4.02     -4.12     -3.95     trim_dac.sp
-trim_max_pct      %      3.52      3.61      3.46      trim_dac.sp
-trim_dnl_max      step   0.006     0.006     0.003     trim_dac.sp
-trim_monotonic           1         1         1         trim_dac.sp
-trim_settle_ns    ns     90.6      97.9      82.7      trim_dac.sp
-================= ====== ========= ========= ========= ===================
+================ ============= ======= ====================================
+Device           Type          W / L   Role
+================ ============= ======= ====================================
+XRL1, XRL2       res_high_po   8 / 43  Loads, large for matching
+XMka, XMkb       nfet_01v8_lvt 30 / 1  Folding pair on P(k), 6 fingers
+XRk              res_high_po   1 / 1   Degeneration between the two sources
+XTka, XTkb (A)   nfet_01v8     10 / 8  Split tails of folder A, on nbias_a
+XTka, XTkb (B)   nfet_01v8     9.2 / 8 Main tails of folder B, on nbias_a
+XQka, XQkb (B)   nfet_01v8     1 / 2   Trim devices of folder B, on nbias_t
+cw_outp, cw_outn capacitor     15 fF   Wire
+================ ============= ======= ====================================
 
-The figures were made by running each bench by hand at each corner on the
-netlists of this landing. trim_settle_ns comes from
-``signoff sim signoff/spanfold.toml trim_dac --corner CORNER``.
+Each side of a pair has its own long tail, so a saturated pair's current
+matches its neighbours'. In the core, each of ap, an, bp and bn runs to 40
+comparator unit gates (W 1 L 1) and 30 fF of wire.
 
-4. Limitations
+6. Trim DAC
+-----------
+
+Every current source of trim_dac is the same pfet_01v8 of W 4 L 4. Four of
+them form the reference diode on ibt, from which the bias cell's XMR pulls
+itref. The binary sources are 1, 2, 4 and 8 such units (trim0 to trim3), so
+the weights are counts of one unit. Each source is steered by a pair of
+pfet_01v8 switches (W 1 L 0.15) into iout when its bit is set and into vss
+when it is clear. Bit inverters (W 1 and W 0.5, L 0.15) on vddd drive the
+switches. iout joins the nbias_t diode. One unit is 0.5 % of folder B's
+current. The reference follows ibias, so the step stays near 0.5 % over the
+corners.
+
+7. Measurement
 --------------
 
-The array and folder poles lie near 220 to 300 MHz, well under the 700 MHz
-that the front end is meant to hold at ss_cold. Both stages drive large gate
-loads (W 16 folding pairs and eight comparator pairs on each folder output)
-through resistive loads of 7 and 3 kohm. The coarse comparators take P(8i)
-directly, so the folder's delay of about 0.6 ns is also the coarse-to-fine
-skew, above its 0.4 ns target. Neither is measured in a transient yet.
+Every figure in sections 8 and 9 comes from the sign-off run of ``.ci/run``
+on commit 133a52a, ``signoff run signoff/spanfold.toml``, except those of
+input_settling, whose run section 9 names. The benches below
+simulate the schematic netlists in spice/. stage_ac and input_settling hold
+the whole core, whose comp_equal and comp_weighted that configuration
+extracts from their layout with capacitance.
 
-A trim step settles in 83 to 98 ns, the slowest being 1000 to 1100. The
-tail current follows nbias_b, whose 60-square res_high_po filter drives its
-own gate capacitor and the 18 folder B tail gates, with a time constant near
-40 ns. With the folder's gates taken off nbias_b, the same step settles in
-43 ns at tt. The calibration search votes 30 ns after each trim step at
-100 MS/s, when the tail current has covered only 49 to 55 % of the step.
-The row trim_settle (at most 25 ns) is listed as pending.
+* input_mux drives one input_mux with cal_en low and one with cal_en high.
+  A .dc sweep steps the common level from 0.85 V to 1.25 V in 2.5 mV steps,
+  with 1 mV across the gate under test and the idle inputs on the same
+  level, so the leakage of the off gates stays out of the current. The
+  figures are the largest on-resistance over the sweep.
+* stage_ac builds the whole core with the clock held low, cal_en low and
+  trim code 1000. Vd sits at +1.25 mV (0.1 LSB above threshold 32) behind
+  25 ohm on each side, and an .ac run from 1 MHz to 20 GHz drives it. Each
+  stage is the ratio of its differential output to its differential input,
+  P32 to Vd at the core pins for the array and A to P32 for the folder. Gain
+  is the ratio at 1 MHz and pole the -3 dB frequency. skew_ns is the group
+  delay at 10 MHz from the input to fine comparator 0's preamplifier output,
+  less that to coarse comparator 4's.
+* folder_dc holds the ladder, array, folders, bias and trim DAC at code
+  1000. It ramps Vd from -0.45 V to +0.45 V over 4 us and back, and
+  bench/folder_dc.py reduces the record. The amplitudes are the peaks of A
+  and B within 0.35 V of zero, slope_min_mv is the smallest slope of A or B
+  at a crossing, and the crossing errors compare the mean of the up and down
+  crossings with k = 0, 8 ... 64 for A and k = 4, 12 ... 60 for B. The end
+  crossing error is that of A at k = 0 and 64.
+* trim_dac connects bias and trim_dac as in the core, with each trim bit
+  driven through 1 kohm into a digital_buffer. A folder_b with every pair at
+  its positive limit loads the lines, and its vss pin returns through a
+  meter. Operating points of all 16 codes give the step, range and linearity
+  in percent of the code-1000 current. The mean step is the full range
+  divided by 15, and trim_dnl_max is the largest abs(step / mean step - 1).
+  A transient then steps the code from 1000 to 1100, 1000, 0111 and 1000,
+  500 ns apart with 100 ps edges, and bench/trim_dac.py times each step from
+  the first bit edge at the DAC until the tail current stays within 10 % of
+  the step.
+* input_settling drives a 10 MHz full-scale sine (0.4 V differential peak)
+  through the 25 ohm sources with the clock held low. It gives the residual
+  of inp - inn beyond the fitted gain, phase and dc, and the peak-to-peak
+  disturbance of taps T4, T16, T32, T48 and T60.
 
-The calibration gates see 0.56 to 1.7 kohm, in series with the ladder's tap
-resistance. Whether the input settles inside the three cycles that each trim
-bit allows has not been measured on its own; the calibrate bench gives only
-the cycle count and the trim code.
+8. Figures
+----------
+
+The table below gives the figures at the sign-off corners, with the limit
+where a row judges the figure.
+
+================================ ====== ======== ======== ======== ============
+Figure                           Unit   tt       ss_cold  ff_hot   Limit
+================================ ====== ======== ======== ======== ============
+input_mux.ron_max_ohm            ohm    47.4     104.1    35.3     at most 250
+input_mux.ron_cal_max_ohm        ohm    764      1716     563
+stage_ac.pole_array_mhz          MHz    152.9    133.9    177.3    at least 700
+stage_ac.pole_folder_mhz         MHz    151.7    139.6    154.0    at least 700
+stage_ac.gain_array                     3.37     3.17     3.42
+stage_ac.gain_folder                    0.754    0.725    0.737
+stage_ac.delay_fine_ns           ns     2.378    2.717    2.135
+stage_ac.delay_coarse_ns         ns     2.128    2.444    1.832
+stage_ac.skew_ns                 ns     0.249    0.273    0.302    at most 0.4
+folder_dc.amplitude_a_mv         mV     82.9     69.6     83.8
+folder_dc.amplitude_b_mv         mV     83.0     69.3     84.1
+folder_dc.slope_min_mv           mV/LSB 31.66    28.45    31.30
+folder_dc.array_gain                    3.372    3.162    3.414
+folder_dc.crossing_error_lsb     LSB    0.0125   0.0077   0.0294
+folder_dc.end_crossing_error_lsb LSB    0.0109   0.0064   0.0271   at most 0.06
+folder_dc.folder_cm_v            V      1.333    1.344    1.339
+trim_dac.trim_step_pct           %      0.518    0.500    0.528
+trim_dac.trim_min_pct            %      -4.15    -3.99    -4.25
+trim_dac.trim_max_pct            %      3.62     3.52     3.68
+trim_dac.trim_dnl_max            step   0.012    0.013    0.016
+trim_dac.trim_monotonic                 1        1        1        at least 1
+trim_dac.trim_settle_ns          ns     2.55     2.84     2.58     at most 25
+input_settling.residual_mv       mV     0.488    0.587    0.089    at most 1.25
+input_settling.tap_mvpp          mV     1.181    1.406    0.948    at most 2.5
+================================ ====== ======== ======== ======== ============
+
+The signal path is worst at 1.115 V, 0.9375 V and 1.25 V of common level at
+tt, ss_cold and ff_hot. The slowest trim step is 0111 to 1000 at every
+corner. The trim_dac bench reads a DAC unit of 2.69, 1.85 and 3.69 uA and
+folder B's tails at 500, 343 and 682 uA at code 0000, which follow ibias
+over the corners.
+
+9. Limitations
+--------------
+
+The array and folder poles miss their 700 MHz rows at every corner. The
+array pole is 133.9 MHz at ss_cold and the folder pole 139.6 MHz. Each array
+output drives a W 30 folding pair and a coarse comparator or dummy from its
+resistive loads, and each folder output drives 40 comparator unit gates. The
+coarse path is delayed to match, and skew_ns holds at every corner.
+
+input_settling gave no value in the closing run, because the bench left the
+core's bias input on a removed net and no operating point was found. Its
+figures in the table come from
+``signoff sim signoff/spanfold.toml input_settling --corner tt,ss_cold,ff_hot``
+on commit db79c0c, which connects the bench's ibias.
+
+The calibration gates measure 563 to 1716 ohm, in series with the ladder's
+tap resistance. Their settling during the calibration search is not measured
+on its own.
+
+In the linearity bench of the same run, the calibration search ended at a
+rail of the trim range and restored code 1000 in 22 of its 24 samples.

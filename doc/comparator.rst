@@ -4,226 +4,260 @@ Comparators and buffers
 1. Design
 ---------
 
-Each of the fifteen comparators is a resistively loaded two-pair
-preamplifier followed by a StrongARM latch and a NAND SR latch. The two
-source-coupled nfet_01v8_lvt pairs have their own tails and share one
-res_high_po load pair on vdda, so the preamplifier output is proportional to
-gm_a (ap - an) + gm_b (bp - bn). The StrongARM latch runs on vddd. It
-evaluates while clk is high and resets while clk is low. The SR latch holds
-the decision through the reset phase and past the next rising edge, until
-the next decision replaces it. out is high when the weighted input sum is
-positive.
+Each of the eight fine comparators is a resistively loaded two-pair
+preamplifier followed by a StrongARM latch and a NAND SR latch. Both pairs
+are built from one unit: a W 1 L 1 nfet_01v8 on each side and a W 7.6 L 1
+nfet_01v8 tail of its own on nbias. The units of a pair share their drains
+and their source node (sa or sb), and both pairs share one res_high_po load
+pair on vdda. The preamplifier output op - on is then proportional to
+n_a (ap - an) + n_b (bp - bn), where n_a and n_b are the unit counts of the
+two pairs, and the weight n_b / n_a is a ratio of whole units at every
+corner.
 
-The StrongARM outputs reach the NAND pair through two inverters on each side.
-A NAND input loads its net with a gate capacitance that depends on the state
-of the latch. Without the inverters, this imbalance repeated the previous
-decision against a 1.4 mV input.
+comp_equal has five units in each pair. comp_weighted has seven units in
+pair a and three in pair b, a weight of 3/7 (0.4286) against
+tan(22.5 degrees) = 0.4142. Both cells have ten tail units, so they draw the
+same current and their outputs sit at the same common mode.
 
-comp_equal has two equal pairs, each with a 30 uA tail. comp_weighted has a
-large pair a and a small pair b, and the small pair's share of the 60 uA is
-set by the parameter small_units. The input devices of comp_weighted are
-scaled with their tails, so both pairs run at the same gm/ID. The gm ratio
-then follows the tail ratio at every corner, and at ss_cold and ff_hot it
-stays within 1.6 % of its tt value.
+The StrongARM latch runs on vddd. It evaluates while clk is high and resets
+while clk is low. Its outputs lp and ln reach the NAND SR latch through two
+inverters on each side. A NAND input loads its net with a gate capacitance
+that depends on the latch state, and on lp and ln directly this imbalance
+repeated the previous decision against a small input. The SR latch holds the
+decision through the reset phase until the next evaluation replaces it. out
+is high when the weighted input sum is positive.
 
-Every tail is a nfet_01v8 at L = 1 um whose width is a multiple of the 2 um
-bias diode (nbias, 10 uA). The tails run 6 % above the nominal ratio at tt,
-because the 2 um diode carries less current per um than the wider tails.
-comp_equal and comp_weighted draw the same total within 1 %, so their loads
-and output common modes match.
+Each of the seven coarse comparators (comp_coarse) decides on one array
+output P(8i). Its preamplifier is a single regular-Vt pair on one tail with
+long res_high_po loads. Offset and bandwidth are relaxed there, because a
+coarse threshold may sit up to 4 LSB off before the fold correction fails.
+Gate capacitors on op and on delay the coarse path to match the folder delay
+of the fine path. Its latches are those of comp_equal with smaller StrongARM
+devices. comp_dummy is the input pair and tail of comp_coarse with its
+drains on vdda. It loads the ten array outputs that have no coarse
+comparator (P0, P64 and P4, P12 ... P60), so every array output carries the
+same input load.
 
-digital_buffer is two inverters sized for an XSPICE bridge input and 50 fF of
-wire. clock_buffer is a four-stage tapered chain that drives the clk pins of
-the fifteen comparators and 100 fF of wire.
+digital_buffer is two inverters between a core net and an XSPICE bridge.
+clock_buffer is a four-stage tapered chain. In the core it drives the clk
+pins of the fifteen comparators and 100 fF of spine wire.
 
 2. Ports
 --------
 
-The table below lists the ports of the four cells.
+The table below lists the ports of the six cells.
 
-=============== ============================================= =====================================
-Cell            Ports                                         Parameter
-=============== ============================================= =====================================
+=============== ================================================
+Cell            Ports
+=============== ================================================
 comp_equal      vdda vddd vss ap an bp bn clk nbias out outb
-comp_weighted   vdda vddd vss ap an bp bn clk nbias out outb  small_units = 1.92 (small tail, units
-                                                              of 10 uA, large tail takes the rest
-                                                              of 6)
+comp_weighted   vdda vddd vss ap an bp bn clk nbias out outb
+comp_coarse     vdda vddd vss inp inn clk nbias out outb
+comp_dummy      vdda vss inp inn nbias
 digital_buffer  vddd vss in out
 clock_buffer    vddd vss in out
-=============== ============================================= =====================================
+=============== ================================================
+
+The comparator pins are described in the table below.
+
+=============== ============================================================
+Pin             Function
+=============== ============================================================
+vdda            Preamplifier loads
+vddd            StrongARM latch, inverters and SR latch
+vss             Ground and substrate
+ap, an          Pair a inputs (inp, inn in comp_coarse and comp_dummy)
+bp, bn          Pair b inputs
+clk             High evaluates, low resets
+nbias           Tail gates, on the bias cell's nbias_cmp line in the core
+out, outb       SR latch outputs, out high when the weighted sum is positive
+=============== ============================================================
 
 3. Device sizes
 ---------------
 
-The table below gives the sizes of comp_equal. comp_weighted differs only in
-its preamplifier pairs and tails, which are listed separately. Widths and
-lengths are in um. The operating points are at tt with 1.35 V input common
-mode.
+The table below gives the devices of comp_equal and comp_weighted. Widths
+and lengths are in um. The two cells differ only in the unit counts of their
+pairs.
 
-===================== ========================= ============ ===================================================
-Device                Type                      W / L        Reason
-===================== ========================= ============ ===================================================
-XRP, XRN              res_high_po               1 / 22       7.6 kohm, gain 3.9, output common mode 1.56 V
-XMA1/2, XMB1/2        nfet_01v8_lvt             4 / 0.25     15 uA, gm/ID 17.8, fT 10 GHz, 6 mV pair offset
-XTA, XTB              nfet_01v8                 6 / 1        three diode units, 30 uA, Vdsat 0.18 V
-XS0                   nfet_01v8                 2 / 0.15     clock switch
-XS1, XS2              nfet_01v8_lvt             3 / 0.5      latch input pair, 4.9 mV pair offset
-XS3, XS4              nfet_01v8_lvt             2 / 0.3      nmos cross pair, sized for offset
-XS5, XS6              pfet_01v8                 1 / 0.15     pmos cross pair, no measurable offset weight
-XS7 to XS10           pfet_01v8                 0.6 / 0.15   reset
-XI1 to XI8            nfet_01v8, pfet_01v8      0.42 to 1.68 isolation inverters
-XL1 to XL8            nfet_01v8, pfet_01v8      1 / 0.15     NAND SR latch
-cw_op, cw_on          wire load                 2 fF         preamplifier output to latch
-===================== ========================= ============ ===================================================
+============== ================== =========== =========================================
+Device         Type               W / L       Role
+============== ================== =========== =========================================
+XRP, XRN       res_high_po        2 / 24      Loads, one segment a side
+XMA1_i, XMA2_i nfet_01v8          1 / 1       Pair a, 5 units (comp_weighted 7)
+XMB1_i, XMB2_i nfet_01v8          1 / 1       Pair b, 5 units (comp_weighted 3)
+XTA_i, XTB_i   nfet_01v8          7.6 / 1     One tail for each unit, on nbias
+XS0            nfet_01v8          4 / 0.15    Clock switch
+XS1, XS2       nfet_01v8          8 / 0.5     Latch input pair, regular Vt for matching
+XS3, XS4       nfet_01v8          4 / 0.5     nmos cross pair, sized for offset
+XS5, XS6       pfet_01v8          2 / 0.3     pmos cross pair
+XS7 to XS10    pfet_01v8          0.6 / 0.15  Reset
+XI1, XI3       nfet_01v8          0.42 / 0.15 First isolation inverter
+XI2, XI4       pfet_01v8          0.84 / 0.15 First isolation inverter
+XI5, XI7       nfet_01v8          0.84 / 0.15 Second isolation inverter
+XI6, XI8       pfet_01v8          1.68 / 0.15 Second isolation inverter
+XL1 to XL8     nfet and pfet_01v8 1 / 0.15    NAND SR latch
+============== ================== =========== =========================================
 
-The core uses small_units = 1.92, the value at which the 22.5-degree
-crossings of the whole front end fall on their ideal places at tt
-(doc/weight_sweep.csv). The cell figures in this section were taken at
-1.83, where the cell alone has a gm ratio of 0.413.
+The nmos cross pair moves the threshold nearly as much as the latch input
+pair, so it is sized for offset as well. The pmos cross pair has no
+measurable effect on the offset.
 
-The preamplifier pairs and tails of comp_weighted are set by small_units (s)
-as given in the table below. Lengths are those of comp_equal.
+comp_coarse and comp_dummy differ from comp_equal as given in the table
+below. The reset devices, isolation inverters and SR latch of comp_coarse
+are those of comp_equal.
 
-========================== ================== ================ ==================
-Device                     Width              s = 1.83         Tail current at tt
-========================== ================== ================ ==================
-XMA1/2 (large pair)        4 (6 - s) / 3      5.56
-XTA (large tail)           2 (6 - s)          8.34             45.4 uA
-XMB1/2 (small pair)        4 s / 3            2.44
-XTB (small tail)           2 s                3.66             18.7 uA
-========================== ================== ================ ==================
+============ =========== ======== =================================================
+Device       Type        W / L    Role
+============ =========== ======== =================================================
+XRP, XRN     res_high_po 1 / 58   Loads
+XMA1, XMA2   nfet_01v8   2 / 0.5  Input pair, also in comp_dummy
+XTA          nfet_01v8   8 / 1    Tail of two bias diode widths, also in comp_dummy
+XCP, XCN     nfet_01v8   3 / 2    Gate capacitors for the delay match
+cw_op, cw_on capacitor   2 fF     Wire to the latch
+XS0          nfet_01v8   2 / 0.15 Clock switch
+XS1, XS2     nfet_01v8   4 / 0.5  Latch input pair
+XS3, XS4     nfet_01v8   2 / 0.3  nmos cross pair
+XS5, XS6     pfet_01v8   1 / 0.15 pmos cross pair
+============ =========== ======== =================================================
 
-The buffers use nfet_01v8 and pfet_01v8 at L = 0.15 um. Their widths are
-given in the table below.
+The buffers use nfet_01v8 and pfet_01v8 at L 0.15 um. Their widths are given
+in the table below. The pmos is 2.4 to 2.8 times the nmos, and three times
+in the last stage of clock_buffer, whose wider pmos speeds the rising edge
+that starts evaluation.
 
-=================== ============================= ==========================================
-Cell                nmos / pmos widths per stage  Load
-=================== ============================= ==========================================
-digital_buffer      0.6 / 1.5, 2.5 / 7            bridge input and 50 fF
-clock_buffer        0.6 / 1.5, 1.8 / 4.5,         15 clk pins (5 fF each) and 100 fF
-                    5 / 12, 12 / 36
-=================== ============================= ==========================================
+============== ===================================== ==============================
+Cell           nmos / pmos widths by stage (um)      Load in the core
+============== ===================================== ==============================
+digital_buffer 0.6 / 1.5, 2.5 / 7                    XSPICE bridge input
+clock_buffer   0.6 / 1.5, 1.8 / 4.5, 5 / 12, 12 / 36 15 clk pins and 100 fF of wire
+============== ===================================== ==============================
 
 4. Performance
 --------------
 
-The figures below come from the schematic netlists of the four cells, without
-mismatch, run by ``signoff sim signoff/spanfold.toml comparator`` at each
-corner. bench/comparator.sp holds four small-signal copies with clk low beside
-the clocked cells. An operating point gives their tail currents and output
-common mode, and an .ac run from 1 MHz to 100 GHz, which bench/comparator.py
-reduces, gives the rest of the small-signal figures. Gain and pole are taken
-from comp_equal with one differential input on both pairs through 2.5 kohm and
-clk low. The pole is the -3 dB frequency of the preamplifier output. Weight is
-the ratio of the low-frequency gains of comp_weighted, at the core's
-small_units of 1.92, with only pair b and with only pair a driven. The pin
-capacitances are taken at 100 MHz. The transient bench clocks both cells at
-100 MHz through clock_buffer with thirteen more comparators on clk. It applies
-+1.4 mV or -1.4 mV to pair a (0.1 LSB at the first folders' 14 mV per LSB,
-0.04 LSB at the present 32 mV per LSB) with pair b at zero, in the
-order ``+ + - - + - + -``, and loads each output with a digital_buffer and
-50 fF.
+The figures in this section come from the sign-off run of ``.ci/run`` on
+commit 133a52a (``signoff run signoff/spanfold.toml``). That configuration
+simulates comp_equal and comp_weighted extracted from their layout with
+capacitance (section 7.6) and every other cell as its schematic.
+
+The comparator bench (bench/comparator.sp, reduced by bench/comparator.py)
+holds four small-signal copies with clk low beside two clocked cells.
+
+* An operating point gives the tail current of one comp_equal pair (half the
+  supply current of its copy), the supply current of one comp_weighted and
+  the output common mode of comp_equal.
+* An .ac run from 1 MHz to 100 GHz drives the copies from 2.5 kohm sources
+  at 1.31 V. gain and pole_mhz are those of comp_equal with one input on
+  both pairs, the pole being the -3 dB frequency of op - on against the
+  source. gain_large and gain_small are those of comp_weighted with only
+  pair a or only pair b driven, and weight is their ratio. cin_ff is the
+  capacitance of one comp_equal input node (ten unit gates) and clk_cin_ff
+  that of a clk pin with clk low, both at 100 MHz.
+* A transient clocks comp_equal and comp_weighted at 100 MHz through
+  clock_buffer, with thirteen more comparators and 100 fF on clk. Pair a
+  gets +1.4 mV or -1.4 mV through 2.5 kohm in the order ``+ + - - + - + -``,
+  with pair b at zero, and each out drives a digital_buffer into 50 fF.
+  correct requires every decision to be right 3 ns after its rising edge,
+  and hold_ok requires out to stay within 10 % of its rail from then until
+  100 ps after the next edge. delay_ns is the longest delay from clk at half
+  the supply to out at half the supply, and min_delay_ns the shortest to the
+  buffer output.
+
+stage_ac gives the comparator pole inside the core: the ratio of comparator
+0's op - on to the folded signal A at its input pins, with clk low. Unlike
+the comparator bench, it leaves out the source resistance in front of the
+gates.
 
 The table below gives the figures at the three corners.
 
-================================ ========== ========== ========== ==============================
-Figure                           tt         ss_cold    ff_hot     Bench
-================================ ========== ========== ========== ==============================
-gain                             3.89       4.89       3.07       comparator.sp
-pole_mhz                         1737       1510       2018       comparator.sp
-weight (small_units = 1.92)      0.444      0.437      0.449      comparator.sp
-tail_ua (one comp_equal tail)    31.8       32.9       31.1       comparator.sp
-Preamplifier output common mode  1.56 V     1.43 V     1.69 V     comparator.sp
-Input capacitance, one gate      10.3 fF    11.4 fF    9.5 fF     comparator.sp
-clk pin capacitance, clk low     5.0 fF     4.9 fF     5.0 fF     comparator.sp
-delay_ns, worst of both cells    0.363      0.495      0.305      comparator.sp
-Shortest clk to buffer output    0.472 ns   0.632 ns   0.393 ns   comparator.sp
-Decisions correct at +-1.4 mV    yes        yes        yes        comparator.sp
-Output held through reset        yes        yes        yes        comparator.sp
-clk rise, 10 to 90 %             75 ps      90 ps      70 ps      comparator.sp
-clk fall, 90 to 10 %             68 ps      71 ps      68 ps      comparator.sp
-digital_buffer rise into 50 fF   104 ps     129 ps     92 ps      comparator.sp
-digital_buffer fall into 50 fF   94 ps      100 ps     88 ps      comparator.sp
-================================ ========== ========== ========== ==============================
+============================ ======== ======== ======== ==============
+Figure                       tt       ss_cold  ff_hot   Limit
+============================ ======== ======== ======== ==============
+stage_ac.pole_comp_mhz       1284     1111     1510     at least 1000
+stage_ac.gain_comp           2.57     2.83     2.34
+comparator.gain              2.55     3.26     2.06
+comparator.pole_mhz          812      731      900
+comparator.gain_large        1.79     2.28     1.44
+comparator.gain_small        0.765    0.978    0.618
+comparator.weight            0.4286   0.4286   0.4286
+comparator.tail_ua           97.5     99.1     96.6
+comparator.tails_weighted_ua 194.9    198.3    193.2
+comparator.out_cm (V)        1.40     1.25     1.55
+comparator.cin_ff            49.7     52.0     48.0
+comparator.clk_cin_ff        11.8     11.8     11.9
+comparator.delay_ns          1.139    1.666    0.968    at most 2.0
+comparator.min_delay_ns      1.046    1.683    0.778
+comparator.correct           1        1        1        at least 1
+comparator.hold_ok           1        1        1        at least 1
+comparator.clk_rise_ps       112      139      103
+comparator.clk_fall_ps       99       103      100
+comparator.buffer_rise_ps    107      133      96
+comparator.buffer_fall_ps    94       101      89
+============================ ======== ======== ======== ==============
 
-The hold check requires out to stay within 10 % of its rail from 3 ns after
-each rising edge to 100 ps after the next one. The delay target is 2.0 ns at
-ss_cold. The 150 MHz clock has not been simulated.
+The edges are 10 to 90 %. The weight is 3/7 at every corner to four places.
+The cells are not characterised at 150 MHz on their own. The stretch row
+ramp_150msps of the same run converts its ramp without a code error at every
+corner.
 
 5. Offset
 ---------
 
-Offsets are referred to the preamplifier input as a differential voltage
-applied to both pairs together. The table below gives the shift of the
-decision threshold for a gate voltage step on one device, from nominal runs
-at tt.
+Offsets are referred to the comparator input as a differential voltage on
+both pairs together, at the folded-signal level. Two benches measure them on
+24 mismatch samples with fixed seeds at each corner, and the rows judge the
+sigma.
 
-================================ ======================== =========================
-Device                           Threshold shift per mV    Pair offset at its size
-================================ ======================== =========================
-Preamplifier input (XMA1)        0.50                     6.0 mV
-Latch input (XS1)                0.27                     4.9 mV
-nmos cross pair (XS3)            0.17                     7.7 mV
-pmos cross pair, reset, clock    below 0.01
-================================ ======================== =========================
+* offset_comparator holds both cells with clk low and both pairs on one
+  source at 1.26 V, the folder common mode. A .dc sweep from -20 mV to
+  +20 mV in 0.1 mV steps gives the input at which op - on crosses zero.
+* offset_latch (bench/offset_latch.py) clocks both cells at 100 MHz through
+  clock_buffer at 1.31 V, with the other thirteen clk pins as a capacitor.
+  It finds the preamplifier crossing from operating points with clk low,
+  then searches the input at which the decisions flip, stepping out from the
+  crossing by 0.25 mV, doubling, and halving the bracket to 0.025 mV. The
+  latch offset is the flip less the crossing.
 
-Eight mismatch samples at tt give a standard deviation of 5.6 mV for the
-preamplifier zero crossing and 2.4 mV for the latch offset. These come from a
-scratch deck of the method below, run by hand on the cell and not kept in the
-project; in the converter, the linearity bench measures every comparator's
-latch offset in the whole front end. The folder
-outputs slope at 32 mV per LSB at tt (19.7 at ff_hot, folder_dc bench), so
-with A on both pairs (fine comparator 0) these are 0.18 LSB and 0.075 LSB at
-tt. For a coarse comparator (34 mV per LSB at the array outputs) they are
-0.16 LSB and 0.07 LSB.
+The table below gives the sigma of each row, from the same sign-off run. The
+offsets in LSB are divided by folder_dc's smallest folded slope of that run
+(31.66, 28.45 and 31.30 mV per LSB).
 
-The latch offset of one sample is measured in one netlist, as follows.
+================================ ======== ======== ======== ============
+Figure                           tt       ss_cold  ff_hot   Limit
+================================ ======== ======== ======== ============
+preamp_offset_equal (mV)         2.827    2.778    2.893    at most 2.0
+preamp_offset_weighted (mV)      2.473    2.414    2.556    at most 2.0
+latch_offset_equal (mV)          no value no value no value at most 1.5
+latch_offset_weighted (mV)       no value no value no value at most 1.5
+comp_equal preamplifier (LSB)    0.089    0.098    0.092
+comp_weighted preamplifier (LSB) 0.078    0.085    0.082
+================================ ======== ======== ======== ============
 
-1. A .dc sweep of the input with clk low gives the preamplifier zero crossing
-   (op - on = 0).
-2. A transient of 23 cycles at 100 MHz ramps the input over 16 mV around that
-   crossing. The first three decisions are discarded, because the first two
-   after the operating point can differ from the periodic steady state. The
-   remaining 20 decisions are read 3 ns after each rising edge, and the
-   threshold is placed halfway between the last low and the first high
-   decision.
-3. A second transient of 23 cycles ramps the input over two steps of the
-   first ramp around that threshold. This gives a step of 89 uV.
-4. The latch offset is the threshold less the preamplifier zero crossing.
+offset_latch gave no value in that run. Its operating point failed in every
+one of its 72 runs, with ngspice reporting a singular matrix at node ibias.
 
-The ramp's breakpoints must lie in the reset phase. A breakpoint on a clock
-edge changed single decisions by more than 0.1 mV at ff_hot. A 40-cycle
-ramp up and back down on one sample gave the same threshold in both
-directions, so the latch shows no hysteresis at the step size. The method
-takes 25 s per comparator at tt.
-
-The table below gives the result for seed 1. In each case 8 decisions held
-0.1 mV below the threshold were all low, and 8 held 0.1 mV above were all
-high.
-
-============ ================== ============= ==============
-Corner       Preamplifier       Threshold     Latch offset
-============ ================== ============= ==============
-tt           8.99 mV            5.26 mV       -3.72 mV
-ss_cold      9.03 mV            6.24 mV       -2.79 mV
-ff_hot       8.95 mV            3.81 mV       -5.14 mV
-============ ================== ============= ==============
+The linearity bench of the same run measures the latch offset of every
+comparator in the whole front end with a flip search of the same kind. The
+largest latch shift of a threshold over the 63 thresholds, the worst of 8
+samples, is 0.124, 0.141 and 0.139 LSB at tt, ss_cold and ff_hot
+(linearity.latch_shift_peak_lsb).
 
 6. Limitations
 --------------
 
-On the fine comparators, the offsets are about three times the budget of
-0.06 LSB for the preamplifier and four times the 0.02 LSB for the latch at
-tt, and more at ff_hot where the folder slope is lower. Meeting the
-preamplifier budget at tt would need about 9 um2 of gate per input device,
-nine times the present size. Each folder output drives eight input gates,
-which would then add about 0.7 pF, against about 80 fF now, and the folder
-pole is already below its target.
+The preamplifier offsets miss their 2.0 mV rows at every corner, by 21 % to
+45 %.
 
-The latch kicks the preamplifier outputs by about 0.4 V at each clock edge.
-The kick recovers within about 1 ns at tt. It also reaches the folder
-outputs through the input pairs as a common-mode step of up to 26 mV for one
-comparator behind 2.5 kohm.
+The latch offset rows were not measured in the closing run, so the latch
+share of the threshold error is known only from the linearity bench.
+
+The weight of 3/7 puts each 22.5-degree crossing 0.7 degrees, or 0.031 LSB,
+toward its 45-degree neighbour at every corner. The corner spread of the
+folded shape adds to it, and angle_22_drift misses at ff_hot (section 7.6).
+
+clock_buffer was sized for 5 fF a clk pin. The extracted fine comparator pin
+is 11.8 fF at tt, and the clk edges at the pins are 99 to 139 ps.
 
 7. Layout
 ---------
@@ -245,7 +279,7 @@ load row. Both latch rows are drawn upside down, so the StrongARM gates face
 the input array and its drains face the SR latch. The middle input row is
 also drawn upside down, so the drains of input rows 0 and 1 face each other.
 ``doc/comparators_layout.png`` shows both cells, drawn by ``make layout-png``
-from the GDS of ``make layout`` at the commit named in section 7.5.
+from the GDS of ``make layout`` at commit a75a0ec.
 
 Every row but the tail row is its own mirror image about the axis with the
 two sides of each pair swapped, and so is its wiring. Each row has a channel of m2 lanes below
@@ -367,12 +401,11 @@ tail row is not a mirror image.
 7.5 Sign-off
 ~~~~~~~~~~~~
 
-The figures in this section come from one whole run,
-``signoff run signoff/comparators.toml -j 2``, on commit a75a0ec
-(21 s on two cores), whose last line was SIGNOFF PASS. The
-configuration is of kind analog and repeats the three corners of
-``signoff/spanfold.limits.toml``. The table below gives the checks on each
-cell.
+The figures in this section come from the first part of the sign-off run of
+``.ci/run`` on commit 133a52a, ``signoff run signoff/comparators.toml``,
+whose last line was SIGNOFF PASS. The configuration is of kind analog and
+repeats the three corners of ``signoff/spanfold.limits.toml``. The table
+below gives the checks on each cell.
 
 ============================== ========================== ==========================
 Check                          comp_equal                 comp_weighted
@@ -394,7 +427,7 @@ and delay_ns is the longest of four clock-to-out delays, each from clk at
 half the supply to out at half the supply. A wrong decision counts as
 10 ns. The table below gives the rows from the same run, and the same bench
 on the schematics from ``signoff sim signoff/comparators.toml equal_delay
-weighted_delay --schematic``.
+weighted_delay --schematic`` on commit 133a52a.
 
 ========================== ========== ========== ========== ==========
 Figure                     tt         ss_cold    ff_hot     Limit
@@ -420,78 +453,80 @@ schematics. A bench never falls back to ``spice/``. A command bench whose
 netlist lacks a cell stops with MissingCellError, and a deck bench whose
 cell has no layout gives no value, so its rows fail.
 
-The figures below come from ``signoff sim signoff/spanfold.toml BENCH
---corner CORNER``, one corner at a time, on commit 1a4f593, whose cells are
-those of section 7.5. The comparator pole of the schematics with no wire
-load is given for reference, from the same stage_ac bench with
-``--schematic``.
+The figures below come from the second part of the sign-off run of section
+7.5, ``signoff run signoff/spanfold.toml`` on commit 133a52a, whose
+comparator cells are those of section 7.5. The comparator pole of the
+schematics, which carry no wire estimate, is given for reference from
+``signoff sim signoff/spanfold.toml stage_ac --schematic`` on the same
+commit.
 
 The table below gives the rows and the small-signal figures.
 
 =================================== ========== ========== ========== ==============
 Figure                              tt         ss_cold    ff_hot     Limit
 =================================== ========== ========== ========== ==============
-stage_ac.pole_comp_mhz              1280       1106       1506       at least 1000
-pole_comp_mhz, schematic, no wire   2881       2262       3806
-stage_ac.gain_comp                  2.61       2.93       2.37
-stage_ac.pole_array_mhz             152.7      133.7      177.1      at least 700
-stage_ac.pole_folder_mhz            150.8      139.7      150.2      at least 700
-comparator.delay_ns                 1.138      1.665      0.968      at most 2
+stage_ac.pole_comp_mhz              1284       1111       1510       at least 1000
+pole_comp_mhz, schematic            2917       2304       3863
+stage_ac.gain_comp                  2.57       2.83       2.34
+stage_ac.pole_array_mhz             152.9      133.9      177.3      at least 700
+stage_ac.pole_folder_mhz            151.7      139.6      154.0      at least 700
+comparator.delay_ns                 1.139      1.666      0.968      at most 2
 comparator.correct                  1          1          1          at least 1
 comparator.hold_ok                  1          1          1          at least 1
-comparator.pole_mhz                 812        731        901
+comparator.pole_mhz                 812        731        900
 comparator.gain                     2.55       3.26       2.06
 comparator.weight                   0.4286     0.4286     0.4286
 comparator.cin_ff                   49.7       52.0       48.0
 comparator.clk_cin_ff               11.8       11.8       11.9
-comparator.tail_ua                  97.9       99.6       97.0
+comparator.tail_ua                  97.5       99.1       96.6
 =================================== ========== ========== ========== ==============
 
-comparator_pole holds at every corner, with 10.6 % to spare at ss_cold. The
+comparator_pole holds at every corner, with 11.1 % to spare at ss_cold. The
 array and folder poles miss as they did on the schematics, and the folder
-pole drops by about 30 MHz, because the drain wiring couples to the input
-gates and raises the comparator input capacitance from 33 fF to about
-50 fF at tt. comparator.tail_ua is now read from the supply of one comp_equal copy
-and halved, since an extracted cell has no device names to probe.
+pole drops by about 30 MHz (184.6 MHz at tt with ``--schematic``), because
+the drain wiring couples to the input gates and raises the comparator input
+capacitance from 32.6 fF (``signoff sim signoff/spanfold.toml comparator
+--schematic`` on 133a52a) to 49.7 fF at tt. comparator.tail_ua is read from
+the supply of one comp_equal copy and halved, since an extracted cell has no
+device names to probe.
 
 The table below gives the interpolation figures, in LSB.
 
 =================================== ========== ========== ========== ==============
 Figure                              tt         ss_cold    ff_hot     Limit
 =================================== ========== ========== ========== ==============
-comparator_1_mean_lsb               +0.0443    -0.0203    +0.0717
-comparator_3_mean_lsb               -0.0359    +0.0174    -0.0494
-comparator_5_mean_lsb               +0.0359    -0.0175    +0.0494
-comparator_7_mean_lsb               -0.0442    +0.0204    -0.0716
-angle_22_error_lsb                  0.0443     0.0204     0.0717     at most 0.05
-angle_45_error_lsb                  0.0044     0.0030     0.0125     at most 0.05
-crossing_worst_lsb                  0.088      0.029      0.170
+comparator_1_mean_lsb               +0.0451    -0.0101    +0.0713
+comparator_3_mean_lsb               -0.0357    +0.0084    -0.0477
+comparator_5_mean_lsb               +0.0357    -0.0084    +0.0478
+comparator_7_mean_lsb               -0.0451    +0.0103    -0.0713
+angle_22_error_lsb                  0.0451     0.0103     0.0713     at most 0.05
+angle_45_error_lsb                  0.0050     0.0023     0.0133     at most 0.05
+crossing_worst_lsb                  0.092      0.021      0.174      at most 0.1
 =================================== ========== ========== ========== ==============
 
-angle_22_drift misses at ff_hot by 0.022 LSB. The weight of comp_weighted is
-3/7, or 0.4286, against tan(22.5 degrees) = 0.4142, which puts the
-22.5-degree crossing 0.7 degrees, or 0.031 LSB, toward its 45-degree
-neighbour. The other whole-unit splits of ten units give 4/6 and 2/8, whose
-crossings land 11.2 degrees (+0.50 LSB) and 8.5 degrees (-0.38 LSB) away,
-an order of magnitude further than the corner spread measured above. They
-were therefore not drawn, and the cells keep 7 and 3 units.
+angle_22_drift misses at ff_hot by 0.021 LSB, and crossing_worst misses at
+ff_hot by 0.074 LSB. The weight of comp_weighted is 3/7, or 0.4286, against
+tan(22.5 degrees) = 0.4142, which puts the 22.5-degree crossing 0.7 degrees,
+or 0.031 LSB, toward its 45-degree neighbour. The other whole-unit splits of
+ten units give 4/6 and 2/8, whose crossings land 11.2 degrees (+0.50 LSB)
+and 8.5 degrees (-0.38 LSB) away, five to six times the 0.081 LSB corner
+spread of comparator 1 measured above. They were therefore not drawn, and
+the cells keep 7 and 3 units.
 
-The table below gives the linearity rows, each the worst of 8 mismatch
-samples, from ``signoff sim signoff/spanfold.toml linearity --corner CORNER
---samples 8 -j 1``. The three corners took 21, 20 and 15 minutes.
+The table below gives the linearity rows of the same run, each the worst of
+8 mismatch samples (the smallest for the coarse margin).
 
 =================================== ========== ========== ========== ==============
 Figure                              tt         ss_cold    ff_hot     Limit
 =================================== ========== ========== ========== ==============
-linearity.dnl_lsb                   0.482      0.510      0.518      at most 0.6
-linearity.inl_lsb                   0.449      0.501      0.500      at most 0.8
-linearity.coarse_margin_lsb         3.405      3.393      3.410      at least 0
-linearity.latch_shift_peak_lsb      0.160      0.166      0.172
+linearity.dnl_lsb                   0.450      0.560      0.473      at most 0.6
+linearity.inl_lsb                   0.504      0.552      0.547      at most 0.8
+linearity.coarse_margin_lsb         3.334      3.311      3.339      at least 0
+linearity.latch_shift_peak_lsb      0.124      0.141      0.139
 =================================== ========== ========== ========== ==============
 
-At ss_cold and ff_hot the trim search of every sample ended at a rail and
-restored code 1000. In sample 1 at ss_cold, comparator 1 stayed 3.9 to
-5.7 mV below its threshold at every trial code.
+The trim search ended at a rail and restored code 1000 in 7 of the 8 samples
+at tt and at ss_cold, and in all 8 at ff_hot.
 
 7.7 Limitations
 ~~~~~~~~~~~~~~~

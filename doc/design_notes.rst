@@ -124,11 +124,11 @@ The comparator cell's small_units of 1.83 gives a gm ratio of 0.413 on the cell
 alone, but with the degenerated folders the 22.5 degree crossings of the whole
 front end sat 0.06 LSB off at tt (interpolation bench). The folded signals are
 no longer sinusoidal, so the right weight is not tan 22.5 degrees in gm. A sweep
-of small_units from 1.5 to 2.2 at tt (doc/weight_sweep.py, its output in
-doc/weight_sweep.csv) put the crossings on their places at 1.92, now the
-default. At ss_cold the same weight leaves them 0.18 LSB off over folds 1 to 6
-(doc/crossing_drift.csv) and 0.174 LSB over every threshold in the sign-off
-run of the interpolation bench, which is listed.
+of small_units from 1.5 to 2.2 at tt (an earlier form of doc/weight_sweep.py)
+put the crossings on their places at 1.92. At ss_cold the same weight left them
+0.18 LSB off over folds 1 to 6 and 0.174 LSB over every threshold in the
+sign-off run of the interpolation bench. The cells have since been rebuilt
+from whole units (note 24), and the sweep's tables of that time are not kept.
 
 11. Whole-circuit transients twice as slow as needed
 ----------------------------------------------------

@@ -154,3 +154,178 @@ The case below was found by reading the plan after the first review.
        comparator pairs, which compress the larger folded signal, add the
        rest. The array gain also moves from 2.6 to 3.9 over corners. The case
        stays listed.
+
+3. Cases from the review of the first transistor landing
+--------------------------------------------------------
+
+The first converter on transistors was reviewed from a whole sign-off run in
+a clean clone (8 samples at each corner), its netlists and its data files.
+The table below lists each fault found there, the fix now in the netlists
+and the run that covers it. Figures come from the sign-off run of ``.ci/run``
+on commit 133a52a (comparators extracted) unless a run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 26 36
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and what it showed
+   * - 14
+     - A threshold's sigma was 0.53, 0.46 and 0.78 LSB at tt, ss_cold and
+       ff_hot (peak DNL 0.84 to 2.05 LSB, INL 0.89 to 3.25 LSB): the
+       comparators' own offsets, the folder's load mismatch and the array
+       quads were each two to three times their share.
+     - serious
+     - Front end redesigned against an offset budget taken from block
+       mismatch runs: W 40 L 1 array gates, folder loads of 0.1 % match,
+       strong-inversion folder tails, regular-Vt unit comparators, a
+       larger latch (design notes 13 and 14).
+     - Block rows array_offset, folder_offset, preamp_offset_* and
+       latch_offset_* (24 samples a corner) and ``doc/offset_budget.rst``;
+       the dnl and inl rows (8 samples at every corner): DNL 0.560 and INL 0.552 LSB at the worst sample (ss_cold sample 7), met. Five of the six block rows miss their budget (array 1.60 mV, preamplifiers 2.89 and 2.56 mV, latches 1.83 and 1.92 mV) and are listed.
+   * - 15
+     - The gains moved 2.3 times over corners (array 2.6 to 3.9, folded
+       slope 20 to 45 mV/LSB), so every offset behind the array doubled at
+       ff_hot.
+     - serious
+     - The bench's bias current holds gm*R (20 uA times T/300 K over the
+       die's res_high_po), and every tail mirrors it (design note 15).
+     - stage_ac and folder_dc at every corner: array gain 3.37, 3.17 and 3.42 at tt, ss_cold and ff_hot, folded
+       slope 31.7, 28.5 and 31.3 mV/LSB.
+   * - 16
+     - The trim's full range moved comparator 1 by 0.027 LSB, so every search
+       ended at a rail.
+     - serious
+     - Measured and kept: the search follows comparator 1's own error of
+       about 0.2 LSB sigma, against a folder B/A mismatch made small by the
+       shared bias line. Reach compared at 2, 4 and 8 % over 24 samples
+       (design note 26).
+     - linearity bench (before and after figures, trim code, rail flag):
+       22 of 24 samples end at a rail and restore 1000, and DNL and INL after calibration equal those before within 0.001 LSB. calibrate bench without mismatch: 1000, 1001 and 1000 at tt, ss_cold and ff_hot after 48 cycles.
+   * - 17
+     - A trim step settled in 170 ns while the search waited 30 ns.
+     - serious
+     - Folder B's trim on its own unfiltered line with a base current
+       (design note 17).
+     - trim_dac bench, row trim_settle (at most 25 ns): 2.55 to 2.84 ns.
+   * - 18
+     - End thresholds pulled inward at ff_hot by up to 0.59 LSB.
+     - minor
+     - Array gain held over corners; the rest comes from folder B's missing
+       outer pair and is listed (design note 23).
+     - interpolation bench, row crossing_worst (at most 0.1 LSB):
+       0.092, 0.021 and 0.174 LSB at tt, ss_cold and ff_hot, listed.
+   * - 19
+     - The ramp's code_errors hid errors of one code, missing_codes counted
+       overdriven samples, and the input_mux and comparator_ac benches never
+       ran.
+     - minor
+     - code_errors_exact printed beside code_errors, missing codes counted
+       within the full-scale span, rows for the mux resistance and the
+       comparator's decisions, comparator_ac folded into the comparator
+       bench.
+     - ramp bench: code_errors_exact 1, 0 and 4 at tt, ss_cold and ff_hot, no missing code; rows mux_resistance, comparator_correct,
+       comparator_hold.
+   * - 20
+     - The logic samples on the bench's clock, about 0.5 ns ahead of the
+       comparators' buffered clock, with nothing holding the margin.
+     - minor
+     - Left for the logic's flow, which constrains the input delays.
+     - Not yet covered; the flow rows are listed.
+
+4. Review of the front-end redesign
+-----------------------------------
+
+Before it was built, the redesign was given with the specification to a
+reviewer who had no part in it, who simulated concrete cases on the
+schematics, at the sign-off corners and at the crossings of the
+specification's ranges. The table below lists the faults it showed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 26 36
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and what it showed
+   * - 21
+     - The redesign generated its bias current in an on-chip constant-gm
+       core, which the specification gives to the bench, and nothing showed
+       its start-up. With no start-up current the core stayed off for
+       200 us.
+     - serious
+     - The core is removed. The bench supplies the bias current, with a
+       characteristic that holds gm*R (``bench/bias_reference.spice``), and
+       the bias cell only mirrors it. No self-biased block remains.
+     - Every bench runs from that current; stage_ac: array gain
+       3.37, 3.17 and 3.42 at tt, ss_cold and ff_hot.
+   * - 22
+     - The supply ripple figure of tens of microvolts was judged not
+       measured against the 3.1 mV row, as if printed in the wrong unit.
+     - serious
+     - The supply bench lists the figure as printed in mV.
+     - supply_ripple: 0.095 mV at the worst sample (ss_cold sample 7).
+   * - 23
+     - The calibration follows comparator 1's error (about 15 mV sigma at
+       its preamplifier output against 0.35 mV a trim step) and not folder
+       B's amplitude; without mismatch it rotates folder B by 2.5 % at tt.
+     - serious
+     - Stated plainly and measured: DNL and INL after calibration equal
+       those before within 0.01 LSB for reach 2, 4 and 8 %, so the reach of
+       -4 to +3.5 % is kept (design note 26). Chopping comparator 1 would
+       leave the array's share, which is larger than the trim's reach.
+     - linearity bench: 22 of 24 samples end at a rail and restore 1000, and DNL and INL after calibration equal those before within 0.001 LSB.
+   * - 24
+     - With 23 fF of drawn wiring on each preamplifier output, the
+       comparator pole would fall to 453 MHz at ss_cold.
+     - minor
+     - Loads halved to 4.1 kohm at 19 uA a unit, and the cells drawn with
+       14 fF on op and on (design note 21).
+     - stage_ac on the extracted cells, row comparator_pole: 1284, 1111 and 1510 MHz at tt, ss_cold and ff_hot.
+   * - 25
+     - The comparator bench biased its units at twice the core's current and
+       1.35 V, so at ss_cold the latch never decided.
+     - minor
+     - The bench's diode and common mode follow the core.
+     - comparator bench: correct and hold_ok at every corner, delay
+       1.14, 1.67 and 0.97 ns.
+   * - 26
+     - The coarse path decided 1.0 to 1.3 ns ahead of the fine path, 5 to 6
+       LSB at the slew of a 25 MHz full-scale sine, beyond the fold
+       correction; on transistors the 25 MHz SNDR was 33.8 dB.
+     - minor
+     - Gate capacitors on the coarse preamplifier outputs match the delay
+       (design note 22).
+     - stage_ac, row coarse_skew (at most 0.4 ns): 0.25, 0.27 and 0.30 ns.
+   * - 27
+     - The 22.5-degree drift had 0.004 LSB of margin, because the folded
+       shape widens with temperature.
+     - minor
+     - Three attempts recorded (design note 24); the row is listed.
+     - interpolation bench, row angle_22_drift: 0.045, 0.010 and 0.071 LSB at tt, ss_cold and ff_hot, listed.
+   * - 28
+     - The input capacitance swing times the source and mux resistance is
+       0.113 ns at ss_cold, over the plan's 0.1 ns.
+     - minor
+     - The effect is measured and held instead of the product: the residual
+       of a 10 MHz full-scale sine beyond gain and delay is held as a row.
+     - input_settling bench, row input_residual (at most 1.25 mV): 0.59 mV at ss_cold, from the run after the bench fix named in the README.
+   * - 29
+     - Netlist comments still described the first cut.
+     - minor
+     - Comments rewritten to the final sizes and currents.
+     - The comments were compared with the netlists and the closing run when
+       the block documents were rewritten, and the contradictions found there
+       were corrected.
+
+The reviewer found sound: headroom of every stage with the input swept over
+±0.6 V at the sign-off corners and four range crossings (tightest margin
+0.094 V, comparator tails at ff, 85 C, 1.7 V, resistors low), the overrange
+clamp at ±0.8 V, the ramp, carry and calibrate rows at every corner, power at
+tt (10.9 mW), the trim DAC's steps and settling, kickback with the clock
+running, and the 10 MHz skew.

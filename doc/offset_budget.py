@@ -24,15 +24,13 @@ SAMPLES     = 24
 LIN_SAMPLES = 8
 PEAK_SIGMAS = 3.0            # a peak over the 63 thresholds, in sigma
 
-BLOCK_RUN = ("signoff sim signoff/spanfold.toml offset_array offset_folder "
-             "offset_comparator offset_latch --corner tt,ss_cold,ff_hot "
-             "--samples 24 -j 2 --out build/sim/offset_budget")
-GAIN_RUN = ("signoff sim signoff/spanfold.toml folder_dc stage_ac "
-            "--corner tt,ss_cold,ff_hot -j 2 --out build/sim/stage_gains")
-LINEARITY_RUN = ("signoff sim signoff/spanfold.toml linearity "
-                 "--corner tt,ss_cold,ff_hot --samples 8 -j 1 "
-                 "--out build/sim/linearity_8")
-LINEARITY_COMMIT = "2d6117b"
+# All three come from the spanfold part of the sign-off run of .ci/run. Its
+# folder build/signoff/spanfold is laid out as a signoff sim --out folder.
+BLOCK_RUN        = "signoff run signoff/spanfold.toml"
+GAIN_RUN         = BLOCK_RUN
+LINEARITY_RUN    = BLOCK_RUN
+LINEARITY_COMMIT = "133a52a"
+RUN_FOLDER       = os.path.join(ROOT, "build", "signoff", "spanfold")
 
 # row, stage, input the row is referred to
 STAGES = [
@@ -63,14 +61,16 @@ def row_limits():
     return limits
 
 
-def read_values(run):
-    """Row values of a run by (row, corner), from spec/values.csv, with the
-    place each was found. A row judged on every sample has one line a
-    sample, and a sigma row one line a corner."""
+def read_values(run, rows):
+    """Values of the given rows of a run by (row, corner), from
+    spec/values.csv, with the place each was found. A row judged on every
+    sample has one line a sample, and a sigma row one line a corner."""
     path = os.path.join(run, "spec", "values.csv")
     values = {}
     with open(path) as handle:
         for line in csv.DictReader(handle):
+            if line["row"] not in rows:
+                continue
             if line["netlist"] != "schematic":
                 raise ValueError(f"{path}: {line['row']} comes from the "
                                  f"{line['netlist']}, not the schematic")
@@ -81,7 +81,11 @@ def read_values(run):
 
 
 def sigma_value(values, row, corner):
+    """Sigma of a row at one corner, or None where the run gave the row no
+    value at all."""
     found = values.get((row, corner), [])
+    if not found and not any(key[0] == row for key in values):
+        return None
     if len(found) != 1 or f"sigma of {SAMPLES} samples" not in found[0][1]:
         raise ValueError(f"row {row} at {corner}: no sigma of {SAMPLES} "
                          "samples")
@@ -158,9 +162,19 @@ def threshold_sigma(run, corner):
 # Budget
 # =============================================================================
 
+def quadrature(*terms):
+    """Root sum of squares of the terms that have a value."""
+    return math.sqrt(sum(term ** 2 for term in terms if term is not None))
+
+
+def larger(first, second):
+    present = [term for term in (first, second) if term is not None]
+    return max(present) if present else None
+
+
 def budget(block_run, gain_run, linearity_run):
-    values = read_values(block_run)
-    linearity = read_values(linearity_run)
+    values = read_values(block_run, {row for row, *_ in STAGES})
+    linearity = read_values(linearity_run, {"dnl", "inl"})
     result = {}
     for corner in CORNERS:
         sigma = {row: sigma_value(values, row, corner)
@@ -171,23 +185,32 @@ def budget(block_run, gain_run, linearity_run):
                                  "gain_folder")
         slope = run_figure(gain_run, "folder_dc", corner, "slope_min_mv",
                            "post.log")
-        crossing = {name: sample_sigma(block_run, "offset_latch", corner,
-                                       f"preamp_{name}_mv", SAMPLES,
-                                       "command.log")
-                    for name in ("equal", "weighted")}
-        at_input = {
-            "array_offset": sigma["array_offset"],
-            "folder_offset": sigma["folder_offset"] / array_gain,
-        }
-        for row in ("preamp_offset_equal", "preamp_offset_weighted",
-                    "latch_offset_equal", "latch_offset_weighted"):
-            at_input[row] = sigma[row] * LSB_MV / slope
-        total = math.sqrt(
-            at_input["array_offset"] ** 2 + at_input["folder_offset"] ** 2 +
-            max(at_input["preamp_offset_equal"],
-                at_input["preamp_offset_weighted"]) ** 2 +
-            max(at_input["latch_offset_equal"],
-                at_input["latch_offset_weighted"]) ** 2)
+        # offset_latch prints its preamplifier crossings only where the
+        # latch rows have values
+        crossing = None
+        if sigma["latch_offset_equal"] is not None and \
+                sigma["latch_offset_weighted"] is not None:
+            crossing = {name: sample_sigma(block_run, "offset_latch",
+                                           corner, f"preamp_{name}_mv",
+                                           SAMPLES, "command.log")
+                        for name in ("equal", "weighted")}
+
+        at_input = {}
+        for row, *_ in STAGES:
+            if sigma[row] is None:
+                at_input[row] = None
+            elif row == "array_offset":
+                at_input[row] = sigma[row]
+            elif row == "folder_offset":
+                at_input[row] = sigma[row] / array_gain
+            else:
+                at_input[row] = sigma[row] * LSB_MV / slope
+        total = quadrature(
+            at_input["array_offset"], at_input["folder_offset"],
+            larger(at_input["preamp_offset_equal"],
+                   at_input["preamp_offset_weighted"]),
+            larger(at_input["latch_offset_equal"],
+                   at_input["latch_offset_weighted"]))
         result[corner] = {
             "sigma": sigma, "at_input": at_input, "total": total,
             "array_gain": array_gain, "folder_gain": folder_gain,
@@ -229,30 +252,69 @@ def refill(text, width=76):
     return "\n\n".join(blocks)
 
 
+def shown(value, form):
+    return "no value" if value is None else form.format(value)
+
+
 def corner_columns(result, pick, form):
-    return [form.format(pick(result[corner])) for corner in CORNERS]
+    return [shown(pick(result[corner]), form) for corner in CORNERS]
+
+
+def runs_text():
+    """Where the figures come from, one code block for each distinct run."""
+    runs = [("stage offsets", BLOCK_RUN), ("gains", GAIN_RUN),
+            ("linearity figures", LINEARITY_RUN)]
+    netlists = ("Its benches simulate the schematic netlists in spice/, "
+                "except comp_equal and comp_weighted, which are extracted "
+                "from their layout with capacitance (parasitics \"c\").")
+    if len({command for _, command in runs}) == 1:
+        return ("Every figure in it comes from one sign-off run, made by "
+                f".ci/run in a clean clone of commit {LINEARITY_COMMIT} with "
+                f"the command below. {netlists}\n\n"
+                f".. code-block:: text\n\n   {BLOCK_RUN}")
+    blocks = [f"The {what} come from the command below.\n\n"
+              f".. code-block:: text\n\n   {command}"
+              for what, command in runs]
+    return (f"Every figure in it comes from commit {LINEARITY_COMMIT}. "
+            f"{netlists}\n\n" + "\n\n".join(blocks))
 
 
 def document(result, limits):
     allowed_dnl = limits["dnl"] / (PEAK_SIGMAS * math.sqrt(2))
     allowed_inl = limits["inl"] / PEAK_SIGMAS
+    missing = [row for row, *_ in STAGES
+               if any(result[corner]["sigma"][row] is None
+                      for corner in CORNERS)]
+    crossing = all(result[corner]["crossing"] for corner in CORNERS)
 
     # stage offsets at their own inputs
     stage_rows = []
     for row, stage, where in STAGES:
         limit = limits[row]
-        worst = max(result[corner]["sigma"][row] for corner in CORNERS)
+        found = [result[corner]["sigma"][row] for corner in CORNERS]
+        if None in found:
+            verdict = "no value"
+        else:
+            verdict = "met" if max(found) <= limit else "not met"
         stage_rows.append(
             [stage, where, f"{limit:.2f}"] +
             corner_columns(result, lambda r: r["sigma"][row], "{:.3f}") +
-            ["met" if worst <= limit else "not met"])
-    for name in ("equal", "weighted"):
-        stage_rows.append(
-            [f"offset_latch crossing, comp_{name}", "A, B", ""] +
-            corner_columns(result, lambda r: r["crossing"][name], "{:.3f}") +
-            [""])
+            [verdict])
+    if crossing:
+        for name in ("equal", "weighted"):
+            stage_rows.append(
+                [f"offset_latch crossing, comp_{name}", "A, B", ""] +
+                corner_columns(result, lambda r: r["crossing"][name],
+                               "{:.3f}") + [""])
     stage_table = table(["Stage", "Input", "Limit"] + CORNERS + ["Row"],
                         stage_rows)
+    if crossing:
+        stage_note = CROSSING_NOTE.format(samples=SAMPLES)
+    else:
+        stage_note = ("offset_latch gave no value in this run, because "
+                      "its operating point failed in every sample. Its two "
+                      "latch rows stand empty, and no preamplifier crossing "
+                      "of its own cells is given.")
 
     # gains
     gain_rows = [
@@ -275,6 +337,11 @@ def document(result, limits):
     input_rows.append(["Sum in quadrature (LSB)"] + corner_columns(
         result, lambda r: r["total"] / LSB_MV, "{:.3f}"))
     input_table = table(["Stage"] + CORNERS, input_rows)
+    if missing:
+        sum_note = ("The sum leaves out " + " and ".join(missing) +
+                    ", which have no value, so it understates the budget.")
+    else:
+        sum_note = ""
 
     # against linearity
     check_rows = [
@@ -291,15 +358,26 @@ def document(result, limits):
     ]
     check_table = table(["Figure (LSB)"] + CORNERS, check_rows)
 
-    return refill(TEMPLATE.format(
-        block_run=BLOCK_RUN, gain_run=GAIN_RUN, linearity_run=LINEARITY_RUN,
-        commit=LINEARITY_COMMIT, samples=SAMPLES, lin_samples=LIN_SAMPLES,
-        stage_table=stage_table, gain_table=gain_table,
-        input_table=input_table, check_table=check_table, peak=PEAK_SIGMAS,
-        dnl=limits["dnl"], inl=limits["inl"], allowed_dnl=allowed_dnl,
-        allowed_inl=allowed_inl, allowed_dnl_mv=allowed_dnl * LSB_MV,
-        allowed_inl_mv=allowed_inl * LSB_MV))
+    typical = result["tt"]
+    text = TEMPLATE.format(
+        runs=runs_text(), samples=SAMPLES, lin_samples=LIN_SAMPLES,
+        array_gain=typical["array_gain"], folder_gain=typical["folder_gain"],
+        slope=typical["slope"], stage_table=stage_table,
+        stage_note=stage_note, gain_table=gain_table,
+        input_table=input_table, sum_note=sum_note, check_table=check_table,
+        peak=PEAK_SIGMAS, dnl=limits["dnl"], inl=limits["inl"],
+        allowed_dnl=allowed_dnl, allowed_inl=allowed_inl,
+        allowed_dnl_mv=allowed_dnl * LSB_MV,
+        allowed_inl_mv=allowed_inl * LSB_MV)
+    return refill(re.sub(r"\n{3,}", "\n\n", text))
 
+
+CROSSING_NOTE = """\
+offset_latch also finds the preamplifier crossing of its own two cells at
+1.31 V, given in the last two lines. These cells draw other mismatch samples
+than those of offset_comparator, and the sigma of {samples} samples has a
+standard error of about 15 %, so the two benches can differ by more than
+that."""
 
 TEMPLATE = """\
 ..
@@ -315,11 +393,12 @@ Offset budget
 
 A fine threshold lies where a comparator's preamplifier output crosses zero,
 moved by the offset of its StrongARM latch. Four stages add random offset to
-it. The array quad compares Vd with its tap pair at a gain near 3.4, folder A
-sums the array outputs at a gain near 0.75, and one LSB of Vd then moves the
-folded signal by about 33 mV. The comparator preamplifier weighs the folded
-signals A and B, and the latch decides on its output. The offset of a later
-stage is divided by the gain in front of it when it is referred to Vd.
+it. The array quad compares Vd with its tap pair at a gain of
+{array_gain:.2f} at tt, folder A sums the array outputs at a gain of
+{folder_gain:.2f}, and one LSB of Vd then moves the folded signal by at least
+{slope:.1f} mV. The comparator preamplifier weighs the folded signals A and
+B, and the latch decides on its output. The offset of a later stage is
+divided by the gain in front of it when it is referred to Vd.
 
 Each stage has a limit on the sigma of its offset at its own input. The
 limits are rows of signoff/spanfold.toml, judged on {samples} mismatch samples
@@ -329,28 +408,12 @@ with fixed seeds at tt, ss_cold and ff_hot.
 --------------
 
 This file is generated by doc/offset_budget.py and should not be edited by
-hand. Every figure in it comes from the schematic netlists in spice/, without
-layout, from three runs. The stage offsets come from the first.
+hand. {runs}
 
-.. code-block:: text
-
-   {block_run}
-
-The array gain is the mean of offset_array's gain over the samples of that
-run. The folder gain (stage_ac's low-frequency ratio of A to P32) and the
-folded slope (folder_dc's smallest slope at a crossing of A or B) come from
-a nominal run.
-
-.. code-block:: text
-
-   {gain_run}
-
-The linearity figures come from a run on the netlists of commit {commit},
-which hold the same spice/ as this file's runs.
-
-.. code-block:: text
-
-   {linearity_run}
+The array gain is the mean of offset_array's gain over its samples. The
+folder gain (stage_ac's low-frequency ratio of A to P32) and the folded slope
+(folder_dc's smallest slope at a crossing of A or B) come from the nominal
+runs of the same benches.
 
 Each stage has a bench of its own, as listed below.
 
@@ -377,11 +440,7 @@ and the comparator stages to the folded signal at the comparator input.
 
 {stage_table}
 
-offset_latch also finds the preamplifier crossing of its own two cells at
-1.31 V, given in the last two lines. These cells draw other mismatch
-samples than those of offset_comparator, and the sigma of {samples} samples
-has a standard error of about 15 %, so the two benches can differ by more
-than that.
+{stage_note}
 
 4. Gains
 --------
@@ -396,7 +455,7 @@ The gains that refer the stages to Vd are given in the table below.
 The table below refers every stage to Vd, in mV. The folder offset is
 divided by the array gain. A comparator offset is divided by the folded
 slope and multiplied by 12.5 mV. The sum in quadrature takes the larger of
-the two cells of each comparator stage.
+the two cells of each comparator stage. {sum_note}
 
 {input_table}
 
@@ -409,12 +468,12 @@ allows a threshold sigma of {allowed_dnl:.3f} LSB ({allowed_dnl_mv:.2f} mV),
 and the INL limit of {inl} LSB allows {allowed_inl:.3f} LSB
 ({allowed_inl_mv:.2f} mV).
 
-The measured threshold sigma comes from the linearity run with {lin_samples}
-samples at each corner. The sigma of every threshold over the samples is
-taken at trim code 1000 with the latch offset included, and the figure is
-the rms of these sigmas over the 63 thresholds. Peak DNL and INL are the dnl
-and inl rows of the same run after calibration, the worst of its samples.
-The table below compares them with the budget.
+The measured threshold sigma comes from the linearity bench of the same run,
+with {lin_samples} samples at each corner. The sigma of every threshold over
+the samples is taken at trim code 1000 with the latch offset included, and
+the figure is the rms of these sigmas over the 63 thresholds. Peak DNL and
+INL are the dnl and inl rows of the same run after calibration, the worst of
+its samples. The table below compares them with the budget.
 
 {check_table}
 
@@ -426,15 +485,9 @@ the measured threshold sigma can be larger than the sum.
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--blocks",
-                        default=os.path.join(ROOT, "build", "sim",
-                                             "offset_budget"))
-    parser.add_argument("--gains",
-                        default=os.path.join(ROOT, "build", "sim",
-                                             "stage_gains"))
-    parser.add_argument("--linearity",
-                        default=os.path.join(ROOT, "build", "sim",
-                                             "linearity_8"))
+    parser.add_argument("--blocks", default=RUN_FOLDER)
+    parser.add_argument("--gains", default=RUN_FOLDER)
+    parser.add_argument("--linearity", default=RUN_FOLDER)
     parser.add_argument("--out",
                         default=os.path.join(ROOT, "doc", "offset_budget.rst"))
     options = parser.parse_args()

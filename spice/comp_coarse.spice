@@ -38,13 +38,12 @@ cw_on on vss 2f
 * clock switch
 XS0  st clk vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* input pair, regular Vt for matching: 3.4 mV of pair offset, about 1.2 mV
-* at the preamplifier input
+* input pair, regular Vt, half the fine comparators' latch width: the coarse
+* thresholds need only stay inside the fold correction
 XS1  dp op st vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XS2  dn on st vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* The nmos cross pair moves the threshold by 0.17 mV per mV of its own
-* mismatch, nearly as much as the input pair, so it is sized for offset too.
+* nmos cross pair
 XS3  lp ln dp vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XS4  ln lp dn vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
 

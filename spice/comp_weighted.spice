@@ -8,7 +8,7 @@
 * Preamplifier
 * =============================================================================
 
-* loads, one w 2 l 24 segment a side, about 4.2 kohm
+* loads, one w 2 l 24 segment a side, about 4.1 kohm
 XRP vdda on vss sky130_fd_pr__res_high_po w=2 l=24
 XRN vdda op vss sky130_fd_pr__res_high_po w=2 l=24
 

@@ -7,8 +7,8 @@
 .subckt preamp vdda vss inp inn tp tn nbias outp outn
 
 * loads
-* 5.4 kohm at w 2.5 l 40: 77 uA drops 0.42 V and gm*RL is 3.4 at every
-* corner, since the tails follow the constant-gm bias current. The area holds
+* 5.4 kohm at w 2.5 l 40: 77 uA drops 0.42 V and gm*RL stays at 3.2 to 3.4
+* over corners, since the tails follow the constant-gm bias current. The area holds
 * the load mismatch to 0.3 mV at the input.
 XRL1 vdda outp vss sky130_fd_pr__res_high_po w=2.5 l=40
 XRL2 vdda outn vss sky130_fd_pr__res_high_po w=2.5 l=40

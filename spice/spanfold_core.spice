@@ -86,7 +86,7 @@ cw_p64n p64n vss 10f
 Xfa vdda vss p0p p0n p8p p8n p16p p16n p24p p24n p32p p32n p40p p40n p48p p48n p56p p56n p64p p64n nbias_a ap an folder_a
 Xfb vdda vss p4p p4n p12p p12n p20p p20n p28p p28n p36p p36n p44p p44n p52p p52n p60p p60n balp baln nbias_a nbias_t bp bn folder_b
 
-* A and B each run to twenty comparator units a side
+* Each of ap, an, bp and bn runs to forty comparator unit gates
 cw_ap ap vss 30f
 cw_an an vss 30f
 cw_bp bp vss 30f

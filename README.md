@@ -23,7 +23,7 @@ start-up through a 4-bit trim DAC. Full scale is 0.8 V peak-to-peak differential
         | ladder   |--------+------------------+              |             ^ trim                              +----------------+
         | 64 x R   |  taps T0..T64                            +-> P8..P56 --|------> 7 coarse comparators ----->| spanfold_logic |
         +----------+                                                        |                     coarse[6:0]    | (d_cosim)      |
- ibf,ibp,ibt -[bias]- tail lines      [trim_dac] <---------------- trim[3:0] ---------------------------------------|                |
+ ibias -[bias]- tail lines            [trim_dac] <---------------- trim[3:0] ---------------------------------------|                |
  clk -[clock_buffer]- latches         input_mux <----------------- cal_en -----------------------------------------|                |
                                                                    code[5:0], cal_done <----------------------------+----------------+
 ```
@@ -32,104 +32,103 @@ Every digital signal that crosses the core's edge passes a transistor buffer.
 
 ## 2. Results
 
-Every transistor figure comes from the schematic, with junction areas and estimated wire
-loads. Nothing is drawn yet, and no figure comes from the model, which is not built.
-The figures below come from one whole sign-off run, `signoff run signoff/spanfold.toml` as
-`.ci/run` calls it, on the netlists of this landing (18 min 21 s on 8 cores). Rows marked
-"every" were run at tt, ss_cold and ff_hot, and those with samples at each of those
-corners with 8 fixed-seed mismatch samples; the value is the worst of them.
+The eight fine comparators (comp_equal and comp_weighted) are drawn, and every bench
+simulates them from their extracted netlists with capacitance. Every other block is
+simulated from its schematic, with junction areas and estimated wire loads. No figure
+comes from the model yet. The figures below come from the sign-off run of `.ci/run` on
+commit 133a52a, in a clean clone (`signoff run signoff/spanfold.toml`, 54 min on 8 cores
+while a range-crossing run shared two of them). Rows marked "every" were run at tt,
+ss_cold and ff_hot, and those with samples at each of those corners with fixed-seed
+mismatch samples. The value is the worst of them.
 
 | Row | Figure | Limit | Value | Corners | From | Status |
 |---|---|---|---|---|---|---|
-| ramp_typical | ramp.code_errors | at most 0 | 0 | tt | schematic | met |
-| ramp_missing_codes | ramp.missing_codes | at most 0 | 0 | every | schematic | met |
-| ramp_monotonic | ramp.monotonic_errors | at most 0 | 0 | every | schematic | met |
-| ramp_sparkles | ramp.sparkles | at most 0 | 0 | every | schematic | met |
-| carry | carry.code_errors | at most 0 | 0 | every | schematic | met |
-| calibration_cycles | calibrate.cycles | at most 64 | 48 | every | schematic | met |
-| power | power.power_mw | at most 15 mW | 8.66 mW | tt | schematic | met |
-| dnl | linearity.dnl_lsb | at most 0.6 LSB | 2.05 LSB (ff_hot) | every, 8 samples | schematic | pending |
-| inl | linearity.inl_lsb | at most 0.8 LSB | 3.25 LSB (ff_hot) | every, 8 samples | schematic | pending |
-| supply_ripple | supply.ripple_mvpp | at most 3.1 mV | 0.23 mV (ff_hot) | every, 8 samples | schematic | met |
+| ramp_typical | ramp.code_errors | at most 0 | 0 | tt | extracted comparators | met |
+| ramp_missing_codes | ramp.missing_codes | at most 0 | 0 | every | extracted comparators | met |
+| ramp_monotonic | ramp.monotonic_errors | at most 0 | 0 | every | extracted comparators | met |
+| ramp_sparkles | ramp.sparkles | at most 0 | 0 | every | extracted comparators | met |
+| carry | carry.code_errors | at most 0 | 0 | every | extracted comparators | met |
+| calibration_cycles | calibrate.cycles | at most 64 | 48 | every | extracted comparators | met |
+| power | power.power_mw | at most 15 mW | 11.68 mW | tt | extracted comparators | met |
+| dnl | linearity.dnl_lsb | at most 0.6 LSB | 0.560 LSB (ss_cold) | every, 8 samples | extracted comparators | met |
+| inl | linearity.inl_lsb | at most 0.8 LSB | 0.552 LSB (ss_cold) | every, 8 samples | extracted comparators | met |
+| supply_ripple | supply.ripple_mvpp | at most 3.1 mV | 0.095 mV (ss_cold) | every, 8 samples | extracted comparators | met |
 | sndr | model.sndr_db | at least 34 dB | | | model not built | pending |
 | model_inl_agreement | model.inl_error_lsb | at most 0.3 LSB | | | model not built | pending |
 | fft_ideal | fft.ideal_sndr_db | 37.68 to 38.08 dB | 37.70 dB | tt | analysis code | met |
 | logic_bench | logic.failures | at most 0 | | | not built | pending |
 | logic_reset | reset.unknown_outputs | at most 0 | | | not built | pending |
 | flow_violations, flow_slack_slow, flow_slack_fast, flow_derate | flow.* | | | | not built | pending |
-| ramp_150msps (stretch) | ramp150.code_errors | at most 0 | 0 | every | schematic | met |
+| ramp_150msps (stretch) | ramp150.code_errors | at most 0 | 0 | every | extracted comparators | met |
 | sndr_25mhz (stretch) | model.sndr_25mhz_db | at least 35 dB | | | model not built | not measured |
+
+DNL and INL are those after the start-up calibration. Before it they are the same
+within 0.001 LSB, because the trim search follows comparator 1's own error, which is
+larger than the trim's reach: the search ended at a rail and restored code 1000 in 22 of
+the 24 samples (design note 26). Without mismatch the calibrate bench ends at code 1000
+at tt and ff_hot and 1001 at ss_cold, after 48 cycles.
 
 A ramp sample counts in ramp.code_errors when its code lies more than 1 LSB from the
 ideal code of the sampled input. The ramp bench prints ramp.code_errors_exact beside
-it, which counts every sample that is off at all and gates no row. carry.code_errors
-allows no error. ramp.missing_codes counts the codes that no sample within the
-full-scale span (±0.4 V) gives, because the overdriven samples at either end would
-always supply codes 0 and 63. Under that rule, `signoff sim` after the run above gives
-0 missing codes at every corner, and code_errors_exact of 2, 27 and 11 at tt, ss_cold
-and ff_hot.
+it, which counts every sample that is off at all and gates no row (1, 0 and 4 at tt,
+ss_cold and ff_hot in the run above). carry.code_errors allows no error.
+ramp.missing_codes counts the codes that no sample within the full-scale span
+(±0.4 V) gives, because the overdriven samples at either end would always supply codes
+0 and 63.
 
-The project's own rows, from the same run, hold the fixes of the design review.
+The project's own rows come from the same run, except where stated.
 
 | Row | Figure | Limit | Value | Corners | From | Status |
 |---|---|---|---|---|---|---|
-| folder_end_crossing | folder_dc.end_crossing_error_lsb | at most 0.06 LSB | 0.156 LSB (ff_hot) | every | schematic | pending |
-| angle_22_drift | interpolation.angle_22_error_lsb | at most 0.05 LSB | 0.174 LSB (ss_cold), 0.104 (ff_hot), 0.008 (tt) | every | schematic | pending |
-| angle_45_drift | interpolation.angle_45_error_lsb | at most 0.05 LSB | 0.041 LSB (ff_hot) | every | schematic | met |
-| coarse_margin | linearity.coarse_margin_lsb | at least 0 | 2.57 LSB (ff_hot) | every, 8 samples | schematic | met |
-| array_pole | stage_ac.pole_array_mhz | at least 700 MHz | 228 MHz (ss_cold) | every | schematic | pending |
-| folder_pole | stage_ac.pole_folder_mhz | at least 700 MHz | 216 MHz (ss_cold) | every | schematic | pending |
-| comparator_pole | stage_ac.pole_comp_mhz | at least 1000 MHz | 1788 MHz (ss_cold) | every | schematic | met |
-| comparator_delay | comparator.delay_ns | at most 2 ns | 0.50 ns (ss_cold) | every | schematic | met |
+| folder_end_crossing | folder_dc.end_crossing_error_lsb | at most 0.06 LSB | 0.027 LSB (ff_hot) | every | schematic | met |
+| angle_22_drift | interpolation.angle_22_error_lsb | at most 0.05 LSB | 0.071 LSB (ff_hot), 0.045 (tt), 0.010 (ss_cold) | every | extracted comparators | pending |
+| angle_45_drift | interpolation.angle_45_error_lsb | at most 0.05 LSB | 0.013 LSB (ff_hot) | every | extracted comparators | met |
+| crossing_worst | interpolation.crossing_worst_lsb | at most 0.1 LSB | 0.174 LSB (ff_hot), 0.092 (tt) | every | extracted comparators | pending |
+| coarse_margin | linearity.coarse_margin_lsb | at least 0 | 3.31 LSB (ss_cold) | every, 8 samples | extracted comparators | met |
+| array_pole | stage_ac.pole_array_mhz | at least 700 MHz | 134 MHz (ss_cold) | every | extracted comparators | pending |
+| folder_pole | stage_ac.pole_folder_mhz | at least 700 MHz | 140 MHz (ss_cold) | every | extracted comparators | pending |
+| comparator_pole | stage_ac.pole_comp_mhz | at least 1000 MHz | 1111 MHz (ss_cold) | every | extracted comparators | met |
+| coarse_skew | stage_ac.skew_ns | at most 0.4 ns | 0.30 ns (ff_hot) | every | extracted comparators | met |
+| comparator_delay | comparator.delay_ns | at most 2 ns | 1.67 ns (ss_cold) | every | extracted comparators | met |
+| comparator_correct | comparator.correct | at least 1 | 1 | every | extracted comparators | met |
+| comparator_hold | comparator.hold_ok | at least 1 | 1 | every | extracted comparators | met |
+| mux_resistance | input_mux.ron_max_ohm | at most 250 ohm | 104 ohm (ss_cold) | every | schematic | met |
 | trim_monotonic | trim_dac.trim_monotonic | at least 1 | 1 | every | schematic | met |
+| trim_settle | trim_dac.trim_settle_ns | at most 25 ns | 2.84 ns (ss_cold) | every | schematic | met |
+| array_offset | offset_array.offset_mv | sigma at most 1.5 mV | 1.60 mV (ff_hot) | every, 24 samples | schematic | pending |
+| folder_offset | offset_folder.offset_mv | sigma at most 3.0 mV | 1.80 mV (ff_hot) | every, 24 samples | schematic | met |
+| preamp_offset_equal | offset_comparator.equal_mv | sigma at most 2.0 mV | 2.89 mV (ff_hot) | every, 24 samples | extracted comparators | pending |
+| preamp_offset_weighted | offset_comparator.weighted_mv | sigma at most 2.0 mV | 2.56 mV (ff_hot) | every, 24 samples | extracted comparators | pending |
+| latch_offset_equal | offset_latch.latch_equal_mv | sigma at most 1.5 mV | 1.83 mV (ff_hot) | every, 24 samples | extracted comparators | pending |
+| latch_offset_weighted | offset_latch.latch_weighted_mv | sigma at most 1.5 mV | 1.92 mV (ff_hot) | every, 24 samples | extracted comparators | pending |
+| input_residual | input_settling.residual_mv | at most 1.25 mV | 0.59 mV (ss_cold) | every | extracted comparators | met |
+| ladder_kickback | input_settling.tap_mvpp | at most 2.5 mV | 1.41 mV (ss_cold) | every | extracted comparators | met |
 
-The rows below were added after that run. Their values come from
-`signoff sim signoff/spanfold.toml BENCH --corner tt,ss_cold,ff_hot` on the same
-netlists.
+In that run the offset_latch and input_settling benches left their core's bias input on
+a net named after a removed start-up source, so no operating point was found and their
+four rows failed. After the fix (commit "Input settling and latch offset benches take
+the bench's ibias") their values come from
+`signoff sim signoff/spanfold.toml input_settling --corner tt,ss_cold,ff_hot` and
+`signoff sim signoff/spanfold.toml offset_latch --corner tt,ss_cold,ff_hot --samples 24`.
+The offset rows are budget rows of `doc/offset_budget.rst`, which refers each stage's
+offset to the input. Five of them miss their budget while the dnl and inl rows that
+they serve are met. The folder offset is taken at folder A's input and the comparator
+offsets at the comparator input (the folded signal). input_residual is the largest
+error of the core input (inp - inn) under a 10 MHz full-scale sine, once the
+fundamental's gain and phase and the dc are removed, and ladder_kickback is the largest
+peak-to-peak swing of taps T4, T16, T32, T48 and T60 meanwhile, both with the clock held
+low.
 
-| Row | Figure | Limit | Value | Corners | From | Status |
-|---|---|---|---|---|---|---|
-| mux_resistance | input_mux.ron_max_ohm | at most 250 ohm | 207 ohm (ss_cold) | every | schematic | met |
-| comparator_correct | comparator.correct | at least 1 | 1 | every | schematic | met |
-| comparator_hold | comparator.hold_ok | at least 1 | 1 | every | schematic | met |
-| trim_settle | trim_dac.trim_settle_ns | at most 25 ns | 97.9 ns (ss_cold) | every | schematic | pending |
-
-The rows below hold the offset budget of the redesigned front end, its input
-settling and the start-up of its bias. The offset values come from
-`signoff sim signoff/spanfold.toml offset_array offset_folder offset_comparator offset_latch --corner tt,ss_cold,ff_hot --samples 24`,
-and each is the sigma of 24 fixed-seed mismatch samples at the worst corner.
-The other three come from
-`signoff sim signoff/spanfold.toml input_settling bias_startup --corner tt,ss_cold,ff_hot`.
-Both runs used the schematic netlists of the redesign, and
-`doc/offset_budget.rst` refers the stage offsets to the input.
-
-| Row | Figure | Limit | Value | Corners | From | Status |
-|---|---|---|---|---|---|---|
-| array_offset | offset_array.offset_mv | sigma at most 1.25 mV | 1.36 mV (ff_hot) | every, 24 samples | schematic | pending |
-| folder_offset | offset_folder.offset_mv | sigma at most 3.0 mV | 2.06 mV (ff_hot) | every, 24 samples | schematic | met |
-| preamp_offset_equal | offset_comparator.equal_mv | sigma at most 2.0 mV | 1.49 mV (ff_hot) | every, 24 samples | schematic | met |
-| preamp_offset_weighted | offset_comparator.weighted_mv | sigma at most 2.0 mV | 1.63 mV (ff_hot) | every, 24 samples | schematic | met |
-| latch_offset_equal | offset_latch.latch_equal_mv | sigma at most 1.5 mV | 1.07 mV (ff_hot) | every, 24 samples | schematic | met |
-| latch_offset_weighted | offset_latch.latch_weighted_mv | sigma at most 1.5 mV | 0.68 mV (ff_hot) | every, 24 samples | schematic | met |
-| input_residual | input_settling.residual_mv | at most 1.25 mV | 0.60 mV (ss_cold) | every | schematic | met |
-| ladder_kickback | input_settling.tap_mvpp | at most 2.5 mV | 1.41 mV (ss_cold) | every | schematic | met |
-| bias_startup | bias_startup.startup_us | at most 2 us | 0.89 us (ss_cold) | every | schematic | met |
-
-The folder offset is taken at folder A's input and the comparator offsets at
-the comparator input (the folded signal). input_residual is the largest error
-of the core input (inp - inn) under a 10 MHz full-scale sine, once the
-fundamental's gain and phase and the dc are removed, and ladder_kickback is
-the largest peak-to-peak swing of taps T4, T16, T32, T48 and T60 meanwhile,
-both with the clock held low. bias_startup is the later of two times after
-which the current of the constant-gm core stays above 90 % of its final
-value, once from a 1 us ramp of both supplies from 0 V and once with the
-supplies held and the core started from zero current.
+The drawn comparators are signed off in their own configuration,
+`signoff run signoff/comparators.toml`: zero DRC errors in Magic and KLayout, an LVS
+match for both cells, extracted capacitance, and a delay row on each extracted cell
+(SIGNOFF PASS in the same `.ci/run`).
 
 The ideal 6-bit quantizer gives 37.70 dB, not 37.88 dB, because a sine of exactly full
 scale dwells in the two end codes, where the quantization error is not uniform. The
-analysis code is not tuned toward the textbook figure. The last line of that run is
-SIGNOFF OPEN: every failure stands in `signoff/pending`, so the converter is not signed
-off.
+analysis code is not tuned toward the textbook figure. The last line of the converter's
+run is SIGNOFF OPEN only when every failure stands in `signoff/pending`, so the
+converter is not signed off.
 
 ![Ramp at tt](doc/ramp_tt.png)
 
@@ -148,14 +147,20 @@ on each configuration in `signoff/`.
 
 `make gmid` writes the gm/ID tables that the sizes come from (`build/gmid/`).
 
+`make layout` draws comp_equal and comp_weighted with `layout/comparators.py` into
+`build/layout/`, where the sign-off configurations find them. `make crossings` runs
+each block's shortest bench at the crossings of the specification's ranges, outside
+CI, and writes `doc/range_crossings_table.rst`.
+
 ## 4. Tools
 
 The project needs, on the PATH: `signoff`, the sign-off command that judges every row
 (only its last line SIGNOFF PASS means signed off; SIGNOFF OPEN means every failure is
 on the pending list), ngspice 45 with `vlnggen`, Verilator, Icarus Verilog, Yosys and
-Python 3.11 with the packages in `requirements.txt`. The SKY130 kit must be in
-`$PDK_ROOT`. `.ci/run` installs the Python packages, builds from source, runs
-`make check` and prints `signoff/pending`.
+Magic, Netgen, KLayout and Python 3.11 with the packages in `requirements.txt` (gdstk
+draws the comparator layout). The SKY130 kit must be in `$PDK_ROOT`. `.ci/run` installs
+the Python packages, builds the co-simulation library, the gm/ID tables and the drawn
+cells from source, runs `make check` and prints `signoff/pending`.
 
 ## 5. Files
 
@@ -166,7 +171,10 @@ The repository is laid out as follows.
 | `spice/` | One block a file, hand-written subcircuits, and `spanfold_core.spice` above them |
 | `rtl/` | The logic and its co-simulation wrapper |
 | `bench/` | ngspice decks and command benches, one a row or block figure |
-| `spanfold/` | Analysis code (codes, linearity, spectrum, ripple), corner headers, gm/ID sweep |
+| `spanfold/` | Analysis code (codes, linearity, spectrum, ripple), front-end deck and sweeps, corner headers, gm/ID sweep |
+| `layout/` | gdstk script of the drawn comparators |
+| `crossings/` | Configuration and table script of the range-crossing runs (`make crossings`, outside CI) |
+| `mk/` | Makefile parts: co-simulation library, layout, range crossings |
 | `tests/` | pytest tests, the logic testbench, cases in `tests/cases/` |
 | `signoff/` | Sign-off configuration, the copy of the locked limits, and the pending list |
 | `doc/` | Design notes, review table, block sections and plots |

@@ -190,5 +190,9 @@ Reset                  Every output known and at its reset value
 Co-simulation          Library loads, ``cal_done`` after 48 cycles, code 42
 ====================== ======================================================
 
+The logic bench (``bench/logic.py``, row logic_bench) also runs the block
+around the real-number model of the core, from reset and calibration to
+codes across the whole range (see ``doc/model.rst``, section 7).
+
 Generic synthesis with Yosys (``read_slang``, ``synth``) gives 194 cells,
 of which 39 are flip-flops.

@@ -305,46 +305,49 @@ def _tool(name):
     return path
 
 
-def _sources_digest():
-    digest = hashlib.sha256()
-    for source in SOURCES:
-        digest.update(source.read_bytes())
-    return digest.hexdigest()
-
-
-def compile_model(folder):
-    """Build the model image in folder, once for the sources it holds."""
+def build(folder, sources=SOURCES, image=IMAGE):
+    """Compile sources into folder/image with iverilog -g2012, once for the
+    sources as they are. Any message from iverilog is an error."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    image = folder / IMAGE
-    stamp = folder / (IMAGE + ".sources")
-    digest = _sources_digest()
-    if image.exists() and stamp.exists() and stamp.read_text() == digest:
-        return image
+    target = folder / image
+    stamp = folder / (image + ".sources")
+    digest = hashlib.sha256()
+    for source in sources:
+        digest.update(str(source).encode() + b"\0" + Path(source).read_bytes())
+    digest = digest.hexdigest()
+    if target.exists() and stamp.exists() and stamp.read_text() == digest:
+        return target.resolve()
 
     result = subprocess.run(
-        [_tool("iverilog"), "-g2012", "-o", str(image), *map(str, SOURCES)],
+        [_tool("iverilog"), "-g2012", "-o", str(target), *map(str, sources)],
         capture_output=True, text=True)
     output = (result.stdout + result.stderr).strip()
     if result.returncode != 0 or output:
-        image.unlink(missing_ok=True)
+        target.unlink(missing_ok=True)
         raise ModelError(f"iverilog failed (exit {result.returncode}):\n{output}")
     stamp.write_text(digest)
-    return image
+    return target.resolve()
+
+
+def execute(image, plusargs, folder, quiet=True):
+    """Run a compiled image in folder and return what it printed. A non-zero
+    exit, or any output at all when quiet, is an error."""
+    result = subprocess.run(
+        [_tool("vvp"), "-n", str(image), *plusargs],
+        capture_output=True, text=True, cwd=folder)
+    output = (result.stdout + result.stderr).strip()
+    if result.returncode != 0 or (quiet and output):
+        raise ModelError(f"vvp failed (exit {result.returncode}):\n{output}")
+    return result.stdout
 
 
 def simulate(folder, params_file, stimulus_file, record_file, edges):
-    """Run the compiled image on files already written; raise on any
-    message or a non-zero exit."""
-    image = compile_model(folder)
-    result = subprocess.run(
-        [_tool("vvp"), "-n", str(image.resolve()), f"+params={params_file}",
-         f"+stimulus={stimulus_file}", f"+record={record_file}",
-         f"+edges={int(edges)}"],
-        capture_output=True, text=True, cwd=folder)
-    output = (result.stdout + result.stderr).strip()
-    if result.returncode != 0 or output:
-        raise ModelError(f"vvp failed (exit {result.returncode}):\n{output}")
+    """Run the model on files already written in folder."""
+    execute(build(folder),
+            [f"+params={params_file}", f"+stimulus={stimulus_file}",
+             f"+record={record_file}", f"+edges={int(edges)}"],
+            folder)
 
 
 # -----------------------------------------------------------------------------
@@ -446,7 +449,7 @@ def run(folder, params, stimulus, cycles=None, name="run"):
     if isinstance(stimulus, Levels) and cycles > stimulus.samples:
         raise ValueError(f"{cycles} cycles asked of {stimulus.samples} levels")
 
-    compile_model(folder)
+    build(folder)
     params_file = folder / f"{name}.params"
     stimulus_file = folder / f"{name}.stimulus"
     record_file = folder / f"{name}.record"

@@ -33,7 +33,8 @@ Every digital signal that crosses the core's edge passes a transistor buffer.
 ## 2. Results
 
 Every transistor figure comes from the schematic, with junction areas and estimated wire
-loads. Nothing is drawn yet, and no figure comes from the model, which is not built.
+loads. Nothing is drawn yet. The real-number model (`doc/model.rst`) gives only the
+logic_bench figure so far, with ideal parameters.
 The figures below come from one whole sign-off run, `signoff run signoff/spanfold.toml` as
 `.ci/run` calls it, on the netlists of this landing (18 min 21 s on 8 cores). Rows marked
 "every" were run at tt, ss_cold and ff_hot, and those with samples at each of those
@@ -54,11 +55,15 @@ corners with 8 fixed-seed mismatch samples; the value is the worst of them.
 | sndr | model.sndr_db | at least 34 dB | | | model not built | pending |
 | model_inl_agreement | model.inl_error_lsb | at most 0.3 LSB | | | model not built | pending |
 | fft_ideal | fft.ideal_sndr_db | 37.68 to 38.08 dB | 37.70 dB | tt | analysis code | met |
-| logic_bench | logic.failures | at most 0 | | | not built | pending |
+| logic_bench | logic.failures | at most 0 | 0 of 468 checks | tt | ideal model, Icarus | met |
 | logic_reset | reset.unknown_outputs | at most 0 | | | not built | pending |
 | flow_violations, flow_slack_slow, flow_slack_fast, flow_derate | flow.* | | | | not built | pending |
 | ramp_150msps (stretch) | ramp150.code_errors | at most 0 | 0 | every | schematic | met |
 | sndr_25mhz (stretch) | model.sndr_25mhz_db | at least 35 dB | | | model not built | not measured |
+
+logic_bench was added after that run. Its value comes from
+`signoff sim signoff/spanfold.toml logic`, which runs the logic around the ideal model in
+Icarus once, with no corner.
 
 A ramp sample counts in ramp.code_errors when its code lies more than 1 LSB from the
 ideal code of the sampled input. The ramp bench prints ramp.code_errors_exact beside
@@ -165,6 +170,7 @@ The repository is laid out as follows.
 |---|---|
 | `spice/` | One block a file, hand-written subcircuits, and `spanfold_core.spice` above them |
 | `rtl/` | The logic and its co-simulation wrapper |
+| `model/` | Real-number model of the core and its run top, SystemVerilog for Icarus |
 | `bench/` | ngspice decks and command benches, one a row or block figure |
 | `spanfold/` | Analysis code (codes, linearity, spectrum, ripple), corner headers, gm/ID sweep |
 | `tests/` | pytest tests, the logic testbench, cases in `tests/cases/` |
@@ -174,6 +180,6 @@ The repository is laid out as follows.
 ## 6. Open items
 
 `signoff/pending` lists every row not yet met with its measured figure and reason, and
-every part of the specification not built yet: the real-number model, the logic's bench
-around it, its reset test and flow, the drawn comparator core, the planted faults and
-the datasheet.
+every part of the specification not built yet: the model's bench with parameters from
+transistor runs, the logic's reset test and flow, the drawn comparator core, the planted
+faults not yet written and the datasheet.

@@ -142,6 +142,9 @@ module spanfold_model_top;
             $fatal(1, "model: cannot write %s", record_file);
         $fdisplay(record, "release_edge %0d", RELEASE_EDGE);
 
+        // after #0 every always block waits on its event, so the reset edge
+        // is seen at time zero
+        #0;
         rst_n       = 1'b0;
         vd          = input_at(0.0, 0);
         clock_edge  = -1;
@@ -166,7 +169,7 @@ module spanfold_model_top;
 
             if (phase == 0) begin
                 // mid-cycle read of the edge before
-                $fdisplay(record, "edge %0d %.9e %b %b %b %b",
+                $fdisplay(record, "edge %0d %.16e %b %b %b %b",
                           clock_edge, vd_at_edge, code, cal_en, cal_done, trim);
                 if (start_edge >= 0 && clock_edge >= start_edge + edges_after_start - 1) begin
                     $fdisplay(record, "end");

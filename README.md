@@ -56,7 +56,7 @@ mismatch samples. The value is the worst of them.
 | sndr | model.sndr_db | at least 34 dB | | | model not built | pending |
 | model_inl_agreement | model.inl_error_lsb | at most 0.3 LSB | | | model not built | pending |
 | fft_ideal | fft.ideal_sndr_db | 37.68 to 38.08 dB | 37.70 dB | tt | analysis code | met |
-| logic_bench | logic.failures | at most 0 | | | not built | pending |
+| logic_bench | logic.failures | at most 0 | 0 of 468 checks | tt | ideal model, Icarus | met |
 | logic_reset | reset.unknown_outputs | at most 0 | | | not built | pending |
 | flow_violations, flow_slack_slow, flow_slack_fast, flow_derate | flow.* | | | | not built | pending |
 | ramp_150msps (stretch) | ramp150.code_errors | at most 0 | 0 | every | extracted comparators | met |
@@ -170,6 +170,7 @@ The repository is laid out as follows.
 |---|---|
 | `spice/` | One block a file, hand-written subcircuits, and `spanfold_core.spice` above them |
 | `rtl/` | The logic and its co-simulation wrapper |
+| `model/` | Real-number model of the core and its run top, SystemVerilog for Icarus |
 | `bench/` | ngspice decks and command benches, one a row or block figure |
 | `spanfold/` | Analysis code (codes, linearity, spectrum, ripple), front-end deck and sweeps, corner headers, gm/ID sweep |
 | `layout/` | gdstk script of the drawn comparators |
@@ -182,6 +183,6 @@ The repository is laid out as follows.
 ## 6. Open items
 
 `signoff/pending` lists every row not yet met with its measured figure and reason, and
-every part of the specification not built yet: the real-number model, the logic's bench
-around it, its reset test and flow, the drawn comparator core, the planted faults and
-the datasheet.
+every part of the specification not built yet: the model's bench with parameters from
+transistor runs, the logic's reset test and flow, the drawn comparator core, the planted
+faults not yet written and the datasheet.

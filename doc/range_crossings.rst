@@ -33,7 +33,8 @@ vddd equals vdd at every crossing, as at the sign-off corners. The slow and
 cold crossing takes res and cap low, because with them high it would be the
 sign-off corner ss_cold itself. ff_hot_1v7_high is the headroom case of
 item 5 of doc/design_review.rst, where res_high_po is at its largest and the
-folding pairs keep the least drain-source voltage.
+folding pairs keep the least drain-source voltage. Note that no sign-off
+corner puts 85 C together with high passives.
 
 2. Runs
 -------
@@ -45,8 +46,9 @@ signoff/spanfold.limits.toml. It is kept outside signoff/, so CI never runs
 it. tests/test_crossings.py keeps its cells and benches equal to those of
 signoff/spanfold.toml.
 
-``make crossings`` runs the benches of the table below at every crossing, in
-one call of signoff sim::
+``make crossings`` first draws comp_equal and comp_weighted into
+build/layout (``make layout``), then runs the benches of the table below at
+every crossing in one call of signoff sim::
 
     signoff sim -j 2 crossings/spanfold_crossings.toml \
         folder_dc stage_ac interpolation input_mux trim_dac comparator \
@@ -54,26 +56,35 @@ one call of signoff sim::
         --corner ss_cold_1v7_low,ff_hot_1v7_low,ff_hot_1v7_high,ff_cold_1v8_high,ff_hot_1v8_high,ss_cold_1v8_low,ss_hot_1v8_low \
         --samples 0 --out build/crossings/sim
 
-=============  ==========================================  ===================================================
-Bench          Block                                       Figures
-=============  ==========================================  ===================================================
-folder_dc      preamplifier array and folders              folded amplitude, zero crossings, array gain
-stage_ac       array, folder A, comparator preamplifier    gain and pole of each stage
-interpolation  fine comparators                            threshold errors by interpolation angle
-input_mux      input multiplexer                           on-resistance of the signal and calibration gates
-trim_dac       trim DAC and folder B bias                  trim step, monotonicity, settling
-comparator     comp_equal, comp_weighted and buffers       decisions, hold, delay, preamplifier gain and pole
-offset_array   one array quad                              offset, gain, output common mode
-linearity      front end                                   DNL, INL and coarse margins from the thresholds
-calibrate      core and logic                              cycles from reset to cal_done, final trim code
-=============  ==========================================  ===================================================
+The comparators comp_equal and comp_weighted are extracted from their
+layout with capacitance only, and signoff sim takes the other eleven cells
+from their schematic netlists in spice/. No mismatch is simulated, and
+``--samples 0`` leaves the linearity bench at nominal.
 
-Every run simulates the schematic netlists of spice/ without mismatch.
-``--samples 0`` leaves the linearity bench at nominal. signoff sim keeps two
-ngspice processes running, each on one thread, and the 63 runs took
-16 min 22 s in all. A calibrate run takes 88 to 146 s, comparator 60 to
-79 s, linearity 39 to 57 s and interpolation 23 to 28 s. Each of the other
-runs takes less than 30 s.
+The run recorded here (the crossings run) is ``make crossings`` in a clean
+clone at commit 4e7fd91. All 63 runs finished. signoff sim kept two ngspice
+processes running, each on one thread, and took 64 min 27 s from the first
+netlist to the last log, by the file times of build/crossings/sim. The
+machine was shared with other simulation work at the time, and the 63 runs
+add up to 128.7 min, so both jobs were busy throughout. The run times in the
+table below are taken from the same file times, from the command of each run
+to its last log, and are stretched by that load by an amount that was not
+measured. The interpolation and linearity benches print their own
+run_time_s, which agrees within 0.5 s.
+
+=============  ========================================  ==================================================  ============
+Bench          Block                                     Figures                                             Run time
+=============  ========================================  ==================================================  ============
+folder_dc      preamplifier array and folders            folded amplitude, zero crossings, array gain        11 to 16 s
+stage_ac       array, folder A, comparator preamplifier  gain and pole of each stage, coarse-to-fine skew    8 to 16 s
+interpolation  fine comparators                          threshold errors by interpolation angle             52 to 66 s
+input_mux      input multiplexer                         on-resistance of the signal and calibration gates   0.3 to 2 s
+trim_dac       trim DAC and folder B bias                trim step, monotonicity, settling                   4 to 12 s
+comparator     comp_equal, comp_weighted and buffers     decisions, hold, delay, preamplifier gain and pole  393 to 528 s
+offset_array   one array quad                            offset, gain, output common mode                    6 to 21 s
+linearity      front end                                 DNL, INL and coarse margins from the thresholds     116 to 198 s
+calibrate      core and logic                            cycles from reset to cal_done, final trim code      252 to 608 s
+=============  ========================================  ==================================================  ============
 
 crossings/gather.py then reads the log of signoff sim
 (build/crossings/sim.log) and the logs of every run, and writes the table of
@@ -87,12 +98,12 @@ that is in no log) stops the script with an error, and no table is written.
 3. Figures
 ----------
 
-The table below gives every figure that the benches printed at each
-crossing. All come from the schematic, in the run of ``make crossings`` given
-in section 2. Limit is that of the sign-off row in signoff/spanfold.toml, or
-in the limits file that it includes, that names the figure, and a value
-outside it is marked miss. The rows dnl, inl and coarse_margin are signed off
-over 8 mismatch samples, so here they are compared at nominal only.
+The table below gives every figure that the benches printed at each crossing
+in the crossings run, from the schematic with comp_equal and comp_weighted
+extracted. Limit is that of the sign-off row in signoff/spanfold.toml, or in
+the limits file that it includes, that names the figure, and a value outside
+it is marked miss. The rows dnl, inl, coarse_margin and array_offset are
+signed off over mismatch samples, so here they are compared at nominal only.
 offset_array.offset_mv is zero within the solver's tolerance, because no
 mismatch is simulated, and run_time_s changes from run to run.
 
@@ -103,133 +114,194 @@ mismatch is simulated, and run_time_s changes from run to run.
 
 Every one of the 63 runs finished and printed its figures. Every expected
 zero crossing and threshold was found, every comparator decision was right
-and held, and calibration was done. The table below gives the verdict for
-each block. All figures in this section come from the schematic, in the run of
-``make crossings``, unless the reference run of section 4.2 is named.
+and held, and calibration was done. Every operating point converged with
+ngspice's dynamic gmin stepping. The table below gives the verdict for each
+block in the crossings run, from the schematic with the comparators
+extracted.
 
 =====================  =============  ===========================  ==============================================
 Block                  Bench          Works at every crossing      Sign-off rows missed
 =====================  =============  ===========================  ==============================================
 Array and folders      folder_dc      yes                          none
 Front-end stages       stage_ac       yes                          array_pole and folder_pole at all seven,
-                                                                   comparator_pole at two
-Fine interpolation     interpolation  yes                          none
+                                                                   coarse_skew at two
+Fine interpolation     interpolation  yes                          angle_22_drift and crossing_worst at four
 Input mux              input_mux      yes                          none
 Trim DAC               trim_dac       yes                          none
 Comparators            comparator     yes                          none
-Array quad             offset_array   yes                          no row
+Array quad             offset_array   yes                          none at nominal
 Front-end linearity    linearity      yes, at nominal              none
 Whole circuit          calibrate      yes                          none
 =====================  =============  ===========================  ==============================================
 
-4.1 Misses
-~~~~~~~~~~
+Figures at the sign-off corners come from the sign-off run of ``.ci/run``
+on commit 133a52a (the sign-off run), whose logs are in
+build/signoff/spanfold/spec/BENCH/CORNER. That run simulates the same
+netlists as the crossings run, from the schematic with comp_equal and
+comp_weighted extracted with capacitance, because 4e7fd91 differs from
+133a52a only in mk/crossings.mk.
 
-array_pole (stage_ac.pole_array_mhz, at least 700 MHz) is missed at every
-crossing, with 130.9 to 174.4 MHz. The lowest value is at ff_hot_1v7_high.
-folder_pole (stage_ac.pole_folder_mhz, at least 700 MHz) is missed at every
-crossing, with 131.2 MHz at ff_hot_1v8_high to 224.2 MHz at ss_cold_1v8_low.
-Both rows are missed at the sign-off corners too and stand in
-signoff/pending. The crossings with ff devices at 85 C and res and cap high
-give lower poles than any sign-off corner, 130.9 MHz for the array and
-131.2 MHz for folder A, against 133.4 MHz and 166.6 MHz at ss_cold in the
-reference run.
+The misses were not mended. They are listed under range_crossings in
+signoff/pending, where angle_22_drift, crossing_worst, array_pole and
+folder_pole also stand for the sign-off corners.
 
-comparator_pole (stage_ac.pole_comp_mhz, at least 1000 MHz) is missed at
-ff_hot_1v7_high with 966.5 MHz and at ff_hot_1v8_high with 974.2 MHz. Both
-crossings have ff devices at 85 C with res and cap high. The row holds at the
-other five crossings (1066 to 1438 MHz) and at the three sign-off corners,
-where its lowest value is 1021 MHz at ss_cold in the reference run. This row
-is not in signoff/pending, so it is a miss that only the crossings show.
+4.1 Front-end stages
+~~~~~~~~~~~~~~~~~~~~
 
-4.2 Reference at the sign-off corners
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The table below gives the stage_ac figures that bear on the misses, at the
+crossings in the crossings run and at the sign-off corners in the sign-off
+run, both from the schematic with the comparators extracted.
 
-For comparison, stage_ac, folder_dc, linearity and calibrate were run on the
-same netlists at the sign-off corners, from the schematic, by the command
-below.
+================  =======  =============  ===============  ===============  ==============
+Case              skew_ns  delay_fine_ns  delay_coarse_ns  pole_folder_mhz  pole_array_mhz
+================  =======  =============  ===============  ===============  ==============
+Limit             max 0.4                                  min 700          min 700
+ss_cold_1v7_low   0.225    2.104          1.879            186.9            173.9
+ff_hot_1v7_low    0.334    2.227          1.893            151.9            172.0
+ff_hot_1v7_high   0.443    2.925          2.482            109.9            131.5
+ff_cold_1v8_high  0.221    2.571          2.351            140.8            138.9
+ff_hot_1v8_high   0.424    2.871          2.448            110.7            133.3
+ss_cold_1v8_low   0.217    2.084          1.866            187.8            175.4
+ss_hot_1v8_low    0.314    2.225          1.911            159.8            169.2
+tt                0.249    2.378          2.128            151.7            152.9
+ss_cold           0.273    2.717          2.444            139.6            133.9
+ff_hot            0.302    2.135          1.832            154.0            177.3
+================  =======  =============  ===============  ===============  ==============
 
-::
+coarse_skew (stage_ac.skew_ns, at most 0.4 ns) misses at ff_hot_1v7_high with
+0.443 ns and at ff_hot_1v8_high with 0.424 ns. It holds at the other five
+crossings (0.217 to 0.334 ns) and at the three sign-off corners, where its
+largest value is 0.302 ns at ff_hot. This row is not pending for the
+sign-off corners, so it is a miss that only the crossings show.
 
-    signoff sim -j 2 signoff/spanfold.toml \
-        stage_ac folder_dc linearity calibrate \
-        --corner tt,ss_cold,ff_hot --samples 0 --out build/crossings/reference
+The skew is the group delay at 10 MHz from the input to fine comparator 0's
+preamplifier output, less that to coarse comparator 4's. The fine path runs
+through folder A. The coarse path skips the folder and is delayed instead by
+W 3 L 2 gate capacitors on the res_high_po loads of its preamplifier
+(spice/comp_coarse.spice). The figures show that this match follows the
+passives but not the fall of the folder pole with temperature:
 
-The table below gives the figures of that run that this document uses.
+* From ff_hot_1v7_low to ff_hot_1v7_high (res and cap low to high) the fine
+  delay grows by 0.698 ns and the coarse delay by 0.589 ns, so the skew grows
+  by only 0.109 ns. With high passives at -40 C (ff_cold_1v8_high) the skew
+  is 0.221 ns.
+* From ff_cold_1v8_high to ff_hot_1v8_high (-40 C to 85 C with high
+  passives) the folder pole falls from 140.8 to 110.7 MHz and the fine delay
+  grows by 0.300 ns, while the coarse delay grows by 0.097 ns. The skew
+  grows by 0.203 ns.
 
-================================  ======  =======  ======
-Figure                            tt      ss_cold  ff_hot
-================================  ======  =======  ======
-stage_ac.pole_array_mhz           152.2   133.4    176.6
-stage_ac.pole_folder_mhz          178.5   166.6    173.5
-stage_ac.pole_comp_mhz            1184    1021     1380
-folder_dc.end_crossing_error_lsb  0.0102  0.0061   0.0254
-linearity.trim_code               8       12       8
-linearity.trim_rail               1       0        1
-calibrate.cycles                  48      48       48
-calibrate.trim_code               3       8        8
-================================  ======  =======  ======
+The skew is therefore largest where ff devices, 85 C and high passives come
+together. Folder A's pole is lowest there (109.9 and 110.7 MHz), against
+139.6 MHz at ss_cold, the lowest sign-off corner. The lower supply adds
+about 0.02 ns (0.443 ns at 1.7 V against 0.424 ns at 1.8 V). Why the folder
+pole falls with temperature is not measured here.
+
+array_pole (stage_ac.pole_array_mhz, at least 700 MHz) misses at every
+crossing, with 131.5 MHz at ff_hot_1v7_high to 175.4 MHz at
+ss_cold_1v8_low. folder_pole (stage_ac.pole_folder_mhz, at least 700 MHz)
+misses at every crossing, with 109.9 MHz at ff_hot_1v7_high to 187.8 MHz at
+ss_cold_1v8_low. Both rows miss at every sign-off corner too, where the
+lowest values are 133.9 and 139.6 MHz at ss_cold. The crossings with ff
+devices at 85 C and high passives give the lowest poles of either run.
+
+comparator_pole (stage_ac.pole_comp_mhz, at least 1000 MHz) holds at every
+crossing. Its lowest values are 1051 MHz at ff_hot_1v7_high and 1056 MHz at
+ff_hot_1v8_high, against 1111 MHz at ss_cold in the sign-off run.
+
+4.2 Fine interpolation
+~~~~~~~~~~~~~~~~~~~~~~
+
+The table below gives the interpolation errors at the crossings in the
+crossings run and at the sign-off corners in the sign-off run, both from the
+schematic with the comparators extracted. All values are in LSB.
+
+================  ==================  ==================  ==================
+Case              angle_22_error_lsb  crossing_worst_lsb  angle_45_error_lsb
+================  ==================  ==================  ==================
+Limit             max 0.05            max 0.1             max 0.05
+ss_cold_1v7_low   0.0228              0.0616              0.0008
+ff_hot_1v7_low    0.0713              0.1891              0.0141
+ff_hot_1v7_high   0.0540              0.1185              0.0090
+ff_cold_1v8_high  0.0251              0.0369              0.0095
+ff_hot_1v8_high   0.0537              0.1137              0.0092
+ss_cold_1v8_low   0.0218              0.0584              0.0002
+ss_hot_1v8_low    0.0708              0.1940              0.0115
+tt                0.0451              0.0924              0.0050
+ss_cold           0.0103              0.0207              0.0023
+ff_hot            0.0713              0.1740              0.0133
+================  ==================  ==================  ==================
+
+angle_22_drift (at most 0.05 LSB) and crossing_worst (at most 0.1 LSB) miss
+at the four crossings at 85 C, with either device corner, and hold at the
+three at -40 C. The worst values are 0.0713 LSB for angle_22_drift at
+ff_hot_1v7_low, equal to ff_hot, and 0.1940 LSB for crossing_worst at
+ss_hot_1v8_low, above the 0.1740 LSB of ff_hot. Both rows already miss at
+ff_hot in the sign-off run, and design notes 23 and 24 give their cause
+there. The crossings add that slow devices at 85 C miss as well. High
+passives lower both errors at ff and 85 C (0.0540 and 0.1185 LSB at
+ff_hot_1v7_high against 0.0713 and 0.1891 LSB at ff_hot_1v7_low).
+angle_45_drift holds everywhere, with at most 0.0141 LSB.
 
 4.3 Blocks that work
 ~~~~~~~~~~~~~~~~~~~~
 
+The figures below come from the crossings run, and those of the sign-off
+corners from the sign-off run, all from the schematic with the comparators
+extracted.
+
 Array and folders. All nine zero crossings of A and all eight of B are found
 in both sweep directions at every crossing. The end crossing error is at
-most 0.0359 LSB (ss_hot_1v8_low) against 0.06 LSB. The folded amplitude lies
-between 75.4 and 93.1 mV, and the lowest folder output common mode is
-1.149 V, at ff_hot_1v7_low. At ss_cold_1v7_low the operating point of
-folder_dc, and 79 operating points of the offset_array sweep, converged only
-after ngspice's dynamic gmin stepping failed and true gmin stepping took
-over. folder_dc needs the same at ss_cold in the reference run. No operating
-point fell back to a transient.
-
-Fine interpolation. Both angle errors stay within 0.05 LSB at every
-crossing. The 22.5-degree error reaches 0.0494 LSB at ff_cold_1v8_high,
-0.0006 LSB inside its limit, and 0.0454 LSB at ff_hot_1v7_low. The worst
-error of a single threshold is 0.161 LSB, at ff_hot_1v7_low, and gates no
-row.
+most 0.0371 LSB, at ss_hot_1v8_low, against 0.06 LSB (0.0271 LSB at
+ff_hot). The folded amplitude lies between 64.5 and 96.1 mV (69.3 to 84.1 mV
+at the sign-off corners). The lowest folder output common mode is 1.146 V,
+at ff_hot_1v7_high, where the sign-off corners give at least 1.333 V.
 
 Input mux. The signal path has at most 104.1 ohm, at ss_cold_1v7_low,
-against 250 ohm. The calibration gates, which gate no row, reach 1716 ohm at
-the same crossing.
+against 250 ohm, and ss_cold gives the same value. The calibration gates,
+which gate no row, reach 1716 ohm at the same crossing.
 
 Trim DAC. The current rises with every code at every crossing. The step is
-0.490 to 0.543 %, the range spans -4.37 % to +3.77 %, and the slowest step
-settles in 3.36 ns, at ff_hot_1v7_high, against 25 ns.
+0.493 to 0.548 %, the range spans -4.41 % to +3.81 %, and the slowest step
+settles in 3.38 ns, at ff_hot_1v7_high, against 25 ns (2.84 ns at
+ss_cold).
 
-Comparators. Every decision is right and held at every crossing, and the
-delay is at most 0.587 ns, at ss_cold_1v7_low, against 2 ns. The
-preamplifier pole of the comparator bench, taken with 2.5 kohm sources,
-falls to 754.8 MHz at ff_hot_1v7_high. It gates no row.
+Comparators. Every decision is right and held at every crossing. The delay
+is at most 1.882 ns, at ss_cold_1v7_low, against 2 ns (1.666 ns at
+ss_cold). The preamplifier pole of the comparator bench, taken with 2.5 kohm
+sources, falls to 728.8 MHz at ff_hot_1v7_high (731.15 MHz at ss_cold). It
+gates no row.
 
-Array quad. The gain of one quad lies between 3.25 and 3.60. Its output
-common mode lies between 1.209 V at ff_hot_1v7_low and 1.450 V at
-ff_cold_1v8_high.
+Array quad. The gain of one quad lies between 2.99 and 3.65. Its output
+common mode lies between 1.207 V at ff_hot_1v7_high and 1.486 V at
+ss_cold_1v8_low.
 
-Front-end linearity. At nominal, the DNL is at most 0.097 LSB and the INL at
-most 0.191 LSB, and every coarse margin is 4 LSB. The bench's own trim search
-ends at a rail and is restored to 1000 at five crossings (trim_rail = 1), as
-it is at tt and ff_hot in the reference run. The DNL and INL at those five
-crossings are therefore those of code 1000.
+Front-end linearity. At nominal, the DNL is at most 0.095 LSB and the INL at
+most 0.202 LSB, both at ss_hot_1v8_low, and every coarse margin is 4 LSB
+within 0.0001 LSB. The bench's own trim search ends at a rail and is
+restored to 1000 at five crossings (trim_rail = 1). It ends inside its range
+at ff_cold_1v8_high (1001) and ss_cold_1v8_low (0001), where the DNL after
+calibration is 0.003 and 0.011 LSB higher than before.
 
 Whole circuit. cal_done rises 48 cycles after reset at every crossing,
-against at most 64. The search of the logic ends at 1001, 1000, 0100, 1000,
-0100, 1010 and 1000, in the order of the crossing table. In the reference
-run it ends at 0011 at tt and 1000 at ss_cold and ff_hot, so this spread of
-codes is not peculiar to the crossings. Note that the linearity bench does
-not apply the code that the logic reaches, so the DNL with these codes is not
-measured here.
+against at most 64, and the search of the logic ends at 1000 at all seven.
+In the sign-off run it takes 48 cycles and ends at 1000, 1001 and 1000 at
+tt, ss_cold and ff_hot. Note that the linearity bench does not apply the
+code that the logic reaches, so the DNL with these codes is not measured
+here.
 
 5. Limits of this record
 ------------------------
 
-The figures come from the schematic alone, without mismatch. No drawn or
-extracted netlist exists yet.
+The figures come from the schematic with comp_equal and comp_weighted
+extracted with capacitance only, without wire resistance and without
+mismatch.
 
 The other benches of signoff/spanfold.toml (ramp, ramp150, carry, power,
-supply, offset_folder, offset_comparator, cin_probe, settle_probe and fft)
-were not run at the crossings. No ramp is converted there, so the codes of
-the whole converter are judged only through linearity and calibrate.
+supply, input_settling, offset_folder, offset_comparator, offset_latch, fft
+and logic) were not run at the crossings. No ramp is converted there, so the
+codes of the whole converter are judged only through linearity and
+calibrate, and the effect of the coarse_skew miss on the codes is not
+measured.
 
 No bench prints the drain-source voltage of the folding pairs, so the
 headroom of ff_hot_1v7_high is judged only through the folder figures: the

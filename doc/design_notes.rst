@@ -339,3 +339,41 @@ samples, and the worst DNL and INL after calibration differed by less than
 0.01 LSB between the three. The reach of -4 to +3.5 % in 0.5 % steps was
 kept, which bounds the rotation of the 45-degree thresholds to 0.05 LSB.
 Without mismatch the search ends inside its range at every corner.
+
+27. Two benches on a removed bias net
+-------------------------------------
+
+When the on-chip start-up core was removed, bench/input_settling.sp and
+bench/offset_latch.py still fed the bias cell from the net istart, which
+nothing drove any more. Every operating point then failed with a singular
+matrix at ibias, so the four rows of these benches gave no value in the
+sign-off run of ``.ci/run`` on 133a52a. Both now take the bench's ibias.
+Rerun at the three corners (24 samples for the latch), input_residual and
+ladder_kickback are met, and the two latch offset rows miss their 1.5 mV
+budget with 1.83 and 1.92 mV at ff_hot.
+
+28. Comparator offsets above their budget
+-----------------------------------------
+
+The budget gave the comparator preamplifier 2.0 mV and the latch 1.5 mV at
+the comparator input. With five W 1 L 1 regular-Vt units a side the
+preamplifier reaches 2.89 mV (comp_equal) and 2.56 mV (comp_weighted) at
+ff_hot, 24 samples, extracted cells, and 2.3 to 3.0 mV on the schematic
+cell over 8 samples at tt, so the drawing does not cause it. The latch
+gives 1.83 and 1.92 mV. Referred through the folded slope of about
+30 mV/LSB these are 0.1 and 0.06 LSB, and DNL and INL are met with 0.56 and
+0.55 LSB over 8 samples at every corner. Meeting the budget would take
+about twice the unit area, which adds to the folder load that already
+holds the folder pole to 140 MHz (note 25). The four rows stay listed.
+
+29. Supply bench time
+---------------------
+
+The supply bench solved a fresh operating point in gmin stepping for each
+of two ac runs at each of its 70 threshold paths, about 230 s a sample at
+tt and 134 CPU minutes over its 24 samples in the sign-off run. Each path
+now gets one ac run with the ripple alone, and its gain is the sweep's
+slope scaled by the ac gain measured at the worst path, where the
+operating point is also checked. A sample takes 110 s, and the two tt
+samples tried gave the same ripple to the last digit (0.0610 and
+0.0660 mV).

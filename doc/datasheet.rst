@@ -1,0 +1,149 @@
+..
+   =============================================================================
+   datasheet.rst     Spanfold 6-bit 100 MS/s folding ADC datasheet
+   =============================================================================
+
+Spanfold 6-bit, 100 MS/s folding and interpolating ADC
+======================================================
+
+1. Description
+--------------
+
+Spanfold is a 6-bit, 100 MS/s analog-to-digital converter on SKY130 for a
+low-IF receiver. A 17-quad preamplifier array compares the differential
+input with a res_high_po ladder. Two folding amplifiers with a folding ratio
+of 8, fed from array outputs 4 LSB apart, give the quadrature folded signals
+A and B. Eight comparators interpolate between them inside their own
+preamplifiers, where two differential pairs sum at the drains, so there is no
+resistive interpolation network. Seven coarse comparators on the array
+outputs give the three MSBs. A SystemVerilog block corrects the coarse bits
+with the fine ones, encodes, and calibrates folder B's amplitude at start-up
+through a 4-bit trim DAC. The eight fine comparators are drawn (comp_equal
+and comp_weighted, 26.8 by 76.1 and 78.2 um).
+
+The block diagram below shows the signal path.
+
+::
+
+    vinp,vinn  25 ohm  +-----------+   +------------+ P0..P64 +-------------+ A
+   ---------/\/\/------| input_mux |---| preamp x17 |---+---->| folder_a x9 |--+
+                       +-----------+   +------------+   |     +-------------+  |  +---------------+ fine[7:0]
+   reft,refb -[ladder 64 x R]-- taps T0..T64 --^        +---->| folder_b 8+1|--+->| 8 comparators |---------+
+                                                        |     +-------------+ B   +---------------+         v
+                                                        |            ^ trim                          +----------------+
+                                                        +-> P8..P56 -|--> 7 coarse comparators ----->| spanfold_logic |
+   ibias -[bias]- tail lines     [trim_dac] <--------------- trim[3:0] ------------------------------|                |
+   clk -[clock_buffer]- latches  input_mux <---------------- cal_en ---------------------------------|                |
+                                                              code[5:0], cal_done <-------------------+----------------+
+
+2. Pins
+-------
+
+The analog core (spanfold_core) has the pins below. The logic
+(spanfold_logic) adds clk, rst_n, code[5:0] and cal_done.
+
+============== ========= ===================================================
+Pin            Direction Function
+============== ========= ===================================================
+vdda           supply    analog supply, 1.8 V
+vddd           supply    latch, clock and buffer supply, 1.8 V
+vss            supply    ground
+vinp, vinn     input     differential input, 1.05 V common mode
+reft, refb     input     ladder references, 1.25 V and 0.85 V
+ibias          input     bias current, 20 uA at 27 C, proportional to
+                         absolute temperature over a res_high_po replica
+clk            input     sample clock, conversion on the rising edge
+cal_en         input     puts ladder taps T33 and T31 on the input (logic)
+trim3..trim0   input     folder B tail trim, code 1000 nominal (logic)
+fine7..fine0   output    fine comparator decisions (to the logic)
+coarse6..0     output    coarse comparator decisions (to the logic)
+============== ========= ===================================================
+
+3. Operating conditions
+-----------------------
+
+The converter is specified over the conditions below. The sign-off corners
+are tt (1.8 V, 27 C), ss_cold (ss devices, 1.7 V, -40 C, resistors and
+capacitors high) and ff_hot (ff devices, 1.9 V, 85 C, low).
+
+=============================== =================== ==========================
+Condition                       Value               Note
+=============================== =================== ==========================
+Supply vdda, vddd               1.7 to 1.9 V
+Temperature                     -40 to 85 C
+Full scale                      0.8 V peak-to-peak  differential, 1 LSB 12.5 mV
+Input common mode               1.05 V              every input and ladder
+                                                    node within 0.85 to 1.25 V
+Sample rate                     100 MS/s            150 MS/s as a stretch row
+Source resistance               25 ohm a side
+Bias current ibias              20 uA at 27 C       holds gm*R over corners
+Calibration                     64 cycles at most   from reset release
+=============================== =================== ==========================
+
+4. Results
+----------
+
+The table below gives every row of the sign-off configuration. Rows from
+the specification come first, then the project's own rows. A row runs at
+tt, ss_cold and ff_hot unless fewer corners are named, and rows with samples
+run that many fixed-seed mismatch samples at each corner. "Extracted
+comparators" means that comp_equal and comp_weighted are simulated from
+their extracted layout with capacitance and every other block from its
+schematic with junction areas and estimated wire loads.
+
+.. include:: datasheet_results.rst
+
+A ramp sample counts in ramp.code_errors when its code lies more than 1 LSB
+from the ideal code of the sampled input. ramp.missing_codes counts only the
+codes of the full-scale span. Device noise is absent in transient, so the
+model adds each comparator's input-referred noise as a seeded random value
+sized from a .noise run of the comparator preamplifier, which is an
+estimate.
+
+RESULTS_NOTES
+
+5. Curves
+---------
+
+The curves below are drawn by ``doc/datasheet.py`` (``make datasheet``) from
+the run named in section 4, from a run of the interpolation bench at tt over
+temperature
+(``signoff sim signoff/spanfold.toml interpolation --corner tt --at temp=-40,-10,27,55,85``)
+and from the model bench at tt (``signoff sim signoff/spanfold.toml model --corner tt``).
+
+DNL and INL of the worst mismatch sample at each corner, after calibration
+(extracted comparators):
+
+.. image:: datasheet_linearity.png
+
+Spectrum of a coherent 10 MHz sine at -0.5 dBFS, 4096 samples at 100 MS/s,
+on the model with parameters from the tt transistor netlist:
+
+.. image:: datasheet_spectrum.png
+
+Ramp transfer at tt, 256 cycles at 100 MS/s (extracted comparators):
+
+.. image:: datasheet_ramp.png
+
+Start-up trim search at the three corners without mismatch (extracted
+comparators). The search votes on comparator 1 with the ladder tap pair of
+threshold 33 on the input:
+
+.. image:: datasheet_calibration.png
+
+Drift of the 22.5-degree and 45-degree interpolation crossings with
+temperature, tt devices at 1.8 V (extracted comparators):
+
+.. image:: datasheet_angle_drift.png
+
+Layout of comp_equal and comp_weighted (``layout/comparators.py``):
+
+.. image:: comparators_layout.png
+
+6. Open rows
+------------
+
+The rows below are measured and missed, and stand in ``signoff/pending``
+with their reasons and the attempts recorded in ``doc/design_notes.rst``.
+
+OPEN_ROWS

@@ -8,6 +8,9 @@ import sys
 
 import numpy as np
 
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+from spanfold.tables import load_columns  # noqa: E402
+
 SOURCE    = 2.5e3            # ohm in front of every preamplifier gate
 AT        = 100e6            # Hz, pin capacitance frequency
 COLUMNS   = ["frequency", "h_both", "h_both", "h_large", "h_large",
@@ -17,16 +20,7 @@ COLUMNS   = ["frequency", "h_both", "h_both", "h_large", "h_large",
 
 def load(path):
     """Frequency and the complex responses of comparator_ac.dat."""
-    with open(path) as handle:
-        names = handle.readline().split()
-    if names != COLUMNS:
-        raise ValueError(f"{path}: columns {' '.join(names)}, expected "
-                         f"{' '.join(COLUMNS)}")
-    raw = np.loadtxt(path, skiprows=1, ndmin=2)
-    if raw.shape[1] != len(COLUMNS) or raw.shape[0] < 10:
-        raise ValueError(f"{path}: unexpected shape {raw.shape}")
-    if not np.all(np.isfinite(raw)):
-        raise ValueError(f"{path}: a value is not finite")
+    raw = load_columns(path, COLUMNS, 10)
     frequency = raw[:, 0]
     if frequency[0] <= 0 or np.any(np.diff(frequency) <= 0):
         raise ValueError(f"{path}: frequencies must be positive and rise")

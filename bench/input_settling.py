@@ -8,6 +8,9 @@ import sys
 
 import numpy as np
 
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+from spanfold.tables import load_columns  # noqa: E402
+
 FREQUENCY = 10e6             # Hz
 AMPLITUDE = 0.4              # V, differential peak
 PURITY    = 1e-4             # of the amplitude, largest misfit of v(vd)
@@ -17,16 +20,7 @@ COLUMNS   = ["time", "v(vd)", "din"] + [f"v(xcore.t{k})" for k in TAPS]
 
 def load(path):
     """Time, source, core input and tap columns of input_settling.dat."""
-    with open(path) as handle:
-        names = handle.readline().split()
-    if names != COLUMNS:
-        raise ValueError(f"{path}: columns {' '.join(names)}, expected "
-                         f"{' '.join(COLUMNS)}")
-    raw = np.loadtxt(path, skiprows=1, ndmin=2)
-    if raw.shape[1] != len(COLUMNS) or raw.shape[0] < 100:
-        raise ValueError(f"{path}: unexpected shape {raw.shape}")
-    if not np.all(np.isfinite(raw)):
-        raise ValueError(f"{path}: a value is not finite")
+    raw = load_columns(path, COLUMNS, 100)
     time = raw[:, 0]
     if np.any(np.diff(time) <= 0):
         raise ValueError(f"{path}: time must rise from sample to sample")

@@ -10,6 +10,7 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from spanfold.settling import code_steps, settling_time  # noqa: E402
+from spanfold.tables import load_columns  # noqa: E402
 
 BAND     = 0.1               # of the step, either side of the final value
 REQUIRED = [(0b1000, 0b1100), (0b1100, 0b1000), (0b0111, 0b1000)]
@@ -30,15 +31,7 @@ def load_settled(path):
 
 
 def load_steps(path):
-    with open(path) as handle:
-        names = handle.readline().split()
-    if names != COLUMNS:
-        raise ValueError(f"{path}: columns {' '.join(names)}, expected "
-                         f"{' '.join(COLUMNS)}")
-    raw = np.loadtxt(path, skiprows=1, ndmin=2)
-    if raw.shape[1] != len(COLUMNS) or raw.shape[0] < 100:
-        raise ValueError(f"{path}: expected a transient of {len(COLUMNS)} "
-                         f"columns, got shape {raw.shape}")
+    raw = load_columns(path, COLUMNS, 100)
     return raw[:, 0], raw[:, 1], raw[:, 2:6], float(np.median(raw[:, 6]))
 
 

@@ -7,7 +7,6 @@ import argparse
 import csv
 import glob
 import os
-import re
 import sys
 import tomllib
 
@@ -24,29 +23,15 @@ import codes_post  # noqa: E402
 from spanfold.codes import LSB, ideal_codes  # noqa: E402
 from spanfold.linearity import linearity_from_thresholds  # noqa: E402
 from spanfold.spectrum import analyze_codes  # noqa: E402
+from spanfold.tables import printed  # noqa: E402
 
 CORNERS = ["tt", "ss_cold", "ff_hot"]
-FIGURE  = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?\d+)?)"
-                     r"\s*$")
 DPI     = 100
 
 
 # =============================================================================
 # Run folders
 # =============================================================================
-
-def printed(path):
-    """Figures that a bench printed as name = number."""
-    if not os.path.isfile(path):
-        raise FileNotFoundError(f"no log {path}")
-    figures = {}
-    with open(path) as handle:
-        for line in handle:
-            match = FIGURE.match(line)
-            if match:
-                figures[match.group(1)] = float(match.group(2))
-    return figures
-
 
 def thresholds(path):
     """The 63 thresholds after calibration (V) of one linearity sample."""

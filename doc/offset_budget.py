@@ -16,6 +16,8 @@ import tomllib
 import numpy as np
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+from spanfold.tables import printed  # noqa: E402
 
 CORNERS     = ["tt", "ss_cold", "ff_hot"]
 LSB_MV      = 12.5
@@ -42,8 +44,6 @@ STAGES = [
     ("latch_offset_weighted",  "Latch, comp_weighted",        "A, B"),
 ]
 
-FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?\d+)?)"
-                    r"\s*$")
 
 
 # =============================================================================
@@ -98,17 +98,6 @@ def worst_sample(values, row, corner):
         raise ValueError(f"row {row} at {corner}: {len(found)} samples, "
                          f"{LIN_SAMPLES} expected")
     return max(value for value, _ in found)
-
-
-def printed(path):
-    """Last value printed under each name in one log."""
-    figures = {}
-    with open(path) as handle:
-        for line in handle:
-            match = FIGURE.match(line)
-            if match:
-                figures[match.group(1)] = float(match.group(2))
-    return figures
 
 
 def run_figure(run, bench, corner, name, log="run.log"):

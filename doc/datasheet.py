@@ -20,8 +20,8 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 sys.path.insert(0, os.path.join(ROOT, "bench"))
 import codes_post  # noqa: E402
-from spanfold.codes import LSB, ideal_codes  # noqa: E402
 from spanfold.linearity import linearity_from_thresholds  # noqa: E402
+from spanfold.plots import plot_ramp  # noqa: E402
 from spanfold.spectrum import analyze_codes  # noqa: E402
 from spanfold.tables import printed  # noqa: E402
 
@@ -92,18 +92,7 @@ def ramp_plot(run, path):
     time, vd, clk, code, done, _ = codes_post.load(folder)
     sampled, values = codes_post.valid_samples(256, time, vd, clk, code,
                                                done)
-    figure, axes = plt.subplots(figsize=(7, 4.2))
-    axes.step(sampled * 1e3, ideal_codes(sampled), where="post", color="0.7",
-              label="ideal")
-    axes.plot(sampled * 1e3, values, ".", markersize=3, label="tt")
-    axes.set_xlabel("Vd (mV)")
-    axes.set_ylabel("code")
-    axes.set_title("256-cycle ramp at 100 MS/s, tt")
-    axes.grid(alpha=0.3)
-    axes.legend()
-    figure.tight_layout()
-    figure.savefig(path, dpi=DPI)
-    plt.close(figure)
+    plot_ramp(sampled, values, path, title="256-cycle ramp at 100 MS/s, tt")
 
 
 def calibration_plot(run, path):

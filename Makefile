@@ -14,6 +14,7 @@ all: cosim gmid demo
 include mk/logic.mk
 include mk/layout.mk
 include mk/crossings.mk
+include mk/flow.mk
 
 # -----------------------------------------------------------------------------
 # gm/ID tables

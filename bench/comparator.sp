@@ -174,11 +174,14 @@ let expect[1] = 1
 let expect[4] = 1
 let expect[6] = 1
 
-let delay_ns     = 0
-let min_delay_ns = 100
-let correct      = 1
-let hold_ok      = 1
-let clock = v(clk)
+let delay_ns            = 0
+let min_delay_ns        = 100
+let source_delay_ns     = 0
+let source_min_delay_ns = 100
+let correct             = 1
+let hold_ok             = 1
+let clock  = v(clk)
+let source = v(clk_src)
 foreach dut equal weighted
   let level = v(out_$dut)
   let buffered = v(buf_$dut)
@@ -187,6 +190,8 @@ foreach dut equal weighted
     let later = time gt (k * 10n + 0.5n)
     let i = vecmin(index + 1e9 * (1 - later * (clock gt half)))
     let t_clk = time[i - 1] + (time[i] - time[i - 1]) * (half - clock[i - 1]) / (clock[i] - clock[i - 1])
+    let i = vecmin(index + 1e9 * (1 - later * (source gt half)))
+    let t_src = time[i - 1] + (time[i] - time[i - 1]) * (half - source[i - 1]) / (source[i] - source[i - 1])
 
     * decision 3 ns after the edge
     let window = (time ge (t_clk + 3n)) * (time le (t_clk + 4n))
@@ -216,7 +221,9 @@ foreach dut equal weighted
       end
     end
 
-    * delay at the comparator, shortest delay at the logic input
+    * Delay at the comparator and shortest delay at the logic input, both
+    * from the buffered clock. The logic is clocked ahead of the clock
+    * buffer, so its input delays are also taken from the clock source.
     if expect[k] ne expect[k - 1]
       let later = time gt t_clk
       let i = vecmin(index + 1e9 * (1 - later * ((level gt half) eq expect[k])))
@@ -231,11 +238,18 @@ foreach dut equal weighted
       if delay < min_delay_ns
         let min_delay_ns = delay
       end
+      let delay = (t_out - t_src) * 1e9
+      if delay > source_delay_ns
+        let source_delay_ns = delay
+      end
+      if delay < source_min_delay_ns
+        let source_min_delay_ns = delay
+      end
     end
     let k = k + 1
   end
 end
-print delay_ns min_delay_ns correct hold_ok clk_rise_ps clk_fall_ps buffer_rise_ps buffer_fall_ps
+print delay_ns min_delay_ns source_delay_ns source_min_delay_ns correct hold_ok clk_rise_ps clk_fall_ps buffer_rise_ps buffer_fall_ps
 .endc
 
 .end

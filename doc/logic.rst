@@ -169,8 +169,9 @@ only and carries on with every output at zero.
 ==============
 
 The block is verified by the Icarus testbench ``tests/logic/tb_spanfold_logic.sv``
-(``make logic-test``) and by the ngspice smoke deck
-``tests/cases/cosim_smoke.sp``. The checks are listed below.
+(``make logic-test``), by the reset test ``tests/logic/tb_spanfold_reset.sv``
+and by the ngspice smoke deck ``tests/cases/cosim_smoke.sp``. The checks are
+listed below.
 
 ====================== ======================================================
 Check                  Condition
@@ -187,6 +188,8 @@ Trim rails             ``fine[1]`` held at 1 or 0 restores 1000
 Trim search            Comparator deciding 1 for trim < T gives T - 1
 Vote window            Wrong decisions outside the window are ignored
 Reset                  Every output known and at its reset value
+Reset at any phase     No output x or z after resets at eight clock phases
+                       and ten calibration steps (Logic Sign-off, section 3)
 Co-simulation          Library loads, ``cal_done`` after 48 cycles, code 42
 ====================== ======================================================
 

@@ -48,6 +48,7 @@ corners with 8 fixed-seed mismatch samples; the value is the worst of them.
 | carry | carry.code_errors | at most 0 | 0 | every | schematic | met |
 | calibration_cycles | calibrate.cycles | at most 64 | 48 | every | schematic | met |
 | power | power.power_mw | at most 15 mW | 8.66 mW | tt | schematic | met |
+| (logic alone, no row) | flow.power_uw | | 0.476 mW | tt library | stock flow | |
 | dnl | linearity.dnl_lsb | at most 0.6 LSB | 2.05 LSB (ff_hot) | every, 8 samples | schematic | pending |
 | inl | linearity.inl_lsb | at most 0.8 LSB | 3.25 LSB (ff_hot) | every, 8 samples | schematic | pending |
 | supply_ripple | supply.ripple_mvpp | at most 3.1 mV | 0.23 mV (ff_hot) | every, 8 samples | schematic | met |
@@ -55,10 +56,20 @@ corners with 8 fixed-seed mismatch samples; the value is the worst of them.
 | model_inl_agreement | model.inl_error_lsb | at most 0.3 LSB | | | model not built | pending |
 | fft_ideal | fft.ideal_sndr_db | 37.68 to 38.08 dB | 37.70 dB | tt | analysis code | met |
 | logic_bench | logic.failures | at most 0 | | | not built | pending |
-| logic_reset | reset.unknown_outputs | at most 0 | | | not built | pending |
-| flow_violations, flow_slack_slow, flow_slack_fast, flow_derate | flow.* | | | | not built | pending |
+| logic_reset | reset.unknown_outputs | at most 0 | 0 | once | RTL in Icarus | met |
+| flow_violations | flow.route_violations | at most 0 | 0 | once | stock flow | met |
+| flow_slack_slow | flow.slack_slow_ns | at least 0 | 0.796 ns | ss_n40C_1v60 | stock flow | met |
+| flow_slack_fast | flow.slack_fast_ns | at least 0 | 0.271 ns | ff_n40C_1v95 | stock flow | met |
+| flow_derate | flow.derate_pct | at least 5 % | 5.0 % | both libraries | stock flow | met |
 | ramp_150msps (stretch) | ramp150.code_errors | at most 0 | 0 | every | schematic | met |
 | sndr_25mhz (stretch) | model.sndr_25mhz_db | at least 35 dB | | | model not built | not measured |
+
+The logic's rows and its power come from `signoff sim signoff/spanfold.toml reset` and
+`signoff sim signoff/spanfold.toml flow` on the RTL of the landing that added them, not
+from that run. The flow's slacks are the worst of setup and hold after routing, in
+OpenSTA with a 5 % derate, at the cell libraries named. The power row covers the core on
+transistors, and flow.power_uw is the logic alone at the typical library.
+`doc/logic_signoff.rst` gives the settings, constraints and cases.
 
 A ramp sample counts in ramp.code_errors when its code lies more than 1 LSB from the
 ideal code of the sampled input. The ramp bench prints ramp.code_errors_exact beside
@@ -148,14 +159,20 @@ on each configuration in `signoff/`.
 
 `make gmid` writes the gm/ID tables that the sizes come from (`build/gmid/`).
 
+`make flow` runs the stock OpenROAD flow on the logic into `build/flow` and prints its
+figures, as the flow bench does (about 2 minutes on one core).
+
 ## 4. Tools
 
 The project needs, on the PATH: `signoff`, the sign-off command that judges every row
 (only its last line SIGNOFF PASS means signed off; SIGNOFF OPEN means every failure is
-on the pending list), ngspice 45 with `vlnggen`, Verilator, Icarus Verilog, Yosys and
-Python 3.11 with the packages in `requirements.txt`. The SKY130 kit must be in
-`$PDK_ROOT`. `.ci/run` installs the Python packages, builds from source, runs
-`make check` and prints `signoff/pending`.
+on the pending list), ngspice 45 with `vlnggen`, Verilator, Icarus Verilog, Yosys with
+`read_slang` built in, OpenROAD, and Python 3.11 with the packages in `requirements.txt`.
+The SKY130 kit must be in `$PDK_ROOT`, and OpenROAD-flow-scripts in `$FLOW_HOME`, whose
+stock flow places and routes the logic on its sky130hd platform (`flow/`). `.ci/run`
+installs the Python packages, checks the tools, the flow and the libraries and RC rules
+that the flow bench reads, builds from source, runs `make check` and prints
+`signoff/pending`.
 
 ## 5. Files
 
@@ -165,6 +182,7 @@ The repository is laid out as follows.
 |---|---|
 | `spice/` | One block a file, hand-written subcircuits, and `spanfold_core.spice` above them |
 | `rtl/` | The logic and its co-simulation wrapper |
+| `flow/` | Stock-flow configuration, SDC, run script and routed timing of the logic |
 | `bench/` | ngspice decks and command benches, one a row or block figure |
 | `spanfold/` | Analysis code (codes, linearity, spectrum, ripple), corner headers, gm/ID sweep |
 | `tests/` | pytest tests, the logic testbench, cases in `tests/cases/` |
@@ -175,5 +193,4 @@ The repository is laid out as follows.
 
 `signoff/pending` lists every row not yet met with its measured figure and reason, and
 every part of the specification not built yet: the real-number model, the logic's bench
-around it, its reset test and flow, the drawn comparator core, the planted faults and
-the datasheet.
+around it, the drawn comparator core, the planted faults and the datasheet.

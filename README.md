@@ -50,6 +50,7 @@ mismatch samples. The value is the worst of them.
 | carry | carry.code_errors | at most 0 | 0 | every | extracted comparators | met |
 | calibration_cycles | calibrate.cycles | at most 64 | 48 | every | extracted comparators | met |
 | power | power.power_mw | at most 15 mW | 11.68 mW | tt | extracted comparators | met |
+| (logic alone, no row) | flow.power_uw | | 0.476 mW | tt library | stock flow | |
 | dnl | linearity.dnl_lsb | at most 0.6 LSB | 0.560 LSB (ss_cold) | every, 8 samples | extracted comparators | met |
 | inl | linearity.inl_lsb | at most 0.8 LSB | 0.552 LSB (ss_cold) | every, 8 samples | extracted comparators | met |
 | supply_ripple | supply.ripple_mvpp | at most 3.1 mV | 0.095 mV (ss_cold) | every, 8 samples | extracted comparators | met |
@@ -57,8 +58,11 @@ mismatch samples. The value is the worst of them.
 | model_inl_agreement | model.inl_error_lsb | at most 0.3 LSB | | | model not built | pending |
 | fft_ideal | fft.ideal_sndr_db | 37.68 to 38.08 dB | 37.70 dB | tt | analysis code | met |
 | logic_bench | logic.failures | at most 0 | 0 of 468 checks | tt | ideal model, Icarus | met |
-| logic_reset | reset.unknown_outputs | at most 0 | | | not built | pending |
-| flow_violations, flow_slack_slow, flow_slack_fast, flow_derate | flow.* | | | | not built | pending |
+| logic_reset | reset.unknown_outputs | at most 0 | 0 | once | RTL in Icarus | met |
+| flow_violations | flow.route_violations | at most 0 | 0 | once | stock flow | met |
+| flow_slack_slow | flow.slack_slow_ns | at least 0 | 0.796 ns | ss_n40C_1v60 | stock flow | met |
+| flow_slack_fast | flow.slack_fast_ns | at least 0 | 0.271 ns | ff_n40C_1v95 | stock flow | met |
+| flow_derate | flow.derate_pct | at least 5 % | 5.0 % | both libraries | stock flow | met |
 | ramp_150msps (stretch) | ramp150.code_errors | at most 0 | 0 | every | extracted comparators | met |
 | sndr_25mhz (stretch) | model.sndr_25mhz_db | at least 35 dB | | | model not built | not measured |
 
@@ -67,6 +71,13 @@ within 0.001 LSB, because the trim search follows comparator 1's own error, whic
 larger than the trim's reach: the search ended at a rail and restored code 1000 in 22 of
 the 24 samples (design note 26). Without mismatch the calibrate bench ends at code 1000
 at tt and ff_hot and 1001 at ss_cold, after 48 cycles.
+
+The logic's rows and its power come from `signoff sim signoff/spanfold.toml reset` and
+`signoff sim signoff/spanfold.toml flow` on the RTL of the landing that added them, not
+from that run. The flow's slacks are the worst of setup and hold after routing, in
+OpenSTA with a 5 % derate, at the cell libraries named. The power row covers the core on
+transistors, and flow.power_uw is the logic alone at the typical library.
+`doc/logic_signoff.rst` gives the settings, constraints and cases.
 
 A ramp sample counts in ramp.code_errors when its code lies more than 1 LSB from the
 ideal code of the sampled input. The ramp bench prints ramp.code_errors_exact beside
@@ -152,15 +163,21 @@ on each configuration in `signoff/`.
 each block's shortest bench at the crossings of the specification's ranges, outside
 CI, and writes `doc/range_crossings_table.rst`.
 
+`make flow` runs the stock OpenROAD flow on the logic into `build/flow` and prints its
+figures, as the flow bench does (about 2 minutes on one core).
+
 ## 4. Tools
 
 The project needs, on the PATH: `signoff`, the sign-off command that judges every row
 (only its last line SIGNOFF PASS means signed off; SIGNOFF OPEN means every failure is
-on the pending list), ngspice 45 with `vlnggen`, Verilator, Icarus Verilog, Yosys and
-Magic, Netgen, KLayout and Python 3.11 with the packages in `requirements.txt` (gdstk
-draws the comparator layout). The SKY130 kit must be in `$PDK_ROOT`. `.ci/run` installs
-the Python packages, builds the co-simulation library, the gm/ID tables and the drawn
-cells from source, runs `make check` and prints `signoff/pending`.
+on the pending list), ngspice 45 with `vlnggen`, Verilator, Icarus Verilog, Yosys with
+`read_slang` built in, OpenROAD, Magic, Netgen, KLayout and Python 3.11 with the packages
+in `requirements.txt` (gdstk draws the comparator layout). The SKY130 kit must be in
+`$PDK_ROOT`, and OpenROAD-flow-scripts in `$FLOW_HOME`, whose stock flow places and
+routes the logic on its sky130hd platform (`flow/`). `.ci/run` installs the Python
+packages, checks the tools, the flow and the libraries and RC rules that the flow bench
+reads, builds the co-simulation library, the gm/ID tables and the drawn cells from
+source, runs `make check` and prints `signoff/pending`.
 
 ## 5. Files
 
@@ -171,6 +188,7 @@ The repository is laid out as follows.
 | `spice/` | One block a file, hand-written subcircuits, and `spanfold_core.spice` above them |
 | `rtl/` | The logic and its co-simulation wrapper |
 | `model/` | Real-number model of the core and its run top, SystemVerilog for Icarus |
+| `flow/` | Stock-flow configuration, SDC, run script and routed timing of the logic |
 | `bench/` | ngspice decks and command benches, one a row or block figure |
 | `spanfold/` | Analysis code (codes, linearity, spectrum, ripple), front-end deck and sweeps, corner headers, gm/ID sweep |
 | `layout/` | gdstk script of the drawn comparators |
@@ -183,6 +201,4 @@ The repository is laid out as follows.
 ## 6. Open items
 
 `signoff/pending` lists every row not yet met with its measured figure and reason, and
-every part of the specification not built yet: the model's bench with parameters from
-transistor runs, the logic's reset test and flow, the drawn comparator core, the planted
-faults not yet written and the datasheet.
+every part of the specification not built yet.

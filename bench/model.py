@@ -400,6 +400,12 @@ def main():
           f"{extracted.residuals[0] * 1e3:.2f} and "
           f"{extracted.residuals[1] * 1e3:.2f} mV; largest threshold "
           f"difference {worst:+.3f} LSB at threshold {worst_k}")
+    print("note: transistor thresholds are those of the linearity bench, the "
+          "preamplifier crossings at the final trim code moved by each latch "
+          "offset; both INL figures use the ideal method")
+    print("note: trim_code_model is the code the model's calibration reached "
+          "in its sine runs, with noise; its thresholds come from a run of "
+          "the same calibration without noise")
     print("note: trim trials (code, decision, comparator 1 output in mV) "
           + " ".join(f"{trial:04b} {int(kept)} {output * 1e3:+.2f},"
                      for trial, kept, output in simulated.trials)

@@ -102,7 +102,8 @@ def folded_zeros(centres, width, near, balance=0.0, reach=2.0 * LSB):
     return np.array(zeros)
 
 
-def fit_folded(vd, signal, crossings, balance=0.0, rounds=8):
+def fit_folded(vd, signal, crossings, balance=0.0, rounds=40,
+               tolerance=1e-5 * LSB):
     """Amplitude, step width (V of Vd) and tanh centres of a folded signal,
     least squares over the whole sweep, and the rms residual.
 
@@ -119,7 +120,7 @@ def fit_folded(vd, signal, crossings, balance=0.0, rounds=8):
         amp, width, residual = _fit_shape(vd, signal, centres, balance)
         error = folded_zeros(centres, width, crossings, balance) - crossings
         centres = centres - error
-        if np.max(np.abs(error)) < 1e-6 * LSB:
+        if np.max(np.abs(error)) < tolerance:
             break
     else:
         raise ValueError("tanh centres did not settle on the crossings")

@@ -143,6 +143,22 @@ def test_fit_folded_b_needs_its_balance_term():
         mp.fit_folded(vd, b, crossings)
 
 
+def test_fit_folded_settles_on_wide_uneven_steps():
+    # wide steps and end quads 0.6 LSB out pull the zeros by 0.1 LSB
+    params = known_params(folder_a_width_v=3.6 * LSB, quad_offset_v_0=-0.6 * LSB,
+                          quad_offset_v_2=0.5 * LSB, quad_offset_v_16=0.6 * LSB)
+    vd = sweep_vd()
+    a, _ = model.folded_signals(vd, params)
+    centres = model.crossings(params)[0::2]
+    crossings = mp.folded_zeros(centres, 3.6 * LSB, centres)
+    assert np.max(np.abs(crossings - centres)) > 0.05 * LSB
+    _, width, found, _ = mp.fit_folded(vd, a, crossings)
+    assert width == pytest.approx(3.6 * LSB, rel=1e-4)
+    assert np.allclose(found, centres, atol=1e-4 * LSB)
+    with pytest.raises(ValueError, match="settle"):
+        mp.fit_folded(vd, a, crossings, rounds=2)
+
+
 def test_fit_folded_rejects_wrong_sign_and_garble():
     params = known_params()
     vd = sweep_vd()

@@ -274,8 +274,9 @@ def extract(simulated, loads_of):
 # Model runs
 # =============================================================================
 
-def run_model(folder, params):
-    """SNDR of each sine, the model's thresholds and its trim code."""
+def run_model(folder, params, records):
+    """SNDR of each sine, the model's thresholds and its trim code. The
+    codes of each sine are written to records for the datasheet."""
     figures, trims = {}, set()
     for name, frequency in SINES:
         spectrum, result = model.sine_sndr(folder, params, frequency,
@@ -283,6 +284,8 @@ def run_model(folder, params):
                                            name=name.replace("_db", ""))
         figures[name] = spectrum.sndr_db
         trims.add(result.trim)
+        np.savetxt(os.path.join(records, f"codes_{frequency / 1e6:g}mhz.txt"),
+                   result.codes, fmt="%d")
     if len(trims) != 1:
         raise model.ModelError("the model's calibration ended at "
                                f"different codes: {sorted(trims)}")
@@ -317,7 +320,7 @@ def main():
             comment=f"extracted by bench/model.py, {bench.corner}, "
                     f"seed {params['seed']:.0f}")
         sndr, model_thresholds, model_code = run_model(
-            os.path.join(bench.folder, "icarus"), params)
+            os.path.join(bench.folder, "icarus"), params, bench.folder)
     except (SimulationError, model.ModelError, ValueError) as problem:
         print(f"model: {problem}", file=sys.stderr)
         return 1

@@ -19,7 +19,7 @@ datasheet: cosim layout
 	test -f $(DATASHEET_RUN)/report.json || { echo "no sign-off run in $(DATASHEET_RUN)"; false; }
 	signoff sim signoff/spanfold.toml interpolation --corner tt \
 	    --at temp=$(DATASHEET_TEMPS) -j 3 --out $(DATASHEET_DRIFT)
-	signoff sim signoff/spanfold.toml model --corner tt --out $(DATASHEET_MODEL)
+	signoff sim signoff/spanfold.toml model --corner tt --samples 0 --out $(DATASHEET_MODEL)
 	$(PYTHON) doc/datasheet.py --run $(DATASHEET_RUN) \
 	    --run-name "$(DATASHEET_RUN_NAME)" \
 	    --drift $(DATASHEET_DRIFT) --model $(DATASHEET_MODEL)

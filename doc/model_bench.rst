@@ -1,0 +1,306 @@
+..
+   =============================================================================
+   model_bench.rst     Model parameters from the transistor front end
+   =============================================================================
+
+Model bench
+===========
+
+1. Design
+---------
+
+The model bench (``bench/model.py``, bench ``model`` of
+``signoff/spanfold.toml``) extracts the parameters of the real-number model
+from one transistor netlist at one corner and mismatch sample, runs the
+model, and compares its thresholds with those of the same transistors. It is
+a command bench. signoff runs it once for every corner and sample, with the
+drawn comparators extracted (C only) and every other cell from its schematic.
+
+The bench writes the front-end deck of ``spanfold/deck.py`` on
+``$SIGNOFF_NETLIST`` and drives a single ngspice session through it, so every
+parameter and every transistor threshold of a sample comes from one mismatch
+draw. It then writes ``model_params.txt`` into ``$SIGNOFF_DIR``, runs the
+model with ``rtl/spanfold_logic.sv`` in Icarus through ``spanfold/model.py``,
+and prints the figures listed in section 4. The extraction functions are in
+``spanfold/model_params.py`` and are tested in ``tests/test_model_params.py``.
+
+2. Session
+----------
+
+The runs of the session are listed below in the order in which they are
+made. The sweep, the latch search and the trim search are the linearity
+bench's own code (``spanfold/sweep.py``, ``spanfold/latch_offset.py`` and
+``spanfold/trim_search.py``), so the transistor thresholds after calibration
+are found exactly as that bench finds them. Besides the comparator
+preamplifier outputs, the session saves A, B, P32, the core input and the
+ladder taps.
+
+======================= =====================================================
+Run                     Use
+======================= =====================================================
+Operating point         Ladder tap voltages, Vd = 0, trim 1000
+Sweep at trim 1000      Quasi-static transient up and down, clock held low.
+                        Preamplifier crossings, A and B against Vd
+Latch search            One clocked transient, cycle by cycle. Latch offset
+                        of each fine comparator in fold 4
+Trim search             Operating points with cal_en high at the codes the
+                        logic would try, and at 0000 and 1111. Comparator 1's
+                        output, B and the core input
+Sweep at the final code Only where the search ends off 1000
+.ac                     Vd = 0, 1 MHz to 2 GHz, 20 points a decade
+.noise                  Vd on comparator 1's crossing at k = 33, 10 kHz to
+                        20 GHz, 10 points a decade, sparse solver
+======================= =====================================================
+
+The noise run comes last, because ngspice cannot run ``.noise`` with KLU and
+the solver is switched to sparse for it. It also saves every vector, since
+the device contributions are named only at run time.
+
+3. Extraction
+-------------
+
+The table below gives the source and method of each parameter. k is the
+input in LSB above the bottom of the range, and Vd = (k - 32) LSB.
+
+======================== ===================================================
+Parameter                Extraction
+======================== ===================================================
+ladder_threshold_v_K     Tap 4K less tap 64 - 4K from the operating point,
+                         refb and reft standing for taps 0 and 64
+quad_offset_v_K          Tanh centre of quad K less its ladder threshold.
+                         The centres start at the zero crossings of A
+                         (K even) and B (K odd) in the sweep, the mean of
+                         both directions, and are moved until the fitted
+                         tanh sum crosses zero exactly there (see below)
+folder_a_amp_v,          Least-squares fit of A and B over the whole sweep
+folder_b_amp_v,          (k = -3.2 to 67.2) to the model's tanh sums, B with
+folder_a_width_v,        the balance term -1. The amplitude is solved
+folder_b_width_v         exactly for each width and the width is searched
+trim_step                Straight-line fit of B at the calibration input
+                         against the trim code, over every code the trim
+                         search tried and 0000 and 1111
+fine_angle_deg_N         Least-squares fit of comparator N's preamplifier
+                         output to g (cos(angle) A + sin(angle) B + c) on the
+                         sweep points within 1 LSB of its crossings
+fine_offset_v_N          c of that fit plus the latch offset divided by g
+coarse_offset_v_I        Coarse comparator I's preamplifier crossing less the
+                         tanh centre of quad 2I
+folder_pole_hz           -3 dB frequency of the response from P32 to fine
+                         comparator 0's preamplifier output
+array_pole_hz            -3 dB frequency of the response from P32 to coarse
+                         comparator 4's preamplifier output
+noise_v                  Integrated output noise of comparator 1's own
+                         devices, divided by its g
+cal_level_v              Core input (inp - inn) with cal_en high
+seed                     The sample's seed (SIGNOFF_SEED), 1 without one
+======================== ===================================================
+
+When the tanh centres are unevenly spaced, a neighbouring step that has not
+fully switched pulls the zero of a tanh sum off its centre, by up to 0.1 LSB
+at the end quads at ff_hot. The centres are therefore corrected in rounds
+until the model's A and B cross zero where the simulated ones do, to
+1e-5 LSB.
+
+The angles are fitted against the simulated A and B, so they are the
+comparators' own. The model evaluates them on its tanh sums, whose shape
+between the crossings differs from the simulated folds (rms residual of 2.1
+to 2.7 mV against amplitudes of 85 to 130 mV in the run of section 5). In
+the nominal tt run of section 5 this places the model's thresholds of
+comparators 3 and 5 about 0.09 LSB and those of comparators 1, 2, 6 and 7
+about 0.04 LSB from the transistors' in every fold, with a sign fixed by the
+comparator. In nominal schematic runs by hand, fitting the angles against
+the tanh sums instead halved that error, but moved the angles by about a
+degree from the wiring's and tied them to the fold shape.
+
+The poles deviate from the wording of the shared interface, which takes both
+from Vd. The delay from Vd to the array outputs (1.1 to 1.6 ns) is common to
+both paths and acts ahead of the fold. The model applies its folder pole to
+A and B after the fold, where a pole delays fast folds less than slow ones,
+so the common delay is left out. The coarse preamplifiers carry gate
+capacitors that match the folder's delay, which a pole from Vd to P32 would
+leave out. The -3 dB point is taken in place of a fit to the phase because
+the path from P32 to a fine comparator is closer to two poles than one, and
+a single pole with the same low-frequency delay overstates the fall of the
+delay across the band of the folds. In an .ac of the nominal schematic at tt,
+run by hand outside the bench, the delay fell by 0.12 ns from dc to 200 MHz,
+a phase fit gave a 135 MHz pole whose delay falls by 0.39 ns, and a pole at
+the -3 dB point falls by 0.17 ns. The bench prints the resulting
+coarse-to-fine skews of model and transistors.
+
+The noise run holds Vd on comparator 1's crossing in fold 4, integrates
+ngspice's per-device output noise over the band of the run, and keeps the
+devices inside the comparator instance. The res_high_po loads are found in
+the comparator cell of the netlist by their nets (op, on), because
+extraction renumbers devices, and the bench stops when they make no noise.
+This is an estimate, because ngspice has no periodic noise analysis and its
+devices are silent in transient. The loads give 13 to 16 % of the
+comparator's own noise in the run of section 5. The noise of the array and
+folders at the same output is printed beside it and does not enter the
+model.
+
+4. Figures
+----------
+
+The bench prints the figures below. Rows of the specification judge
+sndr_db, inl_error_lsb, sndr_25mhz_db (stretch) and angle_error_deg.
+
+=========================== =================================================
+Figure                      Meaning
+=========================== =================================================
+sndr_db                     SNDR of the model, coherent sine near 10 MHz at
+                            -0.5 dBFS, 4096 samples at 100 MS/s, after its
+                            own calibration (``spanfold/spectrum.py``)
+sndr_25mhz_db               The same near 25 MHz
+inl_error_lsb               Peak INL of the model less that of the
+                            transistors, magnitude. Both after calibration,
+                            ``spanfold/linearity.py``, method ideal
+inl_model_lsb,              Peak INL of each
+inl_transistor_lsb
+dnl_model_lsb,              Peak DNL of each
+dnl_transistor_lsb
+threshold_error_peak_lsb    Largest difference of a single threshold
+trim_code_model,            Trim code after calibration of each
+trim_code_transistor
+angle_error_deg             Largest deviation of an angle from 22.5 n
+fine_N_angle_deg,           Extracted angles and offsets
+fine_N_offset_mv
+amplitude_mismatch_pct      folder_b_amp_v / folder_a_amp_v - 1 at trim 1000
+folder_pole_mhz,            The two poles
+array_pole_mhz
+skew_transistor_ns,         Fine path delay less coarse path delay from P32,
+skew_model_ns               at low frequency
+noise_uv                    noise_v
+noise_with_front_end_uv     All noise at comparator 1's output, referred the
+                            same way
+run_time_s                  Wall time of the bench
+=========================== =================================================
+
+The transistor thresholds are the linearity bench's: preamplifier crossings
+at the final trim code, moved by each comparator's latch offset. The model's
+come from ``spanfold.model.thresholds``, a ramp in 1/64 LSB steps after the
+model's own calibration with the noise off, so they are resolved to 1/64 LSB.
+The two peak INL figures compare like with like only while both sets of
+thresholds rise with k. The model counts codes below each threshold, while
+the transistor figure takes each comparator's own crossing.
+
+5. Results
+----------
+
+The figures below come from one run of the bench at the three corners with 8
+fixed-seed mismatch samples each, on the netlists of commit c0de749: every
+cell from its schematic, except comp_equal and comp_weighted, which are drawn
+and extracted with capacitance. The SNDR and INL figures are those of the
+model with the parameters of each sample. The run took 2609 s with two jobs
+on a shared machine.
+
+.. code-block:: text
+
+   signoff sim signoff/spanfold.toml model --corner tt,ss_cold,ff_hot --samples 8 -j 2 --out build/sim/model_8
+
+The table below gives the least and greatest value of each figure over the 8
+samples of each corner.
+
+=========================== ================ ================ ================
+Figure                      tt               ss_cold          ff_hot
+=========================== ================ ================ ================
+sndr_db                     35.39 to 36.00   35.08 to 35.87   35.02 to 35.86
+sndr_25mhz_db               32.50 to 33.34   31.89 to 32.80   32.63 to 33.31
+inl_error_lsb               0.006 to 0.074   0.003 to 0.055   0.009 to 0.050
+inl_model_lsb               0.344 to 0.578   0.375 to 0.594   0.359 to 0.594
+inl_transistor_lsb          0.359 to 0.504   0.382 to 0.552   0.368 to 0.547
+dnl_model_lsb               0.281 to 0.516   0.313 to 0.625   0.297 to 0.469
+dnl_transistor_lsb          0.275 to 0.450   0.290 to 0.560   0.291 to 0.473
+threshold_error_peak_lsb    0.089 to 0.110   0.071 to 0.097   0.080 to 0.103
+angle_error_deg             0.62 to 0.94     0.57 to 1.01     0.66 to 0.90
+amplitude_mismatch_pct      -6.07 to -1.42   -9.55 to -5.21   +1.43 to +5.60
+folder_pole_mhz             148.7 to 150.0   136.8 to 137.8   150.9 to 154.5
+array_pole_mhz              143.5 to 144.3   129.0 to 129.8   162.8 to 163.8
+skew_transistor_ns          0.27 to 0.29     0.30 to 0.32     0.32 to 0.35
+skew_model_ns               -0.05 to -0.03   -0.08 to -0.06   +0.05 to +0.08
+noise_uv                    623 to 637       512 to 527       726 to 738
+trim_step_pct               0.309 to 0.387   0.341 to 0.442   0.223 to 0.293
+run_time_s                  130 to 183       185 to 257       154 to 198
+=========================== ================ ================ ================
+
+The rows of the specification on the model bench stand as listed below.
+
+=================== ==================== =========== =================== =======
+Row                 Limit                Worst       Where               Status
+=================== ==================== =========== =================== =======
+sndr                at least 34 dB       35.02 dB    ff_hot sample 5     met
+model_inl_agreement at most 0.3 LSB      0.074 LSB   tt sample 7         met
+sndr_25mhz          at least 35 dB       31.89 dB    ss_cold sample 7    missed
+                    (stretch)
+model_angles        at most 1.0 deg      0.64 deg    ff_hot, no mismatch met
+=================== ==================== =========== =================== =======
+
+The largest difference of a single threshold between model and transistors
+is 0.110 LSB (tt). It follows the pattern of section 3, in which comparators
+3 and 5 carry most of it. Without mismatch, angle_error_deg is 0.59,
+0.54 and 0.64 degrees at tt, ss_cold and ff_hot, mostly the 0.7 degrees by
+which the 7:3 unit ratio (23.2 degrees) differs from 22.5. The model_angles
+limit of 1.0 degree leaves 0.36 degrees above the largest of them. Mismatch
+moves the angles further (angle_error_deg up to 1.01 degrees at ss_cold), and
+the row is judged without mismatch.
+
+The bench runs every simulation it uses and takes most of its time in the
+latch search, 97 s of the 118 s that ngspice took in tt sample 1 (43 clock
+cycles). The Icarus runs and the extraction take about 12 s. The run times
+above were measured while other simulations shared the machine, with a load
+of 8 to 16 on its 8 cores.
+
+The calibration reached the same trim code in model and transistors in 20
+of 24 samples. In the other four the codes lie 3 to 6 steps apart (tt
+samples 5 and 6, ss_cold sample 5, ff_hot sample 6), in two of them with the
+transistor search at a rail and restored to 1000. One trim step moves
+threshold 33 by about 0.003 LSB (nominal schematic at tt), far less than the
+model's systematic threshold error, so the two searches can end apart while
+their thresholds agree within the figures above.
+
+6. SNDR at 25 MHz
+-----------------
+
+The stretch row sndr_25mhz is missed by 1.7 to 3.1 dB. At 25 MHz and
+-0.5 dBFS the folded signals run through their folds at up to about 300 MHz,
+and the path from the array output to the fine comparators (folder and fine
+preamplifier, folder_pole_mhz of 137 to 155 MHz with the drawn comparators)
+attenuates and delays the fast folds. With the parameters of tt sample 3, the
+model gives 33.2 dB at the extracted 149 MHz, 35.3 dB with the folder pole at
+250 MHz and 35.9 dB at 350 MHz, all else equal. A faster fine path mends the
+row only together with the coarse delay match: with the folder pole at
+500 MHz and the coarse pole left at 144 MHz, the skew exceeds the fold
+correction and the same sample falls to 30.0 dB. These are model runs by
+hand on the parameter file of that sample, outside the bench. The circuits
+in spice/ were not changed.
+
+7. Planted fault
+----------------
+
+``tests/faults/fine1_pairs_swapped.patch`` wires fine comparator 1 with B on
+its seven-unit pair and A on its three-unit pair, as on the line of comparator
+3 in ``spice/spanfold_core.spice``. It is aimed at model_angles, which runs
+without mismatch at the three corners. The patch was applied by hand to a
+copy of the project and the bench run on it:
+
+.. code-block:: text
+
+   signoff sim signoff/spanfold.toml model --corner tt,ss_cold,ff_hot --samples 0 -j 2 --out build/sim/model_fault
+
+angle_error_deg read 44.41, 44.46 and 44.36 degrees at tt, ss_cold and ff_hot
+(comparator 1 at 66.9 degrees), and model_angles was missed at every corner.
+signoff's own fault check (``signoff run --only faults``) was not run.
+
+8. Limitations
+--------------
+
+- The model's thresholds of the interpolating comparators differ from the
+  transistors' by up to about 0.1 LSB through the shape of the tanh sums
+  (section 3). This bounds how closely inl_error_lsb can follow the
+  transistors.
+- The poles are taken from the array output, not from Vd, and the model's
+  coarse-to-fine skew is 0.3 ns smaller than the transistors' (section 5).
+  Both lie inside the fold correction at 10 and 25 MHz.
+- noise_v is an estimate from .noise at one operating point of one
+  comparator, and is applied to every fine comparator.
+- Coarse thresholds are preamplifier crossings without latch offset, as in
+  the linearity bench.

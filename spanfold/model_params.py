@@ -294,8 +294,8 @@ def resistor_loads(netlist, cell, nodes=("op", "on"),
 
 
 def device_totals(values, prefix="onoise_total"):
-    """Integrated output noise (V rms) of each device from ngspice's noise2
-    plot. A device's total is the vector whose name heads the names of its
+    """Integrated output noise (V rms) of each device from ngspice's
+    integrated-noise plot. A device's total is the vector whose name heads the names of its
     noise sources (MOSFETs add '.id', '.1overf', ..., resistors '_thermal',
     '_1overf'), so a name that heads no other name is a source."""
     names = {name for name in values

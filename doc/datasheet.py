@@ -149,8 +149,8 @@ def spectrum_plot(model, path):
     table = os.path.join(model, "spec", "model", "tt", "codes_10mhz.txt")
     codes = np.loadtxt(table, dtype=int)
     result = analyze_codes(codes)
-    spectrum = np.abs(np.fft.rfft((codes - np.mean(codes))
-                                  * np.hanning(codes.size))) ** 2
+    # coherent record, so no window
+    spectrum = np.abs(np.fft.rfft(codes - np.mean(codes))) ** 2
     spectrum_db = 10 * np.log10(spectrum / np.max(spectrum) + 1e-20)
     frequency = np.arange(spectrum.size) / codes.size * 100.0
     figure, axes = plt.subplots(figsize=(7, 3.8))

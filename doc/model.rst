@@ -156,8 +156,8 @@ folder_b_amp_v               V      Amplitude of B at trim code 1000            
 folder_a_width_v             V      Width w of a folding step of A                      0.01875 (1.5 LSB)
 folder_b_width_v             V      Width w of a folding step of B                      0.01875 (1.5 LSB)
 trim_step                    1      Change of B's amplitude per trim code               0.005
-folder_pole_hz               Hz     Pole from Vd to A and B                             inf
-array_pole_hz                Hz     Pole from Vd to the coarse comparators' inputs      inf
+folder_pole_hz               Hz     Pole from P32 to the fine preamplifier outputs      inf
+array_pole_hz                Hz     Pole from P32 to the coarse preamplifier outputs    inf
 fine_angle_deg_N             deg    Interpolation angle of fine comparator N            see section 4
 fine_offset_v_N              V      Offset of fine comparator N at its input            0
 coarse_offset_v_I            V      Offset of coarse comparator I, referred to Vd       0
@@ -319,11 +319,12 @@ The model leaves out the following.
   the array quads, degeneration of the folding pairs and compression of the
   larger folded signal in the comparator pairs are lumped into that width
   and into the angles.
-- Each path has one pole. The folder pole stands for the whole path from Vd
-  to A and B, and the delay match of the coarse preamplifiers is not
-  modelled, so the coarse path is as fast as ``array_pole_hz`` makes it.
-- The trim acts at once. The transistor trim DAC and folder B's bias take
-  tens of nanoseconds to settle (row trim_settle).
+- Each path has one pole. The model bench takes both from the array output
+  P32, to a fine and to a coarse preamplifier output, so the coarse path's
+  delay match is in ``array_pole_hz``. The delay from Vd to the array
+  outputs (1.1 to 1.6 ns) is common to both paths and left out.
+- The trim acts at once. The transistor trim DAC and folder B's tails settle
+  in under 3 ns (row trim_settle).
 - Comparators have no metastability, hysteresis, kickback or
   input-dependent delay, and their noise is white from one decision to the
   next. Coarse comparators are noiseless.

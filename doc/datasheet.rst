@@ -100,7 +100,9 @@ model adds each comparator's input-referred noise as a seeded random value
 sized from a .noise run of the comparator preamplifier, which is an
 estimate.
 
-RESULTS_NOTES
+The logic (spanfold_logic) draws POWER_UW at the typical cell library, with
+OpenSTA's default activity, from the stock flow's routed netlist; the power
+row covers the analog core on transistors.
 
 5. Curves
 ---------
@@ -146,4 +148,24 @@ Layout of comp_equal and comp_weighted (``layout/comparators.py``):
 The rows below are measured and missed, and stand in ``signoff/pending``
 with their reasons and the attempts recorded in ``doc/design_notes.rst``.
 
-OPEN_ROWS
+=========================== ================================================
+Row                         Cause
+=========================== ================================================
+array_pole, folder_pole     gain-bandwidth of the array and folder with the
+                            gate loads that the offset budget sets; 700 MHz
+                            needs about four times the array current
+angle_22_drift              the folded shape widens with absolute
+                            temperature; three attempts left 0.09 LSB
+                            between ss_cold and ff_hot
+crossing_worst              thresholds 1 and 63, whose folder B neighbour
+                            has no outer pair inside the ladder's range
+array_offset, preamp and    budget rows of the offset budget; DNL and INL,
+latch offset rows           which they serve, are met
+sndr_25mhz (stretch)        the fine path's pole near 150 MHz cuts the fast
+                            folds of a 25 MHz input
+=========================== ================================================
+
+At the crossings of the specification's ranges, outside CI, coarse_skew also
+misses at ff devices and 85 C with high passives (0.443 ns against 0.4 ns),
+and angle_22_drift and crossing_worst miss at every 85 C crossing
+(``doc/range_crossings.rst``).

@@ -29,7 +29,7 @@ def main():
         print(f"{vd[start] * 1e3:8.2f} mV  {row}")
 
     os.makedirs(os.path.dirname(os.path.abspath(png)), exist_ok=True)
-    plot_ramp(vd, codes, png, title="Ramp at 100 MS/s, tt, schematic")
+    plot_ramp(vd, codes, png, title="Ramp at 100 MS/s, tt, comparators extracted")
     print(f"plot written to {png}")
 
 

@@ -100,7 +100,7 @@ model adds each comparator's input-referred noise as a seeded random value
 sized from a .noise run of the comparator preamplifier, which is an
 estimate.
 
-The logic (spanfold_logic) draws POWER_UW at the typical cell library, with
+The logic (spanfold_logic) draws 0.476 mW at the typical cell library, with
 OpenSTA's default activity, from the stock flow's routed netlist; the power
 row covers the analog core on transistors.
 
@@ -111,7 +111,8 @@ The curves below are drawn by ``doc/datasheet.py`` (``make datasheet``) from
 the run named in section 4, from a run of the interpolation bench at tt over
 temperature
 (``signoff sim signoff/spanfold.toml interpolation --corner tt --at temp=-40,-10,27,55,85``)
-and from the model bench at tt (``signoff sim signoff/spanfold.toml model --corner tt``).
+and from the model bench at tt without mismatch
+(``signoff sim signoff/spanfold.toml model --corner tt --samples 0``).
 
 DNL and INL of the worst mismatch sample at each corner, after calibration
 (extracted comparators):
@@ -163,6 +164,11 @@ array_offset, preamp and    budget rows of the offset budget; DNL and INL,
 latch offset rows           which they serve, are met
 sndr_25mhz (stretch)        the fine path's pole near 150 MHz cuts the fast
                             folds of a 25 MHz input
+(calibration)               the trim search ends at a rail and restores
+                            code 1000 at tt and ff_hot without mismatch and
+                            in 22 of 24 mismatch samples: the trim's reach
+                            is smaller than comparator 1's own error, so the
+                            calibration does not yet act
 =========================== ================================================
 
 At the crossings of the specification's ranges, outside CI, coarse_skew also

@@ -217,6 +217,6 @@ specification's own design (angle_22_drift, crossing_worst, array_pole, folder_p
 miss after three attempts each, recorded in `doc/design_notes.rst`; five offset budget
 rows miss while the dnl and inl rows that they serve are met. Two items of the project
 are open as well: the start-up trim search still ends at a rail in most cases, so the
-calibration does not yet act (calibration_rails), and `.ci/run` takes 56 minutes against
+calibration does not yet act (calibration_rails), and `.ci/run` takes 44 to 56 minutes against
 an aim of 30 (ci_runtime). The misses at the range crossings, run outside CI, are in
 `doc/range_crossings.rst`.

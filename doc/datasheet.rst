@@ -112,7 +112,9 @@ the run named in section 4, from a run of the interpolation bench at tt over
 temperature
 (``signoff sim signoff/spanfold.toml interpolation --corner tt --at temp=-40,-10,27,55,85``)
 and from the model bench at tt without mismatch
-(``signoff sim signoff/spanfold.toml model --corner tt --samples 0``).
+(``signoff sim signoff/spanfold.toml model --corner tt --samples 0``),
+both on commit 4794ca8, whose circuits and benches are those of the sign-off
+run (only ``mk/datasheet.mk`` differs).
 
 DNL and INL of the worst mismatch sample at each corner, after calibration
 (extracted comparators):

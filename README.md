@@ -150,8 +150,8 @@ signed off.
 
 ![Ramp at tt](doc/ramp_tt.png)
 
-The plot shows a typical ramp (extracted comparators, tt), drawn by `bench/demo.py`,
-which `make demo` also runs on a fresh tt ramp.
+The plot shows the tt ramp of the sign-off run on commit bf4cd3d above (extracted
+comparators), drawn by `bench/demo.py`, which `make demo` also runs on a fresh tt ramp.
 
 ## 3. Use
 
@@ -212,8 +212,8 @@ The repository is laid out as follows.
 ## 6. Open items
 
 `signoff/pending` lists every row not yet met with its measured figure and reason, and
-every part of the specification not built yet. Every part is now built. Four rows of the
-specification's own design (angle_22_drift, crossing_worst, array_pole, folder_pole)
+every part of the specification not built yet. Every part is now built. Four of the
+project's own rows (angle_22_drift, crossing_worst, array_pole, folder_pole)
 miss after three attempts each, recorded in `doc/design_notes.rst`; five offset budget
 rows miss while the dnl and inl rows that they serve are met. Two items of the project
 are open as well: the start-up trim search still ends at a rail in most cases, so the

@@ -10,24 +10,31 @@
 * 10 MHz at -0.5 dBFS from edge 60 on
 Vd vd 0 sin(0 0.3776 10Meg {60*tclk} 0 0)
 
-* delivered power; bias currents are drawn through vdda
+* Power at the supplies. The bias current is already drawn through vdda.
+* The ladder's current is counted at vdda as well, because an on-chip
+* reference buffer would take it from the analog supply, not at the 0.4 V
+* that the ladder itself drops.
 Bpa pa 0 v = -i(Vdda)*v(vdda)
 Bpd pd 0 v = -i(Vddd)*v(vddd)
-Bpr pr 0 v = -i(Vreft)*v(reft) - i(Vrefb)*v(refb)
+Bpr pr 0 v = -i(Vreft)*v(vdda)
+Bpl pl 0 v = -i(Vreft)*v(reft) - i(Vrefb)*v(refb)
 
 .control
-save v(pa) v(pd) v(pr) v(done_a)
+save v(pa) v(pd) v(pr) v(pl) v(done_a)
 tran 1n 1.2u 0 1n
 meas tran analog_w avg v(pa) from=600n to=1200n
 meas tran digital_w avg v(pd) from=600n to=1200n
 meas tran reference_w avg v(pr) from=600n to=1200n
+meas tran ladder_w avg v(pl) from=600n to=1200n
 let power_mw = (analog_w + digital_w + reference_w) * 1e3
 let analog_mw = analog_w * 1e3
 let digital_mw = digital_w * 1e3
 let reference_mw = reference_w * 1e3
+let ladder_mw = ladder_w * 1e3
 echo "power_mw = $&power_mw"
 echo "analog_mw = $&analog_mw"
 echo "digital_mw = $&digital_mw"
 echo "reference_mw = $&reference_mw"
+echo "ladder_mw = $&ladder_mw"
 .endc
 .end

@@ -28,42 +28,49 @@ units can later shrink.
 2. Blocks
 ---------
 
-Two blocks are added and the two fine comparator cells gain two ports. The
-table below lists them.
+Two blocks are added, and the two fine comparator cells gain the cascode
+devices of their trim and three ports. The table below lists them.
 
-=============== ========================================================= ==================================================
-Block           Ports                                                     Content
-=============== ========================================================= ==================================================
-comp_trim       vdda vddd vss nbias op on t4 t3 t2 t1 t0                  Sign and 4-bit magnitude current DAC
-line_zero       vdda vddd vss ap_f an_f bp_f bn_f zero ap an bp bn        Series and shorting gates of the fold lines
-comp_equal,     vdda vddd vss ap an bp bn clk nbias out outb op on        op and on (preamplifier outputs) become ports
+=============== ============================================================ ===============================================
+Block           Ports                                                        Content
+=============== ============================================================ ===============================================
+comp_trim       vdda vddd vss nbias trim sp sn t5 t4 t3 t2 t1 t0             Sign select and 5-bit magnitude current sink
+line_zero       vdda vddd vss ap_f an_f bp_f bn_f zero ap an bp bn           Series and shorting gates of the fold lines
+comp_equal,     vdda vddd vss ap an bp bn clk nbias out outb trim sp sn      Two cascode devices from op and on to trim
 comp_weighted
-=============== ========================================================= ==================================================
+=============== ============================================================ ===============================================
 
-2.1 Comparator trim DAC
-~~~~~~~~~~~~~~~~~~~~~~~
+2.1 Comparator trim
+~~~~~~~~~~~~~~~~~~~
 
-comp_trim sinks m unit currents (m = 0 to 15, bits t3 to t0) from op when
-the sign bit t4 is 1 and from on when it is 0. The units are nmos sinks
-mirrored from nbias_cmp, so a step follows the comparator's own tail current
-over corners. Each magnitude bit steers its units either to the summing node
-or to vdda, so the units never switch off. The two sign devices are the only
-devices on op and on, and they work as cascodes in saturation, so the
-summing node's capacitance stays off the preamplifier outputs.
+comp_trim sinks m unit currents (m = 0 to 31, bits t4 to t0) from the node
+trim, and sets sp high and sn low when the sign bit t5 is 1, sn high and sp
+low when it is 0. Inside the comparator cell, a device from op to trim is
+gated by sp and one from on to trim by sn. They are the only devices added
+on op and on, and they work as cascodes in saturation, so the wire to
+comp_trim and the summing node stay off the preamplifier outputs. Each
+magnitude bit steers its units either to trim or to vdda, so the units never
+switch off.
 
-The table below gives the targets of the DAC at the comparator input, with
-both pairs of the cell driven together, as in the offset_comparator bench.
+The step at the comparator input is the unit current over the pairs' Gm.
+The constant-gm bias holds 1/Gm near 1.55 mV/uA at every corner, while the
+tail current that a mirrored unit copies moves 1.8 times from ss_cold to
+ff_hot, and a long unit still moves about 1.56 times. Five magnitude bits
+therefore give the range at the smallest step and keep the largest step
+under its limit. The table below gives the targets at the comparator input,
+with both pairs of the cell driven together, as in the offset_comparator
+bench.
 
-========================= ================ ==========================================
-Figure                    Target           Reason
-========================= ================ ==========================================
-Untrimmed offset sigma    3.5 mV           preamplifier 2.9 mV and latch 1.9 mV, ff_hot
-Range                     at least ±12 mV  3.5 sigma of the untrimmed offset
-Step                      at most 0.85 mV  sigma / 4, 0.03 LSB at 30 mV/LSB
-Monotonic                 every corner     the search assumes it
-Added capacitance on op   at most 3 fF     comparator_pole holds 1000 MHz (1111 today)
-Supply current            at most 0.25 mA  eight DACs at full code
-========================= ================ ==========================================
+========================= ================= ================================================
+Figure                    Target            Reason
+========================= ================= ================================================
+Untrimmed offset sigma    3.2 to 3.5 mV     preamplifier and latch, ss_cold to ff_hot
+Range at every corner     at least ±12 mV   3.5 sigma of the untrimmed offset
+Step at every corner      at most 0.85 mV   sigma / 4, 0.03 LSB at 30 mV/LSB
+Monotonic                 every corner      the search assumes it
+Added capacitance on op   at most 1.5 fF    comparator_pole holds 1000 MHz at the crossings
+Supply current            at most 0.4 mA    eight DACs at full code, ff_hot
+========================= ================= ================================================
 
 Both cells have ten input units, so one DAC size gives the same step in
 comp_equal and comp_weighted.
@@ -76,29 +83,36 @@ lines to the comparators (ap ... bn). A transmission gate in series with an
 and with bn opens while zero is high, and a transmission gate from ap to an
 and from bp to bn closes. No current then flows in the shorting gates, so
 the difference on each pair is exactly zero whatever the folders carry, and
-the common mode is folder A's or folder B's positive output (within about
-half a folded amplitude of the normal common mode). Matching gates, always
-on, sit in series with ap and bp so that both sides of each line see the
-same resistance and capacitance in normal operation.
+the common mode is folder A's or folder B's positive output (about 15 mV
+above the normal common mode on A and half a folded amplitude on B). Matching
+gates, always on, sit in series with ap and bp so that both sides of each
+line see the same resistance and capacitance in normal operation.
+
+A series gate delays the fine path by its resistance times the comparator
+gates behind it plus its own capacitance times the folder load. With the
+present forty unit gates on a line the sum has a minimum near 0.2 ns,
+whatever the gate's width, so the gate is sized at that minimum and the
+coarse preamplifier's gate capacitors are enlarged to match the delay again.
+folder_pole falls further (about 115 MHz at ss_cold) until the comparator
+units shrink in the next stage.
 
 The table below gives the targets of the block.
 
-=================================== ================ =================================
-Figure                              Target           Reason
-=================================== ================ =================================
-Difference on each pair, zero high  at most 20 uV    far below the 0.8 mV trim step
-Series resistance, zero low         at most 300 ohm  60 ps with the comparator gates
-Added capacitance on a fold line    at most 10 fF    2 % of the line, folder_pole
-Settling after zero falls           within 8 ns      one cycle before the first vote
-=================================== ================ =================================
+=================================== =================== ====================================
+Figure                              Target              Reason
+=================================== =================== ====================================
+Difference on each pair, zero high  at most 20 uV       far below the smallest trim step
+Settling after zero falls           0.1 mV within 19 ns the first counted decision
+coarse_skew with the gates          at most 0.4 ns      the existing row
+=================================== =================== ====================================
 
 3. Core and logic ports
 -----------------------
 
 The core gains the input zero and the inputs ctrim{n}_{b} for comparator
-n = 0 to 7 and bit b = 4 to 0 (bit 4 the sign), each through a digital
+n = 0 to 7 and bit b = 5 to 0 (bit 5 the sign), each through a digital
 buffer like every other digital input. They follow trim0 in the core's port
-list, zero first, then ctrim0_4 ... ctrim0_0, ctrim1_4 ... ctrim7_0.
+list, zero first, then ctrim0_5 ... ctrim0_0, ctrim1_5 ... ctrim7_0.
 
 The logic gains two outputs, listed below.
 
@@ -106,48 +120,55 @@ The logic gains two outputs, listed below.
 Port        Dir   Width Function
 =========== ===== ===== ======================================================
 zero        out   1     Fold lines cut from the folders and shorted
-ctrim       out   40    Comparator n's trim on ``ctrim[5n+4:5n]``, bit 4 sign
+ctrim       out   48    Comparator n's trim on ``ctrim[6n+5:6n]``, bit 5 sign
 =========== ===== ===== ======================================================
 
 The d_cosim wrapper appends them at the top of its output vector:
-``dout = {ctrim, zero, cal_done, cal_en, trim, code}`` (53 bits).
+``dout = {ctrim, zero, cal_done, cal_en, trim, code}`` (61 bits). Both are
+0 in reset.
 
 4. Sequence
 -----------
 
 Calibration starts when rst_n rises. The table below gives its steps. A bit
 trial set on edge E is decided by the comparators on edge E+1 and reaches the
-logic's vote on edge E+3, through the fine register.
+logic's vote on edge E+3, through the fine register, so a bit decided by a
+majority of three takes five cycles.
 
 ===== =============================================================== =======
 Step  Action                                                          Cycles
 ===== =============================================================== =======
-1     zero = 1, cal_en = 1, every ctrim 00000, trim 1000              2
+1     zero = 1, cal_en = 1, every ctrim 000000, trim 1000             2
 2     sign: majority of 3 decisions of each comparator at m = 0,      5
       sign set to that majority
-3     magnitude bits 3 to 0 of all eight comparators in parallel:     4 × 5
+3     magnitude bits 4 to 0 of all eight comparators in parallel:     5 × 5
       set, majority of 3, kept while the majority still equals the
       sign
 4     zero = 0; the fold lines settle                                 1
-5     folder B trim bits 3 to 0 from comparator 1 on T33 and T31:     4 × 7
-      set, majority of 5 decisions, keep or clear
+5     folder B trim bits 3 to 0 from comparator 1 on T33 and T31:     4 × 5
+      set, majority of 3 decisions, keep or clear
 6     cal_en = 0, settle the input and flush the pipeline             4
 7     cal_done = 1
 ===== =============================================================== =======
 
-The sequence takes 60 cycles against the limit of 64. A comparator decision
-of 1 means op above on; a comparator whose offset reads 1 at m = 0 needs its
-sink on op, so the sign is the decision itself, and a magnitude bit is kept
-while the comparator still reads its sign.
+The sequence takes 57 cycles against the limit of 64, so the whole-circuit
+decks start their stimulus at edge 72 (reset released near edge 5). A
+comparator decision of 1 means op above on. A comparator whose offset reads
+1 at m = 0 needs its sink on op, so the sign is the decision itself, and a
+magnitude bit is kept while the comparator still reads its sign. The search
+truncates, so a noiseless residual lies between 0 and one step on the side
+of the sign (rms step / √3).
 
-The folder B search of the specification is kept, with three changes.
-Comparator 1 is trimmed first, so the search no longer reads its offset. A
-search ending at 0000 or 1111 keeps its code instead of restoring 1000. The
-reach stays at -4 to +3.5 % until the row of section 6 shows where the
-search's code lies against the best code, because the local array error at
-threshold 33 (about 0.16 LSB sigma, some 18 % of B/A) still enters a single
-threshold and a wider reach would pass more of it to every interpolated
-threshold.
+The folder B search of the specification is kept, with two changes.
+Comparator 1 is trimmed first, so the search no longer reads its offset, and
+a search ending at 0000 or 1111 keeps its code instead of restoring 1000. It
+still reads a single threshold. One code moves threshold 33 by about
+0.003 LSB, while the local array and folder error there is about 0.16 LSB
+sigma and comparator 1's noise about 0.02 LSB a decision, so in most
+mismatch samples the search ends at a rail chosen by the local error. The
+reach therefore stays at -4 to +3.5 %, which bounds the rotation of the
+45-degree thresholds to 0.05 LSB, and trim_code_error records how far the
+code lies from the one that B/A calls for.
 
 5. Budgets
 ----------
@@ -164,12 +185,12 @@ Sum                                   2.14 mV      1.67 mV
 Sum in LSB                            0.17         0.13
 ===================================== ============ ===================
 
-The trimmed residual is the step's quantisation (0.8 mV / √12 at the
-comparator input) together with the noise of the majority decisions, about
-0.6 mV at the comparator input (0.25 mV at Vd). The power adds at most
-0.25 mA of trim current, and the reference current is counted at the
-supply (review of the second landing, fault 21), so the power row is
-expected near 13.3 mW at tt.
+The trimmed residual is the truncation of the search (about 0.35 mV rms at
+the comparator input for a 0.6 mV step) together with the noise of the
+majority decisions (0.5 to 0.7 mV per decision), about 0.6 mV rms at the
+comparator input, 0.25 mV at Vd. The power adds at most 0.4 mA of trim
+current, and the reference current is counted at the supply (review of the
+second landing), so the power row is expected near 13.3 mW at tt.
 
 6. Benches and rows
 -------------------
@@ -179,22 +200,30 @@ The table below lists the benches and rows that the change brings.
 =================== ======================================== =========================================
 Bench               Figures                                  Rows
 =================== ======================================== =========================================
-comp_trim           step_min_mv, step_max_mv, range_mv,      ctrim_monotonic (at least 1),
-                    monotonic, op_cap_ff                     ctrim_range (at least 12 mV),
+comp_trim           step_max_mv, range_mv, monotonic,        ctrim_monotonic (at least 1),
+                    8 mismatch samples                       ctrim_range (at least 12 mV),
                                                              ctrim_step (at most 0.85 mV)
-line_zero           residual_uv, settle_ns, ron_ohm          zero_residual (at most 20 uV),
-                                                             zero_settle (at most 8 ns)
-linearity           comp_residual_mv, ctrim_rails,           comp_residual (at most 0.85 mV),
-                    trim_code_error, dnl_lsb, inl_lsb        dnl_yield and inl_yield (mean + 3 sigma
-                                                             of dnl_lsb and inl_lsb, at most 0.6 and
-                                                             0.8 LSB), trim_code_error (at most 1 code)
+line_zero           residual_uv, settle_ns                   zero_residual (at most 20 uV),
+                                                             zero_settle (at most 19 ns)
+linearity           comp_residual_mv (noiseless),            dnl_yield and inl_yield (mean + 3 sigma
+                    ctrim_rails, trim_code_error,            of dnl_lsb and inl_lsb, at most 0.6 and
+                    dnl_lsb, inl_lsb                         0.8 LSB), trim_code_error (at most 1 code)
+model               comp_residual_mv with noise              comp_residual (at most 2 mV)
+stage_ac            skew_ns, pole_folder_mhz, pole_comp_mhz  existing rows
 power               power_mw, reference counted at vdda      power (specification row)
 =================== ======================================== =========================================
 
-comp_residual is the largest trimmed offset of the eight comparators at their
-input in a sample, found by the clocked search of the linearity bench with
-the logic's sequence. trim_code_error is the distance of the folder B
-search's code from the code that best cancels the mean 22.5-degree error of
-comparators 1, 3, 5 and 7 in the same netlist and sample, found from sweeps
-at two codes. The model gains the trim and zero inputs and a trim step per
-comparator, and its calibration runs the same logic.
+The linearity bench finds the trim codes without a new clocked run. Each
+comparator's decision at a trial code is the sign of its preamplifier output
+at an operating point with zero high plus its latch offset, which the bench
+already finds by its clocked search. The residual is then noiseless, and the
+bench says so. The model runs the same logic with each comparator's noise
+estimate, and judges comp_residual as the largest trimmed offset of the
+eight comparators at their input in a sample.
+
+trim_code_error is the distance of the folder B search's code from the code
+that nulls (e1 + e3 - e5 - e7) / 4, where en is the mean error of
+comparator n's thresholds in folds 1 to 6. A B/A error moves comparators 1
+and 3 one way and 5 and 7 the other, and a weight error moves 1 and 5
+against 3 and 7, so this combination reads B/A alone. The code is found
+from sweeps at two codes, clipped to 0 to 15.

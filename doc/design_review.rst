@@ -329,3 +329,167 @@ The reviewer found sound: headroom of every stage with the input swept over
 clamp at ±0.8 V, the ramp, carry and calibrate rows at every corner, power at
 tt (10.9 mW), the trim DAC's steps and settling, kickback with the clock
 running, and the 10 MHz skew.
+
+5. Review of the second landing
+-------------------------------
+
+The landed converter, with every binding row met, was reviewed from a whole
+sign-off run in a clean clone, its data files and netlists, and coherent
+sines on transistors. The table below lists the faults found, which set the
+work of the start-up offset trim.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 26 36
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and what it showed
+   * - 30
+     - The folder B search ends at a rail and restores 1000 in 22 of 24
+       samples, because comparator 1's own offset and the local array error
+       at threshold 33 (0.20 LSB sigma together) outweigh a B/A error at
+       0.9 LSB per unit ratio.
+     - serious
+     - Comparator 1 trimmed before the search, a rail keeps its code, and a
+       row compares the code with the one that B/A calls for
+       (``doc/calibration.rst``).
+     - linearity bench, row trim_code_error.
+   * - 31
+     - The power row counted the ladder's own 0.33 mW, while its 0.83 mA
+       would come from the 1.8 V supply (1.50 mW).
+     - serious
+     - The power bench counts the ladder current at vdda and prints the
+       ladder's own dissipation beside it. The logic's power from the flow
+       is reported beside the row.
+     - power bench at tt on the schematic (``signoff sim
+       signoff/spanfold.toml power --corner tt``): 12.84 mW, of which
+       1.50 mW is the reference at the supply.
+   * - 32
+     - DNL mean + 3 sigma over 8 samples is 0.54, 0.67 and 0.56 LSB at tt,
+       ss_cold and ff_hot, so the dnl row holds with little yield.
+     - serious
+     - Comparator offsets trimmed at start-up (``doc/calibration.rst``).
+     - rows dnl_yield and inl_yield on the linearity bench's samples.
+   * - 33
+     - Array and folder poles of 134 and 140 MHz at ss_cold give 33.0 dB at
+       24.8 MHz on transistors at tt.
+     - serious
+     - Smaller comparator units and a faster folder output, in the stage
+       after the trim.
+     - stretch row sndr_25mhz; open.
+   * - 34
+     - The logic's minimum input delay came from the slowest decision, while
+       a saturated coarse comparator decides in 0.52 ns at ff_hot.
+     - minor
+     - The minimum input delay from the fastest decision.
+     - flow bench, fast-corner slack; open.
+   * - 35
+     - Folder B's eighteen W 1 L 2 trim devices are in no offset bench.
+     - minor
+     - Folder B in an offset bench.
+     - open.
+
+6. Review of the start-up offset trim
+-------------------------------------
+
+The plan of the offset trim (``doc/calibration.rst``, first form) was given
+with the specification to a reviewer who had no part in it. It simulated
+concrete cases from the stage_ac decks with the extracted comparators, ran
+the ramp's analysis on a synthetic record and worked the rest by arithmetic.
+The table below lists the faults it showed and the fix now in the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 26 36
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and what it showed
+   * - 36
+     - A 4-bit magnitude cannot hold the step between 0.80 and 0.85 mV over
+       corners. 1/Gm stays near 1.55 mV/uA, while a unit mirrored from the
+       comparator tails moves 1.56 times (W 2 L 8) from ss_cold to ff_hot,
+       so either the ff_hot step exceeds 0.85 mV or the ss_cold range falls
+       to 5.5 to 8.2 mV.
+     - serious
+     - A fifth magnitude bit (31 units), the step under 0.85 mV at ff_hot
+       and the range over 12 mV at ss_cold.
+     - comp_trim bench with 8 samples at every corner, rows ctrim_step and
+       ctrim_range.
+   * - 37
+     - Series gates of 300 ohm in the fold lines raise coarse_skew from
+       0.27 to 0.55 ns at ss_cold, and folder_pole falls to about 115 MHz.
+       Their resistance times the comparator gates and their own capacitance
+       times the folder load cannot both be small.
+     - serious
+     - Gates sized at the least added delay, coarse gate capacitors enlarged
+       to match it.
+     - stage_ac, rows coarse_skew, folder_pole and comparator_pole.
+   * - 38
+     - With cal_done at edge 65, the ramp starting at edge 60 leaves no valid
+       sample below -0.4 V and the ramp analysis fails, so four binding rows
+       fail.
+     - serious
+     - Stimulus from edge 72 in every whole-circuit deck.
+     - ramp, ramp150, carry, calibrate and power decks.
+   * - 39
+     - The folder B search reads the local error at threshold 33 (about 53
+       codes' worth) and comparator noise (3 to 4 codes after a majority of
+       5), so trim_code_error fails in most samples.
+     - serious
+     - No fix within the specification's search on one threshold. The reach
+       stays narrow to bound the harm, and the row records the miss.
+     - linearity bench, row trim_code_error; listed while missed.
+   * - 40
+     - The mean error of comparators 1, 3, 5 and 7 does not change with B/A,
+       so a best code taken from it is undefined.
+     - minor
+     - B/A read as (e1 + e3 - e5 - e7) / 4, clipped to 0 to 15.
+     - unit test of the best-code extraction.
+   * - 41
+     - A noiseless search leaves every residual under one step, so a residual
+       row on transistors checks only the step; noise of 0.5 to 0.7 mV per
+       decision leaves a residual of about 0.6 mV rms.
+     - minor
+     - The transistor residual is printed as noiseless; comp_residual is
+       judged on the model, which runs the logic with noise.
+     - model bench, row comp_residual.
+   * - 42
+     - 3 fF on op and on lowers comparator_pole to 955 MHz at ff, 85 C,
+       1.7 V with resistors high.
+     - minor
+     - The sign devices are drawn inside the comparator cell, so op and on
+       carry only their drains (at most 1.5 fF).
+     - stage_ac on the extracted cells, and make crossings.
+   * - 43
+     - A settling row of 8 ns with no band misses the 9.7 ns that a 90 mV
+       step needs to reach one folder B step at ss_cold.
+     - minor
+     - Settling to 0.1 mV within 19 ns, the time to the first counted vote.
+     - line_zero bench, row zero_settle.
+   * - 44
+     - A clocked search for the trim codes adds at least 61 s to each
+       linearity and model run.
+     - minor
+     - The codes come from operating points with zero high and the latch
+       offsets already found.
+     - CI wall time of the landing.
+   * - 45
+     - The logic's reset test and bench check code, trim, cal_en and
+       cal_done only, so an unknown ctrim or zero would pass.
+     - minor
+     - Both check every output, with its reset value.
+     - reset and logic benches.
+
+The reviewer found sound: the cycle count through the fine register, exact
+zero difference at all eight comparators (including the -A wiring of 5, 6
+and 7), the headroom of the sign cascodes at every corner and at the ff,
+85 C, 1.7 V crossing, one DAC size for both cells, trimming at zero
+difference rather than at a threshold (0.18 and 0.15 mV sigma left over 30
+tt samples), the folder B trim's settling, the DAC current and the 3 sigma
+statistic for the yield rows.

@@ -338,7 +338,12 @@ DAC unit and base scaled): reach 2 %, 4 % and 8 % railed in 22, 21 and 18
 samples, and the worst DNL and INL after calibration differed by less than
 0.01 LSB between the three. The reach of -4 to +3.5 % in 0.5 % steps was
 kept, which bounds the rotation of the 45-degree thresholds to 0.05 LSB.
-Without mismatch the search ends inside its range at every corner.
+Without mismatch the calibrate bench ends at code 1001 at ss_cold, but at a
+rail at tt and ff_hot, where the search restored 1000 (sign-off run of
+bf4cd3d). Comparator 1's own systematic error there (+0.045 and +0.071 LSB,
+interpolation bench) lies beyond the reach of about 0.024 LSB. The search
+was therefore redesigned with the comparator offset trim
+(``doc/calibration.rst``).
 
 27. Two benches on a removed bias net
 -------------------------------------

@@ -248,8 +248,10 @@ The coarse comparators take the array outputs, so they decided about 1 ns
 ahead of the fine comparators, behind the folders (0.97 to 1.08 ns of group
 delay at 10 MHz, stage_ac). At the slew of a 25 MHz full-scale sine that is
 about 5 LSB, beyond the fold correction. Gate capacitors on the coarse
-preamplifier outputs now add a matching delay, and the skew is 0.25 to
-0.30 ns with the drawn comparators.
+preamplifier outputs now add a matching delay, and the skew was 0.25 to
+0.30 ns with the drawn comparators. The fold-line gates of note 35 later
+added about 0.27 ns to the fine path, and the capacitors grew from W 3 to
+W 4.5 (L 2) to match it again.
 
 23. End thresholds pulled inward at ff_hot
 ------------------------------------------
@@ -382,3 +384,71 @@ slope scaled by the ac gain measured at the worst path, where the
 operating point is also checked. A sample takes 110 s, and the two tt
 samples tried gave the same ripple to the last digit (0.0610 and
 0.0660 mV).
+
+30. Trim cascodes too short for the drawing
+-------------------------------------------
+
+The sign cascodes of the comparator trim were first drawn at L 0.15, and
+the cell's extraction shorted trim to sp and sn. The gate and drain m1 stubs
+of a device share one channel of the drawing, and even L 0.5 left them 5 nm
+inside the m1 space. The cascodes are now W 0.42 L 0.52, and
+``signoff run signoff/comparators.toml`` passes on both cells.
+
+31. Paired port labels on the partner's lane
+--------------------------------------------
+
+With the cascodes drawn, LVS reported sp and sn shorted. The layout script
+placed the label of a net that shares a lane with its partner on the first
+part of that lane, which could belong to the partner. The label now sits on
+the net's own part, and a test in ``tests/test_layout.py`` holds it.
+
+32. Trim unit spread over corners
+---------------------------------
+
+A trim unit mirrored from the comparator tail line follows the tail
+current, which moves 1.8 times from ss_cold to ff_hot while the cell's 1/Gm
+stays near 1.55 mV/uA, so the step moves with it (design review fault 36).
+A single W 2 L 8 unit gave 1.0 uA, a 1.55 mV step. Two W 2 L 10 devices in
+series give 0.29, 0.37 and 0.46 uA at ss_cold, tt and ff_hot (a spread of
+1.54), and with 31 units the comp_trim bench gives a step of 0.41 to
+0.72 mV and a range of at least 14.0 mV over 8 samples at every corner
+(extracted comparators, schematic comp_trim).
+
+33. Fold-line gates wired in the wrong order
+--------------------------------------------
+
+The first line_zero netlist listed its devices as drain, source, gate, so
+the fold lines sat at 1.10 and 0.41 V in the operating point that stage_ac
+echoes. The device order was corrected, as in note 1.
+
+34. Zeroing residual from metastable latches
+--------------------------------------------
+
+The line_zero bench first read 0.069 mV of difference on a zeroed pair at
+ss_cold. The SR latches start metastable at the operating point, resolve
+near 9 ns and kick the lines by about 30 uV. The residual is now taken from
+the operating point at a relative tolerance of 1e-6, which gives 11 to
+14 nV, and the zero edge of the settling transient moved to 20 ns.
+
+35. Fold-line gate size
+-----------------------
+
+A series gate adds its resistance times the comparator gates behind it and
+its own capacitance times the folder load. In stage_ac at ss_cold, against
+ideal lines, the added delay was 0.36 ns at W 8, a flat 0.27 ns from W 12
+to W 24 and 0.42 ns at W 48, so the low-Vt pfet is W 16 (L 0.35) with a
+W 0.5 nfet beside it. With the gates in, coarse_skew was 0.51 to 0.55 ns
+until the coarse capacitors were enlarged (note 22): W 4.5 gives 0.11,
+0.11 and 0.19 ns at tt, ss_cold and ff_hot, and W 5 turns it negative at
+ss_cold. folder_pole fell from 139.6 to 114.0 MHz at ss_cold, and
+comparator_pole from 1111 to 1078 MHz (extracted comparators).
+
+36. Trim node floating at magnitude zero
+----------------------------------------
+
+At magnitude 0 the trim node carries no current and floats up to about
+1.33 V behind the conducting sign cascode. A first unit then takes 10 to
+14 ns to pull it down to within 10 % of a step, while a step from 1 to 17
+units settles in about 5 ns (hand transient of the schematic comp_trim).
+Only an LSB trial from magnitude 0 is affected, and only its first vote,
+which the majority of three absorbs.

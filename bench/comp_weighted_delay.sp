@@ -34,7 +34,8 @@ R1 dif   ap 2.5k
 R2 dif_n an 2.5k
 R3 cm    bp 2.5k
 R4 cm    bn 2.5k
-Xdut vdda vddd vss ap an bp bn clk nbias out outb comp_weighted
+* trim cascodes off, as in a comparator whose trim is at rest
+Xdut vdda vddd vss ap an bp bn clk nbias out outb vss vss vss comp_weighted
 
 * digital_buffer input and its wire
 Cout  out  vss 5f

@@ -24,6 +24,9 @@ cw_clk clk vss 100f
 * Devices under test
 * =============================================================================
 
+* Every cell has its trim cascodes off and its trim node grounded, as a
+* comparator whose trim is at rest.
+
 * Pair a gets +1.4 mV or -1.4 mV, pair b sits at zero. The input changes
 * halfway through each reset phase in the order + + - - + - + -.
 Vcm  cm  vss 1.31
@@ -35,7 +38,7 @@ R1 dif   equal_ap 2.5k
 R2 dif_n equal_an 2.5k
 R3 cm    equal_bp 2.5k
 R4 cm    equal_bn 2.5k
-Xequal vdda vddd vss equal_ap equal_an equal_bp equal_bn clk nbias out_equal outb_equal comp_equal
+Xequal vdda vddd vss equal_ap equal_an equal_bp equal_bn clk nbias out_equal outb_equal vss vss vss comp_equal
 Xbuf_equal vddd vss out_equal buf_equal digital_buffer
 cw_equal buf_equal vss 50f
 
@@ -43,7 +46,7 @@ R5 dif   weighted_ap 2.5k
 R6 dif_n weighted_an 2.5k
 R7 cm    weighted_bp 2.5k
 R8 cm    weighted_bn 2.5k
-Xweighted vdda vddd vss weighted_ap weighted_an weighted_bp weighted_bn clk nbias out_weighted outb_weighted comp_weighted
+Xweighted vdda vddd vss weighted_ap weighted_an weighted_bp weighted_bn clk nbias out_weighted outb_weighted vss vss vss comp_weighted
 Xbuf_weighted vddd vss out_weighted buf_weighted digital_buffer
 cw_weighted buf_weighted vss 50f
 
@@ -62,7 +65,7 @@ R10 drive_n both_an   2.5k
 R11 drive_p both_bp   2.5k
 R12 drive_n both_bn   2.5k
 Vdda_both vdda vdda_both 0
-Xboth vdda_both vddd vss both_ap both_an both_bp both_bn vss nbias out_both outb_both comp_equal
+Xboth vdda_both vddd vss both_ap both_an both_bp both_bn vss nbias out_both outb_both vss vss vss comp_equal
 
 * weighted cell, large pair driven
 R13 drive_p large_ap  2.5k
@@ -70,18 +73,18 @@ R14 drive_n large_an  2.5k
 R15 cm      large_bp  2.5k
 R16 cm      large_bn  2.5k
 Vdda_large vdda vdda_large 0
-Xlarge vdda_large vddd vss large_ap large_an large_bp large_bn vss nbias out_large outb_large comp_weighted
+Xlarge vdda_large vddd vss large_ap large_an large_bp large_bn vss nbias out_large outb_large vss vss vss comp_weighted
 
 * weighted cell, small pair driven
 R17 cm      small_ap  2.5k
 R18 cm      small_an  2.5k
 R19 drive_p small_bp  2.5k
 R20 drive_n small_bn  2.5k
-Xsmall vdda vddd vss small_ap small_an small_bp small_bn vss nbias out_small outb_small comp_weighted
+Xsmall vdda vddd vss small_ap small_an small_bp small_bn vss nbias out_small outb_small vss vss vss comp_weighted
 
 * clock pin, inputs idle
 Vclock clock_pin vss dc 0 ac 1
-Xclock vdda vddd vss cm cm cm cm clock_pin nbias out_clock outb_clock comp_equal
+Xclock vdda vddd vss cm cm cm cm clock_pin nbias out_clock outb_clock vss vss vss comp_equal
 
 * =============================================================================
 * Clock load
@@ -89,19 +92,19 @@ Xclock vdda vddd vss cm cm cm cm clock_pin nbias out_clock outb_clock comp_equal
 
 * thirteen more comparators on the clock line, held at +10 mV
 Vload load cm 10m
-Xload1  vdda vddd vss load cm load cm clk nbias load1  loadb1   comp_equal
-Xload2  vdda vddd vss load cm load cm clk nbias load2  loadb2   comp_equal
-Xload3  vdda vddd vss load cm load cm clk nbias load3  loadb3   comp_equal
-Xload4  vdda vddd vss load cm load cm clk nbias load4  loadb4   comp_equal
-Xload5  vdda vddd vss load cm load cm clk nbias load5  loadb5   comp_equal
-Xload6  vdda vddd vss load cm load cm clk nbias load6  loadb6   comp_equal
-Xload7  vdda vddd vss load cm load cm clk nbias load7  loadb7   comp_equal
-Xload8  vdda vddd vss load cm load cm clk nbias load8  loadb8   comp_weighted
-Xload9  vdda vddd vss load cm load cm clk nbias load9  loadb9   comp_weighted
-Xload10 vdda vddd vss load cm load cm clk nbias load10 loadb10 comp_weighted
-Xload11 vdda vddd vss load cm load cm clk nbias load11 loadb11 comp_weighted
-Xload12 vdda vddd vss load cm load cm clk nbias load12 loadb12 comp_weighted
-Xload13 vdda vddd vss load cm load cm clk nbias load13 loadb13 comp_weighted
+Xload1  vdda vddd vss load cm load cm clk nbias load1  loadb1  vss vss vss comp_equal
+Xload2  vdda vddd vss load cm load cm clk nbias load2  loadb2  vss vss vss comp_equal
+Xload3  vdda vddd vss load cm load cm clk nbias load3  loadb3  vss vss vss comp_equal
+Xload4  vdda vddd vss load cm load cm clk nbias load4  loadb4  vss vss vss comp_equal
+Xload5  vdda vddd vss load cm load cm clk nbias load5  loadb5  vss vss vss comp_equal
+Xload6  vdda vddd vss load cm load cm clk nbias load6  loadb6  vss vss vss comp_equal
+Xload7  vdda vddd vss load cm load cm clk nbias load7  loadb7  vss vss vss comp_equal
+Xload8  vdda vddd vss load cm load cm clk nbias load8  loadb8  vss vss vss comp_weighted
+Xload9  vdda vddd vss load cm load cm clk nbias load9  loadb9  vss vss vss comp_weighted
+Xload10 vdda vddd vss load cm load cm clk nbias load10 loadb10 vss vss vss comp_weighted
+Xload11 vdda vddd vss load cm load cm clk nbias load11 loadb11 vss vss vss comp_weighted
+Xload12 vdda vddd vss load cm load cm clk nbias load12 loadb12 vss vss vss comp_weighted
+Xload13 vdda vddd vss load cm load cm clk nbias load13 loadb13 vss vss vss comp_weighted
 
 * =============================================================================
 * Analysis

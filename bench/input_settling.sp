@@ -20,8 +20,68 @@ Vtrim2 trim2  0 0
 Vtrim1 trim1  0 0
 Vtrim0 trim0  0 0
 
+* fold lines connected, comparator trims at rest
+Vzero zero 0 0
+Vctrim0_5 ctrim0_5 0 0
+Vctrim0_4 ctrim0_4 0 0
+Vctrim0_3 ctrim0_3 0 0
+Vctrim0_2 ctrim0_2 0 0
+Vctrim0_1 ctrim0_1 0 0
+Vctrim0_0 ctrim0_0 0 0
+Vctrim1_5 ctrim1_5 0 0
+Vctrim1_4 ctrim1_4 0 0
+Vctrim1_3 ctrim1_3 0 0
+Vctrim1_2 ctrim1_2 0 0
+Vctrim1_1 ctrim1_1 0 0
+Vctrim1_0 ctrim1_0 0 0
+Vctrim2_5 ctrim2_5 0 0
+Vctrim2_4 ctrim2_4 0 0
+Vctrim2_3 ctrim2_3 0 0
+Vctrim2_2 ctrim2_2 0 0
+Vctrim2_1 ctrim2_1 0 0
+Vctrim2_0 ctrim2_0 0 0
+Vctrim3_5 ctrim3_5 0 0
+Vctrim3_4 ctrim3_4 0 0
+Vctrim3_3 ctrim3_3 0 0
+Vctrim3_2 ctrim3_2 0 0
+Vctrim3_1 ctrim3_1 0 0
+Vctrim3_0 ctrim3_0 0 0
+Vctrim4_5 ctrim4_5 0 0
+Vctrim4_4 ctrim4_4 0 0
+Vctrim4_3 ctrim4_3 0 0
+Vctrim4_2 ctrim4_2 0 0
+Vctrim4_1 ctrim4_1 0 0
+Vctrim4_0 ctrim4_0 0 0
+Vctrim5_5 ctrim5_5 0 0
+Vctrim5_4 ctrim5_4 0 0
+Vctrim5_3 ctrim5_3 0 0
+Vctrim5_2 ctrim5_2 0 0
+Vctrim5_1 ctrim5_1 0 0
+Vctrim5_0 ctrim5_0 0 0
+Vctrim6_5 ctrim6_5 0 0
+Vctrim6_4 ctrim6_4 0 0
+Vctrim6_3 ctrim6_3 0 0
+Vctrim6_2 ctrim6_2 0 0
+Vctrim6_1 ctrim6_1 0 0
+Vctrim6_0 ctrim6_0 0 0
+Vctrim7_5 ctrim7_5 0 0
+Vctrim7_4 ctrim7_4 0 0
+Vctrim7_3 ctrim7_3 0 0
+Vctrim7_2 ctrim7_2 0 0
+Vctrim7_1 ctrim7_1 0 0
+Vctrim7_0 ctrim7_0 0 0
+
 Xcore vdda vddd 0 vinp vinn reft refb ibias clk cal_en
-+ trim3 trim2 trim1 trim0 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0
++ trim3 trim2 trim1 trim0 zero
++ ctrim0_5 ctrim0_4 ctrim0_3 ctrim0_2 ctrim0_1 ctrim0_0
++ ctrim1_5 ctrim1_4 ctrim1_3 ctrim1_2 ctrim1_1 ctrim1_0
++ ctrim2_5 ctrim2_4 ctrim2_3 ctrim2_2 ctrim2_1 ctrim2_0
++ ctrim3_5 ctrim3_4 ctrim3_3 ctrim3_2 ctrim3_1 ctrim3_0
++ ctrim4_5 ctrim4_4 ctrim4_3 ctrim4_2 ctrim4_1 ctrim4_0
++ ctrim5_5 ctrim5_4 ctrim5_3 ctrim5_2 ctrim5_1 ctrim5_0
++ ctrim6_5 ctrim6_4 ctrim6_3 ctrim6_2 ctrim6_1 ctrim6_0
++ ctrim7_5 ctrim7_4 ctrim7_3 ctrim7_2 ctrim7_1 ctrim7_0
++ fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0
 + coarse6 coarse5 coarse4 coarse3 coarse2 coarse1 coarse0 spanfold_core
 
 * =============================================================================

@@ -23,8 +23,9 @@ Vcmf cmf 0 1.26
 Vx   x   0 0
 Exp  xp  cmf x 0 0.5
 Exn  xn  cmf x 0 -0.5
-Xeq vdda vddd 0 xp xn xp xn clk nbias_cmp eq eqb comp_equal
-Xwt vdda vddd 0 xp xn xp xn clk nbias_cmp wt wtb comp_weighted
+* trim cascodes off
+Xeq vdda vddd 0 xp xn xp xn clk nbias_cmp eq eqb 0 0 0 comp_equal
+Xwt vdda vddd 0 xp xn xp xn clk nbias_cmp wt wtb 0 0 0 comp_weighted
 
 .control
 dc vx -20m 20m 0.1m

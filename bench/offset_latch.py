@@ -38,12 +38,12 @@ MOST        = 16
 # =============================================================================
 
 CELL_UNDER_TEST = """\
-* {name}: both pairs on one differential source
+* {name}: both pairs on one differential source, trim cascodes off
 V{name} x_{name} 0 dc 0 pwl(0 0 1 0)
 E{name}p {name}_p cmf x_{name} 0 0.5
 E{name}n {name}_n cmf x_{name} 0 -0.5
 X{name} vdda vddd 0 {name}_p {name}_n {name}_p {name}_n clk_i nbias_cmp
-+ {name} {name}_b {cell}
++ {name} {name}_b 0 0 0 {cell}
 Xbuf_{name} vddd 0 {name} {name}_out digital_buffer
 cw_{name} {name}_out 0 50f
 """

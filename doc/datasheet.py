@@ -179,6 +179,7 @@ SOURCES = {
     "supply": EXTRACTED, "interpolation": EXTRACTED, "stage_ac": EXTRACTED,
     "comparator": EXTRACTED, "input_settling": EXTRACTED,
     "offset_comparator": EXTRACTED, "offset_latch": EXTRACTED,
+    "comp_trim": EXTRACTED, "line_zero": EXTRACTED,
     "folder_dc": "schematic", "input_mux": "schematic",
     "trim_dac": "schematic", "offset_array": "schematic",
     "offset_folder": "schematic", "model": "model",

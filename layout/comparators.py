@@ -56,21 +56,28 @@ LATCH = {
     "XL6":  ("pfet_01v8",     "outb", "out",  "vddd", 1.0,  0.15, 1),
     "XL7":  ("nfet_01v8",     "outb", "lnb",  "xn",   1.0,  0.15, 1),
     "XL8":  ("nfet_01v8",     "xn",   "out",  "vss",  1.0,  0.15, 1),
+    "XTP":  ("nfet_01v8",     "op",   "sp",   "trim", 0.42, 0.52, 1),
+    "XTN":  ("nfet_01v8",     "on",   "sn",   "trim", 0.42, 0.52, 1),
 }
+
+# The trim cascodes reach op and on in the channel of the StrongARM's input
+# gates, so their drains add no wire to the preamplifier outputs.
+FACING_PREAMP = {"XTP", "XTN"}
 
 # Left to right, each row its own mirror image with p and n swapped. NAME* is
 # mirrored, ~NAME is a shorted dummy of one finger of NAME, and | starts a
 # group.
-STRONGARM_ORDER = ("ntap | XS9 XS7 XS5 | ~XS3 XS3 XS1 | ptap | XS0 | ptap | "
-                   "XS2* XS4* ~XS4* | XS6* XS8* XS10* | ntap")
+STRONGARM_ORDER = ("ntap | XS9 XS7 XS5 | ~XS3 XS3 XS1 XTP | ptap | XS0 | ptap | "
+                   "XTN* XS2* XS4* ~XS4* | XS6* XS8* XS10* | ntap")
 SR_LATCH_ORDER  = ("ptap | XI1 XI5 XL3 XL4 | XI2 XI6 XL1 XL2 | ntap | "
                    "XL6* XL5* XI8* XI4* | XL8* XL7* XI7* XI3* | ptap")
 
-PORTS = "vdda vddd vss ap an bp bn clk nbias out outb".split()
+PORTS = "vdda vddd vss ap an bp bn clk nbias out outb trim sp sn".split()
 
 # two sides of each differential net, routed alike
 PAIRS = [("ap", "an"), ("bp", "bn"), ("sa", "sb"), ("on", "op"), ("dp", "dn"),
-         ("lp", "ln"), ("lpi", "lni"), ("lpb", "lnb"), ("out", "outb"), ("xp", "xn")]
+         ("lp", "ln"), ("lpi", "lni"), ("lpb", "lnb"), ("out", "outb"), ("xp", "xn"),
+         ("sp", "sn")]
 PARTNER = {a: b for a, b in PAIRS} | {b: a for a, b in PAIRS}
 
 # lanes kept one free track away from their neighbours
@@ -564,8 +571,10 @@ def latch_row(name, order):
             if word.startswith("~"):
                 group.append(Mos(device, model, "vss", "vss", "vss", w / fingers, l, tied=True))
                 continue
+            sides = ("below", "below") if device in FACING_PREAMP else ("above", "above")
             for _ in range(fingers):
-                group.append(Mos(device, model, drain, gate, source, w / fingers, l, flip=word.endswith("*")))
+                group.append(Mos(device, model, drain, gate, source, w / fingers, l, flip=word.endswith("*"),
+                                 sides=sides))
         groups.append(group)
     return Row(name, groups)
 
@@ -989,8 +998,8 @@ def comparator(name):
             low, high = plan[keys[0]][:2]
             shapes.labels.append((net, where[keys[0]][0], snap((low + high) // 2), "m3label"))
         else:
-            lane, _ = cell.parts(net)[0]
-            left, right = cell._span(lane)[lane.parts[0]]
+            lane, half = cell.parts(net)[0]
+            left, right = cell._span(lane)[net, half]
             shapes.labels.append((net, snap((left + right) // 2), lane.y, "m2label"))
     return shapes
 

@@ -12,8 +12,9 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CORE = os.path.join(ROOT, "spice", "spanfold_core.spice")
 BENCH_SOURCES = os.path.join(ROOT, "bench", "sources.spice")
 CELLS = ("ladder", "preamp", "folder_a", "folder_b", "comp_equal",
-         "comp_weighted", "comp_coarse", "comp_dummy", "trim_dac", "input_mux",
-         "bias", "clock_buffer", "digital_buffer")
+         "comp_weighted", "comp_trim", "line_zero", "comp_coarse",
+         "comp_dummy", "trim_dac", "input_mux", "bias", "clock_buffer",
+         "digital_buffer")
 
 # -----------------------------------------------------------------------------
 # Converter and stimulus constants
@@ -23,6 +24,7 @@ FINE          = 8            # fine comparators, n = 0..7
 COARSE        = 7            # coarse comparators, i = 1..7
 TRIM_BITS     = 4
 TRIM_MID      = 0b1000
+CTRIM_BITS    = 6            # comparator trim, bit 5 the sign
 
 CLOCK_PERIOD  = 10e-9        # s
 CLOCK_EDGE    = 100e-12      # s
@@ -139,10 +141,19 @@ Vtrim3 trim3 0 {{vddd}}
 Vtrim2 trim2 0 0
 Vtrim1 trim1 0 0
 Vtrim0 trim0 0 0
+
+* -----------------------------------------------------------------------------
+* Fold lines connected, comparator trims at rest
+* -----------------------------------------------------------------------------
+Vzero zero 0 0
+{ctrim}
 """
 
+CTRIM_PORTS = [f"ctrim{n}_{b}" for n in range(FINE)
+               for b in reversed(range(CTRIM_BITS))]
 DRIVEN = {"vdda", "vddd", "vss", "vinp", "vinn", "reft", "refb", "ibias",
-          "clk", "cal_en", "trim3", "trim2", "trim1", "trim0"}
+          "clk", "cal_en", "trim3", "trim2", "trim1", "trim0", "zero"} | \
+    set(CTRIM_PORTS)
 PROBED = {f"fine{n}" for n in range(FINE)} | \
          {f"coarse{i}" for i in range(COARSE)}
 
@@ -180,7 +191,9 @@ def deck_text(title, header, netlist):
                                 edge=CLOCK_EDGE, step=STEP_TIME,
                                 mark=MARK_WIDTH,
                                 high=CLOCK_PERIOD / 2 - CLOCK_EDGE,
-                                period=CLOCK_PERIOD))
+                                period=CLOCK_PERIOD,
+                                ctrim="\n".join(f"V{port} {port} 0 0"
+                                                 for port in CTRIM_PORTS)))
     lines += ["* " + "-" * 77, "* Core", "* " + "-" * 77,
               core_instance(), "", ".end", ""]
     return "\n".join(lines)
@@ -254,6 +267,26 @@ def trim_levels(code, vddd):
 
 def set_trim(session, code, vddd):
     for source, level in trim_levels(code, vddd).items():
+        session.alter(source, dc=level)
+
+
+def set_zero(session, on, vddd):
+    """Fold lines cut from the folders and shorted pairwise, or connected."""
+    session.alter("vzero", dc=vddd if on else 0.0)
+
+
+def ctrim_levels(n, code, vddd):
+    """Levels of ctrim{n}_5..ctrim{n}_0 for comparator n's 6-bit code."""
+    if not 0 <= int(n) < FINE:
+        raise ValueError(f"comparator {n} outside 0..{FINE - 1}")
+    if not 0 <= int(code) < 1 << CTRIM_BITS:
+        raise ValueError(f"comparator trim code {code} outside 0..63")
+    return {f"vctrim{n}_{bit}": vddd if int(code) >> bit & 1 else 0.0
+            for bit in range(CTRIM_BITS)}
+
+
+def set_ctrim(session, n, code, vddd):
+    for source, level in ctrim_levels(n, code, vddd).items():
         session.alter(source, dc=level)
 
 

@@ -2,7 +2,7 @@
 * comp_equal.spice     Equal-weight preamplifier, StrongARM and SR latch
 * =============================================================================
 
-.subckt comp_equal vdda vddd vss ap an bp bn clk nbias out outb
+.subckt comp_equal vdda vddd vss ap an bp bn clk nbias out outb trim sp sn
 
 * =============================================================================
 * Preamplifier
@@ -50,6 +50,14 @@ XTB_1 sb nbias vss vss sky130_fd_pr__nfet_01v8 w=7.6 l=1 ad=2.2 as=2.2 pd=15.78 
 XTB_2 sb nbias vss vss sky130_fd_pr__nfet_01v8 w=7.6 l=1 ad=2.2 as=2.2 pd=15.78 ps=15.78
 XTB_3 sb nbias vss vss sky130_fd_pr__nfet_01v8 w=7.6 l=1 ad=2.2 as=2.2 pd=15.78 ps=15.78
 XTB_4 sb nbias vss vss sky130_fd_pr__nfet_01v8 w=7.6 l=1 ad=2.2 as=2.2 pd=15.78 ps=15.78
+
+* sign cascodes of the offset trim
+* Only their drains touch op and on, so the trim wire and the DAC stay off
+* the preamplifier outputs. Minimum width for the least drain capacitance.
+* L 0.52 lets the drawn gate and drain stubs share one channel, and the
+* source still sits near 0.6 V at ss_cold under the full 31-unit sink.
+XTP op sp trim vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.52 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XTN on sn trim vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.52 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * =============================================================================
 * StrongARM latch

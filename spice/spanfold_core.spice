@@ -5,7 +5,16 @@
 * the logic's bridges never drive or load an analog block directly.
 
 .subckt spanfold_core vdda vddd vss vinp vinn reft refb ibias clk cal_en
-+ trim3 trim2 trim1 trim0 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0
++ trim3 trim2 trim1 trim0 zero
++ ctrim0_5 ctrim0_4 ctrim0_3 ctrim0_2 ctrim0_1 ctrim0_0
++ ctrim1_5 ctrim1_4 ctrim1_3 ctrim1_2 ctrim1_1 ctrim1_0
++ ctrim2_5 ctrim2_4 ctrim2_3 ctrim2_2 ctrim2_1 ctrim2_0
++ ctrim3_5 ctrim3_4 ctrim3_3 ctrim3_2 ctrim3_1 ctrim3_0
++ ctrim4_5 ctrim4_4 ctrim4_3 ctrim4_2 ctrim4_1 ctrim4_0
++ ctrim5_5 ctrim5_4 ctrim5_3 ctrim5_2 ctrim5_1 ctrim5_0
++ ctrim6_5 ctrim6_4 ctrim6_3 ctrim6_2 ctrim6_1 ctrim6_0
++ ctrim7_5 ctrim7_4 ctrim7_3 ctrim7_2 ctrim7_1 ctrim7_0
++ fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0
 + coarse6 coarse5 coarse4 coarse3 coarse2 coarse1 coarse0
 
 * ---------------------------------------------------------------------------
@@ -83,8 +92,20 @@ cw_p64n p64n vss 10f
 * ---------------------------------------------------------------------------
 * Folders
 * ---------------------------------------------------------------------------
-Xfa vdda vss p0p p0n p8p p8n p16p p16n p24p p24n p32p p32n p40p p40n p48p p48n p56p p56n p64p p64n nbias_a ap an folder_a
-Xfb vdda vss p4p p4n p12p p12n p20p p20n p28p p28n p36p p36n p44p p44n p52p p52n p60p p60n balp baln nbias_a nbias_t bp bn folder_b
+Xfa vdda vss p0p p0n p8p p8n p16p p16n p24p p24n p32p p32n p40p p40n p48p p48n p56p p56n p64p p64n nbias_a ap_f an_f folder_a
+Xfb vdda vss p4p p4n p12p p12n p20p p20n p28p p28n p36p p36n p44p p44n p52p p52n p60p p60n balp baln nbias_a nbias_t bp_f bn_f folder_b
+
+* folder outputs to the zeroing gates beside them
+cw_ap_f ap_f vss 5f
+cw_an_f an_f vss 5f
+cw_bp_f bp_f vss 5f
+cw_bn_f bn_f vss 5f
+
+* ---------------------------------------------------------------------------
+* Fold lines
+* ---------------------------------------------------------------------------
+* cut from the folders and shorted pairwise while zero is high
+Xzero vdda vddd vss ap_f an_f bp_f bn_f zero_i ap an bp bn line_zero
 
 * Each of ap, an, bp and bn runs to forty comparator unit gates
 cw_ap ap vss 30f
@@ -96,14 +117,50 @@ cw_bn bn vss 30f
 * Fine comparators
 * ---------------------------------------------------------------------------
 * n = 0 to 7 at n x 22.5 degrees; A ~ sin, B ~ -cos of the phase
-Xf0 vdda vddd vss ap an ap an clk_i nbias_cmp f0 f0b comp_equal
-Xf1 vdda vddd vss ap an bp bn clk_i nbias_cmp f1 f1b comp_weighted
-Xf2 vdda vddd vss ap an bp bn clk_i nbias_cmp f2 f2b comp_equal
-Xf3 vdda vddd vss bp bn ap an clk_i nbias_cmp f3 f3b comp_weighted
-Xf4 vdda vddd vss bp bn bp bn clk_i nbias_cmp f4 f4b comp_equal
-Xf5 vdda vddd vss bp bn an ap clk_i nbias_cmp f5 f5b comp_weighted
-Xf6 vdda vddd vss bp bn an ap clk_i nbias_cmp f6 f6b comp_equal
-Xf7 vdda vddd vss an ap bp bn clk_i nbias_cmp f7 f7b comp_weighted
+Xf0 vdda vddd vss ap an ap an clk_i nbias_cmp f0 f0b csink0 csp0 csn0 comp_equal
+Xf1 vdda vddd vss ap an bp bn clk_i nbias_cmp f1 f1b csink1 csp1 csn1 comp_weighted
+Xf2 vdda vddd vss ap an bp bn clk_i nbias_cmp f2 f2b csink2 csp2 csn2 comp_equal
+Xf3 vdda vddd vss bp bn ap an clk_i nbias_cmp f3 f3b csink3 csp3 csn3 comp_weighted
+Xf4 vdda vddd vss bp bn bp bn clk_i nbias_cmp f4 f4b csink4 csp4 csn4 comp_equal
+Xf5 vdda vddd vss bp bn an ap clk_i nbias_cmp f5 f5b csink5 csp5 csn5 comp_weighted
+Xf6 vdda vddd vss bp bn an ap clk_i nbias_cmp f6 f6b csink6 csp6 csn6 comp_equal
+Xf7 vdda vddd vss an ap bp bn clk_i nbias_cmp f7 f7b csink7 csp7 csn7 comp_weighted
+
+* offset trim DACs, one per comparator
+Xct0 vdda vddd vss nbias_cmp csink0 csp0 csn0 ctrim0_5_i ctrim0_4_i ctrim0_3_i ctrim0_2_i ctrim0_1_i ctrim0_0_i comp_trim
+Xct1 vdda vddd vss nbias_cmp csink1 csp1 csn1 ctrim1_5_i ctrim1_4_i ctrim1_3_i ctrim1_2_i ctrim1_1_i ctrim1_0_i comp_trim
+Xct2 vdda vddd vss nbias_cmp csink2 csp2 csn2 ctrim2_5_i ctrim2_4_i ctrim2_3_i ctrim2_2_i ctrim2_1_i ctrim2_0_i comp_trim
+Xct3 vdda vddd vss nbias_cmp csink3 csp3 csn3 ctrim3_5_i ctrim3_4_i ctrim3_3_i ctrim3_2_i ctrim3_1_i ctrim3_0_i comp_trim
+Xct4 vdda vddd vss nbias_cmp csink4 csp4 csn4 ctrim4_5_i ctrim4_4_i ctrim4_3_i ctrim4_2_i ctrim4_1_i ctrim4_0_i comp_trim
+Xct5 vdda vddd vss nbias_cmp csink5 csp5 csn5 ctrim5_5_i ctrim5_4_i ctrim5_3_i ctrim5_2_i ctrim5_1_i ctrim5_0_i comp_trim
+Xct6 vdda vddd vss nbias_cmp csink6 csp6 csn6 ctrim6_5_i ctrim6_4_i ctrim6_3_i ctrim6_2_i ctrim6_1_i ctrim6_0_i comp_trim
+Xct7 vdda vddd vss nbias_cmp csink7 csp7 csn7 ctrim7_5_i ctrim7_4_i ctrim7_3_i ctrim7_2_i ctrim7_1_i ctrim7_0_i comp_trim
+
+* DAC outputs and sign lines to their comparator, about 20 um each
+cw_csink0 csink0 vss 5f
+cw_csp0 csp0 vss 5f
+cw_csn0 csn0 vss 5f
+cw_csink1 csink1 vss 5f
+cw_csp1 csp1 vss 5f
+cw_csn1 csn1 vss 5f
+cw_csink2 csink2 vss 5f
+cw_csp2 csp2 vss 5f
+cw_csn2 csn2 vss 5f
+cw_csink3 csink3 vss 5f
+cw_csp3 csp3 vss 5f
+cw_csn3 csn3 vss 5f
+cw_csink4 csink4 vss 5f
+cw_csp4 csp4 vss 5f
+cw_csn4 csn4 vss 5f
+cw_csink5 csink5 vss 5f
+cw_csp5 csp5 vss 5f
+cw_csn5 csn5 vss 5f
+cw_csink6 csink6 vss 5f
+cw_csp6 csp6 vss 5f
+cw_csn6 csn6 vss 5f
+cw_csink7 csink7 vss 5f
+cw_csp7 csp7 vss 5f
+cw_csn7 csn7 vss 5f
 
 * ---------------------------------------------------------------------------
 * Coarse comparators and array dummies
@@ -137,6 +194,55 @@ Xbt0 vddd vss trim0 trim0_i digital_buffer
 Xbt1 vddd vss trim1 trim1_i digital_buffer
 Xbt2 vddd vss trim2 trim2_i digital_buffer
 Xbt3 vddd vss trim3 trim3_i digital_buffer
+Xbz vddd vss zero zero_i digital_buffer
+Xbct0_5 vddd vss ctrim0_5 ctrim0_5_i digital_buffer
+Xbct0_4 vddd vss ctrim0_4 ctrim0_4_i digital_buffer
+Xbct0_3 vddd vss ctrim0_3 ctrim0_3_i digital_buffer
+Xbct0_2 vddd vss ctrim0_2 ctrim0_2_i digital_buffer
+Xbct0_1 vddd vss ctrim0_1 ctrim0_1_i digital_buffer
+Xbct0_0 vddd vss ctrim0_0 ctrim0_0_i digital_buffer
+Xbct1_5 vddd vss ctrim1_5 ctrim1_5_i digital_buffer
+Xbct1_4 vddd vss ctrim1_4 ctrim1_4_i digital_buffer
+Xbct1_3 vddd vss ctrim1_3 ctrim1_3_i digital_buffer
+Xbct1_2 vddd vss ctrim1_2 ctrim1_2_i digital_buffer
+Xbct1_1 vddd vss ctrim1_1 ctrim1_1_i digital_buffer
+Xbct1_0 vddd vss ctrim1_0 ctrim1_0_i digital_buffer
+Xbct2_5 vddd vss ctrim2_5 ctrim2_5_i digital_buffer
+Xbct2_4 vddd vss ctrim2_4 ctrim2_4_i digital_buffer
+Xbct2_3 vddd vss ctrim2_3 ctrim2_3_i digital_buffer
+Xbct2_2 vddd vss ctrim2_2 ctrim2_2_i digital_buffer
+Xbct2_1 vddd vss ctrim2_1 ctrim2_1_i digital_buffer
+Xbct2_0 vddd vss ctrim2_0 ctrim2_0_i digital_buffer
+Xbct3_5 vddd vss ctrim3_5 ctrim3_5_i digital_buffer
+Xbct3_4 vddd vss ctrim3_4 ctrim3_4_i digital_buffer
+Xbct3_3 vddd vss ctrim3_3 ctrim3_3_i digital_buffer
+Xbct3_2 vddd vss ctrim3_2 ctrim3_2_i digital_buffer
+Xbct3_1 vddd vss ctrim3_1 ctrim3_1_i digital_buffer
+Xbct3_0 vddd vss ctrim3_0 ctrim3_0_i digital_buffer
+Xbct4_5 vddd vss ctrim4_5 ctrim4_5_i digital_buffer
+Xbct4_4 vddd vss ctrim4_4 ctrim4_4_i digital_buffer
+Xbct4_3 vddd vss ctrim4_3 ctrim4_3_i digital_buffer
+Xbct4_2 vddd vss ctrim4_2 ctrim4_2_i digital_buffer
+Xbct4_1 vddd vss ctrim4_1 ctrim4_1_i digital_buffer
+Xbct4_0 vddd vss ctrim4_0 ctrim4_0_i digital_buffer
+Xbct5_5 vddd vss ctrim5_5 ctrim5_5_i digital_buffer
+Xbct5_4 vddd vss ctrim5_4 ctrim5_4_i digital_buffer
+Xbct5_3 vddd vss ctrim5_3 ctrim5_3_i digital_buffer
+Xbct5_2 vddd vss ctrim5_2 ctrim5_2_i digital_buffer
+Xbct5_1 vddd vss ctrim5_1 ctrim5_1_i digital_buffer
+Xbct5_0 vddd vss ctrim5_0 ctrim5_0_i digital_buffer
+Xbct6_5 vddd vss ctrim6_5 ctrim6_5_i digital_buffer
+Xbct6_4 vddd vss ctrim6_4 ctrim6_4_i digital_buffer
+Xbct6_3 vddd vss ctrim6_3 ctrim6_3_i digital_buffer
+Xbct6_2 vddd vss ctrim6_2 ctrim6_2_i digital_buffer
+Xbct6_1 vddd vss ctrim6_1 ctrim6_1_i digital_buffer
+Xbct6_0 vddd vss ctrim6_0 ctrim6_0_i digital_buffer
+Xbct7_5 vddd vss ctrim7_5 ctrim7_5_i digital_buffer
+Xbct7_4 vddd vss ctrim7_4 ctrim7_4_i digital_buffer
+Xbct7_3 vddd vss ctrim7_3 ctrim7_3_i digital_buffer
+Xbct7_2 vddd vss ctrim7_2 ctrim7_2_i digital_buffer
+Xbct7_1 vddd vss ctrim7_1 ctrim7_1_i digital_buffer
+Xbct7_0 vddd vss ctrim7_0 ctrim7_0_i digital_buffer
 Xbf0 vddd vss f0 fine0 digital_buffer
 Xbf1 vddd vss f1 fine1 digital_buffer
 Xbf2 vddd vss f2 fine2 digital_buffer
@@ -155,4 +261,54 @@ Xbc7 vddd vss c7 coarse6 digital_buffer
 
 * clock spine to 15 comparators
 cw_clk clk_i vss 100f
+* zero line to the four gates of line_zero, trim bits to the DACs
+cw_zero zero_i vss 20f
+cw_ctrim0_5 ctrim0_5_i vss 5f
+cw_ctrim0_4 ctrim0_4_i vss 5f
+cw_ctrim0_3 ctrim0_3_i vss 5f
+cw_ctrim0_2 ctrim0_2_i vss 5f
+cw_ctrim0_1 ctrim0_1_i vss 5f
+cw_ctrim0_0 ctrim0_0_i vss 5f
+cw_ctrim1_5 ctrim1_5_i vss 5f
+cw_ctrim1_4 ctrim1_4_i vss 5f
+cw_ctrim1_3 ctrim1_3_i vss 5f
+cw_ctrim1_2 ctrim1_2_i vss 5f
+cw_ctrim1_1 ctrim1_1_i vss 5f
+cw_ctrim1_0 ctrim1_0_i vss 5f
+cw_ctrim2_5 ctrim2_5_i vss 5f
+cw_ctrim2_4 ctrim2_4_i vss 5f
+cw_ctrim2_3 ctrim2_3_i vss 5f
+cw_ctrim2_2 ctrim2_2_i vss 5f
+cw_ctrim2_1 ctrim2_1_i vss 5f
+cw_ctrim2_0 ctrim2_0_i vss 5f
+cw_ctrim3_5 ctrim3_5_i vss 5f
+cw_ctrim3_4 ctrim3_4_i vss 5f
+cw_ctrim3_3 ctrim3_3_i vss 5f
+cw_ctrim3_2 ctrim3_2_i vss 5f
+cw_ctrim3_1 ctrim3_1_i vss 5f
+cw_ctrim3_0 ctrim3_0_i vss 5f
+cw_ctrim4_5 ctrim4_5_i vss 5f
+cw_ctrim4_4 ctrim4_4_i vss 5f
+cw_ctrim4_3 ctrim4_3_i vss 5f
+cw_ctrim4_2 ctrim4_2_i vss 5f
+cw_ctrim4_1 ctrim4_1_i vss 5f
+cw_ctrim4_0 ctrim4_0_i vss 5f
+cw_ctrim5_5 ctrim5_5_i vss 5f
+cw_ctrim5_4 ctrim5_4_i vss 5f
+cw_ctrim5_3 ctrim5_3_i vss 5f
+cw_ctrim5_2 ctrim5_2_i vss 5f
+cw_ctrim5_1 ctrim5_1_i vss 5f
+cw_ctrim5_0 ctrim5_0_i vss 5f
+cw_ctrim6_5 ctrim6_5_i vss 5f
+cw_ctrim6_4 ctrim6_4_i vss 5f
+cw_ctrim6_3 ctrim6_3_i vss 5f
+cw_ctrim6_2 ctrim6_2_i vss 5f
+cw_ctrim6_1 ctrim6_1_i vss 5f
+cw_ctrim6_0 ctrim6_0_i vss 5f
+cw_ctrim7_5 ctrim7_5_i vss 5f
+cw_ctrim7_4 ctrim7_4_i vss 5f
+cw_ctrim7_3 ctrim7_3_i vss 5f
+cw_ctrim7_2 ctrim7_2_i vss 5f
+cw_ctrim7_1 ctrim7_1_i vss 5f
+cw_ctrim7_0 ctrim7_0_i vss 5f
 .ends spanfold_core

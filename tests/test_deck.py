@@ -77,6 +77,62 @@ def test_unknown_core_port_stops_deck(tmp_path, monkeypatch):
         deck.core_instance()
 
 
+def test_deck_drives_zero_and_every_comparator_trim_low(tmp_path):
+    header = header_file(tmp_path)
+    netlist = deck.library_netlist(str(tmp_path))
+    lines = deck.deck_text("t", str(header), netlist).splitlines()
+    assert "Vzero zero 0 0" in lines
+    for n in range(deck.FINE):
+        for bit in range(6):
+            assert f"Vctrim{n}_{bit} ctrim{n}_{bit} 0 0" in lines
+    ports = deck.subckt_ports(deck.CORE, "spanfold_core")
+    start = ports.index("trim0") + 1
+    assert ports[start:start + 49] == ["zero"] + deck.CTRIM_PORTS
+    assert deck.CTRIM_PORTS[:7] == ["ctrim0_5", "ctrim0_4", "ctrim0_3",
+                                    "ctrim0_2", "ctrim0_1", "ctrim0_0",
+                                    "ctrim1_5"]
+    assert ports[start + 49] == "fine7"
+
+
+# -----------------------------------------------------------------------------
+# Bench controls
+# -----------------------------------------------------------------------------
+
+class Recorder:
+    def __init__(self):
+        self.levels = {}
+
+    def alter(self, source, **values):
+        self.levels[source] = values["dc"]
+
+
+def test_set_zero_drives_the_supply_or_ground():
+    session = Recorder()
+    deck.set_zero(session, True, 1.7)
+    assert session.levels == {"vzero": 1.7}
+    deck.set_zero(session, False, 1.7)
+    assert session.levels == {"vzero": 0.0}
+
+
+def test_set_ctrim_puts_the_sign_on_bit_5():
+    session = Recorder()
+    deck.set_ctrim(session, 3, 0b100101, 1.8)
+    assert session.levels == {"vctrim3_5": 1.8, "vctrim3_4": 0.0,
+                              "vctrim3_3": 0.0, "vctrim3_2": 1.8,
+                              "vctrim3_1": 0.0, "vctrim3_0": 1.8}
+    deck.set_ctrim(session, 7, 0b011010, 1.9)
+    assert [session.levels[f"vctrim7_{bit}"] for bit in range(6)] == \
+        [0.0, 1.9, 0.0, 1.9, 1.9, 0.0]
+
+
+@pytest.mark.parametrize("n, code", [(8, 0), (-1, 0), (0, 64), (0, -1)])
+def test_set_ctrim_refuses_a_comparator_or_code_out_of_range(n, code):
+    session = Recorder()
+    with pytest.raises(ValueError):
+        deck.set_ctrim(session, n, code, 1.8)
+    assert session.levels == {}
+
+
 # -----------------------------------------------------------------------------
 # Former module
 # -----------------------------------------------------------------------------

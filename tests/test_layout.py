@@ -156,3 +156,21 @@ def test_other_tables_redraw_with_one_centroid(monkeypatch, unit, units):
     column = comparators.column("comp_weighted")
     assert_same(centroids(column, "M"))
     assert_same(centroids(column, "T"))
+
+
+def channels_with(column, net):
+    return sum(1 for channel in column.channels if any(net in lane.nets() for lane in channel.lanes))
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_trim_cascodes_share_the_strongarm_gate_channel(cell, monkeypatch):
+    facing = channels_with(comparators.column(cell), "op")
+    monkeypatch.setattr(comparators, "FACING_PREAMP", set())
+    assert channels_with(comparators.column(cell), "op") == facing + 1
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_sign_labels_sit_on_their_own_half(cell):
+    column = comparators.column(cell)
+    labels = {text: x for text, x, _, _ in comparators.comparator(cell).labels}
+    assert labels["sp"] < column.axis < labels["sn"]

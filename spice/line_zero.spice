@@ -1,0 +1,46 @@
+* =============================================================================
+* line_zero.spice     Series and shorting gates of the fold lines
+* =============================================================================
+* The lines sit near 1.26 to 1.35 V, where the nfet of a gate is nearly off
+* at ss_cold and the pfet carries the signal. Low-Vt pfets hold the series
+* resistance within 10 % over corners, where that of a regular-Vt pfet
+* doubles from ff_hot to ss_cold. The series gates are sized for the least added fine-path delay
+* in stage_ac at ss_cold (0.27 ns, flat from W 12 to W 24): the resistance
+* charges the forty comparator unit gates behind it, and the gate's own
+* capacitance loads the folder's 1.8 kohm output.
+
+.subckt line_zero vdda vddd vss ap_f an_f bp_f bn_f zero ap an bp bn
+
+* select inverter
+XIP zerob zero vddd vddd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XIN zerob zero vss  vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* -----------------------------------------------------------------------------
+* Series gates
+* -----------------------------------------------------------------------------
+* an and bn open while zero is high, ap and bp always on as their match
+XAPp  ap vss   ap_f vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+XAPn  ap vddd  ap_f vss  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XANp  an zero  an_f vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+XANn  an zerob an_f vss  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XBPp  bp vss   bp_f vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+XBPn  bp vddd  bp_f vss  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XBNp  bn zero  bn_f vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+XBNn  bn zerob bn_f vss  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* -----------------------------------------------------------------------------
+* Shorting gates
+* -----------------------------------------------------------------------------
+* They carry no current once the lines settle, so they are small.
+XSAp  an zerob ap   vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSAn  an zero  ap   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSBp  bn zerob bp   vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSBn  bn zero  bp   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* wire between the gates, both sides of each line alike
+cw_ap ap vss 3f
+cw_an an vss 3f
+cw_bp bp vss 3f
+cw_bn bn vss 3f
+cw_zero zero vss 5f
+.ends line_zero

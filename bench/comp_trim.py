@@ -127,7 +127,8 @@ def code_levels(code, vddd):
 def figures(crossings):
     """Step, range and monotonicity of {cell: 64 crossings (V) by code}.
     Each side of the sign is judged apart from m = 0 to m = 31, and the
-    worst cell and side is kept."""
+    worst cell and side is kept. The largest step is taken by size, so a
+    step of the wrong sign still counts there."""
     result, steps, ranges, flags = {}, [], [], []
     for name, values in crossings.items():
         values = np.asarray(values, dtype=float)
@@ -142,11 +143,12 @@ def figures(crossings):
             ranges.append(reach)
             flags.append(bool(np.all(step > 0)))
             result[f"range_{name}_{side}_mv"] = reach * 1e3
-            result[f"step_max_{name}_{side}_mv"] = float(np.max(step)) * 1e3
+            result[f"step_max_{name}_{side}_mv"] = \
+                float(np.max(np.abs(step))) * 1e3
         result[f"zero_gap_{name}_mv"] = float(positive[0] - negative[0]) * 1e3
         result[f"untrimmed_{name}_mv"] = float(negative[0]) * 1e3
     steps = np.concatenate(steps)
-    result["step_max_mv"] = float(np.max(steps)) * 1e3
+    result["step_max_mv"] = float(np.max(np.abs(steps))) * 1e3
     result["step_min_mv"] = float(np.min(steps)) * 1e3
     result["range_mv"] = float(min(ranges)) * 1e3
     result["monotonic"] = int(all(flags))

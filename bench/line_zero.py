@@ -13,8 +13,9 @@ from spanfold.settling import rising_and_falling, settling_time  # noqa: E402
 from spanfold.tables import load_columns  # noqa: E402
 
 COLUMNS  = ["time", "v(zero)", "a_mv", "b_mv", "a_folder_mv", "b_folder_mv"]
+POINT    = ["point", "a_mv", "b_mv"]
 BAND_MV  = 0.1               # settling band either side of the final value
-RESIDUAL = 5e-9              # s before the zero edge over which it is read
+HELD     = 5e-9              # s before the zero edge, the value held
 FINAL    = 5e-9              # s at the end of the record, the settled value
 LEAST    = 10e-9             # s of record needed on each side of the edge
 
@@ -32,20 +33,29 @@ def falling_edge(time, zero):
     return float(edges[0])
 
 
-def figures(time, zero, lines):
-    """Residual (mV) of each pair while zero is high and its settling time
-    (s) to BAND_MV after zero falls, by pair name."""
+def residuals(path):
+    """Difference (mV) on each pair at the operating point with zero high,
+    by pair name."""
+    raw = load_columns(path, POINT, 1)
+    if raw.shape[0] != 1:
+        raise ValueError(f"{path}: {raw.shape[0]} rows, expected one "
+                         "operating point")
+    return {"a": float(raw[0, 1]), "b": float(raw[0, 2])}
+
+
+def settling(time, zero, lines):
+    """Settling time (s) of each pair to BAND_MV after zero falls, and the
+    step (mV) it settles through, by pair name."""
     time = np.asarray(time, dtype=float)
     edge = falling_edge(time, np.asarray(zero, dtype=float))
     if edge - time[0] < LEAST or time[-1] - edge < LEAST:
         raise ValueError("the record holds less than 10 ns on a side of the "
                          "zero edge")
-    held = (time > edge - RESIDUAL) & (time < edge)
+    held = (time > edge - HELD) & (time < edge)
     settled = time > time[-1] - FINAL
     result = {}
     for name, line in lines.items():
         line = np.asarray(line, dtype=float)
-        residual = float(np.max(np.abs(line[held])))
         final = float(np.mean(line[settled]))
         initial = float(np.mean(line[held]))
         step = final - initial
@@ -54,28 +64,29 @@ def figures(time, zero, lines):
                              "falls, within the band, so nothing settles")
         settle = settling_time(time, line, edge, float(time[-1]), initial,
                                final, band=BAND_MV / abs(step))
-        result[name] = (residual, settle, step)
+        result[name] = (settle, step)
     return result
 
 
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     try:
+        held = residuals(os.path.join(folder, "line_zero_op.dat"))
         raw = load_columns(os.path.join(folder, "line_zero.dat"), COLUMNS, 100)
-        found = figures(raw[:, 0], raw[:, 1], {"a": raw[:, 2], "b": raw[:, 3]})
+        found = settling(raw[:, 0], raw[:, 1], {"a": raw[:, 2], "b": raw[:, 3]})
     except (OSError, ValueError) as problem:
         print(f"line_zero: {problem}", file=sys.stderr)
         return 1
 
-    print(f"residual_mv = {max(r for r, _, _ in found.values()):.6f}")
-    print(f"settle_ns = {max(s for _, s, _ in found.values()) * 1e9:.3f}")
-    for name, (residual, settle, step) in found.items():
-        print(f"residual_{name}_mv = {residual:.6f}")
-        print(f"settle_{name}_ns = {settle * 1e9:.3f}")
-        print(f"step_{name}_mv = {step:.3f}")
-    print(f"note: residual over the last {RESIDUAL * 1e9:.0f} ns with zero "
-          f"high, settling to {BAND_MV} mV of the value over the last "
-          f"{FINAL * 1e9:.0f} ns, from the zero edge at the core input")
+    print(f"residual_mv = {max(abs(r) for r in held.values()):.3e}")
+    print(f"settle_ns = {max(s for s, _ in found.values()) * 1e9:.3f}")
+    for name in found:
+        print(f"residual_{name}_mv = {held[name]:.3e}")
+        print(f"settle_{name}_ns = {found[name][0] * 1e9:.3f}")
+        print(f"step_{name}_mv = {found[name][1]:.3f}")
+    print(f"note: residual at the operating point with zero high, settling "
+          f"to {BAND_MV} mV of the value over the last {FINAL * 1e9:.0f} ns, "
+          "from the zero edge at the core input")
     return 0
 
 

@@ -70,8 +70,11 @@ Vctrim7_2 ctrim7_2 0 0
 Vctrim7_1 ctrim7_1 0 0
 Vctrim7_0 ctrim7_0 0 0
 
-* zero high through the operating point, falling at 12 ns with a 100 ps edge
-Vzero zero 0 pwl(0 {vddd} 12n {vddd} 12.1n 0)
+* Zero is high through the operating point and falls at 20 ns with a 100 ps
+* edge. The SR latches leave the operating point metastable and resolve by
+* about 11 ns at ss_cold, kicking the lines by some 30 uV, so the edge waits
+* for them.
+Vzero zero 0 pwl(0 {vddd} 20n {vddd} 20.1n 0)
 
 Xcore vdda vddd 0 vinp vinn reft refb ibias clk cal_en
 + trim3 trim2 trim1 trim0 zero
@@ -91,12 +94,25 @@ Xcore vdda vddd 0 vinp vinn reft refb ibias clk cal_en
 * =============================================================================
 
 .control
-* Steps of 50 ps against a line time constant near 1.5 ns. bench/line_zero.py
-* reduces the record.
 set wr_singlescale
 set wr_vecnames
+
+* The residual is a dc figure, taken from the operating point with zero high
+* at a tight tolerance, since the transient's own error near 1.3 V is tens of
+* microvolts.
+option reltol=1e-6
+op
+let a_mv = (v(xcore.ap) - v(xcore.an)) * 1e3
+let b_mv = (v(xcore.bp) - v(xcore.bn)) * 1e3
+let point = vector(1)
+setscale point
+wrdata line_zero_op.dat a_mv b_mv
+
+* Steps of 50 ps against a line time constant near 1.5 ns. bench/line_zero.py
+* reduces the record.
+option reltol=1e-4
 save v(zero) v(xcore.ap) v(xcore.an) v(xcore.bp) v(xcore.bn) v(xcore.ap_f) v(xcore.an_f) v(xcore.bp_f) v(xcore.bn_f)
-tran 50p 42n 0 50p
+tran 50p 50n 0 50p
 let a_mv = (v(xcore.ap) - v(xcore.an)) * 1e3
 let b_mv = (v(xcore.bp) - v(xcore.bn)) * 1e3
 let a_folder_mv = (v(xcore.ap_f) - v(xcore.an_f)) * 1e3

@@ -173,14 +173,18 @@ def test_swapped_sign_is_not_monotonic():
     found = comp_trim.figures({"equal": swapped})
     assert found["monotonic"] == 0
     assert found["range_mv"] == pytest.approx(-15.5)
+    assert found["step_max_mv"] == pytest.approx(0.5)
+    assert found["step_min_mv"] == pytest.approx(-0.5)
 
 
 def test_one_backward_step_is_not_monotonic():
     steps = np.full(62, 0.5e-3)
     steps[46] = -0.05e-3
+    steps[50] = -1.2e-3
     found = comp_trim.figures({"weighted": crossings(0, steps=steps)})
     assert found["monotonic"] == 0
-    assert found["step_min_mv"] == pytest.approx(-0.05)
+    assert found["step_min_mv"] == pytest.approx(-1.2)
+    assert found["step_max_mv"] == pytest.approx(1.2)
 
 
 @pytest.mark.parametrize("values", [np.zeros(63), np.full(64, np.nan),

@@ -1,6 +1,6 @@
 ..
    =============================================================================
-   blocks.rst     Input mux, bias, trim DAC, array and folders
+   blocks.rst     Input mux, bias, trims, array, folders, line gates
    =============================================================================
 
 Front-end blocks
@@ -27,6 +27,12 @@ The bias cell mirrors one bench current, ibias, into four tail lines and the
 trim DAC reference. The trim DAC adds a 4-bit current to the line of folder
 B's trim devices, which scales folder B against folder A in steps of about
 0.5 %.
+
+Each fine comparator has a comp_trim, a sign bit and a 5-bit current sink
+that trims its offset at start-up (doc/calibration.rst). line_zero sits
+between the folder outputs and the fold lines to the comparators. While its
+zero input is high it cuts an and bn from the folders and shorts them to ap
+and bp, so every fine comparator sees zero difference on both pairs.
 
 2. Bias
 -------
@@ -149,12 +155,168 @@ switches. iout joins the nbias_t diode. One unit is 0.5 % of folder B's
 current. The reference follows ibias, so the step stays near 0.5 % over the
 corners.
 
-7. Measurement
+7. Comparator trim DAC
+----------------------
+
+comp_trim sinks m unit currents (m = 0 to 31, bits t4 to t0) from its trim
+node. The comparator cell carries the two sign cascodes, XTP from op to trim
+gated by sp and XTN from on to trim gated by sn (doc/comparator.rst). Sign
+bit t5 high drives sp high and sn low, so the sink lowers op and the
+comparator's crossing moves to a more positive input. t5 low drives sn high.
+The inputs t5 to t0 come from the core's digital buffers on vddd.
+
+A unit is two nfet_01v8 of W 2 L 10 in series, with both gates on the
+comparator tail line nbias_cmp. The cell's 1/Gm stays near 1.55 mV/uA over
+corners, while the unit current follows the comparator tail bias and moves
+1.54 times from ss_cold to ff_hot. A W 1 unit moves 1.8 times, and with five
+magnitude bits that spread leaves too little room between the largest step
+at ff_hot and the smallest range at ss_cold. Bit k has 2^k units on one drain
+node, which a pair of switches steers either to trim (the bit set) or to
+vdda (the bit clear), so no unit ever turns off. The devices are given in the
+table below, with widths and lengths in um.
+
+============== ========= =========== ==========================================
+Device         Type      W / L       Role
+============== ========= =========== ==========================================
+XUk_ja, XUk_jb nfet_01v8 2 / 10      Unit j of bit k, two in series on nbias
+XSka           nfet_01v8 0.42 / 0.15 Steers bit k's units to trim, gate tk
+XSkb           nfet_01v8 0.42 / 0.15 Dumps bit k's units into vdda, gate bark
+XIPk, XINk     pfet/nfet 1 / 0.15,   Bit inverters on vddd
+                         0.5 / 0.15
+XSNP, XSNN     pfet/nfet 1 / 0.15,   sn from t5
+                         0.5 / 0.15
+XSPP, XSPN     pfet/nfet 1 / 0.15,   sp from sn
+                         0.5 / 0.15
+cw_u4 to cw_u0 capacitor 8 to 1 fF   Unit drain wires
+============== ========= =========== ==========================================
+
+The comp_trim bench (bench/comp_trim.py) holds comp_equal and
+comp_weighted with both pairs of each cell on one differential source at
+1.26 V, as in offset_comparator, each with a comp_trim of its own on the
+bias cell's nbias_cmp. For each of the 64 codes it finds, by secant steps on
+operating points, the input at which op - on crosses zero. Each sign is
+judged on its own from m = 0 to m = 31: a step is the move of the crossing
+for one code, and the range is the move from m = 0 to m = 31. The figures
+are the worst of both cells and both signs, and monotonic is 1 when every
+step moves the crossing in the direction of its sign. dac_ua is the current
+that one DAC draws from its ground at full code.
+
+The table below gives the figures of
+``signoff sim signoff/spanfold.toml comp_trim -j 2`` on commit e8222dd,
+8 mismatch samples at each corner, with comp_trim as its schematic and the
+comparators extracted. Each entry is the worst sample.
+
+=================== ====== ======== ======== ======== ===============
+Figure              Unit   tt       ss_cold  ff_hot   Limit
+=================== ====== ======== ======== ======== ===============
+step_max_mv         mV     0.602    0.488    0.721    at most 0.85
+step_min_mv         mV     0.530    0.413    0.649
+range_mv            mV     17.55    14.04    21.15    at least 12
+monotonic                  1        1        1        at least 1
+dac_ua              uA     11.92    9.56     14.89
+=================== ====== ======== ======== ======== ===============
+
+Eight DACs draw at most 0.12 mA at ff_hot, all of it from vdda whatever the
+code. The steps of a sign alternate by about 2 % between odd and even codes,
+and the step across the carry from m = 15 to 16 is about 6 % smaller than
+the mean, without mismatch as well. The untrimmed crossings of the 24 samples lie between
+-5.4 and +2.4 mV, well inside the range.
+
+A code change from m = 0 is slow. With no current the trim node floats up
+to about 1.33 V at tt, and the first unit must pull it down by 0.35 V
+before it draws from op. In a transient of comp_equal with its DAC driven
+through digital buffers, op - on settled to 10 % of one step 13.0, 13.9 and
+10.0 ns after the bit edge at tt, ss_cold and ff_hot from m = 0 to 1, and
+in about 5 ns from m = 1 to 17. That transient was run by hand and is not a
+bench.
+
+8. Fold-line gates
+------------------
+
+line_zero holds four series transmission gates, one in each fold line, and
+two shorting gates. The gates in an and bn open while zero is high, and the
+shorting gates from ap to an and from bp to bn close. The gates in ap and bp
+are always on and match those in an and bn. The lines carry only comparator
+gates, so with zero high no current flows in the shorting gates and each
+pair's difference is zero whatever the folders carry. The common mode is
+then that of ap and bp.
+
+The lines sit near 1.26 to 1.35 V, where the nfet of a gate has little
+overdrive at ss_cold, so the pfet carries the signal. A low-Vt pfet of
+L 0.35 keeps its resistance within 10 % over corners, where that of a
+regular-Vt pfet doubles from ff_hot to ss_cold. The series gate's
+resistance charges the forty comparator unit gates behind it and its own
+capacitance loads the folder's 1.8 kohm output, so the added delay has a
+minimum in width. stage_ac at ss_cold put it at 0.27 ns, flat from W 12 to
+W 24, against ideal lines, and the gates are drawn at W 16. The devices are
+given in the table below, with widths and lengths in um.
+
+========================== ============= =========== ===========================
+Device                     Type          W / L       Role
+========================== ============= =========== ===========================
+XAPp, XANp, XBPp, XBNp     pfet_01v8_lvt 16 / 0.35   Series gates, 2 fingers
+XAPn, XANn, XBPn, XBNn     nfet_01v8     0.5 / 0.15  Series gates
+XSAp, XSBp                 pfet_01v8_lvt 1 / 0.35    Shorting gates
+XSAn, XSBn                 nfet_01v8     0.42 / 0.15 Shorting gates
+XIP, XIN                   pfet/nfet     2 / 0.15,   Select inverter, zerob
+                                         1 / 0.15
+========================== ============= =========== ===========================
+
+The coarse preamplifier's gate capacitors grew from W 3 to W 4.5 (L 2) to
+match the added delay (doc/comparator.rst). The table below gives stage_ac
+with both changes, from ``signoff sim signoff/spanfold.toml stage_ac
+--corner tt,ss_cold,ff_hot -j 2`` on commit e8222dd, with the comparators
+extracted.
+
+=========================== ====== ======== ======== ======== ===============
+Figure                      Unit   tt       ss_cold  ff_hot   Limit
+=========================== ====== ======== ======== ======== ===============
+stage_ac.pole_folder_mhz    MHz    123.8    114.0    128.0    at least 700
+stage_ac.pole_comp_mhz      MHz    1244     1078     1452     at least 1000
+stage_ac.pole_array_mhz     MHz    153.5    134.4    178.1    at least 700
+stage_ac.delay_fine_ns      ns     2.642    2.998    2.380
+stage_ac.delay_coarse_ns    ns     2.531    2.885    2.191
+stage_ac.skew_ns            ns     0.111    0.112    0.190    at most 0.4
+=========================== ====== ======== ======== ======== ===============
+
+The gates lower folder_pole from 139.6 to 114.0 MHz at ss_cold. At the
+range crossings (``signoff sim crossings/spanfold_crossings.toml stage_ac
+-j 2``, same commit) skew_ns lies between 0.003 and 0.287 ns, and
+comparator_pole falls to 1014 MHz at ff, 85 C, 1.7 V with resistors high.
+
+The line_zero bench (bench/line_zero.sp, reduced by bench/line_zero.py)
+holds the whole core with the clock held low, cal_en low, trim code 1000 and
+every comparator trim at 0. Vd sits at -12.5 mV, where B lies 1 LSB from its
+peak and A at 38 % of its own. The residual is the larger difference of the
+two pairs at the operating point with zero high. A transient then drops
+zero at the core input at 20 ns with a 100 ps edge, and the settling time
+runs from that edge until both differences stay within 0.1 mV of their
+value over the last 5 ns of a 50 ns record. The operating point leaves the
+comparators' SR latches metastable, and at ss_cold they resolve near 9 ns
+and disturb the lines by about 30 uV, which is why the residual comes from
+the operating point and the edge waits until 20 ns.
+
+The table below gives the figures of ``signoff sim signoff/spanfold.toml
+line_zero --corner tt,ss_cold,ff_hot -j 2`` on commit e8222dd.
+
+=================== ====== ======== ======== ======== ===============
+Figure              Unit   tt       ss_cold  ff_hot   Limit
+=================== ====== ======== ======== ======== ===============
+residual_mv         mV     1.1e-5   1.4e-5   1.2e-5   at most 0.02
+settle_ns           ns     9.32     9.79     9.18     at most 19
+step_a_mv           mV     -31.1    -27.8    -30.8
+step_b_mv           mV     -76.3    -64.6    -77.0
+=================== ====== ======== ======== ======== ===============
+
+The lines settle with the folder output's own time constant, about 1.4 ns,
+so B, with the larger step, is the slower pair.
+
+9. Measurement
 --------------
 
-Every figure in sections 8 and 9 comes from the sign-off run of ``.ci/run``
-on commit 133a52a, ``signoff run signoff/spanfold.toml``, except those of
-input_settling, whose run section 9 names. The benches below
+Every figure in sections 10 and 11 comes from the sign-off run of
+``.ci/run`` on commit 133a52a, ``signoff run signoff/spanfold.toml``, except
+those of input_settling, whose run section 11 names. The benches below
 simulate the schematic netlists in spice/. stage_ac and input_settling hold
 the whole core, whose comp_equal and comp_weighted that configuration
 extracts from their layout with capacitance.
@@ -194,8 +356,8 @@ extracts from their layout with capacitance.
   of inp - inn beyond the fitted gain, phase and dc, and the peak-to-peak
   disturbance of taps T4, T16, T32, T48 and T60.
 
-8. Figures
-----------
+10. Figures
+-----------
 
 The table below gives the figures at the sign-off corners, with the limit
 where a row judges the figure.
@@ -235,8 +397,8 @@ corner. The trim_dac bench reads a DAC unit of 2.69, 1.85 and 3.69 uA and
 folder B's tails at 500, 343 and 682 uA at code 0000, which follow ibias
 over the corners.
 
-9. Limitations
---------------
+11. Limitations
+---------------
 
 The array and folder poles miss their 700 MHz rows at every corner. The
 array pole is 133.9 MHz at ss_cold and the folder pole 139.6 MHz. Each array

@@ -19,6 +19,14 @@ pair a and three in pair b, a weight of 3/7 (0.4286) against
 tan(22.5 degrees) = 0.4142. Both cells have ten tail units, so they draw the
 same current and their outputs sit at the same common mode.
 
+Two trim cascodes, XTP from op to trim gated by sp and XTN from on to trim
+gated by sn, let the comparator's comp_trim sink a current from one
+preamplifier output and so trim the offset (doc/blocks.rst). They are the
+only devices added on op and on. The on cascode works in saturation, so the
+trim wire and the DAC stay behind it, and op and on carry only the drain of
+a W 0.42 device. Both cells have ten input units, so one DAC size gives the
+same step in both.
+
 The StrongARM latch runs on vddd. It evaluates while clk is high and resets
 while clk is low. Its outputs lp and ln reach the NAND SR latch through two
 inverters on each side. A NAND input loads its net with a gate capacitance
@@ -50,8 +58,8 @@ The table below lists the ports of the six cells.
 =============== ================================================
 Cell            Ports
 =============== ================================================
-comp_equal      vdda vddd vss ap an bp bn clk nbias out outb
-comp_weighted   vdda vddd vss ap an bp bn clk nbias out outb
+comp_equal      vdda vddd vss ap an bp bn clk nbias out outb trim sp sn
+comp_weighted   vdda vddd vss ap an bp bn clk nbias out outb trim sp sn
 comp_coarse     vdda vddd vss inp inn clk nbias out outb
 comp_dummy      vdda vss inp inn nbias
 digital_buffer  vddd vss in out
@@ -71,6 +79,8 @@ bp, bn          Pair b inputs
 clk             High evaluates, low resets
 nbias           Tail gates, on the bias cell's nbias_cmp line in the core
 out, outb       SR latch outputs, out high when the weighted sum is positive
+trim            Trim current, to the comparator's comp_trim
+sp, sn          Sign cascode gates, sp high to sink from op, sn from on
 =============== ============================================================
 
 3. Device sizes
@@ -97,11 +107,19 @@ XI2, XI4       pfet_01v8          0.84 / 0.15 First isolation inverter
 XI5, XI7       nfet_01v8          0.84 / 0.15 Second isolation inverter
 XI6, XI8       pfet_01v8          1.68 / 0.15 Second isolation inverter
 XL1 to XL8     nfet and pfet_01v8 1 / 0.15    NAND SR latch
+XTP, XTN       nfet_01v8          0.42 / 0.52 Trim cascodes from op and on to trim
 ============== ================== =========== =========================================
 
 The nmos cross pair moves the threshold nearly as much as the latch input
 pair, so it is sized for offset as well. The pmos cross pair has no
-measurable effect on the offset.
+measurable effect on the offset. The trim cascodes are drawn with L 0.52 so
+that their gate and drain stubs clear each other in one channel (section
+7.7). With the full 31-unit sink their source still sits near 0.6 V at
+ss_cold.
+
+The coarse gate capacitors were W 3 until the fold-line gates of line_zero
+added about 0.27 ns to the fine path at ss_cold. At W 4.5 the skew is 0.11
+to 0.19 ns over the sign-off corners (doc/blocks.rst).
 
 comp_coarse and comp_dummy differ from comp_equal as given in the table
 below. The reset devices, isolation inverters and SR latch of comp_coarse
@@ -113,7 +131,7 @@ Device       Type        W / L    Role
 XRP, XRN     res_high_po 1 / 58   Loads
 XMA1, XMA2   nfet_01v8   2 / 0.5  Input pair, also in comp_dummy
 XTA          nfet_01v8   8 / 1    Tail of two bias diode widths, also in comp_dummy
-XCP, XCN     nfet_01v8   3 / 2    Gate capacitors for the delay match
+XCP, XCN     nfet_01v8   4.5 / 2  Gate capacitors for the delay match
 cw_op, cw_on capacitor   2 fF     Wire to the latch
 XS0          nfet_01v8   2 / 0.15 Clock switch
 XS1, XS2     nfet_01v8   4 / 0.5  Latch input pair
@@ -316,6 +334,7 @@ Units, pair a / pair b   5 / 5                                   7 / 3
 Tail unit                nfet_01v8, W 7.6, L 1, one finger       same
 Load, each side          res_high_po, w 2, l 24, one segment     same
 XS1, XS2                 nfet_01v8, W 8, L 0.5, two fingers      same
+XTP, XTN                 nfet_01v8, W 0.42, L 0.52, one finger   same
 Other latch devices      sizes of the schematic, one finger      same
 ======================== ======================================= ====================
 
@@ -528,7 +547,45 @@ linearity.latch_shift_peak_lsb      0.124      0.141      0.139
 The trim search ended at a rail and restored code 1000 in 7 of the 8 samples
 at tt and at ss_cold, and in all 8 at ff_hot.
 
-7.7 Limitations
+7.7 Trim cascodes
+~~~~~~~~~~~~~~~~~
+
+XTP and XTN sit in the StrongARM row beside the latch input pair, XTP next
+to XS1 and XTN next to XS2 as its mirror image. Unlike the other latch
+devices, their drains and sources face the input array, so all three
+terminals reach the channel that already holds the op and on lanes of the
+StrongARM gates. The drains then add no lane or spine to op and on. trim
+runs the whole width of that channel, and sp and sn share one lane, each on
+its own half. Gate and drain stubs of one device meet the 0.14 um m1 space
+only at L 0.52 or more, hence the length.
+
+The cells grew to 28.25 um x 77.36 um (comp_equal) and 28.25 um x 79.46 um
+(comp_weighted). ``signoff run signoff/comparators.toml`` on commit e8222dd
+passed with no DRC error in Magic or KLayout, an LVS match on both cells,
+the delay rows and the planted tail fault, whose patch was regenerated for
+the moved lines. The table below compares the extracted capacitance of
+``signoff extract signoff/comparators.toml`` before the cascodes (commit
+d59ee40) and after (commit 907f069), summed over every capacitor on the net.
+
+============= ============= ============= ============= =============
+Net           comp_equal    comp_equal    comp_weighted comp_weighted
+              before (fF)   after (fF)    before (fF)   after (fF)
+============= ============= ============= ============= =============
+op            13.95         14.58         14.46         15.40
+on            13.98         14.62         14.75         15.70
+trim                        2.21                        2.21
+sp, sn                      1.30                        1.36
+============= ============= ============= ============= =============
+
+The wiring adds 0.64 fF to op in comp_equal and 0.95 fF in comp_weighted,
+of which 0.44 and 0.52 fF is coupling from the sp stub beside the drain. The
+cascode's own drain adds about 0.34 fF in an ngspice .ac of the device, so
+op and on carry 1.0 to 1.3 fF more in all. comparator_pole in stage_ac is
+1244, 1078 and 1452 MHz at tt, ss_cold and ff_hot (1284, 1111 and 1510 MHz
+before), and 1014 MHz at the range crossing of ff, 85 C, 1.7 V with
+resistors high.
+
+7.8 Limitations
 ~~~~~~~~~~~~~~~
 
 op and on carry 14.0 fF in comp_equal and 14.5 to 14.8 fF in comp_weighted,

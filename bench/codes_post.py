@@ -11,7 +11,9 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from spanfold import codes as checks  # noqa: E402
 
-LATENCY = 2
+LATENCY   = 2
+FINE      = 8
+CTRIM_MAX = 31
 
 
 def load(folder):
@@ -88,16 +90,53 @@ def carry_figures(args, time, vd, clk, code, done):
     print(f"code_errors = {checks.code_errors(values, expected, 0)}")
 
 
-def calibrate_figures(args, time, clk, done, trim):
-    """Clock periods from the first edge after reset release to cal_done."""
+def load_trims(folder):
+    """zero and the eight comparator trim codes, each against time."""
+    path = os.path.join(folder, "trims.dat")
+    raw = np.loadtxt(path)
+    if raw.ndim != 2 or raw.shape[1] != 2 * (FINE + 1) or raw.shape[0] < 100:
+        raise SystemExit(f"{path}: expected {2 * (FINE + 1)} columns of a transient, "
+                         f"got {raw.shape}")
+    return raw[:, 0], raw[:, 1], raw[:, 3::2]
+
+
+def code_at(time, signal, moment, name):
+    value = float(np.interp(moment, time, signal))
+    if abs(value - round(value)) > 0.05:
+        raise SystemExit(f"{name} reads {value:.3f} after cal_done, not a whole code")
+    return int(round(value))
+
+
+def calibrate_figures(args, time, clk, done, trim, trims):
+    """Clock periods from the first edge after reset release to cal_done,
+    with the trim codes one period after it."""
     edges = rising(time, clk, 0.5 * np.max(clk))
     finish = rising(time, done, 0.5)
     if finish.size != 1:
         raise SystemExit(f"cal_done rose {finish.size} times, once expected")
     first = edges[edges > args.trst][0]
     period = np.median(np.diff(edges))
+    settled = finish[0] + period
     print(f"cycles = {int(round((finish[0] - first) / period))}")
-    print(f"trim_code = {int(round(np.interp(finish[0] + period, time, trim)))}")
+    print(f"trim_code = {code_at(time, trim, settled, 'trim')}")
+
+    trim_time, zero, ctrim = trims
+    if trim_time[-1] < settled:
+        raise SystemExit("trims.dat ends before cal_done")
+    zero_on = rising(trim_time, zero, 0.5)
+    zero_off = rising(trim_time, -zero, -0.5)
+    if zero_on.size != 1 or zero_off.size != 1 or not first - period / 2 < zero_on[0] \
+            < zero_off[0] < finish[0]:
+        raise SystemExit(f"zero rose {zero_on.size} and fell {zero_off.size} times, "
+                         "once each before cal_done expected")
+    print(f"zero_cycles = {int(round((zero_off[0] - zero_on[0]) / period))}")
+
+    codes = [code_at(trim_time, ctrim[:, n], settled, f"ctrim{n}") for n in range(FINE)]
+    if any(not 0 <= code < 64 for code in codes):
+        raise SystemExit(f"comparator trim codes {codes} outside 0 to 63")
+    for n, code in enumerate(codes):
+        print(f"ctrim_{n}_code = {code}")
+    print(f"ctrim_rails = {sum(code & CTRIM_MAX == CTRIM_MAX for code in codes)}")
 
 
 def main():
@@ -109,7 +148,7 @@ def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     time, vd, clk, code, done, trim = load(folder)
     if args.kind == "calibrate":
-        calibrate_figures(args, time, clk, done, trim)
+        calibrate_figures(args, time, clk, done, trim, load_trims(folder))
     elif args.kind == "carry":
         carry_figures(args, time, vd, clk, code, done)
     else:

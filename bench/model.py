@@ -70,6 +70,7 @@ class Simulated:
     cal_inputs: list
     ac: dict                     # complex responses by name, frequency first
     noise: dict                  # integrated noise vectors by name
+    ctrim_steps: tuple = None    # V at each fine comparator's input per trim unit
 
 
 # =============================================================================
@@ -231,6 +232,15 @@ def extract(simulated, loads_of):
         gains[n] = gain
         params[f"fine_angle_deg_{n}"] = angle
         params[f"fine_offset_v_{n}"] = offset + simulated.latch[n] / gain
+
+    # comparator trim steps, which this session does not yet measure
+    if simulated.ctrim_steps is None:
+        raise ValueError("the comparator trim steps were not measured")
+    if len(simulated.ctrim_steps) != deck.FINE:
+        raise ValueError(f"{len(simulated.ctrim_steps)} comparator trim steps, "
+                         f"{deck.FINE} expected")
+    for n, step in enumerate(simulated.ctrim_steps):
+        params[f"ctrim_step_v_{n}"] = float(step)
 
     # coarse comparators on top of quad 2I's crossing
     for i in range(1, deck.COARSE + 1):

@@ -7,8 +7,8 @@
 .model spanfold_logic d_cosim simulation="$ROOT/build/cosim/spanfold_cosim.so" delay=50p
 .include bench/fixture.spice
 
-* 10 MHz at -0.5 dBFS from edge 60 on
-Vd vd 0 sin(0 0.3776 10Meg {60*tclk} 0 0)
+* 10 MHz at -0.5 dBFS from edge 72 on, after cal_done near edge 62
+Vd vd 0 sin(0 0.3776 10Meg {72*tclk} 0 0)
 
 * Power at the supplies. The bias current is already drawn through vdda.
 * The ladder's current is counted at vdda as well, because an on-chip
@@ -21,11 +21,11 @@ Bpl pl 0 v = -i(Vreft)*v(reft) - i(Vrefb)*v(refb)
 
 .control
 save v(pa) v(pd) v(pr) v(pl) v(done_a)
-tran 1n 1.2u 0 1n
-meas tran analog_w avg v(pa) from=600n to=1200n
-meas tran digital_w avg v(pd) from=600n to=1200n
-meas tran reference_w avg v(pr) from=600n to=1200n
-meas tran ladder_w avg v(pl) from=600n to=1200n
+tran 1n 1.32u 0 1n
+meas tran analog_w avg v(pa) from=720n to=1320n
+meas tran digital_w avg v(pd) from=720n to=1320n
+meas tran reference_w avg v(pr) from=720n to=1320n
+meas tran ladder_w avg v(pl) from=720n to=1320n
 let power_mw = (analog_w + digital_w + reference_w) * 1e3
 let analog_mw = analog_w * 1e3
 let digital_mw = digital_w * 1e3

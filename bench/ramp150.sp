@@ -8,7 +8,7 @@
 
 .control
 save v(vd) v(clk) v(code_a) v(done_a) v(trim_a)
-tran 1n 2.1734u 0 1n
+tran 1n 2.2533u 0 1n
 linearize v(vd) v(clk) v(code_a) v(done_a) v(trim_a)
 wrdata codes.dat v(vd) v(clk) v(code_a) v(done_a) v(trim_a)
 .endc

@@ -2,11 +2,11 @@
 * ramp_body.spice     Ramp stimulus shared by the 100 and 150 MS/s decks
 * =============================================================================
 * The deck sets tclk and loads the logic model. Reset is released between
-* edges 4 and 5, calibration ends near edge 53 and the ramp starts at edge 60.
+* edges 4 and 5, calibration ends near edge 62 and the ramp starts at edge 72.
 
 .param trst={5.2*tclk}
-.param tramp={60*tclk}
-.param tstop={326*tclk}
+.param tramp={72*tclk}
+.param tstop={338*tclk}
 .include bench/fixture.spice
 
 * input: -0.45 V through calibration, a 256-cycle ramp from -0.4 V to

@@ -49,11 +49,11 @@ set_input_transition 0.100 [get_ports rst_n]
 # Outputs
 # -----------------------------------------------------------------------------
 # code and cal_done are read by the benches half a period after the rising
-# edge (bench/codes_post.py). trim and cal_en feed the trim DAC and the input
-# mux through digital buffers, which settle from the logic's edge within the
-# two cycles that the search waits before it counts a decision, and get the
-# same half period. Each output is loaded with a digital buffer's input
-# (about 4 fF) and its wire.
+# edge (bench/codes_post.py). trim, cal_en, zero and ctrim feed the trim
+# DACs, the input mux and the fold-line gates through digital buffers. A
+# trial set on one edge is first decided on the next, so these outputs get
+# the same half period and the blocks behind them the other half. Each
+# output is loaded with a digital buffer's input (about 4 fF) and its wire.
 set_load 0.010 [all_outputs]
 set_output_delay -clock clk -max 5.0 [all_outputs]
 set_output_delay -clock clk -min 0.0 [all_outputs]

@@ -8,16 +8,18 @@ module spanfold_core_model #(
     parameter real PERIOD_NS = 10.0,
     parameter int  SUBSTEPS  = 40
 ) (
-    input  logic       clk,
-    input  real        vd,
-    input  logic       cal_en,
-    input  logic [3:0] trim,
-    output logic [7:0] fine,
-    output logic [6:0] coarse
+    input  logic        clk,
+    input  real         vd,
+    input  logic        cal_en,
+    input  logic [3:0]  trim,
+    input  logic        zero,
+    input  logic [47:0] ctrim,
+    output logic [7:0]  fine,
+    output logic [6:0]  coarse
 );
 
     localparam int  QUADS        = 17;
-    localparam int  NAMES        = 68;
+    localparam int  NAMES        = 76;
     localparam int  TRIM_MID     = 8;
     localparam real OUTPUT_DELAY = 1.0;      // ns, clock to latch output
     localparam real PI           = 3.14159265358979323846;
@@ -39,6 +41,7 @@ module spanfold_core_model #(
     real array_pole_hz;
     real fine_angle_deg     [8];
     real fine_offset_v      [8];
+    real ctrim_step_v       [8];
     real coarse_offset_v    [1:7];
     real noise_v;
     real cal_level_v;
@@ -88,6 +91,7 @@ module spanfold_core_model #(
         names[i++] = "array_pole_hz";
         for (int n = 0; n < 8; n++) names[i++] = $sformatf("fine_angle_deg_%0d", n);
         for (int n = 0; n < 8; n++) names[i++] = $sformatf("fine_offset_v_%0d", n);
+        for (int n = 0; n < 8; n++) names[i++] = $sformatf("ctrim_step_v_%0d", n);
         for (int c = 1; c <= 7; c++) names[i++] = $sformatf("coarse_offset_v_%0d", c);
         names[i++] = "noise_v";
         names[i++] = "cal_level_v";
@@ -181,6 +185,7 @@ module spanfold_core_model #(
         array_pole_hz    = values[i++];
         for (int n = 0; n < 8; n++) fine_angle_deg[n] = values[i++];
         for (int n = 0; n < 8; n++) fine_offset_v[n] = values[i++];
+        for (int n = 0; n < 8; n++) ctrim_step_v[n] = values[i++];
         for (int c = 1; c <= 7; c++) coarse_offset_v[c] = values[i++];
         noise_v     = values[i++];
         cal_level_v = values[i++];
@@ -192,6 +197,9 @@ module spanfold_core_model #(
             $fatal(1, "model: poles must be positive");
         if (noise_v < 0.0)
             $fatal(1, "model: noise_v must not be negative");
+        for (int n = 0; n < 8; n++)
+            if (!(ctrim_step_v[n] > 0.0))
+                $fatal(1, "model: ctrim_step_v_%0d must be positive", n);
 
         for (int k = 0; k < QUADS; k++)
             crossing_v[k] = ladder_threshold_v[k] + quad_offset_v[k];
@@ -259,9 +267,6 @@ module spanfold_core_model #(
         return (tau > 0.0) ? (tau / h) * (1.0 - $exp(-h / tau)) : 0.0;
     endfunction
 
-    always @(trim)
-        b_amp = trimmed_b_amp();
-
     // bring the folded signals and the array input up to the present time
     task automatic advance();
         real now;
@@ -277,6 +282,7 @@ module spanfold_core_model #(
             $fatal(1, "model: cal_en %b or trim %b unknown at %0t", cal_en, trim, $realtime);
 
         v      = mux_output();
+        b_amp  = trimmed_b_amp();
         a_next = folded_a(v);
         b_next = folded_b(v, b_amp);
 
@@ -311,12 +317,24 @@ module spanfold_core_model #(
         return $dist_normal(seed, 0, 1000000) * 1e-6;
     endfunction
 
-    // fine n decides on cos(angle) A + sin(angle) B, as wired in the core
+    // sign 1 sinks the trim current from op, which lowers the offset
+    function automatic real trimmed_offset(input int n);
+        logic [5:0] setting;
+        setting = ctrim[6 * n +: 6];
+        return fine_offset_v[n]
+               + (setting[5] ? -1.0 : 1.0) * real'(int'(setting[4:0])) * ctrim_step_v[n];
+    endfunction
+
+    // Fine n decides on cos(angle) A + sin(angle) B, as wired in the core.
+    // With zero high both of its pairs see zero difference.
     function automatic logic [7:0] fine_decisions();
         logic [7:0] bits;
         real        input_v;
+        if ((^{zero, ctrim}) === 1'bx)
+            $fatal(1, "model: zero %b or ctrim %h unknown at %0t", zero, ctrim, $realtime);
         for (int n = 0; n < 8; n++) begin
-            input_v = fine_cos[n] * a_out + fine_sin[n] * b_out + fine_offset_v[n];
+            input_v = zero ? 0.0 : fine_cos[n] * a_out + fine_sin[n] * b_out;
+            input_v += trimmed_offset(n);
             if (noise_v > 0.0)
                 input_v += noise_v * gaussian();
             bits[n] = (input_v > 0.0);
@@ -352,7 +370,7 @@ module spanfold_core_model #(
 
     // Sub-steps run only when a pole is modelled. Each waits #0 so that a
     // stimulus written at the same time is seen, and nonblocking outputs of
-    // the logic (cal_en, trim) are not seen until the next step.
+    // the logic (cal_en, trim, zero, ctrim) are not seen until the next step.
     initial begin
         #0;
         if (folder_tau_ns > 0.0 || array_tau_ns > 0.0)

@@ -13,15 +13,17 @@ module spanfold_model_top;
     localparam int  MAX_CAL_EDGES = 1000;
     localparam real PI            = 3.14159265358979323846;
 
-    logic       clk = 1'b0;
-    logic       rst_n;
-    real        vd;
-    logic [7:0] fine;
-    logic [6:0] coarse;
-    logic [5:0] code;
-    logic [3:0] trim;
-    logic       cal_en;
-    logic       cal_done;
+    logic        clk = 1'b0;
+    logic        rst_n;
+    real         vd;
+    logic [7:0]  fine;
+    logic [6:0]  coarse;
+    logic [5:0]  code;
+    logic [3:0]  trim;
+    logic        cal_en;
+    logic        cal_done;
+    logic        zero;
+    logic [47:0] ctrim;
 
     spanfold_core_model #(
         .PERIOD_NS (PERIOD_NS),
@@ -31,6 +33,8 @@ module spanfold_model_top;
         .vd     (vd),
         .cal_en (cal_en),
         .trim   (trim),
+        .zero   (zero),
+        .ctrim  (ctrim),
         .fine   (fine),
         .coarse (coarse)
     );
@@ -43,7 +47,9 @@ module spanfold_model_top;
         .code     (code),
         .trim     (trim),
         .cal_en   (cal_en),
-        .cal_done (cal_done)
+        .cal_done (cal_done),
+        .zero     (zero),
+        .ctrim    (ctrim)
     );
 
     // =========================================================================
@@ -169,8 +175,9 @@ module spanfold_model_top;
 
             if (phase == 0) begin
                 // mid-cycle read of the edge before
-                $fdisplay(record, "edge %0d %.16e %b %b %b %b",
-                          clock_edge, vd_at_edge, code, cal_en, cal_done, trim);
+                $fdisplay(record, "edge %0d %.16e %b %b %b %b %b %b",
+                          clock_edge, vd_at_edge, code, cal_en, cal_done, trim,
+                          zero, ctrim);
                 if (start_edge >= 0 && clock_edge >= start_edge + edges_after_start - 1) begin
                     $fdisplay(record, "end");
                     $fclose(record);

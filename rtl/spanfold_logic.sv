@@ -3,22 +3,25 @@
 // =============================================================================
 
 module spanfold_logic (
-    input  logic       clk,
-    input  logic       rst_n,
-    input  logic [7:0] fine,
-    input  logic [6:0] coarse,
-    output logic [5:0] code,
-    output logic [3:0] trim,
-    output logic       cal_en,
-    output logic       cal_done
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic [7:0]  fine,
+    input  logic [6:0]  coarse,
+    output logic [5:0]  code,
+    output logic [3:0]  trim,
+    output logic        cal_en,
+    output logic        cal_done,
+    output logic        zero,
+    output logic [47:0] ctrim
 );
 
-    localparam int         WAKE_CYCLES   = 4;
-    localparam int         SETTLE_CYCLES = 3;
-    localparam int         VOTE_CYCLES   = 7;
-    localparam int         BIT_CYCLES    = SETTLE_CYCLES + VOTE_CYCLES;
-    localparam int         FLUSH_CYCLES  = 4;
-    localparam logic [3:0] TRIM_MID      = 4'b1000;
+    localparam int         WAKE_CYCLES      = 2;
+    localparam int         STEP_CYCLES      = 5;
+    localparam int         RECONNECT_CYCLES = 1;
+    localparam int         FLUSH_CYCLES     = 4;
+    localparam int         MAGNITUDE_BITS   = 5;
+    localparam int         TRIM_BITS        = 4;
+    localparam logic [3:0] TRIM_MID         = 4'b1000;
 
     // =========================================================================
     // Comparator capture
@@ -85,64 +88,134 @@ module spanfold_logic (
     end
 
     // =========================================================================
-    // Start-up trim search
+    // Majority votes
     // =========================================================================
 
-    typedef enum logic [1:0] {WAKE, SEARCH, FLUSH, DONE} cal_state_t;
+    // A trial set on edge E is first decided by the comparators on edge E+1
+    // and reaches fine_q on edge E+2. The votes are fine_q as seen on edges
+    // E+3, E+4 and E+5, the last taken straight from fine_q on the deciding
+    // edge, so the two before it are held in a short delay line.
+    logic [7:0] fine_d1;
+    logic [7:0] fine_d2;
+    logic [7:0] majority;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            fine_d1 <= '0;
+            fine_d2 <= '0;
+        end else if (cal_en) begin
+            fine_d1 <= fine_q;
+            fine_d2 <= fine_d1;
+        end
+    end
+
+    assign majority = (fine_q & fine_d1) | (fine_q & fine_d2) | (fine_d1 & fine_d2);
+
+    // =========================================================================
+    // Start-up calibration
+    // =========================================================================
+
+    typedef enum logic [2:0] {WAKE, SIGN, MAGNITUDE, RECONNECT, SEARCH, FLUSH, DONE}
+        cal_state_t;
 
     // timer counts the whole cycles already spent in the current step
     cal_state_t state;
-    logic [3:0] timer;
-    logic [1:0] bit_index;
-    logic [2:0] votes;
-    logic       majority;
+    logic [2:0] timer;
+    logic [2:0] bit_index;
+    logic [7:0] sign;
+    logic [4:0] magnitude [8];
+    logic [1:0] trim_bit;
+    logic       trim_vote;
     logic [3:0] trim_next;
 
-    // The seventh vote is taken straight from fine_q on the deciding edge,
-    // so the bit is decided without an extra cycle.
-    assign majority = ({1'b0, votes} + 4'(fine_q[1])) >= 4'((VOTE_CYCLES + 1) / 2);
+    // comparator trims
+    always_comb
+        for (int n = 0; n < 8; n++)
+            ctrim[6 * n +: 6] = {sign[n], magnitude[n]};
+
+    // A rail result keeps its code, since comparator 1 no longer brings its
+    // own offset into the search.
+    assign trim_bit  = bit_index[1:0];
+    assign trim_vote = majority[1];
 
     always_comb begin
-        trim_next            = trim;
-        trim_next[bit_index] = majority;
-        if (bit_index != 0)
-            trim_next[bit_index - 2'd1] = 1'b1;
-        else if (trim_next == 4'b0000 || trim_next == 4'b1111)
-            trim_next = TRIM_MID;
+        trim_next           = trim;
+        trim_next[trim_bit] = trim_vote;
+        if (trim_bit != 0)
+            trim_next[trim_bit - 2'd1] = 1'b1;
     end
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             state     <= WAKE;
             timer     <= '0;
-            bit_index <= 2'd3;
-            votes     <= '0;
+            bit_index <= '0;
+            sign      <= '0;
+            for (int n = 0; n < 8; n++)
+                magnitude[n] <= '0;
             trim      <= TRIM_MID;
             cal_en    <= 1'b0;
+            zero      <= 1'b0;
             cal_done  <= 1'b0;
         end else begin
-            timer <= timer + 4'd1;
+            timer <= timer + 3'd1;
 
             case (state)
+                // the sign trial at m = 0 holds from reset
                 WAKE: begin
                     cal_en <= 1'b1;
-                    // trim still holds 1000 from reset, the first trial
-                    if (timer == 4'(WAKE_CYCLES)) begin
-                        state <= SEARCH;
-                        timer <= 4'd1;
+                    zero   <= 1'b1;
+                    if (timer == 3'(WAKE_CYCLES)) begin
+                        state <= SIGN;
+                        timer <= 3'd1;
+                    end
+                end
+
+                SIGN: begin
+                    if (timer == 3'(STEP_CYCLES)) begin
+                        sign <= majority;
+                        for (int n = 0; n < 8; n++)
+                            magnitude[n][MAGNITUDE_BITS - 1] <= 1'b1;
+                        bit_index <= 3'(MAGNITUDE_BITS - 1);
+                        state     <= MAGNITUDE;
+                        timer     <= 3'd1;
+                    end
+                end
+
+                // a bit is kept while the comparator still reads its sign
+                MAGNITUDE: begin
+                    if (timer == 3'(STEP_CYCLES)) begin
+                        for (int n = 0; n < 8; n++) begin
+                            magnitude[n][bit_index] <= (majority[n] == sign[n]);
+                            if (bit_index != 0)
+                                magnitude[n][bit_index - 3'd1] <= 1'b1;
+                        end
+                        timer <= 3'd1;
+                        if (bit_index != 0)
+                            bit_index <= bit_index - 3'd1;
+                        else begin
+                            state <= RECONNECT;
+                            zero  <= 1'b0;
+                        end
+                    end
+                end
+
+                // folder B's first trial, 1000, holds from reset
+                RECONNECT: begin
+                    if (timer == 3'(RECONNECT_CYCLES)) begin
+                        bit_index <= 3'(TRIM_BITS - 1);
+                        state     <= SEARCH;
+                        timer     <= 3'd1;
                     end
                 end
 
                 SEARCH: begin
-                    if (timer > 4'(SETTLE_CYCLES))
-                        votes <= votes + 3'(fine_q[1]);
-
-                    if (timer == 4'(BIT_CYCLES)) begin
-                        trim      <= trim_next;
-                        votes     <= '0;
-                        timer     <= 4'd1;
-                        bit_index <= bit_index - 2'd1;
-                        if (bit_index == 0) begin
+                    if (timer == 3'(STEP_CYCLES)) begin
+                        trim  <= trim_next;
+                        timer <= 3'd1;
+                        if (bit_index != 0)
+                            bit_index <= bit_index - 3'd1;
+                        else begin
                             state  <= FLUSH;
                             cal_en <= 1'b0;
                         end
@@ -150,7 +223,7 @@ module spanfold_logic (
                 end
 
                 FLUSH: begin
-                    if (timer == 4'(FLUSH_CYCLES)) begin
+                    if (timer == 3'(FLUSH_CYCLES)) begin
                         state    <= DONE;
                         cal_done <= 1'b1;
                     end

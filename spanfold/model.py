@@ -22,9 +22,11 @@ SOURCES = (
 )
 IMAGE = "model.vvp"
 
-LATENCY  = 2             # sampling edge to code, clock cycles
-QUADS    = 17
-TRIM_MID = 8
+LATENCY   = 2            # sampling edge to code, clock cycles
+QUADS     = 17
+FINE      = 8
+TRIM_MID  = 8
+CTRIM_MAX = 31           # largest comparator trim magnitude
 
 
 class ModelError(RuntimeError):
@@ -44,13 +46,15 @@ PARAMETER_NAMES = (
        "folder_b_width_v", "trim_step", "folder_pole_hz", "array_pole_hz")
     + tuple(f"fine_angle_deg_{n}" for n in range(8))
     + tuple(f"fine_offset_v_{n}" for n in range(8))
+    + tuple(f"ctrim_step_v_{n}" for n in range(8))
     + tuple(f"coarse_offset_v_{i}" for i in range(1, 8))
     + ("noise_v", "cal_level_v", "seed")
 )
 
 POLES    = ("folder_pole_hz", "array_pole_hz")
 POSITIVE = ("lsb_v", "folder_a_amp_v", "folder_b_amp_v", "folder_a_width_v",
-            "folder_b_width_v") + POLES
+            "folder_b_width_v") + POLES \
+    + tuple(f"ctrim_step_v_{n}" for n in range(8))
 
 
 def check_params(params):
@@ -169,19 +173,47 @@ def folded_signals(vd, params, trim=TRIM_MID):
     return a.reshape(vd.shape), b.reshape(vd.shape)
 
 
-def fine_inputs(vd, params, trim=TRIM_MID):
+def fine_inputs(vd, params, trim=TRIM_MID, ctrim=None):
     """Input of every fine comparator at inputs vd, noise left out.
 
     Row n holds cos(angle) A + sin(angle) B + offset of comparator n, which
-    decides 1 when it is positive.
+    decides 1 when it is positive. The offsets are the trimmed ones when the
+    eight comparator trim codes are given.
     """
     a, b = folded_signals(vd, params, trim)
+    if ctrim is None:
+        offsets = [params[f"fine_offset_v_{n}"] for n in range(FINE)]
+    else:
+        offsets = trimmed_offsets(params, ctrim)
     rows = []
-    for n in range(8):
+    for n in range(FINE):
         angle = math.radians(params[f"fine_angle_deg_{n}"])
-        rows.append(math.cos(angle) * a + math.sin(angle) * b
-                    + params[f"fine_offset_v_{n}"])
+        rows.append(math.cos(angle) * a + math.sin(angle) * b + offsets[n])
     return np.array(rows)
+
+
+def ctrim_fields(code):
+    """Sign bit and magnitude of one comparator's 6-bit trim code."""
+    if isinstance(code, (bool, np.bool_)) or int(code) != code or not 0 <= code < 64:
+        raise ValueError(f"comparator trim code {code!r} is not a 6-bit code")
+    code = int(code)
+    return code >> 5, code & CTRIM_MAX
+
+
+def trimmed_offsets(params, ctrim):
+    """Offset (V) left at each fine comparator's input at trim codes ctrim.
+
+    Sign 1 sinks the trim current from op, so comparator n's offset becomes
+    fine_offset_v_n - m ctrim_step_v_n, and sign 0 adds it instead.
+    """
+    if len(ctrim) != FINE:
+        raise ValueError(f"{len(ctrim)} comparator trim codes, {FINE} expected")
+    offsets = np.zeros(FINE)
+    for n, code in enumerate(ctrim):
+        sign, magnitude = ctrim_fields(code)
+        offsets[n] = (params[f"fine_offset_v_{n}"]
+                      + (-1 if sign else 1) * magnitude * params[f"ctrim_step_v_{n}"])
+    return offsets
 
 
 def exact_angles(width_lsb):
@@ -207,9 +239,10 @@ def exact_angles(width_lsb):
 
 # A 1.5 LSB step keeps the end folds, which lack one neighbouring pair,
 # within 0.004 LSB of their ideal thresholds.
-IDEAL_WIDTH_LSB = 1.5
-IDEAL_AMP_V     = 0.1
-IDEAL_TRIM_STEP = 0.005
+IDEAL_WIDTH_LSB  = 1.5
+IDEAL_AMP_V      = 0.1
+IDEAL_TRIM_STEP  = 0.005
+IDEAL_CTRIM_STEP = 0.6e-3       # V at the comparator input
 
 
 def ideal_parameters(lsb=LSB):
@@ -231,6 +264,8 @@ def ideal_parameters(lsb=LSB):
         params[f"fine_angle_deg_{n}"] = angle
     for n in range(8):
         params[f"fine_offset_v_{n}"] = 0.0
+    for n in range(8):
+        params[f"ctrim_step_v_{n}"] = IDEAL_CTRIM_STEP
     for i in range(1, 8):
         params[f"coarse_offset_v_{i}"] = 0.0
     params.update({"noise_v": 0.0, "cal_level_v": lsb, "seed": 1.0})
@@ -363,6 +398,7 @@ class ModelRun:
     trim: int                    # trim code after calibration
     calibration_cycles: int      # first edge after reset to cal_done
     start_edge: int              # sampling edge of sample 0
+    ctrim: tuple                 # 6-bit trim code of each comparator after calibration
 
 
 def _bits(text, width, what, edge):
@@ -390,7 +426,7 @@ def parse_record(path, samples):
                 release = int(fields[1])
             elif fields[0] == "start_edge" and len(fields) == 2:
                 start = int(fields[1])
-            elif fields[0] == "edge" and len(fields) == 7:
+            elif fields[0] == "edge" and len(fields) == 9:
                 edge = int(fields[1])
                 edges[edge] = (
                     float(fields[2]),
@@ -398,6 +434,8 @@ def parse_record(path, samples):
                     _bits(fields[4], 1, "cal_en", edge),
                     _bits(fields[5], 1, "cal_done", edge),
                     _bits(fields[6], 4, "trim", edge),
+                    _bits(fields[7], 1, "zero", edge),
+                    _bits(fields[8], 48, "ctrim", edge),
                 )
             elif fields == ["end"]:
                 ended = True
@@ -422,9 +460,16 @@ def parse_record(path, samples):
     invalid = [edge for edge in wanted if edges[edge][3] != 1]
     if invalid:
         raise ModelError(f"{path}: code at edge {invalid[0]} read before cal_done")
-    trims = {edges[edge][4] for edge in range(done[0], max(edges) + 1) if edge in edges}
+    after = [edges[edge] for edge in range(done[0], max(edges) + 1) if edge in edges]
+    trims = {fields[4] for fields in after}
     if len(trims) != 1:
         raise ModelError(f"{path}: trim moved after cal_done")
+    if any(fields[5] for fields in after):
+        raise ModelError(f"{path}: zero high after cal_done")
+    ctrims = {fields[6] for fields in after}
+    if len(ctrims) != 1:
+        raise ModelError(f"{path}: comparator trim moved after cal_done")
+    ctrim = ctrims.pop()
 
     return ModelRun(
         codes=np.array([edges[edge][1] for edge in wanted], dtype=np.int64),
@@ -432,6 +477,7 @@ def parse_record(path, samples):
         trim=trims.pop(),
         calibration_cycles=done[0] - release,
         start_edge=start,
+        ctrim=tuple((ctrim >> 6 * n) & 0x3F for n in range(FINE)),
     )
 
 

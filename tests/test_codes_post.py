@@ -13,15 +13,22 @@ SCRIPT = os.path.join(ROOT, "bench", "codes_post.py")
 PERIOD = 10e-9
 LSB = 12.5e-3
 
+# Reset is released between edges 4 and 5, so edge 5 is the logic's edge 0.
+FIRST_EDGE = 5
+DONE_EDGE  = 62
+START_EDGE = 72
+TRIM_CODES = [63, 31, 0, 32, 5, 40, 17, 31]
 
-def record(folder, latency=2, damage=None, cycles=330, done_edge=53, carry=False):
+
+def record(folder, latency=2, damage=None, cycles=342, done_edge=DONE_EDGE,
+           start_edge=START_EDGE, carry=False):
     """A ramp (or carry) record as the deck writes it: an ideal converter
     that outputs each sample's code `latency` edges later. damage(codes,
     sampled) may change the codes in place."""
     time = np.arange(0, cycles * PERIOD, 0.5e-9)
     clk = np.where(((time - PERIOD / 2) % PERIOD) < PERIOD / 2, 1.8, 0.0)
     clk[time < PERIOD / 2] = 0.0
-    start = 60 * PERIOD
+    start = start_edge * PERIOD
     if carry:
         vd = np.where(np.floor((time - start) / PERIOD) % 2 == 0, 6.25e-3, -6.25e-3)
         vd[time < start] = -6.25e-3
@@ -45,6 +52,21 @@ def record(folder, latency=2, damage=None, cycles=330, done_edge=53, carry=False
     for vector in (vd, clk, code, done, trim):
         columns += [time, vector]
     np.savetxt(os.path.join(folder, "codes.dat"), np.column_stack(columns))
+
+
+def trims_record(folder, codes=TRIM_CODES, zero_edges=32, cycles=80, columns=None):
+    """trims.dat of the calibrate deck: zero high from the logic's edge 0
+    for zero_edges cycles, every comparator code settled when zero falls."""
+    time = np.arange(0, cycles * PERIOD, 0.5e-9)
+    edge = lambda index: (index + 0.5) * PERIOD + 0.2e-9  # noqa: E731
+    zero = ((time >= edge(FIRST_EDGE)) & (time < edge(FIRST_EDGE + zero_edges))).astype(float)
+    data = [time, zero]
+    for code in codes:
+        data += [time, np.where(time >= edge(FIRST_EDGE + zero_edges), float(code), 0.0)]
+    table = np.column_stack(data)
+    if columns is not None:
+        table = table[:, :columns]
+    np.savetxt(os.path.join(folder, "trims.dat"), table)
 
 
 def figures(folder, kind="ramp"):
@@ -127,7 +149,7 @@ def test_end_code_missing_inside_span(tmp_path, end, neighbour):
 
 
 def test_carry_at_fixed_latency(tmp_path):
-    record(tmp_path, carry=True, cycles=120)
+    record(tmp_path, carry=True, cycles=132)
     status, values = figures(tmp_path, "carry")
     assert status == 0
     assert values["code_errors"] == 0
@@ -135,16 +157,44 @@ def test_carry_at_fixed_latency(tmp_path):
 
 def test_carry_catches_wrong_latency(tmp_path):
     # the ramp's one-code tolerance hides a one-cycle slip, the carry's does not
-    record(tmp_path, carry=True, cycles=120, latency=3)
+    record(tmp_path, carry=True, cycles=132, latency=3)
     _, values = figures(tmp_path, "carry")
     assert values["code_errors"] >= 50
 
 
 def test_calibration_length(tmp_path):
-    record(tmp_path, done_edge=53)
+    record(tmp_path)
+    trims_record(tmp_path)
+    status, values = figures(tmp_path, "calibrate")
+    assert status == 0
+    assert values["cycles"] == 57
+    assert values["trim_code"] == 8
+    assert values["zero_cycles"] == 32
+    assert [values[f"ctrim_{n}_code"] for n in range(8)] == TRIM_CODES
+    assert values["ctrim_rails"] == 3
+
+
+def test_calibration_length_of_the_earlier_sequence(tmp_path):
+    record(tmp_path, done_edge=53, start_edge=60, cycles=330)
+    trims_record(tmp_path, zero_edges=20)
     status, values = figures(tmp_path, "calibrate")
     assert status == 0
     assert values["cycles"] == 48
+    assert values["zero_cycles"] == 20
+
+
+@pytest.mark.parametrize("garble", ["missing", "columns", "zero stays high", "half code"])
+def test_garbled_trims_fail(tmp_path, garble):
+    record(tmp_path)
+    if garble == "columns":
+        trims_record(tmp_path, columns=16)
+    elif garble == "zero stays high":
+        trims_record(tmp_path, zero_edges=70)
+    elif garble == "half code":
+        trims_record(tmp_path, codes=[63, 31, 0, 32.5, 5, 40, 17, 31])
+    status, values = figures(tmp_path, "calibrate")
+    assert status != 0
+    assert "ctrim_0_code" not in values
 
 
 @pytest.mark.parametrize("garble", ["missing", "columns"])

@@ -12,10 +12,17 @@ ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "tests" / "cases" / "cosim_smoke.sp"
 LIBRARY = ROOT / "build" / "cosim" / "spanfold_cosim.so"
 
-CAL_CYCLES = 48
+CAL_CYCLES   = 57
 FLUSH_CYCLES = 4
+ZERO_CYCLES  = 32
 PATTERN_CODE = 42
-TRIM_MID = 8
+
+# Every comparator holds its decision through the trim search, so it ends at
+# full magnitude on that decision's sign: 63 for fine[7] at 1, 31 for fine[0]
+# at 0. fine[1] at 0 clears every folder B bit, and the rail is kept.
+CTRIM_ONE    = 63
+CTRIM_NOUGHT = 31
+TRIM_RAIL    = 0
 
 
 def smoke_number(log, pattern):
@@ -51,7 +58,11 @@ def test_cosim_smoke():
 
     done_cycles = smoke_number(log, r"cal_done after ([\d.]+) cycles")
     flush_cycles = smoke_number(log, r"cal_en low ([\d.]+) cycles")
+    zero_cycles = smoke_number(log, r"zero high ([\d.]+) cycles")
     assert abs(done_cycles - CAL_CYCLES) < 0.1, log
     assert abs(flush_cycles - FLUSH_CYCLES) < 0.1, log
+    assert abs(zero_cycles - ZERO_CYCLES) < 0.1, log
     assert smoke_number(log, r"code (\d+)") == PATTERN_CODE, log
-    assert smoke_number(log, r"code \d+ trim (\d+)") == TRIM_MID, log
+    assert smoke_number(log, r"code \d+ trim (\d+)") == TRIM_RAIL, log
+    assert smoke_number(log, r"ctrim7 (\d+)") == CTRIM_ONE, log
+    assert smoke_number(log, r"ctrim7 \d+ ctrim0 (\d+)") == CTRIM_NOUGHT, log

@@ -82,9 +82,17 @@ def test_garbled_parameter_file_fails(tmp_path, line, message):
         model.read_params(path)
 
 
+def test_trim_steps_follow_the_fine_offsets():
+    names = list(model.PARAMETER_NAMES)
+    place = names.index("fine_offset_v_7") + 1
+    assert names[place:place + 8] == [f"ctrim_step_v_{n}" for n in range(8)]
+    assert names[place + 8] == "coarse_offset_v_1"
+
+
 @pytest.mark.parametrize("name, value", [
     ("folder_a_width_v", 0.0), ("noise_v", -1e-3), ("lsb_v", math.inf),
     ("seed", 1.5), ("trim_step", 0.2), ("quad_offset_v_3", math.nan),
+    ("ctrim_step_v_3", 0.0), ("ctrim_step_v_6", -0.6e-3),
 ])
 def test_unusable_value_fails(name, value):
     with pytest.raises(ValueError, match=name):
@@ -121,6 +129,36 @@ def test_trim_scales_folder_b_only():
     assert np.allclose(b12, b8 * (1 + 4 * model.IDEAL["trim_step"]))
 
 
+def test_trimmed_offsets_of_both_signs():
+    params = dict(model.IDEAL, fine_offset_v_2=2.1e-3, fine_offset_v_5=-4.5e-3,
+                  ctrim_step_v_5=0.5e-3)
+    # comparator 2 at sign 1, m 3 and comparator 5 at sign 0, m 7
+    ctrim = [0, 0, 0b100011, 0, 0, 0b000111, 0b111111, 0b011111]
+    left = model.trimmed_offsets(params, ctrim)
+    assert left[2] == pytest.approx(0.3e-3, abs=1e-12)
+    assert left[5] == pytest.approx(-1.0e-3, abs=1e-12)
+    assert left[6] == pytest.approx(-31 * 0.6e-3, abs=1e-12)
+    assert left[7] == pytest.approx(+31 * 0.6e-3, abs=1e-12)
+    assert left[0] == 0.0
+
+    vd = np.array([-0.1, 0.02])
+    moved = model.fine_inputs(vd, params, ctrim=ctrim) - model.fine_inputs(vd, params)
+    expected = left - np.array([params[f"fine_offset_v_{n}"] for n in range(8)])
+    assert np.allclose(moved, expected[:, None], atol=1e-15)
+
+
+@pytest.mark.parametrize("ctrim, message", [
+    ([0] * 7, "7 comparator trim codes"),
+    ([0] * 7 + [64], "not a 6-bit code"),
+    ([0] * 7 + [-1], "not a 6-bit code"),
+    ([0] * 7 + [2.5], "not a 6-bit code"),
+    ([0] * 7 + [True], "not a 6-bit code"),
+])
+def test_garbled_trim_codes_fail(ctrim, message):
+    with pytest.raises(ValueError, match=message):
+        model.trimmed_offsets(model.IDEAL, ctrim)
+
+
 def test_exact_angles_place_inner_thresholds():
     for n in range(1, 8):
         for k in (8 * 3 + n, 8 * 4 + n):
@@ -141,8 +179,9 @@ def test_ideal_model_sndr(folder):
     assert stimulus.cycles == 409
     assert ideal_sndr(stimulus) == pytest.approx(IDEAL_SNDR_DB, abs=0.01)
     assert spectrum.sndr_db == pytest.approx(IDEAL_SNDR_DB, abs=0.1)
-    assert result.calibration_cycles == 48
+    assert result.calibration_cycles == 57
     assert result.trim in (7, 8)
+    assert result.ctrim == (0,) * 8
 
 
 def test_ideal_model_converts_fine_ramp_exactly(folder):
@@ -174,8 +213,10 @@ def test_ideal_thresholds(ideal_thresholds):
 # -----------------------------------------------------------------------------
 
 def test_fine_offset_moves_its_thresholds(folder, ideal_thresholds):
+    # The trim takes 31 steps off an offset beyond its range and leaves 10 mV.
     comparator, offset = 3, 0.01
-    params = dict(model.IDEAL, **{f"fine_offset_v_{comparator}": offset})
+    planted = offset + 31 * model.IDEAL[f"ctrim_step_v_{comparator}"]
+    params = dict(model.IDEAL, **{f"fine_offset_v_{comparator}": planted})
     shift = (linearity_from_thresholds(model.thresholds(folder, params, name="offset")).inl
              - linearity_from_thresholds(ideal_thresholds).inl)
 
@@ -201,6 +242,44 @@ def test_fine_offset_moves_its_thresholds(folder, ideal_thresholds):
 
     others = np.setdiff1d(np.arange(1, 64), mine)
     assert np.max(np.abs(shift[others - 1])) <= GRID + 1e-9
+
+
+def test_comparator_trims_follow_planted_offsets(folder):
+    # in range of both signs and at zero, beyond it at both ends, and at a
+    # step of its own
+    offsets = [2.1e-3, -4.5e-3, 0.0, 30e-3, -30e-3, 0.3e-3, -0.3e-3, 7.32e-3]
+    params = dict(model.IDEAL, ctrim_step_v_7=0.5e-3,
+                  **{f"fine_offset_v_{n}": value for n, value in enumerate(offsets)})
+    result = model.run(folder, params, k_levels([20.5, 40.5]), name="ctrim")
+    assert [model.ctrim_fields(code) for code in result.ctrim] == [
+        (1, 3), (0, 7), (0, 0), (1, 31), (0, 31), (1, 0), (0, 0), (1, 14)]
+
+    left = model.trimmed_offsets(params, result.ctrim)
+    steps = np.array([params[f"ctrim_step_v_{n}"] for n in range(8)])
+    inside = [0, 1, 2, 5, 6, 7]
+    signs = np.where(np.array(offsets) > 0, 1, -1)
+    assert np.all(left[inside] * signs[inside] <= steps[inside])
+    assert np.all((left[inside] > 0) == (np.array(offsets)[inside] > 0))
+    assert left[3] == pytest.approx(30e-3 - 31 * 0.6e-3)
+    assert left[4] == pytest.approx(-30e-3 + 31 * 0.6e-3)
+
+
+def test_zero_mode_hides_the_folded_signals(folder):
+    # On the calibration input at threshold 33 comparator 0 sees A at about
+    # 58 mV, which would drive its trim to 111111 if zero did not remove it.
+    result = model.run(folder, model.IDEAL, k_levels([32.5]), name="zero_mode")
+    assert result.ctrim == (0,) * 8
+    assert model.fine_inputs(np.array([model.IDEAL["cal_level_v"]]), model.IDEAL)[0, 0] > 0.05
+
+
+def test_noise_acts_in_zero_mode(folder):
+    noisy = dict(model.IDEAL, noise_v=0.6e-3)
+    first = model.run(folder, noisy, k_levels([32.5]), name="zero_noise_a").ctrim
+    again = model.run(folder, noisy, k_levels([32.5]), name="zero_noise_b").ctrim
+    other = model.run(folder, dict(noisy, seed=2), k_levels([32.5]), name="zero_noise_c").ctrim
+    assert first == again
+    assert first != other
+    assert first != (0,) * 8
 
 
 def test_coarse_offset_within_and_beyond_correction(folder):
@@ -255,14 +334,17 @@ def test_unknown_parameter_stops_icarus(folder):
                        "unknown.record", 4)
 
 
-RECORD = """release_edge 5
+# comparator 7 at 100011, comparator 1 at 011111, comparator 0 at 000101
+TRIMS = "100011" + "000000" * 5 + "011111" + "000101"
+
+RECORD = f"""release_edge 5
 start_edge 7
-edge 5 0.0 000000 1 0 1000
-edge 6 0.0 000000 0 1 1000
-edge 7 0.0 {code} 0 1 1000
-edge 8 0.0 100000 0 1 1000
-edge 9 0.0 100000 0 1 1000
-edge 10 0.0 100000 0 1 1000
+edge 5 0.0 000000 1 0 1000 1 {"0" * 48}
+edge 6 0.0 000000 0 1 1000 0 {TRIMS}
+edge 7 0.0 {{code}} 0 1 1000 0 {TRIMS}
+edge 8 0.0 100000 0 1 1000 0 {TRIMS}
+edge 9 0.0 100000 0 1 1000 0 {TRIMS}
+edge 10 0.0 100000 0 1 1000 0 {TRIMS}
 end
 """
 
@@ -272,8 +354,16 @@ end
     (RECORD.format(code="1000z0"), "code is 1000z0"),
     (RECORD.format(code="100000").replace("end\n", ""), "ends before"),
     (RECORD.format(code="100000").replace("edge 8 0.0", "edge 8 zero"), "unreadable"),
-    (RECORD.format(code="100000").replace("edge 10 0.0 100000 0 1 1000\n", ""),
+    (RECORD.format(code="100000").replace(f"edge 10 0.0 100000 0 1 1000 0 {TRIMS}\n", ""),
      "missing"),
+    (RECORD.format(code="100000").replace(f"1000 0 {TRIMS}\nedge 9", f"1000 1 {TRIMS}\nedge 9"),
+     "zero high after cal_done"),
+    (RECORD.format(code="100000").replace(f"1000 0 {TRIMS}\nedge 10", "1000 0 " + "0" * 48 + "\nedge 10"),
+     "comparator trim moved"),
+    (RECORD.format(code="100000").replace(f"1000 0 {TRIMS}\nedge 8", "1000 0 " + "x" * 48 + "\nedge 8"),
+     "ctrim is x"),
+    (RECORD.format(code="100000").replace(f"1000 0 {TRIMS}\nedge 8", "1000 0 0101\nedge 8"),
+     "not 48 known bits"),
 ])
 def test_bad_record_fails(tmp_path, text, message):
     path = tmp_path / "bad.record"
@@ -289,6 +379,7 @@ def test_good_record_reads(tmp_path):
     assert list(result.codes) == [32, 32]
     assert result.calibration_cycles == 1
     assert result.trim == 8
+    assert result.ctrim == (0b000101, 0b011111, 0, 0, 0, 0, 0, 0b100011)
 
 
 def test_missing_record_fails(tmp_path):

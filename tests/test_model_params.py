@@ -43,6 +43,7 @@ def known_params(**changes):
     for n in range(8):
         params[f"fine_angle_deg_{n}"] = 22.5 * n + 0.8 * math.sin(n)
         params[f"fine_offset_v_{n}"] = 0.6e-3 * math.cos(2 * n)
+        params[f"ctrim_step_v_{n}"] = (0.5 + 0.05 * n) * 1e-3
     params.update(changes)
     return model.check_params(params)
 
@@ -433,9 +434,10 @@ def made_up_session(bench, params, latch):
                                       1.9),
           "coarse": array * first_order(frequency, params["array_pole_hz"],
                                         2.4)}
+    steps = tuple(params[f"ctrim_step_v_{n}"] for n in range(8))
     return bench.Simulated(taps, start, start, folded, np.asarray(latch), 30,
                            8, True, [], b_levels,
-                           [params["cal_level_v"]] * 6, ac, NOISE), gains
+                           [params["cal_level_v"]] * 6, ac, NOISE, steps), gains
 
 
 def test_bench_extraction_recovers_known_parameters():
@@ -469,6 +471,22 @@ def test_bench_extraction_recovers_known_parameters():
             pytest.approx(params[f"coarse_offset_v_{i}"], abs=2e-3 * LSB)
     own = math.sqrt(3e-4 ** 2 + 2 * 4e-4 ** 2)
     assert extracted["noise_v"] == pytest.approx(own / gains[1], rel=1e-3)
+    for n in range(8):
+        assert extracted[f"ctrim_step_v_{n}"] == params[f"ctrim_step_v_{n}"]
+
+
+@pytest.mark.parametrize("steps, message", [
+    (None, "not measured"),
+    ((0.6e-3,) * 7, "7 comparator trim steps"),
+    ((0.6e-3,) * 7 + (0.0,), "ctrim_step_v_7 must be positive"),
+])
+def test_bench_extraction_fails_without_trim_steps(steps, message):
+    bench = load_bench()
+    params = known_params(folder_pole_hz=140e6, array_pole_hz=142e6)
+    simulated, _ = made_up_session(bench, params, np.zeros(8))
+    with pytest.raises(ValueError, match=message):
+        bench.extract(dataclasses.replace(simulated, ctrim_steps=steps),
+                      ["xrp", "xrn"])
 
 
 def test_bench_extraction_fails_on_silent_loads():

@@ -69,21 +69,27 @@ def test_the_logic_leaves_no_output_unknown(tmp_path):
     values = reset.figures(reset.run(tmp_path))
     assert values["unknown_outputs"] == 0
     assert values["reset_value_errors"] == 0
-    assert values["cases"] == 10 * 2 * 8 * 8
+    assert values["cases"] == 15 * 2 * 8 * 8
     assert values["releases"] == 2 * values["cases"]
 
 
 def test_forced_unknowns_are_counted_once_a_cycle(tmp_path):
+    # trim, cal_en, zero and one bit of ctrim, three cycles each
     values = reset.figures(reset.run(tmp_path, inject=3))
-    assert values["unknown_outputs"] == 6
+    assert values["unknown_outputs"] == 12
 
 
-def test_a_register_without_reset_is_caught(tmp_path):
+@pytest.mark.parametrize("line, held", [
+    ("            cal_done  <= 1'b0;\n", "            cal_done  <= cal_done;\n"),
+    ("            zero      <= 1'b0;\n", "            zero      <= zero;\n"),
+    ("            sign      <= '0;\n", "            sign      <= sign;\n"),
+    ("                magnitude[n] <= '0;\n", "                magnitude[n] <= magnitude[n];\n"),
+])
+def test_a_register_without_reset_is_caught(tmp_path, line, held):
     text = reset.RTL.read_text()
-    line = "            cal_done  <= 1'b0;\n"
-    assert line in text
+    assert text.count(line) == 1
     faulty = tmp_path / "spanfold_logic.sv"
-    faulty.write_text(text.replace(line, "            cal_done  <= cal_done;\n"))
+    faulty.write_text(text.replace(line, held))
     values = reset.figures(reset.run(tmp_path, rtl=faulty))
     assert values["unknown_outputs"] > 0
     assert values["reset_value_errors"] > 0

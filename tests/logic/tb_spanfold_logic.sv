@@ -6,25 +6,32 @@
 
 module tb_spanfold_logic;
 
-    localparam int WAKE_CYCLES  = 4;
-    localparam int BIT_CYCLES   = 10;
+    localparam int SIGN_EDGE    = 2;
+    localparam int STEP_CYCLES  = 5;
+    localparam int ZERO_EDGES   = 32;
+    localparam int SEARCH_EDGE  = 33;
+    localparam int FALL_EDGE    = 53;
     localparam int FLUSH_CYCLES = 4;
-    localparam int CAL_CYCLES   = 48;
-    localparam int MAX_EDGES    = 4096;
+    localparam int CAL_CYCLES   = 57;
+    localparam int MAX_CYCLES   = 64;
+    localparam int MAX_EDGES    = 8192;
     localparam int MARKER_CODE  = 21;
     localparam int RUN_CODE     = 42;
+    localparam int CTRIM_MAX    = 31;
 
     typedef enum {HOLD, MARKER, FINE1_FIXED, THRESHOLD} model_t;
     typedef enum {CLEAN, SPARSE, SKEWED} noise_t;
 
-    logic       clk = 1'b0;
-    logic       rst_n;
-    logic [7:0] fine;
-    logic [6:0] coarse;
-    logic [5:0] code;
-    logic [3:0] trim;
-    logic       cal_en;
-    logic       cal_done;
+    logic        clk = 1'b0;
+    logic        rst_n;
+    logic [7:0]  fine;
+    logic [6:0]  coarse;
+    logic [5:0]  code;
+    logic [3:0]  trim;
+    logic        cal_en;
+    logic        cal_done;
+    logic        zero;
+    logic [47:0] ctrim;
 
     spanfold_logic dut (
         .clk      (clk),
@@ -34,7 +41,9 @@ module tb_spanfold_logic;
         .code     (code),
         .trim     (trim),
         .cal_en   (cal_en),
-        .cal_done (cal_done)
+        .cal_done (cal_done),
+        .zero     (zero),
+        .ctrim    (ctrim)
     );
 
     always #5 clk = ~clk;
@@ -91,11 +100,33 @@ module tb_spanfold_logic;
     // Icarus evaluates $isunknown of a concatenation wrongly inside a task
     // argument, so the outputs are checked through this reduction instead.
     function automatic bit outputs_known();
-        return ^{code, trim, cal_en, cal_done} !== 1'bx;
+        return ^{code, trim, cal_en, cal_done, zero, ctrim} !== 1'bx;
     endfunction
 
     function automatic int distance(input int a, input int b);
         return (a > b) ? a - b : b - a;
+    endfunction
+
+    function automatic logic [5:0] ctrim_of(input logic [47:0] bits, input int n);
+        return bits[6 * n +: 6];
+    endfunction
+
+    // Search result for an offset of o trim steps at m = 0. A positive offset
+    // keeps m while o - m is still positive, a negative one while o + m is
+    // not yet positive.
+    function automatic logic [5:0] expected_ctrim(input real o);
+        int m;
+        if (o > 0.0)
+            m = int'($ceil(o)) - 1;
+        else
+            m = int'($floor(-o));
+        if (m > CTRIM_MAX)
+            m = CTRIM_MAX;
+        return {o > 0.0, 5'(m)};
+    endfunction
+
+    function automatic real offset_left(input real o, input logic [5:0] setting);
+        return o + (setting[5] ? -1.0 : 1.0) * real'(int'(setting[4:0]));
     endfunction
 
     // =========================================================================
@@ -103,24 +134,61 @@ module tb_spanfold_logic;
     // =========================================================================
 
     // Every model drives fine and coarse 1 ns after the sampling edge and
-    // holds them through the next edge, as the comparator latches do.
-    model_t     model = HOLD;
-    logic [7:0] marker_fine;
-    logic [6:0] marker_coarse;
-    logic [7:0] run_fine;
-    logic [6:0] run_coarse;
-    bit         fine1_level;
-    int         threshold;
-    noise_t     noise;
-    int         slot_edge;
-    bit         wrong;
-    int         first_edge;
-    int         fall_edge;
-    logic [3:0] trim_at_edge;
+    // holds them through the next edge, as the comparator latches do. The
+    // outputs of the logic are read on the edge, before it updates them.
+    model_t      model = HOLD;
+    logic [7:0]  marker_fine;
+    logic [6:0]  marker_coarse;
+    logic [7:0]  run_fine;
+    logic [6:0]  run_coarse;
+    bit          fine1_level;
+    int          threshold;
+    noise_t      noise;
+    real         offset_steps [8];
+    int          first_edge;
+    int          fall_edge;
+    logic [3:0]  trim_at_edge;
+    logic [47:0] ctrim_at_edge;
+    logic        zero_at_edge;
+
+    // Slot of a sample within its 5-cycle step: 1 to 3 are the decisions
+    // that the votes count.
+    function automatic int slot_of(input int logic_edge);
+        if (logic_edge < SIGN_EDGE || logic_edge == ZERO_EDGES)
+            return 0;
+        if (logic_edge < ZERO_EDGES)
+            return (logic_edge - SIGN_EDGE) % STEP_CYCLES;
+        return (logic_edge - SEARCH_EDGE) % STEP_CYCLES;
+    endfunction
+
+    // SPARSE flips every third decision, which leaves at most one of any
+    // three votes wrong. SKEWED flips every sample outside the vote window
+    // and the middle one inside it, so a window off by one edge reaches the
+    // wrong majority.
+    function automatic bit flipped(input int logic_edge);
+        int slot;
+        slot = slot_of(logic_edge);
+        case (noise)
+            SPARSE:  return (logic_edge % 3 == 0);
+            SKEWED:  return (slot == 0 || slot == 2 || slot == 4);
+            default: return 1'b0;
+        endcase
+    endfunction
+
+    function automatic logic [7:0] zeroed_decisions(input logic [47:0] setting, input bit wrong);
+        logic [7:0] bits;
+        for (int n = 0; n < 8; n++)
+            bits[n] = (offset_left(offset_steps[n], ctrim_of(setting, n)) > 0.0) ^ wrong;
+        return bits;
+    endfunction
 
     always @(posedge clk) begin
-        trim_at_edge = trim;
+        int logic_edge;
+        trim_at_edge  = trim;
+        ctrim_at_edge = ctrim;
+        zero_at_edge  = zero;
         #1;
+        logic_edge = edge_count - first_edge;
         case (model)
             MARKER:
                 if (fall_edge >= 0 && edge_count >= fall_edge + 2) begin
@@ -132,25 +200,20 @@ module tb_spanfold_logic;
                 end
 
             FINE1_FIXED: begin
-                fine    = marker_fine;
-                fine[1] = fine1_level;
-                coarse  = marker_coarse;
+                fine   = zero_at_edge ? zeroed_decisions(ctrim_at_edge, 1'b0) : marker_fine;
+                coarse = marker_coarse;
+                if (!zero_at_edge)
+                    fine[1] = fine1_level;
             end
 
-            // SPARSE flips every third decision, which leaves at most three
-            // of any seven votes wrong. SKEWED flips every sample outside the
-            // vote window (2 to 8 edges after a trim step) and three inside
-            // it, so a window off by one edge reaches the wrong majority.
             THRESHOLD: begin
-                slot_edge = (edge_count - first_edge - WAKE_CYCLES) % BIT_CYCLES;
-                case (noise)
-                    SPARSE:  wrong = (edge_count % 3 == 0);
-                    SKEWED:  wrong = (slot_edge == 0 || slot_edge % 2 == 1);
-                    default: wrong = 1'b0;
-                endcase
-                fine    = marker_fine;
-                fine[1] = (int'(trim_at_edge) < threshold) ^ wrong;
-                coarse  = marker_coarse;
+                if (zero_at_edge)
+                    fine = zeroed_decisions(ctrim_at_edge, flipped(logic_edge));
+                else begin
+                    fine    = marker_fine;
+                    fine[1] = (int'(trim_at_edge) < threshold) ^ flipped(logic_edge);
+                end
+                coarse = marker_coarse;
             end
 
             default: ;
@@ -161,21 +224,41 @@ module tb_spanfold_logic;
     // Calibration monitor
     // =========================================================================
 
-    int         done_edge;
-    bit         cal_en_before;
-    bit         cal_en_dropped_early;
-    bit         unknown_seen;
-    logic [3:0] trim_steps [8];
-    int         trim_step_count;
+    int          done_edge;
+    int          zero_rise_edge;
+    int          zero_fall_edge;
+    int          zero_high_cycles;
+    bit          zero_outside;
+    bit          cal_en_before;
+    bit          cal_en_dropped_early;
+    bit          unknown_seen;
+    bit          moved_after_done;
+    logic [3:0]  trim_steps [8];
+    int          trim_step_count;
+    logic [3:0]  trim_at_done;
+    logic [47:0] ctrim_at_done;
 
     always @(posedge clk) begin
         #2;
         if (rst_n === 1'b1 && first_edge >= 0) begin
-            if (done_edge < 0 && cal_done === 1'b1)
-                done_edge = edge_count;
+            if (done_edge < 0 && cal_done === 1'b1) begin
+                done_edge     = edge_count;
+                trim_at_done  = trim;
+                ctrim_at_done = ctrim;
+            end else if (done_edge >= 0
+                         && (trim !== trim_at_done || ctrim !== ctrim_at_done))
+                moved_after_done = 1'b1;
             if (cal_en_before && cal_en === 1'b0)
                 fall_edge = edge_count;
-            if (cal_en === 1'b1 && trim_step_count < 8
+            if (zero === 1'b1) begin
+                zero_high_cycles++;
+                if (zero_rise_edge < 0)
+                    zero_rise_edge = edge_count;
+                if (zero_fall_edge >= 0 || cal_en !== 1'b1)
+                    zero_outside = 1'b1;
+            end else if (zero_rise_edge >= 0 && zero_fall_edge < 0)
+                zero_fall_edge = edge_count;
+            if (cal_en === 1'b1 && zero === 1'b0 && trim_step_count < 8
                     && (trim_step_count == 0 || trim_steps[trim_step_count - 1] !== trim)) begin
                 trim_steps[trim_step_count] = trim;
                 trim_step_count++;
@@ -236,18 +319,24 @@ module tb_spanfold_logic;
         rst_n = 1'b0;
         #1;
         check(outputs_known(),
-              $sformatf("outputs unknown in reset: code %b trim %b cal_en %b cal_done %b",
-                        code, trim, cal_en, cal_done));
-        check(code == 6'd0 && trim == 4'b1000 && cal_en == 1'b0 && cal_done == 1'b0,
-              $sformatf("reset values: code %0d trim %b cal_en %b cal_done %b",
-                        code, trim, cal_en, cal_done));
+              $sformatf("outputs unknown in reset: code %b trim %b cal_en %b cal_done %b zero %b ctrim %h",
+                        code, trim, cal_en, cal_done, zero, ctrim));
+        check(code == 6'd0 && trim == 4'b1000 && cal_en == 1'b0 && cal_done == 1'b0
+                  && zero == 1'b0 && ctrim == 48'd0,
+              $sformatf("reset values: code %0d trim %b cal_en %b cal_done %b zero %b ctrim %h",
+                        code, trim, cal_en, cal_done, zero, ctrim));
 
         first_edge           = -1;
         done_edge            = -1;
         fall_edge            = -1;
+        zero_rise_edge       = -1;
+        zero_fall_edge       = -1;
+        zero_high_cycles     = 0;
+        zero_outside         = 1'b0;
         cal_en_before        = 1'b0;
         cal_en_dropped_early = 1'b0;
         unknown_seen         = 1'b0;
+        moved_after_done     = 1'b0;
         trim_step_count      = 0;
         repeat (3) @(negedge clk);
 
@@ -257,33 +346,62 @@ module tb_spanfold_logic;
     endtask
 
     task automatic await_calibration(input string label);
-        for (int i = 0; i < 2 * CAL_CYCLES && done_edge < 0; i++) begin
+        for (int i = 0; i < 2 * MAX_CYCLES && done_edge < 0; i++) begin
             @(posedge clk);
             #3;
         end
         check(done_edge >= 0, {label, ": cal_done never rose"});
-        check(done_edge - first_edge == CAL_CYCLES,
+        check(done_edge - first_edge == CAL_CYCLES && CAL_CYCLES <= MAX_CYCLES,
               $sformatf("%s: cal_done rose %0d cycles after the first edge, expected %0d",
                         label, done_edge - first_edge, CAL_CYCLES));
-        check(fall_edge >= 0 && done_edge - fall_edge == FLUSH_CYCLES,
-              $sformatf("%s: cal_en fell %0d cycles before cal_done, expected %0d",
-                        label, done_edge - fall_edge, FLUSH_CYCLES));
+        check(fall_edge - first_edge == FALL_EDGE && done_edge - fall_edge == FLUSH_CYCLES,
+              $sformatf("%s: cal_en fell on edge %0d and %0d cycles before cal_done, expected %0d and %0d",
+                        label, fall_edge - first_edge, done_edge - fall_edge,
+                        FALL_EDGE, FLUSH_CYCLES));
+        check(zero_rise_edge == first_edge && zero_fall_edge - first_edge == ZERO_EDGES
+                  && zero_high_cycles == ZERO_EDGES && !zero_outside,
+              $sformatf("%s: zero high from edge %0d to edge %0d (%0d cycles), expected 0 to %0d",
+                        label, zero_rise_edge - first_edge, zero_fall_edge - first_edge,
+                        zero_high_cycles, ZERO_EDGES));
         check(!cal_en_dropped_early, {label, ": cal_en low before the search finished"});
         check(!unknown_seen, {label, ": outputs unknown during calibration"});
     endtask
 
+    task automatic hold_after_done(input string label, input int cycles);
+        repeat (cycles) begin
+            @(posedge clk);
+            #3;
+        end
+        check(!moved_after_done && !zero_outside && cal_done === 1'b1 && !unknown_seen,
+              $sformatf("%s: trim, comparator trim, zero or cal_done moved in the %0d cycles after cal_done",
+                        label, cycles));
+    endtask
+
+    task automatic check_ctrim(input string label);
+        for (int n = 0; n < 8; n++) begin
+            logic [5:0] expected;
+            expected = expected_ctrim(offset_steps[n]);
+            check(ctrim_of(ctrim, n) === expected,
+                  $sformatf("%s: comparator %0d at %.2f steps trimmed to %b, expected %b",
+                            label, n, offset_steps[n], ctrim_of(ctrim, n), expected));
+        end
+    endtask
+
     task automatic calibrate_with_threshold(input int value, input noise_t kind);
         string label = $sformatf("threshold %0d, %s", value, kind.name());
-        logic [3:0] expected = 4'(value - 1);
+        logic [3:0] expected = (value < 1) ? 4'd0 : 4'(value - 1);
         model     = THRESHOLD;
         threshold = value;
         noise     = kind;
         apply_reset();
         await_calibration(label);
+        hold_after_done(label, 4);
         check(trim == expected,
               $sformatf("%s: trim %b, expected %b", label, trim, expected));
+        check_ctrim(label);
     endtask
 
+    // Folder B at 1111 or 0000 keeps its code.
     task automatic calibrate_at_rail(input bit level);
         string label = $sformatf("fine[1] held at %0d", level);
         logic [3:0] path [4];
@@ -296,16 +414,24 @@ module tb_spanfold_logic;
         end
         model       = FINE1_FIXED;
         fine1_level = level;
+        for (int n = 0; n < 8; n++)
+            offset_steps[n] = 0.0;
         apply_reset();
         await_calibration(label);
+        hold_after_done(label, 4);
         check(trim_step_count == 4,
               $sformatf("%s: %0d trim steps seen, expected 4", label, trim_step_count));
         for (int i = 0; i < 4 && i < trim_step_count; i++)
             check(trim_steps[i] == path[i],
                   $sformatf("%s: trim step %0d is %b, expected %b",
                             label, i, trim_steps[i], path[i]));
-        check(trim == 4'b1000,
-              $sformatf("%s: trim %b after the search, expected 1000", label, trim));
+        check(trim == {4{level}},
+              $sformatf("%s: trim %b after the search, expected %b", label, trim, {4{level}}));
+    endtask
+
+    task automatic plant_offsets(input real o0, input real o1, input real o2, input real o3,
+                                 input real o4, input real o5, input real o6, input real o7);
+        offset_steps = '{o0, o1, o2, o3, o4, o5, o6, o7};
     endtask
 
     // =========================================================================
@@ -322,12 +448,19 @@ module tb_spanfold_logic;
         run_coarse    = coarse_pattern(RUN_CODE / 8);
         first_edge    = -1;
         fall_edge     = -1;
+        noise         = CLEAN;
+        plant_offsets(0, 0, 0, 0, 0, 0, 0, 0);
         #2;
 
-        // calibration with a marker on the inputs
+        // Calibration with a marker on the inputs. Comparators that never
+        // change their decision end at full magnitude on their own sign.
         model = MARKER;
         apply_reset();
         await_calibration("marker");
+        for (int n = 0; n < 8; n++)
+            check(ctrim_of(ctrim, n) == {marker_fine[n], 5'd31},
+                  $sformatf("marker: comparator %0d trimmed to %b, expected %b",
+                            n, ctrim_of(ctrim, n), {marker_fine[n], 5'd31}));
         for (int i = 0; i < 8; i++) begin
             check(code == RUN_CODE,
                   $sformatf("marker: code %0d at %0d cycles after cal_done, expected %0d",
@@ -335,6 +468,7 @@ module tb_spanfold_logic;
             @(posedge clk);
             #3;
         end
+        hold_after_done("marker", 0);
         model = HOLD;
 
         // every code from its ideal pattern
@@ -386,22 +520,33 @@ module tb_spanfold_logic;
         end
         repeat (4) @(posedge clk);
 
-        // trim rails
+        // folder B rails, both kept
         calibrate_at_rail(1'b1);
         calibrate_at_rail(1'b0);
 
-        // mid-range search
+        // Comparator trims: both signs, zero, beyond the range at both ends,
+        // and every comparator at its own offset.
+        plant_offsets(3.5, -7.5, 0.0, 50.0, -50.0, 0.5, -0.5, 30.75);
         calibrate_with_threshold(2, CLEAN);
+        calibrate_with_threshold(12, SKEWED);
+        plant_offsets(-31.5, 31.25, 16.2, -16.2, 1.1, -1.1, 12.9, -23.7);
         calibrate_with_threshold(5, CLEAN);
-        calibrate_with_threshold(8, CLEAN);
-        calibrate_with_threshold(9, CLEAN);
-        calibrate_with_threshold(12, CLEAN);
-        calibrate_with_threshold(15, CLEAN);
-        calibrate_with_threshold(6, SPARSE);
         calibrate_with_threshold(11, SPARSE);
+        calibrate_with_threshold(9, SKEWED);
+        plant_offsets(21.5, -10.7, 10.2, -21.4, 31.9, -0.25, 0.25, 32.5);
+        calibrate_with_threshold(8, SPARSE);
+        calibrate_with_threshold(13, SKEWED);
+
+        // folder B search across its range, rails included
+        plant_offsets(0.4, -0.4, 0.6, -0.6, 2.7, -2.7, 0.9, -0.9);
+        calibrate_with_threshold(0, CLEAN);
+        calibrate_with_threshold(1, CLEAN);
+        calibrate_with_threshold(15, CLEAN);
+        calibrate_with_threshold(16, CLEAN);
+        calibrate_with_threshold(6, SPARSE);
         calibrate_with_threshold(4, SKEWED);
         calibrate_with_threshold(10, SKEWED);
-        calibrate_with_threshold(13, SKEWED);
+        calibrate_with_threshold(16, SKEWED);
 
         $display("%0d passed, %0d failed", passed, failed);
         if (failed > 0)

@@ -11,14 +11,16 @@ module tb_spanfold_reset;
     localparam int  WINDOW = 64;
     localparam int  SEED   = 1;
 
-    logic       clk = 1'b0;
-    logic       rst_n;
-    logic [7:0] fine;
-    logic [6:0] coarse;
-    wire  [5:0] code;
-    wire  [3:0] trim;
-    wire        cal_en;
-    wire        cal_done;
+    logic        clk = 1'b0;
+    logic        rst_n;
+    logic [7:0]  fine;
+    logic [6:0]  coarse;
+    wire  [5:0]  code;
+    wire  [3:0]  trim;
+    wire         cal_en;
+    wire         cal_done;
+    wire         zero;
+    wire  [47:0] ctrim;
 
     spanfold_logic dut (
         .clk      (clk),
@@ -28,7 +30,9 @@ module tb_spanfold_reset;
         .code     (code),
         .trim     (trim),
         .cal_en   (cal_en),
-        .cal_done (cal_done)
+        .cal_done (cal_done),
+        .zero     (zero),
+        .ctrim    (ctrim)
     );
 
     // rising edges at FIRST + n * PERIOD
@@ -39,11 +43,13 @@ module tb_spanfold_reset;
     // =========================================================================
 
     // Edges after the release (edge 0 is the first rising edge with rst_n
-    // high): wake, bit 3 while voting and on its decision, bits 2 to 0 while
-    // voting, bit 0's decision with the start of the flush, flush, the edge
-    // that raises cal_done, and done.
-    localparam int POINTS = 10;
-    int point_edge [POINTS] = '{2, 10, 14, 20, 30, 40, 44, 46, 48, 56};
+    // high): wake, the sign step while voting and on its decision, magnitude
+    // bit 4 while voting and on its decision, bit 1 voting, bit 0's decision
+    // as zero falls, the reconnect cycle, folder B bit 3 while voting and on
+    // its decision, bit 1 voting, bit 0's decision with the start of the
+    // flush, flush, the edge that raises cal_done, and done.
+    localparam int POINTS = 15;
+    int point_edge [POINTS] = '{1, 5, 7, 10, 12, 25, 32, 33, 36, 38, 45, 53, 55, 57, 62};
 
     // Offsets from a rising edge in ns: around the rising edge, clock high,
     // around the falling edge, clock low.
@@ -82,12 +88,13 @@ module tb_spanfold_reset;
     // =========================================================================
 
     // Four samples a cycle, each after one group of reset phases. A cycle
-    // counts once for each output seen unknown in any of its samples.
+    // counts once for each output seen unknown in any of its samples, and
+    // ctrim counts as one output whichever of its 48 bits is unknown.
     bit checking = 1'b0;
     int cycles_checked = 0;
     int unknown_outputs = 0;
     int reset_value_errors = 0;
-    bit [3:0] unknown_in_cycle;
+    bit [5:0] unknown_in_cycle;
 
     always @(posedge clk) begin
         if (checking) begin
@@ -98,9 +105,11 @@ module tb_spanfold_reset;
                 if ($isunknown(trim))     unknown_in_cycle[1] = 1'b1;
                 if ($isunknown(cal_en))   unknown_in_cycle[2] = 1'b1;
                 if ($isunknown(cal_done)) unknown_in_cycle[3] = 1'b1;
+                if ($isunknown(zero))     unknown_in_cycle[4] = 1'b1;
+                if ($isunknown(ctrim))    unknown_in_cycle[5] = 1'b1;
                 if (rst_n === 1'b0
-                        && (code !== 6'd0 || trim !== 4'b1000
-                            || cal_en !== 1'b0 || cal_done !== 1'b0))
+                        && (code !== 6'd0 || trim !== 4'b1000 || cal_en !== 1'b0
+                            || cal_done !== 1'b0 || zero !== 1'b0 || ctrim !== 48'd0))
                     reset_value_errors++;
             end
             cycles_checked++;
@@ -112,9 +121,9 @@ module tb_spanfold_reset;
     // Test of the checker
     // =========================================================================
 
-    // +inject=N forces trim to x for N cycles and then cal_en to z for N
-    // cycles, both in the window of the first case, so the count must rise
-    // by exactly 2N.
+    // +inject=N forces trim to x, cal_en to z, zero to x and the top bit of
+    // ctrim to x, each for N cycles in the window of the first case, so the
+    // count must rise by exactly 4N.
     int inject = 0;
 
     task automatic inject_unknowns(input real release_edge);
@@ -126,6 +135,14 @@ module tb_spanfold_reset;
         force cal_en = 1'bz;
         wait_until(release_edge + (20 + 2 * inject) * PERIOD + 0.2);
         release cal_en;
+        wait_until(release_edge + (30 + 2 * inject) * PERIOD + 0.2);
+        force zero = 1'bx;
+        wait_until(release_edge + (30 + 3 * inject) * PERIOD + 0.2);
+        release zero;
+        wait_until(release_edge + (40 + 3 * inject) * PERIOD + 0.2);
+        force ctrim[47] = 1'bx;
+        wait_until(release_edge + (40 + 4 * inject) * PERIOD + 0.2);
+        release ctrim[47];
     endtask
 
     // =========================================================================
@@ -173,7 +190,7 @@ module tb_spanfold_reset;
 
         if (!$value$plusargs("inject=%d", inject))
             inject = 0;
-        if (inject < 0 || 20 + 2 * inject > WINDOW)
+        if (inject < 0 || 40 + 4 * inject > WINDOW)
             $fatal(1, "inject=%0d does not fit in one window", inject);
 
         // power-up with reset and inputs unknown

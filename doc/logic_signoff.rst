@@ -19,10 +19,12 @@ every step of the start-up calibration. Both run as command benches of
 
 The figures in this document come from
 ``signoff sim signoff/spanfold.toml flow`` and
-``signoff sim signoff/spanfold.toml reset`` on the RTL of the commit that
-added this document. The input delays come from
-``signoff sim signoff/spanfold.toml comparator --corner tt,ss_cold,ff_hot``
-on the same commit, with the comparators extracted from ``make layout``.
+``signoff sim signoff/spanfold.toml reset`` on the RTL with the comparator
+offset trim (``zero`` and ``ctrim``, 57-cycle calibration). The input delays
+come from ``signoff sim signoff/spanfold.toml comparator --corner
+tt,ss_cold,ff_hot`` on the commit that first added this document, with the
+comparators extracted from ``make layout``. They have not been measured
+again since the trim devices were added to the comparator cells.
 
 2 Stock Flow
 ============
@@ -40,8 +42,8 @@ Setting                  Value
 ======================== ====================================================
 Platform                 sky130hd, sky130_fd_sc_hd
 Synthesis                Yosys ``read_slang``, adders mapped by ABC
-Die                      76.2 um x 76.2 um (5806 um2)
-Core utilisation         40 % of the synthesised area, 53 % after routing
+Die                      116.2 um x 116.2 um (13511 um2)
+Core utilisation         40 % of the synthesised area, 49 % after routing
 Placement density        0.60
 Repair corners           slow and fast (CORNERS), hold margin 0.1 ns
 Clock                    clk, 10 ns (100 MHz), propagated after the tree
@@ -83,7 +85,8 @@ fine, coarse    0.96 ns    2.15 ns    133 ps       Comparator bench, see below
 rst_n           7.0 ns     7.0 ns     100 ps       Release 0.7 period after an edge
 clk             none       none       100 ps       Benches' clock source
 code, cal_done  0 ns       5.0 ns     10 fF        Benches read half a period later
-trim, cal_en    0 ns       5.0 ns     10 fF        Half a period, DAC and mux settle
+trim, cal_en,   0 ns       5.0 ns     10 fF        Half a period, DACs, mux and fold
+zero, ctrim                                        lines settle in the other half
 =============== ========== ========== ============ =====================================
 
 The comparator bench prints delays from its clock source, ahead of the clock
@@ -105,10 +108,10 @@ comparator.delay_ns             1.139      1.666      0.968
 =============================== ========== ========== ==========
 
 The input transition is the digital buffer's slowest edge into 50 fF
-(buffer_rise_ps of 133 ps at ss_cold). The trim DAC and the input mux settle
-from the logic's edge within the two cycles that the search waits before it
-counts a decision, so trim and cal_en are given the same half period as the
-codes.
+(buffer_rise_ps of 133 ps at ss_cold). A trial set on one edge is first
+decided by the comparators on the next, so trim, cal_en, zero and ctrim are
+given the same half period as the codes, and the trim DACs, the input mux
+and the fold-line gates the other half.
 
 2.3 Results
 -----------
@@ -120,16 +123,15 @@ group, recovery and removal included, with the derate.
 Figure               Value      Row             Limit        Worst path
 ==================== ========== =============== ============ ==============================
 route_violations     0          flow_violations at most 0    DRC and antenna nets
-slack_slow_ns        0.796 ns   flow_slack_slow at least 0   hold, fine[7] to fine_q[7]
-slack_fast_ns        0.271 ns   flow_slack_fast at least 0   hold, cal_done register
+slack_slow_ns        0.633 ns   flow_slack_slow at least 0   hold, fine[7] to fine_q[7]
+slack_fast_ns        0.283 ns   flow_slack_fast at least 0   hold, ctrim[20] register
 derate_pct           5.0 %      flow_derate     at least 5   register paths, both corners
-power_uw             475.6 uW   none                         typical corner
+power_uw             899.6 uW   none                         typical corner
 ==================== ========== =============== ============ ==============================
 
-The setup slack is 2.19 ns at slow (trim[3] to its output delay) and 2.86 ns
-at fast (rst_n recovery). The hold of the comparator inputs, which was not
-constrained before, has 0.80 ns at slow and 0.87 ns at fast. The clock tree
-adds 0.52 to 0.59 ns at slow and 0.20 to 0.23 ns at fast.
+The setup slack is 1.84 ns at slow (fine_q[5] to code[5]) and 2.84 ns at
+fast (rst_n recovery). The clock tree adds 0.74 ns at slow and 0.25 to
+0.27 ns at fast.
 
 derate_pct is measured rather than copied from the SDC. The worst register
 paths are timed again with the derate removed, and the ratio of their
@@ -145,11 +147,11 @@ The routed block is summarised below. Fill and tap cells are not counted.
 ==================== ==========================================
 Figure               Value
 ==================== ==========================================
-Cells                260 (227 after synthesis)
-Cell area            2679 um2 (2202 um2 after synthesis)
-Flip-flops           39
-Die                  5806 um2
-Power at typical     475.6 uW (clock 202, registers 176, logic 97)
+Cells                576 (504 after synthesis)
+Cell area            6242 um2 (5220 um2 after synthesis)
+Flip-flops           104
+Die                  13511 um2
+Power at typical     899.6 uW (clock 336, registers 444, logic 120)
 ==================== ==========================================
 
 The power is OpenSTA's at tt_025C_1v80 and 100 MHz, with its default input
@@ -160,13 +162,13 @@ on transistors.
 2.5 Run
 -------
 
-``make flow`` runs the same script into ``build/flow``. The two signoff sim
-runs of the flow bench took 2 min 16 s and 2 min 5 s on one core, of which
-global routing took 36 to 41 s and detailed routing 51 to 58 s (pin access
-included). Every run gave the same routed database, byte for byte. The
-script fails when a flow step fails, when a report line
-or metric is missing, when ``check_setup`` warns, or when a loaded net has no
-parasitics.
+``make flow`` runs the same script into ``build/flow``. The signoff sim run
+of the flow bench took about 4 min 30 s on one core, of which global routing
+took 35 s and detailed routing 3 min 21 s (pin access included). Before the
+trim, two runs gave the same routed database, byte for byte, and the trim's
+RTL was routed once. The script fails when a flow step fails, when a report
+line or metric is missing, when ``check_setup`` warns, or when a loaded net
+has no parasitics.
 
 3 Reset Test
 ============
@@ -181,14 +183,18 @@ chosen edge. It asserts ``rst_n`` again at a chosen phase of that edge, holds
 it for at least one or at least three cycles, and releases it at a chosen
 phase. The inputs are unknown while ``rst_n`` is low and take fixed-seed
 random values from the release on. The cases are given in the following
-table, and every combination is run (1280 cases).
+table, and every combination is run (1920 cases).
 
 ========================= ======================================================
 Parameter                 Values
 ========================= ======================================================
-Calibration edge          2 (wake), 10 (bit 3 voting), 14 (bit 3 decided),
-                          20 (bit 2), 30 (bit 1), 40 (bit 0), 44 (bit 0 decided,
-                          flush starts), 46 (flush), 48 (cal_done rises), 56 (done)
+Calibration edge          1 (wake), 5 (sign voting), 7 (sign decided),
+                          10 (magnitude bit 4 voting), 12 (bit 4 decided),
+                          25 (bit 1 voting), 32 (bit 0 decided, zero falls),
+                          33 (reconnect), 36 (trim bit 3 voting), 38 (trim bit
+                          3 decided), 45 (trim bit 1 voting), 53 (trim bit 0
+                          decided, flush starts), 55 (flush), 57 (cal_done
+                          rises), 62 (done)
 Assertion phase (ns)      -0.1, 0, +0.1, 2.5, 4.9, 5.0, 5.1, 7.5 from the rising edge
 Release phase (ns)        the same eight
 Hold                      1 or 3 cycles at least
@@ -200,13 +206,15 @@ clock levels and each edge from just before to just after.
 3.2 Checks
 ----------
 
-From the first assertion on, every cycle is checked. code, trim, cal_en and
-cal_done are sampled 0.5, 3, 5.5 and 8 ns after each rising edge, so that a
-sample follows every phase of the table. A cycle counts once for each output
-that is x or z in any of its samples. After the second release of each case
-the check runs for 64 cycles before the next reset, which covers the whole
-calibration and the done state. While ``rst_n`` is low every sample must also give the reset
-values (code 0, trim 1000, cal_en 0, cal_done 0).
+From the first assertion on, every cycle is checked. code, trim, cal_en,
+cal_done, zero and all 48 bits of ctrim are sampled 0.5, 3, 5.5 and 8 ns
+after each rising edge, so that a sample follows every phase of the table. A
+cycle counts once for each output that is x or z in any of its samples, and
+ctrim counts as one output whichever of its bits is unknown. After the
+second release of each case the check runs for 64 cycles before the next
+reset, which covers the whole 57-cycle calibration and the done state.
+While ``rst_n`` is low every sample must also give the reset values (code 0,
+trim 1000, cal_en 0, cal_done 0, zero 0, ctrim all 0).
 
 3.3 Results
 -----------
@@ -217,13 +225,14 @@ The figures of the reset bench are given below.
 Figure               Value      Row
 ==================== ========== ===================================
 unknown_outputs      0          logic_reset, at most 0
-cycles_checked       129520
-cases                1280
-releases             2560
+cycles_checked       195048
+cases                1920
+releases             3840
 reset_value_errors   0
 ==================== ========== ===================================
 
-No output was unknown, so the RTL is unchanged. The pytest tests of the
-bench force trim to x and cal_en to z for three cycles each and count exactly
-six, and a copy of the RTL whose cal_done is not reset gives unknown outputs
-and wrong reset values.
+No output was unknown. The pytest tests of the bench force trim to x, cal_en
+to z, zero to x and ctrim[47] to x for three cycles each and count exactly
+twelve. Copies of the RTL in which cal_done, zero, the comparator signs or
+the comparator magnitudes are not reset each give unknown outputs and wrong
+reset values.

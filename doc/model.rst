@@ -30,6 +30,8 @@ clk         in    logic Sample clock, comparators decide on the rising edge
 vd          in    real  Differential input Vd, in V
 cal_en      in    logic Input multiplexer set to ``cal_level_v``
 trim        in    4     Trim code of folder B
+zero        in    logic Fold lines shorted, fine comparators see A = B = 0
+ctrim       in    48    Comparator n's trim on ``ctrim[6n+5:6n]``, bit 5 sign
 fine        out   8     Fine comparator n on ``fine[n]``
 coarse      out   7     Coarse comparator i (1 to 7) on ``coarse[i-1]``
 =========== ===== ===== =======================================================
@@ -100,11 +102,16 @@ Fine comparator n decides 1 on ``fine[n]`` when
 
 .. code-block:: text
 
-   cos(fine_angle_deg_n) A + sin(fine_angle_deg_n) B + fine_offset_v_n + noise_v g > 0
+   cos(fine_angle_deg_n) A + sin(fine_angle_deg_n) B + o_n + noise_v g > 0
+   o_n = fine_offset_v_n + (s_n ? -1 : +1) m_n ctrim_step_v_n
 
-where A and B are the values after the folder pole at the rising edge and g
-is a standard normal number drawn for every decision (``$dist_normal`` on
-the integer ``seed``). The angles follow from the wiring of the comparator
+where A and B are the values after the folder pole at the rising edge, s_n
+and m_n are the sign bit and the magnitude (0 to 31) of comparator n's trim
+code, and g is a standard normal number drawn for every decision
+(``$dist_normal`` on the integer ``seed``). Sign 1 sinks the trim current
+from op and so lowers the offset. While ``zero`` is high A and B are
+replaced by zero in this sum only, so the comparator decides on o_n and its
+noise, while the coarse comparators and the poles carry on unchanged. The angles follow from the wiring of the comparator
 pairs in the core, listed below. The unit ratio of the weighted comparators
 gives atan(3/7) = 23.2 degrees for their nominal 22.5.
 
@@ -160,6 +167,8 @@ folder_pole_hz               Hz     Pole from P32 to the fine preamplifier outpu
 array_pole_hz                Hz     Pole from P32 to the coarse preamplifier outputs    inf
 fine_angle_deg_N             deg    Interpolation angle of fine comparator N            see section 4
 fine_offset_v_N              V      Offset of fine comparator N at its input            0
+ctrim_step_v_N               V      Trim step of fine comparator N at its input,        0.0006
+                                    positive
 coarse_offset_v_I            V      Offset of coarse comparator I, referred to Vd       0
 noise_v                      V      rms noise of a fine comparator at its input         0
 cal_level_v                  V      Vd applied while ``cal_en`` is high                 0.0125 (threshold 33)
@@ -190,7 +199,9 @@ Two residual errors remain. Thresholds 1 to 3 and 61 to 63 lie up to
 0.0033 LSB off, because the end folds lack one neighbouring folding pair.
 The calibration level sits exactly on comparator 1's threshold, so the trim
 search ends at 1000 or 0111 depending on rounding, and 0111 moves the
-thresholds by up to 0.014 LSB. With the trim at 1000, ``thresholds()``
+thresholds by up to 0.014 LSB. Every comparator trim of the ideal set ends
+at 000000, because a comparator at zero offset decides 0 at m = 0 and 1 at
+any larger magnitude. With the trim at 1000, ``thresholds()``
 returns the ideal levels exactly, because its ramp passes half of its
 1/64 LSB step away from each of them. At 0111 some levels lie one step off.
 
@@ -215,13 +226,13 @@ New code                        Edge e + 2, read at mid-cycle
 The latency from the sampling edge to the code is two cycles
 (``spanfold.model.LATENCY``), as on transistors (``bench/codes_post.py``).
 The model takes its decisions after every blocking write of the sampling
-instant and before the logic's nonblocking updates, so ``cal_en`` and
-``trim`` from edge e act from the next sub-step.
+instant and before the logic's nonblocking updates, so ``cal_en``, ``trim``,
+``zero`` and ``ctrim`` from edge e act from the next sub-step.
 
 The run top holds ``rst_n`` low from time zero and releases it at the
 falling edge before edge 5, which is edge 0 of the logic. The logic then
-calibrates with ``cal_en`` high and asserts ``cal_done`` 48 cycles after
-edge 0. Sample 0 of the stimulus is taken two edges after ``cal_en`` falls,
+trims the comparators with ``zero`` high, searches the folder B trim with
+``cal_en`` high and asserts ``cal_done`` 57 cycles after edge 0. Sample 0 of the stimulus is taken two edges after ``cal_en`` falls,
 when the input has settled, and its code is the first one read with
 ``cal_done`` high. A sine starts at phase zero on that edge.
 
@@ -237,21 +248,28 @@ Function                            Result
 ``write_params(path, params)``      File of every parameter, read back exactly
 ``run(folder, params, stimulus)``   ``ModelRun``: codes after calibration, Vd
                                     at each sampling edge, final trim code,
-                                    calibration cycles
+                                    final comparator trim codes (``ctrim``,
+                                    comparator 0 first), calibration cycles
 ``sine_sndr(folder, params, f)``    SNDR of a coherent sine through
                                     ``spanfold/spectrum.py``, and the run
 ``thresholds(folder, params)``      63 transition levels after calibration,
                                     from a ramp of 1/64 LSB steps with the
                                     noise off
 ``folded_signals``, ``fine_inputs`` The model's equations in numpy, for fits
-                                    and checks
+                                    and checks, ``fine_inputs`` with trimmed
+                                    offsets when given the trim codes
+``trimmed_offsets(params, ctrim)``  o_n of every comparator (V), the trimmed
+                                    residual
+``ctrim_fields(code)``              Sign bit and magnitude of a 6-bit code
 =================================== ===========================================
 
 Stimuli are ``coherent_sine(target_hz, dbfs, samples)``, ``ramp(start_v,
 stop_v, samples)`` and ``levels(values)``. Every failure raises: an Icarus
 message or a non-zero exit, a missing record, a record that ends early, an
-unknown bit in a code, trim or flag, a code read before ``cal_done``, or a
-trim that moves after calibration.
+unknown bit in a code, trim or flag, a code read before ``cal_done``, a
+trim or comparator trim that moves after calibration, or ``zero`` high
+after it. The record holds ``zero`` and all 48 bits of ``ctrim`` at every
+edge.
 
 A 4096-sample sine with calibration takes about 1.3 s with infinite poles
 and 3.6 s with both poles finite (measured with ``sine_sndr`` on this
@@ -277,10 +295,22 @@ Ideal fine ramp                  Every code of a ramp in 1/16 LSB steps
 Ideal thresholds                 Every INL within 1/64 LSB
 Latency                          Best-matching delay of the raw record is
                                  two cycles
-Fine offset                      10 mV on comparator 3 moves its eight
-                                 thresholds by 0.23 to 0.28 LSB, down in even
-                                 folds and up in odd folds (0.25 LSB through
-                                 the slope), and no other threshold
+Fine offset                      10 mV left on comparator 3 beyond its trim
+                                 range moves its eight thresholds by 0.23 to
+                                 0.28 LSB, down in even folds and up in odd
+                                 folds (0.25 LSB through the slope), and no
+                                 other threshold
+Comparator trims                 +2.1, -4.5, 0, +30, -30, +0.3, -0.3 mV and
+                                 +7.32 mV at a 0.5 mV step end at (sign,
+                                 magnitude) (1, 3), (0, 7), (0, 0), (1, 31),
+                                 (0, 31), (1, 0), (0, 0), (1, 14), each in
+                                 range left within one step on its sign's
+                                 side
+Zero mode                        Ideal calibration ends at every trim 0,
+                                 although comparator 0 sees 58 mV on the
+                                 calibration input
+Noise in zero mode               At 0.6 mV per decision, the same seed gives
+                                 the same trims and another seed others
 Coarse offset                    No code error with coarse 4 at 3 LSB, codes
                                  36 and 37 read 20 and 21 at 6 LSB
 Folder pole                      At 250 MHz the SNDR lies 0.6 dB below ideal
@@ -293,22 +323,49 @@ Failures                         Unknown parameter, garbled file, x or z in a
 ================================ =============================================
 
 The logic bench (``bench/logic.py``, row ``logic_bench``) runs
-``bench/tb_logic_model.sv``, in which the ideal model drives the logic. It
-checks the reset values, that calibration ends within 64 cycles at trim 0111
-or 1000 with codes of 32 or 33 on the calibration input while Vd sits at
--0.45 V, and then compares every code at the two-cycle latency with the
-ideal code of its input. The inputs lie at mid-code: a full-scale ramp up
-and down, steps across every fold boundary in both directions, the major
-carry 31 to 32 and back, and inputs from 0.41 V to 1 V beyond either end of
-the range. ``signoff sim signoff/spanfold.toml logic`` gave 468 checks,
-0 failures, 48 calibration cycles and trim 1000.
+``bench/tb_logic_model.sv``, in which the model drives the logic. It runs
+eight calibrations, each from reset, with offsets and trim steps written
+into the model. In every calibration it checks the reset value of every
+output, ``cal_done`` after exactly 57 cycles, ``cal_en`` low after edge 53,
+``zero`` high after edges 0 to 31 only, codes of 32 or 33 on the calibration
+input once the fold lines are back while Vd sits at -0.45 V, and code 42
+from the first code with ``cal_done`` high, because Vd moves to mid-code 42
+for the first settled sample only. It checks every comparator trim against
+its planted offset and the folder B code against the one that the static
+input of comparator 1 calls for. The cases are listed below.
+
+==================================== ==========================================
+Case                                 Planted
+==================================== ==========================================
+Spread offsets                       +2.1, -4.5, 0, +30, -30, +0.3, -0.3,
+                                     +18.45 mV, 0.6 mV steps
+Near the range ends                  -18.9, +18.75, +9.72, -9.72, +0.66,
+                                     -0.66, +7.74, -14.22 mV
+Unequal steps                        0.45 to 0.85 mV steps, offsets at
+                                     unequal fractions of them, one beyond
+                                     the range
+Comparator 1 high and low            +30 and -30 mV, so folder B ends at
+                                     1111 and 0000 and keeps them
+Folder B low and high                Amplitude 2.2 % low and 1.8 % high,
+                                     which the search nulls at 1100 and 0100
+Ideal                                Every trim 0, folder B at 0111 or 1000
+==================================== ==========================================
+
+After the ideal calibration every code is compared at the two-cycle latency
+with the ideal code of its input, while ``zero``, ``ctrim`` and ``trim``
+must hold. The inputs lie at mid-code: a full-scale ramp up and down, steps
+across every fold boundary in both directions, the major carry 31 to 32 and
+back, and inputs from 0.41 V to 1 V beyond either end of the range.
+``signoff sim signoff/spanfold.toml logic`` gave 695 checks, 0 failures,
+57 calibration cycles and trim 1000. The model has no noise in this bench,
+so the vote window is checked in ``tests/logic/tb_spanfold_logic.sv``.
 
 The planted fault ``tests/faults/fold_correction_inverted.patch`` turns the
 fold correction the wrong way. Coarse and fine comparators of the ideal
 model agree within the range, so the correction acts only beyond its ends,
 where the bench then reads codes near 14 and 49 instead of 0 and 63.
-``signoff run signoff/spanfold.toml --only faults`` reported it caught by
-logic_bench with 11 failed checks.
+With the patch applied to a copy of the sources, ``bench/logic.py`` gave
+11 failed checks of 695 on the 57-cycle sequence.
 
 8. Limitations
 --------------
@@ -323,8 +380,12 @@ The model leaves out the following.
   P32, to a fine and to a coarse preamplifier output, so the coarse path's
   delay match is in ``array_pole_hz``. The delay from Vd to the array
   outputs (1.1 to 1.6 ns) is common to both paths and left out.
-- The trim acts at once. The transistor trim DAC and folder B's tails settle
+- The trims act at once. The transistor trim DAC and folder B's tails settle
   in under 3 ns (row trim_settle).
+- ``zero`` acts at once and only on the fine comparators' inputs. The fold
+  lines' settling after it falls, the common mode that the shorted lines
+  take, and any difference left across the shorting gates are not
+  modelled.
 - Comparators have no metastability, hysteresis, kickback or
   input-dependent delay, and their noise is white from one decision to the
   next. Coarse comparators are noiseless.

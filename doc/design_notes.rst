@@ -452,3 +452,33 @@ At magnitude 0 the trim node carries no current and floats up to about
 units settles in about 5 ns (hand transient of the schematic comp_trim).
 Only an LSB trial from magnitude 0 is affected, and only its first vote,
 which the majority of three absorbs.
+
+37. Co-simulation outputs beyond bit 31
+---------------------------------------
+
+With the logic's output vector at 61 bits, the smoke deck read comparator
+7's trim as 61 instead of 63. ngspice 45's d_cosim shim tests each output
+bit with an int mask, which fails from bit 32 up. The wrapper now hands the
+vector out through two ports of 30 and 31 bits, and ``make cosim`` stops
+when vlnggen lists them in the other order (``ngspice -b
+tests/cases/cosim_smoke.sp``).
+
+38. Constant bit selects in the logic's combinational block
+-----------------------------------------------------------
+
+Icarus warned about constant bit selects inside ``always_comb``, and the
+model's runner treats any compiler output as an error. The selects moved
+into continuous assignments.
+
+39. Offsets planted through scalar task arguments
+-------------------------------------------------
+
+Icarus has no unpacked-array task ports, so the logic bench plants each
+comparator's offset in the ideal model through scalar arguments.
+
+40. Model offset test and the trim
+----------------------------------
+
+The model's test of a planted 10 mV comparator offset lost it to the new
+trim, which cancelled it. The test now plants an offset beyond the trim's
+range, so that a known 10 mV is left after calibration.

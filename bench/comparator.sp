@@ -51,6 +51,33 @@ Xbuf_weighted vddd vss out_weighted buf_weighted digital_buffer
 cw_weighted buf_weighted vss 50f
 
 * =============================================================================
+* Fastest decisions
+* =============================================================================
+
+* The logic's hold check needs the earliest edge that reaches it. A fine
+* comparator decides fastest at a fold peak (about 120 mV on both pairs) and
+* a coarse comparator on a saturated array output (about 0.8 V). Both
+* inputs toggle in every reset phase, so every cycle is a new decision.
+Vpeak peak cm pwl(0 60m 8.5n 60m 8.6n -60m 18.5n -60m 18.6n 60m 28.5n 60m
++                 28.6n -60m 38.5n -60m 38.6n 60m 48.5n 60m 48.6n -60m
++                 58.5n -60m 58.6n 60m 68.5n 60m 68.6n -60m)
+Epeak peak_n cm peak cm -1
+R21 peak   peak_ap 2.5k
+R22 peak_n peak_an 2.5k
+R23 peak   peak_bp 2.5k
+R24 peak_n peak_bn 2.5k
+Xpeak vdda vddd vss peak_ap peak_an peak_bp peak_bn clk nbias out_peak outb_peak vss vss vss comp_equal
+Xbuf_peak vddd vss out_peak buf_peak digital_buffer
+cw_peak buf_peak vss 50f
+
+Vacm acm vss 1.38
+Esat sat acm peak cm 6.67
+Esat_n sat_n acm peak cm -6.67
+Xsat vdda vddd vss sat sat_n clk nbias out_sat outb_sat comp_coarse
+Xbuf_sat vddd vss out_sat buf_sat digital_buffer
+cw_sat buf_sat vss 50f
+
+* =============================================================================
 * Small-signal copies
 * =============================================================================
 
@@ -90,7 +117,8 @@ Xclock vdda vddd vss cm cm cm cm clock_pin nbias out_clock outb_clock vss vss vs
 * Clock load
 * =============================================================================
 
-* thirteen more comparators on the clock line, held at +10 mV
+* eleven more comparators on the clock line, held at +10 mV, so that with
+* the four decision cells it carries the core's fifteen
 Vload load cm 10m
 Xload1  vdda vddd vss load cm load cm clk nbias load1  loadb1  vss vss vss comp_equal
 Xload2  vdda vddd vss load cm load cm clk nbias load2  loadb2  vss vss vss comp_equal
@@ -103,8 +131,6 @@ Xload8  vdda vddd vss load cm load cm clk nbias load8  loadb8  vss vss vss comp_
 Xload9  vdda vddd vss load cm load cm clk nbias load9  loadb9  vss vss vss comp_weighted
 Xload10 vdda vddd vss load cm load cm clk nbias load10 loadb10 vss vss vss comp_weighted
 Xload11 vdda vddd vss load cm load cm clk nbias load11 loadb11 vss vss vss comp_weighted
-Xload12 vdda vddd vss load cm load cm clk nbias load12 loadb12 vss vss vss comp_weighted
-Xload13 vdda vddd vss load cm load cm clk nbias load13 loadb13 vss vss vss comp_weighted
 
 * =============================================================================
 * Analysis
@@ -252,7 +278,28 @@ foreach dut equal weighted
     let k = k + 1
   end
 end
-print delay_ns min_delay_ns source_delay_ns source_min_delay_ns correct hold_ok clk_rise_ps clk_fall_ps buffer_rise_ps buffer_fall_ps
+
+* shortest clock-source-to-logic-input delay of the overdriven cells
+let source_fast_delay_ns = 100
+foreach dut peak sat
+  let buffered = v(buf_$dut)
+  let k = 2
+  while k < 7
+    let later = time gt (k * 10n + 0.5n)
+    let i = vecmin(index + 1e9 * (1 - later * (source gt half)))
+    let t_src = time[i - 1] + (time[i] - time[i - 1]) * (half - source[i - 1]) / (source[i] - source[i - 1])
+    let final = buffered[vecmin(index + 1e9 * (1 - (time ge (t_src + 5n))))]
+    let later = time gt t_src
+    let i = vecmin(index + 1e9 * (1 - later * ((buffered gt half) eq (final gt half))))
+    let t_out = time[i - 1] + (time[i] - time[i - 1]) * (half - buffered[i - 1]) / (buffered[i] - buffered[i - 1])
+    let delay = (t_out - t_src) * 1e9
+    if delay < source_fast_delay_ns
+      let source_fast_delay_ns = delay
+    end
+    let k = k + 1
+  end
+end
+print delay_ns min_delay_ns source_delay_ns source_min_delay_ns correct hold_ok source_fast_delay_ns clk_rise_ps clk_fall_ps buffer_rise_ps buffer_fall_ps
 .endc
 
 .end

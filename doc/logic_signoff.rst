@@ -81,7 +81,7 @@ own clock-tree latency enters every check. The port constraints of
 =============== ========== ========== ============ =====================================
 Port            Delay min  Delay max  Edge / load  Source
 =============== ========== ========== ============ =====================================
-fine, coarse    0.96 ns    2.15 ns    133 ps       Comparator bench, see below
+fine, coarse    0.52 ns    2.16 ns    133 ps       Comparator bench, see below
 rst_n           7.0 ns     7.0 ns     100 ps       Release 0.7 period after an edge
 clk             none       none       100 ps       Benches' clock source
 code, cal_done  0 ns       5.0 ns     10 fF        Benches read half a period later
@@ -90,21 +90,26 @@ zero, ctrim                                        lines settle in the other hal
 =============== ========== ========== ============ =====================================
 
 The comparator bench prints delays from its clock source, ahead of the clock
-buffer, to the digital buffer's output (source_delay_ns and
-source_min_delay_ns). The input delay takes the shortest and the longest of
-them over the three corners, rounded outward. The bench's delay_ns and
-min_delay_ns count from the buffered clock, and delay_ns ends at the SR latch
-ahead of the digital buffer, so neither serves here. The bench measures
-comp_equal and comp_weighted only, and the coarse comparators are not
-measured. The figures are given in the following table.
+buffer, to the digital buffer's output. The longest input delay is the
+slowest decision, a fine comparator at 0.1 LSB (source_delay_ns). The
+shortest is the fastest decision that can reach the logic, a fine comparator
+at a fold peak (120 mV on both pairs) or a coarse comparator on a saturated
+array output (source_fast_delay_ns). Each is taken over the three corners and
+rounded outward. The bench's delay_ns and min_delay_ns count from the
+buffered clock, and delay_ns ends at the SR latch ahead of the digital
+buffer, so neither serves here. The figures below come from ``signoff sim
+signoff/spanfold.toml comparator --corner tt,ss_cold,ff_hot`` on the merged
+trim design, with comp_equal and comp_weighted extracted and comp_coarse from
+its schematic.
 
 =============================== ========== ========== ==========
 Figure                          tt         ss_cold    ff_hot
 =============================== ========== ========== ==========
-comparator.source_min_delay_ns  1.265      1.954      0.966
-comparator.source_delay_ns      1.524      2.147      1.295
-comparator.min_delay_ns         1.046      1.683      0.778
-comparator.delay_ns             1.139      1.666      0.968
+comparator.source_fast_delay_ns 0.627      0.793      0.527
+comparator.source_min_delay_ns  1.267      1.948      0.968
+comparator.source_delay_ns      1.547      2.154      1.314
+comparator.min_delay_ns         1.048      1.677      0.779
+comparator.delay_ns             1.162      1.673      0.987
 =============================== ========== ========== ==========
 
 The input transition is the digital buffer's slowest edge into 50 fF
@@ -116,14 +121,15 @@ and the fold-line gates the other half.
 2.3 Results
 -----------
 
-The bench's figures are given below. Each slack is the worst over every path
-group, recovery and removal included, with the derate.
+The bench's figures are given below, from ``signoff sim signoff/spanfold.toml
+flow --corner tt`` with the input delays above. Each slack is the worst over
+every path group, recovery and removal included, with the derate.
 
 ==================== ========== =============== ============ ==============================
 Figure               Value      Row             Limit        Worst path
 ==================== ========== =============== ============ ==============================
 route_violations     0          flow_violations at most 0    DRC and antenna nets
-slack_slow_ns        0.633 ns   flow_slack_slow at least 0   hold, fine[7] to fine_q[7]
+slack_slow_ns        0.193 ns   flow_slack_slow at least 0   hold, fine[7] to fine_q[7]
 slack_fast_ns        0.283 ns   flow_slack_fast at least 0   hold, ctrim[20] register
 derate_pct           5.0 %      flow_derate     at least 5   register paths, both corners
 power_uw             899.6 uW   none                         typical corner

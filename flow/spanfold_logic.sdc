@@ -20,19 +20,18 @@ set_input_transition 0.100 [get_ports clk]
 # from clk ahead of the buffer, so the logic's own tree latency enters every
 # check. Values are the comparator bench's delays from its clock source to the
 # buffered output (bench/comparator.sp, signoff sim comparator, extracted
-# comp_equal and comp_weighted), rounded outward.
+# comp_equal and comp_weighted), rounded outward. The slowest is a fine
+# decision at 0.1 LSB. The fastest is a fine comparator at a fold peak or a
+# coarse comparator on a saturated array output (source_fast_delay_ns), so the
+# hold check takes that one.
 #
-#   corner    source_min_delay_ns  source_delay_ns
-#   tt        1.265                1.524
-#   ss_cold   1.954                2.147
-#   ff_hot    0.966                1.295
-#
-# The bench's delay_ns and min_delay_ns (1.666 and 0.778 ns at worst) count
-# from the buffered clock, and delay_ns ends at the latch output, ahead of the
-# digital buffer, so neither is used here.
+#   corner    source_fast_delay_ns  source_delay_ns
+#   tt        0.627                 1.547
+#   ss_cold   0.793                 2.154
+#   ff_hot    0.527                 1.314
 set comparator_inputs [get_ports {fine[*] coarse[*]}]
-set_input_delay -clock clk -max 2.15 $comparator_inputs
-set_input_delay -clock clk -min 0.96 $comparator_inputs
+set_input_delay -clock clk -max 2.16 $comparator_inputs
+set_input_delay -clock clk -min 0.52 $comparator_inputs
 
 # digital buffer edge into 50 fF, slowest at ss_cold (buffer_rise_ps 133)
 set_input_transition 0.133 $comparator_inputs

@@ -384,8 +384,11 @@ work of the start-up offset trim.
      - The logic's minimum input delay came from the slowest decision, while
        a saturated coarse comparator decides in 0.52 ns at ff_hot.
      - minor
-     - The minimum input delay from the fastest decision.
-     - flow bench, fast-corner slack; open.
+     - The minimum input delay from the fastest decision, which the
+       comparator bench now measures (source_fast_delay_ns).
+     - comparator bench: 0.527 ns at ff_hot, so the minimum input delay is
+       0.52 ns; flow bench: hold slack 0.193 ns at slow and 0.283 ns at
+       fast (``signoff sim signoff/spanfold.toml flow --corner tt``).
    * - 35
      - Folder B's eighteen W 1 L 2 trim devices are in no offset bench.
      - minor

@@ -26,11 +26,13 @@ $(BUILD)/gmid/summary.txt: spanfold/gmid.py spanfold/corners.py
 	$(PYTHON) spanfold/gmid.py --out $(BUILD)/gmid > /dev/null
 
 # -----------------------------------------------------------------------------
-# Typical ramp demo
+# Typical ramp demo, 64 cycles after calibration
 # -----------------------------------------------------------------------------
-demo: cosim
-	signoff sim signoff/spanfold.toml ramp --corner tt
-	$(PYTHON) bench/demo.py $(BUILD)/signoff/spanfold.sim.ramp/spec/ramp/tt $(BUILD)/demo/ramp_tt.png
+demo: cosim gmid layout
+	signoff sim signoff/spanfold.toml demo --corner tt
+	cat $(BUILD)/signoff/spanfold.sim.demo/spec/demo/tt/post.log
+	mkdir -p $(BUILD)/demo
+	cp $(BUILD)/signoff/spanfold.sim.demo/spec/demo/tt/ramp_tt.png $(BUILD)/demo/ramp_tt.png
 
 # -----------------------------------------------------------------------------
 # Tests and sign-off

@@ -119,11 +119,13 @@ XU1_1b m1_1 nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.
 XU0_0a u0 nbias m0_0 vss sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XU0_0b m0_0 nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* unit drain wires, sixteen units about 50 um long
-cw_u4 u4 vss 8f
-cw_u3 u3 vss 4f
-cw_u2 u2 vss 2f
-cw_u1 u1 vss 1f
-cw_u0 u0 vss 1f
-cw_trim trim vss 2f
+* -----------------------------------------------------------------------------
+* Dummies
+* -----------------------------------------------------------------------------
+* One dummy unit row at each end of the drawn column, both devices and their
+* middle on vss. Their gates stay on the nbias plates, so they are real loads.
+XD0a vss nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XD0b vss nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XD1a vss nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XD1b vss nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends comp_trim

@@ -174,3 +174,61 @@ def test_sign_labels_sit_on_their_own_half(cell):
     column = comparators.column(cell)
     labels = {text: x for text, x, _, _ in comparators.comparator(cell).labels}
     assert labels["sp"] < column.axis < labels["sn"]
+
+
+# -----------------------------------------------------------------------------
+# Comparator trim DAC
+# -----------------------------------------------------------------------------
+
+TRIM_SCRIPT = SCRIPT.parent / "comp_trim.py"
+trim_spec = importlib.util.spec_from_file_location("comp_trim", TRIM_SCRIPT)
+comp_trim = importlib.util.module_from_spec(trim_spec)
+trim_spec.loader.exec_module(comp_trim)
+TRIM_SCHEMATIC = SCRIPT.parent.parent / "spice" / "comp_trim.spice"
+
+
+def trim_units():
+    """{bit: [(w, l), ...]} of the schematic's unit devices, one per unit."""
+    units = defaultdict(list)
+    for line in TRIM_SCHEMATIC.read_text().splitlines():
+        words = line.split()
+        if words and words[0].startswith("XU") and words[0].endswith("a"):
+            sizes = dict(word.split("=") for word in words[6:])
+            units[int(words[0][2])].append((float(sizes["w"]), float(sizes["l"])))
+    return units
+
+
+def test_trim_rows_hold_the_schematic_units():
+    rows = defaultdict(int)
+    for row in range(comp_trim.ROWS):
+        bit = comp_trim.bit_of_row(row)
+        if bit is not None:
+            rows[bit] += 1
+    units = trim_units()
+    assert rows == {bit: len(found) for bit, found in units.items()}
+    assert rows == {bit: 2 ** bit for bit in range(comp_trim.BITS)}
+    assert {size for found in units.values() for size in found} == {(comp_trim.UNIT_W, comp_trim.UNIT_L)}
+
+
+def test_trim_bits_share_the_column_centre():
+    centre = (comp_trim.ROWS - 1) / 2
+    places = defaultdict(list)
+    for row in range(comp_trim.ROWS):
+        places[comp_trim.bit_of_row(row)].append(row)
+    for bit in range(comp_trim.BITS):
+        assert sum(places[bit]) / len(places[bit]) == centre, bit
+
+
+def test_trim_column_ends_in_dummies_and_interleaves():
+    bits = [comp_trim.bit_of_row(row) for row in range(comp_trim.ROWS)]
+    assert bits[0] is None and bits[-1] is None and bits.count(None) == 2
+    # no two neighbours share a bit, so every bit spans the column
+    assert all(a != b for a, b in zip(bits[1:-2], bits[2:-1]))
+
+
+def test_trim_labels_every_port_on_metal():
+    labels = comp_trim.comp_trim().labels
+    assert sorted(text for text, _, _, _ in labels) == sorted(comp_trim.PORTS)
+    assert {layer for _, _, _, layer in labels} <= {"m1label", "m2label", "m3label"}
+    header = next(line for line in TRIM_SCHEMATIC.read_text().splitlines() if line.startswith(".subckt"))
+    assert header.split()[2:] == comp_trim.PORTS

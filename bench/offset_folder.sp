@@ -1,8 +1,9 @@
-* offset_folder: input-referred offset of folder A at each of its crossings
+* offset_folder: input-referred offsets of folder A and folder B
 * =============================================================================
-* offset_folder.sp     Folder A offset with the other pairs saturated
+* offset_folder.sp     Folder offsets with the other pairs saturated
 * =============================================================================
 .include spice/folder_a.spice
+.include spice/folder_b.spice
 .include spice/bias.spice
 .include spice/trim_dac.spice
 .include bench/sources.spice
@@ -51,6 +52,39 @@ E64n p64n cma d64 0 -0.5
 Xfa vdda 0 p0p p0n p8p p8n p16p p16n p24p p24n p32p p32n p40p p40n p48p p48n
 + p56p p56n p64p p64n nbias_a ap an folder_a
 
+* Folder B's inputs, its balance pair at the positive limit as the replica
+* quad holds it, and its trim devices on the DAC's line at code 1000.
+Vdb4   db4   0 pwl(0 0 1 0)
+Vdb12  db12  0 pwl(0 0 1 0)
+Vdb20  db20  0 pwl(0 0 1 0)
+Vdb28  db28  0 pwl(0 0 1 0)
+Vdb36  db36  0 pwl(0 0 1 0)
+Vdb44  db44  0 pwl(0 0 1 0)
+Vdb52  db52  0 pwl(0 0 1 0)
+Vdb60  db60  0 pwl(0 0 1 0)
+Vdbal  dbal  0 0.4
+E4p  p4p  cma db4  0 0.5
+E4n  p4n  cma db4  0 -0.5
+E12p p12p cma db12 0 0.5
+E12n p12n cma db12 0 -0.5
+E20p p20p cma db20 0 0.5
+E20n p20n cma db20 0 -0.5
+E28p p28p cma db28 0 0.5
+E28n p28n cma db28 0 -0.5
+E36p p36p cma db36 0 0.5
+E36n p36n cma db36 0 -0.5
+E44p p44p cma db44 0 0.5
+E44n p44n cma db44 0 -0.5
+E52p p52p cma db52 0 0.5
+E52n p52n cma db52 0 -0.5
+E60p p60p cma db60 0 0.5
+E60n p60n cma db60 0 -0.5
+Ebalp balp cma dbal 0 0.5
+Ebaln baln cma dbal 0 -0.5
+
+Xfb vdda 0 p4p p4n p12p p12n p20p p20n p28p p28n p36p p36n p44p p44n
++ p52p p52n p60p p60n balp baln nbias_a nbias_t bp bn folder_b
+
 .control
 * The pair under test is ramped up and down through its crossing, and the
 * two crossings are averaged so the folder's lag cancels. A .dc sweep of
@@ -92,6 +126,26 @@ let offset_mv     = offsets[4]
 let offset_rms_mv = sqrt(mean(offsets * offsets))
 let offset_max_mv = vecmax(abs(offsets))
 let gain          = mean(slopes)
-print offset_mv offset_rms_mv offset_max_mv gain
+
+* Folder B at P36, the crossing beside the calibration's threshold 33
+foreach pair 4 12 20 28 44 52 60
+  if $pair < 36
+    let level = limit
+  else
+    let level = -limit
+  end
+  alter @vdb{$pair}[pwl] = [ 0 $&level 1 $&level ]
+end
+let low = -span
+let high = span
+let turn = ramp
+let stop = 2 * ramp
+alter @vdb36[pwl] = [ 0 $&low $&turn $&high $&stop $&low ]
+tran 0.5n $&stop 0 0.5n
+let out_b = v(bp) - v(bn)
+meas tran first_b find v(db36) when out_b=0 cross=1
+meas tran second_b find v(db36) when out_b=0 cross=2
+let offset_b_mv = (first_b + second_b) / 2 * 1e3
+print offset_mv offset_rms_mv offset_max_mv gain offset_b_mv
 .endc
 .end

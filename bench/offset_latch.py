@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # =============================================================================
-# offset_latch.py     StrongARM latch offset of both comparator cells
+# offset_latch.py     Comparator offsets before and after the start-up trim
 # =============================================================================
 
 import os
@@ -9,10 +9,12 @@ import time
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from spanfold import deck  # noqa: E402
-from spanfold.latch_offset import Channel, FlipSearch, clocked_search  # noqa: E402
+from spanfold.latch_offset import FlipSearch  # noqa: E402
+from spanfold.offset_trim import (CTRIM_BITS, Step, TrimSearch,  # noqa: E402
+                                  clocked_steps, signed)
 from spanfold.session import Session, SimulationError  # noqa: E402
 
-CELLS       = ("comp_equal", "comp_weighted", "clock_buffer",
+CELLS       = ("comp_equal", "comp_weighted", "comp_trim", "clock_buffer",
                "digital_buffer", "bias", "trim_dac")
 UNDER_TEST  = {"equal": "comp_equal", "weighted": "comp_weighted"}
 
@@ -38,14 +40,26 @@ MOST        = 16
 # =============================================================================
 
 CELL_UNDER_TEST = """\
-* {name}: both pairs on one differential source, trim cascodes off
+* {name}: both pairs on one differential source, with its own trim DAC
 V{name} x_{name} 0 dc 0 pwl(0 0 1 0)
 E{name}p {name}_p cmf x_{name} 0 0.5
 E{name}n {name}_n cmf x_{name} 0 -0.5
 X{name} vdda vddd 0 {name}_p {name}_n {name}_p {name}_n clk_i nbias_cmp
-+ {name} {name}_b 0 0 0 {cell}
++ {name} {name}_b trim_{name} sign_p_{name} sign_n_{name} {cell}
 Xbuf_{name} vddd 0 {name} {name}_out digital_buffer
 cw_{name} {name}_out 0 50f
+Xtrim_{name} vdda vddd 0 nbias_cmp trim_{name} sign_p_{name} sign_n_{name}
++ {bits} comp_trim
+cw_trim_{name}   trim_{name}   0 5f
+cw_sign_p_{name} sign_p_{name} 0 5f
+cw_sign_n_{name} sign_n_{name} 0 5f
+"""
+
+# trim bits through the core's digital buffers
+TRIM_BIT = """\
+V{name}_c{bit} {name}_c{bit} 0 dc 0 pwl(0 0 1 0)
+Xbuf_{name}_c{bit} vddd 0 {name}_c{bit} {name}_t{bit} digital_buffer
+cw_{name}_t{bit} {name}_t{bit} 0 5f
 """
 
 DECK = """\
@@ -93,8 +107,12 @@ Vcmf cmf 0 {common_mode:g}
 
 def deck_text(title, header, netlist):
     deck.check_cells(netlist, CELLS)
-    cells = "\n".join(CELL_UNDER_TEST.format(name=name, cell=cell)
-                      for name, cell in UNDER_TEST.items())
+    cells = "\n".join(
+        CELL_UNDER_TEST.format(name=name, cell=cell, bits=" ".join(
+            f"{name}_t{bit}" for bit in reversed(range(CTRIM_BITS))))
+        + "".join(TRIM_BIT.format(name=name, bit=bit)
+                  for bit in reversed(range(CTRIM_BITS)))
+        for name, cell in UNDER_TEST.items())
     return DECK.format(title=title, header=os.path.abspath(header),
                        netlist=os.path.abspath(netlist),
                        sources=deck.BENCH_SOURCES, edge=deck.CLOCK_EDGE,
@@ -143,6 +161,37 @@ def preamp_crossing(session, name):
                           "operating points")
 
 
+def code_levels(name, code, vddd):
+    return {f"v{name}_c{bit}": vddd if code >> bit & 1 else 0.0
+            for bit in range(CTRIM_BITS)}
+
+
+def flip_search(centre):
+    return FlipSearch(centre, True, lsb=MILLIVOLT, first_step=FIRST_STEP,
+                      resolution=RESOLUTION, reach=REACH, most=MOST)
+
+
+def steps(name, crossing, vddd):
+    """Untrimmed flip, trim search at zero input, trimmed flip, in turn."""
+    output = f"{name}_out"
+
+    def on_input(level):
+        return {f"v{name}": level}
+
+    def on_code(code):
+        return {f"v{name}": 0.0, **code_levels(name, int(code), vddd)}
+
+    # the last trial may have been refused, so the code found is set again
+    trim = TrimSearch()
+
+    def on_trimmed_input(level):
+        return {**code_levels(name, trim.code(), vddd), f"v{name}": level}
+
+    return [Step(flip_search(crossing), on_input, output),
+            Step(trim, on_code, output),
+            Step(flip_search(0.0), on_trimmed_input, output)]
+
+
 def measure(bench):
     path = os.path.join(bench.folder, "offset_latch.sp")
     with open(path, "w") as handle:
@@ -156,25 +205,20 @@ def measure(bench):
             vectors += [f"v(x{name}.op)", f"v(x{name}.on)", f"v({name}_out)"]
         session.send("save " + " ".join(vectors))
 
-        # preamplifier crossings, latches in reset
+        # preamplifier crossings at code 0, latches in reset
         crossings = {name: preamp_crossing(session, name)
                      for name in UNDER_TEST}
 
-        # clocked flip search on both cells at once
-        searches = {name: FlipSearch(crossings[name], True, lsb=MILLIVOLT,
-                                     first_step=FIRST_STEP,
-                                     resolution=RESOLUTION, reach=REACH,
-                                     most=MOST)
-                    for name in UNDER_TEST}
-        channels = [Channel(f"v{name}", [searches[name]], [f"{name}_out"])
-                    for name in UNDER_TEST]
-        cycles = clocked_search(session, channels, vddd)
+        # clocked searches on both cells at once
+        lanes = {name: steps(name, crossings[name], vddd)
+                 for name in UNDER_TEST}
+        cycles = clocked_steps(session, list(lanes.values()), vddd)
     except BaseException:
         session.abort()
         raise
     if session.close() != 0:
         raise SimulationError("ngspice exited with an error")
-    return crossings, searches, cycles
+    return crossings, lanes, cycles
 
 
 def main():
@@ -182,27 +226,44 @@ def main():
     bench = deck.bench_setup("offset_latch",
                              sys.argv[1] if len(sys.argv) > 1 else None)
     try:
-        crossings, searches, cycles = measure(bench)
+        crossings, lanes, cycles = measure(bench)
     except (SimulationError, ValueError) as problem:
         print(f"offset_latch: {problem}", file=sys.stderr)
         return 1
 
-    for name in UNDER_TEST:
-        flip = searches[name].place()
+    found = {}
+    for name, (untrimmed, trim, trimmed) in lanes.items():
+        found[name] = (untrimmed.search.place(), trim.search.code(),
+                       trimmed.search.place())
+    for name, (flip, _, _) in found.items():
         print(f"latch_{name}_mv = {(flip - crossings[name]) * 1e3:.4f}")
     for name in UNDER_TEST:
         print(f"preamp_{name}_mv = {crossings[name] * 1e3:.4f}")
-    decisions = max(len(search.tests) for search in searches.values())
+    for name, (flip, _, _) in found.items():
+        print(f"untrimmed_{name}_mv = {flip * 1e3:.4f}")
+    for name, (_, _, flip) in found.items():
+        print(f"trimmed_{name}_mv = {flip * 1e3:.4f}")
+    for name, (_, code, _) in found.items():
+        print(f"code_{name} = {signed(code)}")
+    decisions = max(len(step.search.tests) for lane in lanes.values()
+                    for step in (lane[0], lane[2]))
     print(f"decisions = {decisions}")
+    print(f"cycles = {cycles}")
     print(f"run_time_s = {time.time() - began:.1f}")
     print(f"simulated = {bench.corner} transistor netlist, operating points "
-          f"of both preamplifiers, {cycles}-cycle clocked search at "
-          f"{COMMON_MODE:g} V common mode")
-    print("note: tests (mV from the preamplifier crossing, decision) "
+          f"of both preamplifiers, then a {cycles}-cycle clocked transient "
+          f"at {COMMON_MODE:g} V common mode: flip search at trim code 0, "
+          "the trim search at zero input (a settled decision a trial, no "
+          "noise) and a flip search at the trim code found")
+    print("note: tests (mV, decision) untrimmed, trim codes, trimmed: "
           + "; ".join(f"{name} " + " ".join(
-              f"{(test - crossings[name]) * 1e3:+.3f} {int(bit)}"
-              for test, bit in searches[name].tests)
-              for name in UNDER_TEST))
+              f"{test * 1e3:+.3f} {int(bit)}"
+              for test, bit in lane[0].search.tests) + " | " + " ".join(
+              f"{signed(code):+d} {int(bit)}"
+              for code, bit in lane[1].search.tests) + " | " + " ".join(
+              f"{test * 1e3:+.3f} {int(bit)}"
+              for test, bit in lane[2].search.tests)
+              for name, lane in lanes.items()))
     return 0
 
 

@@ -36,12 +36,19 @@ RUN_FOLDER       = os.path.join(ROOT, "build", "signoff", "spanfold")
 
 # row, stage, input the row is referred to
 STAGES = [
-    ("array_offset",           "Array quad",                  "Vd"),
-    ("folder_offset",          "Folder A",                    "P(k)"),
-    ("preamp_offset_equal",    "Preamplifier, comp_equal",    "A, B"),
-    ("preamp_offset_weighted", "Preamplifier, comp_weighted", "A, B"),
-    ("latch_offset_equal",     "Latch, comp_equal",           "A, B"),
-    ("latch_offset_weighted",  "Latch, comp_weighted",        "A, B"),
+    ("array_offset",               "Array quad",                 "Vd"),
+    ("folder_offset",              "Folder A",                   "P(k)"),
+    ("folder_b_offset",            "Folder B",                   "P(k)"),
+    ("comparator_offset_equal",    "Trimmed comparator, equal",  "A, B"),
+    ("comparator_offset_weighted", "Trimmed comparator, weighted", "A, B"),
+]
+CELLS = ("equal", "weighted")
+
+# untrimmed figures that offset_latch prints in the same samples
+UNTRIMMED = [
+    ("preamp",    "Preamplifier before trim"),
+    ("latch",     "Latch before trim"),
+    ("untrimmed", "Comparator before trim"),
 ]
 
 
@@ -174,15 +181,15 @@ def budget(block_run, gain_run, linearity_run):
                                  "gain_folder")
         slope = run_figure(gain_run, "folder_dc", corner, "slope_min_mv",
                            "post.log")
-        # offset_latch prints its preamplifier crossings only where the
-        # latch rows have values
-        crossing = None
-        if sigma["latch_offset_equal"] is not None and \
-                sigma["latch_offset_weighted"] is not None:
-            crossing = {name: sample_sigma(block_run, "offset_latch",
-                                           corner, f"preamp_{name}_mv",
-                                           SAMPLES, "command.log")
-                        for name in ("equal", "weighted")}
+        # offset_latch prints its untrimmed figures only where its
+        # comparator rows have values
+        untrimmed = None
+        if all(sigma[f"comparator_offset_{name}"] is not None
+               for name in CELLS):
+            untrimmed = {(figure, name): sample_sigma(
+                block_run, "offset_latch", corner, f"{figure}_{name}_mv",
+                SAMPLES, "command.log")
+                for figure, _ in UNTRIMMED for name in CELLS}
 
         at_input = {}
         for row, *_ in STAGES:
@@ -190,20 +197,27 @@ def budget(block_run, gain_run, linearity_run):
                 at_input[row] = None
             elif row == "array_offset":
                 at_input[row] = sigma[row]
-            elif row == "folder_offset":
+            elif row.startswith("folder"):
                 at_input[row] = sigma[row] / array_gain
             else:
                 at_input[row] = sigma[row] * LSB_MV / slope
+        folders = larger(at_input["folder_offset"],
+                         at_input["folder_b_offset"])
         total = quadrature(
-            at_input["array_offset"], at_input["folder_offset"],
-            larger(at_input["preamp_offset_equal"],
-                   at_input["preamp_offset_weighted"]),
-            larger(at_input["latch_offset_equal"],
-                   at_input["latch_offset_weighted"]))
+            at_input["array_offset"], folders,
+            larger(at_input["comparator_offset_equal"],
+                   at_input["comparator_offset_weighted"]))
+        before = None
+        if untrimmed is not None:
+            before = quadrature(
+                at_input["array_offset"], folders,
+                max(untrimmed["untrimmed", name] for name in CELLS) *
+                LSB_MV / slope)
         result[corner] = {
             "sigma": sigma, "at_input": at_input, "total": total,
-            "array_gain": array_gain, "folder_gain": folder_gain,
-            "slope": slope, "crossing": crossing,
+            "before": before, "array_gain": array_gain,
+            "folder_gain": folder_gain, "slope": slope,
+            "untrimmed": untrimmed,
             "measured": threshold_sigma(linearity_run, corner),
             "dnl": worst_sample(linearity, "dnl", corner),
             "inl": worst_sample(linearity, "inl", corner),
@@ -254,8 +268,9 @@ def runs_text():
     runs = [("stage offsets", BLOCK_RUN), ("gains", GAIN_RUN),
             ("linearity figures", LINEARITY_RUN)]
     netlists = ("Its benches simulate the schematic netlists in spice/, "
-                "except comp_equal and comp_weighted, which are extracted "
-                "from their layout with capacitance (parasitics \"c\").")
+                "except comp_equal, comp_weighted and comp_trim, which are "
+                "extracted from their layout with capacitance (parasitics "
+                "\"c\").")
     if len({command for _, command in runs}) == 1:
         return ("Every figure in it comes from one sign-off run, made by "
                 f".ci/run in a clean clone of commit {LINEARITY_COMMIT} with "
@@ -274,7 +289,7 @@ def document(result, limits):
     missing = [row for row, *_ in STAGES
                if any(result[corner]["sigma"][row] is None
                       for corner in CORNERS)]
-    crossing = all(result[corner]["crossing"] for corner in CORNERS)
+    untrimmed = all(result[corner]["untrimmed"] for corner in CORNERS)
 
     # stage offsets at their own inputs
     stage_rows = []
@@ -289,21 +304,22 @@ def document(result, limits):
             [stage, where, f"{limit:.2f}"] +
             corner_columns(result, lambda r: r["sigma"][row], "{:.3f}") +
             [verdict])
-    if crossing:
-        for name in ("equal", "weighted"):
-            stage_rows.append(
-                [f"offset_latch crossing, comp_{name}", "A, B", ""] +
-                corner_columns(result, lambda r: r["crossing"][name],
-                               "{:.3f}") + [""])
+    if untrimmed:
+        for figure, stage in UNTRIMMED:
+            for name in CELLS:
+                stage_rows.append(
+                    [f"{stage}, {name}", "A, B", ""] +
+                    corner_columns(result,
+                                   lambda r: r["untrimmed"][figure, name],
+                                   "{:.3f}") + [""])
     stage_table = table(["Stage", "Input", "Limit"] + CORNERS + ["Row"],
                         stage_rows)
-    if crossing:
-        stage_note = CROSSING_NOTE.format(samples=SAMPLES)
+    if untrimmed:
+        stage_note = UNTRIMMED_NOTE
     else:
-        stage_note = ("offset_latch gave no value in this run, because "
-                      "its operating point failed in every sample. Its two "
-                      "latch rows stand empty, and no preamplifier crossing "
-                      "of its own cells is given.")
+        stage_note = ("offset_latch gave no value in this run, so both "
+                      "comparator rows stand empty and no untrimmed "
+                      "comparator offset is given.")
 
     # gains
     gain_rows = [
@@ -325,6 +341,14 @@ def document(result, limits):
         result, lambda r: r["total"], "{:.3f}"))
     input_rows.append(["Sum in quadrature (LSB)"] + corner_columns(
         result, lambda r: r["total"] / LSB_MV, "{:.3f}"))
+    if untrimmed:
+        input_rows.append(["Comparator before trim, larger cell"] +
+                          corner_columns(result, lambda r: max(
+                              r["untrimmed"]["untrimmed", name]
+                              for name in CELLS) * LSB_MV / r["slope"],
+                              "{:.3f}"))
+        input_rows.append(["Sum before trim (LSB)"] + corner_columns(
+            result, lambda r: r["before"] / LSB_MV, "{:.3f}"))
     input_table = table(["Stage"] + CORNERS, input_rows)
     if missing:
         sum_note = ("The sum leaves out " + " and ".join(missing) +
@@ -336,6 +360,9 @@ def document(result, limits):
     check_rows = [
         ["Budget sum"] +
         corner_columns(result, lambda r: r["total"] / LSB_MV, "{:.3f}"),
+        ["Budget sum before trim"] +
+        corner_columns(result, lambda r: None if r["before"] is None
+                       else r["before"] / LSB_MV, "{:.3f}"),
         ["Threshold sigma, linearity run"] +
         corner_columns(result, lambda r: r["measured"] / LSB_MV, "{:.3f}"),
         ["Sigma allowed by the DNL limit"] + [f"{allowed_dnl:.3f}"] * 3,
@@ -361,12 +388,11 @@ def document(result, limits):
     return refill(re.sub(r"\n{3,}", "\n\n", text))
 
 
-CROSSING_NOTE = """\
-offset_latch also finds the preamplifier crossing of its own two cells at
-1.31 V, given in the last two lines. These cells draw other mismatch samples
-than those of offset_comparator, and the sigma of {samples} samples has a
-standard error of about 15 %, so the two benches can differ by more than
-that."""
+UNTRIMMED_NOTE = """\
+The last six lines are the untrimmed offsets that offset_latch finds in the
+same samples before its trim search, with no limit: the preamplifier
+crossing at trim code 0, the latch offset (flip less crossing) and their
+sum, which is the offset that the trim removes."""
 
 TEMPLATE = """\
 ..
@@ -381,13 +407,15 @@ Offset budget
 ---------
 
 A fine threshold lies where a comparator's preamplifier output crosses zero,
-moved by the offset of its StrongARM latch. Four stages add random offset to
-it. The array quad compares Vd with its tap pair at a gain of
-{array_gain:.2f} at tt, folder A sums the array outputs at a gain of
-{folder_gain:.2f}, and one LSB of Vd then moves the folded signal by at least
-{slope:.1f} mV. The comparator preamplifier weighs the folded signals A and
-B, and the latch decides on its output. The offset of a later stage is
-divided by the gain in front of it when it is referred to Vd.
+moved by the offset of its StrongARM latch. The array quad compares Vd with
+its tap pair at a gain of {array_gain:.2f} at tt, folders A and B sum the
+array outputs at a gain of {folder_gain:.2f}, and one LSB of Vd then moves
+the folded signal by at least {slope:.1f} mV. The comparator preamplifier
+weighs the folded signals A and B, and the latch decides on its output. Each
+fine comparator's preamplifier and latch offset is trimmed at start-up by
+its own comp_trim, so the comparator stage enters the budget with the
+residual that the trim leaves. The offset of a later stage is divided by
+the gain in front of it when it is referred to Vd.
 
 Each stage has a limit on the sigma of its offset at its own input. The
 limits are rows of signoff/spanfold.toml, judged on {samples} mismatch samples
@@ -410,22 +438,23 @@ Each stage has a bench of its own, as listed below.
 Bench                    Stage and stimulus
 ======================== ======================================================
 offset_array             One quad at k = 32, .dc sweep of Vd, crossing of P32
-offset_folder            Folder A from ideal array outputs at its middle
-                         crossing, the other pairs at the array limits, ramp
-                         up and down
-offset_comparator        Both cells with clk low, both pairs on one source at
-                         1.26 V, .dc sweep
-offset_latch             Both cells clocked through the clock buffer at
-                         1.31 V. The flip of the decisions, found by
-                         bench/offset_latch.py, less the preamplifier crossing
+offset_folder            Folder A at P32 and folder B at P36 from ideal array
+                         outputs, the other pairs at the array limits, ramp
+                         up and down, folder B's trim devices at code 1000
+offset_latch             Both cells with their comp_trim, clocked through the
+                         clock buffer at 1.31 V, both pairs on one source.
+                         The flip of the decisions at trim code 0, the trim
+                         search at zero input, then the flip at the code
+                         found (bench/offset_latch.py)
 ======================== ======================================================
 
 3. Stage offsets
 ----------------
 
 The table below gives the sigma of each stage at its own input, in mV, with
-the limit of its row. Folder A is referred to its input (an array output)
-and the comparator stages to the folded signal at the comparator input.
+the limit of its row. The folders are referred to their input (an array
+output) and the comparator stages to the folded signal at the comparator
+input.
 
 {stage_table}
 
@@ -441,10 +470,11 @@ The gains that refer the stages to Vd are given in the table below.
 5. Budget at the input
 ----------------------
 
-The table below refers every stage to Vd, in mV. The folder offset is
+The table below refers every stage to Vd, in mV. A folder offset is
 divided by the array gain. A comparator offset is divided by the folded
 slope and multiplied by 12.5 mV. The sum in quadrature takes the larger of
-the two cells of each comparator stage. {sum_note}
+the two folders and the larger of the two trimmed comparator cells. The sum
+before trim takes the untrimmed comparator offset instead. {sum_note}
 
 {input_table}
 
@@ -466,9 +496,11 @@ its samples. The table below compares them with the budget.
 
 {check_table}
 
-The sum holds one array quad and folder A at its own crossing. It leaves out
-folder B and the share of a threshold that comes from more than one quad, so
-the measured threshold sigma can be larger than the sum.
+The sum holds one array quad and one folder at its own crossing. It leaves
+out the share of a threshold that comes from more than one quad, so the
+measured threshold sigma can be larger than the sum. The measured threshold
+sigma is taken before calibration, so it compares with the sum before
+trim.
 """
 
 

@@ -245,6 +245,8 @@ def main():
         print(f"trimmed_{name}_mv = {flip * 1e3:.4f}")
     for name, (_, code, _) in found.items():
         print(f"code_{name} = {signed(code)}")
+    for name, lane in lanes.items():
+        print(f"unsettled_{name} = {lane[1].search.unsettled()}")
     decisions = max(len(step.search.tests) for lane in lanes.values()
                     for step in (lane[0], lane[2]))
     print(f"decisions = {decisions}")

@@ -585,7 +585,97 @@ op and on carry 1.0 to 1.3 fF more in all. comparator_pole in stage_ac is
 before), and 1014 MHz at the range crossing of ff, 85 C, 1.7 V with
 resistors high.
 
-7.8 Limitations
+7.8 Trim DAC cell
+~~~~~~~~~~~~~~~~~
+
+comp_trim is the third cell of the comparator library. It is drawn by
+``layout/comp_trim.py``, a short hand-wired gdstk script that shares the
+contact and layer rules of ``layout/comparators.py``, and ``make layout``
+writes ``build/layout/comp_trim.gds`` beside the comparators. One comp_trim
+is placed next to each fine comparator.
+
+The 31 units form one column of 33 rows at a pitch of 2.4 um. Each row is
+one unit, a W 2 diffusion crossed by two shared poly plates of L 10, so the
+two devices of a unit are in series with no contact between them and every
+unit sees the same gates. The rows differ only in the m2 lane that their
+drain reaches on m1. The row at place p from the centre row belongs to bit
+4 when p is odd, to bit 3 when p is 2 mod 4, to bit 2 when p is 4 mod 8 and
+to bit 1 at p = 8, and the centre row is bit 0. Every bit is then symmetric
+about the centre row, so all five share one centroid, and no two
+neighbouring rows belong to the same bit. The end rows are dummies, with
+drain, middle and source on vss and their gates on the plates. Netgen drops
+only dummies shorted to their gate, so the schematic lists these four
+devices (XD0a to XD1b) as loads on nbias. A substrate tap column runs on
+each side of the unit column, which keeps every unit within the 15 um of
+rule LU.2.
+
+The switches and inverters sit below the units in one slice a bit (trim,
+tk, uk, bark, vdda on one diffusion, and the inverter's nfet and pfet on
+the shared tk poly), and the sign slice holds the two inverters from t5 to
+sn and sp. trim and vdda run on m3 across the slices, and every port is
+labelled on metal in the top cell. ``doc/comparators_layout.png`` shows the
+cell beside the comparators.
+
+The cell is signed off with the comparators by ``signoff run
+signoff/comparators.toml``, on commit e1a1c48 by hand (not in CI), whose
+last line was SIGNOFF PASS. The table below gives its checks.
+
+============================== ==========================================
+Check                          comp_trim
+============================== ==========================================
+Size                           22.56 um x 87.18 um
+Area (area_um2)                1967
+DRC, Magic full rules          no violation
+DRC, KLayout deck              no violation
+LVS                            90 devices, 13 ports match
+Extracted wiring (wiring_fF)   116.5 fF
+============================== ==========================================
+
+Its rows come from ``bench/comp_trim_steps.sp``, which holds the extracted
+cell's trim node at 0.7 V, feeds nbias from a 10 uA diode of W 4 L 1 as the
+delay benches do, and steps the code from 0 to 31 with the sign bit low on
+operating points. dnl_lsb is the largest error of one step against the mean
+step, so a unit left off its lane reads -1 and a unit on the wrong bit at
+least 0.5. sign_ok is 1 when sn is high with t5 low and sp high with t5
+high. The table below gives the figures of the same run.
+
+=============== ====== ========= ========= ========= ==================
+Figure          Unit   tt        ss_cold   ff_hot    Limit
+=============== ====== ========= ========= ========= ==================
+dnl_lsb         LSB    0.0071    0.0185    0.0039    at most 0.25
+sign_ok         flag   1         1         1         at least 1
+unit_ua         uA     0.368     0.388     0.356
+full_ua         uA     11.39     12.04     11.05
+=============== ====== ========= ========= ========= ==================
+
+The planted fault ``tests/faults/tail_b_on_sa.patch`` was still caught by
+the comparators' LVS in that run.
+
+The table below gives the extracted capacitance of ``signoff run
+signoff/comparators.toml`` on the same commit, summed over every capacitor
+on the net, against the wire loads that the schematic carried.
+
+============= ============== ==============
+Net           Extracted (fF) Schematic (fF)
+============= ============== ==============
+trim          3.78           2
+sp, sn        0.39, 1.05
+u4            18.28          8
+u3            15.57          4
+u2            12.33          2
+u1            9.31           1
+u0            6.20           1
+nbias         76.87
+============= ============== ==============
+
+The unit lanes run the height of the column, so the small bits carry more
+wire than the schematic assumed. A bit that switches its units from vdda to
+trim moves its lane by about 0.4 V, which the units then pull back with
+their own current, about 7 ns for bit 0. The offset_latch bench counts the
+trials in which a majority of three decisions would have differed from the
+settled one (blocks.rst, section 9).
+
+7.9 Limitations
 ~~~~~~~~~~~~~~~
 
 op and on carry 14.0 fF in comp_equal and 14.5 to 14.8 fF in comp_weighted,

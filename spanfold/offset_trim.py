@@ -50,8 +50,9 @@ class TrimSearch:
         self.sign = None
         self.magnitude = 0
         self.bit = None
-        self.seen = 0
+        self.votes = []
         self.tests = []
+        self.trials = []
 
     @property
     def done(self):
@@ -71,10 +72,11 @@ class TrimSearch:
         if code != self.value():
             raise ValueError(f"decision for code {code}, while "
                              f"{self.value()} is under trial")
-        self.seen += 1
-        if self.seen < self.hold:
+        self.votes.append(bool(bit))
+        if len(self.votes) < self.hold:
             return
-        self.seen = 0
+        self.trials.append(self.votes)
+        self.votes = []
         self.tests.append((code, bool(bit)))
         if self.sign is None:
             self.sign, self.bit = bool(bit), BITS - 1
@@ -87,6 +89,12 @@ class TrimSearch:
         if not self.done:
             raise ValueError("search not finished")
         return (SIGN if self.sign else 0) | self.magnitude
+
+    def unsettled(self):
+        """Trials whose majority of decisions differs from their last, where
+        the logic's vote would have gone the other way."""
+        return sum(1 for votes in self.trials
+                   if (2 * sum(votes) > len(votes)) != votes[-1])
 
 
 # -----------------------------------------------------------------------------

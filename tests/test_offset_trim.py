@@ -50,6 +50,11 @@ def test_trim_search_reads_a_trial_by_its_last_decision():
     assert search.sign is True and search.value() == SIGN | 16
     assert search.tests == [(0, True)]
     assert search.most == 18
+    assert search.unsettled() == 1
+    for bit in (True, True, False):
+        search.record(SIGN | 16, bit)
+    assert search.unsettled() == 2
+    assert search.value() == SIGN | 8
 
 
 def test_trim_search_takes_six_trials():

@@ -187,7 +187,7 @@ XSNP, XSNN     pfet/nfet 1 / 0.15,   sn from t5
                          0.5 / 0.15
 XSPP, XSPN     pfet/nfet 1 / 0.15,   sp from sn
                          0.5 / 0.15
-cw_u4 to cw_u0 capacitor 8 to 1 fF   Unit drain wires
+XD0a to XD1b   nfet_01v8 2 / 10      Dummy units at both ends, on vss and nbias
 ============== ========= =========== ==========================================
 
 The comp_trim bench (bench/comp_trim.py) holds comp_equal and
@@ -201,26 +201,31 @@ are the worst of both cells and both signs, and monotonic is 1 when every
 step moves the crossing in the direction of its sign. dac_ua is the current
 that one DAC draws from its ground at full code.
 
-The table below gives the figures of
-``signoff sim signoff/spanfold.toml comp_trim -j 2`` on commit e8222dd,
-8 mismatch samples at each corner, with comp_trim as its schematic and the
-comparators extracted. Each entry is the worst sample.
+The cell is drawn (doc/comparator.rst, section 7.8), and the bench
+simulates it from its extracted netlist. The table below gives the figures
+of ``signoff sim signoff/spanfold.toml comp_trim --corner
+tt,ss_cold,ff_hot --samples 8 -j 2`` on commit e1a1c48, with comp_trim,
+comp_equal and comp_weighted extracted and 8 mismatch samples at each
+corner. Each entry is the worst sample. The schematic comp_trim gave 0.602,
+0.488 and 0.721 mV of largest step and 17.55, 14.04 and 21.15 mV of range
+on commit e8222dd.
 
 =================== ====== ======== ======== ======== ===============
 Figure              Unit   tt       ss_cold  ff_hot   Limit
 =================== ====== ======== ======== ======== ===============
-step_max_mv         mV     0.602    0.488    0.721    at most 0.85
-step_min_mv         mV     0.530    0.413    0.649
-range_mv            mV     17.55    14.04    21.15    at least 12
+step_max_mv         mV     0.611    0.496    0.729    at most 0.85
+step_min_mv         mV     0.539    0.423    0.657
+range_mv            mV     17.65    14.13    21.24    at least 12
 monotonic                  1        1        1        at least 1
-dac_ua              uA     11.92    9.56     14.89
+dac_ua              uA     11.92    9.57     14.94
 =================== ====== ======== ======== ======== ===============
 
-Eight DACs draw at most 0.12 mA at ff_hot, all of it from vdda whatever the
-code. The steps of a sign alternate by about 2 % between odd and even codes,
-and the step across the carry from m = 15 to 16 is about 6 % smaller than
-the mean, without mismatch as well. The untrimmed crossings of the 24 samples lie between
--5.4 and +2.4 mV, well inside the range.
+A sample took 13 to 23 s. Eight DACs draw at most 0.12 mA at ff_hot, all
+of it from vdda whatever the code. The steps of a sign alternate by about
+2 % between odd and even codes, and the step across the carry from m = 15
+to 16 is about 6 % smaller than the mean, without mismatch as well. The
+untrimmed crossings of the 24 samples lie between -5.4 and +3.1 mV, well
+inside the range.
 
 A code change from m = 0 is slow. With no current the trim node floats up
 to about 1.33 V at tt, and the first unit must pull it down by 0.35 V
@@ -279,7 +284,10 @@ stage_ac.delay_coarse_ns    ns     2.531    2.885    2.191
 stage_ac.skew_ns            ns     0.111    0.112    0.190    at most 0.4
 =========================== ====== ======== ======== ======== ===============
 
-The gates lower folder_pole from 139.6 to 114.0 MHz at ss_cold. At the
+The gates lower folder_pole from 139.6 to 114.0 MHz at ss_cold. With
+comp_trim extracted as well, the same command on commit e1a1c48 gave the
+same figures to the digits shown, comparator_pole 1243.7, 1077.7 and
+1451.5 MHz, because the trim wiring sits behind the sign cascodes. At the
 range crossings (``signoff sim crossings/spanfold_crossings.toml stage_ac
 -j 2``, same commit) skew_ns lies between 0.003 and 0.287 ns, and
 comparator_pole falls to 1014 MHz at ff, 85 C, 1.7 V with resistors high.
@@ -351,6 +359,16 @@ extracts from their layout with capacitance.
   500 ns apart with 100 ps edges, and bench/trim_dac.py times each step from
   the first bit edge at the DAC until the tail current stays within 10 % of
   the step.
+* offset_folder holds folder A and folder B, fed by ideal array outputs at
+  the array's common mode of 1.39 V, with the bias cell and the trim DAC at
+  code 1000, whose line feeds folder B's trim devices. The pair under test
+  ramps from -80 mV to +80 mV and back over 800 ns, while the pairs below it
+  sit at the positive and those above at the negative array limit (0.4 V).
+  The offset is the mean of the up and down crossings at the folder input.
+  Folder A is measured at each of its nine crossings (offset_mv at P32) and
+  folder B at P36, the crossing beside the calibration's threshold 33, with
+  its balance pair at the positive limit as the replica quad holds it
+  (offset_b_mv).
 * input_settling drives a 10 MHz full-scale sine (0.4 V differential peak)
   through the 25 ohm sources with the clock held low. It gives the residual
   of inp - inn beyond the fitted gain, phase and dc, and the peak-to-peak
@@ -390,6 +408,22 @@ trim_dac.trim_settle_ns          ns     2.55     2.84     2.58     at most 25
 input_settling.residual_mv       mV     0.488    0.587    0.089    at most 1.25
 input_settling.tap_mvpp          mV     1.181    1.406    0.948    at most 2.5
 ================================ ====== ======== ======== ======== ============
+
+The folder offsets come from ``signoff sim signoff/spanfold.toml
+offset_folder --corner tt,ss_cold,ff_hot -j 2`` on commit 95174b6, all
+schematic, with 24 mismatch samples at each corner. The table below gives
+their sigma over the samples, which the rows judge.
+
+================================ ====== ======== ======== ======== ============
+Figure                           Unit   tt       ss_cold  ff_hot   Limit
+================================ ====== ======== ======== ======== ============
+offset_folder.offset_mv          mV     1.690    1.618    1.795    at most 3.0
+offset_folder.offset_b_mv        mV     2.167    2.100    2.280    at most 3.0
+================================ ====== ======== ======== ======== ============
+
+Folder B's mean over the samples is 0.15 mV at every corner. Its sigma is
+about 27 % above folder A's. Folder B met its row on the first run, so its
+trim devices were not resized.
 
 The signal path is worst at 1.115 V, 0.9375 V and 1.25 V of common level at
 tt, ss_cold and ff_hot. The slowest trim step is 0111 to 1000 at every

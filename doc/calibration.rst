@@ -211,7 +211,23 @@ linearity           comp_residual_mv (noiseless),            dnl_yield and inl_y
 model               comp_residual_mv with noise              comp_residual (at most 2 mV)
 stage_ac            skew_ns, pole_folder_mhz, pole_comp_mhz  existing rows
 power               power_mw, reference counted at vdda      power (specification row)
+offset_latch        trimmed_equal_mv, trimmed_weighted_mv,   comparator_offset_equal and _weighted
+                    untrimmed preamp, latch and total,       (sigma of 24 samples, at most 0.6 mV),
+                    codes, 24 mismatch samples               in place of the four untrimmed rows
+offset_folder       offset_b_mv, folder B at P36,            folder_b_offset (sigma of 24 samples,
+                    24 mismatch samples                      at most 3.0 mV)
+trim_steps          dnl_lsb, sign_ok of the drawn comp_trim  trim_dnl (at most 0.25 LSB), trim_sign
+                    (signoff/comparators.toml)               (at least 1)
 =================== ======================================== =========================================
+
+offset_latch runs the search of step 3 itself on a clocked transient of
+comp_equal and comp_weighted, each with its own comp_trim, both pairs on one
+source at zero difference. Each trial is held for three cycles and judged by
+its last decision, since a step from m = 0 takes up to 14 ns to settle. The
+transient has no noise, so one settled decision a trial is enough. A flip
+search then finds the remaining offset. The noiseless truncating search
+leaves about step / sqrt(3) rms (0.3 to 0.4 mV for the measured steps), and
+the rows hold it to 0.6 mV.
 
 The linearity bench finds the trim codes without a new clocked run. Each
 comparator's decision at a trial code is the sign of its preamplifier output

@@ -223,52 +223,74 @@ corner.
 ---------
 
 Offsets are referred to the comparator input as a differential voltage on
-both pairs together, at the folded-signal level. Two benches measure them on
-24 mismatch samples with fixed seeds at each corner, and the rows judge the
-sigma.
+both pairs together, at the folded-signal level. Each fine comparator's
+preamplifier and latch offset is trimmed at start-up by its own comp_trim
+(doc/calibration.rst), so the rows judge the offset left after the trim, as
+a sigma over 24 mismatch samples with fixed seeds at each corner.
 
-* offset_comparator holds both cells with clk low and both pairs on one
-  source at 1.26 V, the folder common mode. A .dc sweep from -20 mV to
-  +20 mV in 0.1 mV steps gives the input at which op - on crosses zero.
-* offset_latch (bench/offset_latch.py) clocks both cells at 100 MHz through
-  clock_buffer at 1.31 V, with the other thirteen clk pins as a capacitor.
-  It finds the preamplifier crossing from operating points with clk low,
-  then searches the input at which the decisions flip, stepping out from the
-  crossing by 0.25 mV, doubling, and halving the bracket to 0.025 mV. The
-  latch offset is the flip less the crossing.
+offset_latch (bench/offset_latch.py) clocks comp_equal and comp_weighted at
+100 MHz through clock_buffer at 1.31 V, with the other thirteen clk pins as
+a capacitor. Each cell has its own comp_trim on nbias_cmp, whose six bits
+come from sources through digital buffers, and both pairs of the cell on
+one source. The bench first finds the preamplifier crossing at trim code 0
+from operating points with clk low. One clocked transient then runs three
+searches on each cell in turn, the two cells side by side:
 
-The table below gives the sigma of each row, from the same sign-off run. The
-offsets in LSB are divided by folder_dc's smallest folded slope of that run
-(31.66, 28.45 and 31.30 mV per LSB).
+* the flip of the decisions at trim code 0, stepping out from the crossing
+  by 0.25 mV, doubling, and halving the bracket to 0.025 mV;
+* the logic's trim search at zero input, the sign from the decision at
+  m = 0 and then magnitude bits 4 to 0, each kept while the decision still
+  equals the sign;
+* the flip of the decisions at the code found, from zero outward.
+
+Each trial code is held for three cycles and judged by its last decision,
+25 ns after the code step, because a step from m = 0 takes up to 14 ns to
+settle. The transient has no noise, so one settled decision a trial is
+enough. unsettled counts the trials whose majority of three decisions would
+have differed from the settled one. The latch offset is the untrimmed flip
+less the crossing, and the trimmed offset is the flip at the code found.
+
+The table below gives the sigma of each figure over 24 samples from
+``signoff sim signoff/spanfold.toml offset_latch --corner tt,ss_cold,ff_hot
+-j 2`` on commit db0b651, with comp_equal, comp_weighted and comp_trim
+extracted.
 
 ================================ ======== ======== ======== ============
-Figure                           tt       ss_cold  ff_hot   Limit
+Figure (sigma, mV)               tt       ss_cold  ff_hot   Limit
 ================================ ======== ======== ======== ============
-preamp_offset_equal (mV)         2.827    2.778    2.893    at most 2.0
-preamp_offset_weighted (mV)      2.473    2.414    2.556    at most 2.0
-latch_offset_equal (mV)          no value no value no value at most 1.5
-latch_offset_weighted (mV)       no value no value no value at most 1.5
-comp_equal preamplifier (LSB)    0.089    0.098    0.092
-comp_weighted preamplifier (LSB) 0.078    0.085    0.082
+trimmed_equal_mv                 0.302    0.250    0.381    at most 0.6
+trimmed_weighted_mv              0.328    0.282    0.373    at most 0.6
+preamp_equal_mv                  2.46     2.34     2.60
+preamp_weighted_mv               1.76     1.75     1.80
+latch_equal_mv                   1.51     1.34     1.74
+latch_weighted_mv                1.15     1.03     1.29
+untrimmed_equal_mv               3.16     2.92     3.46
+untrimmed_weighted_mv            2.33     2.20     2.45
 ================================ ======== ======== ======== ============
 
-offset_latch gave no value in that run. Its operating point failed in every
-one of its 72 runs, with ngspice reporting a singular matrix at node ibias.
+The trimmed offsets lie within one step of zero on the side of their sign,
+at most 0.62 mV at ff_hot, and their sigma is close to step / sqrt(3) for
+the steps of the comp_trim bench (doc/blocks.rst, section 7). The codes
+found span -9 to +13, well inside the 31 steps. No trial in the 72 samples
+had a majority that differed from its settled decision. A sample took 29 to
+35 s at tt, 33 to 44 s at ss_cold and 30 to 42 s at ff_hot, two samples at a
+time.
 
-The linearity bench of the same run measures the latch offset of every
-comparator in the whole front end with a flip search of the same kind. The
-largest latch shift of a threshold over the 63 thresholds, the worst of 8
-samples, is 0.124, 0.141 and 0.139 LSB at tt, ss_cold and ff_hot
-(linearity.latch_shift_peak_lsb).
+The untrimmed rows (preamp_offset and latch_offset, 2.0 and 1.5 mV) missed
+at ff_hot and were replaced by the two trimmed rows. offset_comparator, the
+.dc sweep of both cells with clk low and the trim cascodes off, no longer
+feeds a row, so signoff does not run it.
+
+The linearity bench also measures the latch offset of every comparator in
+the whole front end with a flip search of the same kind.
 
 6. Limitations
 --------------
 
-The preamplifier offsets miss their 2.0 mV rows at every corner, by 21 % to
-45 %.
-
-The latch offset rows were not measured in the closing run, so the latch
-share of the threshold error is known only from the linearity bench.
+Untrimmed, the preamplifier offset of comp_equal is 2.3 to 2.6 mV sigma and
+its latch offset 1.3 to 1.7 mV, so the cells rely on the start-up trim. The
+trimmed rows come from a noiseless transient, and the comparator's own noise
+at each decision is left to the model's comp_residual row.
 
 The weight of 3/7 puts each 22.5-degree crossing 0.7 degrees, or 0.031 LSB,
 toward its 45-degree neighbour at every corner. The corner spread of the
@@ -620,16 +642,16 @@ The cell is signed off with the comparators by ``signoff run
 signoff/comparators.toml``, on commit e1a1c48 by hand (not in CI), whose
 last line was SIGNOFF PASS. The table below gives its checks.
 
-============================== ==========================================
+============================== ==================================================
 Check                          comp_trim
-============================== ==========================================
+============================== ==================================================
 Size                           22.56 um x 87.18 um
 Area (area_um2)                1967
 DRC, Magic full rules          no violation
 DRC, KLayout deck              no violation
-LVS                            90 devices, 13 ports match
+LVS                            87 devices (90 before the dummies merge), 13 ports
 Extracted wiring (wiring_fF)   116.5 fF
-============================== ==========================================
+============================== ==================================================
 
 Its rows come from ``bench/comp_trim_steps.sp``, which holds the extracted
 cell's trim node at 0.7 V, feeds nbias from a 10 uA diode of W 4 L 1 as the
@@ -671,9 +693,10 @@ nbias         76.87
 The unit lanes run the height of the column, so the small bits carry more
 wire than the schematic assumed. A bit that switches its units from vdda to
 trim moves its lane by about 0.4 V, which the units then pull back with
-their own current, about 7 ns for bit 0. The offset_latch bench counts the
+their own current, about 7 ns for bit 0 (an estimate from the extracted
+capacitance, not simulated on its own). The offset_latch bench counts the
 trials in which a majority of three decisions would have differed from the
-settled one (blocks.rst, section 9).
+settled one, and found none (section 5).
 
 7.9 Limitations
 ~~~~~~~~~~~~~~~

@@ -389,8 +389,11 @@ work of the start-up offset trim.
    * - 35
      - Folder B's eighteen W 1 L 2 trim devices are in no offset bench.
      - minor
-     - Folder B in an offset bench.
-     - open.
+     - Folder B at P36 in the offset_folder bench, with its trim devices on
+       the DAC line at code 1000.
+     - offset_folder bench, row folder_b_offset: 2.17, 2.10 and 2.28 mV
+       sigma of 24 samples at tt, ss_cold and ff_hot on the schematic,
+       against 3.0 mV.
 
 6. Review of the start-up offset trim
 -------------------------------------

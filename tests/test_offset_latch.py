@@ -112,3 +112,41 @@ def test_preamp_crossing_rejects_an_offset_beyond_the_span():
     session = Preamplifier(35e-3)
     with pytest.raises(offset_latch.SimulationError):
         offset_latch.preamp_crossing(session, "weighted")
+
+
+def test_deck_gives_each_cell_its_own_trim_dac_behind_buffers(tmp_path):
+    text = offset_latch.deck_text("offset_latch, tt", header(tmp_path),
+                                  library(tmp_path, offset_latch.CELLS))
+    lines = text.replace("\n+", "").splitlines()
+    for name in offset_latch.UNDER_TEST:
+        cell = next(line.split() for line in lines
+                    if line.startswith(f"X{name} "))
+        trim = next(line.split() for line in lines
+                    if line.startswith(f"Xtrim_{name} "))
+        assert cell[12:15] == trim[5:8] == [f"trim_{name}", f"sign_p_{name}",
+                                            f"sign_n_{name}"]
+        assert trim[8:14] == [f"{name}_t{bit}" for bit in range(5, -1, -1)]
+        for bit in range(6):
+            assert f"Xbuf_{name}_c{bit} vddd 0 {name}_c{bit} {name}_t{bit} " \
+                   "digital_buffer" in lines
+            assert any(line.startswith(f"V{name}_c{bit} ") for line in lines)
+
+
+def test_code_levels_follow_the_bits():
+    levels = offset_latch.code_levels("equal", 0b100101, 1.8)
+    assert levels == {"vequal_c5": 1.8, "vequal_c4": 0.0, "vequal_c3": 0.0,
+                      "vequal_c2": 1.8, "vequal_c1": 0.0, "vequal_c0": 1.8}
+
+
+def test_trimmed_flip_search_sets_the_code_found_again():
+    lane = offset_latch.steps("weighted", 1.0e-3, 1.8)
+    trim = lane[1].search
+    for code, bit in ((0, True), (32 + 16, False), (32 + 8, True),
+                      (32 + 12, False), (32 + 10, False), (32 + 9, False)):
+        for _ in range(trim.hold):
+            trim.record(code, bit)
+    assert trim.code() == 32 + 8
+    levels = lane[2].levels(0.5e-3)
+    assert levels["vweighted"] == 0.5e-3
+    assert [levels[f"vweighted_c{bit}"] for bit in range(6)] == \
+        [0.0, 0.0, 0.0, 1.8, 0.0, 1.8]

@@ -318,8 +318,8 @@ tail row, the SR latch row, the StrongARM row, the three input rows and the
 load row. Both latch rows are drawn upside down, so the StrongARM gates face
 the input array and its drains face the SR latch. The middle input row is
 also drawn upside down, so the drains of input rows 0 and 1 face each other.
-``doc/comparators_layout.png`` shows both cells, drawn by ``make layout-png``
-from the GDS of ``make layout`` at commit a75a0ec.
+``doc/comparators_layout.png`` shows both cells beside comp_trim, drawn by
+``make layout-png`` from the GDS of ``make layout`` at commit e1a1c48.
 
 Every row but the tail row is its own mirror image about the axis with the
 two sides of each pair swapped, and so is its wiring. Each row has a channel of m2 lanes below

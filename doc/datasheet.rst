@@ -141,7 +141,8 @@ temperature, tt devices at 1.8 V (extracted comparators):
 
 .. image:: datasheet_angle_drift.png
 
-Layout of comp_equal and comp_weighted (``layout/comparators.py``):
+Layout of comp_equal and comp_weighted (``layout/comparators.py``) and of
+comp_trim (``layout/comp_trim.py``):
 
 .. image:: comparators_layout.png
 

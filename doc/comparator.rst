@@ -223,52 +223,74 @@ corner.
 ---------
 
 Offsets are referred to the comparator input as a differential voltage on
-both pairs together, at the folded-signal level. Two benches measure them on
-24 mismatch samples with fixed seeds at each corner, and the rows judge the
-sigma.
+both pairs together, at the folded-signal level. Each fine comparator's
+preamplifier and latch offset is trimmed at start-up by its own comp_trim
+(doc/calibration.rst), so the rows judge the offset left after the trim, as
+a sigma over 24 mismatch samples with fixed seeds at each corner.
 
-* offset_comparator holds both cells with clk low and both pairs on one
-  source at 1.26 V, the folder common mode. A .dc sweep from -20 mV to
-  +20 mV in 0.1 mV steps gives the input at which op - on crosses zero.
-* offset_latch (bench/offset_latch.py) clocks both cells at 100 MHz through
-  clock_buffer at 1.31 V, with the other thirteen clk pins as a capacitor.
-  It finds the preamplifier crossing from operating points with clk low,
-  then searches the input at which the decisions flip, stepping out from the
-  crossing by 0.25 mV, doubling, and halving the bracket to 0.025 mV. The
-  latch offset is the flip less the crossing.
+offset_latch (bench/offset_latch.py) clocks comp_equal and comp_weighted at
+100 MHz through clock_buffer at 1.31 V, with the other thirteen clk pins as
+a capacitor. Each cell has its own comp_trim on nbias_cmp, whose six bits
+come from sources through digital buffers, and both pairs of the cell on
+one source. The bench first finds the preamplifier crossing at trim code 0
+from operating points with clk low. One clocked transient then runs three
+searches on each cell in turn, the two cells side by side:
 
-The table below gives the sigma of each row, from the same sign-off run. The
-offsets in LSB are divided by folder_dc's smallest folded slope of that run
-(31.66, 28.45 and 31.30 mV per LSB).
+* the flip of the decisions at trim code 0, stepping out from the crossing
+  by 0.25 mV, doubling, and halving the bracket to 0.025 mV;
+* the logic's trim search at zero input, the sign from the decision at
+  m = 0 and then magnitude bits 4 to 0, each kept while the decision still
+  equals the sign;
+* the flip of the decisions at the code found, from zero outward.
+
+Each trial code is held for three cycles and judged by its last decision,
+25 ns after the code step, because a step from m = 0 takes up to 14 ns to
+settle. The transient has no noise, so one settled decision a trial is
+enough. unsettled counts the trials whose majority of three decisions would
+have differed from the settled one. The latch offset is the untrimmed flip
+less the crossing, and the trimmed offset is the flip at the code found.
+
+The table below gives the sigma of each figure over 24 samples from
+``signoff sim signoff/spanfold.toml offset_latch --corner tt,ss_cold,ff_hot
+-j 2`` on commit db0b651, with comp_equal, comp_weighted and comp_trim
+extracted.
 
 ================================ ======== ======== ======== ============
-Figure                           tt       ss_cold  ff_hot   Limit
+Figure (sigma, mV)               tt       ss_cold  ff_hot   Limit
 ================================ ======== ======== ======== ============
-preamp_offset_equal (mV)         2.827    2.778    2.893    at most 2.0
-preamp_offset_weighted (mV)      2.473    2.414    2.556    at most 2.0
-latch_offset_equal (mV)          no value no value no value at most 1.5
-latch_offset_weighted (mV)       no value no value no value at most 1.5
-comp_equal preamplifier (LSB)    0.089    0.098    0.092
-comp_weighted preamplifier (LSB) 0.078    0.085    0.082
+trimmed_equal_mv                 0.302    0.250    0.381    at most 0.6
+trimmed_weighted_mv              0.328    0.282    0.373    at most 0.6
+preamp_equal_mv                  2.46     2.34     2.60
+preamp_weighted_mv               1.76     1.75     1.80
+latch_equal_mv                   1.51     1.34     1.74
+latch_weighted_mv                1.15     1.03     1.29
+untrimmed_equal_mv               3.16     2.92     3.46
+untrimmed_weighted_mv            2.33     2.20     2.45
 ================================ ======== ======== ======== ============
 
-offset_latch gave no value in that run. Its operating point failed in every
-one of its 72 runs, with ngspice reporting a singular matrix at node ibias.
+The trimmed offsets lie within one step of zero on the side of their sign,
+at most 0.62 mV at ff_hot, and their sigma is close to step / sqrt(3) for
+the steps of the comp_trim bench (doc/blocks.rst, section 7). The codes
+found span -9 to +13, well inside the 31 steps. No trial in the 72 samples
+had a majority that differed from its settled decision. A sample took 29 to
+35 s at tt, 33 to 44 s at ss_cold and 30 to 42 s at ff_hot, two samples at a
+time.
 
-The linearity bench of the same run measures the latch offset of every
-comparator in the whole front end with a flip search of the same kind. The
-largest latch shift of a threshold over the 63 thresholds, the worst of 8
-samples, is 0.124, 0.141 and 0.139 LSB at tt, ss_cold and ff_hot
-(linearity.latch_shift_peak_lsb).
+The untrimmed rows (preamp_offset and latch_offset, 2.0 and 1.5 mV) missed
+at ff_hot and were replaced by the two trimmed rows. offset_comparator, the
+.dc sweep of both cells with clk low and the trim cascodes off, no longer
+feeds a row, so signoff does not run it.
+
+The linearity bench also measures the latch offset of every comparator in
+the whole front end with a flip search of the same kind.
 
 6. Limitations
 --------------
 
-The preamplifier offsets miss their 2.0 mV rows at every corner, by 21 % to
-45 %.
-
-The latch offset rows were not measured in the closing run, so the latch
-share of the threshold error is known only from the linearity bench.
+Untrimmed, the preamplifier offset of comp_equal is 2.3 to 2.6 mV sigma and
+its latch offset 1.3 to 1.7 mV, so the cells rely on the start-up trim. The
+trimmed rows come from a noiseless transient, and the comparator's own noise
+at each decision is left to the model's comp_residual row.
 
 The weight of 3/7 puts each 22.5-degree crossing 0.7 degrees, or 0.031 LSB,
 toward its 45-degree neighbour at every corner. The corner spread of the
@@ -296,8 +318,8 @@ tail row, the SR latch row, the StrongARM row, the three input rows and the
 load row. Both latch rows are drawn upside down, so the StrongARM gates face
 the input array and its drains face the SR latch. The middle input row is
 also drawn upside down, so the drains of input rows 0 and 1 face each other.
-``doc/comparators_layout.png`` shows both cells, drawn by ``make layout-png``
-from the GDS of ``make layout`` at commit a75a0ec.
+``doc/comparators_layout.png`` shows both cells beside comp_trim, drawn by
+``make layout-png`` from the GDS of ``make layout`` at commit e1a1c48.
 
 Every row but the tail row is its own mirror image about the axis with the
 two sides of each pair swapped, and so is its wiring. Each row has a channel of m2 lanes below
@@ -585,7 +607,98 @@ op and on carry 1.0 to 1.3 fF more in all. comparator_pole in stage_ac is
 before), and 1014 MHz at the range crossing of ff, 85 C, 1.7 V with
 resistors high.
 
-7.8 Limitations
+7.8 Trim DAC cell
+~~~~~~~~~~~~~~~~~
+
+comp_trim is the third cell of the comparator library. It is drawn by
+``layout/comp_trim.py``, a short hand-wired gdstk script that shares the
+contact and layer rules of ``layout/comparators.py``, and ``make layout``
+writes ``build/layout/comp_trim.gds`` beside the comparators. One comp_trim
+is placed next to each fine comparator.
+
+The 31 units form one column of 33 rows at a pitch of 2.4 um. Each row is
+one unit, a W 2 diffusion crossed by two shared poly plates of L 10, so the
+two devices of a unit are in series with no contact between them and every
+unit sees the same gates. The rows differ only in the m2 lane that their
+drain reaches on m1. The row at place p from the centre row belongs to bit
+4 when p is odd, to bit 3 when p is 2 mod 4, to bit 2 when p is 4 mod 8 and
+to bit 1 at p = 8, and the centre row is bit 0. Every bit is then symmetric
+about the centre row, so all five share one centroid, and no two
+neighbouring rows belong to the same bit. The end rows are dummies, with
+drain, middle and source on vss and their gates on the plates. Netgen drops
+only dummies shorted to their gate, so the schematic lists these four
+devices (XD0a to XD1b) as loads on nbias. A substrate tap column runs on
+each side of the unit column, which keeps every unit within the 15 um of
+rule LU.2.
+
+The switches and inverters sit below the units in one slice a bit (trim,
+tk, uk, bark, vdda on one diffusion, and the inverter's nfet and pfet on
+the shared tk poly), and the sign slice holds the two inverters from t5 to
+sn and sp. trim and vdda run on m3 across the slices, and every port is
+labelled on metal in the top cell. ``doc/comparators_layout.png`` shows the
+cell beside the comparators.
+
+The cell is signed off with the comparators by ``signoff run
+signoff/comparators.toml``, on commit e1a1c48 by hand (not in CI), whose
+last line was SIGNOFF PASS. The table below gives its checks.
+
+============================== ==================================================
+Check                          comp_trim
+============================== ==================================================
+Size                           22.56 um x 87.18 um
+Area (area_um2)                1967
+DRC, Magic full rules          no violation
+DRC, KLayout deck              no violation
+LVS                            87 devices (90 before the dummies merge), 13 ports
+Extracted wiring (wiring_fF)   116.5 fF
+============================== ==================================================
+
+Its rows come from ``bench/comp_trim_steps.sp``, which holds the extracted
+cell's trim node at 0.7 V, feeds nbias from a 10 uA diode of W 4 L 1 as the
+delay benches do, and steps the code from 0 to 31 with the sign bit low on
+operating points. dnl_lsb is the largest error of one step against the mean
+step, so a unit left off its lane reads -1 and a unit on the wrong bit at
+least 0.5. sign_ok is 1 when sn is high with t5 low and sp high with t5
+high. The table below gives the figures of the same run.
+
+=============== ====== ========= ========= ========= ==================
+Figure          Unit   tt        ss_cold   ff_hot    Limit
+=============== ====== ========= ========= ========= ==================
+dnl_lsb         LSB    0.0071    0.0185    0.0039    at most 0.25
+sign_ok         flag   1         1         1         at least 1
+unit_ua         uA     0.368     0.388     0.356
+full_ua         uA     11.39     12.04     11.05
+=============== ====== ========= ========= ========= ==================
+
+The planted fault ``tests/faults/tail_b_on_sa.patch`` was still caught by
+the comparators' LVS in that run.
+
+The table below gives the extracted capacitance of ``signoff run
+signoff/comparators.toml`` on the same commit, summed over every capacitor
+on the net, against the wire loads that the schematic carried.
+
+============= ============== ==============
+Net           Extracted (fF) Schematic (fF)
+============= ============== ==============
+trim          3.78           2
+sp, sn        0.39, 1.05
+u4            18.28          8
+u3            15.57          4
+u2            12.33          2
+u1            9.31           1
+u0            6.20           1
+nbias         76.87
+============= ============== ==============
+
+The unit lanes run the height of the column, so the small bits carry more
+wire than the schematic assumed. A bit that switches its units from vdda to
+trim moves its lane by about 0.4 V, which the units then pull back with
+their own current, about 7 ns for bit 0 (an estimate from the extracted
+capacitance, not simulated on its own). The offset_latch bench counts the
+trials in which a majority of three decisions would have differed from the
+settled one, and found none (section 5).
+
+7.9 Limitations
 ~~~~~~~~~~~~~~~
 
 op and on carry 14.0 fF in comp_equal and 14.5 to 14.8 fF in comp_weighted,

@@ -482,3 +482,37 @@ comparator's offset in the ideal model through scalar arguments.
 The model's test of a planted 10 mV comparator offset lost it to the new
 trim, which cancelled it. The test now plants an offset beyond the trim's
 range, so that a known 10 mV is left after calibration.
+
+41. Trim cell's sign strap short of its contact
+-----------------------------------------------
+
+The first drawing of comp_trim had the sn strap on li start 5 nm above the
+inverter contact's li. Magic and KLayout reported li spacing and enclosure
+errors, and LVS found sn cut off from its two gates. The strap now overlaps
+the contact (``signoff run signoff/comparators.toml``).
+
+42. Dummy units kept by LVS
+---------------------------
+
+The dummy rows at both ends of the unit column have drain, middle and
+source on vss but their gates on the nbias plates. Netgen removes only a
+dummy whose gate is shorted as well, so the layout held one more device than
+the schematic. The schematic now lists the four dummies as loads on nbias.
+
+43. Unit rows too far from a tap
+--------------------------------
+
+Magic reported 30 latch-up spacing errors, because the left ends of the
+unit rows lay 21 um from the only tap column. A second tap column on the
+left, strapped to vss on m1, cleared them.
+
+44. Trimmed flip search on a refused code
+-----------------------------------------
+
+A unit test of the trimmed offset bench on a stand-in session found that,
+after the trim search refused its last trial, the code sources kept that
+refused code during the flip search, so the residual read one step off. The
+flip step now sets the code found again. Each trial in the bench is held for
+three cycles and judged by its last decision, because a step from magnitude
+0 takes up to 14 ns (note 36); over 72 samples no trial's settled decision
+differed from a majority of its three.

@@ -9,6 +9,7 @@ from scipy.optimize import brentq, minimize_scalar
 
 from spanfold.codes import LSB
 from spanfold.sweep import THRESHOLDS, both_directions
+from spanfold.trim_search import ctrim_units
 
 QUADS       = 17
 FOLD        = 8
@@ -204,7 +205,58 @@ def largest_angle_error(angles):
 
 
 # =============================================================================
-# Trim, poles and noise
+# Comparator trim
+# =============================================================================
+
+def ctrim_steps(points, gains):
+    """Step (V at the comparator input, positive) of each fine comparator's
+    trim per magnitude unit.
+
+    points holds (codes, outputs) of operating points with zero high, the
+    preamplifier output of comparator n at codes[n] in outputs[n]. Each
+    output is fit as a straight line in the signed units of its code, and
+    the slope is divided by the comparator's gain."""
+    gains = np.asarray(gains, dtype=float)
+    comparators = gains.size
+    if gains.ndim != 1 or not np.all(np.isfinite(gains)) or \
+            not np.all(gains > 0):
+        raise ValueError("comparator gains must be finite and positive")
+    units = np.zeros((len(points), comparators))
+    outputs = np.zeros((len(points), comparators))
+    for row, (codes, values) in enumerate(points):
+        values = np.asarray(values, dtype=float)
+        if len(codes) != comparators or values.shape != (comparators,):
+            raise ValueError(f"need {comparators} codes and outputs a point")
+        units[row] = [ctrim_units(code) for code in codes]
+        outputs[row] = values
+    if not np.all(np.isfinite(outputs)):
+        raise ValueError("a preamplifier output is not finite")
+
+    steps = np.zeros(comparators)
+    for n in range(comparators):
+        if np.unique(units[:, n]).size < 2:
+            raise ValueError(f"comparator {n} has outputs at one trim "
+                             "code only")
+        slope, _ = np.polyfit(units[:, n], outputs[:, n], 1)
+        if not slope > 0:
+            raise ValueError(f"the trim of comparator {n} moves its output "
+                             "the wrong way")
+        steps[n] = slope / gains[n]
+    return steps
+
+
+def trimmed_offsets(params, codes):
+    """Offset (V at the comparator input) of each fine comparator with its
+    trim at codes[n], as the model adds it."""
+    if len(codes) != FOLD:
+        raise ValueError(f"need {FOLD} comparator trim codes")
+    return np.array([params[f"fine_offset_v_{n}"] + ctrim_units(code) *
+                     params[f"ctrim_step_v_{n}"]
+                     for n, code in enumerate(codes)])
+
+
+# =============================================================================
+# Folder trim, poles and noise
 # =============================================================================
 
 def trim_step(levels, middle=8):

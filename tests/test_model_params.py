@@ -10,7 +10,7 @@ import os
 import numpy as np
 import pytest
 
-from spanfold import model, sweep
+from spanfold import model, sweep, trim_search
 from spanfold import model_params as mp
 from spanfold.codes import LSB
 from spanfold.session import SimulationError
@@ -234,7 +234,76 @@ def test_largest_angle_error_in_either_order(first, second):
 
 
 # -----------------------------------------------------------------------------
-# Trim, poles and noise
+# Comparator trim
+# -----------------------------------------------------------------------------
+
+CTRIM_GAINS   = np.array([2.6, 1.95, 1.8, 1.95, 2.6, 1.95, 1.8, 1.95])
+CTRIM_OFFSETS = np.array([2.1, -0.4, 6.9, -4.6, 0.05, -11.0, 3.3, -1.2]) * 1e-3
+CTRIM_STEPS   = np.array([0.5, 0.45, 0.62, 0.4, 0.55, 0.38, 0.6, 0.5]) * 1e-3
+
+
+def zero_high_points(offsets=CTRIM_OFFSETS, steps=CTRIM_STEPS,
+                     gains=CTRIM_GAINS, latch=np.zeros(8)):
+    """Operating points of a comparator trim search on comparators whose
+    input offset is offsets[n] + units * steps[n]."""
+    points = []
+
+    def decide(codes):
+        units = np.array([trim_search.ctrim_units(c) for c in codes])
+        outputs = gains * (offsets + units * steps)
+        points.append((codes, outputs))
+        return trim_search.comparator_decisions(outputs, latch)
+    codes, _, _ = trim_search.search_comparators(decide)
+    return codes, points
+
+
+def test_ctrim_steps_from_the_search_points():
+    codes, points = zero_high_points()
+    assert mp.ctrim_steps(points, CTRIM_GAINS) == \
+        pytest.approx(CTRIM_STEPS, rel=1e-9)
+    # both signs among the results
+    assert any(code >= 32 for code in codes) and \
+        any(code < 32 for code in codes)
+
+
+def test_ctrim_steps_reject_one_code_wrong_way_and_garble():
+    _, points = zero_high_points()
+    with pytest.raises(ValueError, match="one trim code"):
+        mp.ctrim_steps(points[:1], CTRIM_GAINS)
+    _, backwards = zero_high_points(steps=-CTRIM_STEPS)
+    with pytest.raises(ValueError, match="wrong way"):
+        mp.ctrim_steps(backwards, CTRIM_GAINS)
+    garbled = [(codes, np.where(np.arange(8) == 3, np.nan, outputs))
+               for codes, outputs in points]
+    with pytest.raises(ValueError):
+        mp.ctrim_steps(garbled, CTRIM_GAINS)
+    with pytest.raises(ValueError):
+        mp.ctrim_steps(points, CTRIM_GAINS[:7])
+    with pytest.raises(ValueError):
+        mp.ctrim_steps([((0,) * 8 + (64,), np.zeros(9))], np.ones(9))
+
+
+def test_trimmed_offsets_by_sign():
+    params = {f"fine_offset_v_{n}": CTRIM_OFFSETS[n] for n in range(8)}
+    params.update({f"ctrim_step_v_{n}": CTRIM_STEPS[n] for n in range(8)})
+    codes = (32 + 4, 0, 32 + 11, 11, 32, 31, 32 + 5, 2)
+    left = mp.trimmed_offsets(params, codes)
+    assert left[0] == pytest.approx(2.1e-3 - 4 * 0.5e-3)
+    assert left[1] == pytest.approx(-0.4e-3)
+    assert left[3] == pytest.approx(-4.6e-3 + 11 * 0.4e-3)
+    assert left[5] == pytest.approx(-11.0e-3 + 31 * 0.38e-3)
+    # the search's own codes leave each offset within a step of zero
+    found, _ = zero_high_points()
+    residual = mp.trimmed_offsets(params, found)
+    assert np.all(np.abs(residual) < CTRIM_STEPS)
+    with pytest.raises(ValueError):
+        mp.trimmed_offsets(params, codes[:7])
+    with pytest.raises(ValueError):
+        mp.trimmed_offsets(params, codes[:7] + (64,))
+
+
+# -----------------------------------------------------------------------------
+# Folder trim, poles and noise
 # -----------------------------------------------------------------------------
 
 @pytest.mark.parametrize("level", [-0.09, 0.07])

@@ -6,121 +6,222 @@
 import os
 import sys
 import time
+from dataclasses import dataclass
 
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
-from spanfold import frontend  # noqa: E402
+from spanfold import deck, sweep  # noqa: E402
 from spanfold.codes import LSB  # noqa: E402
+from spanfold.latch_offset import latch_offsets, with_latch_offsets  # noqa: E402
 from spanfold.linearity import linearity_from_thresholds  # noqa: E402
+from spanfold.session import Session, SimulationError  # noqa: E402
+from spanfold.trim_search import (CTRIM_TOP, ComparatorTrim,  # noqa: E402
+                                  FolderTrim, ba_reading, best_trim_code,
+                                  residuals_at_vd, trim_comparators,
+                                  trim_folder_b)
 
 CORRECTION_WINDOW = 4.0      # LSB, coarse error the fold correction absorbs
+RESIDUAL_FOLD     = 4        # fold whose slope refers a residual to Vd
 
 
-def write_thresholds(path, start, final, before, after):
-    with open(path, "w") as handle:
-        handle.write("# written by bench/linearity.py\n")
-        handle.write("k,comparator,preamp_start_mv,preamp_final_mv,"
-                     "latch_shift_lsb,before_mv,after_mv\n")
-        for k in range(1, frontend.THRESHOLDS + 1):
-            shift = (after[k - 1] - final.fine[k - 1]) / LSB
-            handle.write(f"{k},f{frontend.fine_comparator(k)},"
-                         f"{start.fine[k - 1] * 1e3:.4f},"
-                         f"{final.fine[k - 1] * 1e3:.4f},{shift:.4f},"
-                         f"{before[k - 1] * 1e3:.4f},"
-                         f"{after[k - 1] * 1e3:.4f}\n")
-        for i, place in enumerate(final.coarse, start=1):
-            handle.write(f"{8 * i},c{i},,{place * 1e3:.4f},,,\n")
+@dataclass(frozen=True)
+class Simulated:
+    """What one session of the front end gave."""
 
+    before: sweep.Crossings      # every ctrim 0, trim 1000
+    final: sweep.Crossings       # final codes
+    far: sweep.Crossings         # final ctrim codes, trim far_code
+    far_code: int
+    latch: np.ndarray            # latch offsets, V of preamplifier output
+    cycles: int
+    comparators: ComparatorTrim
+    folder: FolderTrim
+    times: dict                  # s by stage
+
+
+# =============================================================================
+# Session
+# =============================================================================
 
 def measure(bench):
-    deck, missing = frontend.write_deck(
-        bench.folder, "linearity.sp", f"linearity, {bench.corner}",
-        bench.header, bench.netlist)
-    _, vddd = frontend.supply_levels(bench.header)
-    session = frontend.Session(deck, bench.folder, bench.environment)
+    path = deck.write_deck(bench.folder, "linearity.sp",
+                           f"linearity, {bench.corner}", bench.header,
+                           bench.netlist)
+    _, vddd = deck.supply_levels(bench.header)
+    session = Session(path, bench.folder, bench.environment)
+    times = {"sweeps": 0.0}
     try:
-        frontend.save_vectors(session)
+        deck.save_vectors(session)
 
-        # thresholds at trim 1000
-        start = frontend.sweep(session, "trim1000")
+        # untrimmed thresholds, every ctrim 0 and trim 1000
+        began = time.time()
+        before = sweep.sweep(session, "before")
+        times["sweeps"] += time.time() - began
 
         # latch offsets
-        offsets, searches, cycles = frontend.latch_offsets(session, start,
-                                                           vddd)
+        began = time.time()
+        latch, _, cycles = latch_offsets(session, before, vddd)
+        times["latch"] = time.time() - began
 
-        # trim search on the calibration input
-        session.alter("vcal", dc=vddd)
-        outputs = {}
-
-        def decide(code):
-            outputs[code] = frontend.comparator1_at_calibration(
-                session, code, vddd)
-            return frontend.calibration_decision(outputs[code], offsets[1])
-
-        code, rail, trials = frontend.search_trim(decide)
+        # comparator trim with zero high, then folder B with zero low
+        began = time.time()
+        comparators = trim_comparators(session, latch, vddd)
+        folder = trim_folder_b(session, latch, vddd)
         session.alter("vcal", dc=0.0)
-        frontend.set_trim(session, code, vddd)
+        times["trim"] = time.time() - began
 
-        # thresholds at the final code, where 1000 needs no second sweep
-        if code == frontend.TRIM_MID:
-            final = start
-        else:
-            final = frontend.sweep(session, "trim_final")
+        # thresholds at the final codes and at a folder B code far from them
+        began = time.time()
+        deck.set_trim(session, folder.code, vddd)
+        final = sweep.sweep(session, "final")
+        far_code = folder.code ^ deck.TRIM_MID
+        deck.set_trim(session, far_code, vddd)
+        far = sweep.sweep(session, f"trim{far_code:04b}")
+        times["sweeps"] += time.time() - began
     except BaseException:
         session.abort()
         raise
     if session.close() != 0:
-        raise frontend.SimulationError("ngspice exited with an error")
-    trials = [(trial, kept, outputs[trial]) for trial, kept in trials]
-    return missing, start, final, offsets, cycles, code, rail, trials
+        raise SimulationError("ngspice exited with an error")
+    return Simulated(before, final, far, far_code, latch, cycles,
+                     comparators, folder, times)
+
+
+# =============================================================================
+# Figures
+# =============================================================================
+
+def write_thresholds(path, simulated, before, after, far):
+    with open(path, "w") as handle:
+        handle.write("# written by bench/linearity.py\n")
+        handle.write("k,comparator,preamp_before_mv,preamp_final_mv,"
+                     "latch_shift_lsb,before_mv,after_mv,"
+                     f"after_trim{simulated.far_code:04b}_mv\n")
+        for k in range(1, sweep.THRESHOLDS + 1):
+            i = k - 1
+            shift = (after[i] - simulated.final.fine[i]) / LSB
+            handle.write(f"{k},f{sweep.fine_comparator(k)},"
+                         f"{simulated.before.fine[i] * 1e3:.4f},"
+                         f"{simulated.final.fine[i] * 1e3:.4f},{shift:.4f},"
+                         f"{before[i] * 1e3:.4f},{after[i] * 1e3:.4f},"
+                         f"{far[i] * 1e3:.4f}\n")
+        for i, place in enumerate(simulated.final.coarse, start=1):
+            handle.write(f"{8 * i},c{i},,{place * 1e3:.4f},,,,\n")
+
+
+def thresholds(simulated):
+    """Thresholds (V) before calibration, after it, and after it with
+    folder B at the far code, each with the latch offsets."""
+    return tuple(with_latch_offsets(crossings, simulated.latch)
+                 for crossings in (simulated.before, simulated.final,
+                                   simulated.far))
+
+
+def residuals_lsb(simulated):
+    """Noiseless trimmed offset of each comparator at Vd (LSB)."""
+    slopes = simulated.final.fine_slope[
+        [deck.FINE * RESIDUAL_FOLD + n - 1 for n in range(deck.FINE)]]
+    return residuals_at_vd(simulated.comparators.final_outputs,
+                           simulated.latch, slopes) / LSB
+
+
+def figures(simulated):
+    """Figure lines of the bench, name = value."""
+    before, after, far = thresholds(simulated)
+    linearity_before = linearity_from_thresholds(before, method="ideal")
+    linearity_after = linearity_from_thresholds(after, method="ideal")
+    code, codes = simulated.folder.code, simulated.comparators.codes
+    reading, reading_far = ba_reading(after), ba_reading(far)
+    best, exact = best_trim_code((code, reading),
+                                 (simulated.far_code, reading_far))
+    residuals = residuals_lsb(simulated)
+    shifts = (after - simulated.final.fine) / LSB
+    margins = CORRECTION_WINDOW - np.abs(simulated.final.coarse_error_lsb())
+
+    lines = [f"dnl_lsb = {linearity_after.dnl_peak:.4f}",
+             f"inl_lsb = {linearity_after.inl_peak:.4f}",
+             f"dnl_before_lsb = {linearity_before.dnl_peak:.4f}",
+             f"inl_before_lsb = {linearity_before.inl_peak:.4f}",
+             f"trim_code = {code}",
+             f"trim_rail = {int(simulated.folder.rail)}",
+             f"best_trim_code = {best}",
+             f"best_trim_exact = {exact:.2f}",
+             f"trim_code_error = {abs(code - best)}",
+             f"ba_error_lsb = {reading:+.4f}",
+             f"ba_per_code_lsb = "
+             f"{(reading_far - reading) / (simulated.far_code - code):+.5f}"]
+    lines += [f"ctrim_{n}_code = {c}" for n, c in enumerate(codes)]
+    lines += [f"ctrim_rails = "
+              f"{sum(c & CTRIM_TOP == CTRIM_TOP for c in codes)}",
+              f"comp_residual_lsb = {np.max(np.abs(residuals)):.4f}",
+              f"coarse_margin_lsb = {np.min(margins):.4f}"]
+    lines += [f"coarse_{i}_margin_lsb = {margin:.4f}"
+              for i, margin in enumerate(margins, start=1)]
+    lines += [f"latch_shift_peak_lsb = {np.max(np.abs(shifts)):.4f}",
+              f"dnl_worst_code = {linearity_after.dnl_worst_code}",
+              f"inl_worst_threshold = {linearity_after.inl_worst_threshold}"]
+    return lines
+
+
+def notes(simulated):
+    trim = simulated.comparators
+    untrimmed = trim.points[0][1] + simulated.latch
+    trimmed = trim.final_outputs + simulated.latch
+    residuals = residuals_lsb(simulated)
+    lines = [
+        "note: the comparator trim search is noiseless: each decision is "
+        "the sign of the preamplifier output at an operating point with zero "
+        "high plus the latch offset of the clocked latch search, so "
+        "comp_residual_lsb holds the truncation of the search and no noise",
+        "note: comparator totals at zero difference, preamplifier output "
+        "plus latch offset in mV, untrimmed and trimmed (code, LSB at Vd): "
+        + ", ".join(f"f{n} {u * 1e3:+.2f} {t * 1e3:+.2f} ({c:06b}, "
+                    f"{r:+.3f})" for n, (u, t, c, r) in enumerate(
+                        zip(untrimmed, trimmed, trim.codes, residuals))),
+        "note: folder B trials (code, decision, comparator 1 output in mV) "
+        + " ".join(f"{trial:04b} {int(kept)} {output * 1e3:+.2f},"
+                   for trial, kept, output in simulated.folder.trials)
+        + f" result {simulated.folder.code:04b}"
+        + (" (rail, kept)" if simulated.folder.rail else ""),
+        "note: best_trim_code nulls (e1 + e3 - e5 - e7) / 4, en the mean "
+        "error of comparator n's thresholds in folds 1 to 6 after "
+        f"calibration, linear between folder B codes "
+        f"{simulated.folder.code:04b} and {simulated.far_code:04b}",
+        "note: coarse thresholds are preamplifier crossings without latch "
+        "offset"]
+    return lines
 
 
 def main():
     began = time.time()
-    bench = frontend.bench_setup("linearity",
-                                 sys.argv[1] if len(sys.argv) > 1 else None)
+    bench = deck.bench_setup("linearity",
+                             sys.argv[1] if len(sys.argv) > 1 else None)
     try:
-        missing, start, final, offsets, cycles, code, rail, trials = \
-            measure(bench)
-    except (frontend.SimulationError, ValueError) as problem:
+        simulated = measure(bench)
+        lines = figures(simulated)
+    except (SimulationError, ValueError) as problem:
         print(f"linearity: {problem}", file=sys.stderr)
         return 1
 
-    before = frontend.with_latch_offsets(start, offsets)
-    after = frontend.with_latch_offsets(final, offsets)
     write_thresholds(os.path.join(bench.folder, "thresholds.csv"),
-                     start, final, before, after)
-    linearity_before = linearity_from_thresholds(before, method="ideal")
-    linearity_after = linearity_from_thresholds(after, method="ideal")
-    shifts = (after - final.fine) / LSB
-    coarse_margins = CORRECTION_WINDOW - np.abs(final.coarse_error_lsb())
-
-    print(f"dnl_lsb = {linearity_after.dnl_peak:.4f}")
-    print(f"inl_lsb = {linearity_after.inl_peak:.4f}")
-    print(f"dnl_before_lsb = {linearity_before.dnl_peak:.4f}")
-    print(f"inl_before_lsb = {linearity_before.inl_peak:.4f}")
-    print(f"trim_code = {code}")
-    print(f"trim_rail = {int(rail)}")
-    print(f"coarse_margin_lsb = {np.min(coarse_margins):.4f}")
-    for i, margin in enumerate(coarse_margins, start=1):
-        print(f"coarse_{i}_margin_lsb = {margin:.4f}")
-    print(f"latch_shift_peak_lsb = {np.max(np.abs(shifts)):.4f}")
-    print(f"dnl_worst_code = {linearity_after.dnl_worst_code}")
-    print(f"inl_worst_threshold = {linearity_after.inl_worst_threshold}")
+                     simulated, *thresholds(simulated))
+    for line in lines:
+        print(line)
+    times = simulated.times
+    print(f"sweep_time_s = {times['sweeps']:.1f}")
+    print(f"latch_time_s = {times['latch']:.1f}")
+    print(f"trim_time_s = {times['trim']:.1f}")
     print(f"run_time_s = {time.time() - began:.1f}")
-    sweeps = "sweep at trim 1000" if code == frontend.TRIM_MID else \
-        f"sweeps at trim 1000 and {code:04b}"
-    print(f"simulated = {bench.corner} transistor netlist, quasi-static "
-          f"{sweeps}, {cycles}-cycle latch search, "
-          f"{len(trials)} operating points of the trim search")
-    print("note: trim trials (code, decision, comparator 1 output in mV) "
-          + " ".join(f"{trial:04b} {int(kept)} {output * 1e3:+.2f},"
-                     for trial, kept, output in trials)
-          + f" result {code:04b}" + (" (rail, restored)" if rail else ""))
-    print("note: coarse thresholds are preamplifier crossings without latch "
-          "offset")
-    frontend.note_missing_cells(missing)
+    print(f"simulated = {bench.corner} transistor netlist in one ngspice "
+          f"session: quasi-static sweeps at every ctrim 0 and trim 1000, at "
+          f"the final codes and at trim {simulated.far_code:04b}; "
+          f"{simulated.cycles}-cycle latch search; "
+          f"{len(simulated.comparators.points)} operating points with zero "
+          f"high and {len(simulated.folder.trials)} with cal_en high for the "
+          "trim searches, no clocked run")
+    for line in notes(simulated):
+        print(line)
     return 0
 
 

@@ -327,3 +327,88 @@ def test_best_code_ignores_planted_weight_error():
     # the same turn moves each comparator by far more than it moves B/A
     means = trim_search.comparator_mean_errors(model_thresholds(params, 11))
     assert abs(means[1]) > 10 * abs(reading)
+
+
+# -----------------------------------------------------------------------------
+# Searches on a made-up session
+# -----------------------------------------------------------------------------
+
+class Session:
+    """Answers op and print as a front end whose comparator n has output
+    offsets[n] + units * STEP with zero high, and whose comparator 1 output
+    on the calibration input falls 0.2 mV a folder B code."""
+
+    def __init__(self, offsets):
+        self.offsets = offsets
+        self.codes = [0] * 8
+        self.zero = False
+        self.trim = 8
+        self.cal = 0.0
+        self.ops = 0
+        self.log = []
+
+    def alter(self, source, **values):
+        self.log.append((source, values))
+        if source == "vcal":
+            self.cal = values["dc"]
+
+    def send(self, command, pausing=False):
+        if command == "op":
+            self.ops += 1
+        else:
+            raise AssertionError(f"unexpected command {command}")
+        return []
+
+    def point(self, expressions):
+        outputs = [self.offsets[n] + trim_search.ctrim_units(self.codes[n])
+                   * STEP for n in range(8)]
+        if self.zero:
+            assert self.cal > 0 and self.trim == 8
+            return outputs[:len(expressions)]
+        assert self.cal > 0 and len(expressions) == 1
+        return [outputs[1] + 1.5e-3 - 0.2e-3 * self.trim]
+
+
+@pytest.fixture
+def made_up(monkeypatch):
+    def set_ctrim(session, n, code, vddd):
+        session.codes[n] = code
+
+    def set_zero(session, on, vddd):
+        session.zero = on
+
+    def set_trim(session, code, vddd):
+        session.trim = code
+    monkeypatch.setattr(deck, "set_ctrim", set_ctrim, raising=False)
+    monkeypatch.setattr(deck, "set_zero", set_zero, raising=False)
+    monkeypatch.setattr(trim_search, "set_trim", set_trim)
+    return Session
+
+
+def test_comparator_trim_on_session(made_up):
+    offsets = np.array([2.1, -0.4, 13.9, -9.2, 0.05, -40.0, 25.3, -4.1]) * 1e-3
+    latch = np.array([0.25, 0.0, 0.0, -0.5, 0.0, 0.0, 0.0, 0.0]) * 1e-3
+    session = made_up(offsets)
+    found = trim_search.trim_comparators(session, latch, 1.8)
+    expected, rails, _ = trim_search.search_comparators(
+        comparators(offsets + latch))
+    assert found.codes == expected
+    assert found.rails == rails
+    # sign, five bits and the final codes, all with zero high
+    assert session.ops == len(found.points) == 7
+    assert found.points[-1][0] == expected
+    assert tuple(session.codes) == expected
+    assert found.final_outputs == pytest.approx(left_over(offsets, expected))
+    assert session.zero
+
+
+def test_folder_search_on_session(made_up):
+    session = made_up(np.zeros(8))
+    session.zero = True
+    seen = []
+    found = trim_search.trim_folder_b(session, np.zeros(8), 1.8, seen.append)
+    # comparator 1 reads 1 up to code 7
+    assert (found.code, found.rail) == (7, False)
+    assert not session.zero
+    assert seen == [trial for trial, _, _ in found.trials]
+    assert found.trials[0][2] == pytest.approx(1.5e-3 - 0.2e-3 * 8)

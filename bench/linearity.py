@@ -16,7 +16,8 @@ from spanfold.codes import LSB  # noqa: E402
 from spanfold.latch_offset import latch_offsets, with_latch_offsets  # noqa: E402
 from spanfold.linearity import linearity_from_thresholds  # noqa: E402
 from spanfold.session import Session, SimulationError  # noqa: E402
-from spanfold.trim_search import (CTRIM_TOP, ComparatorTrim,  # noqa: E402
+from spanfold.model import CTRIM_MAX  # noqa: E402
+from spanfold.trim_search import (ComparatorTrim,  # noqa: E402
                                   FolderTrim, ba_reading, best_trim_code,
                                   residuals_at_vd, trim_comparators,
                                   trim_folder_b)
@@ -153,7 +154,7 @@ def figures(simulated):
              f"{(reading_far - reading) / (simulated.far_code - code):+.5f}"]
     lines += [f"ctrim_{n}_code = {c}" for n, c in enumerate(codes)]
     lines += [f"ctrim_rails = "
-              f"{sum(c & CTRIM_TOP == CTRIM_TOP for c in codes)}",
+              f"{sum(c & CTRIM_MAX == CTRIM_MAX for c in codes)}",
               f"comp_residual_lsb = {np.max(np.abs(residuals)):.4f}",
               f"coarse_margin_lsb = {np.min(margins):.4f}"]
     lines += [f"coarse_{i}_margin_lsb = {margin:.4f}"

@@ -17,8 +17,9 @@ from spanfold.codes import LSB  # noqa: E402
 from spanfold.latch_offset import latch_offsets, with_latch_offsets  # noqa: E402
 from spanfold.linearity import linearity_from_thresholds  # noqa: E402
 from spanfold.session import Session, SimulationError  # noqa: E402
-from spanfold.trim_search import (calibration_decision,  # noqa: E402
-                                  comparator1_at_calibration, search_trim)
+from spanfold.trim_search import (ComparatorTrim, FolderTrim,  # noqa: E402
+                                  comparator1_at_calibration,
+                                  trim_comparators, trim_folder_b)
 
 # -----------------------------------------------------------------------------
 # Probes
@@ -58,14 +59,13 @@ class Simulated:
     """What one session of the front end gave."""
 
     taps: dict
-    start: sweep.Crossings
+    start: sweep.Crossings       # every ctrim 0, trim 1000
     final: sweep.Crossings
     folded: np.ndarray           # time, vd, A, B, fine preamplifier outputs
     latch: np.ndarray            # latch offsets, V of preamplifier output
     cycles: int
-    code: int
-    rail: bool
-    trials: list
+    comparators: ComparatorTrim
+    folder: FolderTrim
     b_levels: dict               # B at the calibration input by trim code
     cal_inputs: list
     ac: dict                     # complex responses by name, frequency first
@@ -116,42 +116,37 @@ def measure(bench):
         session.send("op")
         taps = dict(zip(TAPS, session.point(list(TAPS.values()))))
 
-        # thresholds and folded signals at trim 1000
-        start = sweep.sweep(session, "trim1000")
+        # thresholds and folded signals, every ctrim 0 and trim 1000
+        start = sweep.sweep(session, "before")
         folded = session.table(
             ["v(vd)", A_OUT, B_OUT] +
             [deck.preamp_output(deck.fine_node(n)) for n in range(deck.FINE)],
-            "folded_trim1000.dat")
+            "folded_before.dat")
 
         # latch offsets
         latch, _, cycles = latch_offsets(session, start, vddd)
 
-        # trim search on the calibration input, with B at every code tried
-        session.alter("vcal", dc=vddd)
-        outputs, b_levels, cal_inputs = {}, {}, []
+        # comparator trim with zero high, as the linearity bench runs it
+        comparators = trim_comparators(session, latch, vddd)
+
+        # folder B search, with B at every code tried and at both ends
+        b_levels, cal_inputs = {}, []
 
         def probe(code):
-            outputs[code] = comparator1_at_calibration(session, code, vddd)
             b_level, cal_input = session.point([B_OUT, CORE_INPUT])
             b_levels[code] = b_level
             cal_inputs.append(cal_input)
 
-        def decide(code):
-            probe(code)
-            return calibration_decision(outputs[code], latch[1])
-
-        code, rail, trials = search_trim(decide)
+        folder = trim_folder_b(session, latch, vddd, probe)
         for end in TRIM_ENDS:
             if end not in b_levels:
+                comparator1_at_calibration(session, end, vddd)
                 probe(end)
         session.alter("vcal", dc=0.0)
-        deck.set_trim(session, code, vddd)
+        deck.set_trim(session, folder.code, vddd)
 
-        # thresholds at the final code, where 1000 needs no second sweep
-        if code == deck.TRIM_MID:
-            final = start
-        else:
-            final = sweep.sweep(session, "trim_final")
+        # thresholds at the final codes
+        final = sweep.sweep(session, "final")
 
         # poles at the middle crossing
         session.alter("vd", dc=0.0, acmag=1.0)
@@ -164,7 +159,7 @@ def measure(bench):
         # The device contributions have names that only save all keeps. The
         # integrated noise is the current plot after the run.
         node = deck.fine_node(NOISY)
-        session.alter("vd", dc=start.fine[31 + NOISY])
+        session.alter("vd", dc=final.fine[31 + NOISY])
         session.send("option sparse")
         session.send("save all")
         session.send(f"noise v({node}.op,{node}.on) vd dec {NOISE_STEPS} "
@@ -175,9 +170,8 @@ def measure(bench):
         raise
     if session.close() != 0:
         raise SimulationError("ngspice exited with an error")
-    trials = [(trial, kept, outputs[trial]) for trial, kept in trials]
-    return Simulated(taps, start, final, folded, latch, cycles, code, rail,
-                     trials, b_levels, cal_inputs, ac, noise)
+    return Simulated(taps, start, final, folded, latch, cycles, comparators,
+                     folder, b_levels, cal_inputs, ac, noise)
 
 
 # =============================================================================
@@ -233,14 +227,10 @@ def extract(simulated, loads_of):
         params[f"fine_angle_deg_{n}"] = angle
         params[f"fine_offset_v_{n}"] = offset + simulated.latch[n] / gain
 
-    # comparator trim steps, which this session does not yet measure
-    if simulated.ctrim_steps is None:
-        raise ValueError("the comparator trim steps were not measured")
-    if len(simulated.ctrim_steps) != deck.FINE:
-        raise ValueError(f"{len(simulated.ctrim_steps)} comparator trim steps, "
-                         f"{deck.FINE} expected")
-    for n, step in enumerate(simulated.ctrim_steps):
-        params[f"ctrim_step_v_{n}"] = float(step)
+    # comparator trim steps from the operating points with zero high
+    steps = model_params.ctrim_steps(simulated.comparators.points, gains)
+    for n in range(deck.FINE):
+        params[f"ctrim_step_v_{n}"] = steps[n]
 
     # coarse comparators on top of quad 2I's crossing
     for i in range(1, deck.COARSE + 1):
@@ -285,21 +275,23 @@ def extract(simulated, loads_of):
 # =============================================================================
 
 def run_model(folder, params, records):
-    """SNDR of each sine, the model's thresholds and its trim code. The
-    codes of each sine are written to records for the datasheet."""
+    """SNDR of each sine, the model's thresholds, and its folder B and
+    comparator trim codes after its calibration with noise. The codes of
+    each sine are written to records for the datasheet."""
     figures, trims = {}, set()
     for name, frequency in SINES:
         spectrum, result = model.sine_sndr(folder, params, frequency,
                                            SINE_DBFS, RECORD,
                                            name=name.replace("_db", ""))
         figures[name] = spectrum.sndr_db
-        trims.add(result.trim)
+        trims.add((result.trim, result.ctrim))
         np.savetxt(os.path.join(records, f"codes_{frequency / 1e6:g}mhz.txt"),
                    result.codes, fmt="%d")
     if len(trims) != 1:
         raise model.ModelError("the model's calibration ended at "
                                f"different codes: {sorted(trims)}")
-    return figures, model.thresholds(folder, params), trims.pop()
+    trim, ctrim = trims.pop()
+    return figures, model.thresholds(folder, params), trim, ctrim
 
 
 def write_thresholds(path, model_thresholds, transistor_thresholds):
@@ -329,8 +321,9 @@ def main():
             os.path.join(bench.folder, "model_params.txt"), params,
             comment=f"extracted by bench/model.py, {bench.corner}, "
                     f"seed {params['seed']:.0f}")
-        sndr, model_thresholds, model_code = run_model(
+        sndr, model_thresholds, model_code, model_ctrim = run_model(
             os.path.join(bench.folder, "icarus"), params, bench.folder)
+        residuals = model.trimmed_offsets(params, model_ctrim)
     except (SimulationError, model.ModelError, ValueError) as problem:
         print(f"model: {problem}", file=sys.stderr)
         return 1
@@ -345,6 +338,8 @@ def main():
                                                      transistor_thresholds)
     angles = np.array([params[f"fine_angle_deg_{n}"]
                        for n in range(deck.FINE)])
+    transistor_residuals = (simulated.comparators.final_outputs +
+                            simulated.latch) / extracted.gains
     angle_error, angle_worst = model_params.largest_angle_error(angles)
 
     # figures
@@ -357,13 +352,24 @@ def main():
     print(f"dnl_transistor_lsb = {theirs.dnl_peak:.4f}")
     print(f"threshold_error_peak_lsb = {abs(worst):.4f}")
     print(f"trim_code_model = {model_code}")
-    print(f"trim_code_transistor = {simulated.code}")
+    print(f"trim_code_transistor = {simulated.folder.code}")
+    print(f"comp_residual_mv = {np.max(np.abs(residuals)) * 1e3:.3f}")
+    print(f"comp_residual_transistor_mv = "
+          f"{np.max(np.abs(transistor_residuals)) * 1e3:.3f}")
+    for n in range(deck.FINE):
+        print(f"ctrim_{n}_model = {model_ctrim[n]}")
+        print(f"ctrim_{n}_transistor = {simulated.comparators.codes[n]}")
+    print(f"ctrim_agreement = "
+          f"{sum(a == b for a, b in zip(model_ctrim, simulated.comparators.codes))}")
     print(f"angle_error_deg = {abs(angle_error):.3f}")
     print(f"angle_error_comparator = {angle_worst}")
     for n, angle in enumerate(angles):
         print(f"fine_{n}_angle_deg = {angle:.3f}")
     for n in range(deck.FINE):
         print(f"fine_{n}_offset_mv = {params[f'fine_offset_v_{n}'] * 1e3:+.3f}")
+    for n in range(deck.FINE):
+        print(f"fine_{n}_ctrim_step_mv = "
+              f"{params[f'ctrim_step_v_{n}'] * 1e3:.4f}")
     print(f"amplitude_mismatch_pct = "
           f"{(params['folder_b_amp_v'] / params['folder_a_amp_v'] - 1) * 100:+.3f}")
     print(f"folder_a_amp_mv = {params['folder_a_amp_v'] * 1e3:.2f}")
@@ -387,14 +393,14 @@ def main():
     print(f"run_time_s = {time.time() - began:.1f}")
 
     # what was run
-    sweeps = "sweep at trim 1000" if simulated.code == deck.TRIM_MID else \
-        f"sweeps at trim 1000 and {simulated.code:04b}"
     probes = len(simulated.b_levels)
     print(f"simulated = {bench.corner} transistor netlist in one ngspice "
-          f"session: an operating point, quasi-static {sweeps}, "
-          f"{simulated.cycles}-cycle latch search, {probes} operating points "
-          f"at the calibration input, .ac at Vd = 0, .noise of fine "
-          f"comparator {NOISY}; the model in Icarus: calibration, "
+          f"session: an operating point, quasi-static sweeps at every ctrim 0 "
+          f"and trim 1000 and at the final codes, "
+          f"{simulated.cycles}-cycle latch search, "
+          f"{len(simulated.comparators.points)} operating points with zero "
+          f"high, {probes} at the calibration input, .ac at Vd = 0, .noise of "
+          f"fine comparator {NOISY}; the model in Icarus: calibration, "
           f"{RECORD}-sample sines at 10 and 25 MHz, and a threshold ramp in "
           f"1/64 LSB steps")
     print("note: noise_v is an estimate from .noise (sparse solver, "
@@ -414,16 +420,21 @@ def main():
           f"{extracted.residuals[1] * 1e3:.2f} mV; largest threshold "
           f"difference {worst:+.3f} LSB at threshold {worst_k}")
     print("note: transistor thresholds are those of the linearity bench, the "
-          "preamplifier crossings at the final trim code moved by each latch "
+          "preamplifier crossings at the final trim codes moved by each latch "
           "offset; both INL figures use the ideal method")
-    print("note: trim_code_model is the code the model's calibration reached "
-          "in its sine runs, with noise; its thresholds come from a run of "
-          "the same calibration without noise")
-    print("note: trim trials (code, decision, comparator 1 output in mV) "
+    print("note: trim_code_model, ctrim_N_model and comp_residual_mv come "
+          "from the model's calibration in its sine runs, with noise; its "
+          "thresholds come from a run of the same calibration without noise")
+    print("note: the transistor codes and comp_residual_transistor_mv come "
+          "from a noiseless search on operating points with zero high plus "
+          "the latch offsets, as in the linearity bench; ctrim steps are the "
+          "change of each preamplifier output per trim unit at those points "
+          "over the comparator's gain g")
+    print("note: folder B trials (code, decision, comparator 1 output in mV) "
           + " ".join(f"{trial:04b} {int(kept)} {output * 1e3:+.2f},"
-                     for trial, kept, output in simulated.trials)
-          + f" result {simulated.code:04b}"
-          + (" (rail, restored)" if simulated.rail else ""))
+                     for trial, kept, output in simulated.folder.trials)
+          + f" result {simulated.folder.code:04b}"
+          + (" (rail, kept)" if simulated.folder.rail else ""))
     return 0
 
 

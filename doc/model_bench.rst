@@ -28,29 +28,45 @@ and prints the figures listed in section 4. The extraction functions are in
 ----------
 
 The runs of the session are listed below in the order in which they are
-made. The sweep, the latch search and the trim search are the linearity
+made. The sweeps, the latch search and both trim searches are the linearity
 bench's own code (``spanfold/sweep.py``, ``spanfold/latch_offset.py`` and
 ``spanfold/trim_search.py``), so the transistor thresholds after calibration
 are found exactly as that bench finds them. Besides the comparator
 preamplifier outputs, the session saves A, B, P32, the core input and the
 ladder taps.
 
-======================= =====================================================
-Run                     Use
-======================= =====================================================
-Operating point         Ladder tap voltages, Vd = 0, trim 1000
-Sweep at trim 1000      Quasi-static transient up and down, clock held low.
-                        Preamplifier crossings, A and B against Vd
-Latch search            One clocked transient, cycle by cycle. Latch offset
-                        of each fine comparator in fold 4
-Trim search             Operating points with cal_en high at the codes the
-                        logic would try, and at 0000 and 1111. Comparator 1's
-                        output, B and the core input
-Sweep at the final code Only where the search ends off 1000
-.ac                     Vd = 0, 1 MHz to 2 GHz, 20 points a decade
-.noise                  Vd on comparator 1's crossing at k = 33, 10 kHz to
-                        20 GHz, 10 points a decade, sparse solver
-======================= =====================================================
+========================= ===================================================
+Run                       Use
+========================= ===================================================
+Operating point           Ladder tap voltages, Vd = 0, every ctrim 0,
+                          trim 1000
+Sweep, untrimmed          Quasi-static transient up and down, clock held
+                          low, every ctrim 0 and trim 1000. Preamplifier
+                          crossings, A and B against Vd
+Latch search              One clocked transient, cycle by cycle. Latch
+                          offset of each fine comparator in fold 4
+Comparator trim           Operating points with zero and cal_en high, one at
+                          every step of the logic's search and one at the
+                          final codes. The eight preamplifier outputs
+Folder B search           Operating points with zero low and cal_en high at
+                          the codes the logic would try, and at 0000 and
+                          1111. Comparator 1's output, B and the core input
+Sweep at the final codes  As the first sweep, every comparator and folder B
+                          at its final code
+.ac                       Vd = 0, final codes, 1 MHz to 2 GHz, 20 points a
+                          decade
+.noise                    Vd on comparator 1's crossing at k = 33 at the
+                          final codes, 10 kHz to 20 GHz, 10 points a
+                          decade, sparse solver
+========================= ===================================================
+
+Neither trim search runs a clocked transient. A comparator's decision at a
+trial code is the sign of its preamplifier output at the operating point
+plus the latch offset of the latch search, so the transistor searches are
+noiseless. The comparator search follows the logic's sequence: each sign is
+the decision with every code at 0, and magnitude bits 4 to 0 are then set
+on all eight comparators together and kept while a comparator still decides
+its sign. The folder B search keeps a result of 0000 or 1111.
 
 The noise run comes last, because ngspice cannot run ``.noise`` with KLU and
 the solver is switched to sparse for it. It also saves every vector, since
@@ -82,7 +98,13 @@ trim_step                Straight-line fit of B at the calibration input
 fine_angle_deg_N         Least-squares fit of comparator N's preamplifier
                          output to g (cos(angle) A + sin(angle) B + c) on the
                          sweep points within 1 LSB of its crossings
-fine_offset_v_N          c of that fit plus the latch offset divided by g
+fine_offset_v_N          c of that fit plus the latch offset divided by g,
+                         from the untrimmed sweep (every ctrim 0)
+ctrim_step_v_N           Straight-line fit of comparator N's preamplifier
+                         output at the operating points with zero high
+                         against the signed magnitude of its trim code
+                         (-m with the sign bit set, +m without it), the
+                         slope divided by g
 coarse_offset_v_I        Coarse comparator I's preamplifier crossing less the
                          tanh centre of quad 2I
 folder_pole_hz           -3 dB frequency of the response from P32 to fine
@@ -142,7 +164,8 @@ model.
 ----------
 
 The bench prints the figures below. Rows of the specification judge
-sndr_db, inl_error_lsb, sndr_25mhz_db (stretch) and angle_error_deg.
+sndr_db, inl_error_lsb, sndr_25mhz_db (stretch) and angle_error_deg, and the
+project's row comp_residual judges comp_residual_mv.
 
 =========================== =================================================
 Figure                      Meaning
@@ -159,8 +182,20 @@ inl_transistor_lsb
 dnl_model_lsb,              Peak DNL of each
 dnl_transistor_lsb
 threshold_error_peak_lsb    Largest difference of a single threshold
-trim_code_model,            Trim code after calibration of each
+trim_code_model,            Folder B code after calibration of each
 trim_code_transistor
+comp_residual_mv            Largest magnitude over the eight comparators of
+                            fine_offset_v_N plus the trim term at the
+                            model's final comparator codes, at the
+                            comparator input. The model's search runs with
+                            its noise, so this is the noisy residual
+comp_residual_transistor_mv The same for the transistors' noiseless codes,
+                            preamplifier output plus latch offset at the
+                            final codes with zero high, divided by g
+ctrim_N_model,              Comparator N's trim code after calibration, sign
+ctrim_N_transistor          in bit 5
+ctrim_agreement             Number of comparators whose codes agree
+fine_N_ctrim_step_mv        ctrim_step_v_N
 angle_error_deg             Largest deviation of an angle from 22.5 n
 fine_N_angle_deg,           Extracted angles and offsets
 fine_N_offset_mv
@@ -176,7 +211,7 @@ run_time_s                  Wall time of the bench
 =========================== =================================================
 
 The transistor thresholds are the linearity bench's: preamplifier crossings
-at the final trim code, moved by each comparator's latch offset. The model's
+at the final trim codes, moved by each comparator's latch offset. The model's
 come from ``spanfold.model.thresholds``, a ramp in 1/64 LSB steps after the
 model's own calibration with the noise off, so they are resolved to 1/64 LSB.
 The two peak INL figures compare like with like only while both sets of

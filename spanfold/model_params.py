@@ -245,16 +245,6 @@ def ctrim_steps(points, gains):
     return steps
 
 
-def trimmed_offsets(params, codes):
-    """Offset (V at the comparator input) of each fine comparator with its
-    trim at codes[n], as the model adds it."""
-    if len(codes) != FOLD:
-        raise ValueError(f"need {FOLD} comparator trim codes")
-    return np.array([params[f"fine_offset_v_{n}"] + ctrim_units(code) *
-                     params[f"ctrim_step_v_{n}"]
-                     for n, code in enumerate(codes)])
-
-
 # =============================================================================
 # Folder trim, poles and noise
 # =============================================================================

@@ -10,11 +10,10 @@ from spanfold import deck
 from spanfold.codes import LSB, MID_CODE
 from spanfold.deck import (FINE, TRIM_BITS, TRIM_MID, fine_node,
                            preamp_output, set_trim)
+from spanfold.model import CTRIM_MAX, ctrim_fields
 from spanfold.sweep import THRESHOLDS
 
 CTRIM_BITS = 5               # magnitude bits, the sign above them
-CTRIM_SIGN = 1 << CTRIM_BITS
-CTRIM_TOP  = CTRIM_SIGN - 1
 BA_FOLDS   = range(1, 7)     # folds whose thresholds read B/A
 
 
@@ -42,11 +41,8 @@ def comparator_decisions(outputs, offsets):
 def ctrim_units(code):
     """Signed magnitude of a comparator trim code: -m with the sign bit set
     (units sunk from op), +m without it (units sunk from on)."""
-    if isinstance(code, (bool, np.bool_)) or int(code) != code or \
-            not 0 <= code < 2 * CTRIM_SIGN:
-        raise ValueError(f"comparator trim code {code!r} outside 0..63")
-    magnitude = int(code) & CTRIM_TOP
-    return -magnitude if int(code) & CTRIM_SIGN else magnitude
+    sign, magnitude = ctrim_fields(code)
+    return -magnitude if sign else magnitude
 
 
 def _verdict(value, what):

@@ -284,23 +284,14 @@ def test_ctrim_steps_reject_one_code_wrong_way_and_garble():
         mp.ctrim_steps([((0,) * 8 + (64,), np.zeros(9))], np.ones(9))
 
 
-def test_trimmed_offsets_by_sign():
+def test_search_codes_leave_the_model_within_a_step():
     params = {f"fine_offset_v_{n}": CTRIM_OFFSETS[n] for n in range(8)}
     params.update({f"ctrim_step_v_{n}": CTRIM_STEPS[n] for n in range(8)})
-    codes = (32 + 4, 0, 32 + 11, 11, 32, 31, 32 + 5, 2)
-    left = mp.trimmed_offsets(params, codes)
-    assert left[0] == pytest.approx(2.1e-3 - 4 * 0.5e-3)
-    assert left[1] == pytest.approx(-0.4e-3)
-    assert left[3] == pytest.approx(-4.6e-3 + 11 * 0.4e-3)
-    assert left[5] == pytest.approx(-11.0e-3 + 31 * 0.38e-3)
-    # the search's own codes leave each offset within a step of zero
     found, _ = zero_high_points()
-    residual = mp.trimmed_offsets(params, found)
-    assert np.all(np.abs(residual) < CTRIM_STEPS)
-    with pytest.raises(ValueError):
-        mp.trimmed_offsets(params, codes[:7])
-    with pytest.raises(ValueError):
-        mp.trimmed_offsets(params, codes[:7] + (64,))
+    residual = model.trimmed_offsets(params, found)
+    signs = np.sign(CTRIM_OFFSETS)
+    assert np.all(signs * residual >= 0)
+    assert np.all(signs * residual < CTRIM_STEPS)
 
 
 # -----------------------------------------------------------------------------
@@ -503,10 +494,20 @@ def made_up_session(bench, params, latch):
                                       1.9),
           "coarse": array * first_order(frequency, params["array_pole_hz"],
                                         2.4)}
-    steps = tuple(params[f"ctrim_step_v_{n}"] for n in range(8))
+    # zero-high operating points of the comparator trim, latch included
+    def decide(codes):
+        offsets = model.trimmed_offsets(params, codes)
+        found = gains * offsets - np.asarray(latch)
+        points.append((codes, found))
+        return trim_search.comparator_decisions(found, latch)
+    points = []
+    codes, rails, _ = trim_search.search_comparators(decide)
+    decide(codes)
+    comparators = trim_search.ComparatorTrim(codes, rails, points)
+    folder = trim_search.FolderTrim(8, False, [(8, True, 1e-3)])
     return bench.Simulated(taps, start, start, folded, np.asarray(latch), 30,
-                           8, True, [], b_levels,
-                           [params["cal_level_v"]] * 6, ac, NOISE, steps), gains
+                           comparators, folder, b_levels,
+                           [params["cal_level_v"]] * 6, ac, NOISE), gains
 
 
 def test_bench_extraction_recovers_known_parameters():
@@ -535,27 +536,31 @@ def test_bench_extraction_recovers_known_parameters():
             pytest.approx(params[f"fine_angle_deg_{n}"], abs=1e-3)
         assert extracted[f"fine_offset_v_{n}"] == \
             pytest.approx(params[f"fine_offset_v_{n}"], abs=1e-7)
+        assert extracted[f"ctrim_step_v_{n}"] == \
+            pytest.approx(params[f"ctrim_step_v_{n}"], rel=1e-3)
     for i in range(1, 8):
         assert extracted[f"coarse_offset_v_{i}"] == \
             pytest.approx(params[f"coarse_offset_v_{i}"], abs=2e-3 * LSB)
     own = math.sqrt(3e-4 ** 2 + 2 * 4e-4 ** 2)
     assert extracted["noise_v"] == pytest.approx(own / gains[1], rel=1e-3)
-    for n in range(8):
-        assert extracted[f"ctrim_step_v_{n}"] == params[f"ctrim_step_v_{n}"]
 
 
-@pytest.mark.parametrize("steps, message", [
-    (None, "not measured"),
-    ((0.6e-3,) * 7, "7 comparator trim steps"),
-    ((0.6e-3,) * 7 + (0.0,), "ctrim_step_v_7 must be positive"),
-])
-def test_bench_extraction_fails_without_trim_steps(steps, message):
+def test_bench_extraction_fails_on_a_trim_that_moves_the_wrong_way():
     bench = load_bench()
     params = known_params(folder_pole_hz=140e6, array_pole_hz=142e6)
     simulated, _ = made_up_session(bench, params, np.zeros(8))
-    with pytest.raises(ValueError, match=message):
-        bench.extract(dataclasses.replace(simulated, ctrim_steps=steps),
-                      ["xrp", "xrn"])
+    trim = simulated.comparators
+    backwards = [(codes, np.where(np.arange(8) == 6,
+                                  -outputs, outputs))
+                 for codes, outputs in trim.points]
+    with pytest.raises(ValueError, match="comparator 6"):
+        bench.extract(dataclasses.replace(
+            simulated, comparators=dataclasses.replace(trim, points=backwards)),
+            ["xrp", "xrn"])
+    with pytest.raises(ValueError, match="one trim code"):
+        bench.extract(dataclasses.replace(
+            simulated, comparators=dataclasses.replace(
+                trim, points=trim.points[:1])), ["xrp", "xrn"])
 
 
 def test_bench_extraction_fails_on_silent_loads():

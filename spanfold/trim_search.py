@@ -13,7 +13,7 @@ from spanfold.deck import (FINE, TRIM_BITS, TRIM_MID, fine_node,
 from spanfold.model import CTRIM_MAX, ctrim_fields
 from spanfold.sweep import THRESHOLDS
 
-CTRIM_BITS = 5               # magnitude bits, the sign above them
+MAGNITUDE_BITS = 5           # comparator trim, the sign above them
 BA_FOLDS   = range(1, 7)     # folds whose thresholds read B/A
 
 
@@ -55,7 +55,7 @@ def _verdict(value, what):
 # Searches
 # =============================================================================
 
-def search_comparators(decide, comparators=FINE, bits=CTRIM_BITS):
+def search_comparators(decide, comparators=FINE, bits=MAGNITUDE_BITS):
     """Trim search of every fine comparator at once, as the logic runs it
     with one decision a trial.
 

@@ -379,8 +379,8 @@ def made_up(monkeypatch):
 
     def set_trim(session, code, vddd):
         session.trim = code
-    monkeypatch.setattr(deck, "set_ctrim", set_ctrim, raising=False)
-    monkeypatch.setattr(deck, "set_zero", set_zero, raising=False)
+    monkeypatch.setattr(deck, "set_ctrim", set_ctrim)
+    monkeypatch.setattr(deck, "set_zero", set_zero)
     monkeypatch.setattr(trim_search, "set_trim", set_trim)
     return Session
 

@@ -13,8 +13,8 @@ from spanfold.deck import (FINE, TRIM_BITS, TRIM_MID, fine_node,
 from spanfold.model import CTRIM_MAX, ctrim_fields
 from spanfold.sweep import THRESHOLDS
 
-MAGNITUDE_BITS = 5           # comparator trim, the sign above them
-BA_FOLDS   = range(1, 7)     # folds whose thresholds read B/A
+MAGNITUDE_BITS = CTRIM_MAX.bit_length()   # comparator trim, sign above
+BA_FOLDS       = range(1, 7)              # folds whose thresholds read B/A
 
 
 # =============================================================================

@@ -125,12 +125,12 @@ until the model's A and B cross zero where the simulated ones do, to
 
 The angles are fitted against the simulated A and B, so they are the
 comparators' own. The model evaluates them on its tanh sums, whose shape
-between the crossings differs from the simulated folds (rms residual of 2.1
-to 2.7 mV against amplitudes of 85 to 130 mV in the run of section 5). In
+between the crossings differs from the simulated folds (rms residual of 2.3
+to 2.9 mV against amplitudes of 79 to 130 mV in the run of section 5). In
 the nominal tt run of section 5 this places the model's thresholds of
-comparators 3 and 5 about 0.09 LSB and those of comparators 1, 2, 6 and 7
-about 0.04 LSB from the transistors' in every fold, with a sign fixed by the
-comparator. In nominal schematic runs by hand, fitting the angles against
+comparators 3 and 5 about 0.12 LSB, those of comparators 2 and 6 about
+0.07 LSB and those of comparators 1 and 7 about 0.02 LSB from the
+transistors' in every fold, with a sign fixed by the comparator. In nominal schematic runs by hand, fitting the angles against
 the tanh sums instead halved that error, but moved the angles by about a
 degree from the wiring's and tied them to the fold shape.
 
@@ -222,15 +222,15 @@ the transistor figure takes each comparator's own crossing.
 ----------
 
 The figures below come from one run of the bench at the three corners with 8
-fixed-seed mismatch samples each, on the netlists of commit c0de749: every
+fixed-seed mismatch samples each, on the netlists of commit d73246a: every
 cell from its schematic, except comp_equal and comp_weighted, which are drawn
 and extracted with capacitance. The SNDR and INL figures are those of the
-model with the parameters of each sample. The run took 2609 s with two jobs
-on a shared machine.
+model with the parameters of each sample. The run took 2941 s with two jobs
+on a machine shared with two other workers.
 
 .. code-block:: text
 
-   signoff sim signoff/spanfold.toml model --corner tt,ss_cold,ff_hot --samples 8 -j 2 --out build/sim/model_8
+   signoff sim signoff/spanfold.toml model --corner tt,ss_cold,ff_hot --samples 8 -j 2 --out /work/runs/frontend/model_3c8
 
 The table below gives the least and greatest value of each figure over the 8
 samples of each corner.
@@ -238,69 +238,73 @@ samples of each corner.
 =========================== ================ ================ ================
 Figure                      tt               ss_cold          ff_hot
 =========================== ================ ================ ================
-sndr_db                     35.39 to 36.00   35.08 to 35.87   35.02 to 35.86
-sndr_25mhz_db               32.50 to 33.34   31.89 to 32.80   32.63 to 33.31
-inl_error_lsb               0.006 to 0.074   0.003 to 0.055   0.009 to 0.050
-inl_model_lsb               0.344 to 0.578   0.375 to 0.594   0.359 to 0.594
-inl_transistor_lsb          0.359 to 0.504   0.382 to 0.552   0.368 to 0.547
-dnl_model_lsb               0.281 to 0.516   0.313 to 0.625   0.297 to 0.469
-dnl_transistor_lsb          0.275 to 0.450   0.290 to 0.560   0.291 to 0.473
-threshold_error_peak_lsb    0.089 to 0.110   0.071 to 0.097   0.080 to 0.103
-angle_error_deg             0.62 to 0.94     0.57 to 1.01     0.66 to 0.90
-amplitude_mismatch_pct      -6.07 to -1.42   -9.55 to -5.21   +1.43 to +5.60
-folder_pole_mhz             148.7 to 150.0   136.8 to 137.8   150.9 to 154.5
-array_pole_mhz              143.5 to 144.3   129.0 to 129.8   162.8 to 163.8
-skew_transistor_ns          0.27 to 0.29     0.30 to 0.32     0.32 to 0.35
-skew_model_ns               -0.05 to -0.03   -0.08 to -0.06   +0.05 to +0.08
-noise_uv                    623 to 637       512 to 527       726 to 738
-trim_step_pct               0.309 to 0.387   0.341 to 0.442   0.223 to 0.293
-run_time_s                  130 to 183       185 to 257       154 to 198
+sndr_db                     35.72 to 36.45   35.47 to 36.35   35.64 to 36.44
+sndr_25mhz_db               31.89 to 32.65   31.29 to 32.13   32.29 to 32.90
+inl_error_lsb               0.003 to 0.031   0.001 to 0.072   0.003 to 0.049
+inl_model_lsb               0.266 to 0.438   0.313 to 0.469   0.250 to 0.500
+inl_transistor_lsb          0.256 to 0.422   0.245 to 0.468   0.294 to 0.452
+dnl_model_lsb               0.156 to 0.203   0.203 to 0.281   0.125 to 0.219
+dnl_transistor_lsb          0.114 to 0.257   0.135 to 0.217   0.141 to 0.259
+threshold_error_peak_lsb    0.091 to 0.156   0.075 to 0.117   0.079 to 0.134
+angle_error_deg             0.62 to 0.80     0.59 to 0.82     0.66 to 0.80
+amplitude_mismatch_pct      -6.04 to -1.39   -9.62 to -5.19   +1.46 to +5.64
+folder_pole_mhz             121.9 to 123.0   112.4 to 113.2   126.1 to 128.5
+array_pole_mhz              143.4 to 144.5   128.9 to 129.9   162.6 to 164.0
+skew_transistor_ns          0.57 to 0.58     0.61 to 0.63     0.59 to 0.62
+skew_model_ns               +0.19 to +0.20   +0.18 to +0.19   +0.26 to +0.29
+noise_uv                    615 to 630       505 to 521       716 to 730
+trim_step_pct               0.309 to 0.387   0.341 to 0.443   0.223 to 0.293
+comp_residual_mv            0.68 to 1.24     0.52 to 1.03     0.78 to 1.48
+comp_residual_transistor_mv 0.55 to 0.82     0.54 to 0.62     0.53 to 0.96
+ctrim_agreement             2 to 6           2 to 7           3 to 8
+run_time_s                  201 to 221       200 to 234       176 to 224
 =========================== ================ ================ ================
 
-The rows of the specification on the model bench stand as listed below.
+The rows on the model bench stand as listed below.
 
 =================== ==================== =========== =================== =======
 Row                 Limit                Worst       Where               Status
 =================== ==================== =========== =================== =======
-sndr                at least 34 dB       35.02 dB    ff_hot sample 5     met
-model_inl_agreement at most 0.3 LSB      0.074 LSB   tt sample 7         met
-sndr_25mhz          at least 35 dB       31.89 dB    ss_cold sample 7    missed
+sndr                at least 34 dB       35.47 dB    ss_cold sample 6    met
+model_inl_agreement at most 0.3 LSB      0.072 LSB   ss_cold sample 4    met
+sndr_25mhz          at least 35 dB       31.29 dB    ss_cold sample 6    missed
                     (stretch)
 model_angles        at most 1.0 deg      0.64 deg    ff_hot, no mismatch met
+comp_residual       at most 2.0 mV       1.48 mV     ff_hot sample 2     met
 =================== ==================== =========== =================== =======
 
-The largest difference of a single threshold between model and transistors
-is 0.110 LSB (tt). It follows the pattern of section 3, in which comparators
-3 and 5 carry most of it. Without mismatch, angle_error_deg is 0.59,
-0.54 and 0.64 degrees at tt, ss_cold and ff_hot, mostly the 0.7 degrees by
-which the 7:3 unit ratio (23.2 degrees) differs from 22.5. The model_angles
-limit of 1.0 degree leaves 0.36 degrees above the largest of them. Mismatch
-moves the angles further (angle_error_deg up to 1.01 degrees at ss_cold), and
-the row is judged without mismatch.
+The extracted trim steps depend on the cell and on the comparator's angle,
+because g is the gain to the model's input cos(angle) A + sin(angle) B. They
+are 0.57 to 0.59 mV for comparators 0 and 4, 0.75 to 0.77 mV for the odd
+comparators and 0.81 to 0.84 mV for comparators 2 and 6 at tt, and scale by
+about 0.8 at ss_cold and 1.2 at ff_hot. comp_residual_mv exceeds the noiseless
+transistor residual in 16 of 24 samples, through the noise of the model's
+majority votes.
+The comparator codes of model and transistors agree in 2 to 8 of the eight
+comparators, since the two searches differ only where a comparator lies
+within its noise of a step boundary. The folder B codes agree in 15 of 24
+samples, in every one of them with both searches at the same rail.
 
 The bench runs every simulation it uses and takes most of its time in the
-latch search, 97 s of the 118 s that ngspice took in tt sample 1 (43 clock
-cycles). The Icarus runs and the extraction take about 12 s. The run times
-above were measured while other simulations shared the machine, with a load
-of 8 to 16 on its 8 cores.
+latch search. Both trim searches together take 11 operating points and
+about 15 to 33 s a sample, in the linearity bench's run of the same
+netlists, against 110 to 176 s for the latch search. The Icarus runs and the
+extraction take about 12 s. The run times above were measured with two
+samples at a time while other simulations shared the machine.
 
-The calibration reached the same trim code in model and transistors in 20
-of 24 samples. In the other four the codes lie 3 to 6 steps apart (tt
-samples 5 and 6, ss_cold sample 5, ff_hot sample 6), in two of them with the
-transistor search at a rail and restored to 1000. One trim step moves
-threshold 33 by about 0.003 LSB (nominal schematic at tt), far less than the
-model's systematic threshold error, so the two searches can end apart while
-their thresholds agree within the figures above.
+The transistor skew and the poles moved with the new series gates of the
+fold lines (0.27 to 0.35 ns and folder_pole_mhz 137 to 155 MHz in the run
+before the trim), which is judged on the stage_ac bench.
 
 6. SNDR at 25 MHz
 -----------------
 
-The stretch row sndr_25mhz is missed by 1.7 to 3.1 dB. At 25 MHz and
+The stretch row sndr_25mhz is missed by 2.1 to 3.7 dB. At 25 MHz and
 -0.5 dBFS the folded signals run through their folds at up to about 300 MHz,
 and the path from the array output to the fine comparators (folder and fine
-preamplifier, folder_pole_mhz of 137 to 155 MHz with the drawn comparators)
-attenuates and delays the fast folds. With the parameters of tt sample 3, the
-model gives 33.2 dB at the extracted 149 MHz, 35.3 dB with the folder pole at
+preamplifier, folder_pole_mhz of 112 to 129 MHz with the fold-line gates)
+attenuates and delays the fast folds. With the parameters of tt sample 3 of
+the run before the trim, the model gave 33.2 dB at the extracted 149 MHz, 35.3 dB with the folder pole at
 250 MHz and 35.9 dB at 350 MHz, all else equal. A faster fine path mends the
 row only together with the coarse delay match: with the folder pole at
 500 MHz and the coarse pole left at 144 MHz, the skew exceeds the fold
@@ -329,13 +333,18 @@ signoff's own fault check (``signoff run --only faults``) was not run.
 --------------
 
 - The model's thresholds of the interpolating comparators differ from the
-  transistors' by up to about 0.1 LSB through the shape of the tanh sums
+  transistors' by up to about 0.15 LSB through the shape of the tanh sums
   (section 3). This bounds how closely inl_error_lsb can follow the
   transistors.
 - The poles are taken from the array output, not from Vd, and the model's
-  coarse-to-fine skew is 0.3 ns smaller than the transistors' (section 5).
+  coarse-to-fine skew is 0.3 to 0.4 ns smaller than the transistors'
+  (section 5).
   Both lie inside the fold correction at 10 and 25 MHz.
 - noise_v is an estimate from .noise at one operating point of one
   comparator, and is applied to every fine comparator.
 - Coarse thresholds are preamplifier crossings without latch offset, as in
   the linearity bench.
+- The transistor trim searches are noiseless, so the transistors' codes can
+  differ from the model's noisy ones (section 5). The trim step is taken at
+  the folder common mode with zero high and applied by the model at every
+  input.

@@ -10,7 +10,7 @@ import os
 import numpy as np
 import pytest
 
-from spanfold import model, sweep
+from spanfold import model, sweep, trim_search
 from spanfold import model_params as mp
 from spanfold.codes import LSB
 from spanfold.session import SimulationError
@@ -235,7 +235,67 @@ def test_largest_angle_error_in_either_order(first, second):
 
 
 # -----------------------------------------------------------------------------
-# Trim, poles and noise
+# Comparator trim
+# -----------------------------------------------------------------------------
+
+CTRIM_GAINS   = np.array([2.6, 1.95, 1.8, 1.95, 2.6, 1.95, 1.8, 1.95])
+CTRIM_OFFSETS = np.array([2.1, -0.4, 6.9, -4.6, 0.05, -11.0, 3.3, -1.2]) * 1e-3
+CTRIM_STEPS   = np.array([0.5, 0.45, 0.62, 0.4, 0.55, 0.38, 0.6, 0.5]) * 1e-3
+
+
+def zero_high_points(offsets=CTRIM_OFFSETS, steps=CTRIM_STEPS,
+                     gains=CTRIM_GAINS, latch=np.zeros(8)):
+    """Operating points of a comparator trim search on comparators whose
+    input offset is offsets[n] + units * steps[n]."""
+    points = []
+
+    def decide(codes):
+        units = np.array([trim_search.ctrim_units(c) for c in codes])
+        outputs = gains * (offsets + units * steps)
+        points.append((codes, outputs))
+        return trim_search.comparator_decisions(outputs, latch)
+    codes, _, _ = trim_search.search_comparators(decide)
+    return codes, points
+
+
+def test_ctrim_steps_from_the_search_points():
+    codes, points = zero_high_points()
+    assert mp.ctrim_steps(points, CTRIM_GAINS) == \
+        pytest.approx(CTRIM_STEPS, rel=1e-9)
+    # both signs among the results
+    assert any(code >= 32 for code in codes) and \
+        any(code < 32 for code in codes)
+
+
+def test_ctrim_steps_reject_one_code_wrong_way_and_garble():
+    _, points = zero_high_points()
+    with pytest.raises(ValueError, match="one trim code"):
+        mp.ctrim_steps(points[:1], CTRIM_GAINS)
+    _, backwards = zero_high_points(steps=-CTRIM_STEPS)
+    with pytest.raises(ValueError, match="wrong way"):
+        mp.ctrim_steps(backwards, CTRIM_GAINS)
+    garbled = [(codes, np.where(np.arange(8) == 3, np.nan, outputs))
+               for codes, outputs in points]
+    with pytest.raises(ValueError):
+        mp.ctrim_steps(garbled, CTRIM_GAINS)
+    with pytest.raises(ValueError):
+        mp.ctrim_steps(points, CTRIM_GAINS[:7])
+    with pytest.raises(ValueError):
+        mp.ctrim_steps([((0,) * 8 + (64,), np.zeros(9))], np.ones(9))
+
+
+def test_search_codes_leave_the_model_within_a_step():
+    params = {f"fine_offset_v_{n}": CTRIM_OFFSETS[n] for n in range(8)}
+    params.update({f"ctrim_step_v_{n}": CTRIM_STEPS[n] for n in range(8)})
+    found, _ = zero_high_points()
+    residual = model.trimmed_offsets(params, found)
+    signs = np.sign(CTRIM_OFFSETS)
+    assert np.all(signs * residual >= 0)
+    assert np.all(signs * residual < CTRIM_STEPS)
+
+
+# -----------------------------------------------------------------------------
+# Folder trim, poles and noise
 # -----------------------------------------------------------------------------
 
 @pytest.mark.parametrize("level", [-0.09, 0.07])
@@ -434,10 +494,20 @@ def made_up_session(bench, params, latch):
                                       1.9),
           "coarse": array * first_order(frequency, params["array_pole_hz"],
                                         2.4)}
-    steps = tuple(params[f"ctrim_step_v_{n}"] for n in range(8))
+    # zero-high operating points of the comparator trim, latch included
+    def decide(codes):
+        offsets = model.trimmed_offsets(params, codes)
+        found = gains * offsets - np.asarray(latch)
+        points.append((codes, found))
+        return trim_search.comparator_decisions(found, latch)
+    points = []
+    codes, rails, _ = trim_search.search_comparators(decide)
+    decide(codes)
+    comparators = trim_search.ComparatorTrim(codes, rails, points)
+    folder = trim_search.FolderTrim(8, False, [(8, True, 1e-3)])
     return bench.Simulated(taps, start, start, folded, np.asarray(latch), 30,
-                           8, True, [], b_levels,
-                           [params["cal_level_v"]] * 6, ac, NOISE, steps), gains
+                           comparators, folder, b_levels,
+                           [params["cal_level_v"]] * 6, ac, NOISE), gains
 
 
 def test_bench_extraction_recovers_known_parameters():
@@ -466,27 +536,31 @@ def test_bench_extraction_recovers_known_parameters():
             pytest.approx(params[f"fine_angle_deg_{n}"], abs=1e-3)
         assert extracted[f"fine_offset_v_{n}"] == \
             pytest.approx(params[f"fine_offset_v_{n}"], abs=1e-7)
+        assert extracted[f"ctrim_step_v_{n}"] == \
+            pytest.approx(params[f"ctrim_step_v_{n}"], rel=1e-3)
     for i in range(1, 8):
         assert extracted[f"coarse_offset_v_{i}"] == \
             pytest.approx(params[f"coarse_offset_v_{i}"], abs=2e-3 * LSB)
     own = math.sqrt(3e-4 ** 2 + 2 * 4e-4 ** 2)
     assert extracted["noise_v"] == pytest.approx(own / gains[1], rel=1e-3)
-    for n in range(8):
-        assert extracted[f"ctrim_step_v_{n}"] == params[f"ctrim_step_v_{n}"]
 
 
-@pytest.mark.parametrize("steps, message", [
-    (None, "not measured"),
-    ((0.6e-3,) * 7, "7 comparator trim steps"),
-    ((0.6e-3,) * 7 + (0.0,), "ctrim_step_v_7 must be positive"),
-])
-def test_bench_extraction_fails_without_trim_steps(steps, message):
+def test_bench_extraction_fails_on_a_trim_that_moves_the_wrong_way():
     bench = load_bench()
     params = known_params(folder_pole_hz=140e6, array_pole_hz=142e6)
     simulated, _ = made_up_session(bench, params, np.zeros(8))
-    with pytest.raises(ValueError, match=message):
-        bench.extract(dataclasses.replace(simulated, ctrim_steps=steps),
-                      ["xrp", "xrn"])
+    trim = simulated.comparators
+    backwards = [(codes, np.where(np.arange(8) == 6,
+                                  -outputs, outputs))
+                 for codes, outputs in trim.points]
+    with pytest.raises(ValueError, match="comparator 6"):
+        bench.extract(dataclasses.replace(
+            simulated, comparators=dataclasses.replace(trim, points=backwards)),
+            ["xrp", "xrn"])
+    with pytest.raises(ValueError, match="one trim code"):
+        bench.extract(dataclasses.replace(
+            simulated, comparators=dataclasses.replace(
+                trim, points=trim.points[:1])), ["xrp", "xrn"])
 
 
 def test_bench_extraction_fails_on_silent_loads():

@@ -242,11 +242,21 @@ def extract(simulated, loads_of):
     frequency = ac["frequency"]
     fine, coarse = ac["fine"] / ac["p32"], ac["coarse"] / ac["p32"]
     params["folder_pole_hz"] = model_params.corner_frequency(frequency, fine)
-    params["array_pole_hz"] = model_params.corner_frequency(frequency, coarse)
     delays = {name: 1 / (2 * np.pi * model_params.first_order_pole(
         frequency, response, DELAY_BAND)[0])
         for name, response in (("fine", fine), ("coarse", coarse),
                                ("p32", ac["p32"]), ("a", ac["a"]))}
+
+    # The coarse path's -3 dB point (its gate capacitors) gave a model skew of
+    # -0.26 ns against +0.12 ns on transistors, and with it the fold
+    # correction failed at 25 MHz. The coarse pole is therefore set so that
+    # the model's low-frequency skew equals the transistors'.
+    coarse_delay = 1 / (2 * np.pi * params["folder_pole_hz"]) \
+        - (delays["fine"] - delays["coarse"])
+    if not coarse_delay > 0:
+        raise ValueError("the coarse path leads the folder pole's delay by "
+                         "more than the measured skew")
+    params["array_pole_hz"] = 1 / (2 * np.pi * coarse_delay)
 
     # noise of the comparator's own devices, referred to its input
     totals = model_params.device_totals(simulated.noise)

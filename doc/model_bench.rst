@@ -109,8 +109,10 @@ coarse_offset_v_I        Coarse comparator I's preamplifier crossing less the
                          tanh centre of quad 2I
 folder_pole_hz           -3 dB frequency of the response from P32 to fine
                          comparator 0's preamplifier output
-array_pole_hz            -3 dB frequency of the response from P32 to coarse
-                         comparator 4's preamplifier output
+array_pole_hz            Pole whose delay is the folder pole's delay less
+                         the skew of the transistors (fine path delay less
+                         coarse path delay from P32, at low frequency), so
+                         that model and transistors share the skew
 noise_v                  Integrated output noise of comparator 1's own
                          devices, divided by its g
 cal_level_v              Core input (inp - inn) with cal_en high
@@ -146,8 +148,12 @@ a single pole with the same low-frequency delay overstates the fall of the
 delay across the band of the folds. In an .ac of the nominal schematic at tt,
 run by hand outside the bench, the delay fell by 0.12 ns from dc to 200 MHz,
 a phase fit gave a 135 MHz pole whose delay falls by 0.39 ns, and a pole at
-the -3 dB point falls by 0.17 ns. The bench prints the resulting
-coarse-to-fine skews of model and transistors.
+the -3 dB point falls by 0.17 ns. The coarse path is different. Once its
+gate capacitors grew to match the fold-line gates, its -3 dB point fell to
+about 102 MHz at tt and gave the model a skew of -0.26 ns against +0.12 ns
+on transistors, which broke the fold correction at 25 MHz. The coarse pole is
+therefore chosen so that the model's low-frequency skew equals the
+transistors', and the bench prints both skews.
 
 The noise run holds Vd on comparator 1's crossing in fold 4, integrates
 ngspice's per-device output noise over the band of the run, and keeps the

@@ -582,3 +582,24 @@ def test_bench_reads_noise_vectors():
     assert values == {"onoise_total": 1.9e-3, "inoise_total": 7.1e-4}
     with pytest.raises(SimulationError):
         bench.read_vectors(["onoise_total = garbled"])
+
+
+def test_coarse_pole_keeps_the_transistor_skew():
+    bench = load_bench()
+    params = known_params(folder_pole_hz=140e6, array_pole_hz=142e6)
+    latch = np.zeros(8)
+    simulated, _ = made_up_session(bench, params, latch)
+    frequency = simulated.ac["frequency"]
+    # a second coarse pole at 300 MHz delays the coarse path by 0.53 ns more
+    # than its -3 dB point alone would say
+    ac = dict(simulated.ac)
+    ac["coarse"] = ac["coarse"] * first_order(frequency, 300e6, 1.0)
+    simulated = dataclasses.replace(simulated, ac=ac)
+    extracted = bench.extract(simulated, ["xrp", "xrn"])
+    delays = extracted.delays
+    skew_model = (1 / extracted.params["folder_pole_hz"]
+                  - 1 / extracted.params["array_pole_hz"]) / (2 * np.pi)
+    assert skew_model == pytest.approx(delays["fine"] - delays["coarse"],
+                                       abs=1e-12)
+    assert delays["coarse"] - delays["fine"] == pytest.approx(
+        1 / (2 * np.pi) * (1 / 142e6 + 1 / 300e6 - 1 / 140e6), rel=0.02)

@@ -3,6 +3,7 @@
 # =============================================================================
 
 from dataclasses import dataclass
+from typing import Callable
 
 import numpy as np
 
@@ -125,22 +126,44 @@ class Channel:
     outputs: list
 
 
-def clocked_search(session, channels, vddd):
-    """Runs the searches of every channel on one clocked transient, the
-    channels side by side and one test value a cycle on each. A channel
-    whose searches are done holds its last input. Returns the number of
-    cycles run."""
-    for channel in channels:
-        if not channel.searches or \
-                len(channel.searches) != len(channel.outputs):
-            raise ValueError(f"{channel.source}: need one output a search")
-    longest = DISCARD + max(sum(search.most for search in channel.searches)
-                            for channel in channels)
-    index = [0] * len(channels)
-    current = [channel.searches[0].value() for channel in channels]
-    points = [[0.0, value] for value in current]
-    for channel, wave in zip(channels, points):
-        session.alter(channel.source, pwl=wave)
+@dataclass(frozen=True)
+class Step:
+    """A search, the source levels that one of its values sets, and the
+    node its decisions are read from."""
+
+    search: object
+    levels: Callable
+    output: str
+
+
+def clocked_steps(session, lanes, vddd):
+    """Runs each lane's steps one after another on one clocked transient,
+    the lanes side by side, one value a cycle. Every source starts at 0 and
+    holds its level until a step sets another, so a step after a search
+    must set what that search left on trial. Returns the cycles run."""
+    if not lanes or any(not lane for lane in lanes):
+        raise ValueError("every lane needs at least one step")
+    longest = DISCARD + max(sum(step.search.most for step in lane)
+                            for lane in lanes)
+    index = [0] * len(lanes)
+    current = [lane[0].search.value() for lane in lanes]
+    points, levels = {}, {}
+
+    def move(source, level, at):
+        if source not in points:
+            points[source], levels[source] = [0.0, 0.0], 0.0
+        if level == levels[source]:
+            return
+        if at:
+            points[source] += [at, levels[source], at + STEP_TIME, level]
+        else:
+            points[source] = [0.0, level]
+        levels[source] = level
+        session.alter(source, pwl=points[source])
+
+    for lane, value in zip(lanes, current):
+        for source, level in lane[0].levels(value).items():
+            move(source, level, 0.0)
     set_clock(session, True, vddd)
     set_marks(session, True)
     session.send(f"stop when time > {CLOCK_PERIOD + PAUSE:g}")
@@ -148,26 +171,27 @@ def clocked_search(session, channels, vddd):
 
     cycle = 0
     while True:
-        for i, channel in enumerate(channels):
-            if cycle < DISCARD or index[i] == len(channel.searches):
+        for i, lane in enumerate(lanes):
+            if cycle < DISCARD or index[i] == len(lane):
                 continue
-            search = channel.searches[index[i]]
-            level = session.last([f"v({channel.outputs[index[i]]})"])[0]
-            search.record(current[i], level > vddd / 2)
-            if search.done:
+            step = lane[index[i]]
+            level = session.last([f"v({step.output})"])[0]
+            step.search.record(current[i], level > vddd / 2)
+            if step.search.done:
                 index[i] += 1
-        if all(n == len(channel.searches)
-               for n, channel in zip(index, channels)):
+        if all(n == len(lane) for n, lane in zip(index, lanes)):
             break
+        if cycle + 1 > longest:
+            raise SimulationError(f"searches unfinished after {longest} "
+                                  "cycles")
         start = (cycle + 1) * CLOCK_PERIOD + STEP_START
-        for i, channel in enumerate(channels):
-            if index[i] == len(channel.searches):
+        for i, lane in enumerate(lanes):
+            if index[i] == len(lane) or cycle + 1 < DISCARD:
                 continue
-            following = channel.searches[index[i]].value() \
-                if cycle + 1 >= DISCARD else current[i]
-            points[i] += [start, current[i], start + STEP_TIME, following]
-            session.alter(channel.source, pwl=points[i])
-            current[i] = following
+            step = lane[index[i]]
+            current[i] = step.search.value()
+            for source, level in step.levels(current[i]).items():
+                move(source, level, start)
         cycle += 1
         session.send("delete all")
         session.send(f"stop when time > "
@@ -177,6 +201,22 @@ def clocked_search(session, channels, vddd):
     set_marks(session, False)
     set_clock(session, False, vddd)
     return cycle + 1
+
+
+def clocked_search(session, channels, vddd):
+    """Runs the searches of every channel on one clocked transient, the
+    channels side by side and one test value a cycle on each. A channel
+    whose searches are done holds its last input. Returns the number of
+    cycles run."""
+    for channel in channels:
+        if not channel.searches or \
+                len(channel.searches) != len(channel.outputs):
+            raise ValueError(f"{channel.source}: need one output a search")
+    lanes = [[Step(search, lambda value, source=channel.source:
+                   {source: value}, output)
+              for search, output in zip(channel.searches, channel.outputs)]
+             for channel in channels]
+    return clocked_steps(session, lanes, vddd)
 
 
 def latch_offsets(session, crossings, vddd):

@@ -2,14 +2,10 @@
 # offset_trim.py     Comparator trim search on a clocked transient
 # =============================================================================
 
-from dataclasses import dataclass
-from typing import Callable
-
 import numpy as np
 
-from spanfold.deck import CLOCK_PERIOD, CTRIM_BITS, STEP_START, STEP_TIME, set_clock
-from spanfold.latch_offset import DISCARD, PAUSE, set_marks
-from spanfold.session import SimulationError
+from spanfold.deck import CTRIM_BITS
+from spanfold.latch_offset import Step, clocked_steps  # noqa: F401
 
 SIGN      = 1 << (CTRIM_BITS - 1)
 MAGNITUDE = SIGN - 1
@@ -101,78 +97,3 @@ class TrimSearch:
 # Clocked run
 # -----------------------------------------------------------------------------
 
-@dataclass(frozen=True)
-class Step:
-    """A search, the source levels that one of its values sets, and the
-    node its decisions are read from."""
-
-    search: object
-    levels: Callable
-    output: str
-
-
-def clocked_steps(session, lanes, vddd):
-    """Runs each lane's steps one after another on one clocked transient,
-    the lanes side by side, one value a cycle. Every source starts at 0 and
-    holds its level until a step sets another, so a step after a search
-    must set what that search left on trial. Returns the cycles run."""
-    if not lanes or any(not lane for lane in lanes):
-        raise ValueError("every lane needs at least one step")
-    longest = DISCARD + max(sum(step.search.most for step in lane)
-                            for lane in lanes)
-    index = [0] * len(lanes)
-    current = [lane[0].search.value() for lane in lanes]
-    points, levels = {}, {}
-
-    def move(source, level, at):
-        if source not in points:
-            points[source], levels[source] = [0.0, 0.0], 0.0
-        if level == levels[source]:
-            return
-        if at:
-            points[source] += [at, levels[source], at + STEP_TIME, level]
-        else:
-            points[source] = [0.0, level]
-        levels[source] = level
-        session.alter(source, pwl=points[source])
-
-    for lane, value in zip(lanes, current):
-        for source, level in lane[0].levels(value).items():
-            move(source, level, 0.0)
-    set_clock(session, True, vddd)
-    set_marks(session, True)
-    session.send(f"stop when time > {CLOCK_PERIOD + PAUSE:g}")
-    session.send(f"tran 1n {longest * CLOCK_PERIOD:g} 0 1n", pausing=True)
-
-    cycle = 0
-    while True:
-        for i, lane in enumerate(lanes):
-            if cycle < DISCARD or index[i] == len(lane):
-                continue
-            step = lane[index[i]]
-            level = session.last([f"v({step.output})"])[0]
-            step.search.record(current[i], level > vddd / 2)
-            if step.search.done:
-                index[i] += 1
-        if all(n == len(lane) for n, lane in zip(index, lanes)):
-            break
-        if cycle + 1 > longest:
-            raise SimulationError(f"searches unfinished after {longest} "
-                                  "cycles")
-        start = (cycle + 1) * CLOCK_PERIOD + STEP_START
-        for i, lane in enumerate(lanes):
-            if index[i] == len(lane) or cycle + 1 < DISCARD:
-                continue
-            step = lane[index[i]]
-            current[i] = step.search.value()
-            for source, level in step.levels(current[i]).items():
-                move(source, level, start)
-        cycle += 1
-        session.send("delete all")
-        session.send(f"stop when time > "
-                     f"{(cycle + 1) * CLOCK_PERIOD + PAUSE:g}")
-        session.send("resume", pausing=True)
-    session.send("delete all")
-    set_marks(session, False)
-    set_clock(session, False, vddd)
-    return cycle + 1

@@ -93,7 +93,8 @@ class ClockedComparators:
                 self.waves[source] = list(value)
 
     def level(self, source, at):
-        wave = self.waves[source]
+        # a deck's sources start at 0 V until a pwl is set
+        wave = self.waves.get(source, [0.0, 0.0])
         return float(np.interp(at, wave[0::2], wave[1::2]))
 
     def last(self, expressions):

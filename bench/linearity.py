@@ -13,14 +13,13 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from spanfold import deck, sweep  # noqa: E402
 from spanfold.codes import LSB  # noqa: E402
-from spanfold.latch_offset import latch_offsets, with_latch_offsets  # noqa: E402
+from spanfold.latch_offset import with_latch_offsets  # noqa: E402
 from spanfold.linearity import linearity_from_thresholds  # noqa: E402
 from spanfold.session import Session, SimulationError  # noqa: E402
 from spanfold.model import CTRIM_MAX  # noqa: E402
 from spanfold.trim_search import (ComparatorTrim,  # noqa: E402
                                   FolderTrim, ba_reading, best_trim_code,
-                                  residuals_at_vd, trim_comparators,
-                                  trim_folder_b)
+                                  calibrate, residuals_at_vd)
 
 CORRECTION_WINDOW = 4.0      # LSB, coarse error the fold correction absorbs
 RESIDUAL_FOLD     = 4        # fold whose slope refers a residual to Vd
@@ -60,23 +59,14 @@ def measure(bench):
         before = sweep.sweep(session, "before")
         times["sweeps"] += time.time() - began
 
-        # latch offsets
-        began = time.time()
-        latch, _, cycles = latch_offsets(session, before, vddd)
-        times["latch"] = time.time() - began
-
-        # comparator trim with zero high, then folder B with zero low
-        began = time.time()
-        comparators = trim_comparators(session, latch, vddd)
-        folder = trim_folder_b(session, latch, vddd)
-        session.alter("vcal", dc=0.0)
-        times["trim"] = time.time() - began
+        # latch offsets, comparator trim and folder B search
+        calibration = calibrate(session, before, vddd)
+        times.update(calibration.times)
 
         # thresholds at the final codes and at a folder B code far from them
         began = time.time()
-        deck.set_trim(session, folder.code, vddd)
         final = sweep.sweep(session, "final")
-        far_code = folder.code ^ deck.TRIM_MID
+        far_code = calibration.folder.code ^ deck.TRIM_MID
         deck.set_trim(session, far_code, vddd)
         far = sweep.sweep(session, f"trim{far_code:04b}")
         times["sweeps"] += time.time() - began
@@ -85,8 +75,9 @@ def measure(bench):
         raise
     if session.close() != 0:
         raise SimulationError("ngspice exited with an error")
-    return Simulated(before, final, far, far_code, latch, cycles,
-                     comparators, folder, times)
+    return Simulated(before, final, far, far_code, calibration.latch,
+                     calibration.cycles, calibration.comparators,
+                     calibration.folder, times)
 
 
 # =============================================================================
@@ -144,6 +135,8 @@ def figures(simulated):
              f"inl_lsb = {linearity_after.inl_peak:.4f}",
              f"dnl_before_lsb = {linearity_before.dnl_peak:.4f}",
              f"inl_before_lsb = {linearity_before.inl_peak:.4f}",
+             f"inl_change_lsb = "
+             f"{linearity_after.inl_peak - linearity_before.inl_peak:+.4f}",
              f"trim_code = {code}",
              f"trim_rail = {int(simulated.folder.rail)}",
              f"best_trim_code = {best}",

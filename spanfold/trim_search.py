@@ -2,6 +2,7 @@
 # trim_search.py     Comparator trim and folder B searches
 # =============================================================================
 
+import time
 from dataclasses import dataclass
 
 import numpy as np
@@ -10,6 +11,7 @@ from spanfold import deck
 from spanfold.codes import LSB, MID_CODE
 from spanfold.deck import (FINE, TRIM_BITS, TRIM_MID, fine_node,
                            preamp_output, set_trim)
+from spanfold.latch_offset import latch_offsets
 from spanfold.model import CTRIM_MAX, ctrim_fields
 from spanfold.sweep import THRESHOLDS
 
@@ -202,6 +204,34 @@ def trim_folder_b(session, latch, vddd, probe=None):
     code, rail, trials = search_trim(decide)
     return FolderTrim(code, rail, [(trial, kept, outputs[trial])
                                    for trial, kept in trials])
+
+
+@dataclass(frozen=True)
+class Calibration:
+    """Start-up calibration of one session, with the time of each stage."""
+
+    latch: np.ndarray            # latch offsets, V of preamplifier output
+    cycles: int                  # clocked cycles of the latch search
+    comparators: ComparatorTrim
+    folder: FolderTrim
+    times: dict                  # s, "latch" and "trim"
+
+
+def calibrate(session, untrimmed, vddd):
+    """Latch offsets at the crossings of an untrimmed sweep, then the
+    comparator trim and the folder B search as the logic runs them. Leaves
+    cal_en and zero low, the comparators at their codes and folder B at its
+    code, ready for a sweep of the calibrated front end."""
+    began = time.time()
+    latch, _, cycles = latch_offsets(session, untrimmed, vddd)
+    latched = time.time()
+
+    comparators = trim_comparators(session, latch, vddd)
+    folder = trim_folder_b(session, latch, vddd)
+    session.alter("vcal", dc=0.0)
+    set_trim(session, folder.code, vddd)
+    times = {"latch": latched - began, "trim": time.time() - latched}
+    return Calibration(latch, cycles, comparators, folder, times)
 
 
 # =============================================================================

@@ -68,6 +68,7 @@ def test_figures_before_and_after():
     assert float(values["inl_before_lsb"]) == pytest.approx(0.3, abs=1e-4)
     # after calibration only the B/A error of 0.012 LSB is left
     assert float(values["inl_lsb"]) == pytest.approx(0.012, abs=1e-4)
+    assert float(values["inl_change_lsb"]) == pytest.approx(-0.288, abs=1e-4)
     assert values["trim_code"] == "6"
     assert values["ctrim_2_code"] == "63"
     assert values["ctrim_rails"] == "2"
@@ -104,3 +105,12 @@ def test_garbled_session_fails():
         load_bench().figures(broken)
     with pytest.raises(ValueError):
         printed(made_up(far_code=6))
+
+
+def test_inl_change_when_calibration_makes_it_worse():
+    simulated = made_up()
+    worse = made_up(ba_at_code=0.4, ba_per_code=0.001)
+    assert float(printed(simulated)["inl_change_lsb"]) < 0
+    # 0.4 LSB of B/A after against the 0.3 LSB threshold before
+    assert float(printed(worse)["inl_change_lsb"]) == \
+        pytest.approx(0.1, abs=1e-4)

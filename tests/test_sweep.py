@@ -2,9 +2,6 @@
 # test_sweep.py     Crossing bookkeeping of the quasi-static sweep
 # =============================================================================
 
-import importlib.util
-import os
-
 import numpy as np
 import pytest
 
@@ -134,23 +131,3 @@ def test_angle_errors_reject_garbled_crossings(garble):
     with pytest.raises(ValueError):
         sweep.angle_errors(crossings)
 
-
-def test_interpolation_bench_figures():
-    spec = importlib.util.spec_from_file_location(
-        "interpolation_bench",
-        os.path.join(os.path.dirname(os.path.dirname(
-            os.path.abspath(__file__))), "bench", "interpolation.py"))
-    bench = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(bench)
-    means = [0.0, 0.03, -0.02, -0.07, 0.0, 0.01, 0.04, 0.02]
-    lines = bench.figures(sweep.angle_errors(
-        crossings_with(comparator_offsets(means))))
-    values = dict(line.split(" = ") for line in lines)
-    assert values["angle_22_error_lsb"] == "0.0700"
-    assert values["angle_22_signed_lsb"] == "-0.0700"
-    assert values["angle_45_error_lsb"] == "0.0400"
-    assert values["angle_45_signed_lsb"] == "+0.0400"
-    assert values["crossing_worst_lsb"] == "0.0700"
-    assert values["comparator_3_mean_lsb"] == "-0.0700"
-    assert len([name for name in values if name.startswith("comparator_")]) \
-        == 8

@@ -9,6 +9,7 @@ import pytest
 
 from spanfold import deck, model, sweep, trim_search
 from spanfold.codes import LSB
+from spanfold.session import SimulationError
 
 STEP = 0.8e-3                # V of preamplifier output a unit
 
@@ -412,3 +413,44 @@ def test_folder_search_on_session(made_up):
     assert not session.zero
     assert seen == [trial for trial, _, _ in found.trials]
     assert found.trials[0][2] == pytest.approx(1.5e-3 - 0.2e-3 * 8)
+
+
+# -----------------------------------------------------------------------------
+# Whole calibration on a made-up session
+# -----------------------------------------------------------------------------
+
+def test_calibration_sequence(made_up, monkeypatch):
+    offsets = np.array([2.1, -0.4, 13.9, -9.2, 0.05, -40.0, 25.3, -4.1]) * 1e-3
+    latch = np.array([0.25, -2.35, 0.0, -0.5, 0.0, 0.0, 0.0, 0.0]) * 1e-3
+    untrimmed = object()
+    monkeypatch.setattr(trim_search, "latch_offsets",
+                        lambda session, crossings, vddd:
+                        (latch, [], 41) if crossings is untrimmed else None)
+    session = made_up(offsets)
+    found = trim_search.calibrate(session, untrimmed, 1.8)
+
+    # comparator trim on output plus latch offset, as its own search
+    expected, _, _ = trim_search.search_comparators(
+        comparators(offsets + latch))
+    assert found.comparators.codes == expected
+    assert found.cycles == 41
+    assert found.latch is latch
+
+    # comparator 1 keeps -0.35 mV with its latch offset, and on the
+    # calibration input reads 1.15 - 0.2 mV a code, so 1 up to code 5
+    assert (found.folder.code, found.folder.rail) == (5, False)
+
+    # left ready for the calibrated sweep
+    assert session.cal == 0.0 and not session.zero
+    assert session.trim == found.folder.code
+    assert set(found.times) == {"latch", "trim"}
+
+
+def test_calibration_stops_on_a_failed_latch_search(made_up, monkeypatch):
+    def failing(session, crossings, vddd):
+        raise SimulationError("no flip found in 16 decisions")
+    monkeypatch.setattr(trim_search, "latch_offsets", failing)
+    session = made_up(np.zeros(8))
+    with pytest.raises(SimulationError):
+        trim_search.calibrate(session, None, 1.8)
+    assert session.ops == 0

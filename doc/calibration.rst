@@ -207,7 +207,11 @@ line_zero           residual_uv, settle_ns                   zero_residual (at m
                                                              zero_settle (at most 19 ns)
 linearity           comp_residual_mv (noiseless),            dnl_yield and inl_yield (mean + 3 sigma
                     ctrim_rails, trim_code_error,            of dnl_lsb and inl_lsb, at most 0.6 and
-                    dnl_lsb, inl_lsb                         0.8 LSB), trim_code_error (at most 1 code)
+                    dnl_lsb, inl_lsb, inl_change_lsb         0.8 LSB), trim_code_error (at most 1 code),
+                                                             inl_change (mean over samples, at most 0)
+interpolation       angle_22_error_lsb, angle_45_error_lsb,  angle_22_drift, angle_45_drift (at most
+                    crossing_worst_lsb after calibration,    0.05 LSB), crossing_worst (at most 0.1 LSB)
+                    the same before it, codes
 model               comp_residual_mv with noise              comp_residual (at most 2 mV)
 stage_ac            skew_ns, pole_folder_mhz, pole_comp_mhz  existing rows
 power               power_mw, reference counted at vdda      power (specification row)
@@ -236,6 +240,18 @@ already finds by its clocked search. The residual is then noiseless, and the
 bench says so. The model runs the same logic with each comparator's noise
 estimate, and judges comp_residual as the largest trimmed offset of the
 eight comparators at their input in a sample.
+
+The interpolation bench has no mismatch. It sweeps the front end at every
+ctrim 0 and trim 1000, runs the same latch search and trim searches as the
+linearity bench (``calibrate`` in ``spanfold/trim_search.py``), and sweeps
+again at the final codes, both sweeps with a 2 ns step. Its rows read the
+second sweep, and the first is printed beside it with ``_before`` in each
+name. Thresholds in both carry the latch offsets, whose search resolves
+1/64 LSB, so each reads up to 0.008 LSB off in alternate folds. The
+calibration takes the bench from about 75 s to about 280 s at each corner.
+
+inl_change_lsb is inl_lsb less inl_before_lsb in each sample, and its row
+holds the mean over the samples of a corner to zero or below.
 
 trim_code_error is the distance of the folder B search's code from the code
 that nulls (e1 + e3 - e5 - e7) / 4, where en is the mean error of

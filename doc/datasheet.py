@@ -127,12 +127,21 @@ def drift_plot(drift, path):
         temperature = float(folder.rsplit("tt_temp_", 1)[1])
         figures = printed(os.path.join(folder, "command.log"))
         points.append((temperature, figures["angle_22_signed_lsb"],
-                       figures["angle_45_signed_lsb"]))
+                       figures["angle_45_signed_lsb"],
+                       figures["angle_22_before_signed_lsb"],
+                       figures["angle_45_before_signed_lsb"]))
     points.sort()
-    temperature, angle_22, angle_45 = np.array(points).T
+    temperature, angle_22, angle_45, before_22, before_45 = \
+        np.array(points).T
     figure, axes = plt.subplots(figsize=(7, 3.8))
-    axes.plot(temperature, angle_22, "o-", label="22.5 degrees")
-    axes.plot(temperature, angle_45, "s-", label="45 degrees")
+    axes.plot(temperature, angle_22, "o-", color="C0",
+              label="22.5 degrees, calibrated")
+    axes.plot(temperature, angle_45, "s-", color="C1",
+              label="45 degrees, calibrated")
+    axes.plot(temperature, before_22, "o--", color="C0", alpha=0.5,
+              label="22.5 degrees, trim 1000")
+    axes.plot(temperature, before_45, "s--", color="C1", alpha=0.5,
+              label="45 degrees, trim 1000")
     for sign in (1, -1):
         axes.axhline(sign * 0.05, color="0.4", linestyle="--", linewidth=0.8)
     axes.set_xlabel("temperature (C)")

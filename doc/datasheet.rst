@@ -137,7 +137,8 @@ threshold 33 on the input:
 .. image:: datasheet_calibration.png
 
 Drift of the 22.5-degree and 45-degree interpolation crossings with
-temperature, tt devices at 1.8 V (extracted comparators):
+temperature, tt devices at 1.8 V (extracted comparators), after the start-up
+calibration (solid) and before it at trim 1000 (dashed):
 
 .. image:: datasheet_angle_drift.png
 

@@ -23,7 +23,7 @@ Vt1 t1 0 0
 Vt0 t0 0 0
 
 * ladder and array
-Xladder reft refb 0 t4 t8 t12 t16 t20 t24 t28 t31 t32 t33 t36 t40 t44 t48 t52
+Xladder reft refb 0 t4 t8 t12 t16 t20 t24 t28 t30 t32 t34 t36 t40 t44 t48 t52
 + t56 t60 ladder
 Xp0  vdda 0 vinp vinn refb reft nbias_pre p0p p0n preamp
 Xp4  vdda 0 vinp vinn t4  t60 nbias_pre p4p p4n preamp

@@ -24,10 +24,10 @@ Vsig_vinn sig_vinn 0     1.05
 Xsig vdda vddd 0 sig_vinp sig_vinn level level sig_en sig_inp sig_inn input_mux
 
 * calibration path, cal_en high
-Vcal_in   cal_t33  level 0.5m
+Vcal_in   cal_t34  level 0.5m
 Vcal_out  cal_inp  level -0.5m
-Vcal_t31  cal_t31  0     1.04375
-Xcal vdda vddd 0 level level cal_t33 cal_t31 cal_en cal_inp cal_inn input_mux
+Vcal_t30  cal_t30  0     1.0375
+Xcal vdda vddd 0 level level cal_t34 cal_t30 cal_en cal_inp cal_inn input_mux
 
 .control
 dc vlevel 0.85 1.25 2.5m

@@ -107,7 +107,7 @@ def notes(simulated):
             "before calibration (every ctrim 0, trim 1000) and after it",
             "note: latch offsets at fold 4 in LSB at Vd: "
             + " ".join(f"f{n} {shift:+.4f}" for n, shift in enumerate(shifts)),
-            f"note: folder B trials (code, decision, comparator 1 output in "
+            f"note: folder B trials (code, decision, comparator 2 output in "
             f"mV) {trials} result {calibration.folder.code:04b}"
             + (" at a rail" if calibration.folder.rail else "")]
 

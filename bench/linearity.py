@@ -173,7 +173,7 @@ def notes(simulated):
         + ", ".join(f"f{n} {u * 1e3:+.2f} {t * 1e3:+.2f} ({c:06b}, "
                     f"{r:+.3f})" for n, (u, t, c, r) in enumerate(
                         zip(untrimmed, trimmed, trim.codes, residuals))),
-        "note: folder B trials (code, decision, comparator 1 output in mV) "
+        "note: folder B trials (code, decision, comparator 2 output in mV) "
         + " ".join(f"{trial:04b} {int(kept)} {output * 1e3:+.2f},"
                    for trial, kept, output in simulated.folder.trials)
         + f" result {simulated.folder.code:04b}"

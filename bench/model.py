@@ -18,7 +18,7 @@ from spanfold.latch_offset import latch_offsets, with_latch_offsets  # noqa: E40
 from spanfold.linearity import linearity_from_thresholds  # noqa: E402
 from spanfold.session import Session, SimulationError  # noqa: E402
 from spanfold.trim_search import (ComparatorTrim, FolderTrim,  # noqa: E402
-                                  comparator1_at_calibration,
+                                  search_comparator_at_calibration,
                                   trim_comparators, trim_folder_b)
 
 # -----------------------------------------------------------------------------
@@ -140,7 +140,7 @@ def measure(bench):
         folder = trim_folder_b(session, latch, vddd, probe)
         for end in TRIM_ENDS:
             if end not in b_levels:
-                comparator1_at_calibration(session, end, vddd)
+                search_comparator_at_calibration(session, end, vddd)
                 probe(end)
         session.alter("vcal", dc=0.0)
         deck.set_trim(session, folder.code, vddd)
@@ -440,7 +440,7 @@ def main():
           "the latch offsets, as in the linearity bench; ctrim steps are the "
           "change of each preamplifier output per trim unit at those points "
           "over the comparator's gain g")
-    print("note: folder B trials (code, decision, comparator 1 output in mV) "
+    print("note: folder B trials (code, decision, comparator 2 output in mV) "
           + " ".join(f"{trial:04b} {int(kept)} {output * 1e3:+.2f},"
                      for trial, kept, output in simulated.folder.trials)
           + f" result {simulated.folder.code:04b}"

@@ -16,9 +16,10 @@ module tb_logic_model;
     localparam int  SETTLE_EDGES   = 2;
     localparam int  MAX_EDGES      = 4096;
     localparam int  CTRIM_MAX      = 31;
-    localparam int  RUN_CODE       = 42;
+    localparam int  RUN_CODE       = 45;   // away from comparator 2, which may keep an offset
     localparam real CAL_INPUT_V    = -0.45;
     localparam real DECISION_EPS_V = 1e-9;
+    localparam int  SEARCH_COMPARATOR = 2;     // folder B's search reads it
 
     logic        clk = 1'b0;
     logic        rst_n = 1'b1;
@@ -182,7 +183,7 @@ module tb_logic_model;
                + (setting[5] ? -1.0 : 1.0) * real'(int'(setting[4:0])) * core.ctrim_step_v[n];
     endfunction
 
-    // Comparator 1 on the calibration input, with folder B linear in the
+    // Comparator 2 on the calibration input, with folder B linear in the
     // trim. The search ends one below the number of codes that decide 1, so
     // a code that decides within DECISION_EPS_V of zero widens the range.
     real cal_a_v;
@@ -197,9 +198,9 @@ module tb_logic_model;
         sure  = 0;
         maybe = 0;
         for (int t = 0; t < 16; t++) begin
-            input_v = core.fine_cos[1] * cal_a_v
-                      + core.fine_sin[1] * cal_b_v * (1.0 + core.trim_step * (t - 8))
-                      + residual_v(1);
+            input_v = core.fine_cos[SEARCH_COMPARATOR] * cal_a_v
+                      + core.fine_sin[SEARCH_COMPARATOR] * cal_b_v * (1.0 + core.trim_step * (t - 8))
+                      + residual_v(SEARCH_COMPARATOR);
             if (input_v > DECISION_EPS_V)
                 sure++;
             if (input_v > -DECISION_EPS_V)
@@ -265,19 +266,19 @@ module tb_logic_model;
             end else if (zero_rise_edge >= 0 && zero_fall_edge < 0)
                 zero_fall_edge = edge_index;
 
-            // folder B and comparator 1 on the calibration input at trim 1000
+            // folder B and comparator 2 on the calibration input at trim 1000
             if (!cal_read && zero_fall_edge >= 0 && edge_index > zero_fall_edge) begin
                 cal_a_v  = core.a_out;
                 cal_b_v  = core.b_out;
                 cal_read = 1'b1;
             end
 
-            // The mux holds the tap pair at threshold 33 on the core while
-            // Vd sits far below the range, so codes read 32 or 33 once the
+            // The mux holds the tap pair at threshold 34 on the core while
+            // Vd sits far below the range, so codes read 33 or 34 once the
             // fold lines are back.
             if (cal_en === 1'b1 && zero_fall_edge >= 0
                     && edge_index >= zero_fall_edge + 1 + LATENCY
-                    && code != 6'd32 && code != 6'd33)
+                    && code != 6'd33 && code != 6'd34)
                 code_off_cal_level = 1'b1;
             if (edge_index >= first_edge && fall_edge < 0 && cal_en !== 1'b1)
                 cal_en_low_early = 1'b1;
@@ -299,7 +300,7 @@ module tb_logic_model;
               $sformatf("%s: zero high after edges %0d to %0d, expected 0 to %0d, outside %b",
                         label, zero_rise_edge - first_edge, zero_fall_edge - first_edge - 1,
                         ZERO_EDGES - 1, zero_outside));
-        check(!code_off_cal_level, {label, ": code left 32 and 33 on the calibration input"});
+        check(!code_off_cal_level, {label, ": code left 33 and 34 on the calibration input"});
         check(!cal_en_low_early, {label, ": cal_en low before the search finished"});
         check(cal_read, {label, ": folded signals never read on the calibration input"});
 
@@ -379,16 +380,16 @@ module tb_logic_model;
         reset_and_calibrate("unequal steps");
         check_trims("unequal steps");
 
-        // comparator 1 beyond its range drives folder B to either rail
-        plant(0.0, 30.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 1.0);
-        reset_and_calibrate("comparator 1 high");
-        check_trims("comparator 1 high");
-        check(trim == 4'b1111, $sformatf("comparator 1 high: trim %b, expected 1111 kept", trim));
+        // comparator 2 beyond its range drives folder B to either rail
+        plant(0.0, 0.0, 30.0, 0.0, 0.0, 0.0, 0.0, 0.0, 1.0);
+        reset_and_calibrate("comparator 2 high");
+        check_trims("comparator 2 high");
+        check(trim == 4'b1111, $sformatf("comparator 2 high: trim %b, expected 1111 kept", trim));
 
-        plant(0.0, -30.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 1.0);
-        reset_and_calibrate("comparator 1 low");
-        check_trims("comparator 1 low");
-        check(trim == 4'b0000, $sformatf("comparator 1 low: trim %b, expected 0000 kept", trim));
+        plant(0.0, 0.0, -30.0, 0.0, 0.0, 0.0, 0.0, 0.0, 1.0);
+        reset_and_calibrate("comparator 2 low");
+        check_trims("comparator 2 low");
+        check(trim == 4'b0000, $sformatf("comparator 2 low: trim %b, expected 0000 kept", trim));
 
         // folder B 2.2 % low and 1.8 % high, nulled at codes 12 and 4
         plant(0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 1.0 / (1.0 + core.trim_step * 4.5));

@@ -22,6 +22,10 @@ module spanfold_logic (
     localparam int         MAGNITUDE_BITS   = 5;
     localparam int         TRIM_BITS        = 4;
     localparam logic [3:0] TRIM_MID         = 4'b1000;
+    // Folder B's search reads the 45-degree comparator, which weighs A and B
+    // equally: a B/A error moves its threshold most, and the interpolation's
+    // shape error least (design note 45).
+    localparam int         SEARCH_COMPARATOR = 2;
 
     // =========================================================================
     // Comparator capture
@@ -133,10 +137,10 @@ module spanfold_logic (
         for (int n = 0; n < 8; n++)
             ctrim[6 * n +: 6] = {sign[n], magnitude[n]};
 
-    // A rail result keeps its code, since comparator 1 no longer brings its
-    // own offset into the search.
+    // A rail result keeps its code, since the comparator's own offset is
+    // trimmed before the search.
     assign trim_bit  = bit_index[1:0];
-    assign trim_vote = majority[1];
+    assign trim_vote = majority[SEARCH_COMPARATOR];
 
     always_comb begin
         trim_next           = trim;

@@ -30,7 +30,7 @@ from spanfold.sweep import (COARSE_WINDOW, MATCH_WINDOW,  # noqa: F401
                             split_sweep, strictly_monotonic, sweep,
                             sweep_points)
 from spanfold.trim_search import (calibration_decision,  # noqa: F401
-                                  comparator1_at_calibration, search_trim)
+                                  search_comparator_at_calibration, search_trim)
 
 
 # The old deck_text and write_deck also returned the cells they had taken

@@ -268,7 +268,8 @@ def ideal_parameters(lsb=LSB):
         params[f"ctrim_step_v_{n}"] = IDEAL_CTRIM_STEP
     for i in range(1, 8):
         params[f"coarse_offset_v_{i}"] = 0.0
-    params.update({"noise_v": 0.0, "cal_level_v": lsb, "seed": 1.0})
+    # threshold 34, where the calibration input sits (T34 less T30)
+    params.update({"noise_v": 0.0, "cal_level_v": 2 * lsb, "seed": 1.0})
     return check_params(params)
 
 

@@ -15,8 +15,9 @@ from spanfold.latch_offset import latch_offsets
 from spanfold.model import CTRIM_MAX, ctrim_fields
 from spanfold.sweep import THRESHOLDS
 
-MAGNITUDE_BITS = CTRIM_MAX.bit_length()   # comparator trim, sign above
-BA_FOLDS       = range(1, 7)              # folds whose thresholds read B/A
+MAGNITUDE_BITS    = CTRIM_MAX.bit_length()  # comparator trim, sign above
+BA_FOLDS          = range(1, 7)             # folds whose thresholds read B/A
+SEARCH_COMPARATOR = 2        # 45 degrees, read by folder B's search at T34
 
 
 # =============================================================================
@@ -126,12 +127,12 @@ def comparator_outputs(session):
         [preamp_output(fine_node(n)) for n in range(FINE)]))
 
 
-def comparator1_at_calibration(session, code, vddd):
-    """Preamplifier output (V) of fine comparator 1 on the calibration
-    input, trim at code. cal_en must be high."""
+def search_comparator_at_calibration(session, code, vddd):
+    """Preamplifier output (V) of the search's fine comparator on the
+    calibration input, trim at code. cal_en must be high."""
     set_trim(session, code, vddd)
     session.send("op")
-    return session.point([preamp_output(fine_node(1))])[0]
+    return session.point([preamp_output(fine_node(SEARCH_COMPARATOR))])[0]
 
 
 @dataclass(frozen=True)
@@ -152,7 +153,7 @@ class ComparatorTrim:
 class FolderTrim:
     code: int
     rail: bool
-    trials: list                 # (code, kept, comparator 1 output)
+    trials: list                 # (code, kept, search comparator output)
 
 
 def trim_comparators(session, latch, vddd):
@@ -188,16 +189,16 @@ def trim_comparators(session, latch, vddd):
 
 
 def trim_folder_b(session, latch, vddd, probe=None):
-    """Folder B search on comparator 1 with zero low and cal_en high.
+    """Folder B search on comparator 2 with zero low and cal_en high.
     probe(code), when given, runs after each trial's operating point.
     Leaves cal_en high and the trim at the last trial."""
     outputs = {}
 
     def decide(code):
-        outputs[code] = comparator1_at_calibration(session, code, vddd)
+        outputs[code] = search_comparator_at_calibration(session, code, vddd)
         if probe is not None:
             probe(code)
-        return calibration_decision(outputs[code], latch[1])
+        return calibration_decision(outputs[code], latch[SEARCH_COMPARATOR])
 
     deck.set_zero(session, False, vddd)
     session.alter("vcal", dc=vddd)

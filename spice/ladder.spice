@@ -2,10 +2,10 @@
 * ladder.spice     Reference ladder, 64 res_high_po segments
 * =============================================================================
 * Segment w=100 l=1 is about 7.5 ohm at tt, so the ladder draws 0.83 mA and the
-* worst tap sits at 120 ohm. That keeps T33 and T31 settling inside two cycles
+* worst tap sits at 120 ohm. That keeps T34 and T30 settling inside two cycles
 * while they drive the whole array's input capacitance during calibration.
 
-.subckt ladder reft refb vss t4 t8 t12 t16 t20 t24 t28 t31 t32 t33 t36 t40 t44
+.subckt ladder reft refb vss t4 t8 t12 t16 t20 t24 t28 t30 t32 t34 t36 t40 t44
 + t48 t52 t56 t60
 XR1  refb n1  vss sky130_fd_pr__res_high_po w=100 l=1
 XR2  n1   n2  vss sky130_fd_pr__res_high_po w=100 l=1
@@ -36,12 +36,12 @@ XR26 n25  n26 vss sky130_fd_pr__res_high_po w=100 l=1
 XR27 n26  n27 vss sky130_fd_pr__res_high_po w=100 l=1
 XR28 n27  t28 vss sky130_fd_pr__res_high_po w=100 l=1
 XR29 t28  n29 vss sky130_fd_pr__res_high_po w=100 l=1
-XR30 n29  n30 vss sky130_fd_pr__res_high_po w=100 l=1
-XR31 n30  t31 vss sky130_fd_pr__res_high_po w=100 l=1
-XR32 t31  t32 vss sky130_fd_pr__res_high_po w=100 l=1
-XR33 t32  t33 vss sky130_fd_pr__res_high_po w=100 l=1
-XR34 t33  n34 vss sky130_fd_pr__res_high_po w=100 l=1
-XR35 n34  n35 vss sky130_fd_pr__res_high_po w=100 l=1
+XR30 n29  t30 vss sky130_fd_pr__res_high_po w=100 l=1
+XR31 t30  n31 vss sky130_fd_pr__res_high_po w=100 l=1
+XR32 n31  t32 vss sky130_fd_pr__res_high_po w=100 l=1
+XR33 t32  n33 vss sky130_fd_pr__res_high_po w=100 l=1
+XR34 n33  t34 vss sky130_fd_pr__res_high_po w=100 l=1
+XR35 t34  n35 vss sky130_fd_pr__res_high_po w=100 l=1
 XR36 n35  t36 vss sky130_fd_pr__res_high_po w=100 l=1
 XR37 t36  n37 vss sky130_fd_pr__res_high_po w=100 l=1
 XR38 n37  n38 vss sky130_fd_pr__res_high_po w=100 l=1

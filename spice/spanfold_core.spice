@@ -22,12 +22,12 @@
 * ---------------------------------------------------------------------------
 Xbias vdda vss ibias itref nbias_pre nbias_a nbias_t nbias_cmp bias
 Xtrim vdda vddd vss itref trim3_i trim2_i trim1_i trim0_i nbias_t trim_dac
-Xmux vdda vddd vss vinp vinn t33 t31 cal_en_i inp inn input_mux
+Xmux vdda vddd vss vinp vinn t34 t30 cal_en_i inp inn input_mux
 
 * ---------------------------------------------------------------------------
 * Ladder and preamplifier array
 * ---------------------------------------------------------------------------
-Xladder reft refb vss t4 t8 t12 t16 t20 t24 t28 t31 t32 t33 t36 t40 t44 t48 t52
+Xladder reft refb vss t4 t8 t12 t16 t20 t24 t28 t30 t32 t34 t36 t40 t44 t48 t52
 + t56 t60 ladder
 
 Xp0 vdda vss inp inn refb reft nbias_pre p0p p0n preamp

@@ -19,7 +19,7 @@ PATTERN_CODE = 42
 
 # Every comparator holds its decision through the trim search, so it ends at
 # full magnitude on that decision's sign: 63 for fine[7] at 1, 31 for fine[0]
-# at 0. fine[1] at 0 clears every folder B bit, and the rail is kept.
+# at 0. fine[2] at 0 clears every folder B bit, and the rail is kept.
 CTRIM_ONE    = 63
 CTRIM_NOUGHT = 31
 TRIM_RAIL    = 0

@@ -336,7 +336,7 @@ def test_best_code_ignores_planted_weight_error():
 
 class Session:
     """Answers op and print as a front end whose comparator n has output
-    offsets[n] + units * STEP with zero high, and whose comparator 1 output
+    offsets[n] + units * STEP with zero high, and whose comparator 2 output
     on the calibration input falls 0.2 mV a folder B code."""
 
     def __init__(self, offsets):
@@ -367,7 +367,7 @@ class Session:
             assert self.cal > 0 and self.trim == 8
             return outputs[:len(expressions)]
         assert self.cal > 0 and len(expressions) == 1
-        return [outputs[1] + 1.5e-3 - 0.2e-3 * self.trim]
+        return [outputs[2] + 1.5e-3 - 0.2e-3 * self.trim]
 
 
 @pytest.fixture
@@ -408,7 +408,7 @@ def test_folder_search_on_session(made_up):
     session.zero = True
     seen = []
     found = trim_search.trim_folder_b(session, np.zeros(8), 1.8, seen.append)
-    # comparator 1 reads 1 up to code 7
+    # comparator 2 reads 1 up to code 7
     assert (found.code, found.rail) == (7, False)
     assert not session.zero
     assert seen == [trial for trial, _, _ in found.trials]
@@ -420,8 +420,8 @@ def test_folder_search_on_session(made_up):
 # -----------------------------------------------------------------------------
 
 def test_calibration_sequence(made_up, monkeypatch):
-    offsets = np.array([2.1, -0.4, 13.9, -9.2, 0.05, -40.0, 25.3, -4.1]) * 1e-3
-    latch = np.array([0.25, -2.35, 0.0, -0.5, 0.0, 0.0, 0.0, 0.0]) * 1e-3
+    offsets = np.array([2.1, 13.9, -0.4, -9.2, 0.05, -40.0, 25.3, -4.1]) * 1e-3
+    latch = np.array([0.25, 0.0, -2.35, -0.5, 0.0, 0.0, 0.0, 0.0]) * 1e-3
     untrimmed = object()
     monkeypatch.setattr(trim_search, "latch_offsets",
                         lambda session, crossings, vddd:
@@ -436,7 +436,7 @@ def test_calibration_sequence(made_up, monkeypatch):
     assert found.cycles == 41
     assert found.latch is latch
 
-    # comparator 1 keeps -0.35 mV with its latch offset, and on the
+    # comparator 2 keeps -0.35 mV with its latch offset, and on the
     # calibration input reads 1.15 - 0.2 mV a code, so 1 up to code 5
     assert (found.folder.code, found.folder.rail) == (5, False)
 

@@ -16,10 +16,11 @@ module tb_spanfold_logic;
     localparam int MAX_CYCLES   = 64;
     localparam int MAX_EDGES    = 8192;
     localparam int MARKER_CODE  = 21;
+    localparam int SEARCH       = 2;      // comparator of folder B's search
     localparam int RUN_CODE     = 42;
     localparam int CTRIM_MAX    = 31;
 
-    typedef enum {HOLD, MARKER, FINE1_FIXED, THRESHOLD} model_t;
+    typedef enum {HOLD, MARKER, SEARCH_FIXED, THRESHOLD} model_t;
     typedef enum {CLEAN, SPARSE, SKEWED} noise_t;
 
     logic        clk = 1'b0;
@@ -141,7 +142,7 @@ module tb_spanfold_logic;
     logic [6:0]  marker_coarse;
     logic [7:0]  run_fine;
     logic [6:0]  run_coarse;
-    bit          fine1_level;
+    bit          search_level;
     int          threshold;
     noise_t      noise;
     real         offset_steps [8];
@@ -199,11 +200,11 @@ module tb_spanfold_logic;
                     coarse = marker_coarse;
                 end
 
-            FINE1_FIXED: begin
+            SEARCH_FIXED: begin
                 fine   = zero_at_edge ? zeroed_decisions(ctrim_at_edge, 1'b0) : marker_fine;
                 coarse = marker_coarse;
                 if (!zero_at_edge)
-                    fine[1] = fine1_level;
+                    fine[SEARCH] = search_level;
             end
 
             THRESHOLD: begin
@@ -211,7 +212,7 @@ module tb_spanfold_logic;
                     fine = zeroed_decisions(ctrim_at_edge, flipped(logic_edge));
                 else begin
                     fine    = marker_fine;
-                    fine[1] = (int'(trim_at_edge) < threshold) ^ flipped(logic_edge);
+                    fine[SEARCH] = (int'(trim_at_edge) < threshold) ^ flipped(logic_edge);
                 end
                 coarse = marker_coarse;
             end
@@ -403,7 +404,7 @@ module tb_spanfold_logic;
 
     // Folder B at 1111 or 0000 keeps its code.
     task automatic calibrate_at_rail(input bit level);
-        string label = $sformatf("fine[1] held at %0d", level);
+        string label = $sformatf("fine[SEARCH] held at %0d", level);
         logic [3:0] path [4];
         path[0] = 4'b1000;
         for (int b = 2; b >= 0; b--) begin
@@ -412,8 +413,8 @@ module tb_spanfold_logic;
             if (!level)
                 path[3 - b][b + 1] = 1'b0;
         end
-        model       = FINE1_FIXED;
-        fine1_level = level;
+        model       = SEARCH_FIXED;
+        search_level = level;
         for (int n = 0; n < 8; n++)
             offset_steps[n] = 0.0;
         apply_reset();

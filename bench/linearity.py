@@ -12,13 +12,14 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from spanfold import deck, sweep  # noqa: E402
-from spanfold.codes import LSB  # noqa: E402
+from spanfold.codes import LSB, MID_CODE  # noqa: E402
 from spanfold.latch_offset import with_latch_offsets  # noqa: E402
 from spanfold.linearity import linearity_from_thresholds  # noqa: E402
 from spanfold.session import Session, SimulationError  # noqa: E402
 from spanfold.model import CTRIM_MAX  # noqa: E402
 from spanfold.trim_search import (ComparatorTrim,  # noqa: E402
-                                  FolderTrim, ba_reading, best_trim_code,
+                                  FolderTrim, angle_45_reading, ba_reading,
+                                  best_trim_code,
                                   calibrate, residuals_at_vd)
 
 CORRECTION_WINDOW = 4.0      # LSB, coarse error the fold correction absorbs
@@ -127,6 +128,9 @@ def figures(simulated):
     reading, reading_far = ba_reading(after), ba_reading(far)
     best, exact = best_trim_code((code, reading),
                                  (simulated.far_code, reading_far))
+    averaged, _ = best_trim_code(
+        (code, angle_45_reading(after)),
+        (simulated.far_code, angle_45_reading(far)))
     residuals = residuals_lsb(simulated)
     shifts = (after - simulated.final.fine) / LSB
     margins = CORRECTION_WINDOW - np.abs(simulated.final.coarse_error_lsb())
@@ -141,7 +145,10 @@ def figures(simulated):
              f"trim_rail = {int(simulated.folder.rail)}",
              f"best_trim_code = {best}",
              f"best_trim_exact = {exact:.2f}",
-             f"trim_code_error = {abs(code - best)}",
+             f"trim_error = {abs(code - best)}",
+             f"trim_error_averaged = {abs(averaged - best)}",
+             f"threshold_34_error_lsb = "
+             f"{after[33] / LSB + MID_CODE - 34:+.4f}",
              f"ba_error_lsb = {reading:+.4f}",
              f"ba_per_code_lsb = "
              f"{(reading_far - reading) / (simulated.far_code - code):+.5f}"]
@@ -182,6 +189,10 @@ def notes(simulated):
         "error of comparator n's thresholds in folds 1 to 6 after "
         f"calibration, linear between folder B codes "
         f"{simulated.folder.code:04b} and {simulated.far_code:04b}",
+        "note: trim_error_averaged is how far from best_trim_code a search "
+        "would end that nulled (e2 - e6) / 2 over folds 1 to 6, twelve "
+        "45-degree thresholds in place of the one at threshold 34, "
+        "emulated from the same two sweeps and not built",
         "note: coarse thresholds are preamplifier crossings without latch "
         "offset"]
     return lines

@@ -56,7 +56,7 @@ Xfb vdda fb_vss balp baln balp baln balp baln balp baln balp baln balp baln
 Vtail fb_vss 0 0
 
 
-* A step is 0.5 % of the folder B current, finer than the default relative
+* A step is 1 % of the folder B current, finer than the default relative
 * tolerance, so the transient runs at 1e-5 to resolve its settling. Gear
 * integration avoids the point-to-point ringing of the trapezoidal rule in
 * the metered current.

@@ -241,7 +241,7 @@ def exact_angles(width_lsb):
 # within 0.004 LSB of their ideal thresholds.
 IDEAL_WIDTH_LSB  = 1.5
 IDEAL_AMP_V      = 0.1
-IDEAL_TRIM_STEP  = 0.005
+IDEAL_TRIM_STEP  = 0.01
 IDEAL_CTRIM_STEP = 0.6e-3       # V at the comparator input
 
 

@@ -276,6 +276,14 @@ def ba_reading(thresholds):
     return float((errors[1] + errors[3] - errors[5] - errors[7]) / 4)
 
 
+def angle_45_reading(thresholds):
+    """(e2 - e6) / 2 in LSB, the 45-degree comparators over folds 1 to 6.
+    A B/A error moves comparator 2 against comparator 6, and the
+    interpolation's shape error leaves both nearly in place."""
+    errors = comparator_mean_errors(thresholds)
+    return float((errors[2] - errors[6]) / 2)
+
+
 def best_trim_code(first, second, bits=TRIM_BITS):
     """Folder B code that nulls the B/A reading, from (code, reading) at two
     codes, linear in the code, clipped to the code range and rounded.

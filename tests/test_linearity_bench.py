@@ -25,11 +25,12 @@ def load_bench():
 
 
 def crossings(b_over_a=0.0, moved=None):
-    """Ideal crossings, comparators 1 and 3 moved by b_over_a LSB and 5 and
-    7 by minus that, and any threshold k by moved[k] LSB."""
+    """Ideal crossings, comparators 1 to 3 moved by b_over_a LSB and 5 to
+    7 by minus that, as a B/A error moves them, and any threshold k by
+    moved[k] LSB."""
     fine = sweep.ideal_vd(np.arange(1, 64))
     for k in range(1, 64):
-        sign = {1: 1, 3: 1, 5: -1, 7: -1}.get(k % 8, 0)
+        sign = {1: 1, 2: 1, 3: 1, 5: -1, 6: -1, 7: -1}.get(k % 8, 0)
         fine[k - 1] += (sign * b_over_a + (moved or {}).get(k, 0.0)) * LSB
     slopes = np.array([SLOPE if (k // 8) % 2 == 0 else -SLOPE
                        for k in range(1, 64)])
@@ -79,10 +80,12 @@ def test_figures_before_and_after():
     (14, 6, -0.006, 15),        # null at 16 clips to 15
     (9, 1, 0.0, 9),             # already nulled
 ])
-def test_trim_code_error(code, far_code, ba_at_code, best):
+def test_trim_error(code, far_code, ba_at_code, best):
     values = printed(made_up(code, far_code, ba_at_code))
     assert values["best_trim_code"] == str(best)
-    assert values["trim_code_error"] == str(abs(code - best))
+    assert values["trim_error"] == str(abs(code - best))
+    # the 45-degree comparators read the same B/A error
+    assert values["trim_error_averaged"] == "0"
     assert float(values["ba_error_lsb"]) == pytest.approx(ba_at_code,
                                                           abs=1e-4)
 

@@ -244,6 +244,24 @@ def test_reading_takes_b_over_a_and_leaves_weight_and_offset():
     assert reading == pytest.approx(b_over_a, abs=1e-9)
 
 
+def test_45_degree_reading_leaves_shape_and_offset():
+    b_over_a = -0.02
+    shape = 0.045
+    offsets = [0.1, -0.2, 0.15, 0.3, -0.1, 0.25, -0.3, 0.2]
+    # a shape error moves 1 and 5 against 3 and 7, B/A moves 1 to 3
+    # against 5 to 7
+    pattern = {1: (b_over_a, shape), 2: (b_over_a, 0.0),
+               3: (b_over_a, -shape), 5: (-b_over_a, shape),
+               6: (-b_over_a, 0.0), 7: (-b_over_a, -shape)}
+
+    def error(n):
+        ba, s = pattern.get(n, (0.0, 0.0))
+        return lambda j: ba + s + offsets[n] * (-1) ** j
+    reading = trim_search.angle_45_reading(
+        thresholds_with([error(n) for n in range(8)]))
+    assert reading == pytest.approx(b_over_a, abs=1e-9)
+
+
 def test_reading_rejects_garbled_thresholds():
     thresholds = sweep.ideal_vd(np.arange(1, 64))
     with pytest.raises(ValueError):

@@ -11,8 +11,8 @@ Front-end blocks
 
 The differential input enters the core through input_mux, which passes vinp
 and vinn to inp and inn while cal_en is low. With cal_en high it connects
-inp and inn to the ladder taps T33 and T31 instead, for the calibration
-search.
+inp and inn to the ladder taps T34 and T30 instead (threshold 34), for
+the folder B search.
 
 The ladder divides the reference span between refb and reft into 64 equal
 segments. Each of the 17 array quads (preamp) compares Vd = inp - inn with
@@ -26,7 +26,7 @@ take P(8i) directly (doc/comparator.rst).
 The bias cell mirrors one bench current, ibias, into four tail lines and the
 trim DAC reference. The trim DAC adds a 4-bit current to the line of folder
 B's trim devices, which scales folder B against folder A in steps of about
-0.5 %.
+1 %.
 
 Each fine comparator has a comp_trim, a sign bit and a 5-bit current sink
 that trims its offset at start-up (doc/calibration.rst). line_zero sits
@@ -92,7 +92,7 @@ dominates their path.
 -------------------
 
 The ladder is 64 res_high_po segments of w 100 l 1 between refb and reft,
-with taps T4, T8 ... T60 and T31, T32 and T33. The low segment value keeps
+with taps T4, T8 ... T60 and T30, T32 and T34. The low segment value keeps
 the taps stiff against the gate capacitance of the W 40 array devices.
 
 Each quad holds two input pairs on one load pair, one against the top tap
@@ -151,9 +151,9 @@ itref. The binary sources are 1, 2, 4 and 8 such units (trim0 to trim3), so
 the weights are counts of one unit. Each source is steered by a pair of
 pfet_01v8 switches (W 1 L 0.15) into iout when its bit is set and into vss
 when it is clear. Bit inverters (W 1 and W 0.5, L 0.15) on vddd drive the
-switches. iout joins the nbias_t diode. One unit is 0.5 % of folder B's
-current. The reference follows ibias, so the step stays near 0.5 % over the
-corners.
+switches. iout joins the nbias_t diode. One unit (W 8 L 4, twice the reference
+diodes' W 4) is 1 % of folder B's current. The reference follows ibias, so
+the step stays near 1 % over the corners.
 
 7. Comparator trim DAC
 ----------------------

@@ -53,7 +53,7 @@ reft, refb     input     ladder references, 1.25 V and 0.85 V
 ibias          input     bias current, 20 uA at 27 C, proportional to
                          absolute temperature over a res_high_po replica
 clk            input     sample clock, conversion on the rising edge
-cal_en         input     puts ladder taps T33 and T31 on the input (logic)
+cal_en         input     puts ladder taps T34 and T30 on the input (logic)
 trim3..trim0   input     folder B tail trim, code 1000 nominal (logic)
 fine7..fine0   output    fine comparator decisions (to the logic)
 coarse6..0     output    coarse comparator decisions (to the logic)

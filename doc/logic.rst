@@ -93,7 +93,7 @@ edge of ``clk`` with ``rst_n`` high. While ``zero`` is high the fold lines
 are shorted, so that every fine comparator sees zero difference, and the
 eight comparator trims are found by successive approximation in parallel.
 The fold lines are then reconnected, and the folder B trim is found on
-comparator 1 with the calibration input applied. The sequence is given in
+comparator 2 (45 degrees) with the calibration input applied. The sequence is given in
 the following table.
 
 =============== ========== ===================================================
@@ -133,9 +133,9 @@ and its sign bit is set to that majority, which steers the trim current onto
 op. A magnitude bit is kept while the majority still equals the sign, so the
 search leaves the residual offset between zero and one step on the side of
 the sign. An offset beyond the range ends at magnitude 31. The folder B trim
-bit is kept when the majority of ``fine[1]`` is 1. A search that ends at
-0000 or 1111 keeps its code, because comparator 1 no longer brings its own
-offset into the folder B search.
+bit is kept when the majority of ``fine[2]`` is 1. A search that ends at
+0000 or 1111 keeps its code, because comparator 2's own offset is trimmed
+before the folder B search.
 
 After ``cal_en`` falls on edge 53, the input needs two cycles to settle and
 the pipeline needs two more to flush. The first code with ``cal_done`` high

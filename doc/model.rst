@@ -197,9 +197,10 @@ Angle (deg) 0       31.214  45      58.786  90      121.214 135     148.786
 
 Two residual errors remain. Thresholds 1 to 3 and 61 to 63 lie up to
 0.0033 LSB off, because the end folds lack one neighbouring folding pair.
-The calibration level sits exactly on comparator 1's threshold, so the trim
-search ends at 1000 or 0111 depending on rounding, and 0111 moves the
-thresholds by up to 0.014 LSB. Every comparator trim of the ideal set ends
+The calibration level sits exactly on comparator 2's threshold 34, so the
+trim search ends at 1000 or 0111 depending on rounding, and 0111 (B 1 %
+low) moves the thresholds by up to 0.009 LSB, two steps of the 1/64 LSB
+grid. Every comparator trim of the ideal set ends
 at 000000, because a comparator at zero offset decides 0 at m = 0 and 1 at
 any larger magnitude. With the trim at 1000, ``thresholds()``
 returns the ideal levels exactly, because its ramp passes half of its
@@ -327,12 +328,12 @@ The logic bench (``bench/logic.py``, row ``logic_bench``) runs
 eight calibrations, each from reset, with offsets and trim steps written
 into the model. In every calibration it checks the reset value of every
 output, ``cal_done`` after exactly 57 cycles, ``cal_en`` low after edge 53,
-``zero`` high after edges 0 to 31 only, codes of 32 or 33 on the calibration
-input once the fold lines are back while Vd sits at -0.45 V, and code 42
-from the first code with ``cal_done`` high, because Vd moves to mid-code 42
+``zero`` high after edges 0 to 31 only, codes of 33 or 34 on the calibration
+input once the fold lines are back while Vd sits at -0.45 V, and code 45
+from the first code with ``cal_done`` high, because Vd moves to mid-code 45
 for the first settled sample only. It checks every comparator trim against
 its planted offset and the folder B code against the one that the static
-input of comparator 1 calls for. The cases are listed below.
+input of comparator 2 calls for. The cases are listed below.
 
 ==================================== ==========================================
 Case                                 Planted
@@ -344,7 +345,7 @@ Near the range ends                  -18.9, +18.75, +9.72, -9.72, +0.66,
 Unequal steps                        0.45 to 0.85 mV steps, offsets at
                                      unequal fractions of them, one beyond
                                      the range
-Comparator 1 high and low            +30 and -30 mV, so folder B ends at
+Comparator 2 high and low            +30 and -30 mV, so folder B ends at
                                      1111 and 0000 and keeps them
 Folder B low and high                Amplitude 2.2 % low and 1.8 % high,
                                      which the search nulls at 1100 and 0100

@@ -16,8 +16,8 @@ difference on both of its input pairs at the folder common mode. The logic
 then runs eight successive-approximation searches in parallel, one for each
 comparator, and leaves each comparator's preamplifier and latch offset
 trimmed to within one step. The fold lines are then reconnected, and the
-folder B search of the specification runs on comparator 1 at the T33 and T31
-calibration input, now without comparator 1's own offset.
+folder B search runs on comparator 2 (45 degrees) with the ladder taps T34
+and T30 on the input, at threshold 34.
 
 The comparator offsets were held by area so far (3.4 mV sigma at the
 comparator input, preamplifier and latch), and that area loads the fold lines
@@ -145,7 +145,7 @@ Step  Action                                                          Cycles
       set, majority of 3, kept while the majority still equals the
       sign
 4     zero = 0; the fold lines settle                                 1
-5     folder B trim bits 3 to 0 from comparator 1 on T33 and T31:     4 × 5
+5     folder B trim bits 3 to 0 from comparator 2 on T34 and T30:     4 × 5
       set, majority of 3 decisions, keep or clear
 6     cal_en = 0, settle the input and flush the pipeline             4
 7     cal_done = 1
@@ -159,16 +159,19 @@ magnitude bit is kept while the comparator still reads its sign. The search
 truncates, so a noiseless residual lies between 0 and one step on the side
 of the sign (rms step / √3).
 
-The folder B search of the specification is kept, with two changes.
-Comparator 1 is trimmed first, so the search no longer reads its offset, and
-a search ending at 0000 or 1111 keeps its code instead of restoring 1000. It
-still reads a single threshold. One code moves threshold 33 by about
-0.003 LSB, while the local array and folder error there is about 0.16 LSB
-sigma and comparator 1's noise about 0.02 LSB a decision, so in most
-mismatch samples the search ends at a rail chosen by the local error. The
-reach therefore stays at -4 to +3.5 %, which bounds the rotation of the
-45-degree thresholds to 0.05 LSB, and trim_code_error records how far the
-code lies from the one that B/A calls for.
+The folder B search of the specification is kept, with three changes. Its
+comparator is trimmed first, a search ending at 0000 or 1111 keeps its code
+instead of restoring 1000, and it reads comparator 2 at threshold 34 in
+place of comparator 1 at threshold 33. Comparator 1's error without mismatch
+is mostly the folded shape's, which a B/A trim cannot cancel without moving
+comparators 3 and 5 the other way, while comparator 2 weighs A and B
+equally and reads B/A at about 0.009 LSB a code (design note 45). The step
+is 1 % and the reach -8 to +7 % (design note 46), so that the search ends
+inside its range without mismatch at every corner. It still reads a single
+threshold, whose local array and folder error (about 0.16 LSB sigma) is
+worth about 18 codes, so in most mismatch samples the search ends at a rail
+chosen by the local error, and trim_error records how far the code lies from
+the one that B/A calls for (design note 47).
 
 5. Budgets
 ----------
@@ -205,10 +208,10 @@ comp_trim           step_max_mv, range_mv, monotonic,        ctrim_monotonic (at
                                                              ctrim_step (at most 0.85 mV)
 line_zero           residual_uv, settle_ns                   zero_residual (at most 20 uV),
                                                              zero_settle (at most 19 ns)
-linearity           comp_residual_mv (noiseless),            dnl_yield and inl_yield (mean + 3 sigma
-                    ctrim_rails, trim_code_error,            of dnl_lsb and inl_lsb, at most 0.6 and
-                    dnl_lsb, inl_lsb, inl_change_lsb         0.8 LSB), trim_code_error (at most 1 code),
-                                                             inl_change (mean over samples, at most 0)
+linearity           comp_residual_lsb (noiseless),           dnl_3sigma and inl_3sigma (mean + 3 sigma
+                    ctrim_rails, trim_error,                 of dnl_lsb and inl_lsb, at most 0.6 and
+                    trim_error_averaged, dnl_lsb, inl_lsb,   0.8 LSB), trim_error (at most 1 code),
+                    before and after, inl_change_lsb         inl_change (mean over samples, at most 0)
 interpolation       angle_22_error_lsb, angle_45_error_lsb,  angle_22_drift, angle_45_drift (at most
                     crossing_worst_lsb after calibration,    0.05 LSB), crossing_worst (at most 0.1 LSB)
                     the same before it, codes
@@ -253,9 +256,11 @@ calibration takes the bench from about 75 s to about 280 s at each corner.
 inl_change_lsb is inl_lsb less inl_before_lsb in each sample, and its row
 holds the mean over the samples of a corner to zero or below.
 
-trim_code_error is the distance of the folder B search's code from the code
+trim_error is the distance of the folder B search's code from the code
 that nulls (e1 + e3 - e5 - e7) / 4, where en is the mean error of
 comparator n's thresholds in folds 1 to 6. A B/A error moves comparators 1
 and 3 one way and 5 and 7 the other, and a weight error moves 1 and 5
 against 3 and 7, so this combination reads B/A alone. The code is found
-from sweeps at two codes, clipped to 0 to 15.
+from sweeps at two codes, clipped to 0 to 15. trim_error_averaged is the
+same distance for a search that would null (e2 - e6) / 2 over folds 1 to 6,
+emulated from the same two sweeps and not built.

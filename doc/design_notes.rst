@@ -516,3 +516,102 @@ flip step now sets the code found again. Each trial in the bench is held for
 three cycles and judged by its last decision, because a step from magnitude
 0 takes up to 14 ns (note 36); over 72 samples no trial's settled decision
 differed from a majority of its three.
+
+45. Folder B search read at the 45-degree comparator
+----------------------------------------------------
+
+With the comparator offsets trimmed, the search on comparator 1 at
+threshold 33 still ended at 0000 without mismatch at tt and ff_hot
+(interpolation bench, calibrated, commit 5dcb1ac). Comparator 1's error
+there (+0.045 LSB at tt) is the folded shape's, not B/A. A shape error moves
+comparators 1 and 5 against 3 and 7, while B/A moves 1 to 3 against 5 to 7,
+so the search spent B's amplitude on the shape. At tt its 0000 took
+comparators 3 and 5 from 0.036 to 0.060 LSB and the 45-degree pair from
+0.005 to 0.030 LSB, and comparator 1 only came to 0.018 LSB.
+
+Comparator 2 weighs A and B equally. A B/A error moves its threshold by
+about 0.009 LSB a percent, the most of any comparator, and the shape leaves
+it within 0.013 LSB at every corner. The ladder therefore brings out T34 and
+T30 for the calibration input in place of T33 and T31, and the logic votes
+on fine[2]. The sequence and its 57 cycles are unchanged.
+
+A single threshold still carries comparator 2's trimmed residual (zero to
+one comparator trim step, up to about 0.03 LSB at Vd) and its latch offset,
+which the fold-averaged means cancel. At ff_hot this reading ended at 0000
+with the 0.5 % step (note 46). With the 1 % step the interpolation bench
+(commit of note 46, no mismatch) ended as below.
+
+======== ====== ========================= =========================
+Corner   Code   Comparator 2 before/after 22.5-degree worst before/after
+======== ====== ========================= =========================
+tt       0111   +0.000 / -0.007 LSB       0.041 / 0.044 LSB
+ss_cold  1000   -0.011 / -0.011 LSB       0.017 / 0.017 LSB
+ff_hot   0100   +0.010 / -0.016 LSB       0.069 / 0.069 LSB
+======== ====== ========================= =========================
+
+The search now ends inside its range at every corner. Comparator 1's
+22.5-degree error after calibration is +0.035, -0.016 and +0.049 LSB, so the
+0.02 LSB asked of it is missed at tt and ff_hot. That error is the shape's
+(note 24), and a B/A trim that nulled it would move comparators 3 and 5 by
+about as much the other way. angle_22_drift stays listed at ff_hot.
+
+46. Folder B trim step
+----------------------
+
+The 0.5 % step gave a reach of -4 to +3.5 %. Without mismatch at ff_hot the
+null of the reading at threshold 34 lay at about -4 % (comparator 2 at
++0.027 LSB with its latch offset at 1000 against 0.0035 LSB a code), so the
+search ended at 0000. The step is now 1 %: the DAC's units are W 8 L 4 on
+the W 4 reference diodes, the trim line's base is 43.2 uA (eight units),
+folder B's main tails are W 8.4 (84 %), and each trim device is W 2 L 4.
+At twice the current the larger trim device keeps its share of a half-tail's
+mismatch near the 0.4 % of the W 1 L 2 device. At tt the trim_dac bench gave
+a step of 0.95 %, a reach of -7.6 to +6.6 %, monotonic, settling in 5.3 ns,
+and offset_folder gave folder B 2.04 mV sigma over 24 samples (limit 3 mV).
+Design note 26 found DNL and INL unchanged within 0.01 LSB for reaches of
+2 to 8 % in mismatch samples, where the search mostly ends at a rail.
+
+The ideal model's calibration input sits exactly on comparator 2's
+threshold at 1000, so its truncating search ends at 0111, one step low.
+With 1 % steps that moves comparators 1 to 3 and 5 to 7 by up to 0.009 LSB,
+and the ideal-threshold test allows two steps of its 1/64 LSB grid.
+
+47. Folder B search with mismatch
+---------------------------------
+
+trim_error compares the search's code with the code that nulls
+(e1 + e3 - e5 - e7) / 4 over folds 1 to 6, in steps. Its limit is one code,
+the resolution of the search. A reading of one threshold cannot meet it in
+a mismatch sample, and the arithmetic is as follows.
+
+* Local array and folder error at one threshold after the comparator trim:
+  about 0.16 LSB sigma (threshold 33, 24 samples of the sign-off run of
+  1a75251 with comparator 1's alternating part removed).
+* Comparator 2's trimmed residual and noise: about 0.02 LSB rms, and 0.02
+  LSB a decision.
+* Sensitivity of threshold 34 to B/A: 0.009 LSB for each 1 % code.
+
+The search's code therefore scatters by about 18 codes sigma around the
+best code, against a range of 16 codes, and ends at a rail in most samples.
+A reading of N thresholds divides the local part by the square root of N.
+One code at three sigma needs 0.003 LSB sigma, N near 3000, while the 64
+cycles hold seven cycles after the 57 used, not one more threshold with its
+settling and votes. Three attempts were recorded.
+
+======================================== ========================================
+Attempt                                  Result
+======================================== ========================================
+Comparator 1 at threshold 33, 0.5 %      linearity bench, 3 corners x 8 samples
+steps (first cut of this calibration)    (frontend branch, commit 424b468): code
+                                         error 0 to 14, missed in 21 of 24
+Comparator 2 at threshold 34, 1 % steps  the sign-off run of this change, figure
+                                         trim_error (table in the README)
+Twelve 45-degree thresholds, (e2 - e6)   trim_error_averaged of the same run,
+/ 2 over folds 1 to 6, emulated from     emulated from the two sweeps of each
+the bench's two sweeps, not built        sample
+======================================== ========================================
+
+With mismatch the B/A trim is read through the converter's own thresholds,
+so its error is set by the array, not by the search. A direct reading of
+A's and B's amplitudes at their peaks would avoid the local threshold error
+and is left for the redesign of the front end. The row stays listed.

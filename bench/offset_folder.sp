@@ -127,7 +127,7 @@ let offset_rms_mv = sqrt(mean(offsets * offsets))
 let offset_max_mv = vecmax(abs(offsets))
 let gain          = mean(slopes)
 
-* Folder B at P36, the crossing beside the calibration's threshold 33
+* Folder B at P36, the crossing nearest the calibration's threshold 34
 foreach pair 4 12 20 28 44 52 60
   if $pair < 36
     let level = limit

@@ -81,7 +81,7 @@ XIP          pfet_01v8         2 / 0.15     Select inverter, cal_enb
 XIN          nfet_01v8         1 / 0.15     Select inverter
 XSPn, XSNn   nfet_01v8_lvt     80 / 0.15    Signal gates, 8 fingers
 XSPp, XSNp   pfet_01v8_lvt     160 / 0.35   Signal gates, 16 fingers
-XCPn, XCNn   nfet_01v8_lvt     5 / 0.15     Calibration gates to T33 and T31
+XCPn, XCNn   nfet_01v8_lvt     5 / 0.15     Calibration gates to T34 and T30
 XCPp, XCNp   pfet_01v8_lvt     10 / 0.35    Calibration gates
 ============ ================= ============ ==================================
 
@@ -366,7 +366,7 @@ extracts from their layout with capacitance.
   sit at the positive and those above at the negative array limit (0.4 V).
   The offset is the mean of the up and down crossings at the folder input.
   Folder A is measured at each of its nine crossings (offset_mv at P32) and
-  folder B at P36, the crossing beside the calibration's threshold 33, with
+  folder B at P36, the crossing nearest the calibration's threshold 34, with
   its balance pair at the positive limit as the replica quad holds it
   (offset_b_mv).
 * input_settling drives a 10 MHz full-scale sine (0.4 V differential peak)

@@ -234,7 +234,7 @@ The block is verified by the Icarus testbench ``tests/logic/tb_spanfold_logic.sv
 (``make logic-test``), by the reset test ``tests/logic/tb_spanfold_reset.sv``
 and by the ngspice smoke deck ``tests/cases/cosim_smoke.sp``. In the
 testbench each comparator model decides on its planted offset, counted in
-trim steps, while ``zero`` is high, and ``fine[1]`` follows a folder B
+trim steps, while ``zero`` is high, and ``fine[2]`` follows a folder B
 threshold afterwards. The checks are listed below.
 
 ====================== ======================================================
@@ -255,7 +255,7 @@ Comparator trims       Offsets of both signs, zero, beyond the range at both
                        truncated code of each comparator
 Fixed decisions        A comparator that never changes its decision ends at
                        magnitude 31 on its own sign
-Trim rails             ``fine[1]`` held at 1 or 0 gives 1111 or 0000, kept
+Trim rails             ``fine[2]`` held at 1 or 0 gives 1111 or 0000, kept
 Trim search            Comparator deciding 1 for trim < T gives T - 1, for
                        T = 0 to 16
 Vote window            One wrong vote in three and every wrong decision

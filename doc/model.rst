@@ -171,7 +171,7 @@ ctrim_step_v_N               V      Trim step of fine comparator N at its input,
                                     positive
 coarse_offset_v_I            V      Offset of coarse comparator I, referred to Vd       0
 noise_v                      V      rms noise of a fine comparator at its input         0
-cal_level_v                  V      Vd applied while ``cal_en`` is high                 0.0125 (threshold 33)
+cal_level_v                  V      Vd applied while ``cal_en`` is high                 0.025 (threshold 34)
 seed                         1      Seed of the comparator noise, a whole number        1
 ============================ ====== =================================================== ==========================
 

@@ -50,7 +50,7 @@ Comparator trim           Operating points with zero and cal_en high, one at
                           final codes. The eight preamplifier outputs
 Folder B search           Operating points with zero low and cal_en high at
                           the codes the logic would try, and at 0000 and
-                          1111. Comparator 1's output, B and the core input
+                          1111. Comparator 2's output, B and the core input
 Sweep at the final codes  As the first sweep, every comparator and folder B
                           at its final code
 .ac                       Vd = 0, final codes, 1 MHz to 2 GHz, 20 points a
@@ -161,7 +161,9 @@ devices inside the comparator instance. The res_high_po loads are found in
 the comparator cell of the netlist by their nets (op, on), because
 extraction renumbers devices, and the bench stops when they make no noise.
 This is an estimate, because ngspice has no periodic noise analysis and its
-devices are silent in transient. The loads give 13 to 16 % of the
+devices are silent in transient. The model gives every fine comparator this
+figure of comparator 1 (comp_weighted), including comparator 2 (comp_equal),
+on which the folder B search decides. The loads give 13 to 16 % of the
 comparator's own noise in the run of section 5. The noise of the array and
 folders at the same output is printed beside it and does not enter the
 model.

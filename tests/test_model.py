@@ -268,8 +268,8 @@ def test_comparator_trims_follow_planted_offsets(folder):
 
 
 def test_zero_mode_hides_the_folded_signals(folder):
-    # On the calibration input at threshold 33 comparator 0 sees A at about
-    # 58 mV, which would drive its trim to 111111 if zero did not remove it.
+    # On the calibration input at threshold 34 comparator 0 sees A at about
+    # 87 mV, which would drive its trim to 111111 if zero did not remove it.
     result = model.run(folder, model.IDEAL, k_levels([32.5]), name="zero_mode")
     assert result.ctrim == (0,) * 8
     assert model.fine_inputs(np.array([model.IDEAL["cal_level_v"]]), model.IDEAL)[0, 0] > 0.05

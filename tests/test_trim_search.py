@@ -138,7 +138,7 @@ def test_rails_keep_their_code(verdict, code):
 
 
 def test_search_on_comparator_model():
-    # comparator 1 threshold rises 0.2 mV a code from -1.5 mV at code 0,
+    # the search comparator's threshold rises 0.2 mV a code from -1.5 mV,
     # the calibration input sits at 0, so codes up to 7 decide 1
     def decide(code):
         return trim_search.calibration_decision(0.0 - (-1.5e-3 + 0.2e-3 * code),

@@ -404,7 +404,7 @@ module tb_spanfold_logic;
 
     // Folder B at 1111 or 0000 keeps its code.
     task automatic calibrate_at_rail(input bit level);
-        string label = $sformatf("fine[SEARCH] held at %0d", level);
+        string label = $sformatf("fine[%0d] held at %0d", SEARCH, level);
         logic [3:0] path [4];
         path[0] = 4'b1000;
         for (int b = 2; b >= 0; b--) begin

@@ -7,27 +7,28 @@ outputs 4 LSB apart, give quadrature folded signals A and B. Eight comparators
 interpolate between them inside their own preamplifiers, where two differential pairs
 sum at the drains, so there is no resistive interpolation network. Seven coarse
 comparators on the array outputs give the three MSBs. A SystemVerilog block corrects
-the coarse bits with the fine ones, encodes, and calibrates folder B's amplitude at
-start-up through a 4-bit trim DAC. Full scale is 0.8 V peak-to-peak differential about
+the coarse bits with the fine ones and encodes. At start-up it trims each fine
+comparator's offset through a 6-bit current trim while the fold lines are shorted, then
+sets folder B's amplitude against folder A through a 4-bit trim DAC. Full scale is 0.8 V peak-to-peak differential about
 1.05 V, so one LSB is 12.5 mV.
 
 ## 1. Block diagram
 
 ```
- vinp,vinn  25 ohm   +-------------+   +-----------------+  P0..P64  +-------------+  A
- -----------/\/\/---| input_mux   |---| preamp x17      |----+----->| folder_a x9 |---+
-                     | (cal: T33,  |   | quad on Tk and  |    |      +-------------+   |   +----------------+ fine[7:0]
- reft,refb --+       |  T31)       |   | T(64-k)         |    |      +-------------+ B +-->| 8 comparators  |----------+
-             |       +-------------+   +-----------------+    +----->| folder_b 8+1|---+   | equal/weighted |          |
-        +----------+        ^                  ^              |      +-------------+       +----------------+          v
-        | ladder   |--------+------------------+              |             ^ trim                              +----------------+
-        | 64 x R   |  taps T0..T64                            +-> P8..P56 --|------> 7 coarse comparators ----->| spanfold_logic |
-        +----------+                                                        |                     coarse[6:0]    | (d_cosim)      |
- ibias -[bias]- tail lines            [trim_dac] <---------------- trim[3:0] ---------------------------------------|                |
- clk -[clock_buffer]- latches         input_mux <----------------- cal_en -----------------------------------------|                |
-                                                                   code[5:0], cal_done <----------------------------+----------------+
+ vinp,vinn  25 ohm   +-------------+   +-----------------+  P0..P64  +-------------+  A   +-----------+
+ -----------/\/\/---| input_mux   |---| preamp x17      |----+----->| folder_a x9 |---+->| line_zero |--+
+                     | (cal: T34,  |   | quad on Tk and  |    |      +-------------+   |  | (zero)    |  |  +----------------+ fine[7:0]
+ reft,refb --+       |  T30)       |   | T(64-k)         |    |      +-------------+ B |  |           |  +->| 8 comparators  |---------+
+             |       +-------------+   +-----------------+    +----->| folder_b 8+1|---+->|           |     | + 8 comp_trim  |         |
+        +----------+        ^                  ^              |      +-------------+      +-----------+     +----------------+         v
+        | ladder   |--------+------------------+              |             ^ trim              ^ zero        ^ ctrim     +----------------+
+        | 64 x R   |  taps T0..T64                            +-> P8..P56 --|------> 7 coarse comparators --|---------->| spanfold_logic |
+        +----------+                                                        |                     coarse[6:0]           | (d_cosim)      |
+ ibias -[bias]- tail lines            [trim_dac] <---------------- trim[3:0] ------------------------------------------|                |
+ clk -[clock_buffer]- latches         input_mux <----------------- cal_en -------------------------------------------|                |
+                                      line_zero, comp_trim <------ zero, ctrim[47:0] ---------------------------------|                |
+                                                                   code[5:0], cal_done <------------------------------+----------------+
 ```
-
 Every digital signal that crosses the core's edge passes a transistor buffer.
 
 ## 2. Results

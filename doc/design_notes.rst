@@ -552,8 +552,24 @@ ff_hot   0100   +0.010 / -0.016 LSB       0.069 / 0.069 LSB
 The search now ends inside its range at every corner. Comparator 1's
 22.5-degree error after calibration is +0.035, -0.016 and +0.049 LSB, so the
 0.02 LSB asked of it is missed at tt and ff_hot. That error is the shape's
-(note 24), and a B/A trim that nulled it would move comparators 3 and 5 by
-about as much the other way. angle_22_drift stays listed at ff_hot.
+(note 24). The same 1 % hardware was run with the search on comparator 1 at
+T33 and T31, as the specification describes it (interpolation bench in a
+scratch copy, no mismatch):
+
+======== ============ ============ ============ ============
+Corner   Code         Comparator 1 Comparators  Comparators
+                                   3 and 5      2 and 6
+======== ============ ============ ============ ============
+tt       0001         -0.003 LSB   0.079 LSB    0.057 LSB
+ff_hot   0000 (rail)  +0.027 LSB   0.090 LSB    0.044 LSB
+======== ============ ============ ============ ============
+
+Nulling comparator 1 with B/A takes comparators 3 and 5 to about twice
+their error and the 45-degree pair past the 0.05 LSB of angle_45_drift, and
+at ff_hot a reach of about -17 % would be needed. The search therefore
+stays on comparator 2, which departs from the specification's 22.5-degree
+crossing, and the departure is listed in ``signoff/pending``.
+angle_22_drift stays listed at ff_hot.
 
 46. Folder B trim step
 ----------------------

@@ -499,3 +499,80 @@ and 7), the headroom of the sign cascodes at every corner and at the ff,
 difference rather than at a threshold (0.18 and 0.15 mV sigma left over 30
 tt samples), the folder B trim's settling, the DAC current and the 3 sigma
 statistic for the yield rows.
+
+7. Review of the folder B search on comparator 2
+------------------------------------------------
+
+The change of the folder B search from comparator 1 at threshold 33 to
+comparator 2 at threshold 34 (commit 98c964f, 0.5 % step) was given to a
+reviewer who had no part in it. It ran the pytest suite, applied every
+planted fault with ``git apply --check``, ran the logic tests on a copy with
+the search moved back to comparator 1, ran the calibrate bench at tt and
+the interpolation bench at tt and ff_hot, and ran a Monte Carlo of the
+search on the numpy model (400 samples). The rest it read. The table below
+lists its findings and what was done.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and what it showed
+   * - 46
+     - Without mismatch the search still ends at 0000 at ff_hot and three to
+       five codes low at tt (co-simulation 0011). Comparator 2's trimmed
+       residual and latch offset (0 to 0.03 LSB) outweigh the whole 0.5 %
+       range at one threshold.
+     - serious
+     - Step 1 % and reach -8 to +7 % (design note 46).
+     - interpolation bench without mismatch: 0111, 1000 and 0100 at tt,
+       ss_cold and ff_hot; calibrate bench in the sign-off run: 0110, 0100
+       and 0010, no rail.
+   * - 47
+     - crossing_worst misses at tt after calibration (0.103 LSB).
+     - serious
+     - None found. The end thresholds lack an outer folding pair (design
+       note 23).
+     - interpolation bench; listed in ``signoff/pending``.
+   * - 48
+     - With mismatch one reading does not find B/A. On the model the search
+       rails in 60 to 75 % of samples and comes within one code of the best
+       in 6 to 8 %, while holding 1000 comes within one code in 25 %.
+       Comparator 2's own pair ratio also reads as B/A.
+     - serious
+     - No reading of more thresholds fits the seven spare cycles. trim_error
+       records the miss, and the linearity rows measure the harm (design
+       note 47).
+     - linearity bench, rows trim_error, dnl_3sigma, inl_3sigma and
+       inl_change; trim_error_averaged emulates twelve 45-degree
+       thresholds.
+   * - 49
+     - The specification puts a 22.5-degree crossing's threshold on the
+       input and searches on that comparator, and threshold 34 is a
+       45-degree crossing.
+     - serious
+     - The departure and its reason are listed in ``signoff/pending``
+       (calibration_crossing). Comparator 1 on the same hardware was run
+       and recorded (design note 45).
+     - interpolation bench in a scratch copy with comparator 1: 0.079 and
+       0.057 LSB at comparators 3 and 2 at tt, rail at ff_hot.
+   * - 50
+     - The logic cited design note 45 before it existed.
+     - minor
+     - Notes 45 to 47 written.
+     - reading.
+   * - 51
+     - Documents and comments still named comparator 1, T33 and T31, code
+       42, a cal_level_v of 12.5 mV and threshold 33, and the testbench
+       printed its label literally.
+     - minor
+     - Reworded in one pass. The model bench's note says that the noise
+       figure comes from comp_weighted and is applied to comp_equal too.
+     - reading, pytest suite.
+
+The reviewer found sound: the polarity of comparator 2's decision in fold 4,
+the calibration input 2 LSB above coarse threshold 4 inside the correction,
+the settling of T34 and T30, and the five planted faults, which still apply.

@@ -17,24 +17,28 @@ A and B. Eight comparators interpolate between them inside their own
 preamplifiers, where two differential pairs sum at the drains, so there is no
 resistive interpolation network. Seven coarse comparators on the array
 outputs give the three MSBs. A SystemVerilog block corrects the coarse bits
-with the fine ones, encodes, and calibrates folder B's amplitude at start-up
-through a 4-bit trim DAC. The eight fine comparators are drawn (comp_equal
-and comp_weighted, 26.8 by 76.1 and 78.2 um).
+with the fine ones and encodes. At start-up it trims each fine comparator's
+offset through its own 6-bit current trim (comp_trim) while line_zero shorts
+the fold lines, then sets folder B's amplitude against folder A through a
+4-bit trim DAC, in 57 cycles. The eight fine comparators and their trims are
+drawn (comp_equal, comp_weighted and comp_trim, 28.3 by 77.4 and 79.5 um and
+22.6 by 87.2 um).
 
 The block diagram below shows the signal path.
 
 ::
 
-    vinp,vinn  25 ohm  +-----------+   +------------+ P0..P64 +-------------+ A
-   ---------/\/\/------| input_mux |---| preamp x17 |---+---->| folder_a x9 |--+
-                       +-----------+   +------------+   |     +-------------+  |  +---------------+ fine[7:0]
-   reft,refb -[ladder 64 x R]-- taps T0..T64 --^        +---->| folder_b 8+1|--+->| 8 comparators |---------+
-                                                        |     +-------------+ B   +---------------+         v
-                                                        |            ^ trim                          +----------------+
-                                                        +-> P8..P56 -|--> 7 coarse comparators ----->| spanfold_logic |
-   ibias -[bias]- tail lines     [trim_dac] <--------------- trim[3:0] ------------------------------|                |
-   clk -[clock_buffer]- latches  input_mux <---------------- cal_en ---------------------------------|                |
-                                                              code[5:0], cal_done <-------------------+----------------+
+    vinp,vinn  25 ohm  +-----------+   +------------+ P0..P64 +-------------+ A  +-----------+
+   ---------/\/\/------| input_mux |---| preamp x17 |---+---->| folder_a x9 |--->| line_zero |--+
+                       +-----------+   +------------+   |     +-------------+    |           |  |  +---------------+ fine[7:0]
+   reft,refb -[ladder 64 x R]-- taps T0..T64 --^        +---->| folder_b 8+1|--->|           |  +->| 8 comparators |---------+
+                                                        |     +-------------+ B  +-----------+     | + comp_trim   |         v
+                                                        |            ^ trim            ^ zero      +---------------+  +----------------+
+                                                        +-> P8..P56 -|--> 7 coarse comparators --|------^ ctrim---->| spanfold_logic |
+   ibias -[bias]- tail lines     [trim_dac] <--------------- trim[3:0] ----------------------------------------------|                |
+   clk -[clock_buffer]- latches  input_mux <---------------- cal_en -------------------------------------------------|                |
+                                 line_zero, comp_trim <----- zero, ctrim[47:0] ------------------------------------|                |
+                                                              code[5:0], cal_done <-------------------------------+----------------+
 
 2. Pins
 -------
@@ -54,7 +58,12 @@ ibias          input     bias current, 20 uA at 27 C, proportional to
                          absolute temperature over a res_high_po replica
 clk            input     sample clock, conversion on the rising edge
 cal_en         input     puts ladder taps T34 and T30 on the input (logic)
-trim3..trim0   input     folder B tail trim, code 1000 nominal (logic)
+trim3..trim0   input     folder B tail trim, 1 % a step, code 1000 nominal
+                         (logic)
+zero           input     cuts the fold lines from the folders and shorts
+                         them (logic)
+ctrimN_5..0    input     trim of fine comparator N = 0 to 7, bit 5 the sign
+                         (logic)
 fine7..fine0   output    fine comparator decisions (to the logic)
 coarse6..0     output    coarse comparator decisions (to the logic)
 ============== ========= ===================================================
@@ -130,9 +139,9 @@ Ramp transfer at tt, 256 cycles at 100 MS/s (extracted comparators):
 
 .. image:: datasheet_ramp.png
 
-Start-up trim search at the three corners without mismatch (extracted
-comparators). The search votes on comparator 1 with the ladder tap pair of
-threshold 33 on the input:
+Folder B trim search at the three corners without mismatch, after the
+comparator trims (extracted comparators). The search votes on comparator 2
+with the ladder tap pair of threshold 34 on the input:
 
 .. image:: datasheet_calibration.png
 

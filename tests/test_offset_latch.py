@@ -14,23 +14,8 @@ SCRIPT = os.path.join(ROOT, "bench", "offset_latch.py")
 sys.path.insert(0, os.path.join(ROOT, "bench"))
 
 import offset_latch  # noqa: E402
+from cell_files import header, library  # noqa: E402
 from spanfold import deck  # noqa: E402
-
-
-def library(folder, cells):
-    path = os.path.join(folder, "cells.spice")
-    with open(path, "w") as handle:
-        for cell in cells:
-            with open(os.path.join(ROOT, "spice", cell + ".spice")) as source:
-                handle.write(source.read() + "\n")
-    return path
-
-
-def header(folder):
-    path = os.path.join(folder, "header.spice")
-    with open(path, "w") as handle:
-        handle.write(".param vdd=1.8\n.param vddd=1.8\n")
-    return path
 
 
 def test_deck_drives_both_cells_from_the_clock_buffer(tmp_path):

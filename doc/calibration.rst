@@ -264,3 +264,32 @@ against 3 and 7, so this combination reads B/A alone. The code is found
 from sweeps at two codes, clipped to 0 to 15. trim_error_averaged is the
 same distance for a search that would null (e2 - e6) / 2 over folds 1 to 6,
 emulated from the same two sweeps and not built.
+
+7. Results
+----------
+
+The figures below come from the sign-off run of commit 18ae201 (extracted
+comparators and comp_trim, every other block from its schematic), 8 mismatch
+samples at each corner for the linearity bench and none for the calibrate and
+interpolation benches.
+
+============================================ ========== ========== ==========
+Figure                                       tt         ss_cold    ff_hot
+============================================ ========== ========== ==========
+Cycles from reset release to cal_done        57         57         57
+Folder B code, no mismatch, calibrate        0110       0100       0010
+Folder B code, no mismatch, interpolation    0111       1000       0100
+DNL mean + 3 sigma, before / after (LSB)     0.62/0.31  0.70/0.26  0.62/0.30
+INL mean + 3 sigma, before / after (LSB)     0.64/0.51  0.71/0.53  0.67/0.52
+Largest trimmed residual, noiseless (LSB)    0.027      0.026      0.031
+Comparator trims at the top code             0          0          0
+Folder B searches ending at a rail           3 of 8     3 of 8     4 of 8
+trim_error (codes)                           1 to 10    2 to 10    1 to 11
+============================================ ========== ========== ==========
+
+Before means every comparator trim at 000000 and folder B at 1000. The
+comparator trims take the DNL to half, and the folder B search leaves its
+code to the local error at threshold 34 in mismatch samples (design note
+47). The trimmed comparator offsets over 24 samples are 0.25 to 0.38 mV
+sigma at the comparator input (offset_latch), and the power row reads
+13.09 mW at tt with the trims at their codes and the ladder counted at vdda.

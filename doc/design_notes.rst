@@ -65,19 +65,19 @@ comparator crossings.
 
 The table below gives the sweep at W 16.
 
-============  ========  ===========  ==============  ===================
-Degeneration  Corner    A peak (mV)  End error (LSB) 22.5 deg mean (LSB)
-============  ========  ===========  ==============  ===================
-1.0 kohm      tt        95.6         0.036           0.000
-1.0 kohm      ss_cold   122.4        0.030           -0.116
-1.0 kohm      ff_hot    61.2         0.106           +0.025
-1.75 kohm     tt        86.8         0.046           0.000
-1.75 kohm     ss_cold   118.0        0.035           -0.064
-1.75 kohm     ff_hot    52.0         0.156           -0.007
-2.5 kohm      tt        76.9         0.059           0.000
-2.5 kohm      ss_cold   111.7        0.040           -0.019
-2.5 kohm      ff_hot    42.9         0.233           -0.028
-============  ========  ===========  ==============  ===================
+============  ========  ===========  ===============  ===================
+Degeneration  Corner    A peak (mV)  End error (LSB)  22.5 deg mean (LSB)
+============  ========  ===========  ===============  ===================
+1.0 kohm      tt        95.6         0.036            0.000
+1.0 kohm      ss_cold   122.4        0.030            -0.116
+1.0 kohm      ff_hot    61.2         0.106            +0.025
+1.75 kohm     tt        86.8         0.046            0.000
+1.75 kohm     ss_cold   118.0        0.035            -0.064
+1.75 kohm     ff_hot    52.0         0.156            -0.007
+2.5 kohm      tt        76.9         0.059            0.000
+2.5 kohm      ss_cold   111.7        0.040            -0.019
+2.5 kohm      ff_hot    42.9         0.233            -0.028
+============  ========  ===========  ===============  ===================
 
 1.75 kohm was kept. The remaining spread comes from the array gain, which
 moves from 2.6 (ff_hot) to 3.9 (ss_cold) with the array pairs' gm/ID.
@@ -620,14 +620,21 @@ Attempt                                  Result
 Comparator 1 at threshold 33, 0.5 %      linearity bench, 3 corners x 8 samples
 steps (first cut of this calibration)    (frontend branch, commit 424b468): code
                                          error 0 to 14, missed in 21 of 24
-Comparator 2 at threshold 34, 1 % steps  the sign-off run of this change, figure
-                                         trim_error (table in the README)
-Twelve 45-degree thresholds, (e2 - e6)   trim_error_averaged of the same run,
-/ 2 over folds 1 to 6, emulated from     emulated from the two sweeps of each
-the bench's two sweeps, not built        sample
+Comparator 2 at threshold 34, 1 % steps  linearity bench in the sign-off run of
+                                         18ae201: code error 1 to 11, missed in
+                                         22 of 24, rail in 10 of 24
+Twelve 45-degree thresholds, (e2 - e6)   trim_error_averaged of the same run: 0
+/ 2 over folds 1 to 6, emulated from     to 3, within one code in 21 of 24
+the bench's two sweeps, not built
 ======================================== ========================================
 
-With mismatch the B/A trim is read through the converter's own thresholds,
-so its error is set by the array, not by the search. A direct reading of
-A's and B's amplitudes at their peaks would avoid the local threshold error
-and is left for the redesign of the front end. The row stays listed.
+The averaged reading comes within one code in most samples, as the
+arithmetic expects for twelve thresholds (about 0.05 LSB sigma, some five
+codes, of which the fold-averaged comparator offsets leave less). It would
+need twelve calibration inputs and about 60 more cycles, beyond the 64 of
+calibration_cycles. The single reading's code is no better than holding
+1000 (within one code of the best in 2 of 24 samples, against 6 of 24 for
+1000), so with mismatch the search bounds its harm by its reach and does
+not trim B/A. DNL and INL after calibration are dominated by the comparator
+trims and stay well inside their rows (dnl_3sigma 0.31 LSB, inl_3sigma
+0.53 LSB at worst). The row stays listed.

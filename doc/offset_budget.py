@@ -31,7 +31,7 @@ PEAK_SIGMAS = 3.0            # a peak over the 63 thresholds, in sigma
 BLOCK_RUN        = "signoff run signoff/spanfold.toml"
 GAIN_RUN         = BLOCK_RUN
 LINEARITY_RUN    = BLOCK_RUN
-LINEARITY_COMMIT = "f4e2628"
+LINEARITY_COMMIT = "18ae201"
 RUN_FOLDER       = os.path.join(ROOT, "build", "signoff", "spanfold")
 
 # row, stage, input the row is referred to
@@ -272,9 +272,9 @@ def runs_text():
                 "extracted from their layout with capacitance (parasitics "
                 "\"c\").")
     if len({command for _, command in runs}) == 1:
-        return ("Every figure in it comes from one sign-off run, made by "
-                f".ci/run in a clean clone of commit {LINEARITY_COMMIT} with "
-                f"the command below. {netlists}\n\n"
+        return ("Every figure in it comes from one sign-off run of commit "
+                f"{LINEARITY_COMMIT}, made with the command below. "
+                f"{netlists}\n\n"
                 f".. code-block:: text\n\n   {BLOCK_RUN}")
     blocks = [f"The {what} come from the command below.\n\n"
               f".. code-block:: text\n\n   {command}"

@@ -229,16 +229,13 @@ the transistor figure takes each comparator's own crossing.
 5. Results
 ----------
 
-The figures below come from one run of the bench at the three corners with 8
-fixed-seed mismatch samples each, on the netlists of commit d73246a: every
-cell from its schematic, except comp_equal and comp_weighted, which are drawn
-and extracted with capacitance. The SNDR and INL figures are those of the
-model with the parameters of each sample. The run took 2941 s with two jobs
-on a machine shared with two other workers.
-
-.. code-block:: text
-
-   signoff sim signoff/spanfold.toml model --corner tt,ss_cold,ff_hot --samples 8 -j 2 --out /work/runs/frontend/model_3c8
+The figures below come from the model bench in the sign-off run of commit
+18ae201 (``signoff run signoff/spanfold.toml``), at the three corners with 8
+fixed-seed mismatch samples each: every cell from its schematic, except
+comp_equal, comp_weighted and comp_trim, which are drawn and extracted with
+capacitance. The SNDR and INL figures are those of the model with the
+parameters of each sample. The run shared the machine's 8 cores with the
+other benches of the sign-off run.
 
 The table below gives the least and greatest value of each figure over the 8
 samples of each corner.
@@ -246,35 +243,39 @@ samples of each corner.
 =========================== ================ ================ ================
 Figure                      tt               ss_cold          ff_hot
 =========================== ================ ================ ================
-sndr_db                     35.72 to 36.45   35.47 to 36.35   35.64 to 36.44
-sndr_25mhz_db               31.89 to 32.65   31.29 to 32.13   32.29 to 32.90
-inl_error_lsb               0.003 to 0.031   0.001 to 0.072   0.003 to 0.049
-inl_model_lsb               0.266 to 0.438   0.313 to 0.469   0.250 to 0.500
-inl_transistor_lsb          0.256 to 0.422   0.245 to 0.468   0.294 to 0.452
-dnl_model_lsb               0.156 to 0.203   0.203 to 0.281   0.125 to 0.219
-dnl_transistor_lsb          0.114 to 0.257   0.135 to 0.217   0.141 to 0.259
-threshold_error_peak_lsb    0.091 to 0.156   0.075 to 0.117   0.079 to 0.134
-angle_error_deg             0.62 to 0.80     0.59 to 0.82     0.66 to 0.80
-amplitude_mismatch_pct      -6.04 to -1.39   -9.62 to -5.19   +1.46 to +5.64
+sndr_db                     35.62 to 36.46   35.38 to 36.26   35.67 to 36.45
+sndr_25mhz_db               31.83 to 32.60   31.29 to 32.11   32.13 to 32.88
+inl_error_lsb               0.003 to 0.056   0.006 to 0.063   0.010 to 0.055
+inl_model_lsb               0.234 to 0.469   0.266 to 0.484   0.250 to 0.500
+inl_transistor_lsb          0.256 to 0.422   0.242 to 0.433   0.283 to 0.445
+dnl_model_lsb               0.156 to 0.234   0.172 to 0.281   0.125 to 0.219
+dnl_transistor_lsb          0.110 to 0.254   0.143 to 0.214   0.142 to 0.257
+threshold_error_peak_lsb    0.093 to 0.117   0.066 to 0.096   0.077 to 0.117
+angle_error_deg             0.62 to 0.80     0.59 to 0.83     0.66 to 0.80
+amplitude_mismatch_pct      -6.68 to -1.96   -10.63 to -5.99  +0.95 to +5.09
 folder_pole_mhz             121.9 to 123.0   112.4 to 113.2   126.1 to 128.5
-array_pole_mhz              143.4 to 144.5   128.9 to 129.9   162.6 to 164.0
-skew_transistor_ns          0.57 to 0.58     0.61 to 0.63     0.59 to 0.62
-skew_model_ns               +0.19 to +0.20   +0.18 to +0.19   +0.26 to +0.29
-noise_uv                    615 to 630       505 to 521       716 to 730
-trim_step_pct               0.309 to 0.387   0.341 to 0.443   0.223 to 0.293
-comp_residual_mv            0.68 to 1.24     0.52 to 1.03     0.78 to 1.48
-comp_residual_transistor_mv 0.55 to 0.82     0.54 to 0.62     0.53 to 0.96
-ctrim_agreement             2 to 6           2 to 7           3 to 8
-run_time_s                  201 to 221       200 to 234       176 to 224
+array_pole_mhz              134.6 to 135.9   123.0 to 124.4   151.9 to 153.5
+skew_transistor_ns          0.11 to 0.14     0.12 to 0.14     0.19 to 0.23
+skew_model_ns               +0.11 to +0.14   +0.12 to +0.14   +0.19 to +0.23
+noise_uv                    614 to 630       506 to 521       716 to 730
+trim_step_pct               0.592 to 0.647   0.639 to 0.715   0.470 to 0.513
+comp_residual_mv            0.69 to 1.24     0.52 to 1.03     0.78 to 1.48
+comp_residual_transistor_mv 0.53 to 0.82     0.54 to 0.65     0.70 to 0.99
+ctrim_agreement             2 to 6           2 to 6           3 to 8
+run_time_s                  224 to 250       286 to 313       251 to 278
 =========================== ================ ================ ================
+
+trim_step_pct is the change of B at the calibration input for one code of the
+1 % trim DAC (design note 46); B's amplitude moves less than the tail current
+that sets it.
 
 The rows on the model bench stand as listed below.
 
 =================== ==================== =========== =================== =======
 Row                 Limit                Worst       Where               Status
 =================== ==================== =========== =================== =======
-sndr                at least 34 dB       35.47 dB    ss_cold sample 6    met
-model_inl_agreement at most 0.3 LSB      0.072 LSB   ss_cold sample 4    met
+sndr                at least 34 dB       35.38 dB    ss_cold sample 6    met
+model_inl_agreement at most 0.3 LSB      0.063 LSB   ss_cold sample 4    met
 sndr_25mhz          at least 35 dB       31.29 dB    ss_cold sample 6    missed
                     (stretch)
 model_angles        at most 1.0 deg      0.64 deg    ff_hot, no mismatch met
@@ -290,15 +291,15 @@ transistor residual in 16 of 24 samples, through the noise of the model's
 majority votes.
 The comparator codes of model and transistors agree in 2 to 8 of the eight
 comparators, since the two searches differ only where a comparator lies
-within its noise of a step boundary. The folder B codes agree in 15 of 24
-samples, in every one of them with both searches at the same rail.
+within its noise of a step boundary. The folder B codes agree in 11 of 24
+samples, 9 of them with both searches at the same rail.
 
 The bench runs every simulation it uses and takes most of its time in the
 latch search. Both trim searches together take 11 operating points and
-about 15 to 33 s a sample, in the linearity bench's run of the same
-netlists, against 110 to 176 s for the latch search. The Icarus runs and the
-extraction take about 12 s. The run times above were measured with two
-samples at a time while other simulations shared the machine.
+15 to 40 s a sample in the linearity bench of the same sign-off run, against
+143 to 219 s for the latch search. The Icarus runs and the extraction take
+about 12 s. The run times above were measured while the other benches of
+the sign-off run shared the machine.
 
 The transistor skew and the poles moved with the new series gates of the
 fold lines (0.27 to 0.35 ns and folder_pole_mhz 137 to 155 MHz in the run

@@ -492,6 +492,18 @@ The table below lists the faults it showed and the fix now in the plan.
      - Both check every output, with its reset value.
      - reset and logic benches.
 
+The sign-off run of commit 18ae201 measured the covering rows as follows
+(extracted comparators and comp_trim). 36: ctrim_step at most 0.73 mV and
+ctrim_range at least 14.1 mV over 8 samples at each corner. 37: coarse_skew
+at most 0.19 ns, folder_pole 114 MHz at ss_cold (listed). 38: ramp, carry,
+calibrate and power rows met with the stimulus from edge 72. 39: trim_error
+1 to 11 codes, missed in 22 of 24 samples (listed, design note 47). 41:
+comp_residual at most 1.48 mV on the model. 42: comparator_pole at least
+1078 MHz at the sign-off corners; the range crossings were not rerun. 43:
+zero_settle at most 9.8 ns. 44: the two trim searches took 15 to 40 s a
+sample against 143 to 219 s for the latch search. 45: logic_bench and
+logic_reset with no failure.
+
 The reviewer found sound: the cycle count through the fine register, exact
 zero difference at all eight comparators (including the -A wiring of 5, 6
 and 7), the headroom of the sign cascodes at every corner and at the ff,

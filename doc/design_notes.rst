@@ -638,3 +638,12 @@ calibration_cycles. The single reading's code is no better than holding
 not trim B/A. DNL and INL after calibration are dominated by the comparator
 trims and stay well inside their rows (dnl_3sigma 0.31 LSB, inl_3sigma
 0.53 LSB at worst). The row stays listed.
+
+48. Planted DAC fault after the unit resize
+-------------------------------------------
+
+The sign-off run of 18ae201 stopped its fault check with an error: the
+patch of the planted trim DAC fault still named the W 4 unit lines, which
+the 1 % step had made W 8 (note 46), so it no longer applied. The patch was
+made again on the new lines, removes the same four MSB units, and applies
+with every other planted fault.

@@ -109,9 +109,18 @@ model adds each comparator's input-referred noise as a seeded random value
 sized from a .noise run of the comparator preamplifier, which is an
 estimate.
 
-The logic (spanfold_logic) draws 0.476 mW at the typical cell library, with
-OpenSTA's default activity, from the stock flow's routed netlist; the power
-row covers the analog core on transistors.
+The power row covers the analog core on transistors, every current counted
+at the supply that delivers it (the ladder's 0.83 mA at vdda included). The
+logic (spanfold_logic) adds the power below, from the stock flow's routed
+netlist at the typical cell library with OpenSTA's default activity.
+
+=============================== =========== ======================================
+Part                            Power       Source
+=============================== =========== ======================================
+Analog core, tt                 13.09 mW    power bench, extracted comparators
+Logic, typical library          0.96 mW     flow bench (flow.power_uw)
+Total                           14.05 mW
+=============================== =========== ======================================
 
 5. Curves
 ---------
@@ -122,8 +131,7 @@ temperature
 (``signoff sim signoff/spanfold.toml interpolation --corner tt --at temp=-40,-10,27,55,85``)
 and from the model bench at tt without mismatch
 (``signoff sim signoff/spanfold.toml model --corner tt --samples 0``),
-both on commit 4794ca8, whose circuits and benches are those of the sign-off
-run (only ``mk/datasheet.mk`` differs).
+both on commit 18ae201, the commit of the sign-off run.
 
 DNL and INL of the worst mismatch sample at each corner, after calibration
 (extracted comparators):
@@ -147,7 +155,11 @@ with the ladder tap pair of threshold 34 on the input:
 
 Drift of the 22.5-degree and 45-degree interpolation crossings with
 temperature, tt devices at 1.8 V (extracted comparators), after the start-up
-calibration (solid) and before it at trim 1000 (dashed):
+calibration (solid) and before it at trim 1000 (dashed). The search ended
+at 0111 at every temperature. Each curve gives the signed error of the
+largest of its comparators, and from 55 C comparators 1 and 3 lie within
+0.005 LSB of each other with opposite signs, so the calibrated 22.5-degree
+curve changes sign there:
 
 .. image:: datasheet_angle_drift.png
 
@@ -170,19 +182,22 @@ array_pole, folder_pole     gain-bandwidth of the array and folder with the
                             needs about four times the array current
 angle_22_drift              the folded shape widens with absolute
                             temperature; three attempts left 0.09 LSB
-                            between ss_cold and ff_hot
+                            between ss_cold and ff_hot, and a B/A trim
+                            cannot cancel a shape error
 crossing_worst              thresholds 1 and 63, whose folder B neighbour
                             has no outer pair inside the ladder's range
-array_offset, preamp and    budget rows of the offset budget; DNL and INL,
-latch offset rows           which they serve, are met
-sndr_25mhz (stretch)        the fine path's pole near 150 MHz cuts the fast
-                            folds of a 25 MHz input
-(calibration)               the trim search ends at a rail and restores
-                            code 1000 at tt and ff_hot without mismatch and
-                            in 22 of 24 mismatch samples: the trim's reach
-                            is smaller than comparator 1's own error, so the
-                            calibration does not yet act
+trim_error                  the folder B search reads one threshold, whose
+                            local error is worth about 18 codes; twelve
+                            thresholds would need about 60 more cycles
+array_offset                budget row of the offset budget; DNL and INL,
+                            which it serves, are met
+sndr_25mhz (stretch)        the fine path's pole near 115 to 155 MHz cuts
+                            the fast folds of a 25 MHz input
 =========================== ================================================
+
+The folder B search reads the 45-degree comparator 2, where the
+specification names a 22.5-degree crossing (design note 45); this stands in
+``signoff/pending`` as calibration_crossing.
 
 At the crossings of the specification's ranges, outside CI, coarse_skew also
 misses at ff devices and 85 C with high passives (0.443 ns against 0.4 ns),

@@ -40,9 +40,10 @@ schematic, with junction areas and estimated wire loads. The model's rows come f
 real-number model (`model/`), whose parameters the model bench extracts from the
 transistor netlist of the same corner and mismatch sample. The figures below come from
 `signoff run signoff/spanfold.toml` on commit 18ae201 in a worktree of the project on
-8 cores (its spec group took 83 minutes); the commits after it change documents, test
-labels and comments only, and the closing `.ci/run` of this landing is named in
-`signoff/pending` (ci_runtime). Rows marked "every" were run at tt, ss_cold and ff_hot,
+8 cores (its spec group took 83 minutes). The commits after it change documents, tests,
+the pending list, a comment in one deck and the planted trim DAC fault's patch (design
+note 48), not the circuits or the benches' stimulus and figures. The closing `.ci/run` of
+this landing is named in `signoff/pending` (ci_runtime). Rows marked "every" were run at tt, ss_cold and ff_hot,
 and those with samples at each of those corners with fixed-seed mismatch samples. The
 value is the worst of them, with where it was found. `doc/datasheet.rst` gives the same
 rows as a datasheet, with the main curves.

@@ -17,7 +17,7 @@ import gdstk
 # Widths and lengths in um. A unit is drawn as its fingers, one finger to a
 # diffusion. A pair of n units has n units on each side and n tail units.
 
-UNIT_INPUT = {"model": "nfet_01v8", "w": 1.0, "l": 1.0, "fingers": 1}
+UNIT_INPUT = {"model": "nfet_01v8", "w": 0.7, "l": 0.7, "fingers": 1}
 UNIT_TAIL  = {"model": "nfet_01v8", "w": 7.6, "l": 1.0, "fingers": 1}
 LOAD       = {"w": 2.0, "l": 24.0}
 

@@ -24,8 +24,8 @@ XTA  sa nbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 p
 * preamplifier outputs carry W 4.5 L 2 gate capacitors that add their delay,
 * about 1.2 ns. The remaining skew is 0.11 to 0.19 ns over the corners,
 * within the fold correction at high slew.
-XCP vss op vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=2 ad=1.305 as=1.305 pd=9.58 ps=9.58
-XCN vss on vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=2 ad=1.305 as=1.305 pd=9.58 ps=9.58
+XCP vss op vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=2 ad=0.464 as=0.464 pd=3.78 ps=3.78
+XCN vss on vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=2 ad=0.464 as=0.464 pd=3.78 ps=3.78
 
 * wire to the latch
 cw_op op vss 2f

@@ -18,20 +18,20 @@ XRN vdda op vss sky130_fd_pr__res_high_po w=2 l=24
 * instance, as the layout draws it.
 
 * pair a, large, 7 units
-XMA1_0 on ap sa vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMA1_1 on ap sa vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMA1_2 on ap sa vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMA1_3 on ap sa vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMA1_4 on ap sa vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMA1_5 on ap sa vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMA1_6 on ap sa vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMA2_0 op an sa vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMA2_1 op an sa vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMA2_2 op an sa vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMA2_3 op an sa vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMA2_4 op an sa vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMA2_5 op an sa vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMA2_6 op an sa vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMA1_0 on ap sa vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.7 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XMA1_1 on ap sa vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.7 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XMA1_2 on ap sa vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.7 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XMA1_3 on ap sa vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.7 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XMA1_4 on ap sa vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.7 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XMA1_5 on ap sa vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.7 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XMA1_6 on ap sa vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.7 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XMA2_0 op an sa vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.7 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XMA2_1 op an sa vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.7 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XMA2_2 op an sa vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.7 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XMA2_3 op an sa vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.7 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XMA2_4 op an sa vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.7 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XMA2_5 op an sa vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.7 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XMA2_6 op an sa vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.7 ad=0.203 as=0.203 pd=1.98 ps=1.98
 XTA_0 sa nbias vss vss sky130_fd_pr__nfet_01v8 w=7.6 l=1 ad=2.2 as=2.2 pd=15.78 ps=15.78
 XTA_1 sa nbias vss vss sky130_fd_pr__nfet_01v8 w=7.6 l=1 ad=2.2 as=2.2 pd=15.78 ps=15.78
 XTA_2 sa nbias vss vss sky130_fd_pr__nfet_01v8 w=7.6 l=1 ad=2.2 as=2.2 pd=15.78 ps=15.78
@@ -41,12 +41,12 @@ XTA_5 sa nbias vss vss sky130_fd_pr__nfet_01v8 w=7.6 l=1 ad=2.2 as=2.2 pd=15.78 
 XTA_6 sa nbias vss vss sky130_fd_pr__nfet_01v8 w=7.6 l=1 ad=2.2 as=2.2 pd=15.78 ps=15.78
 
 * pair b, small, 3 units
-XMB1_0 on bp sb vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMB1_1 on bp sb vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMB1_2 on bp sb vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMB2_0 op bn sb vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMB2_1 op bn sb vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMB2_2 op bn sb vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMB1_0 on bp sb vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.7 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XMB1_1 on bp sb vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.7 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XMB1_2 on bp sb vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.7 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XMB2_0 op bn sb vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.7 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XMB2_1 op bn sb vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.7 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XMB2_2 op bn sb vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.7 ad=0.203 as=0.203 pd=1.98 ps=1.98
 XTB_0 sb nbias vss vss sky130_fd_pr__nfet_01v8 w=7.6 l=1 ad=2.2 as=2.2 pd=15.78 ps=15.78
 XTB_1 sb nbias vss vss sky130_fd_pr__nfet_01v8 w=7.6 l=1 ad=2.2 as=2.2 pd=15.78 ps=15.78
 XTB_2 sb nbias vss vss sky130_fd_pr__nfet_01v8 w=7.6 l=1 ad=2.2 as=2.2 pd=15.78 ps=15.78

@@ -15,8 +15,8 @@
 * 1.8 kohm at w 8 l 43: 260 uA of common-mode current drops 0.47 V at tt.
 * This drop times the load mismatch is an offset of the folded signal
 * itself, so the area holds the mismatch to 0.1 %.
-XRL1 vdda outp vss sky130_fd_pr__res_high_po w=8 l=43
-XRL2 vdda outn vss sky130_fd_pr__res_high_po w=8 l=43
+XRL1 vdda outp vss sky130_fd_pr__res_high_po w=8 l=21.5
+XRL2 vdda outn vss sky130_fd_pr__res_high_po w=8 l=21.5
 
 * folding pairs
 * W 30 L 1 lvt in six fingers at 29 uA a side, gm/ID 18, about 1.6 mV of

@@ -35,6 +35,14 @@ demo: cosim gmid layout
 	cp $(BUILD)/signoff/spanfold.sim.demo/spec/demo/tt/ramp_tt.png $(BUILD)/demo/ramp_tt.png
 
 # -----------------------------------------------------------------------------
+# Core floorplan and the wire loads taken from it
+# -----------------------------------------------------------------------------
+.PHONY: floorplan
+
+floorplan: layout
+	$(PYTHON) doc/floorplan.py --gds $(BUILD)/layout --out doc --netlists spice
+
+# -----------------------------------------------------------------------------
 # Tests and sign-off
 # -----------------------------------------------------------------------------
 check: test signoff

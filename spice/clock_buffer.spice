@@ -5,8 +5,8 @@
 
 .subckt clock_buffer vddd vss in out
 
-* Load: 15 clk pins of 7 to 12 fF each plus 100 fF of wire. Taper
-* about 3 per stage, pmos 2.5 times the nmos for equal edges.
+* Load: 15 clk pins of 7 to 12 fF each plus the clk_i wire of the core
+* floorplan. Taper about 3 per stage, pmos 2.5 times the nmos for equal edges.
 XN1 c1  in vss  vss  sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
 XP1 c1  in vddd vddd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XN2 c2  c1 vss  vss  sky130_fd_pr__nfet_01v8 w=1.8 l=0.15 ad=0.522 as=0.522 pd=4.18 ps=4.18

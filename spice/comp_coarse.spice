@@ -28,8 +28,10 @@ XCP vss op vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=2 ad=1.305 as=1.305 pd=9.58 p
 XCN vss on vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=2 ad=1.305 as=1.305 pd=9.58 ps=9.58
 
 * wire to the latch
-cw_op op vss 2f
-cw_on on vss 2f
+* 27 um of met1 at 0.3 um, 0.0889 fF/um: Floorplan of the core, net comp_coarse/op (kit Magic tech file)
+cw_op op vss 2.4f
+* 27 um of met1 at 0.3 um, 0.0889 fF/um: Floorplan of the core, net comp_coarse/on (kit Magic tech file)
+cw_on on vss 2.4f
 
 * =============================================================================
 * StrongARM latch

@@ -38,9 +38,14 @@ XSBp  bn zerob bp   vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 
 XSBn  bn zero  bp   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * wire between the gates, both sides of each line alike
-cw_ap ap vss 3f
-cw_an an vss 3f
-cw_bp bp vss 3f
-cw_bn bn vss 3f
-cw_zero zero vss 5f
+* 8 um of met1 at 0.3 um, 0.0889 fF/um: Floorplan of the core, net line_zero/ap (kit Magic tech file)
+cw_ap ap vss 0.7f
+* 8 um of met1 at 0.3 um, 0.0889 fF/um: Floorplan of the core, net line_zero/an (kit Magic tech file)
+cw_an an vss 0.7f
+* 8 um of met1 at 0.3 um, 0.0889 fF/um: Floorplan of the core, net line_zero/bp (kit Magic tech file)
+cw_bp bp vss 0.7f
+* 8 um of met1 at 0.3 um, 0.0889 fF/um: Floorplan of the core, net line_zero/bn (kit Magic tech file)
+cw_bn bn vss 0.7f
+* 31 um of met1 at 0.3 um, 0.0889 fF/um: Floorplan of the core, net line_zero/zero (kit Magic tech file)
+cw_zero zero vss 2.7f
 .ends line_zero

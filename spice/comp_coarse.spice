@@ -28,10 +28,10 @@ XCP vss op vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=2 ad=0.464 as=0.464 pd=3.78 p
 XCN vss on vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=2 ad=0.464 as=0.464 pd=3.78 ps=3.78
 
 * wire to the latch
-* 27 um of met1 at 0.3 um, 0.0889 fF/um: Floorplan of the core, net comp_coarse/op (kit Magic tech file)
-cw_op op vss 2.4f
-* 27 um of met1 at 0.3 um, 0.0889 fF/um: Floorplan of the core, net comp_coarse/on (kit Magic tech file)
-cw_on on vss 2.4f
+* 26 um of met1 at 0.3 um, 0.0889 fF/um: Floorplan of the core, net comp_coarse/op (kit Magic tech file)
+cw_op op vss 2.3f
+* 26 um of met1 at 0.3 um, 0.0889 fF/um: Floorplan of the core, net comp_coarse/on (kit Magic tech file)
+cw_on on vss 2.3f
 
 * =============================================================================
 * StrongARM latch

@@ -25,14 +25,14 @@ Xtrim vdda vddd vss itref trim3_i trim2_i trim1_i trim0_i nbias_t trim_dac
 Xmux vdda vddd vss vinp vinn t34 t30 cal_en_i inp inn input_mux
 
 * bias lines
-* 550 um of met3 at 1 um, 0.0944 fF/um: Floorplan of the core, net nbias_pre (kit Magic tech file)
-cw_nbias_pre nbias_pre vss 51.9f
+* 547 um of met3 at 1 um, 0.0944 fF/um: Floorplan of the core, net nbias_pre (kit Magic tech file)
+cw_nbias_pre nbias_pre vss 51.6f
 * 41 um of met3 at 1 um, 0.0944 fF/um: Floorplan of the core, net nbias_a (kit Magic tech file)
 cw_nbias_a nbias_a vss 3.9f
-* 43 um of met3 at 1 um, 0.0944 fF/um: Floorplan of the core, net nbias_t (kit Magic tech file)
+* 44 um of met3 at 1 um, 0.0944 fF/um: Floorplan of the core, net nbias_t (kit Magic tech file)
 cw_nbias_t nbias_t vss 4.1f
-* 1240 um of met3 at 1 um, 0.0944 fF/um: Floorplan of the core, net nbias_cmp (kit Magic tech file)
-cw_nbias_cmp nbias_cmp vss 117f
+* 1231 um of met3 at 1 um, 0.0944 fF/um: Floorplan of the core, net nbias_cmp (kit Magic tech file)
+cw_nbias_cmp nbias_cmp vss 116.2f
 * 39 um of met3 at 1 um, 0.0944 fF/um: Floorplan of the core, net itref (kit Magic tech file)
 cw_itref itref vss 3.7f
 
@@ -63,95 +63,95 @@ Xp64 vdda vss inp inn reft refb nbias_pre p64p p64n preamp
 Xpbal vdda vss reft refb refb reft nbias_pre balp baln preamp
 
 * input and array output wiring
-* 414 um of met4 at 0.8 um, 0.0801 fF/um: Floorplan of the core, net inp (kit Magic tech file)
-cw_inp inp vss 33.1f
-* 420 um of met4 at 0.8 um, 0.0801 fF/um: Floorplan of the core, net inn (kit Magic tech file)
-cw_inn inn vss 33.6f
-* 56 um of met3 at 0.4 um, 0.0869 fF/um: Floorplan of the core, net p0p (kit Magic tech file)
-cw_p0p p0p vss 4.9f
-* 56 um of met3 at 0.4 um, 0.0869 fF/um: Floorplan of the core, net p0n (kit Magic tech file)
-cw_p0n p0n vss 4.9f
-* 85 um of met3 at 0.4 um, 0.0869 fF/um: Floorplan of the core, net p4p (kit Magic tech file)
-cw_p4p p4p vss 7.4f
-* 85 um of met3 at 0.4 um, 0.0869 fF/um: Floorplan of the core, net p4n (kit Magic tech file)
-cw_p4n p4n vss 7.4f
-* 53 um of met3 at 0.4 um, 0.0869 fF/um: Floorplan of the core, net p8p (kit Magic tech file)
-cw_p8p p8p vss 4.6f
-* 53 um of met3 at 0.4 um, 0.0869 fF/um: Floorplan of the core, net p8n (kit Magic tech file)
-cw_p8n p8n vss 4.6f
-* 85 um of met3 at 0.4 um, 0.0869 fF/um: Floorplan of the core, net p12p (kit Magic tech file)
-cw_p12p p12p vss 7.4f
-* 85 um of met3 at 0.4 um, 0.0869 fF/um: Floorplan of the core, net p12n (kit Magic tech file)
-cw_p12n p12n vss 7.4f
-* 53 um of met3 at 0.4 um, 0.0869 fF/um: Floorplan of the core, net p16p (kit Magic tech file)
-cw_p16p p16p vss 4.6f
-* 53 um of met3 at 0.4 um, 0.0869 fF/um: Floorplan of the core, net p16n (kit Magic tech file)
-cw_p16n p16n vss 4.6f
-* 85 um of met3 at 0.4 um, 0.0869 fF/um: Floorplan of the core, net p20p (kit Magic tech file)
-cw_p20p p20p vss 7.4f
-* 85 um of met3 at 0.4 um, 0.0869 fF/um: Floorplan of the core, net p20n (kit Magic tech file)
-cw_p20n p20n vss 7.4f
-* 53 um of met3 at 0.4 um, 0.0869 fF/um: Floorplan of the core, net p24p (kit Magic tech file)
-cw_p24p p24p vss 4.6f
-* 53 um of met3 at 0.4 um, 0.0869 fF/um: Floorplan of the core, net p24n (kit Magic tech file)
-cw_p24n p24n vss 4.6f
-* 85 um of met3 at 0.4 um, 0.0869 fF/um: Floorplan of the core, net p28p (kit Magic tech file)
-cw_p28p p28p vss 7.4f
-* 85 um of met3 at 0.4 um, 0.0869 fF/um: Floorplan of the core, net p28n (kit Magic tech file)
-cw_p28n p28n vss 7.4f
-* 53 um of met3 at 0.4 um, 0.0869 fF/um: Floorplan of the core, net p32p (kit Magic tech file)
-cw_p32p p32p vss 4.6f
-* 53 um of met3 at 0.4 um, 0.0869 fF/um: Floorplan of the core, net p32n (kit Magic tech file)
-cw_p32n p32n vss 4.6f
-* 85 um of met3 at 0.4 um, 0.0869 fF/um: Floorplan of the core, net p36p (kit Magic tech file)
-cw_p36p p36p vss 7.4f
-* 85 um of met3 at 0.4 um, 0.0869 fF/um: Floorplan of the core, net p36n (kit Magic tech file)
-cw_p36n p36n vss 7.4f
-* 53 um of met3 at 0.4 um, 0.0869 fF/um: Floorplan of the core, net p40p (kit Magic tech file)
-cw_p40p p40p vss 4.6f
-* 53 um of met3 at 0.4 um, 0.0869 fF/um: Floorplan of the core, net p40n (kit Magic tech file)
-cw_p40n p40n vss 4.6f
-* 85 um of met3 at 0.4 um, 0.0869 fF/um: Floorplan of the core, net p44p (kit Magic tech file)
-cw_p44p p44p vss 7.4f
-* 85 um of met3 at 0.4 um, 0.0869 fF/um: Floorplan of the core, net p44n (kit Magic tech file)
-cw_p44n p44n vss 7.4f
-* 53 um of met3 at 0.4 um, 0.0869 fF/um: Floorplan of the core, net p48p (kit Magic tech file)
-cw_p48p p48p vss 4.6f
-* 53 um of met3 at 0.4 um, 0.0869 fF/um: Floorplan of the core, net p48n (kit Magic tech file)
-cw_p48n p48n vss 4.6f
-* 85 um of met3 at 0.4 um, 0.0869 fF/um: Floorplan of the core, net p52p (kit Magic tech file)
-cw_p52p p52p vss 7.4f
-* 85 um of met3 at 0.4 um, 0.0869 fF/um: Floorplan of the core, net p52n (kit Magic tech file)
-cw_p52n p52n vss 7.4f
-* 53 um of met3 at 0.4 um, 0.0869 fF/um: Floorplan of the core, net p56p (kit Magic tech file)
-cw_p56p p56p vss 4.6f
-* 53 um of met3 at 0.4 um, 0.0869 fF/um: Floorplan of the core, net p56n (kit Magic tech file)
-cw_p56n p56n vss 4.6f
-* 85 um of met3 at 0.4 um, 0.0869 fF/um: Floorplan of the core, net p60p (kit Magic tech file)
-cw_p60p p60p vss 7.4f
-* 85 um of met3 at 0.4 um, 0.0869 fF/um: Floorplan of the core, net p60n (kit Magic tech file)
-cw_p60n p60n vss 7.4f
-* 56 um of met3 at 0.4 um, 0.0869 fF/um: Floorplan of the core, net p64p (kit Magic tech file)
-cw_p64p p64p vss 4.9f
-* 56 um of met3 at 0.4 um, 0.0869 fF/um: Floorplan of the core, net p64n (kit Magic tech file)
-cw_p64n p64n vss 4.9f
-* 82 um of met3 at 0.4 um, 0.0869 fF/um: Floorplan of the core, net balp (kit Magic tech file)
-cw_balp balp vss 7.1f
-* 82 um of met3 at 0.4 um, 0.0869 fF/um: Floorplan of the core, net baln (kit Magic tech file)
-cw_baln baln vss 7.1f
+* 415 um of met4 at 0.8 um, 0.0801 fF/um: Floorplan of the core, net inp (kit Magic tech file)
+cw_inp inp vss 33.2f
+* 421 um of met4 at 0.8 um, 0.0801 fF/um: Floorplan of the core, net inn (kit Magic tech file)
+cw_inn inn vss 33.7f
+* 54 um of met3 at 0.4 um, 0.0869 fF/um: Floorplan of the core, net p0p (kit Magic tech file)
+cw_p0p p0p vss 4.7f
+* 54 um of met3 at 0.4 um, 0.0869 fF/um: Floorplan of the core, net p0n (kit Magic tech file)
+cw_p0n p0n vss 4.7f
+* 81 um of met3 at 0.4 um, 0.0869 fF/um: Floorplan of the core, net p4p (kit Magic tech file)
+cw_p4p p4p vss 7f
+* 81 um of met3 at 0.4 um, 0.0869 fF/um: Floorplan of the core, net p4n (kit Magic tech file)
+cw_p4n p4n vss 7f
+* 51 um of met3 at 0.4 um, 0.0869 fF/um: Floorplan of the core, net p8p (kit Magic tech file)
+cw_p8p p8p vss 4.5f
+* 51 um of met3 at 0.4 um, 0.0869 fF/um: Floorplan of the core, net p8n (kit Magic tech file)
+cw_p8n p8n vss 4.5f
+* 81 um of met3 at 0.4 um, 0.0869 fF/um: Floorplan of the core, net p12p (kit Magic tech file)
+cw_p12p p12p vss 7f
+* 81 um of met3 at 0.4 um, 0.0869 fF/um: Floorplan of the core, net p12n (kit Magic tech file)
+cw_p12n p12n vss 7f
+* 51 um of met3 at 0.4 um, 0.0869 fF/um: Floorplan of the core, net p16p (kit Magic tech file)
+cw_p16p p16p vss 4.5f
+* 51 um of met3 at 0.4 um, 0.0869 fF/um: Floorplan of the core, net p16n (kit Magic tech file)
+cw_p16n p16n vss 4.5f
+* 81 um of met3 at 0.4 um, 0.0869 fF/um: Floorplan of the core, net p20p (kit Magic tech file)
+cw_p20p p20p vss 7f
+* 81 um of met3 at 0.4 um, 0.0869 fF/um: Floorplan of the core, net p20n (kit Magic tech file)
+cw_p20n p20n vss 7f
+* 51 um of met3 at 0.4 um, 0.0869 fF/um: Floorplan of the core, net p24p (kit Magic tech file)
+cw_p24p p24p vss 4.5f
+* 51 um of met3 at 0.4 um, 0.0869 fF/um: Floorplan of the core, net p24n (kit Magic tech file)
+cw_p24n p24n vss 4.5f
+* 81 um of met3 at 0.4 um, 0.0869 fF/um: Floorplan of the core, net p28p (kit Magic tech file)
+cw_p28p p28p vss 7f
+* 81 um of met3 at 0.4 um, 0.0869 fF/um: Floorplan of the core, net p28n (kit Magic tech file)
+cw_p28n p28n vss 7f
+* 51 um of met3 at 0.4 um, 0.0869 fF/um: Floorplan of the core, net p32p (kit Magic tech file)
+cw_p32p p32p vss 4.5f
+* 51 um of met3 at 0.4 um, 0.0869 fF/um: Floorplan of the core, net p32n (kit Magic tech file)
+cw_p32n p32n vss 4.5f
+* 81 um of met3 at 0.4 um, 0.0869 fF/um: Floorplan of the core, net p36p (kit Magic tech file)
+cw_p36p p36p vss 7f
+* 81 um of met3 at 0.4 um, 0.0869 fF/um: Floorplan of the core, net p36n (kit Magic tech file)
+cw_p36n p36n vss 7f
+* 51 um of met3 at 0.4 um, 0.0869 fF/um: Floorplan of the core, net p40p (kit Magic tech file)
+cw_p40p p40p vss 4.5f
+* 51 um of met3 at 0.4 um, 0.0869 fF/um: Floorplan of the core, net p40n (kit Magic tech file)
+cw_p40n p40n vss 4.5f
+* 81 um of met3 at 0.4 um, 0.0869 fF/um: Floorplan of the core, net p44p (kit Magic tech file)
+cw_p44p p44p vss 7f
+* 81 um of met3 at 0.4 um, 0.0869 fF/um: Floorplan of the core, net p44n (kit Magic tech file)
+cw_p44n p44n vss 7f
+* 51 um of met3 at 0.4 um, 0.0869 fF/um: Floorplan of the core, net p48p (kit Magic tech file)
+cw_p48p p48p vss 4.5f
+* 51 um of met3 at 0.4 um, 0.0869 fF/um: Floorplan of the core, net p48n (kit Magic tech file)
+cw_p48n p48n vss 4.5f
+* 81 um of met3 at 0.4 um, 0.0869 fF/um: Floorplan of the core, net p52p (kit Magic tech file)
+cw_p52p p52p vss 7f
+* 81 um of met3 at 0.4 um, 0.0869 fF/um: Floorplan of the core, net p52n (kit Magic tech file)
+cw_p52n p52n vss 7f
+* 51 um of met3 at 0.4 um, 0.0869 fF/um: Floorplan of the core, net p56p (kit Magic tech file)
+cw_p56p p56p vss 4.5f
+* 51 um of met3 at 0.4 um, 0.0869 fF/um: Floorplan of the core, net p56n (kit Magic tech file)
+cw_p56n p56n vss 4.5f
+* 81 um of met3 at 0.4 um, 0.0869 fF/um: Floorplan of the core, net p60p (kit Magic tech file)
+cw_p60p p60p vss 7f
+* 81 um of met3 at 0.4 um, 0.0869 fF/um: Floorplan of the core, net p60n (kit Magic tech file)
+cw_p60n p60n vss 7f
+* 54 um of met3 at 0.4 um, 0.0869 fF/um: Floorplan of the core, net p64p (kit Magic tech file)
+cw_p64p p64p vss 4.7f
+* 54 um of met3 at 0.4 um, 0.0869 fF/um: Floorplan of the core, net p64n (kit Magic tech file)
+cw_p64n p64n vss 4.7f
+* 78 um of met3 at 0.4 um, 0.0869 fF/um: Floorplan of the core, net balp (kit Magic tech file)
+cw_balp balp vss 6.8f
+* 78 um of met3 at 0.4 um, 0.0869 fF/um: Floorplan of the core, net baln (kit Magic tech file)
+cw_baln baln vss 6.8f
 
 * ladder taps
-* 368 um of met2 at 0.4 um, 0.0825 fF/um: Floorplan of the core, net t4 (kit Magic tech file)
-cw_t4 t4 vss 30.4f
-* 319 um of met2 at 0.4 um, 0.0825 fF/um: Floorplan of the core, net t8 (kit Magic tech file)
-cw_t8 t8 vss 26.3f
+* 369 um of met2 at 0.4 um, 0.0825 fF/um: Floorplan of the core, net t4 (kit Magic tech file)
+cw_t4 t4 vss 30.5f
+* 320 um of met2 at 0.4 um, 0.0825 fF/um: Floorplan of the core, net t8 (kit Magic tech file)
+cw_t8 t8 vss 26.4f
 * 270 um of met2 at 0.4 um, 0.0825 fF/um: Floorplan of the core, net t12 (kit Magic tech file)
-cw_t12 t12 vss 22.2f
-* 220 um of met2 at 0.4 um, 0.0825 fF/um: Floorplan of the core, net t16 (kit Magic tech file)
+cw_t12 t12 vss 22.3f
+* 221 um of met2 at 0.4 um, 0.0825 fF/um: Floorplan of the core, net t16 (kit Magic tech file)
 cw_t16 t16 vss 18.2f
 * 171 um of met2 at 0.4 um, 0.0825 fF/um: Floorplan of the core, net t20 (kit Magic tech file)
 cw_t20 t20 vss 14.1f
-* 121 um of met2 at 0.4 um, 0.0825 fF/um: Floorplan of the core, net t24 (kit Magic tech file)
+* 122 um of met2 at 0.4 um, 0.0825 fF/um: Floorplan of the core, net t24 (kit Magic tech file)
 cw_t24 t24 vss 10f
 * 72 um of met2 at 0.4 um, 0.0825 fF/um: Floorplan of the core, net t28 (kit Magic tech file)
 cw_t28 t28 vss 5.9f
@@ -160,21 +160,21 @@ cw_t32 t32 vss 1.9f
 * 55 um of met2 at 0.4 um, 0.0825 fF/um: Floorplan of the core, net t36 (kit Magic tech file)
 cw_t36 t36 vss 4.6f
 * 105 um of met2 at 0.4 um, 0.0825 fF/um: Floorplan of the core, net t40 (kit Magic tech file)
-cw_t40 t40 vss 8.6f
-* 154 um of met2 at 0.4 um, 0.0825 fF/um: Floorplan of the core, net t44 (kit Magic tech file)
-cw_t44 t44 vss 12.7f
+cw_t40 t40 vss 8.7f
+* 155 um of met2 at 0.4 um, 0.0825 fF/um: Floorplan of the core, net t44 (kit Magic tech file)
+cw_t44 t44 vss 12.8f
 * 204 um of met2 at 0.4 um, 0.0825 fF/um: Floorplan of the core, net t48 (kit Magic tech file)
 cw_t48 t48 vss 16.8f
-* 253 um of met2 at 0.4 um, 0.0825 fF/um: Floorplan of the core, net t52 (kit Magic tech file)
+* 254 um of met2 at 0.4 um, 0.0825 fF/um: Floorplan of the core, net t52 (kit Magic tech file)
 cw_t52 t52 vss 20.9f
-* 302 um of met2 at 0.4 um, 0.0825 fF/um: Floorplan of the core, net t56 (kit Magic tech file)
+* 303 um of met2 at 0.4 um, 0.0825 fF/um: Floorplan of the core, net t56 (kit Magic tech file)
 cw_t56 t56 vss 25f
-* 352 um of met2 at 0.4 um, 0.0825 fF/um: Floorplan of the core, net t60 (kit Magic tech file)
-cw_t60 t60 vss 29f
-* 249 um of met2 at 0.4 um, 0.0825 fF/um: Floorplan of the core, net t30 (kit Magic tech file)
+* 353 um of met2 at 0.4 um, 0.0825 fF/um: Floorplan of the core, net t60 (kit Magic tech file)
+cw_t60 t60 vss 29.1f
+* 250 um of met2 at 0.4 um, 0.0825 fF/um: Floorplan of the core, net t30 (kit Magic tech file)
 cw_t30 t30 vss 20.6f
-* 273 um of met2 at 0.4 um, 0.0825 fF/um: Floorplan of the core, net t34 (kit Magic tech file)
-cw_t34 t34 vss 22.5f
+* 274 um of met2 at 0.4 um, 0.0825 fF/um: Floorplan of the core, net t34 (kit Magic tech file)
+cw_t34 t34 vss 22.6f
 
 * ---------------------------------------------------------------------------
 * Folders
@@ -183,10 +183,10 @@ Xfa vdda vss p0p p0n p8p p8n p16p p16n p24p p24n p32p p32n p40p p40n p48p p48n p
 Xfb vdda vss p4p p4n p12p p12n p20p p20n p28p p28n p36p p36n p44p p44n p52p p52n p60p p60n balp baln nbias_a nbias_t bp_f bn_f folder_b
 
 * folder outputs to the fold-line gates
-* 45 um of met3 at 0.4 um, 0.0869 fF/um: Floorplan of the core, net ap_f (kit Magic tech file)
-cw_ap_f ap_f vss 3.9f
-* 49 um of met3 at 0.4 um, 0.0869 fF/um: Floorplan of the core, net an_f (kit Magic tech file)
-cw_an_f an_f vss 4.3f
+* 43 um of met3 at 0.4 um, 0.0869 fF/um: Floorplan of the core, net ap_f (kit Magic tech file)
+cw_ap_f ap_f vss 3.7f
+* 47 um of met3 at 0.4 um, 0.0869 fF/um: Floorplan of the core, net an_f (kit Magic tech file)
+cw_an_f an_f vss 4.1f
 * 12 um of met3 at 0.4 um, 0.0869 fF/um: Floorplan of the core, net bp_f (kit Magic tech file)
 cw_bp_f bp_f vss 1f
 * 13 um of met3 at 0.4 um, 0.0869 fF/um: Floorplan of the core, net bn_f (kit Magic tech file)
@@ -199,14 +199,14 @@ cw_bn_f bn_f vss 1.1f
 Xzero vdda vddd vss ap_f an_f bp_f bn_f zero_i ap an bp bn line_zero
 
 * fold lines along the fine comparator bank
-* 315 um of met4 at 0.4 um, 0.0767 fF/um: Floorplan of the core, net ap (kit Magic tech file)
-cw_ap ap vss 24.2f
-* 324 um of met4 at 0.4 um, 0.0767 fF/um: Floorplan of the core, net an (kit Magic tech file)
-cw_an an vss 24.9f
-* 268 um of met4 at 0.4 um, 0.0767 fF/um: Floorplan of the core, net bp (kit Magic tech file)
-cw_bp bp vss 20.5f
-* 269 um of met4 at 0.4 um, 0.0767 fF/um: Floorplan of the core, net bn (kit Magic tech file)
-cw_bn bn vss 20.6f
+* 313 um of met4 at 0.4 um, 0.0767 fF/um: Floorplan of the core, net ap (kit Magic tech file)
+cw_ap ap vss 24f
+* 322 um of met4 at 0.4 um, 0.0767 fF/um: Floorplan of the core, net an (kit Magic tech file)
+cw_an an vss 24.7f
+* 266 um of met4 at 0.4 um, 0.0767 fF/um: Floorplan of the core, net bp (kit Magic tech file)
+cw_bp bp vss 20.4f
+* 267 um of met4 at 0.4 um, 0.0767 fF/um: Floorplan of the core, net bn (kit Magic tech file)
+cw_bn bn vss 20.5f
 
 * ---------------------------------------------------------------------------
 * Fine comparators
@@ -232,54 +232,54 @@ Xct6 vdda vddd vss nbias_cmp csink6 csp6 csn6 ctrim6_5_i ctrim6_4_i ctrim6_3_i c
 Xct7 vdda vddd vss nbias_cmp csink7 csp7 csn7 ctrim7_5_i ctrim7_4_i ctrim7_3_i ctrim7_2_i ctrim7_1_i ctrim7_0_i comp_trim
 
 * DAC outputs and sign lines to their comparator
-* 71 um of met2 at 0.2 um, 0.0790 fF/um: Floorplan of the core, net csink0 (kit Magic tech file)
-cw_csink0 csink0 vss 5.6f
-* 64 um of met2 at 0.2 um, 0.0790 fF/um: Floorplan of the core, net csp0 (kit Magic tech file)
-cw_csp0 csp0 vss 5.1f
-* 62 um of met2 at 0.2 um, 0.0790 fF/um: Floorplan of the core, net csn0 (kit Magic tech file)
-cw_csn0 csn0 vss 4.9f
-* 71 um of met2 at 0.2 um, 0.0790 fF/um: Floorplan of the core, net csink1 (kit Magic tech file)
-cw_csink1 csink1 vss 5.6f
-* 64 um of met2 at 0.2 um, 0.0790 fF/um: Floorplan of the core, net csp1 (kit Magic tech file)
-cw_csp1 csp1 vss 5.1f
-* 62 um of met2 at 0.2 um, 0.0790 fF/um: Floorplan of the core, net csn1 (kit Magic tech file)
-cw_csn1 csn1 vss 4.9f
-* 71 um of met2 at 0.2 um, 0.0790 fF/um: Floorplan of the core, net csink2 (kit Magic tech file)
-cw_csink2 csink2 vss 5.6f
-* 64 um of met2 at 0.2 um, 0.0790 fF/um: Floorplan of the core, net csp2 (kit Magic tech file)
-cw_csp2 csp2 vss 5.1f
-* 62 um of met2 at 0.2 um, 0.0790 fF/um: Floorplan of the core, net csn2 (kit Magic tech file)
-cw_csn2 csn2 vss 4.9f
-* 71 um of met2 at 0.2 um, 0.0790 fF/um: Floorplan of the core, net csink3 (kit Magic tech file)
-cw_csink3 csink3 vss 5.6f
-* 64 um of met2 at 0.2 um, 0.0790 fF/um: Floorplan of the core, net csp3 (kit Magic tech file)
-cw_csp3 csp3 vss 5.1f
-* 62 um of met2 at 0.2 um, 0.0790 fF/um: Floorplan of the core, net csn3 (kit Magic tech file)
-cw_csn3 csn3 vss 4.9f
-* 71 um of met2 at 0.2 um, 0.0790 fF/um: Floorplan of the core, net csink4 (kit Magic tech file)
-cw_csink4 csink4 vss 5.6f
-* 64 um of met2 at 0.2 um, 0.0790 fF/um: Floorplan of the core, net csp4 (kit Magic tech file)
-cw_csp4 csp4 vss 5.1f
-* 62 um of met2 at 0.2 um, 0.0790 fF/um: Floorplan of the core, net csn4 (kit Magic tech file)
-cw_csn4 csn4 vss 4.9f
-* 71 um of met2 at 0.2 um, 0.0790 fF/um: Floorplan of the core, net csink5 (kit Magic tech file)
-cw_csink5 csink5 vss 5.6f
-* 64 um of met2 at 0.2 um, 0.0790 fF/um: Floorplan of the core, net csp5 (kit Magic tech file)
-cw_csp5 csp5 vss 5.1f
-* 62 um of met2 at 0.2 um, 0.0790 fF/um: Floorplan of the core, net csn5 (kit Magic tech file)
-cw_csn5 csn5 vss 4.9f
-* 71 um of met2 at 0.2 um, 0.0790 fF/um: Floorplan of the core, net csink6 (kit Magic tech file)
-cw_csink6 csink6 vss 5.6f
-* 64 um of met2 at 0.2 um, 0.0790 fF/um: Floorplan of the core, net csp6 (kit Magic tech file)
-cw_csp6 csp6 vss 5.1f
-* 62 um of met2 at 0.2 um, 0.0790 fF/um: Floorplan of the core, net csn6 (kit Magic tech file)
-cw_csn6 csn6 vss 4.9f
-* 71 um of met2 at 0.2 um, 0.0790 fF/um: Floorplan of the core, net csink7 (kit Magic tech file)
-cw_csink7 csink7 vss 5.6f
-* 64 um of met2 at 0.2 um, 0.0790 fF/um: Floorplan of the core, net csp7 (kit Magic tech file)
-cw_csp7 csp7 vss 5.1f
-* 62 um of met2 at 0.2 um, 0.0790 fF/um: Floorplan of the core, net csn7 (kit Magic tech file)
-cw_csn7 csn7 vss 4.9f
+* 70 um of met2 at 0.2 um, 0.0790 fF/um: Floorplan of the core, net csink0 (kit Magic tech file)
+cw_csink0 csink0 vss 5.5f
+* 63 um of met2 at 0.2 um, 0.0790 fF/um: Floorplan of the core, net csp0 (kit Magic tech file)
+cw_csp0 csp0 vss 5f
+* 61 um of met2 at 0.2 um, 0.0790 fF/um: Floorplan of the core, net csn0 (kit Magic tech file)
+cw_csn0 csn0 vss 4.8f
+* 70 um of met2 at 0.2 um, 0.0790 fF/um: Floorplan of the core, net csink1 (kit Magic tech file)
+cw_csink1 csink1 vss 5.5f
+* 63 um of met2 at 0.2 um, 0.0790 fF/um: Floorplan of the core, net csp1 (kit Magic tech file)
+cw_csp1 csp1 vss 5f
+* 61 um of met2 at 0.2 um, 0.0790 fF/um: Floorplan of the core, net csn1 (kit Magic tech file)
+cw_csn1 csn1 vss 4.8f
+* 70 um of met2 at 0.2 um, 0.0790 fF/um: Floorplan of the core, net csink2 (kit Magic tech file)
+cw_csink2 csink2 vss 5.5f
+* 63 um of met2 at 0.2 um, 0.0790 fF/um: Floorplan of the core, net csp2 (kit Magic tech file)
+cw_csp2 csp2 vss 5f
+* 61 um of met2 at 0.2 um, 0.0790 fF/um: Floorplan of the core, net csn2 (kit Magic tech file)
+cw_csn2 csn2 vss 4.8f
+* 70 um of met2 at 0.2 um, 0.0790 fF/um: Floorplan of the core, net csink3 (kit Magic tech file)
+cw_csink3 csink3 vss 5.5f
+* 63 um of met2 at 0.2 um, 0.0790 fF/um: Floorplan of the core, net csp3 (kit Magic tech file)
+cw_csp3 csp3 vss 5f
+* 61 um of met2 at 0.2 um, 0.0790 fF/um: Floorplan of the core, net csn3 (kit Magic tech file)
+cw_csn3 csn3 vss 4.8f
+* 70 um of met2 at 0.2 um, 0.0790 fF/um: Floorplan of the core, net csink4 (kit Magic tech file)
+cw_csink4 csink4 vss 5.5f
+* 63 um of met2 at 0.2 um, 0.0790 fF/um: Floorplan of the core, net csp4 (kit Magic tech file)
+cw_csp4 csp4 vss 5f
+* 61 um of met2 at 0.2 um, 0.0790 fF/um: Floorplan of the core, net csn4 (kit Magic tech file)
+cw_csn4 csn4 vss 4.8f
+* 70 um of met2 at 0.2 um, 0.0790 fF/um: Floorplan of the core, net csink5 (kit Magic tech file)
+cw_csink5 csink5 vss 5.5f
+* 63 um of met2 at 0.2 um, 0.0790 fF/um: Floorplan of the core, net csp5 (kit Magic tech file)
+cw_csp5 csp5 vss 5f
+* 61 um of met2 at 0.2 um, 0.0790 fF/um: Floorplan of the core, net csn5 (kit Magic tech file)
+cw_csn5 csn5 vss 4.8f
+* 70 um of met2 at 0.2 um, 0.0790 fF/um: Floorplan of the core, net csink6 (kit Magic tech file)
+cw_csink6 csink6 vss 5.5f
+* 63 um of met2 at 0.2 um, 0.0790 fF/um: Floorplan of the core, net csp6 (kit Magic tech file)
+cw_csp6 csp6 vss 5f
+* 61 um of met2 at 0.2 um, 0.0790 fF/um: Floorplan of the core, net csn6 (kit Magic tech file)
+cw_csn6 csn6 vss 4.8f
+* 70 um of met2 at 0.2 um, 0.0790 fF/um: Floorplan of the core, net csink7 (kit Magic tech file)
+cw_csink7 csink7 vss 5.5f
+* 63 um of met2 at 0.2 um, 0.0790 fF/um: Floorplan of the core, net csp7 (kit Magic tech file)
+cw_csp7 csp7 vss 5f
+* 61 um of met2 at 0.2 um, 0.0790 fF/um: Floorplan of the core, net csn7 (kit Magic tech file)
+cw_csn7 csn7 vss 4.8f
 
 * ---------------------------------------------------------------------------
 * Coarse comparators and array dummies
@@ -379,14 +379,14 @@ Xbc6 vddd vss c6 coarse5 digital_buffer
 Xbc7 vddd vss c7 coarse6 digital_buffer
 
 * clock to 8 fine and 7 coarse latches
-* 675 um of met3 at 0.6 um, 0.0894 fF/um: Floorplan of the core, net clk_i (kit Magic tech file)
-cw_clk clk_i vss 60.4f
+* 671 um of met3 at 0.6 um, 0.0894 fF/um: Floorplan of the core, net clk_i (kit Magic tech file)
+cw_clk clk_i vss 60f
 * zero line to line_zero, trim bits to the DACs
 * 10 um of met2 at 0.2 um, 0.0790 fF/um: Floorplan of the core, net zero_i (kit Magic tech file)
 cw_zero zero_i vss 0.8f
 * 288 um of met2 at 0.2 um, 0.0790 fF/um: Floorplan of the core, net ctrim0_5_i (kit Magic tech file)
 cw_ctrim0_5 ctrim0_5_i vss 22.7f
-* 308 um of met2 at 0.2 um, 0.0790 fF/um: Floorplan of the core, net ctrim0_4_i (kit Magic tech file)
+* 309 um of met2 at 0.2 um, 0.0790 fF/um: Floorplan of the core, net ctrim0_4_i (kit Magic tech file)
 cw_ctrim0_4 ctrim0_4_i vss 24.4f
 * 313 um of met2 at 0.2 um, 0.0790 fF/um: Floorplan of the core, net ctrim0_3_i (kit Magic tech file)
 cw_ctrim0_3 ctrim0_3_i vss 24.7f
@@ -407,7 +407,7 @@ cw_ctrim1_2 ctrim1_2_i vss 22f
 * 282 um of met2 at 0.2 um, 0.0790 fF/um: Floorplan of the core, net ctrim1_1_i (kit Magic tech file)
 cw_ctrim1_1 ctrim1_1_i vss 22.3f
 * 287 um of met2 at 0.2 um, 0.0790 fF/um: Floorplan of the core, net ctrim1_0_i (kit Magic tech file)
-cw_ctrim1_0 ctrim1_0_i vss 22.6f
+cw_ctrim1_0 ctrim1_0_i vss 22.7f
 * 209 um of met2 at 0.2 um, 0.0790 fF/um: Floorplan of the core, net ctrim2_5_i (kit Magic tech file)
 cw_ctrim2_5 ctrim2_5_i vss 16.5f
 * 230 um of met2 at 0.2 um, 0.0790 fF/um: Floorplan of the core, net ctrim2_4_i (kit Magic tech file)
@@ -419,7 +419,7 @@ cw_ctrim2_2 ctrim2_2_i vss 18.9f
 * 243 um of met2 at 0.2 um, 0.0790 fF/um: Floorplan of the core, net ctrim2_1_i (kit Magic tech file)
 cw_ctrim2_1 ctrim2_1_i vss 19.2f
 * 247 um of met2 at 0.2 um, 0.0790 fF/um: Floorplan of the core, net ctrim2_0_i (kit Magic tech file)
-cw_ctrim2_0 ctrim2_0_i vss 19.5f
+cw_ctrim2_0 ctrim2_0_i vss 19.6f
 * 170 um of met2 at 0.2 um, 0.0790 fF/um: Floorplan of the core, net ctrim3_5_i (kit Magic tech file)
 cw_ctrim3_5 ctrim3_5_i vss 13.4f
 * 191 um of met2 at 0.2 um, 0.0790 fF/um: Floorplan of the core, net ctrim3_4_i (kit Magic tech file)
@@ -427,7 +427,7 @@ cw_ctrim3_4 ctrim3_4_i vss 15.1f
 * 195 um of met2 at 0.2 um, 0.0790 fF/um: Floorplan of the core, net ctrim3_3_i (kit Magic tech file)
 cw_ctrim3_3 ctrim3_3_i vss 15.4f
 * 199 um of met2 at 0.2 um, 0.0790 fF/um: Floorplan of the core, net ctrim3_2_i (kit Magic tech file)
-cw_ctrim3_2 ctrim3_2_i vss 15.7f
+cw_ctrim3_2 ctrim3_2_i vss 15.8f
 * 204 um of met2 at 0.2 um, 0.0790 fF/um: Floorplan of the core, net ctrim3_1_i (kit Magic tech file)
 cw_ctrim3_1 ctrim3_1_i vss 16.1f
 * 208 um of met2 at 0.2 um, 0.0790 fF/um: Floorplan of the core, net ctrim3_0_i (kit Magic tech file)
@@ -459,10 +459,10 @@ cw_ctrim5_0 ctrim5_0_i vss 10.6f
 * 72 um of met2 at 0.2 um, 0.0790 fF/um: Floorplan of the core, net ctrim6_5_i (kit Magic tech file)
 cw_ctrim6_5 ctrim6_5_i vss 5.7f
 * 92 um of met2 at 0.2 um, 0.0790 fF/um: Floorplan of the core, net ctrim6_4_i (kit Magic tech file)
-cw_ctrim6_4 ctrim6_4_i vss 7.2f
+cw_ctrim6_4 ctrim6_4_i vss 7.3f
 * 96 um of met2 at 0.2 um, 0.0790 fF/um: Floorplan of the core, net ctrim6_3_i (kit Magic tech file)
 cw_ctrim6_3 ctrim6_3_i vss 7.6f
-* 100 um of met2 at 0.2 um, 0.0790 fF/um: Floorplan of the core, net ctrim6_2_i (kit Magic tech file)
+* 101 um of met2 at 0.2 um, 0.0790 fF/um: Floorplan of the core, net ctrim6_2_i (kit Magic tech file)
 cw_ctrim6_2 ctrim6_2_i vss 7.9f
 * 105 um of met2 at 0.2 um, 0.0790 fF/um: Floorplan of the core, net ctrim6_1_i (kit Magic tech file)
 cw_ctrim6_1 ctrim6_1_i vss 8.3f
@@ -470,12 +470,12 @@ cw_ctrim6_1 ctrim6_1_i vss 8.3f
 cw_ctrim6_0 ctrim6_0_i vss 8.6f
 * 46 um of met2 at 0.2 um, 0.0790 fF/um: Floorplan of the core, net ctrim7_5_i (kit Magic tech file)
 cw_ctrim7_5 ctrim7_5_i vss 3.7f
-* 66 um of met2 at 0.2 um, 0.0790 fF/um: Floorplan of the core, net ctrim7_4_i (kit Magic tech file)
+* 67 um of met2 at 0.2 um, 0.0790 fF/um: Floorplan of the core, net ctrim7_4_i (kit Magic tech file)
 cw_ctrim7_4 ctrim7_4_i vss 5.3f
 * 71 um of met2 at 0.2 um, 0.0790 fF/um: Floorplan of the core, net ctrim7_3_i (kit Magic tech file)
 cw_ctrim7_3 ctrim7_3_i vss 5.6f
 * 75 um of met2 at 0.2 um, 0.0790 fF/um: Floorplan of the core, net ctrim7_2_i (kit Magic tech file)
-cw_ctrim7_2 ctrim7_2_i vss 5.9f
+cw_ctrim7_2 ctrim7_2_i vss 6f
 * 80 um of met2 at 0.2 um, 0.0790 fF/um: Floorplan of the core, net ctrim7_1_i (kit Magic tech file)
 cw_ctrim7_1 ctrim7_1_i vss 6.3f
 * 84 um of met2 at 0.2 um, 0.0790 fF/um: Floorplan of the core, net ctrim7_0_i (kit Magic tech file)

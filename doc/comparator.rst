@@ -6,7 +6,7 @@ Comparators and buffers
 
 Each of the eight fine comparators is a resistively loaded two-pair
 preamplifier followed by a StrongARM latch and a NAND SR latch. Both pairs
-are built from one unit: a W 1 L 1 nfet_01v8 on each side and a W 7.6 L 1
+are built from one unit: a W 0.7 L 0.7 nfet_01v8 on each side and a W 7.6 L 1
 nfet_01v8 tail of its own on nbias. The units of a pair share their drains
 and their source node (sa or sb), and both pairs share one res_high_po load
 pair on vdda. The preamplifier output op - on is then proportional to
@@ -131,7 +131,7 @@ Device       Type        W / L    Role
 XRP, XRN     res_high_po 1 / 58   Loads
 XMA1, XMA2   nfet_01v8   2 / 0.5  Input pair, also in comp_dummy
 XTA          nfet_01v8   8 / 1    Tail of two bias diode widths, also in comp_dummy
-XCP, XCN     nfet_01v8   4.5 / 2  Gate capacitors for the delay match
+XCP, XCN     nfet_01v8   1.6 / 2  Gate capacitors for the delay match
 cw_op, cw_on capacitor   2 fF     Wire to the latch
 XS0          nfet_01v8   2 / 0.15 Clock switch
 XS1, XS2     nfet_01v8   4 / 0.5  Latch input pair

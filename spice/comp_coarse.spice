@@ -21,9 +21,9 @@ XTA  sa nbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 p
 
 * delay match
 * The coarse path skips the folders and the fold-line gates, so its
-* preamplifier outputs carry W 4.5 L 2 gate capacitors that add their delay,
-* about 1.2 ns. The remaining skew is 0.11 to 0.19 ns over the corners,
-* within the fold correction at high slew.
+* preamplifier outputs carry W 1.6 L 2 gate capacitors that add their delay.
+* The remaining skew is 0.17 to 0.20 ns over the corners in stage_ac,
+* within the fold correction at high slew, and never negative.
 XCP vss op vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=2 ad=0.464 as=0.464 pd=3.78 ps=3.78
 XCN vss on vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=2 ad=0.464 as=0.464 pd=3.78 ps=3.78
 

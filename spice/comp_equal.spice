@@ -12,8 +12,12 @@
 XRP vdda on vss sky130_fd_pr__res_high_po w=2 l=24
 XRN vdda op vss sky130_fd_pr__res_high_po w=2 l=24
 
-* Both pairs are built from one unit: a W 1 L 1 regular-Vt device on each
-* side and a W 7.6 L 1 tail of 19 uA on nbias. The gm ratio of the two pairs
+* Both pairs are built from one unit: a W 0.7 L 0.7 regular-Vt device on each
+* side and a W 7.6 L 1 tail of 19 uA on nbias. The unit is half the gate
+* area of the W 1 L 1 unit that held the offset untrimmed, since the start-up
+* trim now removes the offset. Its gates are most of the fold lines' load, so
+* the smaller unit raises the folder pole. W/L of 1 keeps the gm, and the
+* untrimmed offset of about 4.5 mV sigma stays within the trim's reach. The gm ratio of the two pairs
 * is then the ratio of their unit counts at every corner. Each unit is one
 * instance, as the layout draws it.
 

@@ -12,9 +12,11 @@
 + p52p p52n p60p p60n balp baln nbias ntrim outp outn
 
 * loads
-* 1.8 kohm at w 8 l 43: 260 uA of common-mode current drops 0.47 V at tt.
-* This drop times the load mismatch is an offset of the folded signal
-* itself, so the area holds the mismatch to 0.1 %.
+* 0.9 kohm at w 8 l 21.5: 260 uA of common-mode current drops 0.24 V at tt,
+* so the fold lines sit at 1.52 to 1.61 V over corners. The load sets the
+* folder output pole with the comparator gates, and half the old 1.8 kohm
+* doubles it for the 25 MHz input at half the folded slope (15 mV/LSB).
+* The drop times the load mismatch is an offset of the folded signal.
 XRL1 vdda outp vss sky130_fd_pr__res_high_po w=8 l=21.5
 XRL2 vdda outn vss sky130_fd_pr__res_high_po w=8 l=21.5
 

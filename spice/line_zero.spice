@@ -1,13 +1,14 @@
 * =============================================================================
 * line_zero.spice     Series and shorting gates of the fold lines
 * =============================================================================
-* The lines sit near 1.26 to 1.35 V, where the nfet of a gate is nearly off
+* The lines sit near 1.52 to 1.61 V, where the nfet of a gate is nearly off
 * at ss_cold and the pfet carries the signal. Low-Vt pfets hold the series
 * resistance within 10 % over corners, where that of a regular-Vt pfet
-* doubles from ff_hot to ss_cold. The series gates are sized for the least added fine-path delay
-* in stage_ac at ss_cold (0.27 ns, flat from W 12 to W 24): the resistance
-* charges the forty comparator unit gates behind it, and the gate's own
-* capacitance loads the folder's 1.8 kohm output.
+* doubles from ff_hot to ss_cold. The series gates are sized for the highest
+* folder pole in stage_ac at ss_cold with the 0.9 kohm folder loads (249 MHz
+* at W 16, 241 at W 8 and 243 at W 24): the resistance charges the forty
+* comparator unit gates behind it, and the gate's own capacitance loads the
+* folder output.
 
 .subckt line_zero vdda vddd vss ap_f an_f bp_f bn_f zero ap an bp bn
 

@@ -647,3 +647,73 @@ patch of the planted trim DAC fault still named the W 4 unit lines, which
 the 1 % step had made W 8 (note 46), so it no longer applied. The patch was
 made again on the new lines, removes the same four MSB units, and applies
 with every other planted fault.
+
+49. Fine path too slow for a 25 MHz input
+-----------------------------------------
+
+With the 1.8 kohm folder loads, the fold lines' pole was 114 MHz at ss_cold
+(stage_ac, comparators extracted) and the model missed sndr_25mhz by 2 to
+4 dB. At 25 MHz and -0.5 dBFS the folded signals run at up to about
+310 MHz, where a pole's delay is shorter than at low frequency, so the
+crossings of fast folds move against those of slow ones. stage_ac at
+ss_cold with schematic comparators (139.5 MHz) located the load of the
+folder output by taking one part away at a time: comparator input units of
+W 0.5 L 0.5 in place of W 1 L 1 gave 208.9 MHz, folder pair drains without
+junctions 147.6 MHz, no fold-line wire 147.9 MHz, and on top of the small
+units and bare drains, ideal series gates 276.5 MHz and half-width folding
+pairs 269.5 MHz. Extraction of the comparator cells took 139.5 down to
+114.0 MHz. The comparator gates and the load resistance were the levers.
+
+The input units are now W 0.7 L 0.7 (half the gate area) and the folder
+loads 0.9 kohm (w 8 l 21.5). W/L of 1 keeps the units' gm. The untrimmed
+comparator offset grows from 3.46 to 4.6 mV sigma at ff_hot (offset_latch,
+24 samples, on branch fast), 16.1 mV at 3.5 sigma against a trim reach of
+21 mV there, and about 13.8 mV at ss_cold against 14.6 mV
+(comp_trim, 8 samples). W 0.5 L 0.5 would have put ss_cold beyond the
+reach. The trimmed offset is 0.40 and 0.37 mV sigma at ff_hot (limit 0.6 mV).
+Half the load halves the folded slope (14.6 to 16.3 mV/LSB in folder_dc)
+and raises the fold-line level to 1.52 to 1.61 V, where the comparator
+pairs and the series gates have more headroom than before. The offset of
+the folded signal from load mismatch falls with the drop. The block
+benches that hold the comparators at the folder level moved from 1.26 to
+1.35 V to 1.56 V, and the delay decks from 4 mV to 1.5 mV, which is 0.1 LSB
+at the new slope.
+
+With the floorplan's loads, stage_ac gave folder poles of 249, 270 and
+296 MHz at ss_cold, tt and ff_hot (114, 124 and 128 MHz before), and the
+model bench without mismatch gave sndr_25mhz of 36.3, 36.4 and 36.5 dB.
+The series gates stay at W 16 (249 MHz against 241 MHz at W 8 and 243 MHz
+at W 24). A source follower on each fold line was set aside: it would drop
+the lines to about 0.8 V, below the comparator pairs' range, and draw about
+0.7 mW, which the 15 mW limit does not leave. A cascode on the folder
+outputs would remove only the drains, worth a few percent.
+
+50. Coarse path left behind by the faster fine path
+---------------------------------------------------
+
+With the fine path faster and the coarse delay capacitors still at W 4.5
+L 2, the fine path led by 0.85 ns at ss_cold (skew -0.85 ns, schematic
+comparators) and the model gave sndr_25mhz of 22.7 dB at tt. At the peak
+slew of a full-scale 25 MHz input (5 LSB/ns) 0.85 ns is about 4.3 LSB,
+beyond the fold correction of 4 LSB. The capacitors are
+now W 1.6 L 2, and the skew is 0.17 to 0.20 ns over the corners, positive
+as the coarse_skew row needs.
+
+51. Wire loads from the floorplan
+---------------------------------
+
+The wire loads had been estimates. The floorplan (doc/floorplan_table.rst,
+made by doc/floorplan.py) places the ladder, the array quads in tap order,
+the coarse comparators in line with the outputs they read, the folders as
+strips along the array, the fold-line gates at the middle of the folder
+outputs and the fine comparator bank with each comp_trim above its
+comparator. Drawn cells take their size from their GDS and the others are
+estimated from their devices with the drawn cells' packing factor. Each
+net's capacitance is its route length times the kit's area and fringe
+capacitance of its metal (nominal Magic extraction values), without
+coupling. The loads that moved most are the inputs (60 to 33 fF), the
+folder outputs inside the folders (15 to 40 fF along the 460 um strip),
+the fold lines (30 to 20 to 25 fF of met4), the clock (100 to 60 fF) and
+the comparator trim bits (5 to 26 fF). New loads were added on the ladder
+taps, the balance pair and the bias lines. On the 1.8 kohm folders the
+floorplan moved the array pole up by 3 % and the folder pole down by 2 %.

@@ -22,12 +22,12 @@ Vclk clk vss pulse(0 {vddd} 1n 100p 100p 4.9n 10n)
 * Device under test
 * =============================================================================
 
-* 0.1 LSB is 1.5 mV at the comparator input. Pair a gets +1.5 mV or -1.5 mV, pair
+* 0.1 LSB is 1.1 mV at the comparator input. Pair a gets +1.1 mV or -1.1 mV, pair
 * b sits at zero, and the sign turns halfway through each reset phase, so
 * out toggles on every edge from the first.
-Vcm  cm  vss 1.56
-Vdif dif cm  pwl(0 0.75m 8.5n 0.75m 8.6n -0.75m 18.5n -0.75m 18.6n 0.75m 28.5n 0.75m 28.6n -0.75m
-+                38.5n -0.75m 38.6n 0.75m)
+Vcm  cm  vss 1.61
+Vdif dif cm  pwl(0 0.55m 8.5n 0.55m 8.6n -0.55m 18.5n -0.55m 18.6n 0.55m 28.5n 0.55m 28.6n -0.55m
++                38.5n -0.55m 38.6n 0.55m)
 Einv dif_n cm dif cm -1
 
 R1 dif   ap 2.5k

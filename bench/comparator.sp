@@ -29,7 +29,7 @@ cw_clk clk vss 100f
 
 * Pair a gets +1.4 mV or -1.4 mV, pair b sits at zero. The input changes
 * halfway through each reset phase in the order + + - - + - + -.
-Vcm  cm  vss 1.56
+Vcm  cm  vss 1.61
 Vdif dif cm  pwl(0 0.7m 18.5n 0.7m 18.6n -0.7m 38.5n -0.7m 38.6n 0.7m
 +                48.5n 0.7m 48.6n -0.7m 58.5n -0.7m 58.6n 0.7m 68.5n 0.7m 68.6n -0.7m)
 Einv dif_n cm dif cm -1
@@ -82,7 +82,7 @@ cw_sat buf_sat vss 50f
 * =============================================================================
 
 * Clock pins low, as while the preamplifier settles before a rising edge.
-* 2.5 kohm sources at 1.56 V, 1 V differential ac.
+* 2.5 kohm sources at 1.61 V, 1 V differential ac.
 Vdrive_p drive_p cm dc 0 ac 0.5
 Vdrive_n drive_n cm dc 0 ac -0.5
 

@@ -19,7 +19,7 @@ Vd  vd 0 0
 Vclk clk 0 0
 
 * both pairs of each cell on one folded-signal source at the folder common mode
-Vcmf cmf 0 1.56
+Vcmf cmf 0 1.61
 Vx   x   0 0
 Exp  xp  cmf x 0 0.5
 Exn  xn  cmf x 0 -0.5

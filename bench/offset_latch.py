@@ -18,7 +18,7 @@ CELLS       = ("comp_equal", "comp_weighted", "comp_trim", "clock_buffer",
                "digital_buffer", "bias", "trim_dac")
 UNDER_TEST  = {"equal": "comp_equal", "weighted": "comp_weighted"}
 
-COMMON_MODE = 1.56           # V, folder output common mode
+COMMON_MODE = 1.61           # V, folder output common mode
 SPAN        = 20e-3          # V either side of zero, preamplifier crossing
 SECANT_STEP = 2e-3           # V, second operating point of the crossing
 TOLERANCE   = 0.1e-6         # V, last secant step

@@ -21,11 +21,11 @@ XTA  sa nbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 p
 
 * delay match
 * The coarse path skips the folders and the fold-line gates, so its
-* preamplifier outputs carry W 1.6 L 2 gate capacitors that add their delay.
-* The remaining skew is 0.17 to 0.20 ns over the corners in stage_ac,
+* preamplifier outputs carry W 1.2 L 2 gate capacitors that add their delay.
+* The remaining skew is 0.13 to 0.14 ns over the corners in stage_ac,
 * within the fold correction at high slew, and never negative.
-XCP vss op vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=2 ad=0.464 as=0.464 pd=3.78 ps=3.78
-XCN vss on vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=2 ad=0.464 as=0.464 pd=3.78 ps=3.78
+XCP vss op vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=2 ad=0.348 as=0.348 pd=3.98 ps=3.98
+XCN vss on vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=2 ad=0.348 as=0.348 pd=3.98 ps=3.98
 
 * wire to the latch
 * 26 um of met1 at 0.3 um, 0.0889 fF/um: Floorplan of the core, net comp_coarse/op (kit Magic tech file)

@@ -1,12 +1,12 @@
 * =============================================================================
 * line_zero.spice     Series and shorting gates of the fold lines
 * =============================================================================
-* The lines sit near 1.52 to 1.61 V, where the nfet of a gate is nearly off
+* The lines sit near 1.56 to 1.67 V, where the nfet of a gate is nearly off
 * at ss_cold and the pfet carries the signal. Low-Vt pfets hold the series
 * resistance within 10 % over corners, where that of a regular-Vt pfet
 * doubles from ff_hot to ss_cold. The series gates are sized for the highest
-* folder pole in stage_ac at ss_cold with the 0.9 kohm folder loads (249 MHz
-* at W 16, 241 at W 8 and 243 at W 24): the resistance charges the forty
+* folder pole in stage_ac at ss_cold with 0.9 kohm folder loads and W 30
+* folding pairs (249 MHz at W 16, 241 at W 8 and 243 at W 24): the resistance charges the forty
 * comparator unit gates behind it, and the gate's own capacitance loads the
 * folder output.
 

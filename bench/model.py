@@ -49,7 +49,8 @@ NOISY       = 1              # fine comparator of the noise run
 NOISY_CELL  = "comp_weighted"
 NOISE_BAND  = (10e3, 20e9)   # Hz
 NOISE_STEPS = 10             # points a decade
-SINES       = (("sndr_db", 10e6), ("sndr_25mhz_db", 25e6))
+SINES       = (("sndr_db", 10e6, 100e6), ("sndr_25mhz_db", 25e6, 100e6),
+               ("sndr_150msps_db", 10e6, 150e6))
 SINE_DBFS   = -0.5
 RECORD      = 4096
 
@@ -286,22 +287,28 @@ def extract(simulated, loads_of):
 
 def run_model(folder, params, records):
     """SNDR of each sine, the model's thresholds, and its folder B and
-    comparator trim codes after its calibration with noise. The codes of
-    each sine are written to records for the datasheet."""
-    figures, trims = {}, set()
-    for name, frequency in SINES:
+    comparator trim codes after its calibration with noise at 100 MS/s.
+    The codes of each sine are written to records for the datasheet, and
+    the trim codes of every run to trims."""
+    figures, trims = {}, {}
+    for name, frequency, rate in SINES:
         spectrum, result = model.sine_sndr(folder, params, frequency,
                                            SINE_DBFS, RECORD,
-                                           name=name.replace("_db", ""))
+                                           name=name.replace("_db", ""),
+                                           sample_rate=rate)
         figures[name] = spectrum.sndr_db
-        trims.add((result.trim, result.ctrim))
-        np.savetxt(os.path.join(records, f"codes_{frequency / 1e6:g}mhz.txt"),
+        trims[name] = (result.trim, result.ctrim)
+        suffix = "" if rate == model.SAMPLE_RATE else f"_{rate / 1e6:g}msps"
+        np.savetxt(os.path.join(records,
+                                f"codes_{frequency / 1e6:g}mhz{suffix}.txt"),
                    result.codes, fmt="%d")
-    if len(trims) != 1:
+    nominal = {trims[name] for name, _, rate in SINES
+               if rate == model.SAMPLE_RATE}
+    if len(nominal) != 1:
         raise model.ModelError("the model's calibration ended at "
-                               f"different codes: {sorted(trims)}")
-    trim, ctrim = trims.pop()
-    return figures, model.thresholds(folder, params), trim, ctrim
+                               f"different codes: {sorted(nominal)}")
+    trim, ctrim = nominal.pop()
+    return figures, model.thresholds(folder, params), trim, ctrim, trims
 
 
 def write_thresholds(path, model_thresholds, transistor_thresholds):
@@ -331,7 +338,7 @@ def main():
             os.path.join(bench.folder, "model_params.txt"), params,
             comment=f"extracted by bench/model.py, {bench.corner}, "
                     f"seed {params['seed']:.0f}")
-        sndr, model_thresholds, model_code, model_ctrim = run_model(
+        sndr, model_thresholds, model_code, model_ctrim, trims = run_model(
             os.path.join(bench.folder, "icarus"), params, bench.folder)
         residuals = model.trimmed_offsets(params, model_ctrim)
     except (SimulationError, model.ModelError, ValueError) as problem:
@@ -411,8 +418,8 @@ def main():
           f"{len(simulated.comparators.points)} operating points with zero "
           f"high, {probes} at the calibration input, .ac at Vd = 0, .noise of "
           f"fine comparator {NOISY}; the model in Icarus: calibration, "
-          f"{RECORD}-sample sines at 10 and 25 MHz, and a threshold ramp in "
-          f"1/64 LSB steps")
+          f"{RECORD}-sample sines at 10 and 25 MHz at 100 MS/s and at 10 MHz "
+          f"at 150 MS/s, and a threshold ramp in 1/64 LSB steps")
     print("note: noise_v is an estimate from .noise (sparse solver, "
           f"{NOISE_BAND[0]:g} to {NOISE_BAND[1]:g} Hz, comparator "
           f"{NOISY}'s own devices at its crossing, through its "
@@ -429,6 +436,13 @@ def main():
           f"{extracted.residuals[0] * 1e3:.2f} and "
           f"{extracted.residuals[1] * 1e3:.2f} mV; largest threshold "
           f"difference {worst:+.3f} LSB at threshold {worst_k}")
+    fast_trim, fast_ctrim = trims["sndr_150msps_db"]
+    print(f"note: sndr_150msps_db is the same model clocked at 150 MS/s "
+          f"from reset, calibration included, with the same parameters; its "
+          f"calibration ended at trim {fast_trim:04b} and ctrim "
+          + " ".join(f"{code:02d}" for code in fast_ctrim)
+          + (" as at 100 MS/s" if (fast_trim, fast_ctrim) ==
+             (model_code, tuple(model_ctrim)) else ", not as at 100 MS/s"))
     print("note: transistor thresholds are those of the linearity bench, the "
           "preamplifier crossings at the final trim codes moved by each latch "
           "offset; both INL figures use the ideal method")

@@ -6,7 +6,10 @@
 
 module spanfold_model_top;
 
-    localparam real PERIOD_NS     = 10.0;
+    // A period that is no whole number of sub-steps in picoseconds (6.667 ns
+    // at 150 MS/s) rounds each delay to 1 ps. The input is computed from
+    // the step count and stays exact, and the poles' steps grow by 0.2 %.
+    parameter  real PERIOD_NS     = 10.0;
     parameter  int  SUBSTEPS      = 40;
     localparam int  RELEASE_EDGE  = 5;
     localparam int  SETTLE_EDGES  = 2;

@@ -12,7 +12,7 @@ from pathlib import Path
 import numpy as np
 
 from spanfold.codes import FULL_SCALE, LSB, MID_CODE, N_CODES, as_volts
-from spanfold.spectrum import analyze_codes, coherent_frequency
+from spanfold.spectrum import SAMPLE_RATE, analyze_codes, coherent_frequency
 
 ROOT = Path(__file__).resolve().parent.parent
 SOURCES = (
@@ -21,6 +21,7 @@ SOURCES = (
     ROOT / "rtl" / "spanfold_logic.sv",
 )
 IMAGE = "model.vvp"
+TOP = "spanfold_model_top"
 
 LATENCY   = 2            # sampling edge to code, clock cycles
 QUADS     = 17
@@ -313,8 +314,9 @@ class Levels:
                 + "".join(f"{value!r}\n" for value in self.values))
 
 
-def coherent_sine(target_hz, amplitude_dbfs=-0.5, samples=4096):
-    frequency, cycles = coherent_frequency(target_hz, samples)
+def coherent_sine(target_hz, amplitude_dbfs=-0.5, samples=4096,
+                  sample_rate=SAMPLE_RATE):
+    frequency, cycles = coherent_frequency(target_hz, samples, sample_rate)
     return Sine(frequency, float(amplitude_dbfs), int(samples), int(cycles))
 
 
@@ -341,9 +343,26 @@ def _tool(name):
     return path
 
 
-def build(folder, sources=SOURCES, image=IMAGE):
+def period_override(sample_rate):
+    """iverilog option that sets the model's clock period, none at the
+    nominal rate."""
+    if not sample_rate > 0:
+        raise ValueError(f"sample rate {sample_rate!r} is not positive")
+    if sample_rate == SAMPLE_RATE:
+        return ()
+    return (f"-P{TOP}.PERIOD_NS={1e9 / sample_rate!r}",)
+
+
+def image_name(sample_rate):
+    if sample_rate == SAMPLE_RATE:
+        return IMAGE
+    return f"model_{sample_rate / 1e6:g}msps.vvp"
+
+
+def build(folder, sources=SOURCES, image=IMAGE, options=()):
     """Compile sources into folder/image with iverilog -g2012, once for the
-    sources as they are. Any message from iverilog is an error."""
+    sources and options as they are. Any message from iverilog is an
+    error."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     target = folder / image
@@ -351,12 +370,15 @@ def build(folder, sources=SOURCES, image=IMAGE):
     digest = hashlib.sha256()
     for source in sources:
         digest.update(str(source).encode() + b"\0" + Path(source).read_bytes())
+    for option in options:
+        digest.update(b"\1" + option.encode())
     digest = digest.hexdigest()
     if target.exists() and stamp.exists() and stamp.read_text() == digest:
         return target.resolve()
 
     result = subprocess.run(
-        [_tool("iverilog"), "-g2012", "-o", str(target), *map(str, sources)],
+        [_tool("iverilog"), "-g2012", *options, "-o", str(target),
+         *map(str, sources)],
         capture_output=True, text=True)
     output = (result.stdout + result.stderr).strip()
     if result.returncode != 0 or output:
@@ -378,9 +400,11 @@ def execute(image, plusargs, folder, quiet=True):
     return result.stdout
 
 
-def simulate(folder, params_file, stimulus_file, record_file, edges):
+def simulate(folder, params_file, stimulus_file, record_file, edges,
+             sample_rate=SAMPLE_RATE):
     """Run the model on files already written in folder."""
-    execute(build(folder),
+    execute(build(folder, image=image_name(sample_rate),
+                  options=period_override(sample_rate)),
             [f"+params={params_file}", f"+stimulus={stimulus_file}",
              f"+record={record_file}", f"+edges={int(edges)}"],
             folder)
@@ -486,9 +510,11 @@ def parse_record(path, samples):
 # Runs
 # -----------------------------------------------------------------------------
 
-def run(folder, params, stimulus, cycles=None, name="run"):
+def run(folder, params, stimulus, cycles=None, name="run",
+        sample_rate=SAMPLE_RATE):
     """Reset, calibrate and convert `cycles` samples of the stimulus
-    (default: its own length) with the model and the logic in Icarus."""
+    (default: its own length) with the model and the logic in Icarus,
+    clocked at sample_rate."""
     folder = Path(folder)
     cycles = stimulus.samples if cycles is None else int(cycles)
     if cycles < 1:
@@ -496,7 +522,7 @@ def run(folder, params, stimulus, cycles=None, name="run"):
     if isinstance(stimulus, Levels) and cycles > stimulus.samples:
         raise ValueError(f"{cycles} cycles asked of {stimulus.samples} levels")
 
-    build(folder)
+    folder.mkdir(parents=True, exist_ok=True)
     params_file = folder / f"{name}.params"
     stimulus_file = folder / f"{name}.stimulus"
     record_file = folder / f"{name}.record"
@@ -505,15 +531,15 @@ def run(folder, params, stimulus, cycles=None, name="run"):
     record_file.unlink(missing_ok=True)
 
     simulate(folder, params_file.name, stimulus_file.name, record_file.name,
-             cycles + LATENCY)
+             cycles + LATENCY, sample_rate)
     return parse_record(record_file, cycles)
 
 
 def sine_sndr(folder, params, target_hz, amplitude_dbfs=-0.5, samples=4096,
-              name="sine"):
+              name="sine", sample_rate=SAMPLE_RATE):
     """SNDR of a coherent sine through the model: (SineSpectrum, ModelRun)."""
-    stimulus = coherent_sine(target_hz, amplitude_dbfs, samples)
-    result = run(folder, params, stimulus, name=name)
+    stimulus = coherent_sine(target_hz, amplitude_dbfs, samples, sample_rate)
+    result = run(folder, params, stimulus, name=name, sample_rate=sample_rate)
     return analyze_codes(result.codes, stimulus.cycles), result
 
 

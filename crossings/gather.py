@@ -136,11 +136,16 @@ def gather(config, summaries, runs, names):
     return figures, failures
 
 
-def figure_names(figures, names, corners):
+def figure_names(figures, names, corners, chosen=None):
     """Each bench's figures in the order printed, less those that are text
-    at every corner."""
+    at every corner. A bench in chosen lists those figures alone, in that
+    order."""
+    chosen = chosen or {}
     ordered = []
     for name in names:
+        if name in chosen:
+            ordered += [(name, figure) for figure in chosen[name]]
+            continue
         seen = {}
         for corner in corners:
             for figure, value in figures.get((name, corner), {}).items():
@@ -148,6 +153,19 @@ def figure_names(figures, names, corners):
         ordered += [(name, figure) for figure, numeric in seen.items()
                     if numeric]
     return ordered
+
+
+def chosen_figures(words):
+    """{bench: [figure]} from BENCH=FIGURE,FIGURE words."""
+    chosen = {}
+    for word in words:
+        bench, equals, figures = word.partition("=")
+        listed = [figure for figure in figures.split(",") if figure]
+        if not equals or not bench or not listed:
+            raise MissingOutput(f"--figures {word}: expected "
+                                "BENCH=FIGURE,FIGURE")
+        chosen[bench] = listed
+    return chosen
 
 
 # =============================================================================
@@ -190,10 +208,10 @@ def simple_table(header, lines):
     return [rule, head.rstrip(), rule] + body + [rule]
 
 
-def render(config, figures, failures, names, rows, source):
+def render(config, figures, failures, names, rows, source, chosen=None):
     corners = corner_names(config)
     header = ["Figure", "Limit"] + corners
-    listed = figure_names(figures, names, corners)
+    listed = figure_names(figures, names, corners, chosen)
     lines = []
     for name, figure in listed:
         limits = rows.get(f"{name}.{figure}", [])
@@ -244,6 +262,9 @@ def main(argv=None):
     parser.add_argument("--runs", required=True)
     parser.add_argument("--benches", nargs="+", required=True)
     parser.add_argument("--rows", default=ROWS)
+    parser.add_argument("--figures", nargs="*", default=[],
+                        metavar="BENCH=FIGURE,FIGURE",
+                        help="list only these figures of a bench")
     parser.add_argument("--out", required=True)
     args = parser.parse_args(argv)
 
@@ -252,12 +273,17 @@ def main(argv=None):
         figures, failures = gather(config, read_summaries(args.log),
                                    args.runs, args.benches)
         rows = sign_off_rows(args.rows)
+        chosen = chosen_figures(args.figures)
+        unknown = sorted(set(chosen) - set(args.benches))
+        if unknown:
+            raise MissingOutput(f"--figures names {', '.join(unknown)}, "
+                                "which --benches does not")
     except (MissingOutput, OSError, tomllib.TOMLDecodeError) as problem:
         print(f"gather: {problem}", file=sys.stderr)
         return 1
 
     text = render(config, figures, failures, args.benches, rows,
-                  f"the runs of signoff sim in {args.runs}")
+                  f"the runs of signoff sim in {args.runs}", chosen)
     with open(args.out, "w") as handle:
         handle.write(text)
     print(f"gather: {len(figures)} runs gathered, {len(failures)} failed, "

@@ -265,7 +265,10 @@ Function                            Result
 =================================== ===========================================
 
 Stimuli are ``coherent_sine(target_hz, dbfs, samples)``, ``ramp(start_v,
-stop_v, samples)`` and ``levels(values)``. Every failure raises: an Icarus
+stop_v, samples)`` and ``levels(values)``. ``run``, ``sine_sndr`` and
+``coherent_sine`` take ``sample_rate`` (100 MS/s by default). Another rate
+compiles an image of its own, with the period of ``spanfold_model_top`` set
+through ``iverilog -P``, and the coherent input is chosen for that rate. Every failure raises: an Icarus
 message or a non-zero exit, a missing record, a record that ends early, an
 unknown bit in a code, trim or flag, a code read before ``cal_done``, a
 trim or comparator trim that moves after calibration, or ``zero`` high

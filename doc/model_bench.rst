@@ -173,7 +173,8 @@ model.
 
 The bench prints the figures below. Rows of the specification judge
 sndr_db, inl_error_lsb, sndr_25mhz_db (stretch) and angle_error_deg, and the
-project's row comp_residual judges comp_residual_mv.
+project's rows comp_residual and model_sndr_150msps (stretch) judge
+comp_residual_mv and sndr_150msps_db.
 
 =========================== =================================================
 Figure                      Meaning
@@ -182,6 +183,9 @@ sndr_db                     SNDR of the model, coherent sine near 10 MHz at
                             -0.5 dBFS, 4096 samples at 100 MS/s, after its
                             own calibration (``spanfold/spectrum.py``)
 sndr_25mhz_db               The same near 25 MHz
+sndr_150msps_db             The same near 10 MHz with the model and the logic
+                            clocked at 150 MS/s from reset, the coherent
+                            input chosen for 4096 samples at that rate
 inl_error_lsb               Peak INL of the model less that of the
                             transistors, magnitude. Both after calibration,
                             ``spanfold/linearity.py``, method ideal
@@ -351,6 +355,14 @@ signoff's own fault check (``signoff run --only faults``) was not run.
   Both lie inside the fold correction at 10 and 25 MHz.
 - noise_v is an estimate from .noise at one operating point of one
   comparator, and is applied to every fine comparator.
+- At 150 MS/s the model keeps the parameters extracted for 100 MS/s. Its
+  comparators decide at the clock edge with a fixed 1 ns output delay, so a
+  shorter period costs only what the two poles add to the folds, and
+  sndr_150msps_db leaves out the latches' regeneration and reset and the
+  settling of the fold lines within a period. The stretch row ramp_150msps
+  judges those on transistors. In the nominal tt run of commit 15889f7
+  (``signoff sim signoff/spanfold.toml model --corner tt --samples 0``),
+  sndr_150msps_db was 36.83 dB against 36.82 dB for sndr_db.
 - Coarse thresholds are preamplifier crossings without latch offset, as in
   the linearity bench.
 - The transistor trim searches are noiseless, so the transistors' codes can

@@ -52,7 +52,7 @@ every crossing in one call of signoff sim::
 
     signoff sim -j 2 crossings/spanfold_crossings.toml \
         folder_dc stage_ac interpolation input_mux trim_dac comparator \
-        offset_array linearity calibrate \
+        offset_array linearity calibrate model \
         --corner ss_cold_1v7_low,ff_hot_1v7_low,ff_hot_1v7_high,ff_cold_1v8_high,ff_hot_1v8_high,ss_cold_1v8_low,ss_hot_1v8_low \
         --samples 0 --out build/crossings/sim
 
@@ -84,7 +84,15 @@ comparator     comp_equal, comp_weighted and buffers     decisions, hold, delay,
 offset_array   one array quad                            offset, gain, output common mode                    6 to 21 s
 linearity      front end                                 DNL, INL and coarse margins from the thresholds     116 to 198 s
 calibrate      core and logic                            cycles from reset to cal_done, final trim code      252 to 608 s
+model          front end and the real-number model       SNDR at 10 and 25 MHz, and at 10 MHz at 150 MS/s    not yet run
 =============  ========================================  ==================================================  ============
+
+The model bench was added to ``make crossings`` after the crossings run, so
+the table of section 3 holds no model figure yet. It extracts the model's
+parameters from the transistors at each crossing and runs the model at
+100 MS/s and 150 MS/s. It also prints those parameters, so gather.py lists
+only its three SNDR figures (``--figures``
+model=sndr_db,sndr_25mhz_db,sndr_150msps_db).
 
 crossings/gather.py then reads the log of signoff sim
 (build/crossings/sim.log) and the logs of every run, and writes the table of

@@ -11,11 +11,16 @@ CROSSINGS_RUNS    := $(CROSSINGS_OUT)/sim
 CROSSINGS_LOG     := $(CROSSINGS_OUT)/sim.log
 CROSSINGS_TABLE   := doc/range_crossings_table.rst
 CROSSINGS_CORNERS := ss_cold_1v7_low,ff_hot_1v7_low,ff_hot_1v7_high,ff_cold_1v8_high,ff_hot_1v8_high,ss_cold_1v8_low,ss_hot_1v8_low
-CROSSINGS_BENCHES := folder_dc stage_ac interpolation input_mux trim_dac comparator offset_array linearity calibrate
+CROSSINGS_BENCHES := folder_dc stage_ac interpolation input_mux trim_dac comparator offset_array linearity calibrate model
+
+# The model bench prints its extracted parameters as well, and only its
+# SNDR figures go in the table.
+CROSSINGS_FIGURES := model=sndr_db,sndr_25mhz_db,sndr_150msps_db
 
 CROSSINGS_GATHER  := $(PYTHON) crossings/gather.py --config $(CROSSINGS_CONFIG) \
                      --log $(CROSSINGS_LOG) --runs $(CROSSINGS_RUNS) \
-                     --benches $(CROSSINGS_BENCHES) --out $(CROSSINGS_TABLE)
+                     --benches $(CROSSINGS_BENCHES) --figures $(CROSSINGS_FIGURES) \
+                     --out $(CROSSINGS_TABLE)
 
 .PHONY: crossings crossings-table
 

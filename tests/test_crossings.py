@@ -282,3 +282,119 @@ def test_make_runs_every_crossing():
         listed = re.search(r"^CROSSINGS_CORNERS\s*:=\s*(\S+)", handle.read(),
                            re.M)[1]
     assert listed.split(",") == [c["name"] for c in load(CONFIG)["corner"]]
+
+
+# -----------------------------------------------------------------------------
+# Model bench, SNDR figures only
+# -----------------------------------------------------------------------------
+
+CASES = os.path.join(ROOT, "tests", "cases")
+MODEL_FIGURES = "model=sndr_db,sndr_25mhz_db,sndr_150msps_db"
+
+MODEL_BENCH = """
+[[bench]]
+name    = "model"
+command = "python3 bench/model.py"
+"""
+
+MODEL_ROWS = """
+[[spec]]
+name   = "sndr"
+figure = "model.sndr_db"
+min    = 34
+
+[[spec]]
+name   = "sndr_25mhz"
+figure = "model.sndr_25mhz_db"
+min    = 35
+
+[[spec]]
+name   = "model_sndr_150msps"
+figure = "model.sndr_150msps_db"
+min    = 34
+"""
+
+MODEL_SUMMARY = """\
+model slow: sndr_db=35.21, sndr_25mhz_db=33.902, sndr_150msps_db=34.48 and 6 more
+model fast: sndr_db=36.004, sndr_25mhz_db=35.12, sndr_150msps_db=33.615 and 6 more
+"""
+
+
+@pytest.fixture
+def model_project(project):
+    with open(project / "crossings.toml", "a") as handle:
+        handle.write(MODEL_BENCH)
+    with open(project / "signoff" / "spanfold.toml", "a") as handle:
+        handle.write(MODEL_ROWS)
+    with open(project / "sim.log", "a") as handle:
+        handle.write(MODEL_SUMMARY)
+    for corner in ("slow", "fast"):
+        folder = project / "sim" / "spec" / "model" / corner
+        folder.mkdir(parents=True)
+        with open(os.path.join(CASES, f"crossings_model_{corner}.log")) as log:
+            (folder / "command.log").write_text(log.read())
+    return project
+
+
+def gather_with(folder, benches, *extra):
+    return subprocess.run(
+        [sys.executable, SCRIPT, "--config", "crossings.toml",
+         "--log", "sim.log", "--runs", "sim", "--benches", *benches,
+         *extra, "--out", "table.rst"],
+        cwd=folder, capture_output=True, text=True)
+
+
+def test_model_lists_its_sndr_figures_and_misses(model_project):
+    done = gather_with(model_project, ("stage", "model"),
+                       "--figures", MODEL_FIGURES)
+    assert done.returncode == 0, done.stderr
+    text = (model_project / "table.rst").read_text()
+    assert re.search(r"model\.sndr_db\s+min 34\s+35\.21\s+36$", text, re.M)
+    assert re.search(r"model\.sndr_25mhz_db\s+min 35\s+33\.9 miss\s+35\.12",
+                     text)
+    assert re.search(r"model\.sndr_150msps_db\s+min 34\s+34\.48\s+"
+                     r"33\.62 miss", text)
+    assert "fine_1_angle_deg" not in text
+    assert "inl_error_lsb" not in text
+
+
+def test_model_without_choice_lists_every_figure(model_project):
+    done = gather_with(model_project, ("model",))
+    assert done.returncode == 0, done.stderr
+    text = (model_project / "table.rst").read_text()
+    assert "model.fine_1_angle_deg" in text
+    assert "model.simulated" not in text
+
+
+def test_failed_model_run_is_recorded(model_project):
+    log = (model_project / "sim.log").read_text().replace(
+        "model fast: sndr_db=36.004, sndr_25mhz_db=35.12, "
+        "sndr_150msps_db=33.615 and 6 more",
+        "model fast: the command of bench model exited with 1")
+    (model_project / "sim.log").write_text(log)
+    done = gather_with(model_project, ("model",), "--figures", MODEL_FIGURES)
+    assert done.returncode == 0, done.stderr
+    text = (model_project / "table.rst").read_text()
+    assert re.search(r"model\.sndr_150msps_db\s+min 34\s+34\.48\s+failed",
+                     text)
+
+
+def test_choice_of_a_bench_not_gathered_fails(model_project):
+    done = gather_with(model_project, ("stage",), "--figures", MODEL_FIGURES)
+    assert done.returncode != 0
+    assert "which --benches does not" in done.stderr
+
+
+def test_garbled_choice_fails(model_project):
+    done = gather_with(model_project, ("model",), "--figures", "model")
+    assert done.returncode != 0
+    assert "expected BENCH=FIGURE,FIGURE" in done.stderr
+
+
+def test_make_gathers_the_model_sndr_figures():
+    with open(os.path.join(ROOT, "mk", "crossings.mk")) as handle:
+        text = handle.read()
+    benches = re.search(r"^CROSSINGS_BENCHES\s*:=\s*(.*)$", text, re.M)[1]
+    figures = re.search(r"^CROSSINGS_FIGURES\s*:=\s*(\S+)", text, re.M)[1]
+    assert "model" in benches.split()
+    assert figures == MODEL_FIGURES

@@ -18,7 +18,7 @@ DECK    = os.path.join(ROOT, "bench", "power.sp")
 CORE    = os.path.join(ROOT, "spice", "spanfold_core.spice")
 TOTALS  = ("power_mw", "analog_mw", "digital_mw", "reference_mw", "ladder_mw")
 MATCH   = 0.01           # blocks against the supply total
-CHUNK   = 16             # vectors a save or let line
+CHUNK   = 8              # vectors a save or let line
 
 VALUE = re.compile(r"^\s*(\w+)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?\d+)?)")
 
@@ -97,7 +97,8 @@ def terms_of(bench, text):
         cells = handle.read()
     with open(CORE) as handle:
         core = handle.read()
-    terms = supply_currents.block_terms([cells, core])
+    terms = supply_currents.block_terms(
+        [cells, core], core_nets=supply_currents.core_ports(text))
     for key, supply, term in supply_currents.fed_terms(text):
         terms[(key, supply)].append(term)
     return terms
@@ -108,9 +109,21 @@ def chunks(items):
 
 
 def save_commands(terms):
-    vectors = sorted({term.vector for group in terms.values()
-                      for term in group})
-    return [f"save {' '.join(part)}" for part in chunks(vectors)]
+    vectors = {term.vector for group in terms.values() for term in group}
+    vectors |= {f"v({term.other})" for group in terms.values()
+                for term in group if term.other not in (None, "0")}
+    vectors |= {f"v({supply})" for _, supply in terms}
+    return [f"save {' '.join(part)}" for part in chunks(sorted(vectors))]
+
+
+def current_text(term, supply):
+    """A term as it enters a let. A channel current leaves the supply when
+    its other end is below it and returns to it when that end is above."""
+    sign = "+" if term.sign > 0 else "-"
+    if term.other in (None, "0"):
+        return f"{sign} {term.vector}"
+    return (f"{sign} {term.vector} * "
+            f"(1 - 2 * (v({term.other}) gt v({supply})))")
 
 
 def measure_commands(terms, span):
@@ -122,8 +135,7 @@ def measure_commands(terms, span):
         name = f"i_{key}_{supply}"
         commands.append(f"let {name} = 0")
         for part in chunks(group):
-            sum_text = " ".join(f"{'+' if term.sign > 0 else '-'} "
-                                f"{term.vector}" for term in part)
+            sum_text = " ".join(current_text(term, supply) for term in part)
             commands.append(f"let {name} = {name} {sum_text}")
         commands.append(f"meas tran {name}_a avg {name} {span}")
     return commands
@@ -236,7 +248,8 @@ def main():
           "currents at vdda and vddd saved and averaged over the deck's "
           "window")
     print("note: a block's current is the sum of the channel currents of its "
-          "MOSFETs and the currents of its resistors at vdda and vddd, the "
+          "MOSFETs, signed by the side of the supply that the channel's other "
+          "end is on, and the currents of its resistors at vdda and vddd, the "
           "bench's bias current source in bias; bulk junction and capacitor "
           "currents are left out, and the ladder is the reference current "
           "counted at vdda, as power_mw counts it")

@@ -37,10 +37,13 @@ class NetlistError(ValueError):
 
 @dataclass(frozen=True)
 class Term:
-    """One device current that leaves a supply, as ngspice names it."""
+    """One device current that leaves a supply, as ngspice names it. A
+    channel current carries the net at the channel's other end, whose side
+    of the supply gives its direction."""
 
     vector: str
     sign: float
+    other: str = None
 
 
 # =============================================================================
@@ -102,9 +105,9 @@ def split_instance(words):
 # =============================================================================
 
 def primitive_terms(path, words, model, nodes, supplies):
-    """Terms of one kit device at the supplies that its nodes reach."""
-    on = {index: supplies[node] for index, node in enumerate(nodes)
-          if node in supplies}
+    """Terms of one kit device at the supplies that its nodes reach. nodes
+    are the device's nets named as in the whole circuit."""
+    on = {index: node for index, node in enumerate(nodes) if node in supplies}
     if not on:
         return []
     if any(w.startswith(("m=", "mult=")) for w in words):
@@ -112,9 +115,9 @@ def primitive_terms(path, words, model, nodes, supplies):
     if MOSFET.match(model):
         if len(nodes) != 4:
             raise NetlistError(f"{path}: {model} with {len(nodes)} nodes")
-        # ngspice gives id as the channel current in the device's own
-        # operating direction, so it leaves the supply whichever of drain
-        # or source is tied there. The bulk's junction current is left out.
+        # ngspice gives id as the channel current's magnitude whichever way
+        # it flows, so its direction is taken from the other end of the
+        # channel. The bulk's junction current is left out.
         channel = {index: supply for index, supply in on.items()
                    if index in (0, 2)}
         if len(channel) == 2:
@@ -122,28 +125,35 @@ def primitive_terms(path, words, model, nodes, supplies):
                 raise NetlistError(f"{path}: drain and source on two "
                                    "supplies")
             return []
-        return [(supply, Term(f"@m.{path}.m{model}[id]", 1.0))
-                for supply in channel.values()]
+        return [(supply, Term(f"@m.{path}.m{model}[id]", 1.0,
+                              nodes[2 - index]))
+                for index, supply in channel.items()]
     if model == RESISTOR:
         if len(nodes) != 3:
             raise NetlistError(f"{path}: {model} with {len(nodes)} nodes")
-        terms = []
         if 0 in on and 1 in on:
             return []
         if 0 in on:
-            terms.append((on[0], Term(f"@r.{path}.rhead[i]", 1.0)))
-        if 1 in on:
-            terms.append((on[1], Term(f"@r.{path}.rbody[i]", -1.0)))
-        return terms
+            return [(on[0], Term(f"@r.{path}.rhead[i]", 1.0))]
+        return [(on[1], Term(f"@r.{path}.rbody[i]", -1.0))]
     raise NetlistError(f"{path}: no current is known for {model} on a "
                        "supply")
 
 
-def walk(cells, cell, path, supplies):
+def net_name(nets, path, node):
+    """A cell's node as named in the whole circuit."""
+    if node in nets:
+        return nets[node]
+    if node in ("0", "gnd"):
+        return "0"
+    return f"{path}.{node}"
+
+
+def walk(cells, cell, path, nets, supplies):
     """[(supply, Term)] of every device under one instance of cell.
 
-    supplies maps each net of the cell that is a supply to that supply's
-    name. Capacitors carry no average current and are passed over."""
+    nets maps each port of the cell to its net in the whole circuit.
+    Capacitors carry no average current and are passed over."""
     if cell not in cells:
         raise NetlistError(f"no subcircuit {cell}")
     found = []
@@ -155,26 +165,25 @@ def walk(cells, cell, path, supplies):
         if kind == "x":
             nodes, model = split_instance(words)
             inner = f"{path}.{name}"
+            named = [net_name(nets, path, node) for node in nodes]
             if model in cells:
                 ports = cells[model][0]
                 if len(ports) != len(nodes):
                     raise NetlistError(f"{inner}: {len(nodes)} nodes for "
                                        f"{len(ports)} ports of {model}")
-                mapped = {port: supplies[node]
-                          for port, node in zip(ports, nodes)
-                          if node in supplies}
-                found += walk(cells, model, inner, mapped)
+                found += walk(cells, model, inner, dict(zip(ports, named)),
+                              supplies)
             else:
-                found += primitive_terms(inner, words, model, nodes,
+                found += primitive_terms(inner, words, model, named,
                                          supplies)
         elif kind == "r":
-            nodes = words[1:3]
-            for index, node in enumerate(nodes):
-                if node in supplies and nodes[1 - index] not in supplies:
-                    found.append((supplies[node],
-                                  Term(f"@r.{path}.{name}[i]",
-                                       1.0 if index == 0 else -1.0)))
-        elif any(node in supplies for node in words[1:3]):
+            named = [net_name(nets, path, node) for node in words[1:3]]
+            for index, node in enumerate(named):
+                if node in supplies and named[1 - index] not in supplies:
+                    found.append((node, Term(f"@r.{path}.{name}[i]",
+                                             1.0 if index == 0 else -1.0)))
+        elif any(net_name(nets, path, node) in supplies
+                 for node in words[1:3]):
             raise NetlistError(f"{path}.{name}: no current is known for "
                                "this element on a supply")
     return found
@@ -188,27 +197,31 @@ def block_of(cell):
 
 
 def block_terms(texts, core="spanfold_core", instance="xcore",
-                supplies=("vdda", "vddd")):
+                supplies=("vdda", "vddd"), core_nets=None):
     """{(block, supply): [Term]} for every block of the core.
 
-    The core's own supply ports are taken as the supplies, so the bench must
-    connect them to the sources of the same names."""
+    core_nets maps the core's ports to the bench's nets, by default each to
+    the net of its own name and vss to ground. The supplies are those nets
+    of the bench."""
     cells = subcircuits(texts)
     if core not in cells:
         raise NetlistError(f"no subcircuit {core}")
     ports, elements = cells[core]
-    missing = [s for s in supplies if s not in ports]
+    if core_nets is None:
+        core_nets = {port: "0" if port == "vss" else port for port in ports}
+    missing = [s for s in supplies if s not in core_nets.values()]
     if missing:
-        raise NetlistError(f"{core} has no port {', '.join(missing)}")
-    nets = {supply: supply for supply in supplies}
+        raise NetlistError(f"the core reaches no {', '.join(missing)}")
+    supplies = set(supplies)
 
     terms = {(key, supply): [] for key, _, _ in BLOCKS for supply in supplies}
     for words in elements:
         name = words[0]
         if name[0] == "c":
             continue
+        named = [net_name(core_nets, instance, node) for node in words[1:]]
         if name[0] != "x":
-            if any(node in nets for node in words[1:3]):
+            if any(node in supplies for node in named[:2]):
                 raise NetlistError(f"{core}.{name} on a supply is in no "
                                    "block")
             continue
@@ -216,12 +229,34 @@ def block_terms(texts, core="spanfold_core", instance="xcore",
         key = block_of(model)
         if model not in cells:
             raise NetlistError(f"no subcircuit {model} for {name}")
-        mapped = {port: nets[node]
-                  for port, node in zip(cells[model][0], nodes)
-                  if node in nets}
-        for supply, term in walk(cells, model, f"{instance}.{name}", mapped):
+        nets = dict(zip(cells[model][0],
+                        (net_name(core_nets, instance, node)
+                         for node in nodes)))
+        for supply, term in walk(cells, model, f"{instance}.{name}", nets,
+                                 supplies):
             terms[(key, supply)].append(term)
     return terms
+
+
+def core_ports(text, core="spanfold_core", instance="xcore"):
+    """{port: net} of the one instance of the core in a bench's text."""
+    cells = subcircuits([text])
+    if core not in cells:
+        raise NetlistError(f"no subcircuit {core}")
+    inside, found = False, []
+    for line in joined_lines(text):
+        words = line.split()
+        if words[0] in (".subckt", ".ends"):
+            inside = words[0] == ".subckt"
+        elif not inside and words[0] == instance:
+            found.append(words)
+    if len(found) != 1:
+        raise NetlistError(f"{len(found)} instances {instance} in the bench")
+    nodes, model = split_instance(found[0])
+    ports = cells[core][0]
+    if model != core or len(nodes) != len(ports):
+        raise NetlistError(f"{instance} is no instance of {core}")
+    return dict(zip(ports, nodes))
 
 
 def fed_terms(text, supplies=("vdda", "vddd"), pins=FED_PINS):

@@ -25,12 +25,16 @@ def test_terms_of_each_block(text):
         Term("@r.xcore.xp0.xrl1.rhead[i]", 1.0),
         Term("@r.xcore.xp0.xrl2.rbody[i]", -1.0)]
     assert terms[("bias", "vdda")] == [
-        Term("@m.xcore.xbias.xpg.msky130_fd_pr__pfet_01v8[id]", 1.0)]
+        Term("@m.xcore.xbias.xpg.msky130_fd_pr__pfet_01v8[id]", 1.0,
+             "xcore.xbias.pg")]
     assert terms[("buffers", "vddd")] == [
-        Term("@m.xcore.xclk.xp1.msky130_fd_pr__pfet_01v8[id]", 1.0),
-        Term("@m.xcore.xclk.xinv.xp.msky130_fd_pr__pfet_01v8[id]", 1.0)]
+        Term("@m.xcore.xclk.xp1.msky130_fd_pr__pfet_01v8[id]", 1.0,
+             "xcore.xclk.mid"),
+        Term("@m.xcore.xclk.xinv.xp.msky130_fd_pr__pfet_01v8[id]", 1.0,
+             "xcore.clk_i")]
     assert terms[("fine", "vddd")] == [
-        Term("@m.xcore.xf0.x0.msky130_fd_pr__pfet_01v8[id]", 1.0)]
+        Term("@m.xcore.xf0.x0.msky130_fd_pr__pfet_01v8[id]", 1.0,
+             "xcore.xf0.dp")]
     assert terms[("fine", "vdda")] == [
         Term("@r.xcore.xf0.x1.rhead[i]", 1.0)]
     assert terms[("ladder_reference", "vdda")] == []
@@ -78,6 +82,23 @@ def test_multiplier_fails(text):
                            "XPG pg pg vdda vdda sky130_fd_pr__pfet_01v8 m=2 w=10")
     with pytest.raises(NetlistError, match="multiplier"):
         supply_currents.block_terms([changed])
+
+
+def test_core_ports_from_the_bench(text):
+    bench = text + "\nXcore vdda vddd 0 vin ibias clk spanfold_core\n"
+    assert supply_currents.core_ports(bench) == {
+        "vdda": "vdda", "vddd": "vddd", "vss": "0", "inp": "vin",
+        "ibias": "ibias", "clk": "clk"}
+    terms = supply_currents.block_terms(
+        [text], core_nets=supply_currents.core_ports(bench))
+    assert terms[("fine", "vdda")] == [Term("@r.xcore.xf0.x1.rhead[i]", 1.0)]
+
+
+def test_core_on_other_supply_nets_fails(text):
+    with pytest.raises(NetlistError, match="reaches no vddd"):
+        supply_currents.block_terms(
+            [text], core_nets={"vdda": "vdda", "vddd": "vdig", "vss": "0",
+                               "inp": "inp", "ibias": "ibias", "clk": "clk"})
 
 
 def test_bias_source_goes_to_bias():

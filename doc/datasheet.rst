@@ -110,17 +110,12 @@ sized from a .noise run of the comparator preamplifier, which is an
 estimate.
 
 The power row covers the analog core on transistors, every current counted
-at the supply that delivers it (the ladder's 0.83 mA at vdda included). The
-logic (spanfold_logic) adds the power below, from the stock flow's routed
-netlist at the typical cell library with OpenSTA's default activity.
+at the supply that delivers it. The logic (spanfold_logic) adds the power of
+the stock flow's routed netlist. The table below comes from runs of the power
+and flow benches on this branch (``signoff sim signoff/spanfold.toml power
+--corner tt`` and the same for flow), not from the sign-off run.
 
-=============================== =========== ======================================
-Part                            Power       Source
-=============================== =========== ======================================
-Analog core, tt                 13.09 mW    power bench, extracted comparators
-Logic, typical library          0.96 mW     flow bench (flow.power_uw)
-Total                           14.05 mW
-=============================== =========== ======================================
+.. include:: datasheet_power.rst
 
 5. Curves
 ---------
@@ -131,7 +126,8 @@ temperature
 (``signoff sim signoff/spanfold.toml interpolation --corner tt --at temp=-40,-10,27,55,85``)
 and from the model bench at tt without mismatch
 (``signoff sim signoff/spanfold.toml model --corner tt --samples 0``),
-both on commit 18ae201, the commit of the sign-off run.
+both on commit 18ae201, the commit of the sign-off run. The frequency curve
+and the power table name their own runs.
 
 DNL and INL of the worst mismatch sample at each corner, after calibration
 (extracted comparators):
@@ -142,6 +138,8 @@ Spectrum of a coherent 10 MHz sine at -0.5 dBFS, 4096 samples at 100 MS/s,
 on the model with parameters from the tt transistor netlist:
 
 .. image:: datasheet_spectrum.png
+
+.. include:: datasheet_frequency.rst
 
 Ramp transfer at tt, 256 cycles at 100 MS/s (extracted comparators):
 

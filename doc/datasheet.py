@@ -8,6 +8,7 @@ import csv
 import glob
 import os
 import sys
+import textwrap
 import tomllib
 
 import matplotlib
@@ -22,7 +23,8 @@ sys.path.insert(0, os.path.join(ROOT, "bench"))
 import codes_post  # noqa: E402
 from spanfold.linearity import linearity_from_thresholds  # noqa: E402
 from spanfold.plots import plot_ramp  # noqa: E402
-from spanfold.spectrum import analyze_codes  # noqa: E402
+from spanfold.spectrum import analyze_codes, coherent_frequency  # noqa: E402
+from spanfold.supply_currents import BLOCKS  # noqa: E402
 from spanfold.tables import printed  # noqa: E402
 
 CORNERS = ["tt", "ss_cold", "ff_hot"]
@@ -175,6 +177,180 @@ def spectrum_plot(model, path):
     plt.close(figure)
 
 
+# Transistor sine benches at tt, their target frequency and record length
+SINE_BENCHES = (("sine10", 10e6), ("sine25", 25e6))
+SINE_RECORD  = 512
+MARKERS      = {"tt": "o", "ss_cold": "s", "ff_hot": "^"}
+
+
+def sweep_points(path):
+    """{corner: (frequency MHz, SNDR dB, SFDR dB)} of a model_sweep CSV."""
+    with open(path) as handle:
+        rows = list(csv.DictReader(line for line in handle
+                                   if not line.startswith("#")))
+    if not rows:
+        raise ValueError(f"{path}: no points")
+    points = {}
+    for row in rows:
+        try:
+            point = [float(row[name]) for name in
+                     ("frequency_mhz", "sndr_db", "sfdr_db")]
+        except (KeyError, TypeError, ValueError):
+            raise ValueError(f"{path}: unreadable row {row}") from None
+        points.setdefault(row["corner"], []).append(point)
+    return {corner: np.array(sorted(values)).T
+            for corner, values in points.items()}
+
+
+def transistor_points(run):
+    """[(bench, frequency MHz, SNDR, SFDR)] of the sine benches at tt that
+    the run holds, and the benches that it lacks. A bench folder without
+    its figures is an error."""
+    found, absent = [], []
+    for bench, target in SINE_BENCHES:
+        log = os.path.join(run, "spec", bench, "tt", "post.log")
+        if not os.path.isdir(os.path.dirname(log)):
+            absent.append(bench)
+            continue
+        figures = printed(log)
+        missing = [name for name in ("sndr_db", "sfdr_db")
+                   if name not in figures]
+        if missing:
+            raise ValueError(f"{log}: no {' or '.join(missing)}")
+        frequency = figures.get("frequency_mhz")
+        if frequency is None:
+            frequency = coherent_frequency(target, SINE_RECORD)[0] / 1e6
+        found.append((bench, frequency, figures["sndr_db"],
+                      figures["sfdr_db"]))
+    return found, absent
+
+
+def frequency_plot(sweep, run, run_name, path, caption_path,
+                   model_name="the model bench"):
+    points = sweep_points(sweep)
+    measured, absent = transistor_points(run)
+    figure, axes = plt.subplots(figsize=(7, 4.2))
+    for index, corner in enumerate(CORNERS):
+        if corner not in points:
+            raise ValueError(f"{sweep}: no points at {corner}")
+        frequency, sndr, sfdr = points[corner]
+        color = f"C{index}"
+        axes.plot(frequency, sndr, "-", marker=MARKERS[corner], color=color,
+                  label=f"SNDR, model, {corner}")
+        axes.plot(frequency, sfdr, "--", marker=MARKERS[corner],
+                  color=color, alpha=0.6, label=f"SFDR, model, {corner}")
+    if measured:
+        frequency = [point[1] for point in measured]
+        axes.plot(frequency, [point[2] for point in measured], "k*",
+                  markersize=11, linestyle="none",
+                  label="SNDR, transistors, tt")
+        axes.plot(frequency, [point[3] for point in measured], "kx",
+                  markersize=9, linestyle="none",
+                  label="SFDR, transistors, tt")
+    axes.set_xlabel("input frequency (MHz)")
+    axes.set_ylabel("dB")
+    axes.set_xlim(0, 50)
+    axes.set_title("SNDR and SFDR at -0.5 dBFS, 100 MS/s")
+    axes.grid(alpha=0.3)
+    axes.legend(fontsize=7, ncol=2)
+    figure.tight_layout()
+    figure.savefig(path, dpi=DPI)
+    plt.close(figure)
+
+    if measured:
+        shown = ", ".join(f"{bench} ({frequency:.2f} MHz, SNDR {sndr:.1f} dB, "
+                          f"SFDR {sfdr:.1f} dB)"
+                          for bench, frequency, sndr, sfdr in measured)
+        transistors = (f"The stars and crosses are the {SINE_RECORD}-sample "
+                       f"transistor benches at tt from {run_name}: {shown}.")
+    else:
+        transistors = "No transistor point is shown."
+    if absent:
+        transistors += (f" {run_name.capitalize()} holds no "
+                        f"{' or '.join(absent)} run, so "
+                        f"{'that point is' if len(absent) == 1 else 'those points are'} "
+                        "missing.")
+    caption = ("SNDR and SFDR against input frequency on the model at each "
+               "sign-off corner without mismatch, 4096-sample coherent sines "
+               "at -0.5 dBFS and 100 MS/s, each corner with the parameters "
+               f"that {model_name} extracted from its transistor netlist "
+               f"({os.path.basename(sweep)}, written by doc/model_sweep.py). "
+               + transistors)
+    lines = ["..",
+             "   Generated by doc/datasheet.py from the runs named below; "
+             "do not edit.",
+             "",
+             textwrap.fill(caption, 76),
+             "",
+             f".. image:: {os.path.basename(path)}",
+             ""]
+    with open(caption_path, "w") as handle:
+        handle.write("\n".join(lines))
+
+
+# =============================================================================
+# Power table
+# =============================================================================
+
+def flow_power_mw(run):
+    logs = glob.glob(os.path.join(run, "spec", "flow", "*", "command.log"))
+    if len(logs) != 1:
+        raise FileNotFoundError(f"{len(logs)} flow runs in {run}, one "
+                                "expected")
+    figures = printed(logs[0])
+    if "power_uw" not in figures:
+        raise ValueError(f"{logs[0]}: no power_uw")
+    return figures["power_uw"] * 1e-3
+
+
+def power_table(run, run_name, path):
+    log = os.path.join(run, "spec", "power", "tt", "command.log")
+    figures = printed(log)
+    names = [f"{key}_{unit}" for key, _, _ in BLOCKS for unit in ("ma", "mw")]
+    missing = [name for name in names + ["power_mw", "blocks_mw"]
+               if name not in figures]
+    if missing:
+        raise ValueError(f"{log}: no {', '.join(missing)}")
+    logic = flow_power_mw(run)
+
+    source = f"power bench, tt, {SOURCES['power']}"
+    rows = [(label, f"{figures[key + '_ma']:.3f}",
+             f"{figures[key + '_mw']:.3f}", source)
+            for key, label, _ in BLOCKS]
+    rows.append(("Analog core", "", f"{figures['power_mw']:.3f}", source))
+    rows.append(("Logic (spanfold_logic)", "", f"{logic:.3f}",
+                 "flow bench, typical library"))
+    rows.append(("Total", "", f"{figures['power_mw'] + logic:.3f}", ""))
+    header = ("Block", "Current (mA)", "Power (mW)", "Source")
+    widths = [max(len(row[i]) for row in rows + [header]) for i in range(4)]
+    rule = " ".join("=" * width for width in widths)
+
+    def line(row):
+        return " ".join(text.ljust(width)
+                        for text, width in zip(row, widths)).rstrip()
+
+    lines = ["..",
+             "   Generated by doc/datasheet.py from the run named below; do "
+             "not edit.",
+             "",
+             textwrap.fill(
+                 f"The table below splits the power of {run_name} by block. "
+                 "Each block's current is the sum of its device currents at "
+                 "vdda and vddd, averaged over the power bench's window, and "
+                 "the ladder's reference current is counted at the 1.8 V "
+                 "supply that would deliver it. The blocks sum to "
+                 f"{figures['blocks_mw']:.3f} mW against the bench's total of "
+                 f"{figures['power_mw']:.3f} mW. The logic's power is the stock "
+                 "flow's figure for the routed netlist at the typical library "
+                 "with OpenSTA's default activity.", 76),
+             "",
+             rule, line(header), rule]
+    lines += [line(row) for row in rows[:-3]]
+    lines += [rule] + [line(row) for row in rows[-3:]] + [rule, ""]
+    with open(path, "w") as handle:
+        handle.write("\n".join(lines))
+
+
 # =============================================================================
 # Results table
 # =============================================================================
@@ -310,6 +486,10 @@ def main():
     parser.add_argument("--drift", required=True)
     parser.add_argument("--model", required=True)
     parser.add_argument("--run-name", required=True)
+    parser.add_argument("--sweep", required=True,
+                        help="CSV of doc/model_sweep.py")
+    parser.add_argument("--model-name", default="the model bench",
+                        help="words that name the model bench runs")
     parser.add_argument("--out", default=os.path.join(ROOT, "doc"))
     options = parser.parse_args()
 
@@ -325,6 +505,12 @@ def main():
                                            "datasheet_angle_drift.png"))
     spectrum_plot(options.model, os.path.join(options.out,
                                               "datasheet_spectrum.png"))
+    frequency_plot(options.sweep, options.run, options.run_name,
+                   os.path.join(options.out, "datasheet_frequency.png"),
+                   os.path.join(options.out, "datasheet_frequency.rst"),
+                   options.model_name)
+    power_table(options.run, options.run_name,
+                os.path.join(options.out, "datasheet_power.rst"))
     return 0
 
 

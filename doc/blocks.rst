@@ -129,8 +129,8 @@ the table below.
 ================ ============= ======= ====================================
 Device           Type          W / L   Role
 ================ ============= ======= ====================================
-XRL1, XRL2       res_high_po   8 / 21.5 Loads, 0.9 kohm
-XMka, XMkb       nfet_01v8_lvt 30 / 1  Folding pair on P(k), 6 fingers
+XRL1, XRL2       res_high_po   8 / 16.7 Loads, 0.7 kohm
+XMka, XMkb       nfet_01v8_lvt 20 / 1  Folding pair on P(k), 4 fingers
 XRk              res_high_po   1 / 1   Degeneration between the two sources
 XTka, XTkb (A)   nfet_01v8     10 / 8  Split tails of folder A, on nbias_a
 XTka, XTkb (B)   nfet_01v8     8.4 / 8 Main tails of folder B, on nbias_a
@@ -141,10 +141,11 @@ cw_outp, cw_outn capacitor     floorplan Wire along the folder strip
 Each side of a pair has its own long tail, so a saturated pair's current
 matches its neighbours'. In the core, each of ap, an, bp and bn runs to 40
 comparator unit gates (W 0.7 L 0.7) and the wire that the floorplan gives
-(doc/floorplan_table.rst). The 0.9 kohm loads drop 0.24 V at tt, so the
-fold lines sit at 1.52 to 1.61 V over the corners, and the folded slope is
-14.6 to 16.3 mV/LSB (folder_dc). The loads were 1.8 kohm until the fine
-path was made fast enough for a 25 MHz input (design note 49).
+(doc/floorplan_table.rst). The 0.7 kohm loads drop 0.19 V at tt, so the
+fold lines sit at 1.56 to 1.67 V over the corners, and the folded slope is
+10.8 to 11.7 mV/LSB (folder_dc). The loads were 1.8 kohm and the pairs
+W 30 until the fine path was made fast enough for a 25 MHz input (design
+note 49).
 
 6. Trim DAC
 -----------
@@ -250,14 +251,15 @@ gates, so with zero high no current flows in the shorting gates and each
 pair's difference is zero whatever the folders carry. The common mode is
 then that of ap and bp.
 
-The lines sit near 1.52 to 1.61 V, where the nfet of a gate has little
+The lines sit near 1.56 to 1.67 V, where the nfet of a gate has little
 overdrive at ss_cold, so the pfet carries the signal. A low-Vt pfet of
 L 0.35 keeps its resistance within 10 % over corners, where that of a
 regular-Vt pfet doubles from ff_hot to ss_cold. The series gate's
 resistance charges the forty comparator unit gates behind it and its own
 capacitance loads the folder output, so the folder pole has a maximum in
-width. With the 0.9 kohm loads, stage_ac at ss_cold gave 249 MHz at W 16,
-241 MHz at W 8 and 243 MHz at W 24, and the gates stay at W 16. The devices are
+width. With 0.9 kohm loads and W 30 folding pairs, stage_ac at ss_cold gave
+249 MHz at W 16, 241 MHz at W 8 and 243 MHz at W 24, and the gates stay at
+W 16. The devices are
 given in the table below, with widths and lengths in um.
 
 ========================== ============= =========== ===========================

@@ -131,7 +131,7 @@ Device       Type        W / L    Role
 XRP, XRN     res_high_po 1 / 58   Loads
 XMA1, XMA2   nfet_01v8   2 / 0.5  Input pair, also in comp_dummy
 XTA          nfet_01v8   8 / 1    Tail of two bias diode widths, also in comp_dummy
-XCP, XCN     nfet_01v8   1.6 / 2  Gate capacitors for the delay match
+XCP, XCN     nfet_01v8   1.2 / 2  Gate capacitors for the delay match
 cw_op, cw_on capacitor   2 fF     Wire to the latch
 XS0          nfet_01v8   2 / 0.15 Clock switch
 XS1, XS2     nfet_01v8   4 / 0.5  Latch input pair

@@ -662,31 +662,55 @@ W 0.5 L 0.5 in place of W 1 L 1 gave 208.9 MHz, folder pair drains without
 junctions 147.6 MHz, no fold-line wire 147.9 MHz, and on top of the small
 units and bare drains, ideal series gates 276.5 MHz and half-width folding
 pairs 269.5 MHz. Extraction of the comparator cells took 139.5 down to
-114.0 MHz. The comparator gates and the load resistance were the levers.
+114.0 MHz. The comparator gates, the folding pairs and the load resistance
+were the levers.
 
-The input units are now W 0.7 L 0.7 (half the gate area) and the folder
-loads 0.9 kohm (w 8 l 21.5). W/L of 1 keeps the units' gm. The untrimmed
-comparator offset grows from 3.46 to 4.6 mV sigma at ff_hot (offset_latch,
-24 samples, on branch fast), 16.1 mV at 3.5 sigma against a trim reach of
-21 mV there, and about 13.8 mV at ss_cold against 14.6 mV
-(comp_trim, 8 samples). W 0.5 L 0.5 would have put ss_cold beyond the
-reach. The trimmed offset is 0.40 and 0.37 mV sigma at ff_hot (limit 0.6 mV).
-Half the load halves the folded slope (14.6 to 16.3 mV/LSB in folder_dc)
-and raises the fold-line level to 1.52 to 1.61 V, where the comparator
-pairs and the series gates have more headroom than before. The offset of
-the folded signal from load mismatch falls with the drop. The block
-benches that hold the comparators at the folder level moved from 1.26 to
-1.35 V to 1.56 V, and the delay decks from 4 mV to 1.5 mV, which is 0.1 LSB
-at the new slope.
+The change was made in two steps on branch fast, each checked with
+stage_ac at the three corners and the model bench. The table below gives
+both, with the floorplan's wire loads and the comparators extracted.
 
-With the floorplan's loads, stage_ac gave folder poles of 249, 270 and
-296 MHz at ss_cold, tt and ff_hot (114, 124 and 128 MHz before), and the
-model bench without mismatch gave sndr_25mhz of 36.3, 36.4 and 36.5 dB.
-The series gates stay at W 16 (249 MHz against 241 MHz at W 8 and 243 MHz
-at W 24). A source follower on each fold line was set aside: it would drop
-the lines to about 0.8 V, below the comparator pairs' range, and draw about
-0.7 mW, which the 15 mW limit does not leave. A cascode on the folder
-outputs would remove only the drains, worth a few percent.
+=================================== ============= ============= =============
+Step                                Folder pole   Array pole    Model
+                                    ss_cold, MHz  ss_cold, MHz  sndr_25mhz
+=================================== ============= ============= =============
+Before (W 1 L 1 units, 1.8 kohm,    112           138           31.3 dB worst
+W 30 pairs)                                                     of 24
+Units W 0.7 L 0.7, loads 0.9 kohm   249           139           35.37 to
+                                                                36.26 dB,
+                                                                34.75 dB in
+                                                                ss_cold
+                                                                sample 6
+Folding pairs W 20, loads 0.7 kohm  323           177           see the
+                                                                sign-off run
+=================================== ============= ============= =============
+
+After the first step, ss_cold sample 6 missed by 0.25 dB. Its parameter
+file, run by hand in the model with the folder pole scaled and the skew
+held, gave 35.18 dB at 1.2 times the pole, 35.38 dB at 1.4 and 35.70 dB at
+2.0 times, and 34.96 dB without comparator noise; the skew between 0 and
+0.3 ns made no difference. The second step therefore went for the pole.
+
+The input units are W 0.7 L 0.7 (half the gate area), and W/L of 1 keeps
+their gm. The untrimmed comparator offset grew from 3.46 to 4.6 mV sigma
+at ff_hot (offset_latch, 24 samples, first step), 16.1 mV at 3.5 sigma
+against a trim reach of 21 mV there, and about 13.8 mV at ss_cold against
+14.6 mV (comp_trim, 8 samples). W 0.5 L 0.5 would have put ss_cold beyond
+the reach. The trimmed offset was 0.40 and 0.37 mV sigma at ff_hot (limit
+0.6 mV). The folding pairs are W 20 L 1 in four fingers, which lowers
+their gate load on the array outputs and their drains on the folder
+outputs, and raises the folder offset by about 1.2 times (limit 3 mV at
+the folder input). The 0.7 kohm loads lower the folded slope to 10.8 to
+11.7 mV/LSB (folder_dc, from 28 to 32) and raise the fold lines to 1.56 to
+1.67 V, where the comparator pairs and the series gates have more headroom
+than before. The comparator noise of about 0.55 mV then costs about 0.2 dB
+at 25 MHz. The block benches that hold the comparators at the folder level
+moved from 1.26 to 1.35 V to 1.61 V, and the delay decks from 4 mV to
+1.1 mV, which is 0.1 LSB at the new slope.
+
+A source follower on each fold line was set aside: it would drop the lines
+to about 0.8 V, below the comparator pairs' range, and draw about 0.7 mW,
+which the 15 mW limit does not leave. A cascode on the folder outputs would
+remove only the drains, worth a few percent.
 
 50. Coarse path left behind by the faster fine path
 ---------------------------------------------------
@@ -695,9 +719,10 @@ With the fine path faster and the coarse delay capacitors still at W 4.5
 L 2, the fine path led by 0.85 ns at ss_cold (skew -0.85 ns, schematic
 comparators) and the model gave sndr_25mhz of 22.7 dB at tt. At the peak
 slew of a full-scale 25 MHz input (5 LSB/ns) 0.85 ns is about 4.3 LSB,
-beyond the fold correction of 4 LSB. The capacitors are
-now W 1.6 L 2, and the skew is 0.17 to 0.20 ns over the corners, positive
-as the coarse_skew row needs.
+beyond the fold correction of 4 LSB. The capacitors went to W 1.6 L 2 for
+the first step of note 49 (skew 0.17 to 0.20 ns) and to W 1.2 L 2 for the
+second (0.13 to 0.14 ns over the corners), positive as the coarse_skew row
+needs.
 
 51. Wire loads from the floorplan
 ---------------------------------

@@ -588,3 +588,97 @@ lists its findings and what was done.
 The reviewer found sound: the polarity of comparator 2's decision in fold 4,
 the calibration input 2 LSB above coarse threshold 4 inside the correction,
 the settling of T34 and T30, and the five planted faults, which still apply.
+
+8. Review of the faster fine path
+---------------------------------
+
+The first step of design note 49 (comparator input units W 0.7 L 0.7,
+folder loads 0.9 kohm, coarse delay capacitors W 1.6 L 2, loads from the
+floorplan; branch fast at commit 7bdaab2) was given to a reviewer who had
+no part in it. It changes sizes, not the architecture. The reviewer ran
+offset_latch at ss_cold (24 samples) and at ff_cold_1v8_high (12 samples),
+comp_trim at ss_cold (8 samples) and at the seven range crossings, the
+model bench at ss_cold (3 samples) and ff_hot, stage_ac at the crossings,
+an operating-point deck of its own at ten corners, a copy of the comparator
+bench with the common mode as a parameter, a kickback deck of its own with
+eight schematic comparators on the real fold-line gates, and line_zero at
+ss_cold. It did not run the supply, offset_folder, ramp, linearity,
+interpolation or power benches, DRC or LVS, nor anything at the crossings
+with mismatch. The second step (folding pairs W 20, loads 0.7 kohm,
+capacitors W 1.2 L 2) came after the review and was not reviewed. The
+table below lists the findings and what was done.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and what it showed
+   * - 52
+     - The trim reach is under 3.5 sigma of the untrimmed offset at the
+       cold corners: 4.25 and 4.27 mV sigma at ss_cold (24 samples) against
+       a reach of 14.55 to 15.06 mV, and 4.14 to 4.34 mV at ff_cold_1v8_high
+       against 14.30 mV. ctrim_range still asked for 12 mV, 3.5 times the
+       old 3.4 mV.
+     - serious
+     - Each comp_trim unit is now two W 2 L 9 devices (L 10 before), about
+       11 % more current a step, and ctrim_range asks for 15 mV.
+     - comp_trim bench, 8 samples at every corner, rows ctrim_range and
+       ctrim_step; comparators configuration for the redrawn cell.
+   * - 53
+     - sndr_25mhz with mismatch is within 0.4 dB of its 35 dB limit at
+       ss_cold (35.37 to 35.66 dB in 3 samples); without mismatch it is
+       36.2 dB.
+     - moderate
+     - The 8 samples of the row were run. ss_cold sample 6 gave 34.75 dB,
+       and the second step of design note 49 raised the folder pole.
+     - model bench, 8 samples at every corner in the sign-off run.
+   * - 54
+     - With half the folded slope the comparator noise (0.54 to 0.74 mV) and
+       the trimmed residual (0.3 to 0.4 mV sigma, up to one step because the
+       search truncates) are about twice as large in LSB, while
+       comp_residual, comparator_offset and ctrim_step stay in mV.
+     - moderate
+     - The rows keep their limits. Their effect on the thresholds is judged
+       in LSB by the dnl, inl, dnl_3sigma and inl_3sigma rows and by the
+       offset budget at the input. The model's noise costs about 0.2 dB at
+       25 MHz (design note 49).
+     - linearity bench and offset budget in the sign-off run.
+   * - 55
+     - The block benches hold the comparators at one fold-line level at
+       every corner, while the lines sit at 1.42 V at the 1.7 V, 85 C
+       crossings; the comparator bench keeps 2.5 kohm sources and a fold
+       peak near 120 mV, and offset_latch 100 fF of clock wire.
+     - minor
+     - None. The reviewer's copy of the comparator bench at 1.42 V against
+       1.56 V at ff_hot_1v7_low gave 1.252 against 1.255 ns, gain 2.03
+       against 2.01, correct and hold 1. The level is now 1.61 V, the
+       line level at tt after the second step.
+     - reviewer's parametrised comparator bench.
+   * - 56
+     - The fine-path poles at the crossings are lower than at the sign-off
+       corners: folder pole 229 MHz at ff_hot_1v7_high (233 at
+       ff_hot_1v8_high), array pole 137 MHz, comparator pole 1076 MHz
+       against its 1000 MHz row.
+     - minor
+     - Recorded. The second step raised both poles.
+     - make crossings (stage_ac and the model bench).
+   * - 57
+     - Smaller folder loads have more mismatch per drop, and the comparator
+       trim cannot remove it, since it shorts the lines behind the folders
+       (reasoning, about 1.8 mV at the folder input against 3 mV).
+     - minor
+     - None beyond the row.
+     - offset_folder, 24 samples at every corner, rows folder_offset and
+       folder_b_offset.
+
+The reviewer found sound: the headroom of the comparator input pairs (Vds
+less Vdsat at least 0.468 V), their tails (at least 0.246 V) and the coarse
+pairs at all ten corners; the fold-line gates from 1.42 to 1.62 V; the
+coarse-to-fine skew at the seven crossings (0.143 to 0.232 ns, where it was
+0.443 ns before); the kickback on a fold line (0.067 mV peak, 2 nV left at
+the next decision, against 0.057 mV and 66 nV with the old cells and
+loads); line_zero at ss_cold.

@@ -17,11 +17,11 @@ from comparators import (CUT, LAYER, LI_END, SPINE, STUB, TRACK,  # noqa: E402
 # Sizes and plan
 # =============================================================================
 # Lengths in nm. The units form one column of rows. Each row is a unit of two
-# W 2 L 10 devices in series, whose gates are two poly plates shared by every
+# W 2 L 9 devices in series, whose gates are two poly plates shared by every
 # row, so the rows differ only in where their drains go. The switches and
 # inverters sit below the column in one slice a bit.
 
-UNIT_W, UNIT_L = 2.0, 10.0
+UNIT_W, UNIT_L = 2.0, 9.0
 BITS           = 5
 ROWS           = 2 ** BITS + 1              # 31 units and a dummy at each end
 ROW_PITCH      = 2400

@@ -742,3 +742,17 @@ the fold lines (30 to 20 to 25 fF of met4), the clock (100 to 60 fF) and
 the comparator trim bits (5 to 26 fF). New loads were added on the ladder
 taps, the balance pair and the bias lines. On the 1.8 kohm folders the
 floorplan moved the array pole up by 3 % and the folder pole down by 2 %.
+
+52. Trim reach after the unit shrink
+------------------------------------
+
+The comparator trim was sized for 3.4 mV sigma of untrimmed offset, and
+ctrim_range asked for 12 mV, 3.5 times that. With the W 0.7 L 0.7 units
+the untrimmed offset at ss_cold is 4.25 to 4.27 mV sigma (offset_latch,
+24 samples, in the review of section 8 of the design review), 14.9 mV at
+3.5 sigma, and the reach was 14.55 mV in the worst of 8 samples. The
+comp_trim units are now two W 2 L 9 devices in place of W 2 L 10, about
+11 % more current a step, and ctrim_range asks for 15 mV. The largest step,
+0.73 mV at ff_hot before, stays under the 0.85 mV of ctrim_step. The
+planted fault that swaps sp and sn was made again on the new comment lines
+of comp_trim.spice, so that it applies.

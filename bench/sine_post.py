@@ -138,6 +138,12 @@ def figures(folder, target_hz, start=START, png=None):
         raise PostError(str(error)) from error
     power = power_spectrum(codes)
 
+    # Delay from the sampling edge to the code, beyond the logic's latency,
+    # from the phase of the signal bin against the sampled input's
+    turn = np.angle(np.fft.rfft(codes - np.mean(codes))[cycles]
+                    / np.fft.rfft(sampled)[cycles])
+    delay = -turn / (2 * np.pi * frequency)
+
     print(f"samples = {codes.size}")
     print(f"cycles = {cycles}")
     print(f"input_mhz = {frequency / 1e6:.4f}")
@@ -146,9 +152,11 @@ def figures(folder, target_hz, start=START, png=None):
     print(f"sfdr_db = {result.sfdr_db:.3f}")
     print(f"enob = {result.enob:.3f}")
     print(f"spur_bin = {result.spur_bin}")
+    print(f"delay_ns = {delay * 1e9:.3f}")
+
+    # A harmonic that lands on an empty bin prints -200 dBc, not -inf
     for order, place in harmonic_bins(cycles).items():
-        with np.errstate(divide="ignore"):
-            level = 10 * np.log10(power[place] / power[cycles])
+        level = 10 * np.log10(max(power[place] / power[cycles], 1e-20))
         print(f"harmonic_{order}_dbc = {level:.2f}")
 
     if png:

@@ -91,8 +91,8 @@ XT64a s64a nbias vss vss sky130_fd_pr__nfet_01v8 w=10 l=8 ad=2.9 as=2.9 pd=20.58
 XT64b s64b nbias vss vss sky130_fd_pr__nfet_01v8 w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * wire loads
-* 457 um of met3 at 0.4 um, 0.0869 fF/um: Floorplan of the core, net folder_a/outp (kit Magic tech file)
-cw_outp outp vss 39.7f
-* 457 um of met3 at 0.4 um, 0.0869 fF/um: Floorplan of the core, net folder_a/outn (kit Magic tech file)
-cw_outn outn vss 39.7f
+* 464 um of met3 at 0.4 um, 0.0869 fF/um: Floorplan of the core, net folder_a/outp (kit Magic tech file)
+cw_outp outp vss 40.3f
+* 464 um of met3 at 0.4 um, 0.0869 fF/um: Floorplan of the core, net folder_a/outn (kit Magic tech file)
+cw_outn outn vss 40.3f
 .ends folder_a

@@ -116,8 +116,8 @@ XTbalb sbalb nbias vss vss sky130_fd_pr__nfet_01v8 w=8.4 l=8 ad=2.44 as=2.44 pd=
 XQbalb sbalb ntrim vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * wire loads
-* 457 um of met3 at 0.4 um, 0.0869 fF/um: Floorplan of the core, net folder_b/outp (kit Magic tech file)
-cw_outp outp vss 39.7f
-* 457 um of met3 at 0.4 um, 0.0869 fF/um: Floorplan of the core, net folder_b/outn (kit Magic tech file)
-cw_outn outn vss 39.7f
+* 464 um of met3 at 0.4 um, 0.0869 fF/um: Floorplan of the core, net folder_b/outp (kit Magic tech file)
+cw_outp outp vss 40.3f
+* 464 um of met3 at 0.4 um, 0.0869 fF/um: Floorplan of the core, net folder_b/outn (kit Magic tech file)
+cw_outn outn vss 40.3f
 .ends folder_b

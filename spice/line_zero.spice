@@ -48,5 +48,5 @@ cw_bp bp vss 0.7f
 * 8 um of met1 at 0.3 um, 0.0889 fF/um: Floorplan of the core, net line_zero/bn (kit Magic tech file)
 cw_bn bn vss 0.7f
 * 31 um of met1 at 0.3 um, 0.0889 fF/um: Floorplan of the core, net line_zero/zero (kit Magic tech file)
-cw_zero zero vss 2.7f
+cw_zero zero vss 2.8f
 .ends line_zero

@@ -32,8 +32,8 @@ XMT1 s1 nbias vss vss sky130_fd_pr__nfet_01v8 w=50 l=1 ad=14.5 as=14.5 pd=100.58
 XMT2 s2 nbias vss vss sky130_fd_pr__nfet_01v8 w=50 l=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
 
 * wire loads
-* 104 um of met1 at 0.3 um, 0.0889 fF/um: Floorplan of the core, net preamp/outp (kit Magic tech file)
-cw_outp outp vss 9.2f
-* 104 um of met1 at 0.3 um, 0.0889 fF/um: Floorplan of the core, net preamp/outn (kit Magic tech file)
-cw_outn outn vss 9.2f
+* 106 um of met1 at 0.3 um, 0.0889 fF/um: Floorplan of the core, net preamp/outp (kit Magic tech file)
+cw_outp outp vss 9.4f
+* 106 um of met1 at 0.3 um, 0.0889 fF/um: Floorplan of the core, net preamp/outn (kit Magic tech file)
+cw_outn outn vss 9.4f
 .ends preamp

@@ -25,14 +25,14 @@ Xtrim vdda vddd vss itref trim3_i trim2_i trim1_i trim0_i nbias_t trim_dac
 Xmux vdda vddd vss vinp vinn t34 t30 cal_en_i inp inn input_mux
 
 * bias lines
-* 545 um of met3 at 1 um, 0.0944 fF/um: Floorplan of the core, net nbias_pre (kit Magic tech file)
-cw_nbias_pre nbias_pre vss 51.4f
-* 41 um of met3 at 1 um, 0.0944 fF/um: Floorplan of the core, net nbias_a (kit Magic tech file)
-cw_nbias_a nbias_a vss 3.8f
+* 552 um of met3 at 1 um, 0.0944 fF/um: Floorplan of the core, net nbias_pre (kit Magic tech file)
+cw_nbias_pre nbias_pre vss 52.1f
+* 42 um of met3 at 1 um, 0.0944 fF/um: Floorplan of the core, net nbias_a (kit Magic tech file)
+cw_nbias_a nbias_a vss 3.9f
 * 44 um of met3 at 1 um, 0.0944 fF/um: Floorplan of the core, net nbias_t (kit Magic tech file)
-cw_nbias_t nbias_t vss 4.1f
-* 1225 um of met3 at 1 um, 0.0944 fF/um: Floorplan of the core, net nbias_cmp (kit Magic tech file)
-cw_nbias_cmp nbias_cmp vss 115.6f
+cw_nbias_t nbias_t vss 4.2f
+* 1233 um of met3 at 1 um, 0.0944 fF/um: Floorplan of the core, net nbias_cmp (kit Magic tech file)
+cw_nbias_cmp nbias_cmp vss 116.4f
 * 39 um of met3 at 1 um, 0.0944 fF/um: Floorplan of the core, net itref (kit Magic tech file)
 cw_itref itref vss 3.7f
 
@@ -63,118 +63,118 @@ Xp64 vdda vss inp inn reft refb nbias_pre p64p p64n preamp
 Xpbal vdda vss reft refb refb reft nbias_pre balp baln preamp
 
 * input and array output wiring
-* 415 um of met4 at 0.8 um, 0.0801 fF/um: Floorplan of the core, net inp (kit Magic tech file)
-cw_inp inp vss 33.2f
-* 421 um of met4 at 0.8 um, 0.0801 fF/um: Floorplan of the core, net inn (kit Magic tech file)
-cw_inn inn vss 33.7f
+* 421 um of met4 at 0.8 um, 0.0801 fF/um: Floorplan of the core, net inp (kit Magic tech file)
+cw_inp inp vss 33.7f
+* 427 um of met4 at 0.8 um, 0.0801 fF/um: Floorplan of the core, net inn (kit Magic tech file)
+cw_inn inn vss 34.2f
 * 54 um of met3 at 0.4 um, 0.0869 fF/um: Floorplan of the core, net p0p (kit Magic tech file)
 cw_p0p p0p vss 4.7f
 * 54 um of met3 at 0.4 um, 0.0869 fF/um: Floorplan of the core, net p0n (kit Magic tech file)
 cw_p0n p0n vss 4.7f
 * 79 um of met3 at 0.4 um, 0.0869 fF/um: Floorplan of the core, net p4p (kit Magic tech file)
-cw_p4p p4p vss 6.8f
+cw_p4p p4p vss 6.9f
 * 79 um of met3 at 0.4 um, 0.0869 fF/um: Floorplan of the core, net p4n (kit Magic tech file)
-cw_p4n p4n vss 6.8f
-* 51 um of met3 at 0.4 um, 0.0869 fF/um: Floorplan of the core, net p8p (kit Magic tech file)
+cw_p4n p4n vss 6.9f
+* 52 um of met3 at 0.4 um, 0.0869 fF/um: Floorplan of the core, net p8p (kit Magic tech file)
 cw_p8p p8p vss 4.5f
-* 51 um of met3 at 0.4 um, 0.0869 fF/um: Floorplan of the core, net p8n (kit Magic tech file)
+* 52 um of met3 at 0.4 um, 0.0869 fF/um: Floorplan of the core, net p8n (kit Magic tech file)
 cw_p8n p8n vss 4.5f
 * 79 um of met3 at 0.4 um, 0.0869 fF/um: Floorplan of the core, net p12p (kit Magic tech file)
-cw_p12p p12p vss 6.8f
+cw_p12p p12p vss 6.9f
 * 79 um of met3 at 0.4 um, 0.0869 fF/um: Floorplan of the core, net p12n (kit Magic tech file)
-cw_p12n p12n vss 6.8f
-* 51 um of met3 at 0.4 um, 0.0869 fF/um: Floorplan of the core, net p16p (kit Magic tech file)
+cw_p12n p12n vss 6.9f
+* 52 um of met3 at 0.4 um, 0.0869 fF/um: Floorplan of the core, net p16p (kit Magic tech file)
 cw_p16p p16p vss 4.5f
-* 51 um of met3 at 0.4 um, 0.0869 fF/um: Floorplan of the core, net p16n (kit Magic tech file)
+* 52 um of met3 at 0.4 um, 0.0869 fF/um: Floorplan of the core, net p16n (kit Magic tech file)
 cw_p16n p16n vss 4.5f
 * 79 um of met3 at 0.4 um, 0.0869 fF/um: Floorplan of the core, net p20p (kit Magic tech file)
-cw_p20p p20p vss 6.8f
+cw_p20p p20p vss 6.9f
 * 79 um of met3 at 0.4 um, 0.0869 fF/um: Floorplan of the core, net p20n (kit Magic tech file)
-cw_p20n p20n vss 6.8f
-* 51 um of met3 at 0.4 um, 0.0869 fF/um: Floorplan of the core, net p24p (kit Magic tech file)
+cw_p20n p20n vss 6.9f
+* 52 um of met3 at 0.4 um, 0.0869 fF/um: Floorplan of the core, net p24p (kit Magic tech file)
 cw_p24p p24p vss 4.5f
-* 51 um of met3 at 0.4 um, 0.0869 fF/um: Floorplan of the core, net p24n (kit Magic tech file)
+* 52 um of met3 at 0.4 um, 0.0869 fF/um: Floorplan of the core, net p24n (kit Magic tech file)
 cw_p24n p24n vss 4.5f
 * 79 um of met3 at 0.4 um, 0.0869 fF/um: Floorplan of the core, net p28p (kit Magic tech file)
-cw_p28p p28p vss 6.8f
+cw_p28p p28p vss 6.9f
 * 79 um of met3 at 0.4 um, 0.0869 fF/um: Floorplan of the core, net p28n (kit Magic tech file)
-cw_p28n p28n vss 6.8f
-* 51 um of met3 at 0.4 um, 0.0869 fF/um: Floorplan of the core, net p32p (kit Magic tech file)
+cw_p28n p28n vss 6.9f
+* 52 um of met3 at 0.4 um, 0.0869 fF/um: Floorplan of the core, net p32p (kit Magic tech file)
 cw_p32p p32p vss 4.5f
-* 51 um of met3 at 0.4 um, 0.0869 fF/um: Floorplan of the core, net p32n (kit Magic tech file)
+* 52 um of met3 at 0.4 um, 0.0869 fF/um: Floorplan of the core, net p32n (kit Magic tech file)
 cw_p32n p32n vss 4.5f
 * 79 um of met3 at 0.4 um, 0.0869 fF/um: Floorplan of the core, net p36p (kit Magic tech file)
-cw_p36p p36p vss 6.8f
+cw_p36p p36p vss 6.9f
 * 79 um of met3 at 0.4 um, 0.0869 fF/um: Floorplan of the core, net p36n (kit Magic tech file)
-cw_p36n p36n vss 6.8f
-* 51 um of met3 at 0.4 um, 0.0869 fF/um: Floorplan of the core, net p40p (kit Magic tech file)
+cw_p36n p36n vss 6.9f
+* 52 um of met3 at 0.4 um, 0.0869 fF/um: Floorplan of the core, net p40p (kit Magic tech file)
 cw_p40p p40p vss 4.5f
-* 51 um of met3 at 0.4 um, 0.0869 fF/um: Floorplan of the core, net p40n (kit Magic tech file)
+* 52 um of met3 at 0.4 um, 0.0869 fF/um: Floorplan of the core, net p40n (kit Magic tech file)
 cw_p40n p40n vss 4.5f
 * 79 um of met3 at 0.4 um, 0.0869 fF/um: Floorplan of the core, net p44p (kit Magic tech file)
-cw_p44p p44p vss 6.8f
+cw_p44p p44p vss 6.9f
 * 79 um of met3 at 0.4 um, 0.0869 fF/um: Floorplan of the core, net p44n (kit Magic tech file)
-cw_p44n p44n vss 6.8f
-* 51 um of met3 at 0.4 um, 0.0869 fF/um: Floorplan of the core, net p48p (kit Magic tech file)
+cw_p44n p44n vss 6.9f
+* 52 um of met3 at 0.4 um, 0.0869 fF/um: Floorplan of the core, net p48p (kit Magic tech file)
 cw_p48p p48p vss 4.5f
-* 51 um of met3 at 0.4 um, 0.0869 fF/um: Floorplan of the core, net p48n (kit Magic tech file)
+* 52 um of met3 at 0.4 um, 0.0869 fF/um: Floorplan of the core, net p48n (kit Magic tech file)
 cw_p48n p48n vss 4.5f
 * 79 um of met3 at 0.4 um, 0.0869 fF/um: Floorplan of the core, net p52p (kit Magic tech file)
-cw_p52p p52p vss 6.8f
+cw_p52p p52p vss 6.9f
 * 79 um of met3 at 0.4 um, 0.0869 fF/um: Floorplan of the core, net p52n (kit Magic tech file)
-cw_p52n p52n vss 6.8f
-* 51 um of met3 at 0.4 um, 0.0869 fF/um: Floorplan of the core, net p56p (kit Magic tech file)
+cw_p52n p52n vss 6.9f
+* 52 um of met3 at 0.4 um, 0.0869 fF/um: Floorplan of the core, net p56p (kit Magic tech file)
 cw_p56p p56p vss 4.5f
-* 51 um of met3 at 0.4 um, 0.0869 fF/um: Floorplan of the core, net p56n (kit Magic tech file)
+* 52 um of met3 at 0.4 um, 0.0869 fF/um: Floorplan of the core, net p56n (kit Magic tech file)
 cw_p56n p56n vss 4.5f
 * 79 um of met3 at 0.4 um, 0.0869 fF/um: Floorplan of the core, net p60p (kit Magic tech file)
-cw_p60p p60p vss 6.8f
+cw_p60p p60p vss 6.9f
 * 79 um of met3 at 0.4 um, 0.0869 fF/um: Floorplan of the core, net p60n (kit Magic tech file)
-cw_p60n p60n vss 6.8f
+cw_p60n p60n vss 6.9f
 * 54 um of met3 at 0.4 um, 0.0869 fF/um: Floorplan of the core, net p64p (kit Magic tech file)
 cw_p64p p64p vss 4.7f
 * 54 um of met3 at 0.4 um, 0.0869 fF/um: Floorplan of the core, net p64n (kit Magic tech file)
 cw_p64n p64n vss 4.7f
-* 76 um of met3 at 0.4 um, 0.0869 fF/um: Floorplan of the core, net balp (kit Magic tech file)
-cw_balp balp vss 6.6f
-* 76 um of met3 at 0.4 um, 0.0869 fF/um: Floorplan of the core, net baln (kit Magic tech file)
-cw_baln baln vss 6.6f
+* 77 um of met3 at 0.4 um, 0.0869 fF/um: Floorplan of the core, net balp (kit Magic tech file)
+cw_balp balp vss 6.7f
+* 77 um of met3 at 0.4 um, 0.0869 fF/um: Floorplan of the core, net baln (kit Magic tech file)
+cw_baln baln vss 6.7f
 
 * ladder taps
-* 369 um of met2 at 0.4 um, 0.0825 fF/um: Floorplan of the core, net t4 (kit Magic tech file)
-cw_t4 t4 vss 30.5f
-* 320 um of met2 at 0.4 um, 0.0825 fF/um: Floorplan of the core, net t8 (kit Magic tech file)
-cw_t8 t8 vss 26.4f
-* 270 um of met2 at 0.4 um, 0.0825 fF/um: Floorplan of the core, net t12 (kit Magic tech file)
-cw_t12 t12 vss 22.3f
-* 221 um of met2 at 0.4 um, 0.0825 fF/um: Floorplan of the core, net t16 (kit Magic tech file)
-cw_t16 t16 vss 18.2f
-* 171 um of met2 at 0.4 um, 0.0825 fF/um: Floorplan of the core, net t20 (kit Magic tech file)
-cw_t20 t20 vss 14.1f
-* 122 um of met2 at 0.4 um, 0.0825 fF/um: Floorplan of the core, net t24 (kit Magic tech file)
-cw_t24 t24 vss 10f
-* 72 um of met2 at 0.4 um, 0.0825 fF/um: Floorplan of the core, net t28 (kit Magic tech file)
-cw_t28 t28 vss 5.9f
-* 22 um of met2 at 0.4 um, 0.0825 fF/um: Floorplan of the core, net t32 (kit Magic tech file)
+* 375 um of met2 at 0.4 um, 0.0825 fF/um: Floorplan of the core, net t4 (kit Magic tech file)
+cw_t4 t4 vss 30.9f
+* 325 um of met2 at 0.4 um, 0.0825 fF/um: Floorplan of the core, net t8 (kit Magic tech file)
+cw_t8 t8 vss 26.8f
+* 274 um of met2 at 0.4 um, 0.0825 fF/um: Floorplan of the core, net t12 (kit Magic tech file)
+cw_t12 t12 vss 22.6f
+* 224 um of met2 at 0.4 um, 0.0825 fF/um: Floorplan of the core, net t16 (kit Magic tech file)
+cw_t16 t16 vss 18.5f
+* 174 um of met2 at 0.4 um, 0.0825 fF/um: Floorplan of the core, net t20 (kit Magic tech file)
+cw_t20 t20 vss 14.3f
+* 123 um of met2 at 0.4 um, 0.0825 fF/um: Floorplan of the core, net t24 (kit Magic tech file)
+cw_t24 t24 vss 10.2f
+* 73 um of met2 at 0.4 um, 0.0825 fF/um: Floorplan of the core, net t28 (kit Magic tech file)
+cw_t28 t28 vss 6f
+* 23 um of met2 at 0.4 um, 0.0825 fF/um: Floorplan of the core, net t32 (kit Magic tech file)
 cw_t32 t32 vss 1.9f
-* 55 um of met2 at 0.4 um, 0.0825 fF/um: Floorplan of the core, net t36 (kit Magic tech file)
+* 56 um of met2 at 0.4 um, 0.0825 fF/um: Floorplan of the core, net t36 (kit Magic tech file)
 cw_t36 t36 vss 4.6f
-* 105 um of met2 at 0.4 um, 0.0825 fF/um: Floorplan of the core, net t40 (kit Magic tech file)
-cw_t40 t40 vss 8.7f
-* 155 um of met2 at 0.4 um, 0.0825 fF/um: Floorplan of the core, net t44 (kit Magic tech file)
-cw_t44 t44 vss 12.8f
-* 204 um of met2 at 0.4 um, 0.0825 fF/um: Floorplan of the core, net t48 (kit Magic tech file)
-cw_t48 t48 vss 16.8f
-* 254 um of met2 at 0.4 um, 0.0825 fF/um: Floorplan of the core, net t52 (kit Magic tech file)
-cw_t52 t52 vss 20.9f
-* 303 um of met2 at 0.4 um, 0.0825 fF/um: Floorplan of the core, net t56 (kit Magic tech file)
-cw_t56 t56 vss 25f
-* 353 um of met2 at 0.4 um, 0.0825 fF/um: Floorplan of the core, net t60 (kit Magic tech file)
-cw_t60 t60 vss 29.1f
-* 250 um of met2 at 0.4 um, 0.0825 fF/um: Floorplan of the core, net t30 (kit Magic tech file)
-cw_t30 t30 vss 20.6f
-* 274 um of met2 at 0.4 um, 0.0825 fF/um: Floorplan of the core, net t34 (kit Magic tech file)
-cw_t34 t34 vss 22.6f
+* 106 um of met2 at 0.4 um, 0.0825 fF/um: Floorplan of the core, net t40 (kit Magic tech file)
+cw_t40 t40 vss 8.8f
+* 157 um of met2 at 0.4 um, 0.0825 fF/um: Floorplan of the core, net t44 (kit Magic tech file)
+cw_t44 t44 vss 12.9f
+* 207 um of met2 at 0.4 um, 0.0825 fF/um: Floorplan of the core, net t48 (kit Magic tech file)
+cw_t48 t48 vss 17.1f
+* 257 um of met2 at 0.4 um, 0.0825 fF/um: Floorplan of the core, net t52 (kit Magic tech file)
+cw_t52 t52 vss 21.2f
+* 308 um of met2 at 0.4 um, 0.0825 fF/um: Floorplan of the core, net t56 (kit Magic tech file)
+cw_t56 t56 vss 25.4f
+* 358 um of met2 at 0.4 um, 0.0825 fF/um: Floorplan of the core, net t60 (kit Magic tech file)
+cw_t60 t60 vss 29.5f
+* 253 um of met2 at 0.4 um, 0.0825 fF/um: Floorplan of the core, net t30 (kit Magic tech file)
+cw_t30 t30 vss 20.9f
+* 277 um of met2 at 0.4 um, 0.0825 fF/um: Floorplan of the core, net t34 (kit Magic tech file)
+cw_t34 t34 vss 22.9f
 
 * ---------------------------------------------------------------------------
 * Folders
@@ -184,11 +184,11 @@ Xfb vdda vss p4p p4n p12p p12n p20p p20n p28p p28n p36p p36n p44p p44n p52p p52n
 
 * folder outputs to the fold-line gates
 * 41 um of met3 at 0.4 um, 0.0869 fF/um: Floorplan of the core, net ap_f (kit Magic tech file)
-cw_ap_f ap_f vss 3.5f
-* 45 um of met3 at 0.4 um, 0.0869 fF/um: Floorplan of the core, net an_f (kit Magic tech file)
-cw_an_f an_f vss 3.9f
+cw_ap_f ap_f vss 3.6f
+* 46 um of met3 at 0.4 um, 0.0869 fF/um: Floorplan of the core, net an_f (kit Magic tech file)
+cw_an_f an_f vss 4f
 * 12 um of met3 at 0.4 um, 0.0869 fF/um: Floorplan of the core, net bp_f (kit Magic tech file)
-cw_bp_f bp_f vss 1f
+cw_bp_f bp_f vss 1.1f
 * 13 um of met3 at 0.4 um, 0.0869 fF/um: Floorplan of the core, net bn_f (kit Magic tech file)
 cw_bn_f bn_f vss 1.1f
 
@@ -379,46 +379,46 @@ Xbc6 vddd vss c6 coarse5 digital_buffer
 Xbc7 vddd vss c7 coarse6 digital_buffer
 
 * clock to 8 fine and 7 coarse latches
-* 667 um of met3 at 0.6 um, 0.0894 fF/um: Floorplan of the core, net clk_i (kit Magic tech file)
-cw_clk clk_i vss 59.6f
+* 671 um of met3 at 0.6 um, 0.0894 fF/um: Floorplan of the core, net clk_i (kit Magic tech file)
+cw_clk clk_i vss 60f
 * zero line to line_zero, trim bits to the DACs
 * 10 um of met2 at 0.2 um, 0.0790 fF/um: Floorplan of the core, net zero_i (kit Magic tech file)
 cw_zero zero_i vss 0.8f
 * 288 um of met2 at 0.2 um, 0.0790 fF/um: Floorplan of the core, net ctrim0_5_i (kit Magic tech file)
-cw_ctrim0_5 ctrim0_5_i vss 22.7f
+cw_ctrim0_5 ctrim0_5_i vss 22.8f
 * 309 um of met2 at 0.2 um, 0.0790 fF/um: Floorplan of the core, net ctrim0_4_i (kit Magic tech file)
 cw_ctrim0_4 ctrim0_4_i vss 24.4f
-* 313 um of met2 at 0.2 um, 0.0790 fF/um: Floorplan of the core, net ctrim0_3_i (kit Magic tech file)
-cw_ctrim0_3 ctrim0_3_i vss 24.7f
-* 317 um of met2 at 0.2 um, 0.0790 fF/um: Floorplan of the core, net ctrim0_2_i (kit Magic tech file)
+* 314 um of met2 at 0.2 um, 0.0790 fF/um: Floorplan of the core, net ctrim0_3_i (kit Magic tech file)
+cw_ctrim0_3 ctrim0_3_i vss 24.8f
+* 318 um of met2 at 0.2 um, 0.0790 fF/um: Floorplan of the core, net ctrim0_2_i (kit Magic tech file)
 cw_ctrim0_2 ctrim0_2_i vss 25.1f
-* 322 um of met2 at 0.2 um, 0.0790 fF/um: Floorplan of the core, net ctrim0_1_i (kit Magic tech file)
-cw_ctrim0_1 ctrim0_1_i vss 25.4f
-* 326 um of met2 at 0.2 um, 0.0790 fF/um: Floorplan of the core, net ctrim0_0_i (kit Magic tech file)
+* 323 um of met2 at 0.2 um, 0.0790 fF/um: Floorplan of the core, net ctrim0_1_i (kit Magic tech file)
+cw_ctrim0_1 ctrim0_1_i vss 25.5f
+* 327 um of met2 at 0.2 um, 0.0790 fF/um: Floorplan of the core, net ctrim0_0_i (kit Magic tech file)
 cw_ctrim0_0 ctrim0_0_i vss 25.8f
-* 248 um of met2 at 0.2 um, 0.0790 fF/um: Floorplan of the core, net ctrim1_5_i (kit Magic tech file)
-cw_ctrim1_5 ctrim1_5_i vss 19.6f
-* 269 um of met2 at 0.2 um, 0.0790 fF/um: Floorplan of the core, net ctrim1_4_i (kit Magic tech file)
+* 249 um of met2 at 0.2 um, 0.0790 fF/um: Floorplan of the core, net ctrim1_5_i (kit Magic tech file)
+cw_ctrim1_5 ctrim1_5_i vss 19.7f
+* 270 um of met2 at 0.2 um, 0.0790 fF/um: Floorplan of the core, net ctrim1_4_i (kit Magic tech file)
 cw_ctrim1_4 ctrim1_4_i vss 21.3f
 * 274 um of met2 at 0.2 um, 0.0790 fF/um: Floorplan of the core, net ctrim1_3_i (kit Magic tech file)
-cw_ctrim1_3 ctrim1_3_i vss 21.6f
-* 278 um of met2 at 0.2 um, 0.0790 fF/um: Floorplan of the core, net ctrim1_2_i (kit Magic tech file)
+cw_ctrim1_3 ctrim1_3_i vss 21.7f
+* 279 um of met2 at 0.2 um, 0.0790 fF/um: Floorplan of the core, net ctrim1_2_i (kit Magic tech file)
 cw_ctrim1_2 ctrim1_2_i vss 22f
-* 282 um of met2 at 0.2 um, 0.0790 fF/um: Floorplan of the core, net ctrim1_1_i (kit Magic tech file)
-cw_ctrim1_1 ctrim1_1_i vss 22.3f
-* 287 um of met2 at 0.2 um, 0.0790 fF/um: Floorplan of the core, net ctrim1_0_i (kit Magic tech file)
+* 283 um of met2 at 0.2 um, 0.0790 fF/um: Floorplan of the core, net ctrim1_1_i (kit Magic tech file)
+cw_ctrim1_1 ctrim1_1_i vss 22.4f
+* 288 um of met2 at 0.2 um, 0.0790 fF/um: Floorplan of the core, net ctrim1_0_i (kit Magic tech file)
 cw_ctrim1_0 ctrim1_0_i vss 22.7f
 * 209 um of met2 at 0.2 um, 0.0790 fF/um: Floorplan of the core, net ctrim2_5_i (kit Magic tech file)
 cw_ctrim2_5 ctrim2_5_i vss 16.5f
 * 230 um of met2 at 0.2 um, 0.0790 fF/um: Floorplan of the core, net ctrim2_4_i (kit Magic tech file)
 cw_ctrim2_4 ctrim2_4_i vss 18.2f
-* 234 um of met2 at 0.2 um, 0.0790 fF/um: Floorplan of the core, net ctrim2_3_i (kit Magic tech file)
-cw_ctrim2_3 ctrim2_3_i vss 18.5f
+* 235 um of met2 at 0.2 um, 0.0790 fF/um: Floorplan of the core, net ctrim2_3_i (kit Magic tech file)
+cw_ctrim2_3 ctrim2_3_i vss 18.6f
 * 239 um of met2 at 0.2 um, 0.0790 fF/um: Floorplan of the core, net ctrim2_2_i (kit Magic tech file)
 cw_ctrim2_2 ctrim2_2_i vss 18.9f
-* 243 um of met2 at 0.2 um, 0.0790 fF/um: Floorplan of the core, net ctrim2_1_i (kit Magic tech file)
-cw_ctrim2_1 ctrim2_1_i vss 19.2f
-* 247 um of met2 at 0.2 um, 0.0790 fF/um: Floorplan of the core, net ctrim2_0_i (kit Magic tech file)
+* 244 um of met2 at 0.2 um, 0.0790 fF/um: Floorplan of the core, net ctrim2_1_i (kit Magic tech file)
+cw_ctrim2_1 ctrim2_1_i vss 19.3f
+* 248 um of met2 at 0.2 um, 0.0790 fF/um: Floorplan of the core, net ctrim2_0_i (kit Magic tech file)
 cw_ctrim2_0 ctrim2_0_i vss 19.6f
 * 170 um of met2 at 0.2 um, 0.0790 fF/um: Floorplan of the core, net ctrim3_5_i (kit Magic tech file)
 cw_ctrim3_5 ctrim3_5_i vss 13.4f
@@ -426,12 +426,12 @@ cw_ctrim3_5 ctrim3_5_i vss 13.4f
 cw_ctrim3_4 ctrim3_4_i vss 15.1f
 * 195 um of met2 at 0.2 um, 0.0790 fF/um: Floorplan of the core, net ctrim3_3_i (kit Magic tech file)
 cw_ctrim3_3 ctrim3_3_i vss 15.4f
-* 199 um of met2 at 0.2 um, 0.0790 fF/um: Floorplan of the core, net ctrim3_2_i (kit Magic tech file)
+* 200 um of met2 at 0.2 um, 0.0790 fF/um: Floorplan of the core, net ctrim3_2_i (kit Magic tech file)
 cw_ctrim3_2 ctrim3_2_i vss 15.8f
 * 204 um of met2 at 0.2 um, 0.0790 fF/um: Floorplan of the core, net ctrim3_1_i (kit Magic tech file)
 cw_ctrim3_1 ctrim3_1_i vss 16.1f
-* 208 um of met2 at 0.2 um, 0.0790 fF/um: Floorplan of the core, net ctrim3_0_i (kit Magic tech file)
-cw_ctrim3_0 ctrim3_0_i vss 16.4f
+* 209 um of met2 at 0.2 um, 0.0790 fF/um: Floorplan of the core, net ctrim3_0_i (kit Magic tech file)
+cw_ctrim3_0 ctrim3_0_i vss 16.5f
 * 130 um of met2 at 0.2 um, 0.0790 fF/um: Floorplan of the core, net ctrim4_5_i (kit Magic tech file)
 cw_ctrim4_5 ctrim4_5_i vss 10.3f
 * 151 um of met2 at 0.2 um, 0.0790 fF/um: Floorplan of the core, net ctrim4_4_i (kit Magic tech file)
@@ -439,45 +439,45 @@ cw_ctrim4_4 ctrim4_4_i vss 12f
 * 156 um of met2 at 0.2 um, 0.0790 fF/um: Floorplan of the core, net ctrim4_3_i (kit Magic tech file)
 cw_ctrim4_3 ctrim4_3_i vss 12.3f
 * 160 um of met2 at 0.2 um, 0.0790 fF/um: Floorplan of the core, net ctrim4_2_i (kit Magic tech file)
-cw_ctrim4_2 ctrim4_2_i vss 12.6f
-* 164 um of met2 at 0.2 um, 0.0790 fF/um: Floorplan of the core, net ctrim4_1_i (kit Magic tech file)
+cw_ctrim4_2 ctrim4_2_i vss 12.7f
+* 165 um of met2 at 0.2 um, 0.0790 fF/um: Floorplan of the core, net ctrim4_1_i (kit Magic tech file)
 cw_ctrim4_1 ctrim4_1_i vss 13f
 * 169 um of met2 at 0.2 um, 0.0790 fF/um: Floorplan of the core, net ctrim4_0_i (kit Magic tech file)
-cw_ctrim4_0 ctrim4_0_i vss 13.3f
+cw_ctrim4_0 ctrim4_0_i vss 13.4f
 * 97 um of met2 at 0.2 um, 0.0790 fF/um: Floorplan of the core, net ctrim5_5_i (kit Magic tech file)
-cw_ctrim5_5 ctrim5_5_i vss 7.6f
+cw_ctrim5_5 ctrim5_5_i vss 7.7f
 * 117 um of met2 at 0.2 um, 0.0790 fF/um: Floorplan of the core, net ctrim5_4_i (kit Magic tech file)
-cw_ctrim5_4 ctrim5_4_i vss 9.2f
-* 121 um of met2 at 0.2 um, 0.0790 fF/um: Floorplan of the core, net ctrim5_3_i (kit Magic tech file)
+cw_ctrim5_4 ctrim5_4_i vss 9.3f
+* 122 um of met2 at 0.2 um, 0.0790 fF/um: Floorplan of the core, net ctrim5_3_i (kit Magic tech file)
 cw_ctrim5_3 ctrim5_3_i vss 9.6f
 * 126 um of met2 at 0.2 um, 0.0790 fF/um: Floorplan of the core, net ctrim5_2_i (kit Magic tech file)
-cw_ctrim5_2 ctrim5_2_i vss 9.9f
-* 130 um of met2 at 0.2 um, 0.0790 fF/um: Floorplan of the core, net ctrim5_1_i (kit Magic tech file)
+cw_ctrim5_2 ctrim5_2_i vss 10f
+* 131 um of met2 at 0.2 um, 0.0790 fF/um: Floorplan of the core, net ctrim5_1_i (kit Magic tech file)
 cw_ctrim5_1 ctrim5_1_i vss 10.3f
-* 134 um of met2 at 0.2 um, 0.0790 fF/um: Floorplan of the core, net ctrim5_0_i (kit Magic tech file)
-cw_ctrim5_0 ctrim5_0_i vss 10.6f
+* 135 um of met2 at 0.2 um, 0.0790 fF/um: Floorplan of the core, net ctrim5_0_i (kit Magic tech file)
+cw_ctrim5_0 ctrim5_0_i vss 10.7f
 * 72 um of met2 at 0.2 um, 0.0790 fF/um: Floorplan of the core, net ctrim6_5_i (kit Magic tech file)
 cw_ctrim6_5 ctrim6_5_i vss 5.7f
 * 92 um of met2 at 0.2 um, 0.0790 fF/um: Floorplan of the core, net ctrim6_4_i (kit Magic tech file)
 cw_ctrim6_4 ctrim6_4_i vss 7.3f
-* 96 um of met2 at 0.2 um, 0.0790 fF/um: Floorplan of the core, net ctrim6_3_i (kit Magic tech file)
+* 97 um of met2 at 0.2 um, 0.0790 fF/um: Floorplan of the core, net ctrim6_3_i (kit Magic tech file)
 cw_ctrim6_3 ctrim6_3_i vss 7.6f
 * 101 um of met2 at 0.2 um, 0.0790 fF/um: Floorplan of the core, net ctrim6_2_i (kit Magic tech file)
-cw_ctrim6_2 ctrim6_2_i vss 7.9f
-* 105 um of met2 at 0.2 um, 0.0790 fF/um: Floorplan of the core, net ctrim6_1_i (kit Magic tech file)
-cw_ctrim6_1 ctrim6_1_i vss 8.3f
-* 109 um of met2 at 0.2 um, 0.0790 fF/um: Floorplan of the core, net ctrim6_0_i (kit Magic tech file)
-cw_ctrim6_0 ctrim6_0_i vss 8.6f
-* 46 um of met2 at 0.2 um, 0.0790 fF/um: Floorplan of the core, net ctrim7_5_i (kit Magic tech file)
+cw_ctrim6_2 ctrim6_2_i vss 8f
+* 106 um of met2 at 0.2 um, 0.0790 fF/um: Floorplan of the core, net ctrim6_1_i (kit Magic tech file)
+cw_ctrim6_1 ctrim6_1_i vss 8.4f
+* 110 um of met2 at 0.2 um, 0.0790 fF/um: Floorplan of the core, net ctrim6_0_i (kit Magic tech file)
+cw_ctrim6_0 ctrim6_0_i vss 8.7f
+* 47 um of met2 at 0.2 um, 0.0790 fF/um: Floorplan of the core, net ctrim7_5_i (kit Magic tech file)
 cw_ctrim7_5 ctrim7_5_i vss 3.7f
 * 67 um of met2 at 0.2 um, 0.0790 fF/um: Floorplan of the core, net ctrim7_4_i (kit Magic tech file)
 cw_ctrim7_4 ctrim7_4_i vss 5.3f
-* 71 um of met2 at 0.2 um, 0.0790 fF/um: Floorplan of the core, net ctrim7_3_i (kit Magic tech file)
-cw_ctrim7_3 ctrim7_3_i vss 5.6f
-* 75 um of met2 at 0.2 um, 0.0790 fF/um: Floorplan of the core, net ctrim7_2_i (kit Magic tech file)
+* 72 um of met2 at 0.2 um, 0.0790 fF/um: Floorplan of the core, net ctrim7_3_i (kit Magic tech file)
+cw_ctrim7_3 ctrim7_3_i vss 5.7f
+* 76 um of met2 at 0.2 um, 0.0790 fF/um: Floorplan of the core, net ctrim7_2_i (kit Magic tech file)
 cw_ctrim7_2 ctrim7_2_i vss 6f
-* 80 um of met2 at 0.2 um, 0.0790 fF/um: Floorplan of the core, net ctrim7_1_i (kit Magic tech file)
-cw_ctrim7_1 ctrim7_1_i vss 6.3f
-* 84 um of met2 at 0.2 um, 0.0790 fF/um: Floorplan of the core, net ctrim7_0_i (kit Magic tech file)
-cw_ctrim7_0 ctrim7_0_i vss 6.6f
+* 81 um of met2 at 0.2 um, 0.0790 fF/um: Floorplan of the core, net ctrim7_1_i (kit Magic tech file)
+cw_ctrim7_1 ctrim7_1_i vss 6.4f
+* 85 um of met2 at 0.2 um, 0.0790 fF/um: Floorplan of the core, net ctrim7_0_i (kit Magic tech file)
+cw_ctrim7_0 ctrim7_0_i vss 6.7f
 .ends spanfold_core

@@ -365,6 +365,7 @@ SOURCES = {
     "comparator": EXTRACTED, "input_settling": EXTRACTED,
     "offset_comparator": EXTRACTED, "offset_latch": EXTRACTED,
     "comp_trim": EXTRACTED, "line_zero": EXTRACTED,
+    "sine10": EXTRACTED, "sine25": EXTRACTED,
     "folder_dc": "schematic", "input_mux": "schematic",
     "trim_dac": "schematic", "offset_array": "schematic",
     "offset_folder": "schematic", "model": "model",

@@ -27,7 +27,7 @@ def test_deck_drives_both_cells_from_the_clock_buffer(tmp_path):
     assert [words[-1] for words in cells] == ["comp_equal", "comp_weighted"]
     assert all(words[8] == "clk_i" for words in cells)
     assert "Xclk vddd 0 clk clk_i clock_buffer" in lines
-    assert "Vcmf cmf 0 1.31" in lines
+    assert "Vcmf cmf 0 1.61" in lines
     for source in ("Vclk", "Vmark", "Vd", "Vequal", "Vweighted"):
         assert any(line.startswith(source + " ") for line in lines)
     assert text.endswith(".end\n")

@@ -698,8 +698,31 @@ capacitance, not simulated on its own). The offset_latch bench counts the
 trials in which a majority of three decisions would have differed from the
 settled one, and found none (section 5).
 
-7.9 Limitations
-~~~~~~~~~~~~~~~
+7.9 Smaller input units
+~~~~~~~~~~~~~~~~~~~~~~~
+
+For the 25 MHz input (design note 49) the input units went from W 1 L 1 to
+W 0.7 L 0.7 (``UNIT_INPUT`` in ``layout/comparators.py``) and each comp_trim
+unit from two W 2 L 10 to two W 2 L 9 devices (design note 52). Only the
+device shapes changed, and the cells shrank to 28.25 by 76.46 um
+(comp_equal, 2160 um2), 28.25 by 78.56 um (comp_weighted, 2219 um2) and
+20.56 by 87.18 um (comp_trim, 1792 um2). ``signoff run
+signoff/comparators.toml`` on branch fast with both changes passed: no DRC
+error in Magic or KLayout, an LVS match on all three cells, the planted
+tail fault caught, and the rows listed in the table below. The delay decks
+now hold the inputs at the fold-line level of 1.61 V with 1.1 mV (0.1 LSB
+at the new folded slope) on pair a.
+
+=============================== ======= ================ ============ ======
+Row                             Least   Worst (ss_cold)  Limit        Status
+=============================== ======= ================ ============ ======
+equal_delay (ns)                1.00    1.82             at most 2    met
+weighted_delay (ns)             0.93    1.81             at most 2    met
+comp_trim step error (LSB)      0.004   0.020            at most 0.25 met
+=============================== ======= ================ ============ ======
+
+7.10 Limitations
+~~~~~~~~~~~~~~~~
 
 op and on carry 14.0 fF in comp_equal and 14.5 to 14.8 fF in comp_weighted,
 above the 12 fF aimed at. The spines from the StrongARM lane to the two

@@ -21,8 +21,8 @@ with the fine ones and encodes. At start-up it trims each fine comparator's
 offset through its own 6-bit current trim (comp_trim) while line_zero shorts
 the fold lines, then sets folder B's amplitude against folder A through a
 4-bit trim DAC, in 57 cycles. The eight fine comparators and their trims are
-drawn (comp_equal, comp_weighted and comp_trim, 28.3 by 77.4 and 79.5 um and
-22.6 by 87.2 um).
+drawn (comp_equal, comp_weighted and comp_trim, 28.3 by 76.5 and 78.6 um and
+20.6 by 87.2 um).
 
 The block diagram below shows the signal path.
 
@@ -98,7 +98,8 @@ tt, ss_cold and ff_hot unless fewer corners are named, and rows with samples
 run that many fixed-seed mismatch samples at each corner. "Extracted
 comparators" means that comp_equal and comp_weighted are simulated from
 their extracted layout with capacitance and every other block from its
-schematic with junction areas and estimated wire loads.
+schematic with junction areas and the wire loads of the floorplan
+(``doc/floorplan_table.rst``, made by ``doc/floorplan.py``).
 
 .. include:: datasheet_results.rst
 

@@ -9,14 +9,15 @@
 + p48p p48n p56p p56n p64p p64n nbias outp outn
 
 * loads
-* 0.7 kohm at w 8 l 16.7: 260 uA of common-mode current drops 0.19 V at tt,
+* 0.7 kohm at w 16 l 33.4: 260 uA of common-mode current drops 0.19 V at tt,
 * so the fold lines sit at 1.56 to 1.67 V over corners. The load sets the
 * folder output pole with the comparator gates. At 0.7 kohm in place of the
 * 1.8 kohm that held the offset untrimmed, the pole carries a 25 MHz input
-* (11 to 12 mV/LSB of folded slope). The drop times the load mismatch is an
-* offset of the folded signal.
-XRL1 vdda outp vss sky130_fd_pr__res_high_po w=8 l=16.7
-XRL2 vdda outn vss sky130_fd_pr__res_high_po w=8 l=16.7
+* (10 to 11 mV/LSB of folded slope). The drop times the load mismatch is an
+* offset of the folded signal, and at w 8 l 16.7 it took folder B to 3.14 mV
+* sigma at its input (ff_hot), so the area is four times that.
+XRL1 vdda outp vss sky130_fd_pr__res_high_po w=16 l=33.4
+XRL2 vdda outn vss sky130_fd_pr__res_high_po w=16 l=33.4
 
 * folding pairs
 * W 20 L 1 lvt in four fingers at 29 uA a side, gm/ID about 15.5, about
@@ -91,8 +92,8 @@ XT64a s64a nbias vss vss sky130_fd_pr__nfet_01v8 w=10 l=8 ad=2.9 as=2.9 pd=20.58
 XT64b s64b nbias vss vss sky130_fd_pr__nfet_01v8 w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * wire loads
-* 464 um of met3 at 0.4 um, 0.0869 fF/um: Floorplan of the core, net folder_a/outp (kit Magic tech file)
-cw_outp outp vss 40.3f
-* 464 um of met3 at 0.4 um, 0.0869 fF/um: Floorplan of the core, net folder_a/outn (kit Magic tech file)
-cw_outn outn vss 40.3f
+* 469 um of met3 at 0.4 um, 0.0869 fF/um: Floorplan of the core, net folder_a/outp (kit Magic tech file)
+cw_outp outp vss 40.7f
+* 469 um of met3 at 0.4 um, 0.0869 fF/um: Floorplan of the core, net folder_a/outn (kit Magic tech file)
+cw_outn outn vss 40.7f
 .ends folder_a

@@ -12,14 +12,15 @@
 + p52p p52n p60p p60n balp baln nbias ntrim outp outn
 
 * loads
-* 0.7 kohm at w 8 l 16.7: 260 uA of common-mode current drops 0.19 V at tt,
+* 0.7 kohm at w 16 l 33.4: 260 uA of common-mode current drops 0.19 V at tt,
 * so the fold lines sit at 1.56 to 1.67 V over corners. The load sets the
 * folder output pole with the comparator gates. At 0.7 kohm in place of the
 * 1.8 kohm that held the offset untrimmed, the pole carries a 25 MHz input
-* (11 to 12 mV/LSB of folded slope). The drop times the load mismatch is an
-* offset of the folded signal.
-XRL1 vdda outp vss sky130_fd_pr__res_high_po w=8 l=16.7
-XRL2 vdda outn vss sky130_fd_pr__res_high_po w=8 l=16.7
+* (10 to 11 mV/LSB of folded slope). The drop times the load mismatch is an
+* offset of the folded signal, and at w 8 l 16.7 it took folder B to 3.14 mV
+* sigma at its input (ff_hot), so the area is four times that.
+XRL1 vdda outp vss sky130_fd_pr__res_high_po w=16 l=33.4
+XRL2 vdda outn vss sky130_fd_pr__res_high_po w=16 l=33.4
 
 * folding pairs
 * W 20 L 1 lvt in four fingers at 29 uA a side, gm/ID about 15.5, about
@@ -116,8 +117,8 @@ XTbalb sbalb nbias vss vss sky130_fd_pr__nfet_01v8 w=8.4 l=8 ad=2.44 as=2.44 pd=
 XQbalb sbalb ntrim vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * wire loads
-* 464 um of met3 at 0.4 um, 0.0869 fF/um: Floorplan of the core, net folder_b/outp (kit Magic tech file)
-cw_outp outp vss 40.3f
-* 464 um of met3 at 0.4 um, 0.0869 fF/um: Floorplan of the core, net folder_b/outn (kit Magic tech file)
-cw_outn outn vss 40.3f
+* 468 um of met3 at 0.4 um, 0.0869 fF/um: Floorplan of the core, net folder_b/outp (kit Magic tech file)
+cw_outp outp vss 40.7f
+* 468 um of met3 at 0.4 um, 0.0869 fF/um: Floorplan of the core, net folder_b/outn (kit Magic tech file)
+cw_outn outn vss 40.7f
 .ends folder_b

@@ -25,14 +25,14 @@ Xtrim vdda vddd vss itref trim3_i trim2_i trim1_i trim0_i nbias_t trim_dac
 Xmux vdda vddd vss vinp vinn t34 t30 cal_en_i inp inn input_mux
 
 * bias lines
-* 552 um of met3 at 1 um, 0.0944 fF/um: Floorplan of the core, net nbias_pre (kit Magic tech file)
-cw_nbias_pre nbias_pre vss 52.1f
-* 42 um of met3 at 1 um, 0.0944 fF/um: Floorplan of the core, net nbias_a (kit Magic tech file)
-cw_nbias_a nbias_a vss 3.9f
+* 557 um of met3 at 1 um, 0.0944 fF/um: Floorplan of the core, net nbias_pre (kit Magic tech file)
+cw_nbias_pre nbias_pre vss 52.5f
+* 43 um of met3 at 1 um, 0.0944 fF/um: Floorplan of the core, net nbias_a (kit Magic tech file)
+cw_nbias_a nbias_a vss 4f
 * 44 um of met3 at 1 um, 0.0944 fF/um: Floorplan of the core, net nbias_t (kit Magic tech file)
 cw_nbias_t nbias_t vss 4.2f
-* 1233 um of met3 at 1 um, 0.0944 fF/um: Floorplan of the core, net nbias_cmp (kit Magic tech file)
-cw_nbias_cmp nbias_cmp vss 116.4f
+* 1248 um of met3 at 1 um, 0.0944 fF/um: Floorplan of the core, net nbias_cmp (kit Magic tech file)
+cw_nbias_cmp nbias_cmp vss 117.7f
 * 39 um of met3 at 1 um, 0.0944 fF/um: Floorplan of the core, net itref (kit Magic tech file)
 cw_itref itref vss 3.7f
 
@@ -71,74 +71,74 @@ cw_inn inn vss 34.2f
 cw_p0p p0p vss 4.7f
 * 54 um of met3 at 0.4 um, 0.0869 fF/um: Floorplan of the core, net p0n (kit Magic tech file)
 cw_p0n p0n vss 4.7f
-* 79 um of met3 at 0.4 um, 0.0869 fF/um: Floorplan of the core, net p4p (kit Magic tech file)
-cw_p4p p4p vss 6.9f
-* 79 um of met3 at 0.4 um, 0.0869 fF/um: Floorplan of the core, net p4n (kit Magic tech file)
-cw_p4n p4n vss 6.9f
+* 84 um of met3 at 0.4 um, 0.0869 fF/um: Floorplan of the core, net p4p (kit Magic tech file)
+cw_p4p p4p vss 7.3f
+* 84 um of met3 at 0.4 um, 0.0869 fF/um: Floorplan of the core, net p4n (kit Magic tech file)
+cw_p4n p4n vss 7.3f
 * 52 um of met3 at 0.4 um, 0.0869 fF/um: Floorplan of the core, net p8p (kit Magic tech file)
 cw_p8p p8p vss 4.5f
 * 52 um of met3 at 0.4 um, 0.0869 fF/um: Floorplan of the core, net p8n (kit Magic tech file)
 cw_p8n p8n vss 4.5f
-* 79 um of met3 at 0.4 um, 0.0869 fF/um: Floorplan of the core, net p12p (kit Magic tech file)
-cw_p12p p12p vss 6.9f
-* 79 um of met3 at 0.4 um, 0.0869 fF/um: Floorplan of the core, net p12n (kit Magic tech file)
-cw_p12n p12n vss 6.9f
+* 84 um of met3 at 0.4 um, 0.0869 fF/um: Floorplan of the core, net p12p (kit Magic tech file)
+cw_p12p p12p vss 7.3f
+* 84 um of met3 at 0.4 um, 0.0869 fF/um: Floorplan of the core, net p12n (kit Magic tech file)
+cw_p12n p12n vss 7.3f
 * 52 um of met3 at 0.4 um, 0.0869 fF/um: Floorplan of the core, net p16p (kit Magic tech file)
 cw_p16p p16p vss 4.5f
 * 52 um of met3 at 0.4 um, 0.0869 fF/um: Floorplan of the core, net p16n (kit Magic tech file)
 cw_p16n p16n vss 4.5f
-* 79 um of met3 at 0.4 um, 0.0869 fF/um: Floorplan of the core, net p20p (kit Magic tech file)
-cw_p20p p20p vss 6.9f
-* 79 um of met3 at 0.4 um, 0.0869 fF/um: Floorplan of the core, net p20n (kit Magic tech file)
-cw_p20n p20n vss 6.9f
+* 84 um of met3 at 0.4 um, 0.0869 fF/um: Floorplan of the core, net p20p (kit Magic tech file)
+cw_p20p p20p vss 7.3f
+* 84 um of met3 at 0.4 um, 0.0869 fF/um: Floorplan of the core, net p20n (kit Magic tech file)
+cw_p20n p20n vss 7.3f
 * 52 um of met3 at 0.4 um, 0.0869 fF/um: Floorplan of the core, net p24p (kit Magic tech file)
 cw_p24p p24p vss 4.5f
 * 52 um of met3 at 0.4 um, 0.0869 fF/um: Floorplan of the core, net p24n (kit Magic tech file)
 cw_p24n p24n vss 4.5f
-* 79 um of met3 at 0.4 um, 0.0869 fF/um: Floorplan of the core, net p28p (kit Magic tech file)
-cw_p28p p28p vss 6.9f
-* 79 um of met3 at 0.4 um, 0.0869 fF/um: Floorplan of the core, net p28n (kit Magic tech file)
-cw_p28n p28n vss 6.9f
+* 84 um of met3 at 0.4 um, 0.0869 fF/um: Floorplan of the core, net p28p (kit Magic tech file)
+cw_p28p p28p vss 7.3f
+* 84 um of met3 at 0.4 um, 0.0869 fF/um: Floorplan of the core, net p28n (kit Magic tech file)
+cw_p28n p28n vss 7.3f
 * 52 um of met3 at 0.4 um, 0.0869 fF/um: Floorplan of the core, net p32p (kit Magic tech file)
 cw_p32p p32p vss 4.5f
 * 52 um of met3 at 0.4 um, 0.0869 fF/um: Floorplan of the core, net p32n (kit Magic tech file)
 cw_p32n p32n vss 4.5f
-* 79 um of met3 at 0.4 um, 0.0869 fF/um: Floorplan of the core, net p36p (kit Magic tech file)
-cw_p36p p36p vss 6.9f
-* 79 um of met3 at 0.4 um, 0.0869 fF/um: Floorplan of the core, net p36n (kit Magic tech file)
-cw_p36n p36n vss 6.9f
+* 84 um of met3 at 0.4 um, 0.0869 fF/um: Floorplan of the core, net p36p (kit Magic tech file)
+cw_p36p p36p vss 7.3f
+* 84 um of met3 at 0.4 um, 0.0869 fF/um: Floorplan of the core, net p36n (kit Magic tech file)
+cw_p36n p36n vss 7.3f
 * 52 um of met3 at 0.4 um, 0.0869 fF/um: Floorplan of the core, net p40p (kit Magic tech file)
 cw_p40p p40p vss 4.5f
 * 52 um of met3 at 0.4 um, 0.0869 fF/um: Floorplan of the core, net p40n (kit Magic tech file)
 cw_p40n p40n vss 4.5f
-* 79 um of met3 at 0.4 um, 0.0869 fF/um: Floorplan of the core, net p44p (kit Magic tech file)
-cw_p44p p44p vss 6.9f
-* 79 um of met3 at 0.4 um, 0.0869 fF/um: Floorplan of the core, net p44n (kit Magic tech file)
-cw_p44n p44n vss 6.9f
+* 84 um of met3 at 0.4 um, 0.0869 fF/um: Floorplan of the core, net p44p (kit Magic tech file)
+cw_p44p p44p vss 7.3f
+* 84 um of met3 at 0.4 um, 0.0869 fF/um: Floorplan of the core, net p44n (kit Magic tech file)
+cw_p44n p44n vss 7.3f
 * 52 um of met3 at 0.4 um, 0.0869 fF/um: Floorplan of the core, net p48p (kit Magic tech file)
 cw_p48p p48p vss 4.5f
 * 52 um of met3 at 0.4 um, 0.0869 fF/um: Floorplan of the core, net p48n (kit Magic tech file)
 cw_p48n p48n vss 4.5f
-* 79 um of met3 at 0.4 um, 0.0869 fF/um: Floorplan of the core, net p52p (kit Magic tech file)
-cw_p52p p52p vss 6.9f
-* 79 um of met3 at 0.4 um, 0.0869 fF/um: Floorplan of the core, net p52n (kit Magic tech file)
-cw_p52n p52n vss 6.9f
+* 84 um of met3 at 0.4 um, 0.0869 fF/um: Floorplan of the core, net p52p (kit Magic tech file)
+cw_p52p p52p vss 7.3f
+* 84 um of met3 at 0.4 um, 0.0869 fF/um: Floorplan of the core, net p52n (kit Magic tech file)
+cw_p52n p52n vss 7.3f
 * 52 um of met3 at 0.4 um, 0.0869 fF/um: Floorplan of the core, net p56p (kit Magic tech file)
 cw_p56p p56p vss 4.5f
 * 52 um of met3 at 0.4 um, 0.0869 fF/um: Floorplan of the core, net p56n (kit Magic tech file)
 cw_p56n p56n vss 4.5f
-* 79 um of met3 at 0.4 um, 0.0869 fF/um: Floorplan of the core, net p60p (kit Magic tech file)
-cw_p60p p60p vss 6.9f
-* 79 um of met3 at 0.4 um, 0.0869 fF/um: Floorplan of the core, net p60n (kit Magic tech file)
-cw_p60n p60n vss 6.9f
+* 84 um of met3 at 0.4 um, 0.0869 fF/um: Floorplan of the core, net p60p (kit Magic tech file)
+cw_p60p p60p vss 7.3f
+* 84 um of met3 at 0.4 um, 0.0869 fF/um: Floorplan of the core, net p60n (kit Magic tech file)
+cw_p60n p60n vss 7.3f
 * 54 um of met3 at 0.4 um, 0.0869 fF/um: Floorplan of the core, net p64p (kit Magic tech file)
 cw_p64p p64p vss 4.7f
 * 54 um of met3 at 0.4 um, 0.0869 fF/um: Floorplan of the core, net p64n (kit Magic tech file)
 cw_p64n p64n vss 4.7f
-* 77 um of met3 at 0.4 um, 0.0869 fF/um: Floorplan of the core, net balp (kit Magic tech file)
-cw_balp balp vss 6.7f
-* 77 um of met3 at 0.4 um, 0.0869 fF/um: Floorplan of the core, net baln (kit Magic tech file)
-cw_baln baln vss 6.7f
+* 82 um of met3 at 0.4 um, 0.0869 fF/um: Floorplan of the core, net balp (kit Magic tech file)
+cw_balp balp vss 7.1f
+* 82 um of met3 at 0.4 um, 0.0869 fF/um: Floorplan of the core, net baln (kit Magic tech file)
+cw_baln baln vss 7.1f
 
 * ladder taps
 * 375 um of met2 at 0.4 um, 0.0825 fF/um: Floorplan of the core, net t4 (kit Magic tech file)
@@ -183,10 +183,10 @@ Xfa vdda vss p0p p0n p8p p8n p16p p16n p24p p24n p32p p32n p40p p40n p48p p48n p
 Xfb vdda vss p4p p4n p12p p12n p20p p20n p28p p28n p36p p36n p44p p44n p52p p52n p60p p60n balp baln nbias_a nbias_t bp_f bn_f folder_b
 
 * folder outputs to the fold-line gates
-* 41 um of met3 at 0.4 um, 0.0869 fF/um: Floorplan of the core, net ap_f (kit Magic tech file)
-cw_ap_f ap_f vss 3.6f
-* 46 um of met3 at 0.4 um, 0.0869 fF/um: Floorplan of the core, net an_f (kit Magic tech file)
-cw_an_f an_f vss 4f
+* 46 um of met3 at 0.4 um, 0.0869 fF/um: Floorplan of the core, net ap_f (kit Magic tech file)
+cw_ap_f ap_f vss 4f
+* 51 um of met3 at 0.4 um, 0.0869 fF/um: Floorplan of the core, net an_f (kit Magic tech file)
+cw_an_f an_f vss 4.4f
 * 12 um of met3 at 0.4 um, 0.0869 fF/um: Floorplan of the core, net bp_f (kit Magic tech file)
 cw_bp_f bp_f vss 1.1f
 * 13 um of met3 at 0.4 um, 0.0869 fF/um: Floorplan of the core, net bn_f (kit Magic tech file)
@@ -379,8 +379,8 @@ Xbc6 vddd vss c6 coarse5 digital_buffer
 Xbc7 vddd vss c7 coarse6 digital_buffer
 
 * clock to 8 fine and 7 coarse latches
-* 671 um of met3 at 0.6 um, 0.0894 fF/um: Floorplan of the core, net clk_i (kit Magic tech file)
-cw_clk clk_i vss 60f
+* 681 um of met3 at 0.6 um, 0.0894 fF/um: Floorplan of the core, net clk_i (kit Magic tech file)
+cw_clk clk_i vss 60.9f
 * zero line to line_zero, trim bits to the DACs
 * 10 um of met2 at 0.2 um, 0.0790 fF/um: Floorplan of the core, net zero_i (kit Magic tech file)
 cw_zero zero_i vss 0.8f

@@ -36,7 +36,7 @@ Every digital signal that crosses the core's edge passes a transistor buffer.
 The eight fine comparators (comp_equal and comp_weighted) and their trims (comp_trim)
 are drawn, and every bench of the whole core or of the comparators simulates them from
 their extracted netlists with capacitance. Every other block is simulated from its
-schematic, with junction areas and estimated wire loads. The model's rows come from the
+schematic, with junction areas and the wire loads of the floorplan (`doc/floorplan_table.rst`). The model's rows come from the
 real-number model (`model/`), whose parameters the model bench extracts from the
 transistor netlist of the same corner and mismatch sample. The figures below come from
 `signoff run signoff/spanfold.toml` on commit 18ae201 in a worktree of the project on

@@ -129,7 +129,7 @@ the table below.
 ================ ============= ======= ====================================
 Device           Type          W / L   Role
 ================ ============= ======= ====================================
-XRL1, XRL2       res_high_po   8 / 16.7 Loads, 0.7 kohm
+XRL1, XRL2       res_high_po   16 / 33.4 Loads, 0.7 kohm
 XMka, XMkb       nfet_01v8_lvt 20 / 1  Folding pair on P(k), 4 fingers
 XRk              res_high_po   1 / 1   Degeneration between the two sources
 XTka, XTkb (A)   nfet_01v8     10 / 8  Split tails of folder A, on nbias_a
@@ -142,8 +142,8 @@ Each side of a pair has its own long tail, so a saturated pair's current
 matches its neighbours'. In the core, each of ap, an, bp and bn runs to 40
 comparator unit gates (W 0.7 L 0.7) and the wire that the floorplan gives
 (doc/floorplan_table.rst). The 0.7 kohm loads drop 0.19 V at tt, so the
-fold lines sit at 1.56 to 1.67 V over the corners, and the folded slope is
-10.8 to 11.7 mV/LSB (folder_dc). The loads were 1.8 kohm and the pairs
+fold lines sit at 1.56 to 1.68 V over the corners, and the folded slope is
+10.4 to 11.3 mV/LSB (folder_dc). The loads were 1.8 kohm and the pairs
 W 30 until the fine path was made fast enough for a 25 MHz input (design
 note 49).
 

@@ -92,7 +92,10 @@ Calibration                     64 cycles at most   from reset release
 4. Results
 ----------
 
-The table below gives every row of the sign-off configuration. Rows from
+The table below gives every row of the sign-off configuration from the
+full sign-off run of commit 18ae201, before the faster fine path of design
+notes 49 to 54. The rows that the change moved are given on the present
+circuit, with their runs, in section 2.1 of the README. Rows from
 the specification come first, then the project's own rows. A row runs at
 tt, ss_cold and ff_hot unless fewer corners are named, and rows with samples
 run that many fixed-seed mismatch samples at each corner. "Extracted
@@ -112,9 +115,9 @@ estimate.
 
 The power row covers the analog core on transistors, every current counted
 at the supply that delivers it. The logic (spanfold_logic) adds the power of
-the stock flow's routed netlist. The table below comes from runs of the power
-and flow benches on this branch (``signoff sim signoff/spanfold.toml power
---corner tt`` and the same for flow), not from the sign-off run.
+the stock flow's routed netlist. The table below comes from one run of the
+power and flow benches on the present circuit, named in it, not from a
+sign-off run.
 
 .. include:: datasheet_power.rst
 
@@ -176,9 +179,9 @@ with their reasons and the attempts recorded in ``doc/design_notes.rst``.
 =========================== ================================================
 Row                         Cause
 =========================== ================================================
-array_pole, folder_pole     gain-bandwidth of the array and folder with the
-                            gate loads that the offset budget sets; 700 MHz
-                            needs about four times the array current
+array_pole, folder_pole     177 and 320 MHz at ss_cold after design note 49
+                            (134 and 114 before); 700 MHz needs about four
+                            times the array current
 angle_22_drift              the folded shape widens with absolute
                             temperature; three attempts left 0.09 LSB
                             between ss_cold and ff_hot, and a B/A trim
@@ -190,15 +193,16 @@ trim_error                  the folder B search reads one threshold, whose
                             thresholds would need about 60 more cycles
 array_offset                budget row of the offset budget; DNL and INL,
                             which it serves, are met
-sndr_25mhz (stretch)        the fine path's pole near 115 to 155 MHz cuts
-                            the fast folds of a 25 MHz input
+sndr_25mhz (stretch)        34.98 dB in one ff_hot sample on the model,
+                            after three attempts (design note 54)
+sine_sndr_25mhz             transistor sine at tt, section 5
 =========================== ================================================
 
 The folder B search reads the 45-degree comparator 2, where the
 specification names a 22.5-degree crossing (design note 45); this stands in
 ``signoff/pending`` as calibration_crossing.
 
-At the crossings of the specification's ranges, outside CI, coarse_skew also
-misses at ff devices and 85 C with high passives (0.443 ns against 0.4 ns),
-and angle_22_drift and crossing_worst miss at every 85 C crossing
-(``doc/range_crossings.rst``).
+Without mismatch the folder B search of the calibrate bench ends at its
+rail 0000 at every corner since the folded slope fell to 11 mV/LSB
+(calibration_rails in ``signoff/pending``). The misses at the crossings of
+the specification's ranges, outside CI, are in ``doc/range_crossings.rst``.

@@ -680,8 +680,9 @@ Units W 0.7 L 0.7, loads 0.9 kohm   249           139           35.37 to
                                                                 34.75 dB in
                                                                 ss_cold
                                                                 sample 6
-Folding pairs W 20, loads 0.7 kohm  323           177           see the
-                                                                sign-off run
+Folding pairs W 20, loads 0.7 kohm  323           177           35.10 to
+                                                                36.07 dB at
+                                                                ss_cold
 =================================== ============= ============= =============
 
 After the first step, ss_cold sample 6 missed by 0.25 dB. Its parameter
@@ -756,3 +757,36 @@ comp_trim units are now two W 2 L 9 devices in place of W 2 L 10, about
 0.73 mV at ff_hot before, stays under the 0.85 mV of ctrim_step. The
 planted fault that swaps sp and sn was made again on the new comment lines
 of comp_trim.spice, so that it applies.
+
+53. Folder load mismatch at the small loads
+-------------------------------------------
+
+The 0.7 kohm loads of design note 49 were first drawn at w 8 l 16.7, a
+third of the area of the 1.8 kohm loads. offset_folder at ff_hot (24
+samples, commit 17c73f2) then gave 3.00 mV sigma for folder A and 3.14 mV
+for folder B at the folder input, against the 3 mV of folder_offset and
+folder_b_offset, which both rows had met. The pairs at W 20 account for
+about 2.6 mV of B, and the load mismatch for the rest, because the drop
+falls with the load but the folder gain falls with it too. The loads are
+now w 16 l 33.4, the same resistance at four times the area, which gave
+2.00 and 2.34 mV at ff_hot with the folder pole at 320.6 against 322.9 MHz
+at ss_cold (stage_ac). The wider heads lower the resistance by about 3 %,
+and the folded slope with it (10.4 to 11.3 mV/LSB in folder_dc). The miss
+was found by offset_folder on branch fast after the sign-off run of
+17c73f2 had started, and that run was stopped.
+
+54. sndr_25mhz after three attempts
+-----------------------------------
+
+With the loads of note 53 the model bench on commit d352130 (8 samples at
+each corner) gave sndr_25mhz of 35.23 dB at worst at tt, 35.15 dB at
+ss_cold and 34.98 dB at ff_hot, where one sample misses the 35 dB stretch
+row by 0.02 dB. The three attempts were the two steps of note 49 and the
+wider loads of note 53. The model's folder pole in those samples is 298 to
+361 MHz, and in the parameter file of ss_cold sample 6 of the first step a
+pole 1.4 times higher gained 0.6 dB, while the comparator noise, at about
+0.05 LSB with the 11 mV/LSB slope, costs about 0.2 dB. What is left is the
+static error of each sample (its 10 MHz SNDR is 35.2 to 36.5 dB). A further
+step would need a faster folder without a smaller slope, such as less gate
+load per comparator, which the trim's reach (note 52) does not leave at the
+present unit size. The row stays listed with its figure.

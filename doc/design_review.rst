@@ -670,10 +670,12 @@ table below lists the findings and what was done.
      - Smaller folder loads have more mismatch per drop, and the comparator
        trim cannot remove it, since it shorts the lines behind the folders
        (reasoning, about 1.8 mV at the folder input against 3 mV).
-     - minor
-     - None beyond the row.
+     - serious, as measured
+     - With W 20 pairs and loads at w 8 l 16.7, offset_folder gave 3.00 and
+       3.14 mV at ff_hot. The loads are now w 16 l 33.4, the same
+       resistance at four times the area (design note 53).
      - offset_folder, 24 samples at every corner, rows folder_offset and
-       folder_b_offset.
+       folder_b_offset: 2.00 and 2.34 mV at ff_hot after the change.
 
 The reviewer found sound: the headroom of the comparator input pairs (Vds
 less Vdsat at least 0.468 V), their tails (at least 0.246 V) and the coarse

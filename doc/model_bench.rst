@@ -312,18 +312,35 @@ before the trim), which is judged on the stage_ac bench.
 6. SNDR at 25 MHz
 -----------------
 
-The stretch row sndr_25mhz is missed by 2.1 to 3.7 dB. At 25 MHz and
--0.5 dBFS the folded signals run through their folds at up to about 300 MHz,
-and the path from the array output to the fine comparators (folder and fine
-preamplifier, folder_pole_mhz of 112 to 129 MHz with the fold-line gates)
-attenuates and delays the fast folds. With the parameters of tt sample 3 of
-the run before the trim, the model gave 33.2 dB at the extracted 149 MHz, 35.3 dB with the folder pole at
-250 MHz and 35.9 dB at 350 MHz, all else equal. A faster fine path mends the
-row only together with the coarse delay match: with the folder pole at
-500 MHz and the coarse pole left at 144 MHz, the skew exceeds the fold
-correction and the same sample falls to 30.0 dB. These are model runs by
-hand on the parameter file of that sample, outside the bench. The circuits
-in spice/ were not changed.
+In the run of section 5 the stretch row sndr_25mhz was missed by 2.1 to
+3.7 dB. At 25 MHz and -0.5 dBFS the folded signals run through their folds
+at up to about 310 MHz, and the path from the array output to the fine
+comparators (folder_pole_mhz of 112 to 129 MHz) delayed fast folds less
+than slow ones. Design notes 49 to 54 made that path about three times
+faster. The table below gives the model bench of ``signoff sim
+signoff/spanfold.toml model --corner tt,ss_cold,ff_hot --samples 8 -j 3`` on
+commit d352130 (comparators extracted, 8 samples at each corner). The run
+shared the machine with other benches.
+
+=========================== ================ ================ ================
+Figure                      tt               ss_cold          ff_hot
+=========================== ================ ================ ================
+sndr_db                     35.73 to 36.52   35.69 to 36.52   35.24 to 36.35
+sndr_25mhz_db               35.23 to 36.25   35.15 to 36.07   34.98 to 36.10
+sndr_150msps_db             35.75 to 36.53   35.74 to 36.57   35.28 to 36.31
+inl_error_lsb               0.002 to 0.061   0.002 to 0.057   0.000 to 0.061
+folder_pole_mhz             325.2 to 328.2   298.2 to 301.7   357.8 to 360.7
+comp_residual_mv            0.63 to 1.63     0.58 to 1.28     0.79 to 1.41
+=========================== ================ ================ ================
+
+One sample at ff_hot misses sndr_25mhz by a few hundredths of a decibel, and
+the row stays listed (design note 54). The model's frequency curve without
+mismatch (``doc/model_sweep.py`` on the parameters of ``signoff sim
+signoff/spanfold.toml model --corner tt,ss_cold,ff_hot --samples 0`` on the
+same commit) stays above 33.8 dB SNDR up to 49 MHz at every corner, where it
+fell to 12 to 16 dB before (doc/datasheet.rst, section 5). The coarse path's
+delay match was reduced with the fine path, so the skew stays 0.13 to
+0.15 ns (stage_ac) and the fold correction holds at 25 MHz (design note 50).
 
 7. Planted fault
 ----------------

@@ -61,7 +61,23 @@ layout with capacitance only, and signoff sim takes the other eleven cells
 from their schematic netlists in spice/. No mismatch is simulated, and
 ``--samples 0`` leaves the linearity bench at nominal.
 
-The run recorded here (the crossings run) is ``make crossings`` in a clean
+The table file (Range crossings table) now holds the rerun of ``make
+crossings`` in a clean clone at commit 17c73f2, with the faster fine path
+of design notes 49 to 52 and the model bench added: 70 runs, of which 68
+finished. The linearity runs at ss_cold_1v8_low and ss_hot_1v8_low were
+stopped by a kill of their ngspice processes while the machine was cleared
+for other runs, not by the bench, and were not repeated. The folder loads
+were widened after this commit (design note 53), which moves the nominal
+figures by their 3 % lower resistance and few femtofarads. In the rerun
+coarse_skew holds at every crossing (0.090 to 0.187 ns), the model gives
+sndr_25mhz of 36.46 to 36.73 dB without mismatch, and the rows that miss
+are folder_end_crossing at ss_hot_1v8_low (0.0626 LSB against 0.06),
+angle_22_drift and crossing_worst at six crossings, inl_change at
+ss_cold_1v7_low and ff_cold_1v8_high (+0.038 and +0.007 LSB, one nominal
+netlist each), and array_pole and folder_pole at all seven (lowest 174 and
+295 MHz at ff_hot_1v7_high). The text below describes the earlier run.
+
+The earlier run (the crossings run) is ``make crossings`` in a clean
 clone at commit 4e7fd91. All 63 runs finished. signoff sim kept two ngspice
 processes running, each on one thread, and took 64 min 27 s from the first
 netlist to the last log, by the file times of build/crossings/sim. The

@@ -33,6 +33,64 @@ Every digital signal that crosses the core's edge passes a transistor buffer.
 
 ## 2. Results
 
+### 2.1 Fine path for 25 MHz, on floorplan loads
+
+The fine path was made about three times faster so that a 25 MHz input passes the
+folds (design notes 49 to 53): the comparator input units went from W 1 L 1 to
+W 0.7 L 0.7 now that the start-up trim removes their offset, the folding pairs from
+W 30 to W 20, the folder loads from 1.8 to 0.7 kohm (at w 16 l 33.4 for matching), the
+coarse comparators' delay-match capacitors from W 4.5 to W 1.2 (L 2), and each comp_trim
+unit from L 10 to L 9 so that the trim still reaches 3.5 sigma of the larger untrimmed
+offset. The folded slope fell from 28 to 32 mV/LSB to 10.4 to 11.3 mV/LSB and the fold
+lines rose to 1.56 to 1.68 V. Every wire load now comes from the floorplan of the core
+(`doc/floorplan.py`, `doc/floorplan_table.rst`, `doc/floorplan.png`). A reviewer who had
+no part in the change hunted failing cases in its first step (`doc/design_review.rst`,
+section 8).
+
+No complete sign-off run exists of the present circuit (commit d352130). The sign-off
+run of `.ci/run` on commit 17c73f2 was stopped after 61 minutes, once offset_folder,
+run beside it, showed folder_b_offset at 3.14 mV against 3 mV with the folder loads at
+w 8 l 16.7; the loads were then drawn at four times the area (design note 53), which
+changes the load mismatch, their capacitance by a few femtofarads and their resistance
+by about 3 %. The table below gives each row that the change moved, with the run that
+measured it: "d352130" is a `signoff sim` run of that bench on the present circuit, and
+"17c73f2" the finished benches of the stopped sign-off run. Comparators are extracted
+in every row but folder_dc and offset_folder (schematic) and the model rows.
+
+| Row | Limit | Worst value (where) | Run | State |
+|---|---|---|---|---|
+| sndr_25mhz (stretch) | at least 35 dB | 34.98 dB (ff_hot sample; tt 35.23, ss_cold 35.15; 31.29 before) | d352130, model, 8 samples a corner | missed by 0.02 dB, listed |
+| sndr | at least 34 dB | 35.24 dB (ff_hot) | d352130, model, 8 samples a corner | met |
+| model_sndr_150msps (stretch, own) | at least 34 dB | 35.28 dB (ff_hot) | d352130, model, 8 samples a corner | met |
+| comp_residual | at most 2 mV | 1.63 mV (tt) | d352130, model, 8 samples a corner | met |
+| sine_sndr_10mhz (own) | at least 34 dB | SINE10 | d352130, transistors, tt | STATE10 |
+| sine_sndr_25mhz (own) | at least 35 dB | SINE25 | d352130, transistors, tt | STATES25 |
+| folder_pole (own) | at least 700 MHz | 320.4 MHz (ss_cold; 114 before) | d352130, stage_ac | pending |
+| array_pole (own) | at least 700 MHz | 176.5 MHz (ss_cold; 134 before) | d352130, stage_ac | pending |
+| coarse_skew (own) | at most 0.4 ns | 0.145 ns (ss_cold) | d352130, stage_ac | met |
+| comparator_pole (own) | at least 1000 MHz | 1145.6 MHz (ss_cold) | d352130, stage_ac | met |
+| folder_end_crossing (own) | at most 0.06 LSB | 0.0447 LSB (ff_hot) | d352130, folder_dc | met |
+| folder_offset, folder_b_offset (own) | at most 3 mV | 2.00 and 2.34 mV (ff_hot, 24 samples) | d352130, offset_folder | met |
+| comparator_offset_equal, _weighted (own) | at most 0.6 mV | 0.43 and 0.52 mV (ff_hot, 24 samples) | d352130, offset_latch | met |
+| ctrim_range, ctrim_step (own) | at least 15 mV, at most 0.85 mV | 16.08 mV (ss_cold), 0.818 mV (ff_hot), 8 samples | branch fast at 6f1b843, comp_trim (cells as in d352130) | met |
+| power | at most 15 mW | 13.12 mW (tt), logic 0.963 mW beside, 14.08 mW in all | d352130, power and flow | met |
+| dnl, inl | at most 0.6, 0.8 LSB | 0.399 (ff_hot sample 7), 0.534 LSB (ff_hot) | 17c73f2, linearity, 8 samples a corner | met |
+| dnl_3sigma, inl_3sigma (own) | at most 0.6, 0.8 LSB | 0.456, 0.697 LSB (ff_hot) | 17c73f2, linearity | met |
+| ramp, carry code errors | 0 | 0 at every corner | 17c73f2, ramp and carry | met |
+| supply_ripple | at most 3.1 mV | 0.122 mV | 17c73f2, supply, 8 samples a corner | met |
+| calibration_cycles | at most 64 | 57 | 17c73f2, calibrate | met |
+
+The comparators' own configuration passed in the same stopped run (SIGNOFF PASS
+comparators: DRC, LVS, extraction, delay rows and the planted tail fault, with the
+W 0.7 units and the L 9 trim units). Without mismatch the folder B search of the
+calibrate bench now ends at its rail 0000 at every corner, because comparator 2's
+trimmed residual is a larger share of the search's reach at the smaller slope
+(calibration_rails in `signoff/pending`). The transistor sines and the model's
+frequency curve are in `doc/datasheet.rst`. The range crossings were run again on
+commit 17c73f2 (`doc/range_crossings_table.rst`).
+
+### 2.2 Full sign-off run before the faster fine path
+
 The eight fine comparators (comp_equal and comp_weighted) and their trims (comp_trim)
 are drawn, and every bench of the whole core or of the comparators simulates them from
 their extracted netlists with capacitance. Every other block is simulated from its
@@ -42,7 +100,10 @@ transistor netlist of the same corner and mismatch sample. The figures below com
 `signoff run signoff/spanfold.toml` on commit 18ae201 in a worktree of the project on
 8 cores (its spec group took 83 minutes). The commits after it change documents, tests,
 the pending list, a comment in one deck and the planted trim DAC fault's patch (design
-note 48), not the circuits or the benches' stimulus and figures. The closing `.ci/run` of
+note 48). The landing after it made the fine path fast enough for a 25 MHz input and
+took the wire loads from a floorplan (section 2.1), which changed the circuits: the
+tables of this section are the full sign-off of the circuit before that change, and
+section 2.1 gives the rows that the change moved, measured on the present circuit. The closing `.ci/run` of
 this landing is named in `signoff/pending` (ci_runtime). Rows marked "every" were run at tt, ss_cold and ff_hot,
 and those with samples at each of those corners with fixed-seed mismatch samples. The
 value is the worst of them, with where it was found. `doc/datasheet.rst` gives the same
@@ -100,8 +161,9 @@ The model's SNDR comes from a coherent 10 MHz sine at -0.5 dBFS, 4096 samples at
 model adds each fine comparator's input-referred noise as a seeded random value sized
 from a .noise run of its preamplifier, which is an estimate. model.inl_error_lsb is the
 difference of peak INL after calibration between the model and the transistor thresholds
-of the same netlist and sample. The stretch row sndr_25mhz misses: the fine path's pole
-near 115 to 155 MHz cuts the fast folds of a 25 MHz input (`doc/model_bench.rst`).
+of the same netlist and sample. In this run the stretch row sndr_25mhz missed, because
+the fine path's pole near 115 to 155 MHz cut the fast folds of a 25 MHz input; section
+2.1 gives the row on the present circuit.
 
 The logic's flow slacks are the worst of setup and hold after routing, in OpenSTA with a
 5 % derate, at the slow and fast cell libraries, with the minimum input delay taken from

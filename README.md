@@ -63,8 +63,8 @@ in every row but folder_dc and offset_folder (schematic) and the model rows.
 | sndr | at least 34 dB | 35.24 dB (ff_hot) | d352130, model, 8 samples a corner | met |
 | model_sndr_150msps (stretch, own) | at least 34 dB | 35.28 dB (ff_hot) | d352130, model, 8 samples a corner | met |
 | comp_residual | at most 2 mV | 1.63 mV (tt) | d352130, model, 8 samples a corner | met |
-| sine_sndr_10mhz (own) | at least 34 dB | SINE10 | d352130, transistors, tt | STATE10 |
-| sine_sndr_25mhz (own) | at least 35 dB | SINE25 | d352130, transistors, tt | STATES25 |
+| sine_sndr_10mhz (own) | at least 34 dB | 36.21 dB, SFDR 48.7 dB | d352130, transistors, tt | met |
+| sine_sndr_25mhz (own) | at least 35 dB | 35.76 dB, SFDR 48.3 dB, H3 -59 dBc (31.86 dB, H3 -33.9 dBc before) | d352130, transistors, tt | met |
 | folder_pole (own) | at least 700 MHz | 320.4 MHz (ss_cold; 114 before) | d352130, stage_ac | pending |
 | array_pole (own) | at least 700 MHz | 176.5 MHz (ss_cold; 134 before) | d352130, stage_ac | pending |
 | coarse_skew (own) | at most 0.4 ns | 0.145 ns (ss_cold) | d352130, stage_ac | met |

@@ -611,10 +611,10 @@ resistors high.
 ~~~~~~~~~~~~~~~~~
 
 comp_trim is the third cell of the comparator library. It is drawn by
-``layout/comp_trim.py``, a short hand-wired gdstk script that shares the
-contact and layer rules of ``layout/comparators.py``, and ``make layout``
-writes ``build/layout/comp_trim.gds`` beside the comparators. One comp_trim
-is placed next to each fine comparator.
+``layout/comp_trim.py``, a short hand-wired gdstk script that takes its
+contact and layer rules from ``layout/devices.py`` as the comparators do,
+and ``make layout`` writes ``build/layout/comp_trim.gds`` beside the
+comparators. One comp_trim is placed next to each fine comparator.
 
 The 31 units form one column of 33 rows at a pitch of 2.4 um. Each row is
 one unit, a W 2 diffusion crossed by two shared poly plates of L 10, so the

@@ -25,7 +25,7 @@ SUPPLIES = {"vdda", "vddd", "vss", "0"}
 # =============================================================================
 # Each finger is its own diffusion strip: W/nf plus an end margin across,
 # L plus one contacted source or drain along. Resistor heads follow the
-# kit's res_high_po cell as layout/comparators.py draws it.
+# kit's res_high_po cell as layout/devices.py draws it.
 
 FINGER_MARGIN = 0.5          # poly end cap and diffusion edge, um
 CONTACTED_SD  = 0.5          # licon and its spacing to the gates, um

@@ -10,8 +10,8 @@ import sys
 import gdstk
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from comparators import (CUT, LAYER, LI_END, SPINE, STUB, TRACK,  # noqa: E402
-                         VIA1, VIA2, Shapes, contact_column, nm, snap)
+from devices import (CUT, LAYER, LI_END, SPINE, STUB, TRACK,  # noqa: E402
+                     VIA1, VIA2, Shapes, contact_column, nm, snap)
 
 # =============================================================================
 # Sizes and plan

@@ -16,10 +16,10 @@ LAYOUT_PNG     := doc/comparators_layout.png
 layout: $(LAYOUT_GDS)
 
 # one run writes both comparator cells
-$(COMPARATOR_GDS) &: layout/comparators.py
+$(COMPARATOR_GDS) &: layout/comparators.py layout/devices.py
 	$(PYTHON) layout/comparators.py --out $(LAYOUT_DIR)
 
-$(TRIM_GDS): layout/comp_trim.py layout/comparators.py
+$(TRIM_GDS): layout/comp_trim.py layout/comparators.py layout/devices.py
 	$(PYTHON) layout/comp_trim.py --out $(LAYOUT_DIR)
 
 layout-png: $(LAYOUT_PNG)

@@ -3,6 +3,7 @@
 # =============================================================================
 
 import importlib.util
+import sys
 from collections import defaultdict
 from pathlib import Path
 
@@ -12,6 +13,10 @@ SCRIPT = Path(__file__).resolve().parent.parent / "layout" / "comparators.py"
 spec = importlib.util.spec_from_file_location("comparators", SCRIPT)
 comparators = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(comparators)
+
+# Take devices as comparators.py imported it. A second copy loaded by path
+# would hold its own Tap class, and the isinstance checks would never match.
+devices = sys.modules["devices"]
 
 CELLS = sorted(comparators.UNITS)
 MATCHED = ("tails", "input0", "input1", "input2", "loads")
@@ -73,16 +78,16 @@ def test_drawn_width_is_the_table(cell):
     width = defaultdict(int)
     for row in column.rows:
         for piece, _ in row.pieces:
-            if row.name in MATCHED and piece.name != "dummy" and not isinstance(piece, comparators.Tap):
+            if row.name in MATCHED and piece.name != "dummy" and not isinstance(piece, devices.Tap):
                 width[piece.name] += piece.w
     units = comparators.UNITS[cell]
     unit, tail, load = comparators.UNIT_INPUT, comparators.UNIT_TAIL, comparators.LOAD
     for side in "12":
-        assert width["MA" + side] == comparators.nm(units["a"] * unit["w"])
-        assert width["MB" + side] == comparators.nm(units["b"] * unit["w"])
-    assert width["TA"] == comparators.nm(units["a"] * tail["w"])
-    assert width["TB"] == comparators.nm(units["b"] * tail["w"])
-    assert width["RP"] == width["RN"] == comparators.nm(load["w"])
+        assert width["MA" + side] == devices.nm(units["a"] * unit["w"])
+        assert width["MB" + side] == devices.nm(units["b"] * unit["w"])
+    assert width["TA"] == devices.nm(units["a"] * tail["w"])
+    assert width["TB"] == devices.nm(units["b"] * tail["w"])
+    assert width["RP"] == width["RN"] == devices.nm(load["w"])
 
 
 @pytest.mark.parametrize("cell", CELLS)
@@ -90,7 +95,7 @@ def test_every_matched_row_ends_in_dummies(cell):
     for name, row in rows(comparators.column(cell)).items():
         if name not in MATCHED:
             continue
-        pieces = [piece for piece, _ in row.pieces if not isinstance(piece, comparators.Tap)]
+        pieces = [piece for piece, _ in row.pieces if not isinstance(piece, devices.Tap)]
         assert pieces[0].name == pieces[-1].name == "dummy", name
 
 

@@ -19,7 +19,7 @@ layout: $(LAYOUT_GDS)
 $(COMPARATOR_GDS) &: layout/comparators.py layout/devices.py
 	$(PYTHON) layout/comparators.py --out $(LAYOUT_DIR)
 
-$(TRIM_GDS): layout/comp_trim.py layout/comparators.py layout/devices.py
+$(TRIM_GDS): layout/comp_trim.py layout/devices.py
 	$(PYTHON) layout/comp_trim.py --out $(LAYOUT_DIR)
 
 layout-png: $(LAYOUT_PNG)

@@ -19,18 +19,19 @@ TITLE = "Floorplan of the core"
 
 DRAWN = ["comp_equal", "comp_weighted", "comp_trim"]
 SUPPLIES = {"vdda", "vddd", "vss", "0"}
+TAPS = list(range(4, 64, 4)) + [30, 34]
 
 # =============================================================================
 # Device footprints
 # =============================================================================
-# Each finger is its own diffusion strip: W/nf plus an end margin across,
-# L plus one contacted source or drain along. Resistor heads follow the
-# kit's res_high_po cell as layout/comparators.py draws it.
+# A finger is one diffusion strip, W/nf plus a margin across and L plus one
+# contacted source or drain along. Resistor heads are those of the kit's
+# res_high_po cell as layout/comparators.py draws it.
 
 FINGER_MARGIN = 0.5          # poly end cap and diffusion edge, um
-CONTACTED_SD  = 0.5          # licon and its spacing to the gates, um
-RES_HEAD      = 2.08
-RES_MARGIN    = 0.2
+CONTACTED_SD  = 0.5          # licon and its spacing to the gate, um
+RES_HEAD      = 2.08         # um
+RES_MARGIN    = 0.2          # um
 
 # =============================================================================
 # Placement rules
@@ -38,103 +39,124 @@ RES_MARGIN    = 0.2
 
 CHANNEL       = 10.0         # routing channel between rows, um
 GAP           = 4.0          # gap between cells in a row, um
-BIT_CHANNEL   = 6.0          # comparator to comp_trim, six bit lines
+BIT_CHANNEL   = 6.0          # comparator to comp_trim, six bit lines, um
 QUAD_ASPECT   = 4.0          # height over width of an array quad
-SIDE_WIDTH    = 60.0         # left column of bias, mux and trim DAC
+SIDE_WIDTH    = 60.0         # left column of bias, mux and trim DAC, um
+
+# Pin positions of the estimated cells, as fractions of width and height
+PINS = {
+    "preamp":         {"inp": (0.35, 0.5), "inn": (0.65, 0.5), "tp": (0.3, 0.0),
+                       "tn": (0.7, 0.0), "nbias": (0.5, 0.1), "outp": (0.4, 1.0),
+                       "outn": (0.6, 1.0)},
+    "comp_coarse":    {"inp": (0.4, 0.0), "inn": (0.6, 0.0), "clk": (0.5, 0.6),
+                       "nbias": (0.5, 0.05)},
+    "comp_dummy":     {"inp": (0.4, 0.0), "inn": (0.6, 0.0), "nbias": (0.5, 0.5)},
+    "line_zero":      {"ap_f": (0.2, 0.0), "an_f": (0.4, 0.0), "bp_f": (0.6, 0.0),
+                       "bn_f": (0.8, 0.0), "ap": (0.2, 1.0), "an": (0.4, 1.0),
+                       "bp": (0.6, 1.0), "bn": (0.8, 1.0), "zero": (0.0, 0.5)},
+    "bias":           {"ibias": (0.0, 0.5), "itref": (1.0, 0.9),
+                       "nbias_pre": (1.0, 0.1), "nbias_a": (1.0, 0.5),
+                       "nbias_t": (1.0, 0.9), "nbias_cmp": (1.0, 0.7)},
+    "trim_dac":       {"ibt": (0.5, 0.0), "iout": (1.0, 0.5)},
+    "input_mux":      {"inp": (1.0, 0.45), "inn": (1.0, 0.55), "t34": (1.0, 0.0),
+                       "t30": (1.0, 0.05)},
+    "clock_buffer":   {"in": (0.0, 0.5), "out": (1.0, 0.5)},
+    "digital_buffer": {"in": (0.0, 0.5), "out": (1.0, 0.5)},
+}
 
 # =============================================================================
-# Metals
+# Metals and routes
 # =============================================================================
-# Nominal (typical) extraction values of the kit's Magic tech file, extract
-# style ngspice, in aF/um2 (area to substrate) and aF/um (fringe of one edge).
+# Capacitance to substrate is read from the nominal extract style of the
+# kit's Magic tech file: area in aF/um2 and fringe of one edge in aF/um.
 
 TECH_FILE = "libs.tech/magic/sky130A.tech"
-METALS = ["metal1", "metal2", "metal3", "metal4", "metal5"]
 LAYER_OF = {"met1": "allm1", "met2": "allm2", "met3": "allm3",
             "met4": "allm4", "met5": "allm5"}
 
-# net class: metal and width (um)
+# Metal, width (um) and core net names of each net class. Core nets that
+# match no pattern are bits, local nets run inside estimated cells and strip
+# nets along the folders.
 ROUTE = {
-    "input":    ("met4", 0.8),
-    "array":    ("met3", 0.4),
-    "tap":      ("met2", 0.4),
-    "folder":   ("met3", 0.4),
-    "fold":     ("met4", 0.4),
-    "clock":    ("met3", 0.6),
-    "trim":     ("met2", 0.2),
-    "bits":     ("met2", 0.2),
-    "bias":     ("met3", 1.0),
-    "local":    ("met1", 0.3),
-    "strip":    ("met3", 0.4),
+    "input":  ("met4", 0.8, r"inp|inn"),
+    "array":  ("met3", 0.4, r"p\d+[pn]|bal[pn]"),
+    "tap":    ("met2", 0.4, r"t\d+"),
+    "folder": ("met3", 0.4, r"[ab][pn]_f"),
+    "fold":   ("met4", 0.4, r"ap|an|bp|bn"),
+    "clock":  ("met3", 0.6, r"clk_i"),
+    "trim":   ("met2", 0.2, r"cs(ink|p|n)\d"),
+    "bits":   ("met2", 0.2, None),
+    "bias":   ("met3", 1.0, r"nbias.*|itref"),
+    "local":  ("met1", 0.3, None),
+    "strip":  ("met3", 0.4, None),
 }
 
+# Nets inside estimated cells: share of the half perimeter, from, to
+LOCAL = {
+    ("preamp", "outp"):    (1.0,  "load XRL2", "drains of XM2, XM4"),
+    ("preamp", "outn"):    (1.0,  "load XRL1", "drains of XM1, XM3"),
+    ("comp_coarse", "op"): (0.5,  "preamplifier", "latch XS1, XCP"),
+    ("comp_coarse", "on"): (0.5,  "preamplifier", "latch XS2, XCN"),
+    ("line_zero", "ap"):   (0.25, "series gate XAP", "shorting gate XSA"),
+    ("line_zero", "an"):   (0.25, "series gate XAN", "shorting gate XSA"),
+    ("line_zero", "bp"):   (0.25, "series gate XBP", "shorting gate XSB"),
+    ("line_zero", "bn"):   (0.25, "series gate XBN", "shorting gate XSB"),
+    ("line_zero", "zero"): (1.0,  "input", "gates of XIP, XIN, XAN, XBN, XSA, XSB"),
+}
+
+# Core nets with no wire load of their own that still go in the table
+LISTED = (["balp", "baln"] + [f"t{k}" for k in TAPS]
+          + ["nbias_pre", "nbias_a", "nbias_t", "nbias_cmp", "itref"])
+
 
 # =============================================================================
-# Netlists
+# Inputs
 # =============================================================================
 
-def logical_lines(path):
-    lines = []
-    with open(path) as handle:
-        for raw in handle:
-            line = raw.rstrip("\n")
-            if line.startswith("+") and lines:
-                lines[-1] += " " + line[1:]
-            else:
-                lines.append(line)
-    return lines
+def spice_files(folder):
+    return [os.path.join(folder, name) for name in sorted(os.listdir(folder))
+            if name.endswith(".spice")]
 
 
 def read_subckts(folder):
-    """Ports, devices and instances of every subcircuit in folder."""
     cells = {}
-    for name in sorted(os.listdir(folder)):
-        if not name.endswith(".spice"):
-            continue
+    for path in spice_files(folder):
         current = None
-        for line in logical_lines(os.path.join(folder, name)):
+        for line in open(path).read().replace("\n+", " ").splitlines():
             words = line.split()
             if not words or words[0].startswith("*"):
                 continue
             key = words[0].lower()
             if key == ".subckt":
-                current = {"ports": words[2:], "devices": [], "instances": [],
-                           "file": name}
+                current = {"ports": words[2:], "devices": [], "instances": []}
                 cells[words[1]] = current
             elif key == ".ends":
                 current = None
             elif current is not None and key.startswith("x"):
-                params = dict(w.split("=", 1) for w in words if "=" in w)
-                nodes = [w for w in words[1:] if "=" not in w]
-                model = nodes[-1]
-                if model.startswith("sky130_fd_pr__"):
+                params = dict(word.split("=", 1) for word in words if "=" in word)
+                nodes = [word for word in words[1:] if "=" not in word]
+                if nodes[-1].startswith("sky130_fd_pr__"):
                     current["devices"].append({
-                        "name": words[0], "model": model,
-                        "w": float(params["w"]), "l": float(params["l"]),
-                        "nf": int(params.get("nf", 1))})
+                        "model": nodes[-1], "w": float(params["w"]),
+                        "l": float(params["l"]), "nf": int(params.get("nf", 1))})
                 else:
                     current["instances"].append(
-                        {"name": words[0], "nodes": nodes[:-1], "cell": model})
+                        {"name": words[0], "nodes": nodes[:-1], "cell": nodes[-1]})
     return cells
 
 
-def footprint(device):
-    if "res_" in device["model"]:
-        return ((device["w"] + 2 * RES_MARGIN)
-                * (device["l"] + 2 * RES_HEAD))
-    fingers = device["nf"]
-    across = device["w"] / fingers + FINGER_MARGIN
-    along = fingers * (device["l"] + CONTACTED_SD) + CONTACTED_SD
-    return across * along
-
-
 def device_area(cell):
-    return sum(footprint(d) for d in cell["devices"])
+    total = 0
+    for device in cell["devices"]:
+        if "res_" in device["model"]:
+            total += (device["w"] + 2 * RES_MARGIN) * (device["l"] + 2 * RES_HEAD)
+        else:
+            fingers = device["nf"]
+            across = device["w"] / fingers + FINGER_MARGIN
+            along = fingers * (device["l"] + CONTACTED_SD) + CONTACTED_SD
+            total += across * along
+    return total
 
-
-# =============================================================================
-# Drawn cells
-# =============================================================================
 
 def read_drawn(gds_folder):
     drawn = {}
@@ -142,64 +164,45 @@ def read_drawn(gds_folder):
         path = os.path.join(gds_folder, name + ".gds")
         if not os.path.isfile(path):
             sys.exit(f"floorplan: {path} is missing; run make layout first")
-        library = gdstk.read_gds(path)
-        tops = [c for c in library.top_level() if c.name == name]
-        if not tops:
-            sys.exit(f"floorplan: {path} has no top cell {name}")
-        (x0, y0), (x1, y1) = tops[0].bounding_box()
+        top = {cell.name: cell for cell in gdstk.read_gds(path).top_level()}[name]
+        (x0, y0), (x1, y1) = top.bounding_box()
         pins = {}
-        for label in tops[0].labels:
-            pins.setdefault(label.text, (label.origin[0] - x0,
-                                         label.origin[1] - y0))
+        for label in top.labels:
+            pins.setdefault(label.text, (label.origin[0] - x0, label.origin[1] - y0))
         drawn[name] = {"w": x1 - x0, "h": y1 - y0, "pins": pins}
     return drawn
 
 
-# =============================================================================
-# Kit capacitance
-# =============================================================================
-
 def read_metal_caps(pdk_root):
-    """Area (aF/um2) and fringe (aF/um) of each metal to substrate."""
-    path = os.path.join(pdk_root, "sky130A", TECH_FILE)
-    if not os.path.isfile(path):
-        sys.exit(f"floorplan: kit tech file {path} not found")
-    caps = {}
+    found = {}
     nominal = False
-    for line in open(path):
+    for line in open(os.path.join(pdk_root, "sky130A", TECH_FILE)):
         words = line.split()
-        if not words:
-            continue
-        # the first variants block of the extract section is the nominal one
-        if words[0] == "variants":
+        # The nominal style is the variants block whose list starts with ().
+        if words and words[0] == "variants":
             nominal = words[1].startswith("()")
-            continue
-        if not nominal or words[0] not in ("defaultareacap", "defaultperimeter"):
-            continue
-        if len(words) == 4 and words[1] in LAYER_OF.values() and words[2] in METALS:
-            caps.setdefault(words[1], {})[words[0]] = float(words[3])
-    for metal, layer in LAYER_OF.items():
-        entry = caps.get(layer, {})
-        if "defaultareacap" not in entry or "defaultperimeter" not in entry:
-            sys.exit(f"floorplan: no nominal area and perimeter cap of {layer} in {path}")
-    return caps
+        elif (nominal and len(words) == 4
+              and words[0] in ("defaultareacap", "defaultperimeter")
+              and words[1] in LAYER_OF.values()):
+            found[words[0], words[1]] = float(words[3])
+    return {metal: (found["defaultareacap", layer], found["defaultperimeter", layer])
+            for metal, layer in LAYER_OF.items()}
 
 
 def per_um(caps, metal, width):
-    entry = caps[LAYER_OF[metal]]
-    return (entry["defaultareacap"] * width + 2 * entry["defaultperimeter"]) / 1000.0
+    area, fringe = caps[metal]
+    return (area * width + 2 * fringe) / 1000.0
 
 
 # =============================================================================
-# Cells and pins
+# Placement
 # =============================================================================
 
 class Box:
-    def __init__(self, name, cell, x, y, w, h, pins=None, flip=False):
+    def __init__(self, name, cell, x, y, w, h):
         self.name, self.cell = name, cell
         self.x, self.y, self.w, self.h = x, y, w, h
-        self.pins = pins or {}
-        self.flip = flip
+        self.pins = PINS.get(cell, {})
 
     def pin(self, port):
         fx, fy = self.pins.get(port, (0.5, 0.5))
@@ -209,296 +212,201 @@ class Box:
 class DrawnBox(Box):
     def __init__(self, name, cell, x, y, drawn):
         super().__init__(name, cell, x, y, drawn["w"], drawn["h"])
-        self.absolute = drawn["pins"]
+        self.pins = drawn["pins"]
 
     def pin(self, port):
-        if port not in self.absolute:
-            sys.exit(f"floorplan: drawn {self.cell} has no pin label {port}")
-        px, py = self.absolute[port]
+        px, py = self.pins[port]
         return (self.x + px, self.y + py)
 
 
-# pin positions of estimated cells as fractions of width and height
-PINS = {
-    "preamp": {"inp": (0.35, 0.5), "inn": (0.65, 0.5), "tp": (0.3, 0.0),
-               "tn": (0.7, 0.0), "nbias": (0.5, 0.1), "outp": (0.4, 1.0),
-               "outn": (0.6, 1.0)},
-    "comp_coarse": {"inp": (0.4, 0.0), "inn": (0.6, 0.0), "clk": (0.5, 0.6),
-                    "nbias": (0.5, 0.05)},
-    "comp_dummy": {"inp": (0.4, 0.0), "inn": (0.6, 0.0), "nbias": (0.5, 0.5)},
-    "line_zero": {"ap_f": (0.2, 0.0), "an_f": (0.4, 0.0), "bp_f": (0.6, 0.0),
-                  "bn_f": (0.8, 0.0), "ap": (0.2, 1.0), "an": (0.4, 1.0),
-                  "bp": (0.6, 1.0), "bn": (0.8, 1.0), "zero": (0.0, 0.5)},
-    "bias": {"ibias": (0.0, 0.5), "itref": (1.0, 0.9), "nbias_pre": (1.0, 0.1),
-             "nbias_a": (1.0, 0.5), "nbias_t": (1.0, 0.9), "nbias_cmp": (1.0, 0.7)},
-    "trim_dac": {"ibt": (0.5, 0.0), "iout": (1.0, 0.5)},
-    "input_mux": {"inp": (1.0, 0.45), "inn": (1.0, 0.55), "t34": (1.0, 0.0),
-                  "t30": (1.0, 0.05)},
-    "clock_buffer": {"in": (0.0, 0.5), "out": (1.0, 0.5)},
-    "digital_buffer": {"in": (0.0, 0.5), "out": (1.0, 0.5)},
-}
-
-
-def estimated_shape(area, width=None, aspect=None):
+def shape(area, width=None, aspect=None):
     if width is None:
         width = math.sqrt(area / aspect)
     return width, area / width
 
 
-# =============================================================================
-# Placement
-# =============================================================================
-
 def place(cells, drawn, packing):
-    """Boxes of every core instance, keyed by instance name."""
-    area = {name: packing * device_area(cells[name]) for name in cells
-            if name not in DRAWN and cells[name]["devices"]}
+    area = {name: packing * device_area(cell) for name, cell in cells.items()
+            if name not in DRAWN and cell["devices"]}
+    core = {inst["name"]: inst for inst in cells["spanfold_core"]["instances"]}
     boxes = {}
-    core = {i["name"]: i for i in cells["spanfold_core"]["instances"]}
 
-    # array quads in tap order, replica at the top end
+    def add(name, cell, x, y, w, h):
+        boxes[name] = Box(name, cell, x, y, w, h)
+        return boxes[name]
+
+    # Array quads in tap order, replica at the top end
     quads = [f"Xp{k}" for k in range(0, 65, 4)] + ["Xpbal"]
-    quad_w, quad_h = estimated_shape(area["preamp"], aspect=QUAD_ASPECT)
+    quad_w, quad_h = shape(area["preamp"], aspect=QUAD_ASPECT)
     pitch = quad_w + GAP
     array_w = len(quads) * pitch - GAP
-    slot = {q: i * pitch for i, q in enumerate(quads)}
+    slot = {quad: i * pitch for i, quad in enumerate(quads)}
 
-    # quad k and ladder tap k share one x, taps between quads interpolated
     def centre(k):
         return quad_w / 2 + k / 4 * pitch
 
-    # ladder below the array, tap k under quad k
+    # Ladder, tap k under quad k
     ladder_w = centre(64) - centre(0) + quad_w
     ladder_h = area["ladder"] / ladder_w
-    ladder = Box("Xladder", "ladder", 0.0, 0.0, ladder_w, ladder_h)
+    ladder = add("Xladder", "ladder", 0.0, 0.0, ladder_w, ladder_h)
     ladder.pins = {"refb": (0.0, 0.5), "reft": (1.0, 0.5)}
-    for k in list(range(4, 64, 4)) + [30, 34]:
-        ladder.pins[f"t{k}"] = ((centre(k) - ladder.x) / ladder_w, 1.0)
-    boxes["Xladder"] = ladder
+    for k in TAPS:
+        ladder.pins[f"t{k}"] = (centre(k) / ladder_w, 1.0)
 
     y = ladder_h + CHANNEL
-    for q in quads:
-        boxes[q] = Box(q, "preamp", slot[q], y, quad_w, quad_h, PINS["preamp"])
-    array_top = y + quad_h
+    for quad in quads:
+        add(quad, "preamp", slot[quad], y, quad_w, quad_h)
 
-    # coarse comparators and dummies on the outputs they read
-    y = array_top + CHANNEL
-    coarse_w, coarse_h = estimated_shape(area["comp_coarse"], width=quad_w)
-    dummy_w, dummy_h = estimated_shape(area["comp_dummy"], aspect=1.0)
+    # Coarse comparators and dummies on the outputs they read
+    y = y + quad_h + CHANNEL
+    coarse_w, coarse_h = shape(area["comp_coarse"], width=quad_w)
+    dummy_w, dummy_h = shape(area["comp_dummy"], aspect=1.0)
     for name, inst in core.items():
         if inst["cell"] == "comp_coarse":
             k = int(inst["nodes"][3][1:-1])
-            boxes[name] = Box(name, "comp_coarse", slot[f"Xp{k}"], y,
-                              coarse_w, coarse_h, PINS["comp_coarse"])
+            add(name, "comp_coarse", slot[f"Xp{k}"], y, coarse_w, coarse_h)
         elif inst["cell"] == "comp_dummy":
             k = int(inst["nodes"][2][1:-1])
-            boxes[name] = Box(name, "comp_dummy", centre(k) - dummy_w / 2, y,
-                              dummy_w, dummy_h, PINS["comp_dummy"])
-    coarse_top = y + max(coarse_h, dummy_h)
+            add(name, "comp_dummy", centre(k) - dummy_w / 2, y, dummy_w, dummy_h)
 
-    # folders as strips along the array, each pair under its quad
-    y = coarse_top + CHANNEL
+    # Folders as strips along the array, each pair under its quad
+    y = y + max(coarse_h, dummy_h) + CHANNEL
     for name, cell in (("Xfa", "folder_a"), ("Xfb", "folder_b")):
         height = area[cell] / array_w
-        box = Box(name, cell, 0.0, y, array_w, height)
-        box.pins = {"outp": (0.5, 1.0), "outn": (0.52, 1.0),
-                    "nbias": (0.0, 0.2), "ntrim": (0.0, 0.1)}
+        pins = {"outp": (0.5, 1.0), "outn": (0.52, 1.0),
+                "nbias": (0.0, 0.2), "ntrim": (0.0, 0.1)}
         for port in cells[cell]["ports"]:
             match = re.fullmatch(r"p(\d+)([pn])", port)
             if match:
                 x = centre(int(match.group(1))) + (-3 if match.group(2) == "p" else 3)
-                box.pins[port] = (x / array_w, 0.0)
-        for port, q in (("balp", "Xpbal"), ("baln", "Xpbal")):
-            if port in cells[cell]["ports"]:
-                x = slot[q] + quad_w / 2 + (-3 if port == "balp" else 3)
-                box.pins[port] = (x / array_w, 0.0)
-        boxes[name] = box
+                pins[port] = (x / array_w, 0.0)
+            elif port in ("balp", "baln"):
+                x = slot["Xpbal"] + quad_w / 2 + (-3 if port == "balp" else 3)
+                pins[port] = (x / array_w, 0.0)
+        add(name, cell, 0.0, y, array_w, height).pins = pins
         y += height + CHANNEL
-    folders_top = y - CHANNEL
 
-    # fold-line gates above the folder outputs
-    zero_w, zero_h = estimated_shape(area["line_zero"], aspect=0.5)
+    # Fold-line gates above the middle of the folder outputs
+    zero_w, zero_h = shape(area["line_zero"], aspect=0.5)
     mid = array_w / 2
-    y = folders_top + CHANNEL
-    boxes["Xzero"] = Box("Xzero", "line_zero", mid - zero_w / 2, y, zero_w, zero_h,
-                         PINS["line_zero"])
+    zero = add("Xzero", "line_zero", mid - zero_w / 2, y, zero_w, zero_h)
 
-    # fine bank: comparators in phase order, each with its trim DAC above
-    y = boxes["Xzero"].y + zero_h + CHANNEL
-    fine = [n for n in core if core[n]["cell"] in ("comp_equal", "comp_weighted")]
-    bank_pitch = max(drawn[c]["w"] for c in DRAWN[:2] + ["comp_trim"]) + GAP
+    # Fine bank in phase order, each comparator with its comp_trim above
+    y = zero.y + zero_h + CHANNEL
+    fine = [name for name in core if core[name]["cell"] in DRAWN[:2]]
+    bank_pitch = max(drawn[cell]["w"] for cell in DRAWN) + GAP
     bank_w = len(fine) * bank_pitch - GAP
     x0 = mid - bank_w / 2
-    comp_h = max(drawn[c]["h"] for c in DRAWN[:2])
+    comp_h = max(drawn[cell]["h"] for cell in DRAWN[:2])
     for i, name in enumerate(fine):
         cell = core[name]["cell"]
         boxes[name] = DrawnBox(name, cell, x0 + i * bank_pitch, y, drawn[cell])
         trim = f"Xct{name[2:]}"
         boxes[trim] = DrawnBox(trim, "comp_trim", x0 + i * bank_pitch,
                                y + comp_h + BIT_CHANNEL, drawn["comp_trim"])
-    bank_top = y + comp_h + BIT_CHANNEL + drawn["comp_trim"]["h"]
 
-    # left column: mux beside the array, bias and folder B trim by the folders
+    # Left column
     side_x = -SIDE_WIDTH - CHANNEL
-    mux_w, mux_h = estimated_shape(area["input_mux"], width=SIDE_WIDTH)
-    boxes["Xmux"] = Box("Xmux", "input_mux", side_x,
-                        boxes["Xp0"].y + quad_h / 2 - mux_h / 2, mux_w, mux_h,
-                        PINS["input_mux"])
-    trim_w, trim_h = estimated_shape(area["trim_dac"], width=SIDE_WIDTH)
-    boxes["Xtrim"] = Box("Xtrim", "trim_dac", side_x, boxes["Xfb"].y,
-                         trim_w, trim_h, PINS["trim_dac"])
-    bias_w, bias_h = estimated_shape(area["bias"], width=SIDE_WIDTH)
-    boxes["Xbias"] = Box("Xbias", "bias", side_x, boxes["Xfb"].y - GAP - bias_h,
-                         bias_w, bias_h, PINS["bias"])
+    mux_w, mux_h = shape(area["input_mux"], width=SIDE_WIDTH)
+    add("Xmux", "input_mux", side_x, boxes["Xp0"].y + quad_h / 2 - mux_h / 2, mux_w, mux_h)
+    trim_w, trim_h = shape(area["trim_dac"], width=SIDE_WIDTH)
+    add("Xtrim", "trim_dac", side_x, boxes["Xfb"].y, trim_w, trim_h)
+    bias_w, bias_h = shape(area["bias"], width=SIDE_WIDTH)
+    add("Xbias", "bias", side_x, boxes["Xfb"].y - GAP - bias_h, bias_w, bias_h)
 
-    # clock buffer at the bank's left end, where the spine to the coarse row
-    # leaves the bank
-    clock_w, clock_h = estimated_shape(area["clock_buffer"], aspect=1.0)
-    clk_y = boxes[fine[0]].pin("clk")[1]
-    boxes["Xclk"] = Box("Xclk", "clock_buffer", x0 - clock_w - CHANNEL,
-                        clk_y - clock_h / 2, clock_w, clock_h, PINS["clock_buffer"])
+    # Clock buffer where the spine to the coarse row leaves the bank
+    clock_w, clock_h = shape(area["clock_buffer"], aspect=1.0)
+    clock_y = boxes[fine[0]].pin("clk")[1]
+    add("Xclk", "clock_buffer", x0 - clock_w - CHANNEL, clock_y - clock_h / 2,
+        clock_w, clock_h)
 
-    # digital buffers: zero beside line_zero, comparator trim bits in a block
-    # at the bank's right end, level with the bit channel
-    buffer_w, buffer_h = estimated_shape(area["digital_buffer"], aspect=1.0)
-    boxes["Xbz"] = Box("Xbz", "digital_buffer", boxes["Xzero"].x - buffer_w - CHANNEL,
-                       boxes["Xzero"].y + zero_h / 2 - buffer_h / 2, buffer_w, buffer_h,
-                       PINS["digital_buffer"])
+    # Zero buffer beside line_zero, trim bit buffers right of the bank
+    buffer_w, buffer_h = shape(area["digital_buffer"], aspect=1.0)
+    add("Xbz", "digital_buffer", zero.x - buffer_w - CHANNEL,
+        zero.y + zero_h / 2 - buffer_h / 2, buffer_w, buffer_h)
     bits_x = x0 + bank_w + CHANNEL
     bits_y = y + comp_h + BIT_CHANNEL / 2 - 4 * (buffer_h + 1)
-    for n in range(8):
-        for b in range(6):
-            name = f"Xbct{n}_{5 - b}"
-            boxes[name] = Box(name, "digital_buffer", bits_x + b * (buffer_w + 1),
-                              bits_y + n * (buffer_h + 1), buffer_w, buffer_h,
-                              PINS["digital_buffer"])
-
-    layout = {"array_w": array_w, "bank_w": bank_w, "bank_top": bank_top,
-              "quad": (quad_w, quad_h), "area": area}
-    return boxes, layout
+    for comparator in range(8):
+        for bit in range(6):
+            add(f"Xbct{comparator}_{5 - bit}", "digital_buffer",
+                bits_x + bit * (buffer_w + 1), bits_y + comparator * (buffer_h + 1),
+                buffer_w, buffer_h)
+    return boxes
 
 
 # =============================================================================
-# Routing
+# Nets
 # =============================================================================
-
-def spanning_length(points):
-    """Rectilinear minimum spanning tree, each edge one L-shaped route."""
-    if len(points) < 2:
-        return 0.0
-    inside = [points[0]]
-    outside = list(points[1:])
-    total = 0.0
-    best = {i: abs(p[0] - inside[0][0]) + abs(p[1] - inside[0][1])
-            for i, p in enumerate(outside)}
-    while best:
-        i = min(best, key=best.get)
-        total += best.pop(i)
-        new = outside[i]
-        for j in best:
-            p = outside[j]
-            best[j] = min(best[j], abs(p[0] - new[0]) + abs(p[1] - new[1]))
-    return total
-
-
-def net_pins(cells, boxes):
-    """Pins of every core net, as (instance, port, point)."""
-    nets = {}
-    for inst in cells["spanfold_core"]["instances"]:
-        if inst["name"] not in boxes:
-            continue
-        ports = cells[inst["cell"]]["ports"]
-        for node, port in zip(inst["nodes"], ports):
-            if node in SUPPLIES:
-                continue
-            nets.setdefault(node, []).append(
-                (inst["name"], port, boxes[inst["name"]].pin(port)))
-    return nets
-
 
 def net_class(net):
-    if net in ("inp", "inn"):
-        return "input"
-    if re.fullmatch(r"p\d+[pn]|bal[pn]", net):
-        return "array"
-    if re.fullmatch(r"t\d+", net):
-        return "tap"
-    if re.fullmatch(r"[ab][pn]_f", net):
-        return "folder"
-    if net in ("ap", "an", "bp", "bn"):
-        return "fold"
-    if net == "clk_i":
-        return "clock"
-    if re.fullmatch(r"cs(ink|p|n)\d", net):
-        return "trim"
-    if net.startswith("nbias") or net == "itref":
-        return "bias"
+    for name, (_, _, pattern) in ROUTE.items():
+        if pattern and re.fullmatch(pattern, net):
+            return name
     return "bits"
 
 
-def describe(pins):
-    names = []
-    for inst, port, _ in pins:
-        names.append(f"{inst[1:]}.{port}")
-    if len(names) > 3:
-        return names[0], f"{len(names) - 1} pins ({names[1]} to {names[-1]})"
-    return names[0], ", ".join(names[1:])
+def distance(a, b):
+    return abs(a[0] - b[0]) + abs(a[1] - b[1])
 
 
-def core_nets(cells, boxes, caps, wanted):
-    pins = net_pins(cells, boxes)
-    rows = []
-    for net in wanted:
-        if net not in pins or len(pins[net]) < 2:
-            sys.exit(f"floorplan: net {net} joins fewer than two placed pins")
-        metal, width = ROUTE[net_class(net)]
-        length = spanning_length([p for _, _, p in pins[net]])
-        origin, ends = describe(pins[net])
-        rows.append(row(net, origin, ends, length, metal, width, caps))
-    return rows, pins
+def spanning_tree(points):
+    """Rectilinear minimum spanning tree, each edge one L-shaped route."""
+    inside, rest = [points[0]], list(points[1:])
+    edges = []
+    while rest:
+        a, b = min(((a, b) for a in inside for b in rest), key=lambda e: distance(*e))
+        edges.append((a, b))
+        inside.append(b)
+        rest.remove(b)
+    return edges
 
 
-def row(name, origin, ends, length, metal, width, caps):
+def row(name, origin, ends, length, route, caps, edges=()):
+    metal, width, _ = ROUTE[route]
     c_per_um = per_um(caps, metal, width)
     return {"name": name, "from": origin, "to": ends, "length": length,
             "metal": metal, "width": width, "per_um": c_per_um,
-            "c": round(length * c_per_um, 1)}
+            "c": round(length * c_per_um, 1), "edges": edges}
 
 
-# local nets inside estimated cells: the share of the cell's half perimeter
-# that the net runs, and what it joins
-LOCAL = {
-    ("preamp", "outp"):    (1.0, "load XRL2", "drains of XM2, XM4"),
-    ("preamp", "outn"):    (1.0, "load XRL1", "drains of XM1, XM3"),
-    ("comp_coarse", "op"): (0.5, "preamplifier", "latch XS1, XCP"),
-    ("comp_coarse", "on"): (0.5, "preamplifier", "latch XS2, XCN"),
-    ("line_zero", "ap"):   (0.25, "series gate XAP", "shorting gate XSA"),
-    ("line_zero", "an"):   (0.25, "series gate XAN", "shorting gate XSA"),
-    ("line_zero", "bp"):   (0.25, "series gate XBP", "shorting gate XSB"),
-    ("line_zero", "bn"):   (0.25, "series gate XBN", "shorting gate XSB"),
-    ("line_zero", "zero"): (1.0, "input", "gates of XIP, XIN, XAN, XBN, XSA, XSB"),
-}
+def core_nets(cells, boxes, caps, wanted):
+    pins = {}
+    for inst in cells["spanfold_core"]["instances"]:
+        if inst["name"] not in boxes:
+            continue
+        for node, port in zip(inst["nodes"], cells[inst["cell"]]["ports"]):
+            if node not in SUPPLIES:
+                pins.setdefault(node, []).append(
+                    (f"{inst['name'][1:]}.{port}", boxes[inst["name"]].pin(port)))
 
-
-def local_nets(cells, boxes, layout, caps):
     rows = []
-    shape = {}
-    for box in boxes.values():
-        shape.setdefault(box.cell, (box.w, box.h))
-    for (cell, net), (share, origin, ends) in LOCAL.items():
-        w, h = shape[cell]
-        metal, width = ROUTE["local"]
-        rows.append(row(f"{cell}/{net}", origin, ends, share * (w + h),
-                        metal, width, caps))
+    for net in wanted:
+        if len(pins.get(net, [])) < 2:
+            sys.exit(f"floorplan: net {net} joins fewer than two placed pins")
+        names = [name for name, _ in pins[net]]
+        if len(names) > 3:
+            ends = f"{len(names) - 1} pins ({names[1]} to {names[-1]})"
+        else:
+            ends = ", ".join(names[1:])
+        edges = spanning_tree([point for _, point in pins[net]])
+        rows.append(row(net, names[0], ends, sum(distance(*e) for e in edges),
+                        net_class(net), caps, edges))
+    return rows
 
-    # folder outputs run the strip past every pair
-    array_w = layout["array_w"]
+
+def local_nets(cells, boxes, caps):
+    sizes = {}
+    for box in boxes.values():
+        sizes.setdefault(box.cell, (box.w, box.h))
+    rows = [row(f"{cell}/{net}", origin, ends, share * sum(sizes[cell]), "local", caps)
+            for (cell, net), (share, origin, ends) in LOCAL.items()]
+
+    # Folder outputs run the strip past every pair
     for cell, name in (("folder_a", "Xfa"), ("folder_b", "Xfb")):
-        metal, width = ROUTE["strip"]
-        pairs = sum(1 for p in cells[cell]["ports"] if re.fullmatch(r"p\d+p|balp", p))
+        pairs = sum(1 for port in cells[cell]["ports"] if re.fullmatch(r"p\d+p|balp", port))
         for net in ("outp", "outn"):
             rows.append(row(f"{cell}/{net}", "loads", f"drains of {pairs} pairs",
-                            array_w + boxes[name].h, metal, width, caps))
+                            boxes[name].w + boxes[name].h, "strip", caps))
     return rows
 
 
@@ -510,17 +418,25 @@ CW_LINE = re.compile(r"^(cw_\S+)\s+(\S+)\s+(\S+)\s+([0-9.eE+-]+)f\s*$")
 GENERATED = re.compile(r"^\* [0-9.]+ um of met\d")
 
 
+def with_cells(lines):
+    cell = None
+    for line in lines:
+        words = line.split()
+        if words and words[0].lower() == ".subckt":
+            cell = words[1]
+        yield cell, line
+
+
+def row_name(cell, node):
+    return node if cell == "spanfold_core" else f"{cell}/{node}"
+
+
 def cw_elements(folder):
-    """Every cw_* element: (file, cell, element, node, value in fF)."""
+    """Every cw_* element as (file, cell, element, node, value in fF)."""
     found = []
-    for name in sorted(os.listdir(folder)):
-        if not name.endswith(".spice"):
-            continue
-        cell = None
-        for line in open(os.path.join(folder, name)):
-            words = line.split()
-            if words and words[0].lower() == ".subckt":
-                cell = words[1]
+    for path in spice_files(folder):
+        name = os.path.basename(path)
+        for cell, line in with_cells(open(path)):
             if line.lower().startswith("cw_"):
                 match = CW_LINE.match(line.strip())
                 if not match:
@@ -530,44 +446,31 @@ def cw_elements(folder):
     return found
 
 
-def row_name(cell, node):
-    return node if cell == "spanfold_core" else f"{cell}/{node}"
-
-
-def comment(entry):
-    return (f"* {entry['length']:.0f} um of {entry['metal']} at {entry['width']:g} um, "
-            f"{entry['per_um']:.4f} fF/um: {TITLE}, net {entry['name']} "
-            f"(kit Magic tech file)\n")
-
-
 def write_netlists(folder, table):
     missing = []
-    for name in sorted(os.listdir(folder)):
-        if not name.endswith(".spice"):
-            continue
-        path = os.path.join(folder, name)
+    for path in spice_files(folder):
         lines = open(path).readlines()
         out = []
-        cell = None
-        for line in lines:
-            words = line.split()
-            if words and words[0].lower() == ".subckt":
-                cell = words[1]
+        for cell, line in with_cells(lines):
             match = CW_LINE.match(line.strip())
-            if match:
-                key = row_name(cell, match.group(2))
-                if key not in table:
-                    missing.append(f"{name}: {match.group(1)} ({key})")
-                    out.append(line)
-                    continue
-                entry = table[key]
-                if out and GENERATED.match(out[-1]):
-                    out.pop()
-                out.append(comment(entry))
-                out.append(f"{match.group(1)} {match.group(2)} {match.group(3)} "
-                           f"{entry['c']:g}f\n")
-            else:
+            if not match:
                 out.append(line)
+                continue
+            key = row_name(cell, match.group(2))
+            if key not in table:
+                missing.append(f"{os.path.basename(path)}: {match.group(1)} ({key})")
+                out.append(line)
+                continue
+
+            # Replace the comment written by an earlier run
+            entry = table[key]
+            if out and GENERATED.match(out[-1]):
+                out.pop()
+            out.append(f"* {entry['length']:.0f} um of {entry['metal']} at "
+                       f"{entry['width']:g} um, {entry['per_um']:.4f} fF/um: {TITLE}, "
+                       f"net {entry['name']} (kit Magic tech file)\n")
+            out.append(f"{match.group(1)} {match.group(2)} {match.group(3)} "
+                       f"{entry['c']:g}f\n")
         if out != lines:
             with open(path, "w") as handle:
                 handle.writelines(out)
@@ -582,88 +485,91 @@ def write_netlists(folder, table):
 def rst_table(header, rows):
     widths = [max(len(str(r[i])) for r in [header] + rows) for i in range(len(header))]
     rule = "  ".join("=" * w for w in widths)
-    lines = [rule, "  ".join(str(h).ljust(w) for h, w in zip(header, widths)).rstrip(), rule]
-    for r in rows:
-        lines.append("  ".join(str(v).ljust(w) for v, w in zip(r, widths)).rstrip())
-    lines.append(rule)
-    return lines
+    body = ["  ".join(str(v).ljust(w) for v, w in zip(r, widths)).rstrip()
+            for r in [header] + rows]
+    return "\n".join([rule, body[0], rule] + body[1:] + [rule])
 
 
-def write_table(path, cell_rows, net_rows, packing, caps, totals, extent):
-    metal_rows = []
-    for metal, layer in LAYER_OF.items():
-        entry = caps[layer]
-        metal_rows.append([metal, f"{entry['defaultareacap']:g}",
-                           f"{entry['defaultperimeter']:g}"])
-    route_rows = [[cls, metal, f"{width:g}", f"{per_um(caps, metal, width):.4f}"]
-                  for cls, (metal, width) in ROUTE.items()]
-    lines = [
-        "..",
-        "   " + "=" * 77,
-        "   floorplan_table.rst     Cells and net loads of the core floorplan",
-        "   " + "=" * 77,
-        "   Generated by doc/floorplan.py (make floorplan); not edited by hand.",
-        "",
-        TITLE,
-        "=" * len(TITLE),
-        "",
-    ] + textwrap.wrap(
-        "The core is placed in rows along the signal flow. From the bottom up "
-        "they are the ladder, the preamplifier array with its quads in tap order "
-        "and the replica quad at the right end, the coarse comparators and dummies "
-        "in line with the outputs they read, folder A and folder B as strips along "
-        "the array with each pair in line with its quad, the fold-line gates at "
-        "the middle of the folder outputs, and the fine comparator bank with each "
-        "comp_trim above its comparator. The fold lines run along the bank. The "
-        "input multiplexer, bias and folder B trim DAC sit in a column at the "
-        "left, the clock buffer at the left end of the bank and the comparator "
-        f"trim bit buffers at its right end. The core measures {extent[0]:.0f} um "
-        f"by {extent[1]:.0f} um.", 76) + [
-        "",
-        "1. Cells",
-        "---------",
-        "",
-        "The drawn cells take their size from the bounding box of their top cell",
-        "in build/layout. Every other cell is estimated from its devices in",
-        "spice: each device's footprint (W/nf plus 0.5 um across each finger, L",
-        "plus 0.5 um along it, resistors with their 2.08 um heads) is summed and",
-        f"multiplied by the packing factor of the drawn cells, {packing:.2f}",
-        f"(drawn area {totals[0]:.0f} um2 over a device footprint of",
-        f"{totals[1]:.0f} um2). The following table lists one row per cell.",
-        "",
-    ]
-    lines += rst_table(["Cell", "Count", "Width um", "Height um", "Source"], cell_rows)
-    lines += [
-        "",
-        "2. Metals",
-        "---------",
-        "",
-        "Capacitance to substrate is taken from the nominal extract style of the",
-        f"kit's Magic tech file ($PDK_ROOT/sky130A/{TECH_FILE}): area",
-        "capacitance in aF/um2 and fringe capacitance of one edge in aF/um. A",
-        "wire of width w has area times w plus twice the fringe per um.",
-        "Coupling to neighbouring wires (the sidewall terms) is left out.",
-        "",
-    ]
-    lines += rst_table(["Metal", "Area aF/um2", "Fringe aF/um"], metal_rows)
-    lines += ["", "Each net class is routed on one metal at one width, as below.", ""]
-    lines += rst_table(["Class", "Metal", "Width um", "fF/um"], route_rows)
-    lines += [
-        "",
-        "3. Nets",
-        "-------",
-        "",
-        "A net joining several pins is routed as the rectilinear minimum spanning",
-        "tree of its pins. Nets named cell/net run inside an estimated cell over",
-        "a share of its half perimeter. C is the capacitance to ground that the",
-        "netlists carry in the wire load of the same net.",
-        "",
-    ]
-    body = [[r["name"], r["from"], r["to"], f"{r['length']:.0f}", r["metal"],
-             f"{r['per_um']:.4f}", f"{r['c']:g}"] for r in net_rows]
-    lines += rst_table(["Net", "From", "To", "Length um", "Metal", "fF/um", "C fF"], body)
+TABLE = """\
+..
+   =============================================================================
+   floorplan_table.rst     Cells and net loads of the core floorplan
+   =============================================================================
+   Generated by doc/floorplan.py (make floorplan); not edited by hand.
+
+{title}
+{title_rule}
+
+{summary}
+
+1. Cells
+---------
+
+The drawn cells take their size from the bounding box of their top cell
+in build/layout. Every other cell is estimated from its devices in
+spice: each device's footprint (W/nf plus 0.5 um across each finger, L
+plus 0.5 um along it, resistors with their 2.08 um heads) is summed and
+multiplied by the packing factor of the drawn cells, {packing:.2f}
+(drawn area {drawn_area:.0f} um2 over a device footprint of
+{device_area:.0f} um2). The following table lists one row per cell.
+
+{cells}
+
+2. Metals
+---------
+
+Capacitance to substrate is taken from the nominal extract style of the
+kit's Magic tech file ($PDK_ROOT/sky130A/{tech_file}): area
+capacitance in aF/um2 and fringe capacitance of one edge in aF/um. A
+wire of width w has area times w plus twice the fringe per um.
+Coupling to neighbouring wires (the sidewall terms) is left out.
+
+{metals}
+
+Each net class is routed on one metal at one width, as below.
+
+{routes}
+
+3. Nets
+-------
+
+A net joining several pins is routed as the rectilinear minimum spanning
+tree of its pins. Nets named cell/net run inside an estimated cell over
+a share of its half perimeter. C is the capacitance to ground that the
+netlists carry in the wire load of the same net.
+
+{nets}
+"""
+
+SUMMARY = (
+    "The core is placed in rows along the signal flow. From the bottom up "
+    "they are the ladder, the preamplifier array with its quads in tap order "
+    "and the replica quad at the right end, the coarse comparators and dummies "
+    "in line with the outputs they read, folder A and folder B as strips along "
+    "the array with each pair in line with its quad, the fold-line gates at "
+    "the middle of the folder outputs, and the fine comparator bank with each "
+    "comp_trim above its comparator. The fold lines run along the bank. The "
+    "input multiplexer, bias and folder B trim DAC sit in a column at the "
+    "left, the clock buffer at the left end of the bank and the comparator "
+    "trim bit buffers at its right end. The core measures {:.0f} um by {:.0f} um.")
+
+
+def write_table(path, cell_rows, net_rows, packing, caps, totals, size):
+    metal_rows = [[metal, f"{area:g}", f"{fringe:g}"] for metal, (area, fringe) in caps.items()]
+    route_rows = [[name, metal, f"{width:g}", f"{per_um(caps, metal, width):.4f}"]
+                  for name, (metal, width, _) in ROUTE.items()]
+    net_body = [[r["name"], r["from"], r["to"], f"{r['length']:.0f}", r["metal"],
+                 f"{r['per_um']:.4f}", f"{r['c']:g}"] for r in net_rows]
+    text = TABLE.format(
+        title=TITLE, title_rule="=" * len(TITLE),
+        summary="\n".join(textwrap.wrap(SUMMARY.format(*size), 76)),
+        packing=packing, drawn_area=totals[0], device_area=totals[1], tech_file=TECH_FILE,
+        cells=rst_table(["Cell", "Count", "Width um", "Height um", "Source"], cell_rows),
+        metals=rst_table(["Metal", "Area aF/um2", "Fringe aF/um"], metal_rows),
+        routes=rst_table(["Class", "Metal", "Width um", "fF/um"], route_rows),
+        nets=rst_table(["Net", "From", "To", "Length um", "Metal", "fF/um", "C fF"], net_body))
     with open(path, "w") as handle:
-        handle.write("\n".join(lines) + "\n")
+        handle.write(text)
 
 
 def read_table(path):
@@ -671,69 +577,53 @@ def read_table(path):
     lines = open(path).read().splitlines()
     start = lines.index("3. Nets")
     rules = [i for i in range(start, len(lines)) if lines[i].startswith("====")]
-    if len(rules) < 3:
-        raise ValueError(f"{path}: no net table after the heading 3. Nets")
-    header = lines[rules[0] + 1].split()
-    if header[0] != "Net" or header[-2:] != ["C", "fF"]:
-        raise ValueError(f"{path}: net table header unread: {lines[rules[0] + 1]}")
-    rows = {}
-    for line in lines[rules[1] + 1:rules[2]]:
-        words = line.split()
-        rows[words[0]] = float(words[-1])
-    return rows
+    return {line.split()[0]: float(line.split()[-1])
+            for line in lines[rules[1] + 1:rules[2]]}
 
 
 # =============================================================================
 # Picture
 # =============================================================================
 
-def draw(path, boxes, pins, net_rows, stamp):
+COLOURS = {"input": "tab:red", "array": "tab:orange", "folder": "tab:green",
+           "fold": "tab:blue", "clock": "tab:purple", "bias": "tab:gray",
+           "tap": "tab:brown", "trim": "black", "bits": "black"}
+
+
+def draw(path, boxes, net_rows, stamp):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
     from matplotlib.patches import Rectangle
 
-    colours = {"input": "tab:red", "array": "tab:orange", "folder": "tab:green",
-               "fold": "tab:blue", "clock": "tab:purple", "bias": "tab:gray",
-               "tap": "tab:brown", "trim": "black", "bits": "black"}
     figure, axes = plt.subplots(figsize=(9, 7.5), dpi=80)
     groups = {}
     for box in boxes.values():
-        drawn = isinstance(box, DrawnBox)
+        colour = "#dde8f5" if isinstance(box, DrawnBox) else "#f2f2f2"
         axes.add_patch(Rectangle((box.x, box.y), box.w, box.h, fill=True,
-                                 facecolor="#dde8f5" if drawn else "#f2f2f2",
-                                 edgecolor="black", linewidth=0.5))
+                                 facecolor=colour, edgecolor="black", linewidth=0.5))
         groups.setdefault(box.cell, []).append(box)
+
+    # Instance names on repeated cells, cell names on single ones
     for cell, members in groups.items():
         if cell == "digital_buffer":
             continue
+        many = len(members) > 1
         for box in members:
-            label = box.name[1:] if len(members) > 1 else cell
-            size = 5 if len(members) > 1 else 7
-            axes.text(box.x + box.w / 2, box.y + box.h / 2, label, ha="center",
-                      va="center", fontsize=size,
-                      rotation=90 if box.h > 2.5 * box.w and len(members) > 1 else 0)
-    bits = groups["digital_buffer"]
-    x0 = min(b.x for b in bits if b.name.startswith("Xbct"))
-    y1 = max(b.y + b.h for b in bits if b.name.startswith("Xbct"))
-    axes.text(x0, y1 + 3, "trim bit buffers", fontsize=6)
+            axes.text(box.x + box.w / 2, box.y + box.h / 2, box.name[1:] if many else cell,
+                      ha="center", va="center", fontsize=5 if many else 7,
+                      rotation=90 if box.h > 2.5 * box.w and many else 0)
+    bits = [box for box in groups["digital_buffer"] if box.name.startswith("Xbct")]
+    axes.text(min(b.x for b in bits), max(b.y + b.h for b in bits) + 3,
+              "trim bit buffers", fontsize=6)
 
     for entry in net_rows:
-        if "/" in entry["name"]:
-            continue
-        points = [p for _, _, p in pins[entry["name"]]]
-        cls = net_class(entry["name"])
-        colour = colours.get(cls, "black")
-        inside = [points[0]]
-        rest = points[1:]
-        while rest:
-            a, b = min(((a, b) for a in inside for b in rest),
-                       key=lambda ab: abs(ab[0][0] - ab[1][0]) + abs(ab[0][1] - ab[1][1]))
+        colour = COLOURS[net_class(entry["name"])]
+        for a, b in entry["edges"]:
             axes.plot([a[0], b[0], b[0]], [a[1], a[1], b[1]], color=colour,
                       linewidth=0.6, alpha=0.8)
-            inside.append(b)
-            rest.remove(b)
-    handles = [plt.Line2D([], [], color=c, label=n) for n, c in colours.items()]
+
+    handles = [plt.Line2D([], [], color=c, label=n) for n, c in COLOURS.items()]
     axes.legend(handles=handles, fontsize=6, loc="upper left", title_fontsize=6,
                 title="nets")
     axes.set_aspect("equal")
@@ -746,14 +636,6 @@ def draw(path, boxes, pins, net_rows, stamp):
     figure.tight_layout()
     figure.savefig(path, dpi=80)
     plt.close(figure)
-
-
-def extent(boxes):
-    x0 = min(b.x for b in boxes.values())
-    y0 = min(b.y for b in boxes.values())
-    x1 = max(b.x + b.w for b in boxes.values())
-    y1 = max(b.y + b.h for b in boxes.values())
-    return x1 - x0, y1 - y0
 
 
 def stamp_text(gds_folder):
@@ -784,39 +666,32 @@ def main():
     cells = read_subckts(SPICE)
     drawn = read_drawn(args.gds)
 
-    # packing of the drawn cells
+    # Packing factor of the drawn cells
     drawn_area = sum(drawn[c]["w"] * drawn[c]["h"] for c in DRAWN)
     drawn_devices = sum(device_area(cells[c]) for c in DRAWN)
     packing = drawn_area / drawn_devices
+    boxes = place(cells, drawn, packing)
 
-    boxes, layout = place(cells, drawn, packing)
-
-    counts = {}
-    for box in boxes.values():
-        counts[box.cell] = counts.get(box.cell, 0) + 1
     cell_rows = []
-    for cell in sorted(counts):
-        box = next(b for b in boxes.values() if b.cell == cell)
+    for cell in sorted({box.cell for box in boxes.values()}):
+        members = [box for box in boxes.values() if box.cell == cell]
         source = "drawn GDS" if cell in DRAWN else "estimate"
-        cell_rows.append([cell, counts[cell], f"{box.w:.1f}", f"{box.h:.1f}", source])
+        cell_rows.append([cell, len(members), f"{members[0].w:.1f}",
+                          f"{members[0].h:.1f}", source])
 
-    wanted = []
-    for _, cell, _, node, _ in cw_elements(SPICE):
-        if cell == "spanfold_core" and node not in wanted:
-            wanted.append(node)
-    extra = ["balp", "baln"] + [f"t{k}" for k in range(4, 64, 4)] + ["t30", "t34"] \
-        + ["nbias_pre", "nbias_a", "nbias_t", "nbias_cmp", "itref"]
-    for net in extra:
-        if net not in wanted:
-            wanted.append(net)
-    rows, pins = core_nets(cells, boxes, caps, wanted)
-    rows += local_nets(cells, boxes, layout, caps)
+    loaded = [node for _, cell, _, node, _ in cw_elements(SPICE) if cell == "spanfold_core"]
+    wanted = list(dict.fromkeys(loaded + LISTED))
+    rows = core_nets(cells, boxes, caps, wanted) + local_nets(cells, boxes, caps)
+
+    xs = [x for b in boxes.values() for x in (b.x, b.x + b.w)]
+    ys = [y for b in boxes.values() for y in (b.y, b.y + b.h)]
+    size = (max(xs) - min(xs), max(ys) - min(ys))
 
     os.makedirs(args.out, exist_ok=True)
     write_table(os.path.join(args.out, "floorplan_table.rst"), cell_rows, rows,
-                packing, caps, (drawn_area, drawn_devices), extent(boxes))
+                packing, caps, (drawn_area, drawn_devices), size)
     if not args.no_png:
-        draw(os.path.join(args.out, "floorplan.png"), boxes, pins, rows,
+        draw(os.path.join(args.out, "floorplan.png"), boxes, rows,
              stamp_text(os.path.relpath(args.gds, ROOT)))
     if args.netlists:
         write_netlists(args.netlists, {r["name"]: r for r in rows})

@@ -93,16 +93,14 @@ Calibration                     64 cycles at most   from reset release
 ----------
 
 The table below gives every row of the sign-off configuration from the
-full sign-off run of commit 18ae201, before the faster fine path of design
-notes 49 to 54. The rows that the change moved are given on the present
-circuit, with their runs, in section 2.1 of the README. Rows from
-the specification come first, then the project's own rows. A row runs at
-tt, ss_cold and ff_hot unless fewer corners are named, and rows with samples
-run that many fixed-seed mismatch samples at each corner. "Extracted
-comparators" means that comp_equal and comp_weighted are simulated from
-their extracted layout with capacitance and every other block from its
-schematic with junction areas and the wire loads of the floorplan
-(``doc/floorplan_table.rst``, made by ``doc/floorplan.py``).
+sign-off run of the ``.ci/run`` of commit 10771fa in a clean clone. Rows
+from the specification come first, then the project's own rows. A row runs
+at tt, ss_cold and ff_hot unless fewer corners are named, and rows with
+samples run that many fixed-seed mismatch samples at each corner.
+"Extracted comparators" means that comp_equal, comp_weighted and comp_trim
+are simulated from their extracted layout with capacitance and every other
+block from its schematic with junction areas and the wire loads of the
+floorplan (``doc/floorplan_table.rst``, made by ``doc/floorplan.py``).
 
 .. include:: datasheet_results.rst
 
@@ -115,9 +113,7 @@ estimate.
 
 The power row covers the analog core on transistors, every current counted
 at the supply that delivers it. The logic (spanfold_logic) adds the power of
-the stock flow's routed netlist. The table below comes from one run of the
-power and flow benches on the present circuit, named in it, not from a
-sign-off run.
+the stock flow's routed netlist. The table below comes from the same run.
 
 .. include:: datasheet_power.rst
 
@@ -125,13 +121,13 @@ sign-off run.
 ---------
 
 The curves below are drawn by ``doc/datasheet.py`` (``make datasheet``) from
-the run named in section 4, from a run of the interpolation bench at tt over
-temperature
-(``signoff sim signoff/spanfold.toml interpolation --corner tt --at temp=-40,-10,27,55,85``)
-and from the model bench at tt without mismatch
-(``signoff sim signoff/spanfold.toml model --corner tt --samples 0``),
-both on commit 18ae201, the commit of the sign-off run. The frequency curve
-and the power table name their own runs.
+the run named in section 4 and from a run of the interpolation bench at tt
+over temperature on the same commit
+(``signoff sim signoff/spanfold.toml interpolation --corner tt --at temp=-40,-10,27,55,85``).
+The spectrum and the frequency curve come from the model bench without
+mismatch on commit d352130, whose circuit is that of section 4
+(``signoff sim signoff/spanfold.toml model --corner tt,ss_cold,ff_hot --samples 0``),
+and name their runs.
 
 DNL and INL of the worst mismatch sample at each corner, after calibration
 (extracted comparators):
@@ -151,17 +147,18 @@ Ramp transfer at tt, 256 cycles at 100 MS/s (extracted comparators):
 
 Folder B trim search at the three corners without mismatch, after the
 comparator trims (extracted comparators). The search votes on comparator 2
-with the ladder tap pair of threshold 34 on the input:
+with the ladder tap pair of threshold 34 on the input, and ends at its rail
+0000 at every corner (design note 55):
 
 .. image:: datasheet_calibration.png
 
 Drift of the 22.5-degree and 45-degree interpolation crossings with
 temperature, tt devices at 1.8 V (extracted comparators), after the start-up
-calibration (solid) and before it at trim 1000 (dashed). The search ended
-at 0111 at every temperature. Each curve gives the signed error of the
-largest of its comparators, and from 55 C comparators 1 and 3 lie within
-0.005 LSB of each other with opposite signs, so the calibrated 22.5-degree
-curve changes sign there:
+calibration (solid) and before it at trim 1000 (dashed). The interpolation
+bench's static search ended at 1011, 1001, 0111, 0111 and 0100 from -40 C to
+85 C. Each curve gives the signed error of the largest of its comparators.
+The 22.5-degree error grows with temperature, and the calibration does not
+cancel it because it is the folded shape's error (design note 45):
 
 .. image:: datasheet_angle_drift.png
 
@@ -195,7 +192,6 @@ array_offset                budget row of the offset budget; DNL and INL,
                             which it serves, are met
 sndr_25mhz (stretch)        34.98 dB in one ff_hot sample on the model,
                             after three attempts (design note 54)
-sine_sndr_25mhz             transistor sine at tt, section 5
 =========================== ================================================
 
 The folder B search reads the 45-degree comparator 2, where the
@@ -203,6 +199,8 @@ specification names a 22.5-degree crossing (design note 45); this stands in
 ``signoff/pending`` as calibration_crossing.
 
 Without mismatch the folder B search of the calibrate bench ends at its
-rail 0000 at every corner since the folded slope fell to 11 mV/LSB
-(calibration_rails in ``signoff/pending``). The misses at the crossings of
+rail 0000 at every corner (calibration_rails in ``signoff/pending``). Design
+note 55 gives the two causes, a false comparator trim while the lines are
+zeroed and a search reach of about one comparator trim step, and the fix
+found for them, which is not yet built. The misses at the crossings of
 the specification's ranges, outside CI, are in ``doc/range_crossings.rst``.

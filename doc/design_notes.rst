@@ -790,3 +790,55 @@ static error of each sample (its 10 MHz SNDR is 35.2 to 36.5 dB). A further
 step would need a faster folder without a smaller slope, such as less gate
 load per comparator, which the trim's reach (note 52) does not leave at the
 present unit size. The row stays listed with its figure.
+
+55. Folder B search at its rail without mismatch
+------------------------------------------------
+
+Since design note 49 the calibrate bench (clocked, logic in the loop) ends
+the folder B search at its rail 0000 at tt, ss_cold and ff_hot without
+mismatch, in the ``.ci/run`` of commit 10771fa as in that of 17c73f2. The
+same run shows two causes.
+
+The first is an error that exists only while the lines are zeroed, which the
+comparator trims take up. In the calibrate bench comparators 0 to 4 trim to
+2 or 3 steps of one sign (codes 34 and 35) and comparators 5 to 7 to 0 or 1
+step, where the static sweeps of the interpolation bench find no step.
+While zero is high, an and bn are cut from the folders and reach ap and bp
+only through the W 1 shorting gates, while ap and bp stay on their W 16
+series gates, so the latches' kickback moves an and bn further than ap and
+bp. Comparators 0 to 4 take both pairs with the n line on the same side and
+see the whole difference. Comparators 5 to 7 take one pair reversed, where
+the two cancel. The trim then carries about 2 mV (0.2 LSB of the folded
+signal) of false correction into normal operation, comparator 2 included,
+and the search reads comparator 2.
+
+The second is the search's reach. At threshold 34 it is about +-0.07 LSB at
+0.009 LSB a code, no more than one comparator trim step (0.8 mV, 0.07 LSB at
+11 mV/LSB). The interpolation bench's static search in the same run ended
+at 0111 at tt, 1100 at ss_cold and at the rail 0000 at ff_hot.
+
+Two changes to line_zero alone were simulated with the calibrate bench
+without mismatch (``signoff sim`` in worktrees of commit 10771fa, line_zero
+from its schematic, comparators extracted). The table gives the comparator
+trim magnitudes and the search's final code.
+
+=============================== =========================== ==================
+line_zero                       trim steps, comparators 0-7 code tt/ss_cold/ff_hot
+=============================== =========================== ==================
+As built, W 1 shorting gates    3 2 3 2 3 0 0 1 (tt)        0000 0000 0000
+Shorting gates W 32             1 0 1 0 1 0 0 0 (tt)        0010 0100 1001
+Symmetric zero gates            0 at every corner           1110 1011 0000
+=============================== =========================== ==================
+
+The symmetric arrangement connects an to ap_f through a W 16 gate like ap's
+own series gate while zero is high, with an always-off dummy of the same
+size from ap to an_f so that both lines and both folder outputs carry the
+same junctions (and B alike). It removes the false trim and settles the
+zeroed lines in 2.4 to 2.9 ns (line_zero bench, 2.9 to 3.3 ns as built),
+but the search then rails at ff_hot for the second cause. The W 32 gates end
+inside the range at all three corners only because the step left on
+comparator 2 happens to offset the ff_hot error. The fix is therefore the
+symmetric zero gates together with a wider folder B step (2 % a code, about
++-0.14 LSB at threshold 34), which changes trim_dac, the model's trim step
+and the trim_error arithmetic of design note 47. It is not yet in the
+netlists, and calibration_rails stays in ``signoff/pending``.

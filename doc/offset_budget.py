@@ -31,7 +31,7 @@ PEAK_SIGMAS = 3.0            # a peak over the 63 thresholds, in sigma
 BLOCK_RUN        = "signoff run signoff/spanfold.toml"
 GAIN_RUN         = BLOCK_RUN
 LINEARITY_RUN    = BLOCK_RUN
-LINEARITY_COMMIT = "18ae201"
+LINEARITY_COMMIT = "10771fa"
 RUN_FOLDER       = os.path.join(ROOT, "build", "signoff", "spanfold")
 
 # row, stage, input the row is referred to
@@ -410,7 +410,7 @@ A fine threshold lies where a comparator's preamplifier output crosses zero,
 moved by the offset of its StrongARM latch. The array quad compares Vd with
 its tap pair at a gain of {array_gain:.2f} at tt, folders A and B sum the
 array outputs at a gain of {folder_gain:.2f}, and one LSB of Vd then moves
-the folded signal by at least {slope:.1f} mV. The comparator preamplifier
+the folded signal by {slope:.1f} mV at tt. The comparator preamplifier
 weighs the folded signals A and B, and the latch decides on its output. Each
 fine comparator's preamplifier and latch offset is trimmed at start-up by
 its own comp_trim, so the comparator stage enters the budget with the

@@ -33,81 +33,22 @@ Every digital signal that crosses the core's edge passes a transistor buffer.
 
 ## 2. Results
 
-### 2.1 Fine path for 25 MHz, on floorplan loads
-
-The fine path was made about three times faster so that a 25 MHz input passes the
-folds (design notes 49 to 53): the comparator input units went from W 1 L 1 to
-W 0.7 L 0.7 now that the start-up trim removes their offset, the folding pairs from
-W 30 to W 20, the folder loads from 1.8 to 0.7 kohm (at w 16 l 33.4 for matching), the
-coarse comparators' delay-match capacitors from W 4.5 to W 1.2 (L 2), and each comp_trim
-unit from L 10 to L 9 so that the trim still reaches 3.5 sigma of the larger untrimmed
-offset. The folded slope fell from 28 to 32 mV/LSB to 10.4 to 11.3 mV/LSB and the fold
-lines rose to 1.56 to 1.68 V. Every wire load now comes from the floorplan of the core
-(`doc/floorplan.py`, `doc/floorplan_table.rst`, `doc/floorplan.png`). A reviewer who had
-no part in the change hunted failing cases in its first step (`doc/design_review.rst`,
-section 8).
-
-No complete sign-off run exists of the present circuit (commit d352130). The sign-off
-run of `.ci/run` on commit 17c73f2 was stopped after 61 minutes, once offset_folder,
-run beside it, showed folder_b_offset at 3.14 mV against 3 mV with the folder loads at
-w 8 l 16.7; the loads were then drawn at four times the area (design note 53), which
-changes the load mismatch, their capacitance by a few femtofarads and their resistance
-by about 3 %. The table below gives each row that the change moved, with the run that
-measured it: "d352130" is a `signoff sim` run of that bench on the present circuit, and
-"17c73f2" the finished benches of the stopped sign-off run. Comparators are extracted
-in every row but folder_dc and offset_folder (schematic) and the model rows.
-
-| Row | Limit | Worst value (where) | Run | State |
-|---|---|---|---|---|
-| sndr_25mhz (stretch) | at least 35 dB | 34.98 dB (ff_hot sample; tt 35.23, ss_cold 35.15; 31.29 before) | d352130, model, 8 samples a corner | missed by 0.02 dB, listed |
-| sndr | at least 34 dB | 35.24 dB (ff_hot) | d352130, model, 8 samples a corner | met |
-| model_sndr_150msps (stretch, own) | at least 34 dB | 35.28 dB (ff_hot) | d352130, model, 8 samples a corner | met |
-| comp_residual | at most 2 mV | 1.63 mV (tt) | d352130, model, 8 samples a corner | met |
-| sine_sndr_10mhz (own) | at least 34 dB | 36.21 dB, SFDR 48.7 dB | d352130, transistors, tt | met |
-| sine_sndr_25mhz (own) | at least 35 dB | 35.76 dB, SFDR 48.3 dB, H3 -59 dBc (31.86 dB, H3 -33.9 dBc before) | d352130, transistors, tt | met |
-| folder_pole (own) | at least 700 MHz | 320.4 MHz (ss_cold; 114 before) | d352130, stage_ac | pending |
-| array_pole (own) | at least 700 MHz | 176.5 MHz (ss_cold; 134 before) | d352130, stage_ac | pending |
-| coarse_skew (own) | at most 0.4 ns | 0.145 ns (ss_cold) | d352130, stage_ac | met |
-| comparator_pole (own) | at least 1000 MHz | 1145.6 MHz (ss_cold) | d352130, stage_ac | met |
-| folder_end_crossing (own) | at most 0.06 LSB | 0.0447 LSB (ff_hot) | d352130, folder_dc | met |
-| folder_offset, folder_b_offset (own) | at most 3 mV | 2.00 and 2.34 mV (ff_hot, 24 samples) | d352130, offset_folder | met |
-| comparator_offset_equal, _weighted (own) | at most 0.6 mV | 0.43 and 0.52 mV (ff_hot, 24 samples) | d352130, offset_latch | met |
-| ctrim_range, ctrim_step (own) | at least 15 mV, at most 0.85 mV | 16.08 mV (ss_cold), 0.818 mV (ff_hot), 8 samples | branch fast at 6f1b843, comp_trim (cells as in d352130) | met |
-| power | at most 15 mW | 13.12 mW (tt), logic 0.963 mW beside, 14.08 mW in all | d352130, power and flow | met |
-| dnl, inl | at most 0.6, 0.8 LSB | 0.399 (ff_hot sample 7), 0.534 LSB (ff_hot) | 17c73f2, linearity, 8 samples a corner | met |
-| dnl_3sigma, inl_3sigma (own) | at most 0.6, 0.8 LSB | 0.456, 0.697 LSB (ff_hot) | 17c73f2, linearity | met |
-| ramp, carry code errors | 0 | 0 at every corner | 17c73f2, ramp and carry | met |
-| supply_ripple | at most 3.1 mV | 0.122 mV | 17c73f2, supply, 8 samples a corner | met |
-| calibration_cycles | at most 64 | 57 | 17c73f2, calibrate | met |
-
-The comparators' own configuration passed in the same stopped run (SIGNOFF PASS
-comparators: DRC, LVS, extraction, delay rows and the planted tail fault, with the
-W 0.7 units and the L 9 trim units). Without mismatch the folder B search of the
-calibrate bench now ends at its rail 0000 at every corner, because comparator 2's
-trimmed residual is a larger share of the search's reach at the smaller slope
-(calibration_rails in `signoff/pending`). The transistor sines and the model's
-frequency curve are in `doc/datasheet.rst`. The range crossings were run again on
-commit 17c73f2 (`doc/range_crossings_table.rst`).
-
-### 2.2 Full sign-off run before the faster fine path
+### 2.1 Sign-off run of the present circuit
 
 The eight fine comparators (comp_equal and comp_weighted) and their trims (comp_trim)
 are drawn, and every bench of the whole core or of the comparators simulates them from
 their extracted netlists with capacitance. Every other block is simulated from its
-schematic, with junction areas and the wire loads of the floorplan (`doc/floorplan_table.rst`). The model's rows come from the
-real-number model (`model/`), whose parameters the model bench extracts from the
-transistor netlist of the same corner and mismatch sample. The figures below come from
-`signoff run signoff/spanfold.toml` on commit 18ae201 in a worktree of the project on
-8 cores (its spec group took 83 minutes). The commits after it change documents, tests,
-the pending list, a comment in one deck and the planted trim DAC fault's patch (design
-note 48). The landing after it made the fine path fast enough for a 25 MHz input and
-took the wire loads from a floorplan (section 2.1), which changed the circuits: the
-tables of this section are the full sign-off of the circuit before that change, and
-section 2.1 gives the rows that the change moved, measured on the present circuit. The closing `.ci/run` of
-this landing is named in `signoff/pending` (ci_runtime). Rows marked "every" were run at tt, ss_cold and ff_hot,
-and those with samples at each of those corners with fixed-seed mismatch samples. The
-value is the worst of them, with where it was found. `doc/datasheet.rst` gives the same
-rows as a datasheet, with the main curves.
+schematic, with junction areas and the wire loads of the floorplan
+(`doc/floorplan_table.rst`). The model's rows come from the real-number model
+(`model/`), whose parameters the model bench extracts from the transistor netlist of
+the same corner and mismatch sample. The figures below come from the `.ci/run` of
+commit 10771fa in a clean clone with an empty HOME on 8 cores (exit 0 after
+165 minutes). The commits after it change documents, one sentence of the offset
+budget's generator and the pending list only. Rows
+marked "every" were run at tt, ss_cold and ff_hot, and those with samples at each of
+those corners with fixed-seed mismatch samples. The value is the worst of them, with
+where it was found. `doc/datasheet.rst` gives the same rows as a datasheet, with the
+main curves.
 
 | Row | Figure | Limit | Worst value (where) | Corners | Simulated | State |
 |---|---|---|---|---|---|---|
@@ -117,37 +58,40 @@ rows as a datasheet, with the main curves.
 | ramp_sparkles | ramp.sparkles | at most 0 codes | 0 codes (tt) | every | extracted comparators | met |
 | carry | carry.code_errors | at most 0 codes | 0 codes (tt) | every | extracted comparators | met |
 | calibration_cycles | calibrate.cycles | at most 64 cycles | 57 cycles (tt) | every | extracted comparators | met |
-| power | power.power_mw | at most 15 mW | 13.091 mW (tt) | tt | extracted comparators | met |
-| dnl | linearity.dnl_lsb | at most 0.6 LSB | 0.2573 LSB (ff_hot sample 7) | every, 8 samples | extracted comparators | met |
-| inl | linearity.inl_lsb | at most 0.8 LSB | 0.4446 LSB (ff_hot sample 7) | every, 8 samples | extracted comparators | met |
-| supply_ripple | supply.ripple_mvpp | at most 3.1 mV | 0.1104 mV (ss_cold sample 5) | every, 8 samples | extracted comparators | met |
-| sndr | model.sndr_db | at least 34 dB | 35.385 dB (ss_cold sample 6) | every, 8 samples | model (extracted comparators) | met |
-| model_inl_agreement | model.inl_error_lsb | at most 0.3 LSB | 0.063 LSB (ss_cold sample 4) | every, 8 samples | model (extracted comparators) | met |
-| fft_ideal | fft.ideal_sndr_db | at least 37.68, at most 38.08 dB | 37.704 dB (tt) | once | analysis code | met |
-| logic_bench | logic.failures | at most 0 checks | 0 checks (tt) | once | ideal model and RTL | met |
-| logic_reset | reset.unknown_outputs | at most 0 outputs | 0 outputs (tt) | once | RTL in Icarus | met |
+| power | power.power_mw | at most 15 mW | 13.12 mW (tt) | tt | extracted comparators | met |
+| dnl | linearity.dnl_lsb | at most 0.6 LSB | 0.3226 LSB (ff_hot sample 7) | every, 8 samples | extracted comparators | met |
+| inl | linearity.inl_lsb | at most 0.8 LSB | 0.5078 LSB (ff_hot sample 1) | every, 8 samples | extracted comparators | met |
+| supply_ripple | supply.ripple_mvpp | at most 3.1 mV | 0.1261 mV (ss_cold sample 7) | every, 8 samples | extracted comparators | met |
+| sndr | model.sndr_db | at least 34 dB | 35.24 dB (ff_hot sample 5) | every, 8 samples | model (extracted comparators) | met |
+| model_inl_agreement | model.inl_error_lsb | at most 0.3 LSB | 0.0612 LSB (tt sample 7) | every, 8 samples | model (extracted comparators) | met |
+| fft_ideal | fft.ideal_sndr_db | 37.68 to 38.08 dB | 37.7 dB (tt) | once | analysis code | met |
+| logic_bench | logic.failures | at most 0 checks | 0 checks (tt) | once | model and RTL | met |
+| logic_reset | reset.unknown_outputs | at most 0 outputs | 0 outputs (tt) | once | RTL | met |
 | flow_violations | flow.route_violations | at most 0 violations | 0 violations (tt) | once | stock flow | met |
 | flow_slack_slow | flow.slack_slow_ns | at least 0 ns | 0.1911 ns (tt) | once | stock flow | met |
 | flow_slack_fast | flow.slack_fast_ns | at least 0 ns | 0.2824 ns (tt) | once | stock flow | met |
 | flow_derate | flow.derate_pct | at least 5 % | 5 % (tt) | once | stock flow | met |
 | ramp_150msps | ramp150.code_errors | at most 0 codes | 0 codes (tt) | every | extracted comparators | met (stretch) |
-| sndr_25mhz | model.sndr_25mhz_db | at least 35 dB | 31.291 dB (ss_cold sample 6) | every, 8 samples | model (extracted comparators) | missed (stretch) |
+| sndr_25mhz | model.sndr_25mhz_db | at least 35 dB | 34.98 dB (ff_hot sample 5) | every, 8 samples | model (extracted comparators) | missed (stretch) |
 | (logic alone, no row) | flow.power_uw | | 0.963 mW | tt library | stock flow | |
-| (core and logic, no row) | | at most 15 mW | 14.05 mW | tt | | |
+| (core and logic, no row) | | at most 15 mW | 14.08 mW | tt | | |
 
 DNL and INL are those after the start-up calibration, which trims every fine
 comparator's offset and then searches folder B's amplitude (`doc/calibration.rst`). The
 linearity bench prints both figures for every sample. Over the 8 samples of each
-corner, mean + 3 sigma of the peak DNL went from 0.62, 0.70 and 0.62 LSB before the
-calibration to 0.31, 0.26 and 0.30 LSB after it (tt, ss_cold, ff_hot), and of the peak
-INL from 0.64, 0.71 and 0.67 to 0.51, 0.53 and 0.52 LSB. No comparator trim ended at
-its top code, and the trimmed residual is at most 0.031 LSB at the input (noiseless).
-The folder B search reads comparator 2 with threshold 34 on the input. Without mismatch
-it ends inside its range at every corner: 0110, 0100 and 0010 in the calibrate bench
-(co-simulation with the logic) and 0111, 1000 and 0100 in the interpolation bench. With
-mismatch it ended at a rail in 10 of the 24 samples, and its code lay 1 to 11 codes from
-the one that nulls B/A (trim_error, design note 47). The power row counts every current
-of the core at the supply that delivers it, the ladder's 0.83 mA at vdda included.
+corner, mean + 3 sigma of the peak DNL went from 1.87, 1.98 and 2.05 LSB before the
+calibration (every comparator trim at 0, folder B at 1000) to 0.35, 0.32 and 0.37 LSB
+after it (tt, ss_cold, ff_hot), and of the peak INL from 1.49, 1.48 and 1.78 to 0.51,
+0.52 and 0.62 LSB. The untrimmed figures are large because the comparator input units
+are W 0.7 L 0.7 and leave offset to the trim. No comparator trim ended at its top
+code, and the trimmed residual is at most 0.093 LSB at the input (noiseless). The
+folder B search reads comparator 2 with threshold 34 on the input. With mismatch it
+ended at a rail in 17 of the 24 samples, 0 to 12 codes from the code that nulls B/A
+(trim_error). Without mismatch it ends at its rail 0000 at every corner in the
+calibrate bench, for the two causes of design note 55 (calibration_rails in
+`signoff/pending`). The power row counts every current of the core at the supply that
+delivers it, the ladder's current at vdda included; `doc/datasheet_power.rst` splits it
+by block.
 
 A ramp sample counts in ramp.code_errors when its code lies more than 1 LSB from the
 ideal code of the sampled input. The ramp bench prints ramp.code_errors_exact beside
@@ -161,9 +105,9 @@ The model's SNDR comes from a coherent 10 MHz sine at -0.5 dBFS, 4096 samples at
 model adds each fine comparator's input-referred noise as a seeded random value sized
 from a .noise run of its preamplifier, which is an estimate. model.inl_error_lsb is the
 difference of peak INL after calibration between the model and the transistor thresholds
-of the same netlist and sample. In this run the stretch row sndr_25mhz missed, because
-the fine path's pole near 115 to 155 MHz cut the fast folds of a 25 MHz input; section
-2.1 gives the row on the present circuit.
+of the same netlist and sample. The stretch row sndr_25mhz misses by 0.02 dB in one
+ff_hot sample after three attempts (design note 54). signoff prints a stretch row's miss
+as a note, so it is listed in `signoff/pending` as the figure sndr_25mhz_stretch.
 
 The logic's flow slacks are the worst of setup and hold after routing, in OpenSTA with a
 5 % derate, at the slow and fast cell libraries, with the minimum input delay taken from
@@ -175,39 +119,42 @@ The project's own rows come from the same run.
 
 | Row | Figure | Limit | Worst value (where) | Corners | Simulated | State |
 |---|---|---|---|---|---|---|
-| folder_end_crossing | folder_dc.end_crossing_error_lsb | at most 0.06 LSB | 0.0271 LSB (ff_hot) | every | schematic | met |
-| angle_22_drift | interpolation.angle_22_error_lsb | at most 0.05 LSB | 0.0688 LSB (ff_hot) | every | extracted comparators | pending |
-| crossing_worst | interpolation.crossing_worst_lsb | at most 0.1 LSB | 0.1673 LSB (ff_hot) | every | extracted comparators | pending |
-| angle_45_drift | interpolation.angle_45_error_lsb | at most 0.05 LSB | 0.0155 LSB (ff_hot) | every | extracted comparators | met |
-| model_angles | model.angle_error_deg | at most 1 deg | 0.641 deg (ff_hot) | every | model (extracted comparators) | met |
-| coarse_margin | linearity.coarse_margin_lsb | at least 0 LSB | 3.3621 LSB (ss_cold sample 8) | every, 8 samples | extracted comparators | met |
-| dnl_3sigma | linearity.dnl_lsb | at most 0.6 LSB | 0.30927 LSB (tt, 3sigma of 8 samples) | every, 8 samples (mean + 3 sigma) | extracted comparators | met |
-| inl_3sigma | linearity.inl_lsb | at most 0.8 LSB | 0.53242 LSB (ss_cold, 3sigma of 8 samples) | every, 8 samples (mean + 3 sigma) | extracted comparators | met |
-| inl_change | linearity.inl_change_lsb | at most 0 LSB | -0.0873 LSB (tt, mean of 8 samples) | every, 8 samples (mean) | extracted comparators | met |
-| trim_error | linearity.trim_error | at most 1 codes | 11 codes (ff_hot sample 4) | every, 8 samples | extracted comparators | pending |
-| comp_residual | model.comp_residual_mv | at most 2 mV | 1.48 mV (ff_hot sample 2) | every, 8 samples | model (extracted comparators) | met |
-| array_pole | stage_ac.pole_array_mhz | at least 700 MHz | 134.36 MHz (ss_cold) | every | extracted comparators | pending |
-| folder_pole | stage_ac.pole_folder_mhz | at least 700 MHz | 114.02 MHz (ss_cold) | every | extracted comparators | pending |
-| coarse_skew | stage_ac.skew_ns | at most 0.4 ns | 0.18964 ns (ff_hot) | every | extracted comparators | met |
-| comparator_pole | stage_ac.pole_comp_mhz | at least 1000 MHz | 1077.7 MHz (ss_cold) | every | extracted comparators | met |
-| comparator_delay | comparator.delay_ns | at most 2 ns | 1.6727 ns (ss_cold) | every | extracted comparators | met |
+| folder_end_crossing | folder_dc.end_crossing_error_lsb | at most 0.06 LSB | 0.0447 LSB (ff_hot) | every | schematic | met |
+| angle_22_drift | interpolation.angle_22_error_lsb | at most 0.05 LSB | 0.0807 LSB (ff_hot) | every | extracted comparators | pending |
+| crossing_worst | interpolation.crossing_worst_lsb | at most 0.1 LSB | 0.1874 LSB (ff_hot) | every | extracted comparators | pending |
+| angle_45_drift | interpolation.angle_45_error_lsb | at most 0.05 LSB | 0.0282 LSB (ff_hot) | every | extracted comparators | met |
+| model_angles | model.angle_error_deg | at most 1 deg | 0.693 deg (ff_hot) | every | model (extracted comparators) | met |
+| coarse_margin | linearity.coarse_margin_lsb | at least 0 LSB | 3.362 LSB (ss_cold sample 8) | every, 8 samples | extracted comparators | met |
+| dnl_3sigma | linearity.dnl_lsb | at most 0.6 LSB | 0.3651 LSB (ff_hot, 3sigma of 8 samples) | every, 8 samples (3sigma) | extracted comparators | met |
+| inl_3sigma | linearity.inl_lsb | at most 0.8 LSB | 0.6171 LSB (ff_hot, 3sigma of 8 samples) | every, 8 samples (3sigma) | extracted comparators | met |
+| inl_change | linearity.inl_change_lsb | at most 0 LSB | -0.5166 LSB (tt, mean of 8 samples) | every, 8 samples (mean) | extracted comparators | met |
+| trim_error | linearity.trim_error | at most 1 code | 12 code (ff_hot sample 4) | every, 8 samples | extracted comparators | pending |
+| comp_residual | model.comp_residual_mv | at most 2 mV | 1.625 mV (tt sample 1) | every, 8 samples | model (extracted comparators) | met |
+| array_pole | stage_ac.pole_array_mhz | at least 700 MHz | 176.5 MHz (ss_cold) | every | extracted comparators | pending |
+| folder_pole | stage_ac.pole_folder_mhz | at least 700 MHz | 320.4 MHz (ss_cold) | every | extracted comparators | pending |
+| coarse_skew | stage_ac.skew_ns | at most 0.4 ns | 0.1453 ns (ss_cold) | every | extracted comparators | met |
+| comparator_pole | stage_ac.pole_comp_mhz | at least 1000 MHz | 1146 MHz (ss_cold) | every | extracted comparators | met |
+| comparator_delay | comparator.delay_ns | at most 2 ns | 1.675 ns (ss_cold) | every | extracted comparators | met |
 | comparator_correct | comparator.correct | at least 1 flag | 1 flag (tt) | every | extracted comparators | met |
 | comparator_hold | comparator.hold_ok | at least 1 flag | 1 flag (tt) | every | extracted comparators | met |
-| mux_resistance | input_mux.ron_max_ohm | at most 250 ohm | 104.09 ohm (ss_cold) | every | schematic | met |
+| mux_resistance | input_mux.ron_max_ohm | at most 250 ohm | 104.1 ohm (ss_cold) | every | schematic | met |
 | trim_monotonic | trim_dac.trim_monotonic | at least 1 flag | 1 flag (tt) | every | schematic | met |
-| trim_settle | trim_dac.trim_settle_ns | at most 25 ns | 5.7 ns (ss_cold) | every | schematic | met |
+| trim_settle | trim_dac.trim_settle_ns | at most 25 ns | 5.52 ns (ss_cold) | every | schematic | met |
 | ctrim_monotonic | comp_trim.monotonic | at least 1 flag | 1 flag (tt sample 1) | every, 8 samples | extracted comparators | met |
-| ctrim_range | comp_trim.range_mv | at least 12 mV | 14.132 mV (ss_cold sample 6) | every, 8 samples | extracted comparators | met |
-| ctrim_step | comp_trim.step_max_mv | at most 0.85 mV | 0.7292 mV (ff_hot sample 4) | every, 8 samples | extracted comparators | met |
-| zero_residual | line_zero.residual_mv | at most 0.02 mV | 1.389e-05 mV (ss_cold) | every | extracted comparators | met |
-| zero_settle | line_zero.settle_ns | at most 19 ns | 9.784 ns (ss_cold) | every | extracted comparators | met |
-| array_offset | offset_array.offset_mv | at most 1.5 mV | 1.5986 mV (ff_hot, sigma of 24 samples) | every, 24 samples (sigma) | schematic | pending |
-| folder_offset | offset_folder.offset_mv | at most 3 mV | 1.7955 mV (ff_hot, sigma of 24 samples) | every, 24 samples (sigma) | schematic | met |
-| folder_b_offset | offset_folder.offset_b_mv | at most 3 mV | 2.1503 mV (ff_hot, sigma of 24 samples) | every, 24 samples (sigma) | schematic | met |
-| comparator_offset_equal | offset_latch.trimmed_equal_mv | at most 0.6 mV | 0.38126 mV (ff_hot, sigma of 24 samples) | every, 24 samples (sigma) | extracted comparators | met |
-| comparator_offset_weighted | offset_latch.trimmed_weighted_mv | at most 0.6 mV | 0.37252 mV (ff_hot, sigma of 24 samples) | every, 24 samples (sigma) | extracted comparators | met |
-| input_residual | input_settling.residual_mv | at most 1.25 mV | 0.58709 mV (ss_cold) | every | extracted comparators | met |
-| ladder_kickback | input_settling.tap_mvpp | at most 2.5 mV | 1.4061 mV (ss_cold) | every | extracted comparators | met |
+| ctrim_range | comp_trim.range_mv | at least 15 mV | 16.08 mV (ss_cold sample 6) | every, 8 samples | extracted comparators | met |
+| ctrim_step | comp_trim.step_max_mv | at most 0.85 mV | 0.8184 mV (ff_hot sample 6) | every, 8 samples | extracted comparators | met |
+| zero_residual | line_zero.residual_mv | at most 0.02 mV | 0.004069 mV (ff_hot) | every | extracted comparators | met |
+| zero_settle | line_zero.settle_ns | at most 19 ns | 3.338 ns (ss_cold) | every | extracted comparators | met |
+| array_offset | offset_array.offset_mv | at most 1.5 mV | 1.599 mV (ff_hot, sigma of 24 samples) | every, 24 samples (sigma) | schematic | pending |
+| folder_offset | offset_folder.offset_mv | at most 3 mV | 1.996 mV (ff_hot, sigma of 24 samples) | every, 24 samples (sigma) | schematic | met |
+| folder_b_offset | offset_folder.offset_b_mv | at most 3 mV | 2.336 mV (ff_hot, sigma of 24 samples) | every, 24 samples (sigma) | schematic | met |
+| comparator_offset_equal | offset_latch.trimmed_equal_mv | at most 0.6 mV | 0.4264 mV (ff_hot, sigma of 24 samples) | every, 24 samples (sigma) | extracted comparators | met |
+| comparator_offset_weighted | offset_latch.trimmed_weighted_mv | at most 0.6 mV | 0.5222 mV (ff_hot, sigma of 24 samples) | every, 24 samples (sigma) | extracted comparators | met |
+| input_residual | input_settling.residual_mv | at most 1.25 mV | 0.5842 mV (ss_cold) | every | extracted comparators | met |
+| ladder_kickback | input_settling.tap_mvpp | at most 2.5 mV | 1.407 mV (ss_cold) | every | extracted comparators | met |
+| model_sndr_150msps | model.sndr_150msps_db | at least 34 dB | 35.28 dB (ff_hot sample 5) | every, 8 samples | model (extracted comparators) | met (stretch) |
+| sine_sndr_10mhz | sine10.sndr_db | at least 34 dB | 36.21 dB (tt) | tt | extracted comparators | met |
+| sine_sndr_25mhz | sine25.sndr_db | at least 35 dB | 35.76 dB (tt) | tt | extracted comparators | met |
 
 The offset rows are budget rows of `doc/offset_budget.rst`, which refers each stage's
 offset to the input. The comparator rows are judged after the start-up trim, and the
@@ -218,16 +165,19 @@ input (inp - inn) under a 10 MHz full-scale sine, once the fundamental's gain an
 and the dc are removed, and ladder_kickback is the largest peak-to-peak swing of taps T4,
 T16, T32, T48 and T60 meanwhile, both with the clock held low. model_angles is judged
 without mismatch, and so are angle_22_drift, angle_45_drift and crossing_worst, after
-the calibration.
+the calibration. The transistor sines (sine10 at 10.35 MHz, sine25 at 24.80 MHz) are
+512-sample coherent runs of the whole converter at tt at -0.5 dBFS. Their SFDR is 48.7
+and 48.3 dB, and the third harmonic at 24.80 MHz is -59 dBc.
 
 The drawn cells are signed off in their own configuration,
 `signoff run signoff/comparators.toml`: zero DRC errors in Magic and KLayout, an LVS
 match for comp_equal, comp_weighted and comp_trim, extracted capacitance, a delay row on
-each extracted comparator and the trim's step and sign rows on the extracted comp_trim.
-Five planted faults, each a patch applied to a copy, are caught: a trim DAC slip by
-trim_monotonic, comparator 1's pairs swapped by model_angles, an inverted fold
-correction by logic_bench, a comparator trim's sign bit wired the wrong way by
-ctrim_monotonic, and a comparator tail drawn on the wrong net by the comparators' LVS.
+each extracted comparator and the trim's step and sign rows on the extracted comp_trim
+(SIGNOFF PASS in the same run). Five planted faults, each a patch applied to a copy,
+are caught: a trim DAC slip by trim_monotonic, comparator 1's pairs swapped by
+model_angles, an inverted fold correction by logic_bench, a comparator trim's sign bit
+wired the wrong way by ctrim_monotonic, and a comparator tail drawn on the wrong net by
+the comparators' LVS.
 
 The ideal 6-bit quantizer gives 37.70 dB, not 37.88 dB, because a sine of exactly full
 scale dwells in the two end codes, where the quantization error is not uniform. The
@@ -235,9 +185,42 @@ analysis code is not tuned toward the textbook figure. The last line of the conv
 run is SIGNOFF OPEN, with every failure in `signoff/pending`, so the converter is not
 signed off.
 
+### 2.2 The faster fine path
+
+The fine path was made about three times faster so that a 25 MHz input passes the
+folds (design notes 49 to 54): the comparator input units went from W 1 L 1 to
+W 0.7 L 0.7 now that the start-up trim removes their offset, the folding pairs from
+W 30 to W 20, the folder loads from 1.8 to 0.7 kohm (at w 16 l 33.4 for matching), the
+coarse comparators' delay-match capacitors from W 4.5 to W 1.2 (L 2), and each comp_trim
+unit from L 10 to L 9 so that the trim still reaches 3.5 sigma of the larger untrimmed
+offset. The folded slope fell from 28 to 32 mV/LSB to 10.4 to 11.3 mV/LSB and the fold
+lines rose to 1.56 to 1.68 V. Every wire load now comes from the floorplan of the core
+(`doc/floorplan.py`, `doc/floorplan_table.rst`, `doc/floorplan.png`). A reviewer who had
+no part in the change hunted failing cases in its first step (`doc/design_review.rst`,
+section 8). The table below sets the rows that the change moved most against the
+sign-off run of commit 18ae201, the last of the circuit before it (`signoff run
+signoff/spanfold.toml` in a worktree).
+
+| Row | Limit | 18ae201 | 10771fa (section 2.1) |
+|---|---|---|---|
+| folder_pole (own) | at least 700 MHz | 114.0 MHz | 320.4 MHz |
+| array_pole (own) | at least 700 MHz | 134.4 MHz | 176.5 MHz |
+| comparator_pole (own) | at least 1000 MHz | 1077.7 MHz | 1146 MHz |
+| coarse_skew (own) | at most 0.4 ns | 0.190 ns | 0.145 ns |
+| sndr_25mhz (stretch) | at least 35 dB | 31.29 dB | 34.98 dB |
+| sndr | at least 34 dB | 35.39 dB | 35.24 dB |
+| sine_sndr_25mhz (own, tt) | at least 35 dB | 31.86 dB (signoff sim of sine25 on 1b9c396, the same circuit; no row then) | 35.76 dB |
+| dnl_3sigma, inl_3sigma (own) | at most 0.6, 0.8 LSB | 0.309, 0.532 LSB | 0.365, 0.617 LSB |
+| zero_settle (own) | at most 19 ns | 9.78 ns | 3.34 ns |
+| power | at most 15 mW | 13.09 mW | 13.12 mW |
+
+The price is a smaller folded slope, which leaves the folder B search less reach
+against one comparator trim step (design note 55), and larger untrimmed offsets, which
+the trims take up with the same margin to their limits.
+
 ![Ramp at tt](doc/datasheet_ramp.png)
 
-The plot shows the tt ramp of the run above (extracted comparators), drawn by
+The plot shows the tt ramp of the run of section 2.1 (extracted comparators), drawn by
 `doc/datasheet.py`. `make` and `make demo` draw the same kind of plot with
 `bench/demo.py` from a fresh 64-cycle tt ramp after the calibration.
 
@@ -305,9 +288,12 @@ every part of the specification not built yet or built otherwise. Every part is 
 Four of the project's own rows (angle_22_drift, crossing_worst, array_pole,
 folder_pole) miss after three attempts each, and trim_error misses after three, all
 recorded in `doc/design_notes.rst`; the array offset budget row misses while the dnl and
-inl rows that it serves are met. The folder B search reads a 45-degree comparator where
-the specification names a 22.5-degree crossing, because comparator 1's error is the
-interpolation's shape error, which a B/A trim cannot null without harming the other
-thresholds (calibration_crossing, design note 45). `.ci/run` misses its 30-minute aim
-(ci_runtime). The misses at the range crossings, run outside CI before the start-up
-trim, are in `doc/range_crossings.rst`.
+inl rows that it serves are met. The stretch row sndr_25mhz misses by 0.02 dB in one
+ff_hot sample (sndr_25mhz_stretch). Without mismatch the folder B search ends at its
+rail at every corner (calibration_rails, design note 55, whose fix is found and not yet
+built). The folder B search reads a 45-degree comparator where the specification names
+a 22.5-degree crossing, because comparator 1's error is the interpolation's shape
+error, which a B/A trim cannot null without harming the other thresholds
+(calibration_crossing, design note 45). `.ci/run` misses its 30-minute aim
+(ci_runtime). The misses at the range crossings, run outside CI, are in
+`doc/range_crossings.rst`.

@@ -378,9 +378,10 @@ the whole array, it lies exactly halfway between rows 0 and 2, and the drain
 channel of rows 0 and 1 is padded to the height of the gate channel of rows
 1 and 2 for that. All four sides of both pairs then share one centroid.
 
-Of the arrangements that meet these conditions, the script takes the one
-with the least op and on lane length and padding, and whose shared channels
-can be wired without two stubs meeting. The tail row holds its units on the
+The arrangement of each cell is written in the script as a table
+(``INPUT_HALVES`` and ``TAIL_ORDER``). Of those that meet these conditions,
+it was chosen with the least op and on lane length and padding, and with
+shared channels that can be wired without two stubs meeting. The tail row holds its units on the
 places -5 to 5 about a dummy on the axis, with the places of each tail adding
 to zero. The loads are one segment a side and cannot share a centroid, so RP
 and RN mirror each other about the axis, with a dummy resistor beside each. A
@@ -406,13 +407,15 @@ Input row 1 of comp_equal holds pair a and pair b as 1 to 3, against 5 to 5
 for the whole array, so in both cells row 1 lies halfway between rows 0
 and 2.
 
-``tests/test_layout.py`` checks for both cells, and for three other tables,
-that all four input sides share one centroid to 1 nm, as do the two tails,
+``tests/test_layout.py`` checks for both cells, and for both again with the
+W 1 L 1 units of the untrimmed design, that all four input sides share one
+centroid to 1 nm, as do the two tails,
 that RP and RN mirror each other, that the drawn widths add up to the table,
 that every matched row ends in dummies, that row 1 lies halfway where it must
-and that op and on have mirror-image lanes. The script refuses counts that
-have no such arrangement, a unit drawn as several fingers and a unit below
-the kit's model bins.
+and that op and on have mirror-image lanes. The script refuses a written
+arrangement whose pairs or tails are off centre or whose counts differ from
+the cell's, a unit drawn as several fingers and a unit below the kit's model
+bins.
 
 7.4 Wiring capacitance
 ~~~~~~~~~~~~~~~~~~~~~~

@@ -5,7 +5,6 @@
 
 import argparse
 import copy
-import itertools
 import os
 import sys
 from collections import defaultdict
@@ -116,104 +115,51 @@ SPINE_SHORTEST = 1000
 # from a piece boundary are half-integers and five of them never add to
 # zero.
 #
-# Of the arrangements that do this, the one chosen puts the fewest op and on
-# lane lengths into the two drain channels (rows 0 and 1, row 2 and the
-# loads), and its lanes can be stacked without two stubs meeting.
+# The arrangements below put the fewest op and on lane lengths into the two
+# drain channels (rows 0 and 1, row 2 and the loads), and their lanes stack
+# without two stubs meeting.
 
-def signed_zero(places):
-    """Side choices (+1 for side 1 on the left) whose signed places add to 0."""
-    return [signs for signs in itertools.product((1, -1), repeat=len(places))
-            if sum(s * p for s, p in zip(signs, places)) == 0]
+# left halves of the input rows, bottom to top, as (pair, side) from the
+# axis out, and the side of the loads
+INPUT_HALVES = {
+    "comp_equal": ([[("a", -1), ("b", 1), ("a", -1)],
+                    [("a", 1), ("b", 1), ("b", -1), ("b", -1)],
+                    [("a", 1), ("a", 1), ("b", 1)]], 1),
+    "comp_weighted": ([[("a", -1), ("b", -1), ("a", 1)],
+                       [("a", 1), ("a", -1), ("a", 1), ("b", 1)],
+                       [("a", -1), ("b", -1), ("a", -1)]], -1),
+}
 
-
-def stackable(edges):
-    """True when lanes can be ordered with every (lower, upper) edge kept."""
-    edges = {(a, b) for a, b in edges if a != b}
-    nodes = {n for edge in edges for n in edge}
-    while nodes:
-        free = [n for n in nodes if not any(b == n for _, b in edges)]
-        if not free:
-            return False
-        nodes -= set(free)
-        edges = {(a, b) for a, b in edges if a not in free}
-    return True
-
-
-def row_widths(count):
-    """Half-row sizes (outer, middle, outer) that hold count units a side."""
-    for middle in range(2, count, 2):
-        if (count - middle) % 2 == 0 and (count - middle) // 2 > 0:
-            yield ((count - middle) // 2, middle, (count - middle) // 2)
+# tail of each place, -5 to -1 and 1 to 5, the dummy on the axis between
+TAIL_ORDER = {
+    "comp_equal":    ("babaa", "babba"),
+    "comp_weighted": ("baaaa", "abbaa"),
+}
 
 
-def input_arrangements(count_a, count_b):
-    """Left halves of the three input rows, bottom to top, each as
-    [(pair, side)] from the axis out, and the side of the loads, best first."""
-    found = []
-    for widths in row_widths(count_a + count_b):
-        places = [(row, p) for row, width in enumerate(widths) for p in range(1, width + 1)]
-        for chosen in itertools.combinations(range(len(places)), count_a):
-            in_a = set(chosen)
-            per_row = [sum(1 for i in chosen if places[i][0] == row) for row in range(3)]
-            if per_row[0] != per_row[2] or per_row[1] % 2 != count_a % 2:
-                continue
-            rest = [i for i in range(len(places)) if i not in in_a]
-            for signs_a in signed_zero([places[i][1] for i in chosen]):
-                for signs_b in signed_zero([places[i][1] for i in rest]):
-                    slots = {}
-                    for i, s in zip(chosen, signs_a):
-                        slots[places[i]] = ("a", s)
-                    for i, s in zip(rest, signs_b):
-                        slots[places[i]] = ("b", s)
-                    for load_side in (1, -1):
-                        score = arrangement_score(widths, slots, load_side)
-                        if score is not None:
-                            found.append((score, widths, sorted(slots.items()), load_side))
-    if not found:
-        raise ValueError(f"no common-centroid arrangement of {count_a} and {count_b} units")
-    for _, widths, slots, load_side in sorted(found):
-        slots = dict(slots)
-        yield [[slots[row, p] for p in range(1, width + 1)] for row, width in enumerate(widths)], load_side
+def input_slots(name):
+    """{(row, place): (pair, side)} of the input rows, checked for a common
+    centroid of each pair and for the unit counts."""
+    halves, _ = INPUT_HALVES[name]
+    slots = {(row, p): slot for row, half in enumerate(halves) for p, slot in enumerate(half, 1)}
+    for pair in "ab":
+        mine = [(row, p, side) for (row, p), (owner, side) in slots.items() if owner == pair]
+        outer = [sum(1 for row, _, _ in mine if row == k) for k in (0, 2)]
+        if len(mine) != UNITS[name][pair] or sum(side * p for _, p, side in mine) or outer[0] != outer[1]:
+            raise ValueError(f"{name}: pair {pair} of the input rows is not common-centroid")
+    return slots
 
 
-def arrangement_score(widths, slots, load_side):
-    """(op lane length, widest row, neighbours of one pair), or None when two
-    channels cannot be stacked."""
-    def at(row, p):
-        return slots.get((row, p))
-
-    # the drains of rows 0 and 1 share a channel, as do the gates and sources
-    # of rows 1 and 2
-    drains, sources, gates = set(), set(), set()
-    for p in range(1, max(widths) + 1):
-        low, high = at(0, p), at(1, p)
-        if low and high:
-            drains.add((low[1], high[1]))
-        low, high = at(1, p), at(2, p)
-        if low and high:
-            gates.add((low, high))
-            sources.add((low[0], high[0]))
-    if not (stackable(drains) and stackable(sources) and stackable(gates)):
-        return None
-
-    # A lane costs its reach from the axis and two places for its spine. The
-    # drain channel of rows 0 and 1 is padded to the height of the gate
-    # channel of rows 1 and 2, and a track of padding lengthens the drain
-    # stubs by about as much as one place of lane.
-    length = 0
-    for rows, extra in (((0, 1), None), ((2,), load_side)):
-        for side in (1, -1):
-            reach = [p for (row, p), (_, s) in slots.items() if row in rows and s == side]
-            if extra == side:
-                reach.append(1)
-            length += max(reach) + 2 if reach else 0
-    if needs_even(slots):
-        drain_tracks = 2 * len({side for side, _ in drains} | {side for _, side in drains}) - 1
-        gate_tracks = len({slots[place] for place in slots if place[0] in (1, 2)}) + 3
-        length += max(0, gate_tracks - drain_tracks)
-    clusters = sum(1 for (row, p), (pair, _) in slots.items()
-                   if at(row, p + 1) and at(row, p + 1)[0] == pair)
-    return length, max(widths), clusters
+def tail_places(name):
+    """{place: pair} of the tail row, checked for a common centroid."""
+    left, right = TAIL_ORDER[name]
+    order = {p - len(left) - 1: pair for p, pair in enumerate(left, 1)} | \
+            {p: pair for p, pair in enumerate(right, 1)}
+    for pair in "ab":
+        places = [p for p, owner in order.items() if owner == pair]
+        if len(places) != UNITS[name][pair] or sum(places):
+            raise ValueError(f"{name}: tail {pair} is not common-centroid")
+    return order
 
 
 def needs_even(slots):
@@ -224,28 +170,6 @@ def needs_even(slots):
         count[pair, row == 1] += 1
     total_a, total_b = count["a", True] + count["a", False], count["b", True] + count["b", False]
     return count["a", True] * total_b != count["b", True] * total_a
-
-
-def tail_arrangement(count_a, count_b):
-    """Pair of each place -5..5 of the tail row, 0 being the dummy, with both
-    tails' places adding to zero and their spreads as close as they come."""
-    half = (count_a + count_b) // 2
-    if (count_a + count_b) % 2:
-        raise ValueError(f"{count_a} and {count_b} tail units do not fill two halves")
-    places = [p for p in range(-half, half + 1) if p]
-    found = []
-    for chosen in itertools.combinations(places, count_b):
-        if sum(chosen):
-            continue
-        rest = [p for p in places if p not in chosen]
-        spread = abs(sum(p * p for p in chosen) / count_b - sum(p * p for p in rest) / count_a)
-        order = ["b" if p in chosen else "a" for p in places]
-        clusters = sum(1 for k in range(len(order) - 1) if order[k] == order[k + 1])
-        found.append((spread, clusters, chosen))
-    if not found:
-        raise ValueError(f"no common-centroid tail row for {count_a} and {count_b} units")
-    chosen = min(found)[2]
-    return {p: "b" if p in chosen else "a" for p in places}
 
 
 # =============================================================================
@@ -343,7 +267,7 @@ def input_rows(halves):
     return rows
 
 
-def tail_row(units):
+def tail_row(name):
     unit = UNIT_TAIL
     if unit["fingers"] != 1:
         raise ValueError("the tail row places whole units, one finger each")
@@ -353,7 +277,7 @@ def tail_row(units):
         return Mos(member, unit["model"], drains[member], "nbias", "vss", unit["w"], unit["l"], flip,
                    sides=("above", "below"))
 
-    order = tail_arrangement(units["a"], units["b"])
+    order = tail_places(name)
     pieces = [dummy_mos(unit)]
     for p in sorted(order):
         if p == 1:
@@ -758,26 +682,19 @@ def via3(shapes, x, y):
 # =============================================================================
 
 def column(name):
-    units = UNITS[name]
-    for halves, load_side in input_arrangements(units["a"], units["b"]):
-        slots = {(row, p): slot for row, half in enumerate(halves) for p, slot in enumerate(half, 1)}
-        # The latch is turned upside down under the input rows, so its op and
-        # on gates face up and reach the preamplifier on short spines that
-        # mirror each other. The tails go under the latch, since their drains
-        # matter less than op and on.
-        rows = [tail_row(units), latch_row("sr_latch", SR_LATCH_ORDER).flipped(),
-                latch_row("strongarm", STRONGARM_ORDER).flipped(), *input_rows(halves), load_row(load_side)]
-        # The two latch rows, the facing input rows, and input row 2 and the
-        # loads share their channels.
-        try:
-            cell = Column(rows, shared={2, 4, 5, 6}, even=(3, 4, 5) if needs_even(slots) else ())
-        except ValueError as problem:
-            if "stacked" in str(problem):
-                continue
-            raise
-        cell.slots = slots
-        return cell
-    raise ValueError(f"no arrangement of {units['a']} and {units['b']} units can be wired")
+    slots = input_slots(name)
+    halves, load_side = INPUT_HALVES[name]
+    # The latch is turned upside down under the input rows, so its op and on
+    # gates face up and reach the preamplifier on short spines that mirror
+    # each other. The tails go under the latch, since their drains matter
+    # less than op and on.
+    rows = [tail_row(name), latch_row("sr_latch", SR_LATCH_ORDER).flipped(),
+            latch_row("strongarm", STRONGARM_ORDER).flipped(), *input_rows(halves), load_row(load_side)]
+    # The two latch rows, the facing input rows, and input row 2 and the
+    # loads share their channels.
+    cell = Column(rows, shared={2, 4, 5, 6}, even=(3, 4, 5) if needs_even(slots) else ())
+    cell.slots = slots
+    return cell
 
 
 def comparator(name):

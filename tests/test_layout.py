@@ -3,7 +3,6 @@
 # =============================================================================
 
 import importlib.util
-import sys
 from collections import defaultdict
 from pathlib import Path
 
@@ -14,19 +13,12 @@ spec = importlib.util.spec_from_file_location("comparators", SCRIPT)
 comparators = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(comparators)
 
-# Take devices as comparators.py imported it. A second copy loaded by path
-# would hold its own Tap class, and the isinstance checks would never match.
-devices = sys.modules["devices"]
-
 CELLS = sorted(comparators.UNITS)
 MATCHED = ("tails", "input0", "input1", "input2", "loads")
 
 # unit counts and unit sizes the redesign may still move to
-TABLES = [
-    ({"w": 1.0, "l": 1.0}, {"a": 6, "b": 4}),
-    ({"w": 1.0, "l": 1.0}, {"a": 8, "b": 2}),
-    ({"w": 2.0, "l": 0.5}, {"a": 5, "b": 3}),
-]
+# the unit size before the trims, which the written arrangements still draw
+UNIT_SIZES = [{"w": 1.0, "l": 1.0}]
 
 
 def rows(cell):
@@ -78,16 +70,16 @@ def test_drawn_width_is_the_table(cell):
     width = defaultdict(int)
     for row in column.rows:
         for piece, _ in row.pieces:
-            if row.name in MATCHED and piece.name != "dummy" and not isinstance(piece, devices.Tap):
+            if row.name in MATCHED and piece.name != "dummy" and not isinstance(piece, comparators.Tap):
                 width[piece.name] += piece.w
     units = comparators.UNITS[cell]
     unit, tail, load = comparators.UNIT_INPUT, comparators.UNIT_TAIL, comparators.LOAD
     for side in "12":
-        assert width["MA" + side] == devices.nm(units["a"] * unit["w"])
-        assert width["MB" + side] == devices.nm(units["b"] * unit["w"])
-    assert width["TA"] == devices.nm(units["a"] * tail["w"])
-    assert width["TB"] == devices.nm(units["b"] * tail["w"])
-    assert width["RP"] == width["RN"] == devices.nm(load["w"])
+        assert width["MA" + side] == comparators.nm(units["a"] * unit["w"])
+        assert width["MB" + side] == comparators.nm(units["b"] * unit["w"])
+    assert width["TA"] == comparators.nm(units["a"] * tail["w"])
+    assert width["TB"] == comparators.nm(units["b"] * tail["w"])
+    assert width["RP"] == width["RN"] == comparators.nm(load["w"])
 
 
 @pytest.mark.parametrize("cell", CELLS)
@@ -95,7 +87,7 @@ def test_every_matched_row_ends_in_dummies(cell):
     for name, row in rows(comparators.column(cell)).items():
         if name not in MATCHED:
             continue
-        pieces = [piece for piece, _ in row.pieces if not isinstance(piece, devices.Tap)]
+        pieces = [piece for piece, _ in row.pieces if not isinstance(piece, comparators.Tap)]
         assert pieces[0].name == pieces[-1].name == "dummy", name
 
 
@@ -132,11 +124,16 @@ def test_op_and_on_lanes_mirror_each_other(cell):
     assert mirrored == sorted(spans["on"])
 
 
-def test_impossible_counts_are_refused():
+def test_arrangements_off_centre_are_refused(monkeypatch):
+    halves, load_side = comparators.INPUT_HALVES["comp_equal"]
+    moved = [list(row) for row in halves]
+    moved[0][0], moved[0][1] = moved[0][1], moved[0][0]
+    monkeypatch.setitem(comparators.INPUT_HALVES, "comp_equal", (moved, load_side))
     with pytest.raises(ValueError, match="common-centroid"):
-        next(comparators.input_arrangements(1, 1))
-    with pytest.raises(ValueError, match="two halves"):
-        comparators.tail_arrangement(3, 2)
+        comparators.column("comp_equal")
+    monkeypatch.setitem(comparators.TAIL_ORDER, "comp_weighted", ("abaaa", "abbaa"))
+    with pytest.raises(ValueError, match="common-centroid"):
+        comparators.column("comp_weighted")
 
 
 def test_fingered_units_are_refused(monkeypatch):
@@ -151,14 +148,14 @@ def test_unit_below_the_model_bins_is_refused(monkeypatch):
         comparators.column("comp_equal")
 
 
-@pytest.mark.parametrize("unit, units", TABLES)
-def test_other_tables_redraw_with_one_centroid(monkeypatch, unit, units):
+@pytest.mark.parametrize("cell", CELLS)
+@pytest.mark.parametrize("unit", UNIT_SIZES)
+def test_other_unit_sizes_redraw_with_one_centroid(monkeypatch, cell, unit):
     for key, value in unit.items():
         monkeypatch.setitem(comparators.UNIT_INPUT, key, value)
-    monkeypatch.setitem(comparators.UNITS, "comp_weighted", units)
-    shapes = comparators.comparator("comp_weighted")
+    shapes = comparators.comparator(cell)
     assert {label[0] for label in shapes.labels} == set(comparators.PORTS)
-    column = comparators.column("comp_weighted")
+    column = comparators.column(cell)
     assert_same(centroids(column, "M"))
     assert_same(centroids(column, "T"))
 

@@ -177,8 +177,9 @@ with their reasons and the attempts recorded in ``doc/design_notes.rst``.
 Row                         Cause
 =========================== ================================================
 array_pole, folder_pole     177 and 320 MHz at ss_cold after design note 49
-                            (134 and 114 before); 700 MHz needs about four
-                            times the array current
+                            (134 and 114 before), stage_ac in the run of
+                            section 4, extracted comparators; 700 MHz needs
+                            about four times the array current
 angle_22_drift              the folded shape widens with absolute
                             temperature; three attempts left 0.09 LSB
                             between ss_cold and ff_hot, and a B/A trim
@@ -190,8 +191,9 @@ trim_error                  the folder B search reads one threshold, whose
                             thresholds would need about 60 more cycles
 array_offset                budget row of the offset budget; DNL and INL,
                             which it serves, are met
-sndr_25mhz (stretch)        34.98 dB in one ff_hot sample on the model,
-                            after three attempts (design note 54)
+sndr_25mhz (stretch)        34.98 dB in ff_hot sample 5 on the model in the
+                            run of section 4, after three attempts (design
+                            note 54)
 =========================== ================================================
 
 The folder B search reads the 45-degree comparator 2, where the

@@ -44,7 +44,9 @@ schematic, with junction areas and the wire loads of the floorplan
 the same corner and mismatch sample. The figures below come from the `.ci/run` of
 commit 10771fa in a clean clone with an empty HOME on 8 cores (exit 0 after
 165 minutes). The commits after it change documents, one sentence of the offset
-budget's generator and the pending list only. Rows
+budget's generator and the pending list, and write the comparators' arrangement as
+tables in `layout/comparators.py` in place of a search, with the drawn cells unchanged
+(KLayout XOR empty on every layer, comparators SIGNOFF PASS). Rows
 marked "every" were run at tt, ss_cold and ff_hot, and those with samples at each of
 those corners with fixed-seed mismatch samples. The value is the worst of them, with
 where it was found. `doc/datasheet.rst` gives the same rows as a datasheet, with the
@@ -199,7 +201,10 @@ lines rose to 1.56 to 1.68 V. Every wire load now comes from the floorplan of th
 no part in the change hunted failing cases in its first step (`doc/design_review.rst`,
 section 8). The table below sets the rows that the change moved most against the
 sign-off run of commit 18ae201, the last of the circuit before it (`signoff run
-signoff/spanfold.toml` in a worktree).
+signoff/spanfold.toml` in a worktree). The poles, coarse_skew, dnl_3sigma, inl_3sigma
+and zero_settle come from benches of the whole core with extracted comparators, the
+sndr rows from the model, sine_sndr_25mhz from the transistor sine with extracted
+comparators, and power from the power bench on the same netlist.
 
 | Row | Limit | 18ae201 | 10771fa (section 2.1) |
 |---|---|---|---|

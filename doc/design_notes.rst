@@ -842,3 +842,78 @@ symmetric zero gates together with a wider folder B step (2 % a code, about
 +-0.14 LSB at threshold 34), which changes trim_dac, the model's trim step
 and the trim_error arithmetic of design note 47. It is not yet in the
 netlists, and calibration_rails stays in ``signoff/pending``.
+
+56. Folder B search inside its range: zero gates and a 2 % step
+---------------------------------------------------------------
+
+Design note 55's fix is built. line_zero drives an from ap_f (and bn from
+bp_f) through a W 16 gate while zero is high, with an always-off W 16 dummy
+from ap to an_f (and bp to bn_f); the W 1 shorting gates are gone. Folder
+B's main tails go from W 8.4 to W 7.6 (76 %), with the trim line at 8 % plus 2 % a
+code, so code 1000 still matches folder A and the search reaches -16 to
++14 % (trim_dac bench: 2.03 to 2.04 % a code, -16.3 to +14.3 % at the ends
+over the three corners). The trim DAC's unit is 10.8 uA from a 21.6 uA
+reference.
+
+Failure on the way. With the unit doubled and the W 1 steering switches
+kept, the MSB's 86 uA left its eight units in triode: code 1000 stood only
+0.2 steps above 0111 (DAC DNL 0.6 to 0.77 steps) and the 1000 to 0111 step
+settled in 47 to 77 ns against the 25 ns of trim_settle (trim_dac bench,
+three corners). Switch widths now follow the bit's current, W 1, 1, 2 and
+4, at most 22 uA a um; the DNL is 0.013 steps at worst and every step
+settles in 3.9 ns.
+
+Without mismatch (``signoff sim`` on the branch of this change, comparators
+extracted, line_zero and the trim DAC from their schematics):
+
+============ ============================ ================= ==================
+Corner       calibrate bench (clocked)    comparator trims  interpolation bench
+============ ============================ ================= ==================
+tt           1010 in 57 cycles            all 0 steps       0111
+ss_cold      1001 in 57 cycles            all 0 steps       1001
+ff_hot       0011 in 57 cycles            all 0 steps       0010
+============ ============================ ================= ==================
+
+The search now ends inside its range at every corner, with no false
+comparator trim. At ff_hot it follows the reading at threshold 34 to code
+0010, about -12 %, while comparator 2's mean error over folds 1 to 6 was
++0.019 LSB at 1000: the reading carries comparator 2's sub-step offset and
+the local shape at that threshold, which one reading cannot tell from B/A
+(the second cause of design note 55). Comparator 2 then ends at -0.054 LSB,
+over angle_45_drift's 0.05 LSB, where the rail at 0000 (-8 %) had held it
+at about -0.03 LSB; angle_22_drift at ff_hot goes from 0.078 to 0.100 LSB.
+The fix is the reading that issue section 3 describes, comparator 2 on a
+rising and a falling fold so that its offset cancels, not built;
+angle_45_drift stands in ``signoff/pending`` with this figure.
+
+57. CI time
+-----------
+
+The CI of a commit must end within 7200 s, and the run of 596c1ce did not.
+Single runs at tt on 8 busy cores (``signoff sim``, one thread each) took
+62 and 63 min for the two transistor sines, 32 min for ramp and for
+ramp150, 13 to 16 min for carry and power, 8 min for calibrate, and about
+5.5 min a sample for linearity and for the model bench; with 24 samples of
+each of those and 72 of each offset bench the spec group holds about 930
+core-minutes.
+
+* The whole-circuit decks (bench/fixture.spice) used ngspice's default
+  sparse solver; the command benches' decks already used KLU. On 100 ns of
+  the calibrate deck KLU cut the factor and solve time from 23.7 to 6.5 s
+  of 70 s with the same 856 time points, and the full 800 ns calibrate
+  deck at tt gave the same codes and trims at every sample point as the
+  sparse run. Every deck now sets ``.option klu``.
+* Device bypass (``.option bypass=1``) cut the same 100 ns from 45 to 29 s,
+  but it skips a device's evaluation while its terminal voltages move less
+  than the relative tolerance, about 1 mV at these levels: on two
+  linearity samples the preamplifier crossings agreed within 0.03 mV, the
+  latch offsets moved by up to 0.2 mV and one sample's DNL after
+  calibration by 0.015 LSB, and a folder B code moved by two. It is not
+  used.
+* signoff hands runs to its cores in the order of the rows that need them,
+  the locked rows first. The sine rows stood last, so the two longest runs
+  began when every other run had been handed out and ran nearly alone at
+  the end; a list schedule of the run times above, decks shortened by a quarter
+  for KLU, gives 136 min for that
+  order and 107 min with the sine rows first among the project's, against
+  105 min for the work spread evenly. They now come first.

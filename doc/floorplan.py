@@ -97,11 +97,11 @@ LOCAL = {
     ("preamp", "outn"):    (1.0,  "load XRL1", "drains of XM1, XM3"),
     ("comp_coarse", "op"): (0.5,  "preamplifier", "latch XS1, XCP"),
     ("comp_coarse", "on"): (0.5,  "preamplifier", "latch XS2, XCN"),
-    ("line_zero", "ap"):   (0.25, "series gate XAP", "shorting gate XSA"),
-    ("line_zero", "an"):   (0.25, "series gate XAN", "shorting gate XSA"),
-    ("line_zero", "bp"):   (0.25, "series gate XBP", "shorting gate XSB"),
-    ("line_zero", "bn"):   (0.25, "series gate XBN", "shorting gate XSB"),
-    ("line_zero", "zero"): (1.0,  "input", "gates of XIP, XIN, XAN, XBN, XSA, XSB"),
+    ("line_zero", "ap"):   (0.25, "series gate XAP", "dummy gate XDA"),
+    ("line_zero", "an"):   (0.25, "series gate XAN", "zero gate XZA"),
+    ("line_zero", "bp"):   (0.25, "series gate XBP", "dummy gate XDB"),
+    ("line_zero", "bn"):   (0.25, "series gate XBN", "zero gate XZB"),
+    ("line_zero", "zero"): (1.0,  "input", "gates of XIP, XIN, XAN, XBN, XZA, XZB"),
 }
 
 # Core nets with no wire load of their own that still go in the table

@@ -26,8 +26,8 @@ XCFP vss nbias_pre vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20
 * Folder tails
 * -----------------------------------------------------------------------------
 * 30 uA into the diode of a half-tail, whose L 8 keeps the tails matched
-* in strong inversion. Folder A's tails and folder B's main tails (W 8.4,
-* 84 %) share this line.
+* in strong inversion. Folder A's tails and folder B's main tails (W 7.6,
+* 76 %) share this line.
 XPA  naraw pg vdda vdda sky130_fd_pr__pfet_01v8 w=15 l=2 ad=4.35 as=4.35 pd=30.58 ps=30.58
 XMA  naraw naraw vss vss sky130_fd_pr__nfet_01v8 w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XRFA naraw nbias_a vss sky130_fd_pr__res_high_po w=1 l=60
@@ -35,14 +35,14 @@ XCFA vss nbias_a vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.5
 
 * Folder B trim line. Each of folder B's 18 half-tails carries a W 2 L 4
 * trim device, and this W 36 L 4 diode carries their total: a 43.2 uA base
-* (8 steps) plus the DAC's 0 to 15 steps of 5.4 uA, so a step moves folder
-* B by 1 % and code 1000 matches folder A. The line has no filter, and the
+* (8 %) plus the DAC's 0 to 15 steps of 10.8 uA, so a step moves folder
+* B by 2 % and code 1000 matches folder A. The line has no filter, and the
 * base keeps the diode's gm up, so a trim step settles in a few ns.
 XPT  nbias_t pg vdda vdda sky130_fd_pr__pfet_01v8 w=21.6 l=2 nf=2 ad=3.13 as=6.26 pd=22.18 ps=44.36
 XMT  nbias_t nbias_t vss vss sky130_fd_pr__nfet_01v8 w=36 l=4 nf=18 ad=5.22 as=5.8 pd=41.2 ps=45.8
 
-* trim DAC reference, 10.8 uA out of its four-unit diode
-XMR  itref ncraw vss vss sky130_fd_pr__nfet_01v8 w=4.32 l=1 ad=1.25 as=1.25 pd=9.22 ps=9.22
+* trim DAC reference, 21.6 uA out of its four-unit diode (2.16 times XMC)
+XMR  itref ncraw vss vss sky130_fd_pr__nfet_01v8 w=8.64 l=1 ad=2.51 as=2.51 pd=17.86 ps=17.86
 
 * -----------------------------------------------------------------------------
 * Comparator tails

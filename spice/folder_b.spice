@@ -30,90 +30,92 @@ XRL2 vdda outn vss sky130_fd_pr__res_high_po w=16 l=33.4
 * tail, W 10 L 8 in strong inversion so that a saturated pair's current
 * matches its neighbours' to 0.2 %. A 0.7 kohm res_high_po joins the
 * sources, so a pair switches fully within about 4 LSB of its crossing.
-* Folder B's tails are W 8.4 (84 %) on folder A's line, and each carries a
-* W 2 L 4 trim device on ntrim that adds 8 to 23 % (code 0000 to 1111),
-* so folder B matches folder A at code 1000. The trim device's area holds
+* Folder B's tails are W 7.6 (76 %) on folder A's line, and each carries a
+* W 2 L 4 trim device on ntrim that adds 8 to 38 % in steps of 2 % (code
+* 0000 to 1111), so folder B matches folder A at code 1000 and the search
+* reaches -16 to +14 % (a 1 % step reached about one comparator trim step
+* at threshold 34, design note 55). The trim device's area holds
 * its share of a half-tail's mismatch near 0.4 % at twice the old current.
 
 * pair on P4, sign +
 XM4a outn p4p s4a vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=4 ad=2.9 as=4.35 pd=23.16 ps=34.74
 XM4b outp p4n s4b vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=4 ad=2.9 as=4.35 pd=23.16 ps=34.74
 XR4 s4a s4b vss sky130_fd_pr__res_high_po w=1 l=1
-XT4a s4a nbias vss vss sky130_fd_pr__nfet_01v8 w=8.4 l=8 ad=2.44 as=2.44 pd=17.38 ps=17.38
+XT4a s4a nbias vss vss sky130_fd_pr__nfet_01v8 w=7.6 l=8 ad=2.2 as=2.2 pd=15.78 ps=15.78
 XQ4a s4a ntrim vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XT4b s4b nbias vss vss sky130_fd_pr__nfet_01v8 w=8.4 l=8 ad=2.44 as=2.44 pd=17.38 ps=17.38
+XT4b s4b nbias vss vss sky130_fd_pr__nfet_01v8 w=7.6 l=8 ad=2.2 as=2.2 pd=15.78 ps=15.78
 XQ4b s4b ntrim vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * pair on P12, sign -
 XM12a outp p12p s12a vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=4 ad=2.9 as=4.35 pd=23.16 ps=34.74
 XM12b outn p12n s12b vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=4 ad=2.9 as=4.35 pd=23.16 ps=34.74
 XR12 s12a s12b vss sky130_fd_pr__res_high_po w=1 l=1
-XT12a s12a nbias vss vss sky130_fd_pr__nfet_01v8 w=8.4 l=8 ad=2.44 as=2.44 pd=17.38 ps=17.38
+XT12a s12a nbias vss vss sky130_fd_pr__nfet_01v8 w=7.6 l=8 ad=2.2 as=2.2 pd=15.78 ps=15.78
 XQ12a s12a ntrim vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XT12b s12b nbias vss vss sky130_fd_pr__nfet_01v8 w=8.4 l=8 ad=2.44 as=2.44 pd=17.38 ps=17.38
+XT12b s12b nbias vss vss sky130_fd_pr__nfet_01v8 w=7.6 l=8 ad=2.2 as=2.2 pd=15.78 ps=15.78
 XQ12b s12b ntrim vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * pair on P20, sign +
 XM20a outn p20p s20a vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=4 ad=2.9 as=4.35 pd=23.16 ps=34.74
 XM20b outp p20n s20b vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=4 ad=2.9 as=4.35 pd=23.16 ps=34.74
 XR20 s20a s20b vss sky130_fd_pr__res_high_po w=1 l=1
-XT20a s20a nbias vss vss sky130_fd_pr__nfet_01v8 w=8.4 l=8 ad=2.44 as=2.44 pd=17.38 ps=17.38
+XT20a s20a nbias vss vss sky130_fd_pr__nfet_01v8 w=7.6 l=8 ad=2.2 as=2.2 pd=15.78 ps=15.78
 XQ20a s20a ntrim vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XT20b s20b nbias vss vss sky130_fd_pr__nfet_01v8 w=8.4 l=8 ad=2.44 as=2.44 pd=17.38 ps=17.38
+XT20b s20b nbias vss vss sky130_fd_pr__nfet_01v8 w=7.6 l=8 ad=2.2 as=2.2 pd=15.78 ps=15.78
 XQ20b s20b ntrim vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * pair on P28, sign -
 XM28a outp p28p s28a vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=4 ad=2.9 as=4.35 pd=23.16 ps=34.74
 XM28b outn p28n s28b vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=4 ad=2.9 as=4.35 pd=23.16 ps=34.74
 XR28 s28a s28b vss sky130_fd_pr__res_high_po w=1 l=1
-XT28a s28a nbias vss vss sky130_fd_pr__nfet_01v8 w=8.4 l=8 ad=2.44 as=2.44 pd=17.38 ps=17.38
+XT28a s28a nbias vss vss sky130_fd_pr__nfet_01v8 w=7.6 l=8 ad=2.2 as=2.2 pd=15.78 ps=15.78
 XQ28a s28a ntrim vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XT28b s28b nbias vss vss sky130_fd_pr__nfet_01v8 w=8.4 l=8 ad=2.44 as=2.44 pd=17.38 ps=17.38
+XT28b s28b nbias vss vss sky130_fd_pr__nfet_01v8 w=7.6 l=8 ad=2.2 as=2.2 pd=15.78 ps=15.78
 XQ28b s28b ntrim vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * pair on P36, sign +
 XM36a outn p36p s36a vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=4 ad=2.9 as=4.35 pd=23.16 ps=34.74
 XM36b outp p36n s36b vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=4 ad=2.9 as=4.35 pd=23.16 ps=34.74
 XR36 s36a s36b vss sky130_fd_pr__res_high_po w=1 l=1
-XT36a s36a nbias vss vss sky130_fd_pr__nfet_01v8 w=8.4 l=8 ad=2.44 as=2.44 pd=17.38 ps=17.38
+XT36a s36a nbias vss vss sky130_fd_pr__nfet_01v8 w=7.6 l=8 ad=2.2 as=2.2 pd=15.78 ps=15.78
 XQ36a s36a ntrim vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XT36b s36b nbias vss vss sky130_fd_pr__nfet_01v8 w=8.4 l=8 ad=2.44 as=2.44 pd=17.38 ps=17.38
+XT36b s36b nbias vss vss sky130_fd_pr__nfet_01v8 w=7.6 l=8 ad=2.2 as=2.2 pd=15.78 ps=15.78
 XQ36b s36b ntrim vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * pair on P44, sign -
 XM44a outp p44p s44a vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=4 ad=2.9 as=4.35 pd=23.16 ps=34.74
 XM44b outn p44n s44b vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=4 ad=2.9 as=4.35 pd=23.16 ps=34.74
 XR44 s44a s44b vss sky130_fd_pr__res_high_po w=1 l=1
-XT44a s44a nbias vss vss sky130_fd_pr__nfet_01v8 w=8.4 l=8 ad=2.44 as=2.44 pd=17.38 ps=17.38
+XT44a s44a nbias vss vss sky130_fd_pr__nfet_01v8 w=7.6 l=8 ad=2.2 as=2.2 pd=15.78 ps=15.78
 XQ44a s44a ntrim vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XT44b s44b nbias vss vss sky130_fd_pr__nfet_01v8 w=8.4 l=8 ad=2.44 as=2.44 pd=17.38 ps=17.38
+XT44b s44b nbias vss vss sky130_fd_pr__nfet_01v8 w=7.6 l=8 ad=2.2 as=2.2 pd=15.78 ps=15.78
 XQ44b s44b ntrim vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * pair on P52, sign +
 XM52a outn p52p s52a vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=4 ad=2.9 as=4.35 pd=23.16 ps=34.74
 XM52b outp p52n s52b vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=4 ad=2.9 as=4.35 pd=23.16 ps=34.74
 XR52 s52a s52b vss sky130_fd_pr__res_high_po w=1 l=1
-XT52a s52a nbias vss vss sky130_fd_pr__nfet_01v8 w=8.4 l=8 ad=2.44 as=2.44 pd=17.38 ps=17.38
+XT52a s52a nbias vss vss sky130_fd_pr__nfet_01v8 w=7.6 l=8 ad=2.2 as=2.2 pd=15.78 ps=15.78
 XQ52a s52a ntrim vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XT52b s52b nbias vss vss sky130_fd_pr__nfet_01v8 w=8.4 l=8 ad=2.44 as=2.44 pd=17.38 ps=17.38
+XT52b s52b nbias vss vss sky130_fd_pr__nfet_01v8 w=7.6 l=8 ad=2.2 as=2.2 pd=15.78 ps=15.78
 XQ52b s52b ntrim vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * pair on P60, sign -
 XM60a outp p60p s60a vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=4 ad=2.9 as=4.35 pd=23.16 ps=34.74
 XM60b outn p60n s60b vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=4 ad=2.9 as=4.35 pd=23.16 ps=34.74
 XR60 s60a s60b vss sky130_fd_pr__res_high_po w=1 l=1
-XT60a s60a nbias vss vss sky130_fd_pr__nfet_01v8 w=8.4 l=8 ad=2.44 as=2.44 pd=17.38 ps=17.38
+XT60a s60a nbias vss vss sky130_fd_pr__nfet_01v8 w=7.6 l=8 ad=2.2 as=2.2 pd=15.78 ps=15.78
 XQ60a s60a ntrim vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XT60b s60b nbias vss vss sky130_fd_pr__nfet_01v8 w=8.4 l=8 ad=2.44 as=2.44 pd=17.38 ps=17.38
+XT60b s60b nbias vss vss sky130_fd_pr__nfet_01v8 w=7.6 l=8 ad=2.2 as=2.2 pd=15.78 ps=15.78
 XQ60b s60b ntrim vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * balance pair, held at its negative limit
 XMbala outn baln sbala vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=4 ad=2.9 as=4.35 pd=23.16 ps=34.74
 XMbalb outp balp sbalb vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=4 ad=2.9 as=4.35 pd=23.16 ps=34.74
 XRbal sbala sbalb vss sky130_fd_pr__res_high_po w=1 l=1
-XTbala sbala nbias vss vss sky130_fd_pr__nfet_01v8 w=8.4 l=8 ad=2.44 as=2.44 pd=17.38 ps=17.38
+XTbala sbala nbias vss vss sky130_fd_pr__nfet_01v8 w=7.6 l=8 ad=2.2 as=2.2 pd=15.78 ps=15.78
 XQbala sbala ntrim vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XTbalb sbalb nbias vss vss sky130_fd_pr__nfet_01v8 w=8.4 l=8 ad=2.44 as=2.44 pd=17.38 ps=17.38
+XTbalb sbalb nbias vss vss sky130_fd_pr__nfet_01v8 w=7.6 l=8 ad=2.2 as=2.2 pd=15.78 ps=15.78
 XQbalb sbalb ntrim vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * wire loads

@@ -25,14 +25,14 @@ Xtrim vdda vddd vss itref trim3_i trim2_i trim1_i trim0_i nbias_t trim_dac
 Xmux vdda vddd vss vinp vinn t34 t30 cal_en_i inp inn input_mux
 
 * bias lines
-* 557 um of met3 at 1 um, 0.0944 fF/um: Floorplan of the core, net nbias_pre (kit Magic tech file)
+* 556 um of met3 at 1 um, 0.0944 fF/um: Floorplan of the core, net nbias_pre (kit Magic tech file)
 cw_nbias_pre nbias_pre vss 52.5f
 * 43 um of met3 at 1 um, 0.0944 fF/um: Floorplan of the core, net nbias_a (kit Magic tech file)
 cw_nbias_a nbias_a vss 4f
 * 44 um of met3 at 1 um, 0.0944 fF/um: Floorplan of the core, net nbias_t (kit Magic tech file)
 cw_nbias_t nbias_t vss 4.2f
-* 1248 um of met3 at 1 um, 0.0944 fF/um: Floorplan of the core, net nbias_cmp (kit Magic tech file)
-cw_nbias_cmp nbias_cmp vss 117.7f
+* 1250 um of met3 at 1 um, 0.0944 fF/um: Floorplan of the core, net nbias_cmp (kit Magic tech file)
+cw_nbias_cmp nbias_cmp vss 118f
 * 39 um of met3 at 1 um, 0.0944 fF/um: Floorplan of the core, net itref (kit Magic tech file)
 cw_itref itref vss 3.7f
 
@@ -183,14 +183,14 @@ Xfa vdda vss p0p p0n p8p p8n p16p p16n p24p p24n p32p p32n p40p p40n p48p p48n p
 Xfb vdda vss p4p p4n p12p p12n p20p p20n p28p p28n p36p p36n p44p p44n p52p p52n p60p p60n balp baln nbias_a nbias_t bp_f bn_f folder_b
 
 * folder outputs to the fold-line gates
-* 46 um of met3 at 0.4 um, 0.0869 fF/um: Floorplan of the core, net ap_f (kit Magic tech file)
-cw_ap_f ap_f vss 4f
+* 47 um of met3 at 0.4 um, 0.0869 fF/um: Floorplan of the core, net ap_f (kit Magic tech file)
+cw_ap_f ap_f vss 4.1f
 * 51 um of met3 at 0.4 um, 0.0869 fF/um: Floorplan of the core, net an_f (kit Magic tech file)
 cw_an_f an_f vss 4.4f
-* 12 um of met3 at 0.4 um, 0.0869 fF/um: Floorplan of the core, net bp_f (kit Magic tech file)
+* 13 um of met3 at 0.4 um, 0.0869 fF/um: Floorplan of the core, net bp_f (kit Magic tech file)
 cw_bp_f bp_f vss 1.1f
-* 13 um of met3 at 0.4 um, 0.0869 fF/um: Floorplan of the core, net bn_f (kit Magic tech file)
-cw_bn_f bn_f vss 1.1f
+* 11 um of met3 at 0.4 um, 0.0869 fF/um: Floorplan of the core, net bn_f (kit Magic tech file)
+cw_bn_f bn_f vss 0.9f
 
 * ---------------------------------------------------------------------------
 * Fold lines
@@ -199,14 +199,14 @@ cw_bn_f bn_f vss 1.1f
 Xzero vdda vddd vss ap_f an_f bp_f bn_f zero_i ap an bp bn line_zero
 
 * fold lines along the fine comparator bank
-* 313 um of met4 at 0.4 um, 0.0767 fF/um: Floorplan of the core, net ap (kit Magic tech file)
-cw_ap ap vss 24f
+* 311 um of met4 at 0.4 um, 0.0767 fF/um: Floorplan of the core, net ap (kit Magic tech file)
+cw_ap ap vss 23.8f
 * 322 um of met4 at 0.4 um, 0.0767 fF/um: Floorplan of the core, net an (kit Magic tech file)
 cw_an an vss 24.7f
 * 266 um of met4 at 0.4 um, 0.0767 fF/um: Floorplan of the core, net bp (kit Magic tech file)
 cw_bp bp vss 20.4f
-* 267 um of met4 at 0.4 um, 0.0767 fF/um: Floorplan of the core, net bn (kit Magic tech file)
-cw_bn bn vss 20.5f
+* 265 um of met4 at 0.4 um, 0.0767 fF/um: Floorplan of the core, net bn (kit Magic tech file)
+cw_bn bn vss 20.3f
 
 * ---------------------------------------------------------------------------
 * Fine comparators
@@ -379,8 +379,8 @@ Xbc6 vddd vss c6 coarse5 digital_buffer
 Xbc7 vddd vss c7 coarse6 digital_buffer
 
 * clock to 8 fine and 7 coarse latches
-* 681 um of met3 at 0.6 um, 0.0894 fF/um: Floorplan of the core, net clk_i (kit Magic tech file)
-cw_clk clk_i vss 60.9f
+* 684 um of met3 at 0.6 um, 0.0894 fF/um: Floorplan of the core, net clk_i (kit Magic tech file)
+cw_clk clk_i vss 61.1f
 * zero line to line_zero, trim bits to the DACs
 * 10 um of met2 at 0.2 um, 0.0790 fF/um: Floorplan of the core, net zero_i (kit Magic tech file)
 cw_zero zero_i vss 0.8f

@@ -328,9 +328,11 @@ terminal reaches its lane through an m1 stub. A lane for a pair holds one
 side left of the axis and the other side right of it, and a second lane the
 reverse where both sides have terminals on both halves. Nets in more than
 one lane run on m3 spines that mirror each other, and the left and right
-spines of a net are joined on m4. op and on reach the StrongARM gates on
-spines that mirror each other, so the cell needs no crossing between
-columns. Every dummy has its drain and source shorted to its gate on li, so
+spines of a net are joined on m4. The lanes of every channel, the spines
+and the m4 joins are written out for each cell as tables in the script,
+which refuses a terminal that finds no lane of its net. op and on reach the
+StrongARM gates on spines that mirror each other, so the cell needs no
+crossing between columns. Every dummy has its drain and source shorted to its gate on li, so
 it needs only a gate lane.
 
 The latch was first placed beside the preamplifier, as in the earlier

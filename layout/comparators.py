@@ -85,9 +85,6 @@ PAIRS = [("ap", "an"), ("bp", "bn"), ("sa", "sb"), ("on", "op"), ("dp", "dn"),
          ("sp", "sn")]
 PARTNER = {a: b for a, b in PAIRS} | {b: a for a, b in PAIRS}
 
-# lanes kept one free track away from their neighbours
-SPREAD = {"op", "on", "lp", "ln"}
-
 # =============================================================================
 # Placement and wiring
 # =============================================================================
@@ -98,7 +95,6 @@ GROUP_GAP      = 800
 TRACK_PITCH    = 420      # m2 lanes
 MARGIN         = 300
 STUB_CLEAR     = 400      # stubs closer than this from both sides of a channel collide
-SPINE_PITCH    = 700      # m3 spines
 SPINE_SHORTEST = 1000
 
 # =============================================================================
@@ -324,118 +320,122 @@ def latch_row(name, order):
 
 
 # =============================================================================
-# Channels
+# Routes
 # =============================================================================
 # A channel of m2 lanes lies below and above every row, or one channel is
-# shared by two rows that face each other. A terminal reaches its lane by an
-# m1 stub. Every row is its own mirror image with the two sides of each pair
-# swapped, and so is its wiring: a lane for a pair holds one side left of the
-# axis and the other side right of it, and a second lane the reverse where
-# both sides have terminals on both halves. Nets with no partner run the
-# whole width.
+# shared by two rows that face each other. Lanes are listed bottom to top as
+# (net, half, track). Every row is its own mirror image with the two sides of
+# each pair swapped, and so is its wiring: a lane on half L holds its net left
+# of the axis and the partner net right of it. A lane on "all" runs the whole
+# width. A free track is left beside op, on, lp and ln, and between two lanes
+# whose stubs from either side of a shared channel would meet.
+
+LATCH_LANES = {
+    "under tails":        [("vss",  "all", 0), ("nbias", "all", 1)],
+    "over tails":         [("sb",   "all", 0), ("sa",    "all", 1)],
+    "under sr_latch":     [("vss",  "all", 0), ("vddd",  "all", 1), ("lpi",  "L",   2), ("lpb",  "L",   3),
+                           ("out",  "L",   4), ("xp",    "L",   5)],
+    "sr_latch/strongarm": [("lpi",  "L",   0), ("lpb",   "L",   1), ("outb", "L",   2), ("lp",   "L",   4),
+                           ("vddd", "all", 6), ("st",    "all", 7), ("vss",  "all", 8), ("dp",   "L",   9)],
+    "over strongarm":     [("clk",  "all", 0), ("vss",   "all", 1), ("trim", "all", 2), ("ln",   "L",   4),
+                           ("op",   "L",   6), ("sp",    "L",   8)],
+    "input0/input1":      [("op",   "L",   0), ("on",    "L",   2)],
+    "over loads":         [("vss",  "all", 0), ("vdda",  "all", 1)],
+}
+
+LANES = {
+    "comp_equal": LATCH_LANES | {
+        "under input0":   [("vss",  "all", 0), ("an",    "L",   1), ("sa",   "all", 2), ("sb",   "all", 3),
+                           ("bp",   "L",   4)],
+        "input1/input2":  [("bn",   "L",   0), ("sb",    "all", 1), ("vss",  "all", 2), ("bp",   "L",   3),
+                           ("sa",   "all", 4), ("ap",    "L",   5)],
+        "input2/loads":   [("on",   "L",   0), ("vss",   "all", 2)],
+    },
+    "comp_weighted": LATCH_LANES | {
+        "under input0":   [("vss",  "all", 0), ("ap",    "L",   1), ("an",   "L",   2), ("sa",   "all", 3),
+                           ("sb",   "all", 4), ("bn",    "L",   5)],
+        "input1/input2":  [("bp",   "L",   0), ("ap",    "L",   1), ("sa",   "all", 2), ("vss",  "all", 3),
+                           ("sb",   "all", 4), ("an",    "L",   5), ("bn",   "L",   7)],
+        "input2/loads":   [("op",   "L",   0), ("vss",   "all", 2)],
+    },
+}
+
+# m3 spines in mirrored pairs: the net left of the axis, the net right of it,
+# their distance from the axis in nm, the channels whose lanes they meet, and
+# the m4 join of the left net to its own spine on the right. A join is given
+# as a row and a height in nm from its base, the bottom edge of its diffusion
+# or the top edge where the row is turned. A whole-width net has a spine of
+# its own on each side, or one on the axis. Both spines of a pair span the
+# same heights, at least SPINE_SHORTEST.
+
+LATCH_SPINES = [
+    ("out",  "outb", 4900, ("under sr_latch",),                         ("sr_latch",  -395)),
+    ("outb", "out",  4200, ("sr_latch/strongarm",),                     ("sr_latch",  -1095)),
+    ("lpi",  "lni",  3500, ("under sr_latch", "sr_latch/strongarm"),    None),
+    ("lpb",  "lnb",  2800, ("under sr_latch", "sr_latch/strongarm"),    None),
+    ("vddd", "vddd", 2100, ("under sr_latch", "sr_latch/strongarm"),    None),
+    ("lp",   "ln",   4900, ("sr_latch/strongarm",),                     ("strongarm", -2650)),
+    ("ln",   "lp",   2800, ("over strongarm",),                         ("strongarm", -1950)),
+    ("vss",  "vss",     0, ("under tails", "under sr_latch", "sr_latch/strongarm", "over strongarm",
+                            "under input0", "input1/input2", "input2/loads", "over loads"), None),
+]
+
+SOURCES = ("over tails", "under input0", "input1/input2")
+
+SPINES = {
+    "comp_equal": LATCH_SPINES + [
+        ("sa",   "sa",    700, SOURCES,                                 None),
+        ("sb",   "sb",   1400, SOURCES,                                 None),
+        ("op",   "on",   5600, ("over strongarm", "input0/input1"),     ("input1",    -1510)),
+        ("on",   "op",   2800, ("input0/input1", "input2/loads"),       ("input1",    -3960)),
+        ("an",   "ap",   7700, ("under input0",),                       ("input1",    -2490)),
+        ("ap",   "an",   7000, ("input1/input2",),                      ("input1",    -3190)),
+        ("bp",   "bn",   4200, ("under input0", "input1/input2"),       ("input1",    460)),
+        ("bn",   "bp",   4900, ("input1/input2",),                      ("input1",    1160)),
+    ],
+    "comp_weighted": LATCH_SPINES + [
+        ("sa",   "sa",   1400, SOURCES,                                 None),
+        ("sb",   "sb",    700, SOURCES,                                 None),
+        ("op",   "on",   2800, ("over strongarm", "input0/input1", "input2/loads"), ("input1", -2210)),
+        ("on",   "op",   7000, ("input0/input1",),                      ("input1",    -2910)),
+        ("an",   "ap",   4200, ("under input0", "input1/input2"),       ("input1",    -3750)),
+        ("ap",   "an",   5600, ("under input0", "input1/input2"),       ("input1",    -4450)),
+        ("bn",   "bp",   4900, ("under input0", "input1/input2"),       ("input1",    1160)),
+        ("bp",   "bn",   6300, ("input1/input2",),                      ("input1",    460)),
+    ],
+}
+
+
+# =============================================================================
+# Channels
+# =============================================================================
 
 class Lane:
-    def __init__(self, parts):
-        self.parts, self.y, self.apart = parts, 0, False      # parts: [(net, half)]
-        self.ends = {part: [] for part in parts}
+    def __init__(self, net, half, track):
+        left, right = (net, PARTNER.get(net)) if half == "L" else (PARTNER.get(net), net)
+        self.parts = [(net, "all")] if half == "all" else [(left, "L"), (right, "R")]
+        self.track, self.y, self.ends = track, 0, {part: [] for part in self.parts}
 
     def nets(self):
         return {net for net, _ in self.parts}
 
 
-def lane_for(lanes, net, x, axis):
-    half = "L" if x < axis else "R"
-    for lane in lanes:
-        if (net, "all") in lane.parts:
-            return lane, (net, "all")
-        if (net, half) in lane.parts:
-            return lane, (net, half)
-    raise ValueError(f"no lane for {net}")
-
-
-def plan_lanes(terminals, axis):
-    """Lanes, bottom to top, for terminals [(x, net, end, from_below)]."""
-    order = []
-    for _, net, _, _ in sorted(terminals):
-        if net not in order:
-            order.append(net)
-
-    def xs(net):
-        return sorted(x for x, name, _, _ in terminals if name == net)
-
-    pairs = [(net, PARTNER[net]) for net in order if PARTNER.get(net) in order
-             and order.index(net) < order.index(PARTNER[net])]
-    paired = {net for pair in pairs for net in pair}
-    lanes = [Lane([(net, "all")]) for net in order if net not in paired]
-    for a, b in pairs:
-        if xs(b) == sorted(2 * axis - x for x in xs(a)):
-            halves_a = {"L" if x < axis else "R" for x in xs(a)}
-            found = [[(a, "L"), (b, "R")], [(b, "L"), (a, "R")]]
-            found = [found[0]] if halves_a == {"L"} else [found[1]] if halves_a == {"R"} else found
-        else:
-            found = [[(a, "all")], [(b, "all")]]
-        lanes += [Lane(parts) for parts in found]
-
-    # A stub from below must end under a stub from above at the same place.
-    after = defaultdict(set)
-    for x, net, _, below in terminals:
-        if not below:
-            continue
-        lower, _ = lane_for(lanes, net, x, axis)
-        for x2, net2, _, below2 in terminals:
-            if not below2 and abs(x - x2) < STUB_CLEAR:
-                upper, _ = lane_for(lanes, net2, x2, axis)
-                if upper is not lower:
-                    after[id(upper)].add(id(lower))
-
-    # nets mostly from below first, then by first appearance
-    def pull(lane):
-        found = [below for x, net, _, below in terminals if (net, "all") in lane.parts
-                 or (net, "L" if x < axis else "R") in lane.parts]
-        return sum(1 for b in found if not b) / max(1, len(found))
-
-    placed, waiting = [], sorted(lanes, key=lambda lane: (pull(lane), lanes.index(lane)))
-    while waiting:
-        done = {id(lane) for lane in placed}
-        ready = [lane for lane in waiting if after[id(lane)] <= done]
-        if not ready:
-            raise ValueError("the lanes of a shared channel cannot be stacked")
-        placed.append(ready[0])
-        waiting.remove(ready[0])
-    # The ends of two such stubs on neighbouring lanes come closer than the
-    # m1 spacing, so those lanes keep a free track between them.
-    for lower, upper in zip(placed, placed[1:]):
-        upper.apart = id(lower) in after[id(upper)]
-    return placed
-
-
-def stub(shapes, x, end, track, via=True):
-    if track < end:
-        shapes.box("m1", x - STUB // 2, track - VIA1 // 2 - 85, x + STUB // 2, end + 50)
-    else:
-        shapes.box("m1", x - STUB // 2, end - 50, x + STUB // 2, track + VIA1 // 2 + 85)
-    if via:
-        shapes.box("via1", x - VIA1 // 2, track - VIA1 // 2, x + VIA1 // 2, track + VIA1 // 2)
-
-
 class Channel:
-    def __init__(self, lower, upper, terminals, axis):
-        self.lower, self.upper = lower, upper       # rows, or None
-        self.lanes = plan_lanes(terminals, axis) if terminals else []
-        self.terminals = terminals
-        self.tracks, self.pad = [], 0
-        k = 0
-        for i, lane in enumerate(self.lanes):
-            if i and ((lane.nets() | self.lanes[i - 1].nets()) & SPREAD or lane.apart):
-                k += 1
-            self.tracks.append(k)
-            k += 1
-        self.height = 2 * MARGIN + k * TRACK_PITCH if self.lanes else 0
+    """The written lanes between two rows, either of them None."""
 
-    def place(self, y):
-        for lane, k in zip(self.lanes, self.tracks):
-            lane.y = y + MARGIN + snap(self.pad // 2) + TRACK_PITCH // 2 + k * TRACK_PITCH
-        return y + self.height + self.pad
+    def __init__(self, lower, upper, lanes):
+        self.lower, self.upper, self.pad = lower, upper, 0
+        self.name = (f"{lower.name}/{upper.name}" if lower and upper else
+                     f"over {lower.name}" if lower else f"under {upper.name}")
+        self.lanes = [Lane(*lane) for lane in lanes.get(self.name, [])]
+        self.height = 2 * MARGIN + (max(lane.track for lane in self.lanes) + 1) * TRACK_PITCH if self.lanes else 0
+
+    def lane(self, net, half):
+        for lane in self.lanes:
+            for part in ((net, "all"), (net, half)):
+                if part in lane.parts:
+                    return lane, part
+        raise ValueError(f"{self.name}: no lane for {net} on half {half}")
 
 
 class Column:
@@ -443,77 +443,57 @@ class Column:
     Rows k - 1 and k share a channel for k in shared. The rows in even have
     their centres evenly spaced, by padding the narrower channels."""
 
-    def __init__(self, rows, x0=0, y0=0, shared=(), even=()):
-        self.rows, self.x0 = rows, x0
-        self.width = max(r.x_max - r.x_min for r in rows)
-        self.axis = x0 + snap(self.width // 2)
-        for row in rows:
-            row.dx = self.axis - snap((row.x_min + row.x_max) // 2)
-
-        def terminals(row, side):
-            return [(x + row.dx, net, end, side == "above") for x, net, where, end in row.terminals if where == side]
-
-        self.stack = [Channel(None, rows[0], terminals(rows[0], "below"), self.axis)]
+    def __init__(self, rows, lanes, shared=(), even=()):
+        self.rows, self.width = rows, max(row.x_max - row.x_min for row in rows)
+        self.axis = snap(self.width // 2)
+        bounds = [(None, rows[0])]
         for k, row in enumerate(rows):
-            self.stack.append(row)
-            upper = rows[k + 1] if k + 1 < len(rows) else None
-            if upper is not None and k + 1 in shared:
-                self.stack.append(Channel(row, upper, terminals(row, "above") + terminals(upper, "below"), self.axis))
-            else:
-                self.stack.append(Channel(row, None, terminals(row, "above"), self.axis))
-                if upper is not None:
-                    self.stack.append(Channel(None, upper, terminals(upper, "below"), self.axis))
-        self._place(y0)
-        if even:
-            self._even(even, y0)
-
+            row.dx = self.axis - snap((row.x_min + row.x_max) // 2)
+            if k:
+                bounds += [(rows[k - 1], row)] if k in shared else [(rows[k - 1], None), (None, row)]
+        self.stack = []
+        for lower, upper in bounds + [(rows[-1], None)]:
+            self.stack += [Channel(lower, upper, lanes)] + ([upper] if upper else [])
         self.channels = [item for item in self.stack if isinstance(item, Channel)]
+        self._place()
+        if even:
+            self._even(*(rows[k] for k in even))
+
+        # every terminal onto its lane
         for channel in self.channels:
-            channel.ends = []
-            for x, net, end, below in channel.terminals:
-                row = channel.lower if below else channel.upper
-                channel.ends.append((x, net, end + row.base))
-                lane, part = lane_for(channel.lanes, net, x, self.axis)
+            channel.ends = [(x + row.dx, net, end + row.base)
+                            for row, side in ((channel.lower, "above"), (channel.upper, "below")) if row
+                            for x, net, where, end in row.terminals if where == side]
+            for x, net, _ in channel.ends:
+                lane, part = channel.lane(net, self.half(x))
                 lane.ends[part] += [x - 160, x + 160]
         self.lanes = [lane for channel in self.channels for lane in channel.lanes]
 
-    def _place(self, y):
-        self.bottom = y
+    def half(self, x):
+        return "L" if x < self.axis else "R"
+
+    def _place(self):
+        y = 0
         for item in self.stack:
             if isinstance(item, Channel):
-                y = item.place(y)
+                for lane in item.lanes:
+                    lane.y = y + MARGIN + snap(item.pad // 2) + TRACK_PITCH // 2 + lane.track * TRACK_PITCH
+                y += item.height + item.pad
             else:
                 item.base = y - item.y_min
                 y = item.base + item.y_max
-        self.top = y
 
     def centre(self, row):
         height = max(piece.l if isinstance(piece, Resistor) else piece.w
                      for piece, _ in row.pieces if not isinstance(piece, Tap))
         return row.base + (-height // 2 if row.turned else height // 2)
 
-    def _even(self, rows, y0):
-        first, middle, last = (self.rows[k] for k in rows)
-        for _ in range(3):
-            low = self.centre(middle) - self.centre(first)
-            high = self.centre(last) - self.centre(middle)
-            if low == high:
-                return
-            start, stop = (middle, last) if low > high else (first, middle)
-            between = self.stack[self.stack.index(start) + 1:self.stack.index(stop)]
-            between[len(between) // 2].pad += abs(low - high)
-            self._place(y0)
-        raise ValueError("rows could not be evenly spaced")
-
-    def parts(self, net):
-        return [(lane, half) for lane in self.lanes for name, half in lane.parts if name == net]
-
-    def reach(self, net, half, x):
-        # lane parts on that half or the whole width
-        for lane in self.lanes:
-            for part in lane.parts:
-                if part[0] == net and part[1] in (half, "all"):
-                    lane.ends[part] += [x - 185, x + 185]
+    def _even(self, first, middle, last):
+        low, high = self.centre(middle) - self.centre(first), self.centre(last) - self.centre(middle)
+        start, stop = (middle, last) if low > high else (first, middle)
+        between = self.stack[self.stack.index(start) + 1:self.stack.index(stop)]
+        between[len(between) // 2].pad += abs(low - high)
+        self._place()
 
     def draw(self, shapes):
         for row in self.rows:
@@ -526,155 +506,75 @@ class Column:
             # would merge into one longer than the kit allows.
             vias = defaultdict(list)
             for x, net, end in sorted(channel.ends):
-                lane = lane_for(channel.lanes, net, x, self.axis)[0]
-                stub(shapes, x, end, lane.y, via=False)
-                near = [v for v in vias[id(lane)] if abs(v - x) < STUB_CLEAR]
+                y = channel.lane(net, self.half(x))[0].y
+                if y < end:
+                    shapes.box("m1", x - STUB // 2, y - VIA1 // 2 - 85, x + STUB // 2, end + 50)
+                else:
+                    shapes.box("m1", x - STUB // 2, end - 50, x + STUB // 2, y + VIA1 // 2 + 85)
+                near = [v for v in vias[y] if abs(v - x) < STUB_CLEAR]
                 if near:
-                    shapes.box("m1", min(near[0], x) - STUB // 2, lane.y - VIA1 // 2 - 85,
-                               max(near[0], x) + STUB // 2, lane.y + VIA1 // 2 + 85)
+                    shapes.box("m1", min(near[0], x) - STUB // 2, y - VIA1 // 2 - 85,
+                               max(near[0], x) + STUB // 2, y + VIA1 // 2 + 85)
                     continue
-                vias[id(lane)].append(x)
-                shapes.box("via1", x - VIA1 // 2, lane.y - VIA1 // 2, x + VIA1 // 2, lane.y + VIA1 // 2)
+                vias[y].append(x)
+                shapes.box("via1", x - VIA1 // 2, y - VIA1 // 2, x + VIA1 // 2, y + VIA1 // 2)
             for lane in channel.lanes:
                 for (left, right) in self._span(lane).values():
                     shapes.box("m2", left, lane.y - TRACK // 2, right, lane.y + TRACK // 2)
 
     def _span(self, lane):
-        """Extent of each part: mirror images for the two halves of a pair's
-        lane, symmetric about the axis for a whole-width lane."""
-        spans = {}
-        for part, ends in lane.ends.items():
-            if not ends:
-                continue
-            spans[part] = (min(ends), max(ends))
-        if len(lane.parts) == 2:
-            (a, b) = lane.parts
-            if a in spans and b in spans:
-                left = min(spans[a][0], 2 * self.axis - spans[b][1])
-                inner = max(spans[a][1], 2 * self.axis - spans[b][0])
-                spans[a], spans[b] = (left, inner), (2 * self.axis - inner, 2 * self.axis - left)
-                if inner > self.axis - 70:
-                    raise ValueError(f"the halves of {a[0]} and {b[0]} meet at the axis")
-        elif lane.parts[0] in spans:
-            part = lane.parts[0]
-            reach = max(self.axis - spans[part][0], spans[part][1] - self.axis)
-            spans[part] = (self.axis - reach, self.axis + reach)
-        return spans
+        """Extent of each part that has ends: the halves of a pair's lane
+        mirror each other, and a whole-width lane is symmetric about the axis."""
+        first = lane.parts[0]
+        xs = lane.ends[first] + [2 * self.axis - x for x in lane.ends[lane.parts[-1]]]
+        if not xs:
+            return {}
+        left, right = min(xs), max(xs)
+        if len(lane.parts) == 1:
+            return {first: (left, right)}
+        if right > self.axis - 70:
+            raise ValueError(f"the halves of {first[0]} and {lane.parts[1][0]} meet at the axis")
+        spans = {first: (left, right), lane.parts[1]: (2 * self.axis - right, 2 * self.axis - left)}
+        return {part: span for part, span in spans.items() if lane.ends[part]}
 
 
 # =============================================================================
-# Spines and joins
+# Spines
 # =============================================================================
-# A net on more than one lane gets m3 spines on a grid of places about the
-# column's axis, each with its mirror image: the spine of one side of a pair
-# is mirrored by its partner's, and that of any other net by a second spine
-# of its own, unless it stands on the axis. An m4 join ties the left and the
-# right spine of a net where no whole-width lane does.
 
-def spine_plan(column, forced):
-    """{(net, half): [low, high, lane ys, other ys]} for the spines the column
-    needs; forced is {(net, half): [y]} for spines that m4 must reach."""
-    plan = {}
-    for net in {name for lane in column.lanes for name, _ in lane.parts}:
-        parts = column.parts(net)
-        halves = {half for _, half in parts}
-        if len(parts) < 2 and not any(key[0] == net for key in forced):
-            continue
-        for half in (("all",) if halves == {"all"} else ("L", "R")):
-            ys = [lane.y for lane, h in parts if h == half or (half != "all" and h == "all")]
-            if ys:
-                plan[net, half] = [0, 0, sorted(set(ys)), []]
-    for key, ys in forced.items():
-        plan.setdefault(key, [0, 0, sorted({lane.y for lane, h in column.parts(key[0]) if h in (key[1], "all")}), []])
-        plan[key][3] += ys
-    return plan
+def spines(cell, name):
+    """[(net, x, low, high, lane ys)] of the written spines, with every lane
+    they meet drawn out to them, and {net: y} of the m4 joins."""
+    rows = {row.name: row for row in cell.rows}
+    channels = {channel.name: channel for channel in cell.channels}
+    joins = {left: rows[join[0]].base + join[1] for left, _, _, _, join in SPINES[name] if join}
+    drawn, met = [], set()
+    for left, right, x, names, _ in SPINES[name]:
+        pair = []
+        for net, half, place in [(left, "L", cell.axis - x), (right, "R", cell.axis + x)][:2 if x else 1]:
+            ys = []
+            for channel in names:
+                lane, part = channels[channel].lane(net, half)
+                lane.ends[part] += [place - 185, place + 185]
+                met.add((channel, part))
+                ys.append(lane.y)
+            heights = ys + ([joins[net]] if net in joins else [])
+            pair.append((net, place, min(heights), max(max(heights), min(heights) + SPINE_SHORTEST), ys))
+        low, high = min(side[2] for side in pair), max(side[3] for side in pair)
+        drawn += [(net, place, low, high, ys) for net, place, _, _, ys in pair]
 
-
-def settle(plan):
-    for item in plan.values():
-        ys = item[2] + item[3]
-        item[0], item[1] = min(ys), max(max(ys), min(ys) + SPINE_SHORTEST)
-
-
-def needs_join(column, plan, joined=()):
-    return sorted(net for net, half in plan if half == "L" and (net, "R") in plan and net not in joined
-                  and not any(h == "all" for _, h in column.parts(net)))
-
-
-def free_height(used, near, low, high):
-    """A height near near, inside [low, high], clear of used."""
-    for step in range(0, 200):
-        for y in (near - step * SPINE_PITCH // 2, near + step * SPINE_PITCH // 2):
-            if all(abs(y - u) >= SPINE_PITCH for u in used) and low <= y <= high:
-                return y
-    raise ValueError("no free height for an m4 strap")
-
-
-def place_spines(column, plan):
-    """{(net, half): [x]} with every spine mirrored about the axis."""
-    taken = defaultdict(list)
-
-    def free(k, low, high):
-        return all(not (low - 630 < h and l < high + 630) for l, h in taken[k])
-
-    couples = []
-    for (net, half), (low, high, _, _) in plan.items():
-        partner = PARTNER.get(net)
-        if half == "L":
-            mirror = (partner, "R") if (partner, "R") in plan else (net, "R") if (net, "R") in plan else None
-            couples.append(((net, "L"), mirror))
-        elif half == "R" and (partner, "L") not in plan and (net, "L") not in plan:
-            couples.append((None, (net, "R")))
-        elif half == "all":
-            couples.append(((net, "all"), None))
-
-    def extent(couple):
-        keys = [key for key in couple if key]
-        return min(plan[k][0] for k in keys), max(plan[k][1] for k in keys)
-
-    couples.sort(key=lambda c: (c[0] is None or c[0][0] != "vss", -(extent(c)[1] - extent(c)[0]), str(c)))
-    where = {}
-    for left, right in couples:
-        low, high = extent((left, right))
-        alone = left is not None and left[1] == "all"
-        for k in range(0 if alone else 1, (column.width // 2 - SPINE) // SPINE_PITCH + 1):
-            if k == 0:
-                if free(0, low, high):
-                    taken[0].append((low, high))
-                    where[left] = [column.axis]
-                    break
-                continue
-            # op, on, lp and ln keep the places beside them empty
-            wide = any(key and key[0] in SPREAD for key in (left, right))
-            around = (-k - 1, -k, -k + 1, k - 1, k, k + 1) if wide else (-k, k)
-            if all(free(j, low, high) for j in around if j or not wide):
-                for j in around:
-                    taken[j].append((low, high))
-                xs = (column.axis - k * SPINE_PITCH, column.axis + k * SPINE_PITCH)
-                if alone:
-                    where[left] = list(xs)
-                else:
-                    if left:
-                        where[left] = [xs[0]]
-                    if right:
-                        where[right] = [xs[1]]
-                break
-        else:
-            raise ValueError(f"no room over the column for the spines of {left or right}")
-        for key in (left, right):
-            if key:
-                plan[key][0], plan[key][1] = low, high
-    return where
-
-
-def draw_spine(shapes, x, low, high, ys):
-    shapes.box("m3", x - SPINE // 2, low - 190, x + SPINE // 2, high + 190)
-    for y in ys:
-        shapes.box("via2", x - VIA2 // 2, y - VIA2 // 2, x + VIA2 // 2, y + VIA2 // 2)
-
-
-def via3(shapes, x, y):
-    shapes.box("via3", x - 100, y - 100, x + 100, y + 100)
+    # every lane of a net on more than one lane meets a spine
+    found = defaultdict(list)
+    for channel in cell.channels:
+        for part in (part for lane in channel.lanes for part in lane.parts):
+            found[part[0]].append((channel.name, part))
+    for net, places in found.items():
+        missed = [channel for channel, part in places if (channel, part) not in met]
+        if len(places) > 1 and missed:
+            raise ValueError(f"{missed[0]}: the lane of {net} meets no spine")
+        if {"L", "R"} <= {part[1] for _, part in places} and net not in joins:
+            raise ValueError(f"{net} has no m4 join between its halves")
+    return drawn, joins
 
 
 # =============================================================================
@@ -692,60 +592,37 @@ def column(name):
             latch_row("strongarm", STRONGARM_ORDER).flipped(), *input_rows(halves), load_row(load_side)]
     # The two latch rows, the facing input rows, and input row 2 and the
     # loads share their channels.
-    cell = Column(rows, shared={2, 4, 5, 6}, even=(3, 4, 5) if needs_even(slots) else ())
+    cell = Column(rows, LANES[name], shared={2, 4, 5, 6}, even=(3, 4, 5) if needs_even(slots) else ())
     cell.slots = slots
     return cell
 
 
 def comparator(name):
     cell = column(name)
-    plan = spine_plan(cell, {})
-
-    # join heights
-    used, joins = [], {}
-    settle(plan)
-    for net in needs_join(cell, plan):
-        left, right = plan[net, "L"][2], plan[net, "R"][2]
-        low, high = max(min(left), min(right)), min(max(left), max(right))
-        y = free_height(used, snap((low + high) // 2), min(left + right), max(left + right))
-        used.append(y)
-        joins[net] = y
-        for half in "LR":
-            plan[net, half][3].append(y)
-    settle(plan)
-
+    drawn, joins = spines(cell, name)
     shapes = Shapes()
-    where = place_spines(cell, plan)
-    for (net, half), xs in where.items():
-        for x in xs:
-            cell.reach(net, half, x)
     cell.draw(shapes)
-    for key, xs in where.items():
-        low, high, lane_ys, _ = plan[key]
-        for x in xs:
-            draw_spine(shapes, x, low, high, lane_ys)
+    for _, x, low, high, ys in drawn:
+        shapes.box("m3", x - SPINE // 2, low - 190, x + SPINE // 2, high + 190)
+        for y in ys:
+            shapes.box("via2", x - VIA2 // 2, y - VIA2 // 2, x + VIA2 // 2, y + VIA2 // 2)
     for net, y in joins.items():
-        x0, x1 = where[net, "L"][0], where[net, "R"][0]
-        strap(shapes, x0, x1, y, [x0, x1])
+        x0, x1 = sorted(x for found, x, _, _, _ in drawn if found == net)
+        shapes.box("m4", x0 - 190, y - 170, x1 + 190, y + 170)
+        for x in (x0, x1):
+            shapes.box("via3", x - 100, y - 100, x + 100, y + 100)
 
-    # port labels on a spine, or on the lane of a net with no spine
+    # port labels on the leftmost spine, or on the lane of a net with no spine
     for net in PORTS:
-        keys = sorted(key for key in where if key[0] == net)
-        if keys:
-            low, high = plan[keys[0]][:2]
-            shapes.labels.append((net, where[keys[0]][0], snap((low + high) // 2), "m3label"))
+        mine = sorted((x, low, high) for found, x, low, high, _ in drawn if found == net)
+        if mine:
+            x, low, high = mine[0]
+            shapes.labels.append((net, x, snap((low + high) // 2), "m3label"))
         else:
-            lane, half = cell.parts(net)[0]
-            left, right = cell._span(lane)[net, half]
+            lane, part = next((lane, part) for lane in cell.lanes for part in lane.parts if part[0] == net)
+            left, right = cell._span(lane)[part]
             shapes.labels.append((net, snap((left + right) // 2), lane.y, "m2label"))
     return shapes
-
-
-def strap(shapes, x0, x1, y, vias):
-    x0, x1 = min(x0, x1), max(x0, x1)
-    shapes.box("m4", x0 - 190, y - 170, x1 + 190, y + 170)
-    for x in vias:
-        via3(shapes, x, y)
 
 
 def write(name, shapes, path):

@@ -160,15 +160,15 @@ def test_other_unit_sizes_redraw_with_one_centroid(monkeypatch, cell, unit):
     assert_same(centroids(column, "T"))
 
 
-def channels_with(column, net):
-    return sum(1 for channel in column.channels if any(net in lane.nets() for lane in channel.lanes))
-
-
 @pytest.mark.parametrize("cell", CELLS)
 def test_trim_cascodes_share_the_strongarm_gate_channel(cell, monkeypatch):
-    facing = channels_with(comparators.column(cell), "op")
+    """op has no lane written between the latch rows, so trim drains turned
+    to face the SR latch are refused."""
+    channels = {channel.name: channel for channel in comparators.column(cell).channels}
+    assert any("op" in lane.nets() for lane in channels["over strongarm"].lanes)
     monkeypatch.setattr(comparators, "FACING_PREAMP", set())
-    assert channels_with(comparators.column(cell), "op") == facing + 1
+    with pytest.raises(ValueError, match="sr_latch/strongarm: no lane for op"):
+        comparators.column(cell)
 
 
 @pytest.mark.parametrize("cell", CELLS)

@@ -44,8 +44,8 @@ schematic, with junction areas and the wire loads of the floorplan
 the same corner and mismatch sample. The figures below come from the `.ci/run` of
 commit 10771fa in a clean clone with an empty HOME on 8 cores (exit 0 after
 165 minutes). The commits after it change documents, one sentence of the offset
-budget's generator and the pending list, and write the comparators' arrangement as
-tables in `layout/comparators.py` in place of a search, with the drawn cells unchanged
+budget's generator and the pending list, and write the comparators' arrangement and
+wiring as tables in `layout/comparators.py` in place of a search, with the drawn cells unchanged
 (KLayout XOR empty on every layer, comparators SIGNOFF PASS). Rows
 marked "every" were run at tt, ss_cold and ff_hot, and those with samples at each of
 those corners with fixed-seed mismatch samples. The value is the worst of them, with

@@ -15,6 +15,7 @@ include mk/logic.mk
 include mk/layout.mk
 include mk/crossings.mk
 include mk/datasheet.mk
+include mk/sines.mk
 include mk/flow.mk
 
 # -----------------------------------------------------------------------------

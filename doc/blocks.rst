@@ -26,13 +26,14 @@ take P(8i) directly (doc/comparator.rst).
 The bias cell mirrors one bench current, ibias, into four tail lines and the
 trim DAC reference. The trim DAC adds a 4-bit current to the line of folder
 B's trim devices, which scales folder B against folder A in steps of about
-1 %.
+2 %.
 
 Each fine comparator has a comp_trim, a sign bit and a 5-bit current sink
 that trims its offset at start-up (doc/calibration.rst). line_zero sits
 between the folder outputs and the fold lines to the comparators. While its
-zero input is high it cuts an and bn from the folders and shorts them to ap
-and bp, so every fine comparator sees zero difference on both pairs.
+zero input is high it cuts an and bn from their folder outputs and drives
+them from ap_f and bp_f, so every fine comparator sees zero difference on
+both pairs.
 
 2. Bias
 -------
@@ -56,9 +57,9 @@ Line      Source         Ratio Diode          Load in the core
 ========= ============== ===== ============== ===================================
 nbias_pre XPP W 10 L 2   1     XMP W 12.5 L 1 Array tails
 nbias_a   XPA W 15 L 2   1.5   XMA W 10 L 8   Folder A tails, folder B main tails
-nbias_t   XPT W 10.8 L 2 1.08  XMT W 18 L 2   Folder B trim devices
+nbias_t   XPT W 21.6 L 2 2.16  XMT W 36 L 4   Folder B trim devices
 nbias_cmp XPC W 5 L 2    0.5   XMC W 4 L 1    Comparator, coarse and dummy tails
-itref     XMR W 4.32 L 1 0.54                 trim_dac reference diode
+itref     XMR W 8.64 L 1 1.08                 trim_dac reference diode
 ========= ============== ===== ============== ===================================
 
 The nbias_t diode carries a base current of 8 DAC units from XPT plus the
@@ -150,15 +151,16 @@ note 49).
 6. Trim DAC
 -----------
 
-Every current source of trim_dac is the same pfet_01v8 of W 4 L 4. Four of
-them form the reference diode on ibt, from which the bias cell's XMR pulls
-itref. The binary sources are 1, 2, 4 and 8 such units (trim0 to trim3), so
-the weights are counts of one unit. Each source is steered by a pair of
-pfet_01v8 switches (W 1 L 0.15) into iout when its bit is set and into vss
-when it is clear. Bit inverters (W 1 and W 0.5, L 0.15) on vddd drive the
-switches. iout joins the nbias_t diode. One unit (W 8 L 4, twice the reference
-diodes' W 4) is 1 % of folder B's current. The reference follows ibias, so
-the step stays near 1 % over the corners.
+Four pfet_01v8 diodes of W 4 L 4 form the reference on ibt, from which the
+bias cell's XMR pulls 21.6 uA of itref. The binary sources are 1, 2, 4 and 8
+units of W 8 L 4 (trim0 to trim3), so the weights are counts of one unit,
+and a unit carries 10.8 uA, 2 % of folder B's current. Each source is
+steered by a pair of pfet_01v8 switches (L 0.15) into iout when its bit is
+set and into vss when it is clear. The switch widths follow the bit's
+current (W 1, 1, 2 and 4), because W 1 switches left the MSB's eight units
+in triode (design note 56). Bit inverters (W 1 and W 0.5, L 0.15) on vddd
+drive the switches. iout joins the nbias_t diode. The reference follows
+ibias, so the step stays near 2 % over the corners.
 
 7. Comparator trim DAC
 ----------------------
@@ -243,13 +245,18 @@ bench.
 8. Fold-line gates
 ------------------
 
-line_zero holds four series transmission gates, one in each fold line, and
-two shorting gates. The gates in an and bn open while zero is high, and the
-shorting gates from ap to an and from bp to bn close. The gates in ap and bp
-are always on and match those in an and bn. The lines carry only comparator
-gates, so with zero high no current flows in the shorting gates and each
-pair's difference is zero whatever the folders carry. The common mode is
-then that of ap and bp.
+line_zero holds four series transmission gates, one in each fold line, two
+zero gates and two dummies, all of the series gates' size. The gates in an
+and bn open while zero is high, and the zero gates from ap_f to an and from
+bp_f to bn close, so both lines of a pair are driven from the same folder
+output through the same resistance. The lines carry only comparator gates,
+so each pair's difference is then zero whatever the folders carry, and the
+comparators' kickback moves both lines alike. The gates in ap and bp are
+always on and match those in an and bn. The dummies, always off, run from
+ap to an_f and from bp to bn_f, so both lines and both folder outputs of a
+pair carry the same junctions. W 1 shorting gates from ap to an left an at
+a higher impedance than ap while zeroed and gave comparators 0 to 4 a false
+trim of 2 to 3 steps (design notes 55 and 56).
 
 The lines sit near 1.56 to 1.67 V, where the nfet of a gate has little
 overdrive at ss_cold, so the pfet carries the signal. A low-Vt pfet of
@@ -267,8 +274,10 @@ Device                     Type          W / L       Role
 ========================== ============= =========== ===========================
 XAPp, XANp, XBPp, XBNp     pfet_01v8_lvt 16 / 0.35   Series gates, 2 fingers
 XAPn, XANn, XBPn, XBNn     nfet_01v8     0.5 / 0.15  Series gates
-XSAp, XSBp                 pfet_01v8_lvt 1 / 0.35    Shorting gates
-XSAn, XSBn                 nfet_01v8     0.42 / 0.15 Shorting gates
+XZAp, XZBp                 pfet_01v8_lvt 16 / 0.35   Zero gates, 2 fingers
+XZAn, XZBn                 nfet_01v8     0.5 / 0.15  Zero gates
+XDAp, XDBp                 pfet_01v8_lvt 16 / 0.35   Dummies, gate at vdda
+XDAn, XDBn                 nfet_01v8     0.5 / 0.15  Dummies, gate at vss
 XIP, XIN                   pfet/nfet     2 / 0.15,   Select inverter, zerob
                                          1 / 0.15
 ========================== ============= =========== ===========================

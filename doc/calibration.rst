@@ -35,7 +35,7 @@ devices of their trim and three ports. The table below lists them.
 Block           Ports                                                        Content
 =============== ============================================================ ===============================================
 comp_trim       vdda vddd vss nbias trim sp sn t5 t4 t3 t2 t1 t0             Sign select and 5-bit magnitude current sink
-line_zero       vdda vddd vss ap_f an_f bp_f bn_f zero ap an bp bn           Series and shorting gates of the fold lines
+line_zero       vdda vddd vss ap_f an_f bp_f bn_f zero ap an bp bn           Series and zero gates of the fold lines
 comp_equal,     vdda vddd vss ap an bp bn clk nbias out outb trim sp sn      Two cascode devices from op and on to trim
 comp_weighted
 =============== ============================================================ ===============================================
@@ -80,13 +80,16 @@ comp_equal and comp_weighted.
 
 line_zero sits between the folder outputs (ap_f ... bn_f) and the fold
 lines to the comparators (ap ... bn). A transmission gate in series with an
-and with bn opens while zero is high, and a transmission gate from ap to an
-and from bp to bn closes. No current then flows in the shorting gates, so
-the difference on each pair is exactly zero whatever the folders carry, and
-the common mode is folder A's or folder B's positive output (about 15 mV
-above the normal common mode on A and half a folded amplitude on B). Matching
-gates, always on, sit in series with ap and bp so that both sides of each
-line see the same resistance and capacitance in normal operation.
+and with bn opens while zero is high, and a zero gate of the same size from
+ap_f to an and from bp_f to bn closes. Both lines of a pair are then driven
+from the same folder output through the same resistance, so the difference
+on each pair is zero whatever the folders carry and the comparators'
+kickback moves both lines alike. The common mode is folder A's or folder B's
+positive output (about 15 mV above the normal common mode on A and half a
+folded amplitude on B). Matching gates, always on, sit in series with ap and
+bp, and always-off dummies run from ap to an_f and from bp to bn_f, so that
+both sides of each line see the same resistance and capacitance in normal
+operation.
 
 A series gate delays the fine path by its resistance times the comparator
 gates behind it plus its own capacitance times the folder load. With the
@@ -165,13 +168,16 @@ instead of restoring 1000, and it reads comparator 2 at threshold 34 in
 place of comparator 1 at threshold 33. Comparator 1's error without mismatch
 is mostly the folded shape's, which a B/A trim cannot cancel without moving
 comparators 3 and 5 the other way, while comparator 2 weighs A and B
-equally and reads B/A at about 0.009 LSB a code (design note 45). The step
-is 1 % and the reach -8 to +7 % (design note 46), so that the search ends
-inside its range without mismatch at every corner. It still reads a single
-threshold, whose local array and folder error (about 0.16 LSB sigma) is
-worth about 18 codes, so in most mismatch samples the search ends at a rail
-chosen by the local error, and trim_error records how far the code lies from
-the one that B/A calls for (design note 47).
+equally (design note 45). The step is 2 % of folder B's current, about
+1 % of its amplitude, and the reach -16 to +14 %, so that the search ends
+inside its range without mismatch at every corner (design note 56; the
+1 % step of design note 46 railed once the folded slope fell in design note
+49). It still reads a single threshold, whose local array and folder error
+(about 0.16 LSB sigma) is worth several codes, so in mismatch samples the
+search ends where the local error leads it, and trim_error records how far
+the code lies from the one that B/A calls for (design note 47). Without
+mismatch at ff_hot the same reading takes the search to 0010 and
+comparator 2 past angle_45_drift (design note 56).
 
 5. Budgets
 ----------

@@ -491,6 +491,11 @@ def main():
                         help="CSV of doc/model_sweep.py")
     parser.add_argument("--model-name", default="the model bench",
                         help="words that name the model bench runs")
+    parser.add_argument("--sines", default=None,
+                        help="folder of the transistor sine runs (make sines); "
+                             "default the sign-off run")
+    parser.add_argument("--sines-name", default=None,
+                        help="words that name the sine runs")
     parser.add_argument("--out", default=os.path.join(ROOT, "doc"))
     options = parser.parse_args()
 
@@ -506,7 +511,8 @@ def main():
                                            "datasheet_angle_drift.png"))
     spectrum_plot(options.model, os.path.join(options.out,
                                               "datasheet_spectrum.png"))
-    frequency_plot(options.sweep, options.run, options.run_name,
+    frequency_plot(options.sweep, options.sines or options.run,
+                   options.sines_name or options.run_name,
                    os.path.join(options.out, "datasheet_frequency.png"),
                    os.path.join(options.out, "datasheet_frequency.rst"),
                    options.model_name)

@@ -93,7 +93,7 @@ Calibration                     64 cycles at most   from reset release
 ----------
 
 The table below gives every row of the sign-off configuration from the
-sign-off run of the ``.ci/run`` of commit 10771fa in a clean clone. Rows
+sign-off run of the ``.ci/run`` of commit ce81f53 in a clean clone. Rows
 from the specification come first, then the project's own rows. A row runs
 at tt, ss_cold and ff_hot unless fewer corners are named, and rows with
 samples run that many fixed-seed mismatch samples at each corner.
@@ -146,17 +146,18 @@ Ramp transfer at tt, 256 cycles at 100 MS/s (extracted comparators):
 .. image:: datasheet_ramp.png
 
 Folder B trim search at the three corners without mismatch, after the
-comparator trims (extracted comparators). The search votes on comparator 2
-with the ladder tap pair of threshold 34 on the input, and ends at its rail
-0000 at every corner (design note 55):
+comparator trims (extracted comparators), in the .ci/run of ce81f53. The
+search votes on comparator 2 with the ladder tap pair of threshold 34 on the
+input, in steps of 2 % of folder B's current, and ends at 1010, 1001 and 0011
+at tt, ss_cold and ff_hot, inside its range (design note 56):
 
 .. image:: datasheet_calibration.png
 
 Drift of the 22.5-degree and 45-degree interpolation crossings with
 temperature, tt devices at 1.8 V (extracted comparators), after the start-up
 calibration (solid) and before it at trim 1000 (dashed). The interpolation
-bench's static search ended at 1011, 1001, 0111, 0111 and 0100 from -40 C to
-85 C. Each curve gives the signed error of the largest of its comparators.
+bench's static search ended at 1001, 1000, 0111, 0111 and 0101 from -40 C to
+85 C (``make datasheet`` run on the branch of ce81f53). Each curve gives the signed error of the largest of its comparators.
 The 22.5-degree error grows with temperature, and the calibration does not
 cancel it because it is the folded shape's error (design note 45):
 
@@ -176,7 +177,7 @@ with their reasons and the attempts recorded in ``doc/design_notes.rst``.
 =========================== ================================================
 Row                         Cause
 =========================== ================================================
-array_pole, folder_pole     177 and 320 MHz at ss_cold after design note 49
+array_pole, folder_pole     177 and 314 MHz at ss_cold after design note 49
                             (134 and 114 before), stage_ac in the run of
                             section 4, extracted comparators; 700 MHz needs
                             about four times the array current
@@ -187,11 +188,15 @@ angle_22_drift              the folded shape widens with absolute
 crossing_worst              thresholds 1 and 63, whose folder B neighbour
                             has no outer pair inside the ladder's range
 trim_error                  the folder B search reads one threshold, whose
-                            local error is worth about 18 codes; twelve
-                            thresholds would need about 60 more cycles
+                            local error is worth about 9 codes of 2 %;
+                            twelve thresholds would need about 60 more
+                            cycles
+angle_45_drift              0.054 LSB at ff_hot; the search's one reading
+                            carries comparator 2's sub-step offset, which
+                            the 2 % step now follows (design note 56)
 array_offset                budget row of the offset budget; DNL and INL,
                             which it serves, are met
-sndr_25mhz (stretch)        34.98 dB in ff_hot sample 5 on the model in the
+sndr_25mhz (stretch)        34.88 dB in ss_cold sample 6 on the model in the
                             run of section 4, after three attempts (design
                             note 54)
 =========================== ================================================
@@ -200,9 +205,8 @@ The folder B search reads the 45-degree comparator 2, where the
 specification names a 22.5-degree crossing (design note 45); this stands in
 ``signoff/pending`` as calibration_crossing.
 
-Without mismatch the folder B search of the calibrate bench ends at its
-rail 0000 at every corner (calibration_rails in ``signoff/pending``). Design
-note 55 gives the two causes, a false comparator trim while the lines are
-zeroed and a search reach of about one comparator trim step, and the fix
-found for them, which is not yet built. The misses at the crossings of
+Without mismatch the folder B search ends inside its range at every corner,
+but at ff_hot its one reading at threshold 34 carries comparator 2's
+sub-step offset and takes comparator 2 past angle_45_drift (0.054 LSB
+against 0.05, design note 56). The misses at the crossings of
 the specification's ranges, outside CI, are in ``doc/range_crossings.rst``.

@@ -886,6 +886,18 @@ The fix is the reading that issue section 3 describes, comparator 2 on a
 rising and a falling fold so that its offset cancels, not built;
 angle_45_drift stands in ``signoff/pending`` with this figure.
 
+With mismatch, in the ``.ci/run`` of ce81f53 (24 samples, extracted
+comparators), the search ended at a rail in 9 of 24 samples (17 in the CI
+of 10771fa) and 0 to 10 codes of 2 % from the best code (0 to 12 of 1 %).
+Its wider reach lets the one reading's local error move B further, so
+mean + 3 sigma after calibration rose to 0.42, 0.36 and 0.41 LSB of DNL
+(0.35, 0.32, 0.37) and 0.59, 0.58 and 0.67 LSB of INL (0.51, 0.52, 0.62) at
+tt, ss_cold and ff_hot, inside dnl_3sigma and inl_3sigma. folder_b_offset
+went from 2.336 to 2.366 mV at ff_hot, as the trim devices now carry 24 %
+of B's tail current in place of 16 %. The power row went from 13.12 to
+13.41 mW, most of it the trim DAC's doubled units, which run whether
+steered or dumped.
+
 57. CI time
 -----------
 
@@ -913,7 +925,20 @@ core-minutes.
 * signoff hands runs to its cores in the order of the rows that need them,
   the locked rows first. The sine rows stood last, so the two longest runs
   began when every other run had been handed out and ran nearly alone at
-  the end; a list schedule of the run times above, decks shortened by a quarter
-  for KLU, gives 136 min for that
-  order and 107 min with the sine rows first among the project's, against
-  105 min for the work spread evenly. They now come first.
+  the end. With KLU and the sine rows first among the project's, the
+  ``.ci/run`` of ce81f53 in a clean clone ended its spec group in 5766 s:
+  the locked rows' runs were handed out by 51 min, the sines then took 43
+  and 44 min and ended 96 min in, while the other project runs ended at 90
+  min on the six cores left to them.
+
+The spec group is then bound by its total work (about 750 core-minutes)
+and by the sine chain together, and the whole CI took about 113 min
+against the 120 min allowed. The two sine rows are therefore run outside CI
+by ``make sines`` (``signoff sim`` of both benches at tt, judged against 34
+and 35 dB by bench/sine_limits.py), as the range crossings are by ``make
+crossings``; the benches stay in signoff/spanfold.toml with no row, so
+``signoff run`` leaves them out, and the figures of each ``make sines`` run
+go into the README. Without them the other runs of ce81f53 would have
+taken about 80 min on eight cores. The offset rows keep their 24 samples,
+since fewer samples would judge the same limits on a wider spread of the
+estimate.

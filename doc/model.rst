@@ -388,7 +388,7 @@ The model leaves out the following.
   in under 3 ns (row trim_settle).
 - ``zero`` acts at once and only on the fine comparators' inputs. The fold
   lines' settling after it falls, the common mode that the shorted lines
-  take, and any difference left across the shorting gates are not
+  take, and any difference left across the zero gates are not
   modelled.
 - Comparators have no metastability, hysteresis, kickback or
   input-dependent delay, and their noise is white from one decision to the

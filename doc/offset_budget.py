@@ -31,7 +31,7 @@ PEAK_SIGMAS = 3.0            # a peak over the 63 thresholds, in sigma
 BLOCK_RUN        = "signoff run signoff/spanfold.toml"
 GAIN_RUN         = BLOCK_RUN
 LINEARITY_RUN    = BLOCK_RUN
-LINEARITY_COMMIT = "10771fa"
+LINEARITY_COMMIT = "ce81f53"
 RUN_FOLDER       = os.path.join(ROOT, "build", "signoff", "spanfold")
 
 # row, stage, input the row is referred to

@@ -58,7 +58,7 @@ ibias          input     bias current, 20 uA at 27 C, proportional to
                          absolute temperature over a res_high_po replica
 clk            input     sample clock, conversion on the rising edge
 cal_en         input     puts ladder taps T34 and T30 on the input (logic)
-trim3..trim0   input     folder B tail trim, 1 % a step, code 1000 nominal
+trim3..trim0   input     folder B tail trim, 2 % a step, code 1000 nominal
                          (logic)
 zero           input     cuts the fold lines from the folders and shorts
                          them (logic)

@@ -385,7 +385,7 @@ The model leaves out the following.
   delay match is in ``array_pole_hz``. The delay from Vd to the array
   outputs (1.1 to 1.6 ns) is common to both paths and left out.
 - The trims act at once. The transistor trim DAC and folder B's tails settle
-  in under 3 ns (row trim_settle).
+  in under 4 ns (row trim_settle).
 - ``zero`` acts at once and only on the fine comparators' inputs. The fold
   lines' settling after it falls, the common mode that the shorted lines
   take, and any difference left across the zero gates are not

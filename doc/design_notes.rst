@@ -882,9 +882,10 @@ the local shape at that threshold, which one reading cannot tell from B/A
 (the second cause of design note 55). Comparator 2 then ends at -0.054 LSB,
 over angle_45_drift's 0.05 LSB, where the rail at 0000 (-8 %) had held it
 at about -0.03 LSB; angle_22_drift at ff_hot goes from 0.078 to 0.100 LSB.
-The fix is the reading that issue section 3 describes, comparator 2 on a
-rising and a falling fold so that its offset cancels, not built;
-angle_45_drift stands in ``signoff/pending`` with this figure.
+The fix is the reading that section 3 of the issue "Offsets trimmed at
+start-up and a calibration that acts" describes, comparator 2 on a rising
+and a falling fold so that its offset cancels, not built; angle_45_drift
+stands in ``signoff/pending`` with this figure.
 
 With mismatch, in the ``.ci/run`` of ce81f53 (24 samples, extracted
 comparators), the search ended at a rail in 9 of 24 samples (17 in the CI

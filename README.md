@@ -258,7 +258,7 @@ mismatch are the worst over the 24 samples.
 Without mismatch the search now reads comparator 2 at threshold 34, whose error at
 ff_hot includes that comparator's own sub-step offset, and follows it to -12 %, which
 takes angle_45_drift past its limit at ff_hot. With mismatch the wider reach lets the
-one reading's local error move B further. The reading of issue section 3, comparator 2
+one reading's local error move B further. The reading of section 3 of the issue "Offsets trimmed at start-up and a calibration that acts", comparator 2
 on a rising and a falling fold, would remove both, and is not built.
 
 ![Ramp at tt](doc/datasheet_ramp.png)

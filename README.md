@@ -177,7 +177,8 @@ each at one thread. Their SFDR is 50.0 and 50.7 dB, set by the third and fifth
 harmonics (-54.5 and -53.6 dBc at 10.35 MHz, -53.3 and -53.0 dBc at 24.80 MHz). The
 figures are those of the run above, the last CI run that held these two rows. CI now
 leaves them out so that it ends within its two hours, and `make sines` runs both and
-judges them against the same limits with `bench/sine_limits.py` (design note 57).
+judges them against the same limits with `bench/sine_limits.py` (design note 57); its
+run on commit 67683aa, the same circuit, gave the same 36.96 and 36.97 dB in 39 minutes.
 
 The drawn cells are signed off in their own configuration,
 `signoff run signoff/comparators.toml`: zero DRC errors in Magic and KLayout, an LVS

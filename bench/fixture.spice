@@ -15,7 +15,7 @@
 
 * KLU in place of the default sparse solver: on 100 ns of the calibrate
 * deck at tt it cut the factor and solve time from 23.7 to 6.5 s of 70 s,
-* with the same time points and iterations (design note 56).
+* with the same time points and iterations (design note 57).
 .option klu
 
 .include bench/sources.spice

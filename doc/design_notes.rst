@@ -935,11 +935,12 @@ core-minutes.
 The spec group is then bound by its total work (about 750 core-minutes)
 and by the sine chain together, and the whole CI took about 113 min
 against the 120 min allowed. The two sine rows are therefore run outside CI
-by ``make sines`` (``signoff sim`` of both benches at tt, judged against 34
-and 35 dB by bench/sine_limits.py), as the range crossings are by ``make
-crossings``; the benches stay in signoff/spanfold.toml with no row, so
-``signoff run`` leaves them out, and the figures of each ``make sines`` run
-go into the README. Without them the other runs of ce81f53 would have
+by ``make sines`` as the range crossings are by ``make crossings``. The
+rows moved to sines/spanfold_sines.toml, which includes the sign-off
+configuration and adds them, and ``signoff sim`` of that file with the two
+benches judges them and fails on a miss. The benches stay in
+signoff/spanfold.toml with no row, so ``signoff run`` leaves them out, and
+the figures of each ``make sines`` run go into the README. Without them the other runs of ce81f53 would have
 taken about 80 min on eight cores. The offset rows keep their 24 samples,
 since fewer samples would judge the same limits on a wider spread of the
 estimate.

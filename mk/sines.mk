@@ -2,15 +2,15 @@
 # sines.mk     Transistor sines at tt, outside CI
 # =============================================================================
 
-BUILD  ?= build
-PYTHON ?= python3
+BUILD ?= build
 
-SINES_OUT := $(BUILD)/sines
+SINES_CONFIG := sines/spanfold_sines.toml
+SINES_OUT    := $(BUILD)/sines
 
 .PHONY: sines
 
-# Two 512-sample runs of the whole converter, about 46 min each at one
-# thread, judged by bench/sine_limits.py. CI leaves them out (design note 57).
+# Two 512-sample runs of the whole converter, 43 to 44 min each at one
+# thread. signoff sim judges their rows and fails on a miss. CI leaves them
+# out (design note 57).
 sines: cosim layout
-	signoff sim signoff/spanfold.toml sine10 sine25 --corner tt -j 2 --out $(SINES_OUT)
-	$(PYTHON) bench/sine_limits.py $(SINES_OUT)
+	signoff sim $(SINES_CONFIG) sine10 sine25 --corner tt -j 2 --out $(SINES_OUT)

@@ -177,8 +177,8 @@ each at one thread. Their SFDR is 50.0 and 50.7 dB, set by the third and fifth
 harmonics (-54.5 and -53.6 dBc at 10.35 MHz, -53.3 and -53.0 dBc at 24.80 MHz). The
 figures are those of the run above, the last CI run that held these two rows. CI now
 leaves them out so that it ends within its two hours, and `make sines` runs both and
-judges them against the same limits with `bench/sine_limits.py` (design note 57); its
-run on commit 67683aa, the same circuit, gave the same 36.96 and 36.97 dB in 39 minutes.
+judges the same rows, kept in `sines/spanfold_sines.toml` (design note 57); its run on
+commit 67683aa, the same circuit, gave the same 36.96 and 36.97 dB in 39 minutes.
 
 The drawn cells are signed off in their own configuration,
 `signoff run signoff/comparators.toml`: zero DRC errors in Magic and KLayout, an LVS
@@ -242,7 +242,11 @@ comparators' kickback no longer gives comparators 0 to 4 a false trim. The folde
 went from 1 % to 2 % of folder B's current, with the trim DAC's switches sized to their
 bits' currents. The table below sets the rows that moved against the CI run of 10771fa;
 the calibrate codes and comparator trims are without mismatch, and the figures with
-mismatch are the worst over the 24 samples.
+mismatch are the worst over the 24 samples. Every figure comes from benches of the whole
+core or of its blocks with the comparators extracted and the other blocks from their
+schematics, the 10771fa column from the CI run of that commit (the trims from the
+calibrate bench run on it for design note 55) and the ce81f53 column from that of
+section 2.1.
 
 | Figure | Limit | 10771fa | ce81f53 (section 2.1) |
 |---|---|---|---|
@@ -287,9 +291,9 @@ each block's shortest bench at the crossings of the specification's ranges, outs
 CI, and writes `doc/range_crossings_table.rst`.
 
 `make sines` runs the two transistor sines at tt (10.35 and 24.80 MHz, 512 coherent
-samples at -0.5 dBFS through the whole converter, about 45 minutes each on one core)
-into `build/sines` and judges their SNDR against 34 and 35 dB with
-`bench/sine_limits.py`, outside CI.
+samples at -0.5 dBFS through the whole converter, 43 to 44 minutes each on one core)
+into `build/sines` with `signoff sim` of `sines/spanfold_sines.toml`, whose two rows
+ask at least 34 and 35 dB, outside CI.
 
 `make flow` runs the stock OpenROAD flow on the logic into `build/flow` and prints its
 figures, as the flow bench does (about 2 minutes on one core).
@@ -326,6 +330,7 @@ The repository is laid out as follows.
 | `spanfold/` | Analysis code (codes, linearity, spectrum, ripple), front-end deck and sweeps, corner headers, gm/ID sweep |
 | `layout/` | gdstk scripts of the drawn comparators and their trim |
 | `crossings/` | Configuration and table script of the range-crossing runs (`make crossings`, outside CI) |
+| `sines/` | Configuration of the transistor sine rows (`make sines`, outside CI) |
 | `mk/` | Makefile parts: co-simulation library, layout, range crossings, transistor sines, flow, datasheet |
 | `tests/` | pytest tests, the logic testbench, cases in `tests/cases/` |
 | `signoff/` | Sign-off configuration, the copy of the locked limits, and the pending list |

@@ -178,7 +178,8 @@ harmonics (-54.5 and -53.6 dBc at 10.35 MHz, -53.3 and -53.0 dBc at 24.80 MHz). 
 figures are those of the run above, the last CI run that held these two rows. CI now
 leaves them out so that it ends within its two hours, and `make sines` runs both and
 judges the same rows, kept in `sines/spanfold_sines.toml` (design note 57); its run on
-commit 67683aa, the same circuit, gave the same 36.96 and 36.97 dB in 39 minutes.
+commits 67683aa and 0847caf, the same circuit, gave the same 36.96 and 36.97 dB in
+about 38 minutes, and on 0847caf signoff sim judged both rows met.
 
 The drawn cells are signed off in their own configuration,
 `signoff run signoff/comparators.toml`: zero DRC errors in Magic and KLayout, an LVS

@@ -16,6 +16,7 @@ include mk/layout.mk
 include mk/crossings.mk
 include mk/datasheet.mk
 include mk/sines.mk
+include mk/powerup.mk
 include mk/flow.mk
 
 # -----------------------------------------------------------------------------

@@ -107,18 +107,18 @@ def code_at(time, signal, moment, name):
     return int(round(value))
 
 
-def calibrate_figures(args, time, clk, done, trim, trims):
-    """Clock periods from the first edge after reset release to cal_done,
-    with the trim codes one period after it."""
+def calibration(trst, time, clk, done, trim, trims):
+    """Clock periods from the first edge after the reset release at trst to
+    cal_done, the periods that zero was high, and the folder B and eight
+    comparator trim codes one period after cal_done."""
     edges = rising(time, clk, 0.5 * np.max(clk))
     finish = rising(time, done, 0.5)
     if finish.size != 1:
         raise SystemExit(f"cal_done rose {finish.size} times, once expected")
-    first = edges[edges > args.trst][0]
+    first = edges[edges > trst][0]
     period = np.median(np.diff(edges))
     settled = finish[0] + period
-    print(f"cycles = {int(round((finish[0] - first) / period))}")
-    print(f"trim_code = {code_at(time, trim, settled, 'trim')}")
+    trim_code = code_at(time, trim, settled, "trim")
 
     trim_time, zero, ctrim = trims
     if trim_time[-1] < settled:
@@ -129,14 +129,25 @@ def calibrate_figures(args, time, clk, done, trim, trims):
             < zero_off[0] < finish[0]:
         raise SystemExit(f"zero rose {zero_on.size} and fell {zero_off.size} times, "
                          "once each before cal_done expected")
-    print(f"zero_cycles = {int(round((zero_off[0] - zero_on[0]) / period))}")
 
     codes = [code_at(trim_time, ctrim[:, n], settled, f"ctrim{n}") for n in range(FINE)]
     if any(not 0 <= code < 64 for code in codes):
         raise SystemExit(f"comparator trim codes {codes} outside 0 to 63")
-    for n, code in enumerate(codes):
+    return {"cycles": int(round((finish[0] - first) / period)),
+            "trim_code": trim_code,
+            "zero_cycles": int(round((zero_off[0] - zero_on[0]) / period)),
+            "ctrim_codes": codes}
+
+
+def calibrate_figures(args, time, clk, done, trim, trims):
+    found = calibration(args.trst, time, clk, done, trim, trims)
+    print(f"cycles = {found['cycles']}")
+    print(f"trim_code = {found['trim_code']}")
+    print(f"zero_cycles = {found['zero_cycles']}")
+    for n, code in enumerate(found["ctrim_codes"]):
         print(f"ctrim_{n}_code = {code}")
-    print(f"ctrim_rails = {sum(code & CTRIM_MAX == CTRIM_MAX for code in codes)}")
+    print(f"ctrim_rails = "
+          f"{sum(code & CTRIM_MAX == CTRIM_MAX for code in found['ctrim_codes'])}")
 
 
 def main():

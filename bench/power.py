@@ -27,28 +27,6 @@ VALUE = re.compile(r"^\s*(\w+)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?\d+)?)")
 # Deck
 # =============================================================================
 
-def inline(text, folder):
-    """Text with every .include of a project file replaced by the file, so
-    that the deck runs from any folder."""
-    lines = []
-    for line in text.splitlines():
-        match = re.match(r"\s*\.include\s+(\S+)\s*$", line, re.IGNORECASE)
-        if not match:
-            lines.append(line)
-            continue
-        name = match.group(1).strip("\"'")
-        for base in (folder, ROOT):
-            path = os.path.join(base, name)
-            if os.path.isfile(path):
-                break
-        else:
-            raise SimulationError(f"{name}: included by the power deck and "
-                                  "not found")
-        with open(path) as handle:
-            lines.append(inline(handle.read(), os.path.dirname(path)))
-    return "\n".join(lines)
-
-
 def split_deck(text):
     """Circuit lines and the commands of the .control block."""
     lines = text.splitlines()
@@ -76,7 +54,7 @@ def window(commands):
 
 
 def write_deck(bench, circuit):
-    body = inline("\n".join(circuit[1:]), os.path.dirname(DECK))
+    body = deck.inline("\n".join(circuit[1:]), os.path.dirname(DECK))
     body = body.replace("$ROOT", ROOT)
     text = "\n".join([circuit[0] + f", {bench.corner}",
                       f".include {os.path.abspath(bench.header)}",

@@ -10,9 +10,4 @@ Vreft reft 0 1.25
 Vrefb refb 0 0.85
 .include bias_reference.spice
 
-* input, 25 ohm on each side about 1.05 V
-Vcm  cm 0 1.05
-Ep   sp cm vd 0 0.5
-En   sn cm vd 0 -0.5
-Rsp  sp vinp 25
-Rsn  sn vinn 25
+.include input.spice

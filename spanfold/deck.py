@@ -7,6 +7,7 @@ import re
 from dataclasses import dataclass
 
 from spanfold import corners
+from spanfold.session import SimulationError
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CORE = os.path.join(ROOT, "spice", "spanfold_core.spice")
@@ -98,6 +99,27 @@ def supply_levels(header):
             raise ValueError(f"{header} sets no .param {name}")
         levels[name] = float(match.group(1))
     return levels["vdd"], levels["vddd"]
+
+
+def inline(text, folder):
+    """Text with every .include of a project file replaced by the file, so
+    that the deck runs from any folder."""
+    lines = []
+    for line in text.splitlines():
+        match = re.match(r"\s*\.include\s+(\S+)\s*$", line, re.IGNORECASE)
+        if not match:
+            lines.append(line)
+            continue
+        name = match.group(1).strip("\"'")
+        for base in (folder, ROOT):
+            path = os.path.join(base, name)
+            if os.path.isfile(path):
+                break
+        else:
+            raise SimulationError(f"{name}: included by a deck and not found")
+        with open(path) as handle:
+            lines.append(inline(handle.read(), os.path.dirname(path)))
+    return "\n".join(lines)
 
 
 def library_netlist(folder):

@@ -7,6 +7,7 @@ import os
 
 import pytest
 
+from spanfold import deck
 from spanfold.session import SimulationError
 from spanfold.supply_currents import BLOCKS, Term
 
@@ -31,7 +32,7 @@ def test_deck_splits_into_circuit_and_commands():
 def test_includes_are_inlined_from_the_project():
     with open(power.DECK) as handle:
         circuit, _ = power.split_deck(handle.read())
-    text = power.inline("\n".join(circuit[1:]), os.path.dirname(power.DECK))
+    text = deck.inline("\n".join(circuit[1:]), os.path.dirname(power.DECK))
     assert ".include" not in text.lower()
     assert ".subckt spanfold_core" in text
     assert "Bibias vdda ibias" in text
@@ -39,7 +40,7 @@ def test_includes_are_inlined_from_the_project():
 
 def test_missing_include_fails(tmp_path):
     with pytest.raises(SimulationError, match="not found"):
-        power.inline(".include nowhere.spice\n", str(tmp_path))
+        deck.inline(".include nowhere.spice\n", str(tmp_path))
 
 
 def test_channel_current_takes_its_sign_from_the_other_end():

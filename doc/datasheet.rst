@@ -87,7 +87,25 @@ Sample rate                     100 MS/s            150 MS/s as a stretch row
 Source resistance               25 ohm a side
 Bias current ibias              20 uA at 27 C       holds gm*R over corners
 Calibration                     64 cycles at most   from reset release
+Reset release after power-up    20 us at least      from vdda, vddd and ibias
+                                                    at their final values to
+                                                    the release of rst_n
 =============================== =================== ==========================
+
+Reset released earlier leaves the calibration trimming on unsettled tail
+bias, with codes wrong until the next reset. The reset release row comes
+from ``make powerup`` on commit 1ff58f6, with the comparators extracted and
+every other block from its schematic, without mismatch. At tt, ss_cold and
+ff_hot it started the core and logic with every node at 0 V, ramped the
+supplies and references from 0 V in 10 ns, held the clock low until five
+cycles before the release, and compared the trims with those of a start from
+the settled operating point, a comparator trim of zero steps being the same
+with either sign bit. After that wait the folder B code and the eight
+comparator trims were the same at tt and ss_cold. At ff_hot the comparator
+trims were the same and folder B ended one 2 % step higher (0100 against
+0011), with the tail bias lines within 0.002 mV of the settled start; the
+cause is listed in ``signoff/pending`` (powerup_ff_hot). At every corner the
+centres of codes 0, 23, 32, 44 and 62 then read their own codes.
 
 4. Results
 ----------

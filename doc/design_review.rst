@@ -684,3 +684,22 @@ coarse-to-fine skew at the seven crossings (0.143 to 0.232 ns, where it was
 0.443 ns before); the kickback on a fold line (0.067 mV peak, 2 nV left at
 the next decision, against 0.057 mV and 66 nV with the old cells and
 loads); line_zero at ss_cold.
+
+9. Found after the reviews
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and what it showed
+   * - 58
+     - rst_n released 100 ns after a 10 ns supply ramp: nbias_cmp at 0.07 of
+       0.72 V, comparator trims at magnitude 31, codes wrong.
+     - serious
+     - The datasheet gives the least wait before reset release.
+     - make powerup.

@@ -88,8 +88,10 @@ code 63.
 4.1 Sequence
 ------------
 
-Calibration starts when ``rst_n`` is released. Edge 0 is the first rising
-edge of ``clk`` with ``rst_n`` high. While ``zero`` is high the fold lines
+Calibration starts when ``rst_n`` is released, which after power-up must
+wait as long as the reset release row of the converter datasheet's operating
+conditions (section 3) asks. Edge 0 is the first rising edge of ``clk`` with
+``rst_n`` high. While ``zero`` is high the fold lines
 are shorted, so that every fine comparator sees zero difference, and the
 eight comparator trims are found by successive approximation in parallel.
 The fold lines are then reconnected, and the folder B trim is found on

@@ -296,6 +296,14 @@ samples at -0.5 dBFS through the whole converter, 43 to 44 minutes each on one c
 into `build/sines` with `signoff sim` of `sines/spanfold_sines.toml`, whose two rows
 ask at least 34 and 35 dB, outside CI.
 
+`make powerup` runs the core and logic at tt, ss_cold and ff_hot from every node at
+0 V, with the supplies and references ramped from 0 V in 10 ns, and compares the
+calibration trims with those of a start from the settled operating point
+(`bench/powerup.py`, `powerup/spanfold_powerup.toml`), outside CI, in about 24 minutes
+on six cores. One start releases rst_n after the wait of the datasheet's operating
+conditions, which comes from this run, and the other 100 ns after the supplies, a case
+kept failing. Its misses are in `signoff/pending`.
+
 `make flow` runs the stock OpenROAD flow on the logic into `build/flow` and prints its
 figures, as the flow bench does (about 2 minutes on one core).
 
@@ -332,7 +340,8 @@ The repository is laid out as follows.
 | `layout/` | gdstk scripts of the drawn comparators and their trim |
 | `crossings/` | Configuration and table script of the range-crossing runs (`make crossings`, outside CI) |
 | `sines/` | Configuration of the transistor sine rows (`make sines`, outside CI) |
-| `mk/` | Makefile parts: co-simulation library, layout, range crossings, transistor sines, flow, datasheet |
+| `powerup/` | Configuration of the power-up rows (`make powerup`, outside CI) |
+| `mk/` | Makefile parts: co-simulation library, layout, range crossings, transistor sines, power-up, flow, datasheet |
 | `tests/` | pytest tests, the logic testbench, cases in `tests/cases/` |
 | `signoff/` | Sign-off configuration, the copy of the locked limits, and the pending list |
 | `doc/` | Design notes, review table, block sections and plots |
@@ -352,4 +361,6 @@ comparator 1's error is the interpolation's shape error, which a B/A trim cannot
 without harming the other thresholds (calibration_crossing, design note 45). The two
 transistor sine rows run in `make sines`, outside CI (sine_rows). `.ci/run` misses its
 30-minute aim (ci_runtime). The misses at the range crossings, run outside CI, are in
-`doc/range_crossings.rst`.
+`doc/range_crossings.rst`. `make powerup` misses at ff_hot, where folder B ends one
+step from the settled start's code, and in the case of reset released 100 ns after the
+supplies, kept failing (powerup_ff_hot and powerup_early).

@@ -10,7 +10,7 @@ import time
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from spanfold import deck, supply_currents  # noqa: E402
-from spanfold.session import Session, SimulationError  # noqa: E402
+from spanfold.session import Session, SimulationError, check_cosim  # noqa: E402
 from spanfold.supply_currents import BLOCKS, NetlistError  # noqa: E402
 
 ROOT    = deck.ROOT
@@ -54,12 +54,8 @@ def window(commands):
 
 
 def write_deck(bench, circuit):
-    body = deck.inline("\n".join(circuit[1:]), os.path.dirname(DECK))
-    body = body.replace("$ROOT", ROOT)
-    text = "\n".join([circuit[0] + f", {bench.corner}",
-                      f".include {os.path.abspath(bench.header)}",
-                      f".include {os.path.abspath(bench.netlist)}",
-                      body, ".end", ""])
+    text = deck.bench_deck(circuit[0] + f", {bench.corner}", bench,
+                           "\n".join(circuit[1:]), os.path.dirname(DECK))
     path = os.path.join(bench.folder, "power.sp")
     with open(path, "w") as handle:
         handle.write(text)
@@ -141,9 +137,7 @@ def simulate(bench, path, commands, terms):
                 for save in save_commands(terms):
                     session.send(save)
             lines = session.send(command)
-            loads = [line for line in lines if line.startswith("Message:")]
-            if loads:
-                raise SimulationError(f"{command}: {loads[0]}")
+            check_cosim(command, lines)
             printed += lines
         printed += session.send("meas tran cal_done_s when v(done_a)=0.5 "
                                 "rise=1")

@@ -25,7 +25,7 @@ sys.path.insert(0, os.path.join(ROOT, "bench"))
 import codes_post  # noqa: E402
 from spanfold import deck  # noqa: E402
 from spanfold.codes import LSB, ideal_codes  # noqa: E402
-from spanfold.session import Session, SimulationError  # noqa: E402
+from spanfold.session import Session, SimulationError, check_cosim  # noqa: E402
 
 BODY     = os.path.join(ROOT, "bench", "powerup.spice")
 TCLK     = 10e-9        # s
@@ -42,26 +42,12 @@ TRIMS = ["v(zero_a)"] + [f"v(ctrim{n}_a)" for n in range(deck.FINE)]
 NODES = [f"v(xcore.{node})" for node in BIAS]
 
 
-def seconds(text):
-    """A time written as ngspice writes it (100n, 12u, 1.5e-6)."""
-    scale = {"p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
-    text = text.strip().lower().rstrip("s")
-    if text and text[-1] in scale:
-        return float(text[:-1]) * scale[text[-1]]
-    return float(text)
-
-
 def write_deck(bench, name, s0, trst):
-    body = deck.inline(open(BODY).read(), os.path.dirname(BODY))
-    body = body.replace("$ROOT", ROOT)
-    text = "\n".join([
-        f"* powerup {name}, {bench.corner}",
-        f".include {os.path.abspath(bench.header)}",
-        f".include {os.path.abspath(bench.netlist)}",
-        f".param tclk={TCLK:.6g} tramp={TRAMP:.6g} s0={s0:g} trst={trst:.9g}",
-        '.model spanfold_logic d_cosim '
-        f'simulation="{ROOT}/build/cosim/spanfold_cosim.so" delay=50p',
-        body, ".end", ""])
+    parameters = f".param tclk={TCLK:.6g} tramp={TRAMP:.6g} s0={s0:g} trst={trst:.9g}"
+    with open(BODY) as handle:
+        body = parameters + "\n" + handle.read()
+    text = deck.bench_deck(f"* powerup {name}, {bench.corner}", bench, body,
+                           os.path.dirname(BODY))
     folder = os.path.join(bench.folder, name)
     os.makedirs(folder, exist_ok=True)
     path = os.path.join(folder, "powerup.sp")
@@ -80,10 +66,8 @@ def simulate(bench, name, s0, trst):
     try:
         session.send("save " + " ".join(vectors))
         # uic: every node starts at 0 V, with no operating point
-        lines = session.send(f"tran 1n {stop:.9g} 0 1n" + (" uic" if s0 == 0 else ""))
-        loads = [line for line in lines if line.startswith("Message:")]
-        if loads:
-            raise SimulationError(f"{name}: {loads[0]}")
+        command = f"tran 1n {stop:.9g} 0 1n" + (" uic" if s0 == 0 else "")
+        check_cosim(command, session.send(command))
         # the files as bench/codes_post.py reads them: time and value pairs
         session.send("unset wr_singlescale")
         session.send("unset wr_vecnames")
@@ -130,20 +114,22 @@ def trims(found):
     """Folder B's code and each comparator's trim in signed steps. Bit 5 of
     a comparator code is the sign, which at zero steps steers no current,
     so codes 0 and 32 are the same trim."""
-    steps = [(-1 if code & 32 else 1) * (code & 31) for code in found["ctrim_codes"]]
+    sign = 1 << (deck.CTRIM_BITS - 1)
+    steps = [(-1 if code & sign else 1) * (code & codes_post.CTRIM_MAX)
+             for code in found["ctrim_codes"]]
     return [found["trim_code"]] + steps
 
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--wait", required=True,
+    parser.add_argument("--wait-us", type=float, required=True,
                         help="from the supplies' final values to the release "
-                             "of rst_n, as 100n or 12u")
+                             "of rst_n, in us")
     parser.add_argument("corner", nargs="?", help="corner of a run by hand")
     args = parser.parse_args()
     began = time.time()
     bench = deck.bench_setup("powerup", args.corner)
-    wait = seconds(args.wait)
+    wait = args.wait_us * 1e-6
     trst = TRAMP + wait
     try:
         deck.check_cells(bench.netlist)

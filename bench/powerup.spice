@@ -1,9 +1,9 @@
 * =============================================================================
 * powerup.spice     Core and logic started from 0 V or from a settled point
 * =============================================================================
-* bench/powerup.py writes the deck around this: the corner, the cells, the
-* logic model and the parameters below, and runs the transient with uic for
-* a start from 0 V. Times are in seconds.
+* bench/powerup.py writes the deck around this: the corner, the cells and
+* the parameters below, and runs the transient with uic for a start from
+* 0 V. Times are in seconds.
 *   s0      supply level at time 0 as a share of the final one: 0 from 0 V,
 *           1 for a start from the settled operating point
 *   tramp   rise time of the supplies and references from time 0
@@ -11,7 +11,10 @@
 *           before it, so five edges fall inside reset, as in bench/fixture.spice
 *   tclk    clock period
 
+.model spanfold_logic d_cosim simulation="$ROOT/build/cosim/spanfold_cosim.so" delay=50p
 .include spice/spanfold_core.spice
+
+* the truncation limit and solver of bench/fixture.spice
 .option xtrtol=7
 .option klu
 

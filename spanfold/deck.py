@@ -122,6 +122,17 @@ def inline(text, folder):
     return "\n".join(lines)
 
 
+def bench_deck(title, bench, body, folder):
+    """Deck text of a command bench: title, the corner's header and cells
+    from bench, then body with its includes (relative to folder) inlined and
+    $ROOT set."""
+    return "\n".join([title,
+                      f".include {os.path.abspath(bench.header)}",
+                      f".include {os.path.abspath(bench.netlist)}",
+                      inline(body, folder).replace("$ROOT", ROOT),
+                      ".end", ""])
+
+
 def library_netlist(folder):
     """One file with the schematic of every cell, for runs outside signoff."""
     os.makedirs(folder, exist_ok=True)

@@ -35,6 +35,14 @@ def failure(line):
     return bool(FAILURE.search(text))
 
 
+def check_cosim(command, lines):
+    """A d_cosim library that fails to load prints only a Message: line, and
+    the run goes on with the logic's outputs at zero."""
+    loads = [line for line in lines if line.startswith("Message:")]
+    if loads:
+        raise SimulationError(f"{command}: {loads[0]}")
+
+
 # -----------------------------------------------------------------------------
 # Session
 # -----------------------------------------------------------------------------

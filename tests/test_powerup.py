@@ -68,12 +68,6 @@ def test_a_short_hold_fails():
         powerup.readings(*record(hold=4))
 
 
-@pytest.mark.parametrize("text, value", [("100n", 100e-9), ("15u", 15e-6),
-                                         ("1.5e-6", 1.5e-6), ("2us", 2e-6)])
-def test_times_read_as_ngspice_writes_them(text, value):
-    assert powerup.seconds(text) == pytest.approx(value)
-
-
 def test_a_zero_trim_is_the_same_with_either_sign():
     settled = {"trim_code": 3, "ctrim_codes": [32, 0, 33, 1, 0, 0, 0, 0]}
     ramped = {"trim_code": 3, "ctrim_codes": [0, 32, 1, 33, 0, 0, 0, 0]}

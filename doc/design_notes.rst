@@ -944,3 +944,25 @@ the figures of each ``make sines`` run go into the README. Without them the othe
 taken about 80 min on eight cores. The offset rows keep their 24 samples,
 since fewer samples would judge the same limits on a wider spread of the
 estimate.
+
+58. Calibration after power-up
+------------------------------
+
+* Failure: rst_n released soon after power-up calibrated on unsettled tail
+  bias. nbias_cmp feeds the comparator tails and every comp_trim unit
+  through the bias cell's 60-square res_high_po filter (XRFC) and a large
+  gate load, and every deck of the project started from a settled
+  operating point, so none released reset before it settled. In
+  ``make powerup`` on 1ff58f6 (comparators extracted, the rest schematic,
+  no mismatch), rst_n released 100 ns after the supplies left nbias_cmp
+  0.61 to 0.70 V low and all nine trims and all five dc readings wrong at
+  tt, ss_cold and ff_hot.
+* Fix: no circuit change. The datasheet's operating conditions give the
+  least wait from the supplies to the release of rst_n, taken from that
+  run.
+* Left open: at ff_hot, folder B ends one 2 % step from the settled start's
+  code after waits of 15 to 30 us (runs by hand of the same bench and
+  ``make powerup``), with the bias settled; the search's decision on
+  trial 0100 falls within charge on the comparators' internal latch nodes
+  that a start from 0 V leaves otherwise than the operating point
+  (powerup_ff_hot in the pending list).

@@ -299,8 +299,8 @@ ask at least 34 and 35 dB, outside CI.
 `make powerup` runs the core and logic at tt, ss_cold and ff_hot from every node at
 0 V, with the supplies and references ramped from 0 V in 10 ns, and compares the
 calibration trims with those of a start from the settled operating point
-(`bench/powerup.py`, `powerup/spanfold_powerup.toml`), outside CI, in about 24 minutes
-on six cores. One start releases rst_n after the wait of the datasheet's operating
+(`bench/powerup.py`, `powerup/spanfold_powerup.toml`), outside CI, in 24 minutes
+on six cores on 1ff58f6. One start releases rst_n after the wait of the datasheet's operating
 conditions, which comes from this run, and the other 100 ns after the supplies, a case
 kept failing. Its misses are in `signoff/pending`.
 
